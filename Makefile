@@ -1,0 +1,53 @@
+PYTHON ?= python3.11
+VENV := .venv
+DAPWIS := $(VENV)/bin/python -m dapwis
+JOBS ?= $(shell nproc)
+LIB := build/lib/tt/dapwis__tt_025C_1v80.lib
+
+.PHONY: install library test unit ci-build verify liberty cell verify-arc signoff clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e ".[test]"
+	touch $@
+
+install: $(VENV)/installed
+
+# MAIN JOB
+
+library: install
+	$(DAPWIS) --jobs $(JOBS) run --set library
+	$(DAPWIS) --jobs $(JOBS) verify pulse --set library
+	cp $(LIB) liberty/dapwis__tt_025C_1v80.lib
+
+# CI
+
+test: unit ci-build verify signoff
+
+unit: install
+	$(VENV)/bin/pytest -q
+
+ci-build: install
+	$(DAPWIS) --jobs $(JOBS) run --set ci
+
+verify: install
+	$(DAPWIS) --jobs $(JOBS) verify pulse --set ci
+
+signoff:
+	@echo "signoff/pending:"; cat signoff/pending
+	signoff run signoff/dapwis.toml
+
+# SINGLE STAGES
+
+liberty: install
+	$(DAPWIS) run --set ci --stages liberty
+
+cell: install
+	$(DAPWIS) --jobs $(JOBS) run --stages netlist,arcs,nominal,pulse,fit $(CELL)
+	$(DAPWIS) run --set ci --stages liberty
+
+verify-arc: install
+	$(DAPWIS) --jobs $(JOBS) verify pulse --arc $(ARC)
+
+clean:
+	rm -rf build

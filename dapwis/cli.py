@@ -1,0 +1,92 @@
+import argparse
+import sys
+import time
+
+from . import arcs, liberty, netlist, nominal, pulse, surrogate
+from .flow import Flow
+from .kit import KitError
+
+STAGES = {
+    "netlist": netlist.run,
+    "arcs": arcs.run,
+    "nominal": nominal.run,
+    "pulse": pulse.run,
+    "fit": surrogate.run,
+    "liberty": liberty.run,
+}
+
+
+def cell_list(flow, args):
+    if args.cells:
+        return args.cells
+    return flow.config["cells"][args.set]
+
+
+# COMMANDS
+
+def command_run(args):
+    flow = Flow.open(args.config, args.build, args.jobs)
+    names = args.stages.split(",") if args.stages else list(STAGES)
+    for name in names:
+        if name not in STAGES:
+            raise ValueError(f"unknown stage {name}; stages are {', '.join(STAGES)}")
+    cells = cell_list(flow, args)
+    for name in names:
+        stage = STAGES[name]
+        started = time.time()
+        if getattr(stage, "whole_library", False):
+            stage(flow, cells)
+        else:
+            for cell in cells:
+                stage(flow, cell)
+        print(f"{name}: {time.time() - started:.1f} s", flush=True)
+    return 0
+
+
+def command_verify(args):
+    from . import verify
+    flow = Flow.open(args.config, args.build, args.jobs)
+    cells = cell_list(flow, args)
+    if args.check == "pulse":
+        limit = flow.config["verify"][f"heldout_{args.set}"]
+        if args.arc:
+            cells = [args.arc.split("/")[0]]
+        ok, lines = verify.verify_pulse(flow, cells, limit, args.arc)
+    else:
+        raise ValueError(f"unknown check {args.check}")
+    print("\n".join(lines))
+    return 0 if ok else 1
+
+
+# ENTRY
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dapwis")
+    parser.add_argument("--config", default="flow.toml")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    run = sub.add_parser("run", help="run flow stages on a cell set")
+    run.add_argument("--stages", default="", help="comma-separated stages (default: all)")
+    run.add_argument("--set", default="ci", choices=["ci", "library"])
+    run.add_argument("cells", nargs="*")
+    run.set_defaults(handler=command_run)
+
+    check = sub.add_parser("verify", help="check the written Liberty against fresh ngspice runs")
+    check.add_argument("check", choices=["pulse"])
+    check.add_argument("--set", default="ci", choices=["ci", "library"])
+    check.add_argument("--arc", default="", help="check one arc only, as CELL/INPUT/OUTPUT")
+    check.add_argument("cells", nargs="*")
+    check.set_defaults(handler=command_verify)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.handler(args)
+    except (FileNotFoundError, KitError, RuntimeError, ValueError) as error:
+        print(f"dapwis: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

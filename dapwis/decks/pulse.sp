@@ -1,0 +1,146 @@
+* dapwis pulse bisection {{title}}
+.lib "{{models}}" {{section}}
+.include "{{netlist}}"
+.option scale=1e-6
+.options {{options}}
+.temp {{temp}}
+{{circuit}}
+.control
+set noaskquit
+* POINTS (times in ps, loads in F)
+* A trailing zero keeps a one-point list a vector, which ngspice can index.
+compose ramps values {{ramps}} 0
+compose loads values {{loads}} 0
+compose uppers values {{uppers}} 0
+compose settles values {{settles}} 0
+let npoint = {{count}}
+let trials = 2 + {{doublings}} + {{halvings}}
+let t0 = {{start}}
+let p = 0
+while p lt npoint
+  let ramp = ramps[p]
+  let load = loads[p]
+  let settle = settles[p]
+  alter cload $&load
+
+  * Phase 0 tries the zero-width pulse, 1 the upper end, 2 bisects; 3 ends the point.
+  * Status 0 measured, 1 zero width passes, 2 upper end never passes, 3 output never returns,
+  * 4 transient stopped early.
+  let phase = 0
+  let status = 0
+  let lo = 0
+  let hi = uppers[p]
+  let doubled = 0
+  let halved = 0
+  let k = 0
+  while k lt trials
+    if phase lt 3
+      if phase eq 0
+        let w = 0
+      else
+        if phase eq 1
+          let w = hi
+        else
+          let w = (lo + hi) / 2
+        end
+      end
+
+      * INPUT PULSE
+      if w lt ramp
+        let tpeak = t0 + (ramp + w) / 2
+        let vpeak = {{rest}} + ({{active}} - {{rest}}) * (ramp + w) / (2 * ramp)
+        let t3 = t0 + ramp + w
+        alter @vin[pwl] = [ 0 {{rest}} {$&t0}p {{rest}} {$&tpeak}p $&vpeak {$&t3}p {{rest}} ]
+      else
+        let t1 = t0 + ramp
+        let t2 = t0 + w
+        let t3 = t2 + ramp
+        alter @vin[pwl] = [ 0 {{rest}} {$&t0}p {{rest}} {$&t1}p {{active}} {$&t2}p {{active}} {$&t3}p {{rest}} ]
+      end
+      let tstop = t3 + settle
+      tran {{step}} {$&tstop}p
+
+      * A transient can stop early on a PWL corner (timestep too small); retry it once with another step.
+      let reached = time[length(time) - 1] * 1e12
+      if reached lt tstop * 0.9999
+        tran {{retry_step}} {$&tstop}p
+        let reached = time[length(time) - 1] * 1e12
+      end
+
+      * OUTCOME
+      let extreme = {{extreme}}(v({{out}}))
+      let margin = {{sign}} * (extreme - {{vth_out}})
+      let vend = v({{out}})[length(v({{out}})) - 1]
+      let away = abs(vend - {{out_rest}})
+      let width = 0
+      if margin gt 0
+        if away lt {{return_band}}
+          meas tran tfirst when v({{out}})={{vth_out}} cross=1
+          meas tran tsecond when v({{out}})={{vth_out}} cross=2
+          let width = (tsecond - tfirst) * 1e12
+        end
+      end
+      echo DAPWIS trial $&p $&phase $&w $&margin $&width $&vend
+      set margin_text = "$&margin"
+      set away_text = "$&away"
+      set reached_text = "$&reached"
+      setplot const
+      destroy all
+      let passed = $margin_text gt 0
+      let returned = $away_text lt {{return_band}}
+      let complete = $reached_text gt tstop * 0.9999
+
+      * NEXT BRACKET
+      if complete eq 0
+        let status = 4
+        let phase = 3
+      end
+      if returned eq 0
+        let status = 3
+        let phase = 3
+      end
+      if phase lt 3
+        if phase eq 0
+          if passed
+            let status = 1
+            let hi = 0
+            let phase = 3
+          else
+            let phase = 1
+          end
+        else
+          if phase eq 1
+            if passed
+              let phase = 2
+            else
+              if doubled lt {{doublings}}
+                let lo = hi
+                let hi = 2 * hi
+                let doubled = doubled + 1
+              else
+                let status = 2
+                let phase = 3
+              end
+            end
+          else
+            if passed
+              let hi = w
+            else
+              let lo = w
+            end
+            let halved = halved + 1
+            if halved ge {{halvings}}
+              let phase = 3
+            end
+          end
+        end
+      end
+    end
+    let k = k + 1
+  end
+  echo DAPWIS tmpw $&p $&status $&hi $&lo $&doubled $&halved
+  let p = p + 1
+end
+quit
+.endc
+.end

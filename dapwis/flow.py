@@ -1,0 +1,109 @@
+import hashlib
+import json
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit as kitmodule
+
+CORNER = "tt"
+
+
+def load_config(path="flow.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"configuration {path} not found")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+@dataclass
+class Flow:
+    config: dict
+    kit: kitmodule.Kit
+    header: kitmodule.Header
+    build: Path
+    jobs: int
+
+    @classmethod
+    def open(cls, config_path="flow.toml", build="build", jobs=None):
+        config = load_config(config_path)
+        kit = kitmodule.Kit.from_config(config)
+        header = kitmodule.read_header(kit.liberty_path)
+        header.check_units()
+        for key in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                    "output_threshold_pct_rise", "output_threshold_pct_fall"):
+            if header.numbers[key] != 50.0:
+                raise kitmodule.KitError(f"kit header {key} is {header.numbers[key]}; the pulse decks assume 50")
+        return cls(config, kit, header, Path(build), jobs or os.cpu_count() or 1)
+
+    # PATHS
+
+    def corner_dir(self, cell):
+        return self.build / CORNER / cell
+
+    def netlist_path(self, cell):
+        return self.build / "netlists" / f"{cell}.spice"
+
+    def run_dir(self, stage, cell, job):
+        return self.build / "runs" / stage / cell / job
+
+    def liberty_path(self):
+        return self.build / "lib" / CORNER / f"dapwis__{self.kit.corner}.lib"
+
+    def verify_dir(self):
+        return self.build / "verify"
+
+    # SHARED DECK VALUES
+
+    def deck_values(self, cell_info, title):
+        return {
+            "title": title,
+            "models": str(self.kit.models_path),
+            "section": self.kit.section,
+            "netlist": str(self.netlist_path(cell_info["cell"]).resolve()),
+            "options": "reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear",
+            "temp": f"{self.header.temperature:g}",
+        }
+
+    # GRID
+
+    def slew_axis(self):
+        grid = self.config["grid"]
+        return geometric(grid["slew_min_ns"], self.header.numbers["default_max_transition"], grid["points"])
+
+    def load_axis(self, max_load):
+        grid = self.config["grid"]
+        return geometric(grid["load_min_pf"], max_load, grid["points"])
+
+
+def geometric(low, high, count):
+    return [float(x) for x in np.geomspace(low, high, count)]
+
+
+def read_spec(path="spec/accuracy.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"specification {path} not found")
+    with path.open("rb") as handle:
+        return tomllib.load(handle)
+
+
+def write_json(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
+
+
+def read_json(path, stage):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} missing: run the {stage} stage first")
+    return json.loads(path.read_text())
+
+
+def file_hash(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()

@@ -1,0 +1,242 @@
+import numpy as np
+
+from . import decks
+from .flow import read_json, write_json
+from .simulate import SimulationError, check_errors, records, run_deck, run_jobs
+
+START_PS = 100.0
+MAXLOAD_LOW = 1e-15
+MAXLOAD_HIGH = 2e-12
+MAXLOAD_ITERATIONS = 14
+CAPACITANCE_SLEW_INDEX = 3
+CAPACITANCE_LOAD = 1e-15
+STEP = "2p"
+RETRY_STEP = "1.7p"
+
+
+class NominalError(RuntimeError):
+    pass
+
+
+# DECK JOBS
+
+def deck_job(job):
+    output = run_deck(job["folder"], job["text"])
+    check_errors(output, job["folder"])
+    rows = records(output, job["kind"], job["fields"], job["folder"])
+    if len(rows) != job["expect"]:
+        raise SimulationError(f"{job['folder']}: expected {job['expect']} {job['kind']} results, got {len(rows)}")
+    return rows
+
+
+def settle_ps(ramp_ps, load, max_load):
+    # Long enough for the slowest delay cell at the largest load to finish its edge.
+    return 1500.0 + 2.0 * ramp_ps + 4000.0 * load / max_load
+
+
+def common_values(flow, info, arc, state, title, load=1e-15, rest=0.0):
+    vdd = flow.header.vdd
+    values = flow.deck_values(info, title)
+    values.update({
+        "circuit": decks.circuit(info, arc, state, vdd, rest, load),
+        "in": arc["related_pin"],
+        "out": arc["pin"],
+        "rest": f"{rest:g}",
+        "active": f"{vdd - rest:g}",
+        "vth_in": f"{vdd * flow.header.threshold('input_threshold_pct_rise'):g}",
+        "vth_out": f"{vdd * flow.header.threshold('output_threshold_pct_rise'):g}",
+        "v_lower": f"{vdd * flow.header.threshold('slew_lower_threshold_pct_rise'):g}",
+        "v_upper": f"{vdd * flow.header.threshold('slew_upper_threshold_pct_rise'):g}",
+        "start": f"{START_PS:g}",
+        "step": STEP,
+        "retry_step": RETRY_STEP,
+    })
+    return values
+
+
+# MAXIMUM LOAD
+
+def maxload_job(flow, info, arc, state, index):
+    values = common_values(flow, info, arc, state, f"{info['cell']} {arc['name']} maximum load")
+    slew = flow.config["grid"]["maxload_slew_ns"]
+    values.update({
+        "target": f"{flow.header.numbers['default_max_transition'] * 1e-9:.9g}",
+        "ramp": f"{flow.header.ramp_time(slew) * 1e3:.9g}",
+        "settle": "30000",
+        "load_low": f"{MAXLOAD_LOW:g}",
+        "load_high": f"{MAXLOAD_HIGH:g}",
+        "iterations": MAXLOAD_ITERATIONS,
+        "step": "5p",
+    })
+    return {
+        "folder": str(flow.run_dir("nominal", info["cell"], f"maxload_{arc['name']}_{index}")),
+        "text": decks.render("maxload", values),
+        "kind": "maxload",
+        "fields": ["k", "load", "trans"],
+        "expect": MAXLOAD_ITERATIONS + 2,
+    }
+
+
+def max_load_from(rows, target):
+    by_k = {int(row["k"]): row for row in rows}
+    if by_k[0]["trans"] >= target:
+        raise NominalError(f"output transition {by_k[0]['trans']:.3g} s already exceeds the target at the smallest load")
+    if by_k[1]["trans"] <= target:
+        raise NominalError(f"output transition {by_k[1]['trans']:.3g} s stays below the target at the largest load")
+    below = [row["load"] for row in rows if int(row["k"]) > 1 and row["trans"] <= target]
+    if not below:
+        raise NominalError("maximum load bisection found no load below the target")
+    return max(below)
+
+
+# DELAY AND TRANSITION TABLES
+
+def table_job(flow, info, arc, state, index, points, max_load, chunk):
+    rest = 0.0
+    values = common_values(flow, info, arc, state, f"{info['cell']} {arc['name']} state {index}", rest=rest)
+    ramps = [flow.header.ramp_time(slew) * 1e3 for slew, _ in points]
+    loads = [load * 1e-12 for _, load in points]
+    values.update({
+        "ramps": decks.numbers(ramps),
+        "loads": decks.numbers(loads),
+        "settles": decks.numbers([settle_ps(r, l * 1e12, max_load) for r, l in zip(ramps, loads)]),
+        "count": len(points),
+    })
+    return {
+        "folder": str(flow.run_dir("nominal", info["cell"], f"table_{arc['name']}_{index}_{chunk}")),
+        "text": decks.render("nominal", values),
+        "kind": "nominal",
+        "fields": ["p", "delay1", "trans1", "delay2", "trans2", "vstart", "vsettled", "vfinal"],
+        "expect": len(points),
+    }
+
+
+def edges_to_tables(flow, arc, rows, shape):
+    vdd = flow.header.vdd
+    tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    rising_first = arc["sense"] == "positive_unate"
+    for flat, row in enumerate(rows):
+        index = np.unravel_index(flat, shape)
+        start_low = row["vstart"] < vdd / 2
+        if start_low != rising_first:
+            raise NominalError(f"{arc['name']}: output rests {'low' if start_low else 'high'}, against its sense")
+        band = 0.02 * vdd
+        active = vdd if start_low else 0.0
+        if abs(row["vsettled"] - active) > band or abs(row["vfinal"] - (vdd - active)) > band:
+            raise NominalError(f"{arc['name']} point {index}: output did not settle "
+                               f"({row['vsettled']:.3f} V, {row['vfinal']:.3f} V)")
+        first, second = ("rise", "fall") if start_low else ("fall", "rise")
+        tables[f"cell_{first}"][index] = row["delay1"] * 1e9
+        tables[f"{first}_transition"][index] = row["trans1"] * 1e9 / flow.header.numbers["slew_derate_from_library"]
+        tables[f"cell_{second}"][index] = row["delay2"] * 1e9
+        tables[f"{second}_transition"][index] = row["trans2"] * 1e9 / flow.header.numbers["slew_derate_from_library"]
+    return tables
+
+
+def slowest(tables_by_state):
+    # A group without `when` keeps, point by point, the slowest side state.
+    names = tables_by_state[0].keys()
+    return {name: np.max(np.stack([t[name] for t in tables_by_state]), axis=0) for name in names}
+
+
+# PIN CAPACITANCE
+
+def capacitance_job(flow, info, arc, state, slew):
+    values = common_values(flow, info, arc, state, f"{info['cell']} {arc['related_pin']} capacitance")
+    ramp = flow.header.ramp_time(slew) * 1e3
+    values.update({
+        "ramp": f"{ramp:.9g}",
+        "settle": f"{2000 + 2 * ramp:.9g}",
+        "load": f"{CAPACITANCE_LOAD:g}",
+        "swing": f"{flow.header.vdd:g}",
+    })
+    return {
+        "folder": str(flow.run_dir("nominal", info["cell"], f"capacitance_{arc['related_pin']}")),
+        "text": decks.render("capacitance", values),
+        "kind": "capacitance",
+        "fields": ["rise", "fall"],
+        "expect": 1,
+    }
+
+
+# SWITCHING THRESHOLD
+
+def threshold_job(flow, info, arc, state, index):
+    values = common_values(flow, info, arc, state, f"{info['cell']} {arc['name']} switching threshold")
+    values.update({"vdd": f"{flow.header.vdd:g}", "step": "0.0005"})
+    return {
+        "folder": str(flow.run_dir("nominal", info["cell"], f"threshold_{arc['name']}_{index}")),
+        "text": decks.render("threshold", values),
+        "kind": "threshold",
+        "fields": ["volts"],
+        "expect": 1,
+    }
+
+
+# STAGE
+
+def grid_points(slews, loads):
+    return [(s, l) for s in slews for l in loads]
+
+
+def run(flow, cell):
+    info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+    arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+    target = flow.header.numbers["default_max_transition"] * 1e-9
+
+    jobs = [maxload_job(flow, info, arc, state, i)
+            for arc in arcs for i, state in enumerate(arc["states"])]
+    results = run_jobs(deck_job, jobs, flow.jobs)
+    max_load = min(max_load_from(rows, target) for rows in results) * 1e12
+
+    slews = flow.slew_axis()
+    loads = flow.load_axis(max_load)
+    points = grid_points(slews, loads)
+    shape = (len(slews), len(loads))
+    chunks = max(1, int(flow.config["grid"].get("chunks", 2)))
+    split = np.array_split(np.arange(len(points)), chunks)
+    jobs, owners = [], []
+    for arc in arcs:
+        for i, state in enumerate(arc["states"]):
+            for c, part in enumerate(split):
+                jobs.append(table_job(flow, info, arc, state, i, [points[k] for k in part], max_load, c))
+                owners.append((arc["name"], i))
+    results = run_jobs(deck_job, jobs, flow.jobs)
+    rows_by_owner = {}
+    for owner, rows in zip(owners, results):
+        rows_by_owner.setdefault(owner, []).extend(rows)
+
+    timing = {}
+    for arc in arcs:
+        per_state = [edges_to_tables(flow, arc, rows_by_owner[(arc["name"], i)], shape)
+                     for i in range(len(arc["states"]))]
+        tables = slowest(per_state)
+        timing[arc["name"]] = {name: table.tolist() for name, table in tables.items()}
+
+    capacitance = {}
+    pin_jobs, pin_names = [], []
+    for arc in arcs:
+        if arc["related_pin"] in pin_names:
+            continue
+        pin_names.append(arc["related_pin"])
+        pin_jobs.append(capacitance_job(flow, info, arc, arc["states"][0], slews[CAPACITANCE_SLEW_INDEX]))
+    for pin, rows in zip(pin_names, run_jobs(deck_job, pin_jobs, flow.jobs)):
+        rise, fall = rows[0]["rise"] * 1e12, rows[0]["fall"] * 1e12
+        capacitance[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+
+    jobs = [threshold_job(flow, info, arc, state, i) for arc in arcs for i, state in enumerate(arc["states"])]
+    results = iter(run_jobs(deck_job, jobs, flow.jobs))
+    threshold = {}
+    for arc in arcs:
+        levels = [next(results)[0]["volts"] for _ in arc["states"]]
+        threshold[arc["name"]] = float(np.mean(levels))
+
+    write_json(flow.corner_dir(cell) / "nominal.json", {
+        "cell": cell,
+        "max_capacitance": max_load,
+        "index_1": slews,
+        "index_2": loads,
+        "timing": timing,
+        "pins": capacitance,
+        "threshold": threshold,
+    })

@@ -1,0 +1,155 @@
+import numpy as np
+
+from . import decks
+from .flow import read_json, write_json
+from .nominal import RETRY_STEP, START_PS, STEP
+from .simulate import SimulationError, check_errors, records, run_deck, run_jobs
+
+POLARITIES = ("high", "low")
+STATUS = {0: "measured", 1: "zero-width pulse passes", 2: "upper end never passes", 3: "output never returns",
+          4: "transient stopped early"}
+TRIAL_FIELDS = ["p", "phase", "width", "margin", "width_out", "vend"]
+RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved"]
+
+
+class PulseError(RuntimeError):
+    pass
+
+
+# TRAINING DESIGN
+
+def training_design(rows, columns):
+    # Each slew gets one light-load point (columns 0 to 3) and one heavy-load point (columns
+    # 4 to 7), two staircases that use every column twice and hold the four corners.
+    if rows != 8 or columns != 8:
+        raise ValueError(f"training design is laid out for an 8 by 8 grid, not {rows} by {columns}")
+    light = [0, 1, 2, 3, 1, 2, 3, 0]
+    heavy = [7, 4, 5, 6, 4, 5, 6, 7]
+    return sorted([(i, light[i]) for i in range(rows)] + [(i, heavy[i]) for i in range(rows)])
+
+
+# LEVELS
+
+def levels(flow, arc, polarity):
+    vdd = flow.header.vdd
+    input_rest = 0.0 if polarity == "high" else vdd
+    inverting = arc["sense"] == "negative_unate"
+    output_rest = (vdd - input_rest) if inverting else input_rest
+    output_pulse = "high" if output_rest == 0.0 else "low"
+    return input_rest, output_rest, output_pulse
+
+
+# BISECTION DECK
+
+def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse"):
+    vdd = flow.header.vdd
+    input_rest, output_rest, output_pulse = levels(flow, arc, polarity)
+    pulse = flow.config["pulse"]
+    values = flow.deck_values(info, f"{info['cell']} {arc['name']} {polarity} pulse")
+    values.update({
+        "circuit": decks.circuit(info, arc, state, vdd, input_rest),
+        "out": arc["pin"],
+        "rest": f"{input_rest:g}",
+        "active": f"{vdd - input_rest:g}",
+        "vth_out": f"{vdd * flow.header.threshold('output_threshold_pct_rise'):g}",
+        "out_rest": f"{output_rest:g}",
+        "return_band": f"{0.1 * vdd:g}",
+        "extreme": "maximum" if output_pulse == "high" else "minimum",
+        "sign": "1" if output_pulse == "high" else "-1",
+        "start": f"{START_PS:g}",
+        "step": STEP,
+        "retry_step": RETRY_STEP,
+        "doublings": pulse["doublings"],
+        "halvings": pulse["halvings"],
+        "ramps": decks.numbers([flow.header.ramp_time(p["slew"]) * 1e3 for p in points]),
+        "loads": decks.numbers([p["load"] * 1e-12 for p in points]),
+        "uppers": decks.numbers([p["upper"] for p in points]),
+        "settles": decks.numbers([p["settle"] for p in points]),
+        "count": len(points),
+    })
+    return {
+        "folder": str(flow.run_dir(stage, info["cell"], name)),
+        "text": decks.render("pulse", values),
+        "count": len(points),
+    }
+
+
+def bisection_run(job):
+    output = run_deck(job["folder"], job["text"])
+    check_errors(output, job["folder"])
+    trials = records(output, "trial", TRIAL_FIELDS, job["folder"])
+    results = records(output, "tmpw", RESULT_FIELDS, job["folder"])
+    if len(results) != job["count"]:
+        raise SimulationError(f"{job['folder']}: expected {job['count']} tmpw results, got {len(results)}")
+    return {"trials": trials, "results": results}
+
+
+def interpret(result, trials, point, where):
+    # Turn one point's deck result into tmpw in ps, or stop with the values that failed.
+    status = int(result["status"])
+    if status == 1:
+        return 0.0
+    if status == 0:
+        if int(result["halved"]) < 1:
+            raise PulseError(f"{where}: bisection made no halving")
+        return result["upper"]
+    mine = [t for t in trials if int(t["p"]) == int(result["p"])]
+    detail = "; ".join(f"w={t['width']:.1f} ps margin={t['margin']:.3f} V end={t['vend']:.3f} V" for t in mine)
+    raise PulseError(f"{where}: {STATUS.get(status, 'unknown status')} at slew {point['slew']:.4g} ns, "
+                     f"load {point['load']:.4g} pF, upper {point['upper']:.1f} ps ({detail})")
+
+
+# POINT SETTINGS FROM NLDM
+
+def point_settings(flow, slew, load, delay_ns, transition_ns):
+    ramp = flow.header.ramp_time(slew) * 1e3
+    delay, transition = delay_ns * 1e3, transition_ns * 1e3
+    return {
+        "slew": slew,
+        "load": load,
+        "upper": 2.0 * delay + ramp,
+        "settle": 500.0 + 2.0 * (delay + transition),
+    }
+
+
+def measure(flow, info, arc, polarity, points, stage, tag):
+    # tmpw in ps at each point, the slowest side state kept.
+    chunk = max(1, int(flow.config["verify"].get("points_per_deck", 8)))
+    jobs, owners = [], []
+    for s, state in enumerate(arc["states"]):
+        for start in range(0, len(points), chunk):
+            part = points[start: start + chunk]
+            name = f"{tag}_{arc['name']}_{polarity}_{s}_{start // chunk}"
+            jobs.append(bisection_job(flow, info, arc, state, polarity, part, name, stage))
+            owners.append((s, start))
+    outputs = run_jobs(bisection_run, jobs, flow.jobs)
+    values = np.zeros((len(arc["states"]), len(points)))
+    for (s, start), job, output in zip(owners, jobs, outputs):
+        for result in output["results"]:
+            k = int(result["p"])
+            point = points[start + k]
+            values[s, start + k] = interpret(result, output["trials"], point, job["folder"])
+    return values.max(axis=0).tolist()
+
+
+# STAGE
+
+def run(flow, cell):
+    info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+    arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+    nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+    slews, loads = nominal["index_1"], nominal["index_2"]
+    design = training_design(len(slews), len(loads))
+    train = {}
+    for arc in arcs:
+        timing = {k: np.array(v) for k, v in nominal["timing"][arc["name"]].items()}
+        delay = np.maximum(timing["cell_rise"], timing["cell_fall"])
+        transition = np.maximum(timing["rise_transition"], timing["fall_transition"])
+        points = [point_settings(flow, slews[i], loads[j], delay[i, j], transition[i, j]) for i, j in design]
+        train[arc["name"]] = {}
+        for polarity in POLARITIES:
+            tmpw = measure(flow, info, arc, polarity, points, "pulse", "train")
+            train[arc["name"]][polarity] = [
+                {"i": i, "j": j, "tmpw": value / 1e3} for (i, j), value in zip(design, tmpw)]
+    write_json(flow.corner_dir(cell) / "pulse_train.json", {
+        "cell": cell, "index_1": slews, "index_2": loads, "design": design, "tmpw": train})

@@ -1,0 +1,75 @@
+import os
+import re
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+NGspiceSimulator.set_compatibility_mode(None)
+
+RESULT = re.compile(r"^DAPWIS\s+(.*)$")
+NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# SINGLE DECK
+
+def run_deck(folder, text):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = (folder / "deck.sp").resolve()
+    deck.write_text(text)
+    os.environ["OMP_NUM_THREADS"] = "1"
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice not found on PATH")
+    code = NGspiceSimulator.run(deck, cwd=folder, exe_log=True)
+    log = deck.with_suffix(".log")
+    output = log.read_text(errors="replace") if log.exists() else ""
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code} in {folder}\n{tail(output)}")
+    return output
+
+
+def tail(text, lines=20):
+    return "\n".join(text.splitlines()[-lines:])
+
+
+def records(output, kind, fields, folder=""):
+    # Each DAPWIS line of this kind must carry exactly its numeric fields.
+    rows = []
+    for line in output.splitlines():
+        match = RESULT.match(line.strip())
+        if not match:
+            continue
+        words = match.group(1).split()
+        if not words or words[0] != kind:
+            continue
+        values = words[1:]
+        if len(values) != len(fields) or not all(NUMBER.match(v) for v in values):
+            raise SimulationError(f"garbled ngspice result in {folder}: {line.strip()!r}")
+        rows.append(dict(zip(fields, (float(v) for v in values))))
+    return rows
+
+
+def check_errors(output, folder=""):
+    for line in output.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith("error") or "fatal" in lowered:
+            raise SimulationError(f"ngspice error in {folder}: {line.strip()}")
+
+
+# MANY DECKS
+
+def run_jobs(function, jobs, workers):
+    if not jobs:
+        return []
+    if workers <= 1 or len(jobs) == 1:
+        return [function(job) for job in jobs]
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        return list(pool.map(function, jobs))

@@ -1,0 +1,146 @@
+Design review findings
+======================
+
+This is our own table of the findings that the design review raised against
+the plan, before any design work began. The findings and their failing cases
+are those of *Design review of the Dapwis plan*, and the plan they were raised
+against is *Dapwis architecture*, which now carries the fixes. For each
+finding the table gives its severity, the case that failed with the numbers
+the review measured, the fix we adopted, and what covers the finding in the
+project today. Where nothing covers a finding yet, the last column says so and
+names the issue that will build it. Issue numbers refer to the project's issue
+list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1, CI overran 60 minutes on two cores
+     - High
+     - With all 18 arcs built in CI, Monte Carlo alone needed about 5.9 CPU
+       minutes per arc, or 106 in all, the 200-sample checks another 45 to 56
+       and the rest 23. That came to about 92 minutes on two cores before
+       signoff, faults and chains had run.
+     - CI builds a fixed sample of dlygate4sd3_1, dlymetal6s4s_1, xor2_1 and
+       the three support cells (10 arcs) and runs the 200-sample acceptance on
+       two arcs. Both pulse polarities share one Monte Carlo transient, and
+       ``make library`` builds every cell.
+     - Not yet. The CI sample is two cells so far, dlygate4sd3_1 and
+       dlymetal6s4s_1, and it has no Monte Carlo yet. The CI wall time is
+       printed by ``.ci/run``, and the Monte Carlo budget belongs to issue 4.
+   * - DR-2, the sigma gate would pass or fail on the draw
+     - High
+     - The relative standard error of a sample sigma is 7.1% at 100 samples
+       and 5.0% at 200, so a perfect model fitted to 100 samples and compared
+       with 200 still missed the 10% bound in 4.65% of comparisons. With 30 or
+       more comparisons, most seeds would fail.
+     - For the checked arcs the corner sets run on the same 200 devices as the
+       unseen points, and the model is fitted and compared on those devices.
+       The library tables use copies 1 to 100 of the same runs, and their
+       difference from the 200-sample reference is printed with its bootstrap
+       spread as a figure, not a gate.
+     - Not built yet (issue 4, LVF).
+   * - DR-3, the pulse surrogate missed the tmpw bend
+     - High
+     - For dlygate4sd3_1 A to X with a high pulse at 10 ps, tmpw is 239, 242,
+       244, 248, 257, 310, 552 and 1159 ps over the eight loads from 0.5 to
+       150 fF. A 4 by 4 training sub-grid at indices 0, 2, 5 and 7 left the
+       bend between 2.6 and 29 fF unsampled and missed by 7.5% at 5.8 fF, 12%
+       at 13 fF and 33% at 66 fF.
+     - The surrogate trains on 16 points with every slew and load index
+       exactly twice, the four corners among them. It uses the nominal delay
+       and transition as covariates with load on a linear axis, and
+       tmpw² = a² + (b · transition)² is the first form tried.
+     - ``dapwis verify pulse``, which reports the worst error at the held-out
+       grid points and at fixed off-grid points. The unit test
+       ``tests/test_pulse_design.py`` checks that the training design holds at
+       most a quarter of the grid, with every slew and load index exactly
+       twice and the four corners.
+   * - DR-4, the output width table on an absolute width axis missed 39%
+     - High
+     - On an absolute width axis from 5 ps to 3.4 ns, training widths of 528
+       and 3400 ps predicted an output of 2210 ps at 1339 ps, where ngspice
+       gives 1585 ps. Near the knee, interpolation from the trained widths
+       missed by 10% to 14%.
+     - The table is fitted as compression, the output width less the input
+       width, against the width above tmpw on a log axis.
+     - Not built yet (issue 3, output pulse width tables).
+   * - DR-5, fault copies repeated the verify simulations
+     - High
+     - The fault "variance in place of sigma" rebuilds only the Liberty, but
+       ``dapwis verify lvf`` then ran the 200-sample decks again in the copy
+       (45 to 56 CPU minutes), and the polarity swap fault repeated
+       ``dapwis verify pulse`` in the same way. CI reached about 125 minutes
+       on two cores, past the 120-minute kill.
+     - Verify keeps its ngspice results in ``build/verify/``, keyed by the
+       netlist content, the deck template hash, the seed and the point, and
+       reuses them when all four match.
+     - ``dapwis verify pulse`` keeps its ngspice results in ``build/verify/``
+       keyed by the netlist text, the deck template hash, the seed and the
+       point, and reuses them. The signoff faults that patch the Liberty
+       writer rebuild only the Liberty, and the polarity swap fault reruns
+       ``dapwis verify pulse`` from these results.
+   * - DR-6, a bilinear sigma ratio overstated mid-load sigma by up to 22%
+     - High
+     - For dlygate4sd3_1 A to X at 10 ps (100 copies, seed 42), sigma over
+       mean of the rising delay is 2.06%, 1.87%, 1.73% and 2.05% at 0.5, 5.8,
+       13 and 155 fF, because the inner stages and the output stage mismatch
+       independently. A ratio bilinear between the corners predicted 19% too
+       much for the rise and 22% too much for the fall at 13 fF.
+     - Delay sigma is modelled as sigma² = a² + (b · (d − d0))², with d the
+       nominal delay and d0 its value at the smallest load. On the same data
+       this comes within 2% and 6%.
+     - Not built yet (issue 4).
+   * - DR-7, the chain pair was not unequal, so a reversed comparator could
+       not fail
+     - High
+     - On the plain netlists dlygate4sd3_1 has delays of 390 and 396 ps and a
+       high-pulse tmpw of 239 ps, against 394 and 375 ps and 265 ps for
+       clkdlybuf4s50_2, so the rule broke in both orders with or without the
+       reversed comparator. The threshold bisection never called the rule
+       either, so a reversed comparator changed no gated result.
+     - The pair is dlygate4sd3_1 and dlymetal6s4s_1, and the rule is
+       evaluated per pulse polarity with tD the larger edge delay. The
+       expected verdict for each order and polarity is kept in
+       ``tests/cases/`` with its deciding values, and ``dapwis verify chain``
+       fails on a different verdict.
+     - Not built yet (issue 5, chain check).
+   * - DR-8, slow-slew tmpw could not be bracketed under mismatch
+     - High
+     - For dlygate4sd3_1 with a high pulse at 1.5 ns and 0.5 fF, tmpw over 40
+       copies ran from under 1 ps to 480 ps (sigma 120 ps), and 3 of the 40
+       passed even a 1 ps pulse. A sigma model linear in log slew predicted
+       80 ps at 122 ps slew, where the copies gave 10.3 ps.
+     - Each bracket starts at the zero-width pulse, a triangle peaking at 50%,
+       and a copy or point that passes it has tmpw 0, which is recorded and
+       counted. The tmpw variance is modelled as a(load) + b(load) · slew², and
+       the acceptance includes a middle slew.
+     - The pulse deck starts each bisection at the zero-width pulse and
+       records tmpw 0 where that pulse passes, and the unit test
+       ``tests/test_pulse_design.py`` checks that status. The Monte Carlo part
+       waits for issue 4.
+   * - DR-9, a cell left out for a miss broke unrelated gates and faults
+     - High
+     - If dlygate4sd3_1 missed its tmpw sigma bound and were left out, the
+       chain check, the doubled-length fault and the swap fault would lose
+       their targets and fail CI. A support cell left out in the same way
+       would stop the Yosys mapping.
+     - A miss confined to one arc leaves out that timing group and keeps the
+       cell. The chain check and each fault name their targets in the
+       configuration, and the commit that lists a miss moves a lost target to
+       an arc still in the library.
+     - Partly. The Liberty writer takes a list of left-out cells and arcs from
+       the flow configuration and keeps the cell when only an arc is left
+       out, and the fault targets are named in the signoff configuration. The
+       chain check is not built, so it has no target yet, and the unit test of
+       the writer is still to be written.
+
+Cases from the second review
+----------------------------
+
+We enter the cases of the second review here as they are taken up.

@@ -1,0 +1,2 @@
+.lib tt
+.endl tt

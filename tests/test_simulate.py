@@ -1,0 +1,33 @@
+import pytest
+
+from dapwis.simulate import SimulationError, records
+
+FIELDS = ["p", "status", "upper"]
+
+
+def test_records_parse():
+    output = "\n".join([
+        "Circuit: pulse",
+        "DAPWIS tmpw 0 1 2.5E-10",
+        "  DAPWIS tmpw 1 0 -3.75e+01",
+        "DAPWIS trial 0 1 2 3 4 5",
+        "Note: done",
+    ])
+    assert records(output, "tmpw", FIELDS, "run") == [
+        {"p": 0.0, "status": 1.0, "upper": 2.5e-10},
+        {"p": 1.0, "status": 0.0, "upper": -37.5},
+    ]
+
+
+def test_other_kinds_ignored():
+    assert records("DAPWIS trial 0 1 $&hi\nDAPWIS other\n", "tmpw", FIELDS) == []
+
+
+@pytest.mark.parametrize("line", [
+    "DAPWIS tmpw 0 1",
+    "DAPWIS tmpw 0 1 2.5E-10 7",
+    "DAPWIS tmpw 0 1 $&hi",
+])
+def test_garbled_record(line):
+    with pytest.raises(SimulationError, match="run"):
+        records(f"DAPWIS tmpw 0 1 2\n{line}\n", "tmpw", FIELDS, "run")

@@ -1,0 +1,95 @@
+import numpy as np
+import pytest
+
+from dapwis.pulse import training_design
+from dapwis.verify import VerifyError, axis_value, histogram, interpolate, verify_points, within
+
+SLEWS = [0.01, 0.1, 1.0]
+LOADS = [0.001, 0.01, 0.05]
+
+
+def table():
+    # values[i, j] = 1 + 10 i + 100 j + 7 i j, so no two corners agree
+    return np.array([[1.0, 101.0, 201.0],
+                     [11.0, 118.0, 225.0],
+                     [21.0, 135.0, 249.0]])
+
+
+# INTERPOLATION
+
+def test_first_interval():
+    # u = (0.04 - 0.01) / 0.09 = 1/3, v = (0.00325 - 0.001) / 0.009 = 1/4
+    expected = (2 / 3) * (3 / 4) * 1 + (1 / 3) * (3 / 4) * 11 + (2 / 3) * (1 / 4) * 101 + (1 / 3) * (1 / 4) * 118
+    assert expected == pytest.approx(29.916667, rel=1e-6)
+    assert interpolate(SLEWS, LOADS, table(), 0.04, 0.00325) == pytest.approx(expected)
+
+
+def test_last_interval():
+    # u = (0.7 - 0.1) / 0.9 = 2/3, v = (0.04 - 0.01) / 0.04 = 3/4
+    expected = (1 / 3) * (1 / 4) * 118 + (2 / 3) * (1 / 4) * 135 + (1 / 3) * (3 / 4) * 225 + (2 / 3) * (3 / 4) * 249
+    assert expected == pytest.approx(213.083333, rel=1e-6)
+    assert interpolate(SLEWS, LOADS, table(), 0.7, 0.04) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("i, j", [(0, 0), (1, 1), (2, 0), (0, 2), (2, 2), (1, 2)])
+def test_grid_point(i, j):
+    assert interpolate(SLEWS, LOADS, table(), SLEWS[i], LOADS[j]) == pytest.approx(table()[i, j])
+
+
+@pytest.mark.parametrize("x, y", [(0.005, 0.01), (1.5, 0.01), (0.1, 0.0005), (0.1, 0.06)])
+def test_outside_table(x, y):
+    with pytest.raises(VerifyError):
+        interpolate(SLEWS, LOADS, table(), x, y)
+
+
+# AXIS POSITIONS
+
+def test_axis_value():
+    assert axis_value(SLEWS, 1) == 0.1
+    assert axis_value(SLEWS, 2.0) == 1.0
+    assert axis_value(SLEWS, 0.5) == pytest.approx(0.01 * 10 ** 0.5)
+    assert axis_value(LOADS, 1.5) == pytest.approx(0.01 * 5 ** 0.5)
+
+
+# ERROR BOUND
+
+@pytest.mark.parametrize("table_ps, measured_ps, passes", [
+    (210.0, 200.0, True),
+    (210.1, 200.0, False),
+    (190.0, 200.0, True),
+    (189.9, 200.0, False),
+    (22.0, 20.0, True),
+    (22.01, 20.0, False),
+    (18.0, 20.0, True),
+    (17.99, 20.0, False),
+])
+def test_within(table_ps, measured_ps, passes):
+    assert within(table_ps, measured_ps, 5, 2) is passes
+
+
+def test_histogram():
+    lines = histogram([(0.5, False), (4.9, False), (2.0, False), (7.0, False), (6.0, True)], 5, 2)
+    counts = [int(line.split("#")[0].split()[-1]) for line in lines]
+    assert counts == [1, 0, 1, 0, 1, 1, 1]
+    assert "within 2 ps" in lines[-2]
+    assert "beyond the bound" in lines[-1]
+
+
+# CHECK POINTS
+
+def test_all_points():
+    points = verify_points(8, 8, 0)
+    grid = [(i, j) for kind, i, j in points if kind == "grid"]
+    assert len(grid) == 48
+    assert len(set(grid)) == 48
+    assert not set(grid) & set(training_design(8, 8))
+    assert len([point for point in points if point[0] == "off"]) == 6
+
+
+def test_limited_points():
+    points = verify_points(8, 8, 16)
+    grid = [(i, j) for kind, i, j in points if kind == "grid"]
+    assert len(grid) == 16
+    assert len(set(grid)) == 16
+    assert set(grid) <= {(i, j) for kind, i, j in verify_points(8, 8, 0) if kind == "grid"}
+    assert len([point for point in points if point[0] == "off"]) == 6
