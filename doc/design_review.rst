@@ -60,7 +60,11 @@ list.
        grid points and at fixed off-grid points. The unit test
        ``tests/test_pulse_design.py`` checks that the training design holds at
        most a quarter of the grid, with every slew and load index exactly
-       twice and the four corners.
+       twice and the four corners. On the design cell dlygate4sd2_1 the
+       quadrature form missed its bound by up to nine times at points it did
+       not train on, so the surrogate now joins a light-load and a
+       heavy-load term with a softplus. Three of the four tmpw tables of the
+       first two cells still miss and are left out (``doc/results.md``).
    * - DR-4, the output width table on an absolute width axis missed 39%
      - High
      - On an absolute width axis from 5 ps to 3.4 ns, training widths of 528
@@ -121,9 +125,10 @@ list.
        counted. The tmpw variance is modelled as a(load) + b(load) · slew², and
        the acceptance includes a middle slew.
      - The pulse deck starts each bisection at the zero-width pulse and
-       records tmpw 0 where that pulse passes, and the unit test
-       ``tests/test_pulse_design.py`` checks that status. The Monte Carlo part
-       waits for issue 4.
+       records tmpw 0 where that pulse passes. ``tests/test_bisection_stub.py``
+       runs the deck on a stub cell whose zero-width pulse passes and gets
+       tmpw 0, and ``tests/test_pulse_design.py`` checks how that status is
+       read. The Monte Carlo part waits for issue 4.
    * - DR-9, a cell left out for a miss broke unrelated gates and faults
      - High
      - If dlygate4sd3_1 missed its tmpw sigma bound and were left out, the
@@ -134,13 +139,39 @@ list.
        cell. The chain check and each fault name their targets in the
        configuration, and the commit that lists a miss moves a lost target to
        an arc still in the library.
-     - Partly. The Liberty writer takes a list of left-out cells and arcs from
-       the flow configuration and keeps the cell when only an arc is left
-       out, and the fault targets are named in the signoff configuration. The
-       chain check is not built, so it has no target yet, and the unit test of
-       the writer is still to be written.
+     - Partly. The Liberty writer takes lists of left-out cells, arcs and
+       tmpw tables from the flow configuration and keeps the cell when only an
+       arc is left out, which ``tests/test_liberty_writer.py`` checks. The
+       fault targets are named in the signoff configuration. The chain check
+       is not built, so it has no target yet.
 
 Cases from the second review
 ----------------------------
 
-We enter the cases of the second review here as they are taken up.
+The second review read the plan and the specification without simulating.
+Both of its cases held for the plan. Neither part is built yet, so each case
+stands in ``signoff/pending`` with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Case
+     - What held for the plan
+     - Rule for the part
+   * - 1, the sigma gate never tests the shipped LVF tables
+     - The acceptance fits the sigma model to 200 devices and compares that
+       fit, while the library carries a different fit from copies 1 to 100.
+       A fault in the written sigma tables, such as variance written for
+       sigma, would pass the gate.
+     - ``dapwis verify lvf`` also reads the sigma tables back from the
+       written Liberty and holds them to 10% or 0.5 ps against copies 1 to
+       100 of the unseen-point runs.
+   * - 2, the width axis of the output width tables is not the pulse width
+     - The plan names the width axis ``input_noise_width``, which Liberty
+       reads as the input pulse width, but fills it with the width above
+       tmpw. A user who looks up a 250 ps pulse on dlygate4sd3_1 near a tmpw
+       of 245 ps reads the output of a pulse of about 495 ps.
+     - Each output width group carries a ``define()`` attribute that states
+       the axis is the input width minus tmpw, and the library header and the
+       README give the lookup.

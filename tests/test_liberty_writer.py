@@ -1,0 +1,84 @@
+import dataclasses
+import json
+
+import numpy as np
+import pytest
+
+from dapwis.flow import Flow
+from dapwis.liberty import build_library
+from dapwis.verify import library_arcs
+
+
+# SMALL CELL
+
+def write_cell(build, cell):
+    netlists = build / "netlists"
+    corner = build / "tt" / cell
+    netlists.mkdir(parents=True, exist_ok=True)
+    corner.mkdir(parents=True, exist_ok=True)
+    (netlists / f"{cell}.json").write_text(json.dumps({
+        "cell": cell, "name": f"sky130_fd_sc_hd__{cell}", "area": 3.75, "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
+        "pins": [{"name": "A", "direction": "input", "function": ""},
+                 {"name": "X", "direction": "output", "function": "(A)"}],
+        "pg_pins": [{"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"},
+                    {"name": "VPWR", "pg_type": "primary_power", "voltage_name": "VPWR"}]}))
+    (corner / "arcs.json").write_text(json.dumps({"cell": cell, "arcs": [
+        {"cell": cell, "related_pin": "A", "pin": "X", "sense": "positive_unate", "states": [{}], "when": "",
+         "name": "A_X_pos"}]}))
+    table = [[0.1, 0.2], [0.3, 0.4]]
+    (corner / "nominal.json").write_text(json.dumps({
+        "cell": cell, "max_capacitance": 0.05, "index_1": [0.01, 1.5], "index_2": [0.0005, 0.05],
+        "timing": {"A_X_pos": {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}},
+        "pins": {"A": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}},
+        "threshold": {"A_X_pos": 0.8}}))
+    (corner / "pulse_tables.json").write_text(json.dumps({
+        "cell": cell, "tmpw": {"A_X_pos": {"high": [[0.2, 0.3], [0.1, 0.4]], "low": [[0.25, 0.35], [0.3, 0.5]]}}}))
+
+
+@pytest.fixture
+def flow(tmp_path):
+    opened = Flow.open()
+    for cell in ("buf_1", "dlygate4sd3_1"):
+        write_cell(tmp_path, cell)
+    return dataclasses.replace(opened, build=tmp_path)
+
+
+def groups(library, cell):
+    return {arc.sense: sorted(tables) for arc, tables in library_arcs(library, f"sky130_fd_sc_hd__{cell}", cell)}
+
+
+# LEFT-OUT PARTS
+
+def test_all_parts_written(flow):
+    library = build_library(flow, ["buf_1", "dlygate4sd3_1"])
+    assert groups(library, "buf_1")["positive_unate"] == [
+        "cell_fall", "cell_rise", "fall_transition", "rise_transition", "tmpw_high", "tmpw_low"]
+
+
+def test_left_out_table_keeps_arc(flow):
+    library = build_library(flow, ["buf_1"], {"pulse_tables": ["buf_1/A/X/positive_unate/tmpw_low"]})
+    assert "tmpw_low" not in groups(library, "buf_1")["positive_unate"]
+    assert "tmpw_high" in groups(library, "buf_1")["positive_unate"]
+
+
+def test_left_out_arc_keeps_cell(flow):
+    library = build_library(flow, ["buf_1", "dlygate4sd3_1"], {"arcs": ["buf_1/A/X/positive_unate"]})
+    cells = [str(g.args[0]).strip('"') for g in library.get_groups("cell")]
+    assert cells == ["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dlygate4sd3_1"]
+    assert groups(library, "buf_1") == {}
+    assert "tmpw_high" in groups(library, "dlygate4sd3_1")["positive_unate"]
+
+
+def test_left_out_cell(flow):
+    library = build_library(flow, ["buf_1", "dlygate4sd3_1"], {"cells": ["buf_1"]})
+    cells = [str(g.args[0]).strip('"') for g in library.get_groups("cell")]
+    assert cells == ["sky130_fd_sc_hd__dlygate4sd3_1"]
+
+
+def test_values_in_nanoseconds(flow):
+    library = build_library(flow, ["buf_1"])
+    tables = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0][1]
+    index_1, index_2, values = tables["tmpw_high"]
+    assert np.allclose(index_1, [0.01, 1.5])
+    assert np.allclose(values, [[0.2, 0.3], [0.1, 0.4]])
+    assert np.allclose(tables["tmpw_low"][2], [[0.25, 0.35], [0.3, 0.5]])

@@ -44,3 +44,7 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 ## Surrogate
 
 The surrogate is trained on 16 of the 64 grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. Its inputs at every grid point are what the nominal stage measured there: the ramp time, the delay that the load adds to the leading output edge and the shift of the pulse's time above the cell's DC switching threshold. The model is chosen among a few candidates by leave-one-out error on the training points alone. The tables hold the measured values at the training points and the predictions elsewhere.
+
+## Results
+
+`doc/results.md` gives the figures of the last CI build with the commands that made them, and `doc/design_review.rst` lists the findings of the design reviews with what covers each. `signoff/pending` lists what is not met or not built yet, each with its reason.

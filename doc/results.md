@@ -1,0 +1,36 @@
+# Results on the first two cells
+
+These figures come from the CI build of `dlygate4sd3_1` and `dlymetal6s4s_1` (`make ci-build`, which is `python -m dapwis run --set ci`), followed by `python -m dapwis verify pulse` and `signoff run signoff/dapwis.toml`. Both cells are characterised at tt, 25 C and 1.8 V on the plain kit netlists. The numbers change when the flow changes, so each section names the command that made them.
+
+## Delay and transition tables
+
+`signoff run signoff/dapwis.toml` simulated the delay and slew tables again and passed all 18 of its arcs items on the two cells within 5% or 2 ps. The median error of our tables against the kit's shipped tt tables was 19.3%, against the 25% bound for plain netlists. Its logic and liberty checks passed for both cells, and OpenSTA and Yosys read the library without a warning.
+
+## tmpw tables
+
+`dapwis verify pulse` compares each tmpw table with direct ngspice bisection at the 48 grid points that the surrogate did not train on and at six fixed off-grid points, 54 points a table. The bound is 5% or 2 ps, whichever is larger.
+
+| cell | table | points beyond the bound | worst point | in the library |
+|---|---|---|---|---|
+| dlygate4sd3_1 | tmpw_high | 0 of 54 | 178.1 against 170.8 ps at 1.5 ns, 28 fF (0.86 of the bound) | yes |
+| dlygate4sd3_1 | tmpw_low | 1 of 54 | 250.3 against 236.8 ps at 29 ps, 42 fF (off-grid, 1.14 of the bound) | no |
+| dlymetal6s4s_1 | tmpw_high | 7 of 54 | 11.4 against 0.0 ps at 1.5 ns, 12.6 fF | no |
+| dlymetal6s4s_1 | tmpw_low | 3 of 54 | 679.9 against 739.5 ps at 0.73 ns, 141 fF (1.61 of the bound) | no |
+
+The three tables that miss are left out of the written library and stand in `signoff/pending` with these errors. The other tables of the two cells are in the library. The median error of the table that passed was 0.73% over its 54 points.
+
+The misses fall in two places. In `dlymetal6s4s_1` the high-pulse tmpw collapses to zero at the slowest slew, because the cell switches below 50% and a slow triangle stays above its threshold long enough to pass. The surrogate places the onset of that collapse up to 11 ps off, which is beyond 2 ps. The low-pulse misses lie at the heaviest load and slow slews, where the surrogate extrapolates past the training points of those rows. The one miss of `dlygate4sd3_1` is an off-grid point, where the tmpw table is curved between two load points and bilinear interpolation overshoots. Its neighbouring grid values are within the bound.
+
+## How the surrogate form was chosen
+
+The form of the surrogate was worked out on two kit cells that are not in the library, `dlygate4sd2_1` and `dlymetal6s2s_1`, whose full 8 by 8 tmpw grids were simulated for that purpose. The library cells' held-out points were not used to fit or choose it. After the first verify run on the library cells, one revision of the form (a heavy-load slope linear in the ramp) was tried. It was judged on the two design cells, where it helped one table, and it was then run on the library cells, where it made 16 misses instead of 11. It was dropped, and the tables above come from the first form.
+
+## Faults
+
+`signoff run signoff/dapwis.toml` caught all three planted faults of this stage.
+
+| fault | caught by |
+|---|---|
+| high and low tmpw tables swapped in the writer | `dapwis verify pulse --arc dlygate4sd3_1/A/X`: 52 of 54 points beyond the bound |
+| times written in ps as ns | signoff arcs on dlygate4sd3_1 A to X, fall delay |
+| one transistor length doubled in dlygate4sd3_1 | signoff arcs on dlygate4sd3_1 A to X, fall delay, +7.6% at 142 fF |
