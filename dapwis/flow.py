@@ -12,12 +12,16 @@ from . import kit as kitmodule
 CORNER = "tt"
 
 
-def load_config(path="flow.toml"):
+def read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise FileNotFoundError(f"configuration {path} not found")
+        raise FileNotFoundError(f"{what} {path} not found")
     with path.open("rb") as handle:
         return tomllib.load(handle)
+
+
+def load_config(path="flow.toml"):
+    return read_toml(path, "configuration")
 
 
 @dataclass
@@ -85,11 +89,7 @@ def geometric(low, high, count):
 
 
 def read_spec(path="spec/accuracy.toml"):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"specification {path} not found")
-    with path.open("rb") as handle:
-        return tomllib.load(handle)
+    return read_toml(path, "specification")
 
 
 def write_json(path, data):
