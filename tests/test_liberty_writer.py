@@ -4,9 +4,12 @@ import json
 import numpy as np
 import pytest
 
+from liberty.parser import parse_liberty
+
 from dapwis.flow import Flow
+from dapwis.kit import header_from_group, read_header
 from dapwis.liberty import build_library
-from dapwis.verify import library_arcs
+from dapwis.verify import VerifyError, library_arcs, read_library
 
 
 # SMALL CELL
@@ -82,3 +85,45 @@ def test_values_in_nanoseconds(flow):
     assert np.allclose(index_1, [0.01, 1.5])
     assert np.allclose(values, [[0.2, 0.3], [0.1, 0.4]])
     assert np.allclose(tables["tmpw_low"][2], [[0.25, 0.35], [0.3, 0.5]])
+
+
+# HEADER AGAINST THE KIT
+
+def test_header_equals_kit(flow):
+    written = parse_liberty(str(build_library(flow, ["buf_1"])))
+    ours = header_from_group(written)
+    kit = read_header(flow.kit.liberty_path)
+    assert ours.numbers == kit.numbers
+    assert ours.units == kit.units
+    assert ours.capacitive_load_unit == kit.capacitive_load_unit
+    assert ours.operating_conditions == kit.operating_conditions
+    assert ours.voltage_maps == kit.voltage_maps
+    assert ours.driver_model == kit.driver_model == "ramp"
+
+
+# READ-BACK ERRORS
+
+def test_missing_liberty(tmp_path):
+    with pytest.raises(VerifyError, match="not found"):
+        read_library(tmp_path / "dapwis.lib")
+
+
+def test_garbled_liberty(tmp_path):
+    path = tmp_path / "dapwis.lib"
+    path.write_text("library (dapwis) {\n  cell (x) {\n    area : ;\n")
+    with pytest.raises(VerifyError, match="does not parse"):
+        read_library(path)
+
+
+def test_cell_missing_from_liberty(flow):
+    library = build_library(flow, ["buf_1"])
+    with pytest.raises(VerifyError, match="not in the Liberty"):
+        library_arcs(library, "sky130_fd_sc_hd__dlygate4sd3_1", "dlygate4sd3_1")
+
+
+def test_table_with_wrong_shape(flow):
+    library = build_library(flow, ["buf_1"])
+    timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    timing.get_groups("tmpw_high")[0].attributes[-1].value.pop()
+    with pytest.raises(VerifyError, match="shape"):
+        library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")

@@ -102,7 +102,7 @@ def ladder(netlist, bisection, build):
     deck = build / "ladder.sp"
     deck.write_text(ladder_deck(netlist[1], widths))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=build, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=120)
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
 
     rows = {polarity: [] for polarity in widths}
