@@ -183,27 +183,44 @@ def run(flow, cell):
     info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
     arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
     target = flow.header.numbers["default_max_transition"] * 1e-9
-
-    jobs = [maxload_job(flow, info, arc, state, i)
-            for arc in arcs for i, state in enumerate(arc["states"])]
-    results = run_jobs(deck_job, jobs, flow.jobs)
-    max_load = min(max_load_from(rows, target) for rows in results) * 1e12
-
     slews = flow.slew_axis()
+    pairs = [(arc, i, state) for arc in arcs for i, state in enumerate(arc["states"])]
+    pins = {}
+    for arc in arcs:
+        pins.setdefault(arc["related_pin"], arc)
+
+    # MAXIMUM LOAD, THRESHOLD AND PIN CAPACITANCE
+    jobs = [maxload_job(flow, info, arc, state, i) for arc, i, state in pairs]
+    jobs += [threshold_job(flow, info, arc, state, i) for arc, i, state in pairs]
+    jobs += [capacitance_job(flow, info, arc, arc["states"][0], slews[CAPACITANCE_SLEW_INDEX]) for arc in pins.values()]
+    results = run_jobs(deck_job, jobs, flow.jobs)
+    maxload_rows, threshold_rows, capacitance_rows = (
+        results[: len(pairs)], results[len(pairs): 2 * len(pairs)], results[2 * len(pairs):])
+    max_load = min(max_load_from(rows, target) for rows in maxload_rows) * 1e12
+
+    threshold = {}
+    for arc in arcs:
+        levels = [rows[0]["volts"] for (owner, _, _), rows in zip(pairs, threshold_rows) if owner is arc]
+        threshold[arc["name"]] = float(np.mean(levels))
+
+    capacitance = {}
+    for pin, rows in zip(pins, capacitance_rows):
+        rise, fall = rows[0]["rise"] * 1e12, rows[0]["fall"] * 1e12
+        capacitance[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+
+    # DELAY AND TRANSITION TABLES
     loads = flow.load_axis(max_load)
     points = grid_points(slews, loads)
     shape = (len(slews), len(loads))
     chunks = max(1, int(flow.config["grid"].get("chunks", 2)))
     split = np.array_split(np.arange(len(points)), chunks)
     jobs, owners = [], []
-    for arc in arcs:
-        for i, state in enumerate(arc["states"]):
-            for c, part in enumerate(split):
-                jobs.append(table_job(flow, info, arc, state, i, [points[k] for k in part], max_load, c))
-                owners.append((arc["name"], i))
-    results = run_jobs(deck_job, jobs, flow.jobs)
+    for arc, i, state in pairs:
+        for c, part in enumerate(split):
+            jobs.append(table_job(flow, info, arc, state, i, [points[k] for k in part], max_load, c))
+            owners.append((arc["name"], i))
     rows_by_owner = {}
-    for owner, rows in zip(owners, results):
+    for owner, rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs)):
         rows_by_owner.setdefault(owner, []).extend(rows)
 
     timing = {}
@@ -212,24 +229,6 @@ def run(flow, cell):
                      for i in range(len(arc["states"]))]
         tables = slowest(per_state)
         timing[arc["name"]] = {name: table.tolist() for name, table in tables.items()}
-
-    capacitance = {}
-    pin_jobs, pin_names = [], []
-    for arc in arcs:
-        if arc["related_pin"] in pin_names:
-            continue
-        pin_names.append(arc["related_pin"])
-        pin_jobs.append(capacitance_job(flow, info, arc, arc["states"][0], slews[CAPACITANCE_SLEW_INDEX]))
-    for pin, rows in zip(pin_names, run_jobs(deck_job, pin_jobs, flow.jobs)):
-        rise, fall = rows[0]["rise"] * 1e12, rows[0]["fall"] * 1e12
-        capacitance[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
-
-    jobs = [threshold_job(flow, info, arc, state, i) for arc in arcs for i, state in enumerate(arc["states"])]
-    results = iter(run_jobs(deck_job, jobs, flow.jobs))
-    threshold = {}
-    for arc in arcs:
-        levels = [next(results)[0]["volts"] for _ in arc["states"]]
-        threshold[arc["name"]] = float(np.mean(levels))
 
     write_json(flow.corner_dir(cell) / "nominal.json", {
         "cell": cell,

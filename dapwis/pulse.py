@@ -112,24 +112,30 @@ def point_settings(flow, slew, load, delay_ns, transition_ns):
     }
 
 
-def measure(flow, info, arc, polarity, points, stage, tag):
-    # tmpw in ps at each point, the slowest side state kept.
+def measure_many(flow, info, requests, stage, tag):
+    # Each request is (arc, polarity, points); all their decks run in one pool.
+    # Returns tmpw in ps for each request and point, the slowest side state kept.
     chunk = max(1, int(flow.config["verify"].get("points_per_deck", 8)))
     jobs, owners = [], []
-    for s, state in enumerate(arc["states"]):
-        for start in range(0, len(points), chunk):
-            part = points[start: start + chunk]
-            name = f"{tag}_{arc['name']}_{polarity}_{s}_{start // chunk}"
-            jobs.append(bisection_job(flow, info, arc, state, polarity, part, name, stage))
-            owners.append((s, start))
+    for r, (arc, polarity, points) in enumerate(requests):
+        for s, state in enumerate(arc["states"]):
+            for start in range(0, len(points), chunk):
+                part = points[start: start + chunk]
+                name = f"{tag}_{arc['name']}_{polarity}_{s}_{start // chunk}"
+                jobs.append(bisection_job(flow, info, arc, state, polarity, part, name, stage))
+                owners.append((r, s, start))
     outputs = run_jobs(bisection_run, jobs, flow.jobs)
-    values = np.zeros((len(arc["states"]), len(points)))
-    for (s, start), job, output in zip(owners, jobs, outputs):
+    values = [np.zeros((len(arc["states"]), len(points))) for arc, _, points in requests]
+    for (r, s, start), job, output in zip(owners, jobs, outputs):
+        points = requests[r][2]
         for result in output["results"]:
             k = int(result["p"])
-            point = points[start + k]
-            values[s, start + k] = interpret(result, output["trials"], point, job["folder"])
-    return values.max(axis=0).tolist()
+            values[r][s, start + k] = interpret(result, output["trials"], points[start + k], job["folder"])
+    return [table.max(axis=0).tolist() for table in values]
+
+
+def measure(flow, info, arc, polarity, points, stage, tag):
+    return measure_many(flow, info, [(arc, polarity, points)], stage, tag)[0]
 
 
 # STAGE
@@ -140,16 +146,16 @@ def run(flow, cell):
     nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
     slews, loads = nominal["index_1"], nominal["index_2"]
     design = training_design(len(slews), len(loads))
-    train = {}
+    requests = []
     for arc in arcs:
         timing = {k: np.array(v) for k, v in nominal["timing"][arc["name"]].items()}
         delay = np.maximum(timing["cell_rise"], timing["cell_fall"])
         transition = np.maximum(timing["rise_transition"], timing["fall_transition"])
         points = [point_settings(flow, slews[i], loads[j], delay[i, j], transition[i, j]) for i, j in design]
-        train[arc["name"]] = {}
-        for polarity in POLARITIES:
-            tmpw = measure(flow, info, arc, polarity, points, "pulse", "train")
-            train[arc["name"]][polarity] = [
-                {"i": i, "j": j, "tmpw": value / 1e3} for (i, j), value in zip(design, tmpw)]
+        requests += [(arc, polarity, points) for polarity in POLARITIES]
+    train = {}
+    for (arc, polarity, _), tmpw in zip(requests, measure_many(flow, info, requests, "pulse", "train")):
+        train.setdefault(arc["name"], {})[polarity] = [
+            {"i": i, "j": j, "tmpw": value / 1e3} for (i, j), value in zip(design, tmpw)]
     write_json(flow.corner_dir(cell) / "pulse_train.json", {
         "cell": cell, "index_1": slews, "index_2": loads, "design": design, "tmpw": train})

@@ -19,7 +19,9 @@ These figures come from the CI build of `dlygate4sd3_1` and `dlymetal6s4s_1` (`m
 
 The three tables that miss are left out of the written library and stand in `signoff/pending` with these errors. The other tables of the two cells are in the library. The median error of the table that passed was 0.73% over its 54 points.
 
-The misses fall in two places. In `dlymetal6s4s_1` the high-pulse tmpw collapses to zero at the slowest slew, because the cell switches below 50% and a slow triangle stays above its threshold long enough to pass. The surrogate places the onset of that collapse up to 11 ps off, which is beyond 2 ps. The low-pulse misses lie at the heaviest load and slow slews, where the surrogate extrapolates past the training points of those rows. The one miss of `dlygate4sd3_1` is an off-grid point, where the tmpw table is curved between two load points and bilinear interpolation overshoots. Its neighbouring grid values are within the bound.
+The misses fall in two places. In `dlymetal6s4s_1` the high-pulse tmpw collapses to zero at the slowest slew, because the cell switches below 50% and a slow triangle stays above its threshold long enough to pass. Near the collapse tmpw is the small difference of two widths of about 300 ps, the width the first stage needs and the shift of the slow ramp, so a 2 ps bound there asks for the needed width to within about 1%. The surrogate places the onset of the collapse up to 11 ps off. The two off-grid misses of that table, at 0.51 ns and 1.05 ns, have a second cause. Along the slew axis tmpw first rises to a peak and then collapses, and the table's bilinear interpolation cannot follow that curve between grid slews so far apart. The low-pulse misses lie at the heaviest load and slow slews, where the surrogate extrapolates past the training points of those rows. The one miss of `dlygate4sd3_1` is an off-grid point, where the tmpw table is curved between two load points and bilinear interpolation overshoots. Its neighbouring grid values are within the bound.
+
+The miss of `dlygate4sd3_1` and the two off-grid misses of `dlymetal6s4s_1` high are therefore a matter of the grid rather than of the model. A denser slew axis near the collapse and a denser load axis near the knee would be needed, added in pairs of a slew and a load point so that the training design can still use every index twice within a quarter of the grid.
 
 ## How the surrogate form was chosen
 
