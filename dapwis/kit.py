@@ -147,6 +147,8 @@ class Kit:
 # LIBERTY HEADER
 
 def liberty_header_text(path):
+    if not Path(path).is_file():
+        raise KitError(f"{path}: Liberty file not found")
     text = Path(path).read_text()
     match = re.search(r"^\s*cell\s*\(", text, re.MULTILINE)
     if match is None or not text.lstrip().startswith("library"):

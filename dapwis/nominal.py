@@ -135,6 +135,8 @@ def edges_to_tables(flow, arc, rows, shape):
 
 def slowest(tables_by_state):
     # A group without `when` keeps, point by point, the slowest side state.
+    if not tables_by_state:
+        raise ValueError("no side state to choose from")
     names = tables_by_state[0].keys()
     return {name: np.max(np.stack([t[name] for t in tables_by_state]), axis=0) for name in names}
 

@@ -77,7 +77,7 @@ def test_missing_liberty(tmp_path):
     with pytest.raises(KitError) as caught:
         read_header(path)
     assert str(path) in str(caught.value)
-    assert "No such file" in str(caught.value)
+    assert "not found" in str(caught.value)
 
 
 def test_not_liberty(tmp_path):

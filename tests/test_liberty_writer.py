@@ -9,6 +9,7 @@ from liberty.parser import parse_liberty
 from dapwis.flow import Flow
 from dapwis.kit import header_from_group, read_header
 from dapwis.liberty import build_library
+from dapwis import verify
 from dapwis.verify import VerifyError, library_arcs, read_library
 
 
@@ -127,3 +128,40 @@ def test_table_with_wrong_shape(flow):
     timing.get_groups("tmpw_high")[0].attributes[-1].value.pop()
     with pytest.raises(VerifyError, match="shape"):
         library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")
+
+
+# LEFT-OUT TABLES IN VERIFY
+
+LEFT_OUT = ["buf_1/A/X/positive_unate/tmpw_high", "buf_1/A/X/positive_unate/tmpw_low"]
+
+
+def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows):
+    config = {**flow.config, "exclude": {"pulse_tables": LEFT_OUT}}
+    flow = dataclasses.replace(flow, config=config)
+    path = flow.liberty_path()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(str(build_library(flow, ["buf_1"], {"pulse_tables": written_exclude})))
+    flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"pulse:{key}   left out for a test\n" for key in rows))
+    monkeypatch.setattr(verify, "PENDING", str(pending))
+    return flow
+
+
+def test_left_out_tables_with_rows_pass(flow, tmp_path, monkeypatch):
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
+    ok, lines = verify.verify_pulse(flow, ["buf_1"], 0)
+    assert ok
+    assert sum("left out" in line for line in lines) == 2
+
+
+def test_left_out_table_without_row_fails(flow, tmp_path, monkeypatch):
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:1])
+    with pytest.raises(VerifyError, match="no row"):
+        verify.verify_pulse(flow, ["buf_1"], 0)
+
+
+def test_left_out_table_still_written_fails(flow, tmp_path, monkeypatch):
+    flow = verify_setup(flow, tmp_path, monkeypatch, [], LEFT_OUT)
+    with pytest.raises(VerifyError, match="stands in the Liberty"):
+        verify.verify_pulse(flow, ["buf_1"], 0)

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from dapwis.nominal import NominalError, max_load_from, slowest
+from dapwis.verify import VerifyError, worst_row
+
+
+# WORST VERIFY POINT
+
+def row(name, of_bound):
+    return {"name": name, "of_bound": of_bound}
+
+
+def test_worst_row_both_orders():
+    assert worst_row([row("a", 0.5), row("b", 0.9)])["name"] == "b"
+    assert worst_row([row("b", 0.9), row("a", 0.5)])["name"] == "b"
+
+
+def test_worst_row_first_of_equals():
+    assert worst_row([row("a", 0.7), row("b", 0.7)])["name"] == "a"
+
+
+def test_worst_row_empty():
+    with pytest.raises(VerifyError):
+        worst_row([])
+
+
+# SLOWEST SIDE STATE
+
+def tables(value):
+    return {"cell_rise": np.array([[value, 1.0], [2.0, 3.0]])}
+
+
+def test_slowest_both_orders():
+    assert slowest([tables(0.4), tables(0.5)])["cell_rise"][0, 0] == 0.5
+    assert slowest([tables(0.5), tables(0.4)])["cell_rise"][0, 0] == 0.5
+
+
+def test_slowest_point_by_point():
+    first = {"cell_rise": np.array([[1.0, 5.0]])}
+    second = {"cell_rise": np.array([[2.0, 4.0]])}
+    assert slowest([first, second])["cell_rise"].tolist() == [[2.0, 5.0]]
+
+
+def test_slowest_needs_a_state():
+    with pytest.raises(ValueError):
+        slowest([])
+
+
+# MAXIMUM LOAD
+
+TARGET = 1.5e-9
+
+
+def bisection(rows):
+    return [{"k": k, "load": load, "trans": trans} for k, (load, trans) in enumerate(rows)]
+
+
+def test_max_load_is_largest_load_below_target():
+    rows = bisection([(1e-15, 0.02e-9), (2e-12, 20e-9), (1.4e-13, 1.49e-9), (1.45e-13, 1.51e-9), (1.42e-13, 1.4999e-9)])
+    assert max_load_from(rows, TARGET) == 1.42e-13
+
+
+def test_max_load_just_past_target_is_refused():
+    rows = bisection([(1e-15, 0.02e-9), (2e-12, 20e-9), (1.5e-13, 1.5001e-9)])
+    with pytest.raises(NominalError):
+        max_load_from(rows, TARGET)
+
+
+def test_max_load_bracket_must_hold():
+    with pytest.raises(NominalError, match="smallest load"):
+        max_load_from(bisection([(1e-15, 1.6e-9), (2e-12, 20e-9)]), TARGET)
+    with pytest.raises(NominalError, match="largest load"):
+        max_load_from(bisection([(1e-15, 0.02e-9), (2e-12, 1.4e-9)]), TARGET)
