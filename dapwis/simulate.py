@@ -1,3 +1,4 @@
+import multiprocessing
 import os
 import re
 import shutil
@@ -66,10 +67,22 @@ def check_errors(output, folder=""):
 
 # MANY DECKS
 
+def pin_worker(cpus, counter):
+    with counter.get_lock():
+        index = counter.value
+        counter.value += 1
+    os.sched_setaffinity(0, {cpus[index % len(cpus)]})
+
+
 def run_jobs(function, jobs, workers):
+    # Each worker, and the ngspice it starts, is pinned to its own processor. Two ngspice runs
+    # that share a two-processor mask ran ten times slower on our virtual machines.
     if not jobs:
         return []
     if workers <= 1 or len(jobs) == 1:
         return [function(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+    cpus = sorted(os.sched_getaffinity(0))
+    counter = multiprocessing.Value("i", 0)
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), initializer=pin_worker,
+                             initargs=(cpus, counter)) as pool:
         return list(pool.map(function, jobs))
