@@ -60,9 +60,10 @@ list.
        grid points and at fixed off-grid points. The unit test
        ``tests/test_pulse_design.py`` checks that the training design holds at
        most a quarter of the grid, with every slew and load index exactly
-       twice and the four corners. On the design cell dlygate4sd2_1 the
-       quadrature form missed its bound by up to nine times at points it did
-       not train on, so the surrogate now joins a light-load and a
+       twice and the four corners. In fits made while designing the
+       surrogate on the kit cell dlygate4sd2_1, which is not in the library,
+       the quadrature form missed the bound at points it did not train on,
+       so the surrogate now joins a light-load and a
        heavy-load term with a softplus. Three of the four tmpw tables of the
        first two cells still miss and are left out (``doc/results.md``).
    * - DR-4, the output width table on an absolute width axis missed 39%

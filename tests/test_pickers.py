@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dapwis.nominal import NominalError, max_load_from, slowest
+from dapwis.nominal import NominalError, edges_to_tables, max_load_from, slowest
 from dapwis.verify import VerifyError, worst_row
 
 
@@ -72,3 +72,40 @@ def test_max_load_bracket_must_hold():
         max_load_from(bisection([(1e-15, 1.6e-9), (2e-12, 20e-9)]), TARGET)
     with pytest.raises(NominalError, match="largest load"):
         max_load_from(bisection([(1e-15, 0.02e-9), (2e-12, 1.4e-9)]), TARGET)
+
+
+# EDGE READING
+
+def edge_row(vstart, vsettled, vfinal):
+    return {"delay1": 1e-10, "trans1": 5e-11, "delay2": 2e-10, "trans2": 6e-11,
+            "vstart": vstart, "vsettled": vsettled, "vfinal": vfinal}
+
+
+class Header:
+    vdd = 1.8
+    numbers = {"slew_derate_from_library": 1.0}
+
+
+class Flow:
+    header = Header()
+
+
+ARC = {"name": "A_X_pos", "sense": "positive_unate"}
+
+
+def test_edges_settled_just_inside():
+    tables = edges_to_tables(Flow(), ARC, [edge_row(0.0, 1.8 - 0.035, 0.035)], (1, 1))
+    assert tables["cell_rise"][0, 0] == pytest.approx(0.1)
+    assert tables["cell_fall"][0, 0] == pytest.approx(0.2)
+
+
+def test_edges_not_settled_just_past():
+    with pytest.raises(NominalError, match="did not settle"):
+        edges_to_tables(Flow(), ARC, [edge_row(0.0, 1.8 - 0.037, 0.0)], (1, 1))
+    with pytest.raises(NominalError, match="did not settle"):
+        edges_to_tables(Flow(), ARC, [edge_row(0.0, 1.8, 0.037)], (1, 1))
+
+
+def test_edges_against_sense():
+    with pytest.raises(NominalError, match="against its sense"):
+        edges_to_tables(Flow(), ARC, [edge_row(1.8, 0.0, 1.8)], (1, 1))
