@@ -58,6 +58,15 @@ def command_verify(args):
     return 0 if ok else 1
 
 
+def command_study(args):
+    from . import study
+    flow = Flow.open(args.config, args.build, args.jobs)
+    if args.study == "grid":
+        for path in study.grid(flow, args.cells):
+            print(f"study grid: wrote {path}")
+    return 0
+
+
 # ENTRY
 
 def main(argv=None):
@@ -79,6 +88,11 @@ def main(argv=None):
     check.add_argument("--arc", default="", help="check one arc only, as CELL/INPUT/OUTPUT")
     check.add_argument("cells", nargs="*")
     check.set_defaults(handler=command_verify)
+
+    study = sub.add_parser("study", help="design studies on cells outside the library")
+    study.add_argument("study", choices=["grid"])
+    study.add_argument("cells", nargs="+")
+    study.set_defaults(handler=command_study)
 
     args = parser.parse_args(argv)
     try:

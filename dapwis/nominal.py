@@ -2,7 +2,7 @@ import numpy as np
 
 from . import decks
 from .flow import read_json, write_json
-from .simulate import SimulationError, check_errors, records, run_deck, run_jobs
+from .simulate import SimulationError, check_errors, place, records, run_deck, run_jobs
 
 START_PS = 100.0
 MAXLOAD_LOW = 1e-15
@@ -24,6 +24,8 @@ def deck_job(job):
     output = run_deck(job["folder"], job["text"])
     check_errors(output, job["folder"])
     rows = records(output, job["kind"], job["fields"], job["folder"])
+    if "p" in job["fields"]:
+        return place(rows, job["expect"], job["folder"])
     if len(rows) != job["expect"]:
         raise SimulationError(f"{job['folder']}: expected {job['expect']} {job['kind']} results, got {len(rows)}")
     return rows
@@ -113,10 +115,14 @@ def table_job(flow, info, arc, state, index, points, max_load, chunk):
 
 def edges_to_tables(flow, arc, rows, shape):
     vdd = flow.header.vdd
-    tables = {name: np.zeros(shape) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    tables = {name: np.full(shape, np.nan) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     rising_first = arc["sense"] == "positive_unate"
+    if len(rows) != int(np.prod(shape)):
+        raise NominalError(f"{arc['name']}: {len(rows)} results for a grid of {int(np.prod(shape))} points")
     for flat, row in enumerate(rows):
         index = np.unravel_index(flat, shape)
+        if row is None:
+            raise NominalError(f"{arc['name']}: no result for point {index}")
         start_low = row["vstart"] < vdd / 2
         if start_low != rising_first:
             raise NominalError(f"{arc['name']}: output rests {'low' if start_low else 'high'}, against its sense")
@@ -130,6 +136,9 @@ def edges_to_tables(flow, arc, rows, shape):
         tables[f"{first}_transition"][index] = row["trans1"] * 1e9 / flow.header.numbers["slew_derate_from_library"]
         tables[f"cell_{second}"][index] = row["delay2"] * 1e9
         tables[f"{second}_transition"][index] = row["trans2"] * 1e9 / flow.header.numbers["slew_derate_from_library"]
+    for name, values in tables.items():
+        if np.isnan(values).any():
+            raise NominalError(f"{arc['name']}: {name} has no value at {np.argwhere(np.isnan(values))[0].tolist()}")
     return tables
 
 
@@ -139,6 +148,22 @@ def slowest(tables_by_state):
         raise ValueError("no side state to choose from")
     names = tables_by_state[0].keys()
     return {name: np.max(np.stack([t[name] for t in tables_by_state]), axis=0) for name in names}
+
+
+def smallest_max_load(loads):
+    # The cell's maximum load is the least over its arcs and side states, so no arc passes the
+    # maximum transition within it.
+    if not loads:
+        raise NominalError("no maximum load to choose from")
+    return min(loads)
+
+
+def switching_level(levels, polarity):
+    # The side state that holds an input pulse beyond its DC switching level for the shortest
+    # time: the highest level for a high pulse, the lowest for a low one.
+    if not levels:
+        raise NominalError("no switching level to choose from")
+    return max(levels) if polarity == "high" else min(levels)
 
 
 # PIN CAPACITANCE
@@ -198,12 +223,12 @@ def run(flow, cell):
     results = run_jobs(deck_job, jobs, flow.jobs)
     maxload_rows, threshold_rows, capacitance_rows = (
         results[: len(pairs)], results[len(pairs): 2 * len(pairs)], results[2 * len(pairs):])
-    max_load = min(max_load_from(rows, target) for rows in maxload_rows) * 1e12
+    max_load = smallest_max_load([max_load_from(rows, target) for rows in maxload_rows]) * 1e12
 
     threshold = {}
     for arc in arcs:
         levels = [rows[0]["volts"] for (owner, _, _), rows in zip(pairs, threshold_rows) if owner is arc]
-        threshold[arc["name"]] = float(np.mean(levels))
+        threshold[arc["name"]] = {polarity: switching_level(levels, polarity) for polarity in ("high", "low")}
 
     capacitance = {}
     for pin, rows in zip(pins, capacitance_rows):
@@ -220,10 +245,12 @@ def run(flow, cell):
     for arc, i, state in pairs:
         for c, part in enumerate(split):
             jobs.append(table_job(flow, info, arc, state, i, [points[k] for k in part], max_load, c))
-            owners.append((arc["name"], i))
+            owners.append(((arc["name"], i), part))
     rows_by_owner = {}
-    for owner, rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs)):
-        rows_by_owner.setdefault(owner, []).extend(rows)
+    for (owner, part), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs)):
+        placed = rows_by_owner.setdefault(owner, [None] * len(points))
+        for k, row in zip(part, rows):
+            placed[k] = row
 
     timing = {}
     for arc in arcs:

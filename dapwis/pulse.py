@@ -3,10 +3,10 @@ import numpy as np
 from . import decks
 from .flow import read_json, write_json
 from .nominal import RETRY_STEP, START_PS, STEP
-from .simulate import SimulationError, check_errors, records, run_deck, run_jobs
+from .simulate import SimulationError, check_errors, place, records, run_deck, run_jobs
 
 POLARITIES = ("high", "low")
-STATUS = {0: "measured", 1: "zero-width pulse passes", 2: "upper end never passes", 3: "output never returns",
+STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3: "output never returns",
           4: "transient stopped early"}
 TRIAL_FIELDS = ["p", "phase", "width", "margin", "width_out", "vend"]
 RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved"]
@@ -79,16 +79,12 @@ def bisection_run(job):
     check_errors(output, job["folder"])
     trials = records(output, "trial", TRIAL_FIELDS, job["folder"])
     results = records(output, "tmpw", RESULT_FIELDS, job["folder"])
-    if len(results) != job["count"]:
-        raise SimulationError(f"{job['folder']}: expected {job['count']} tmpw results, got {len(results)}")
     return {"trials": trials, "results": results}
 
 
 def interpret(result, trials, point, where):
     # Turn one point's deck result into tmpw in ps, or stop with the values that failed.
     status = int(result["status"])
-    if status == 1:
-        return 0.0
     if status == 0:
         if int(result["halved"]) < 1:
             raise PulseError(f"{where}: bisection made no halving")
@@ -112,9 +108,20 @@ def point_settings(flow, slew, load, delay_ns, transition_ns):
     }
 
 
+def widest(values, where):
+    # The side state kept for tmpw is the one that needs the widest pulse, since a pulse narrower
+    # than that can be lost in some state.
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape[0] == 0:
+        raise PulseError(f"{where}: no side state to choose from")
+    if np.isnan(values).any():
+        raise PulseError(f"{where}: a point has no result")
+    return values.max(axis=0)
+
+
 def measure_many(flow, info, requests, stage, tag):
     # Each request is (arc, polarity, points); all their decks run in one pool.
-    # Returns tmpw in ps for each request and point, the slowest side state kept.
+    # Returns tmpw in ps for each request and point, the widest side state kept.
     chunk = max(1, int(flow.config["verify"].get("points_per_deck", 8)))
     jobs, owners = [], []
     for r, (arc, polarity, points) in enumerate(requests):
@@ -125,17 +132,25 @@ def measure_many(flow, info, requests, stage, tag):
                 jobs.append(bisection_job(flow, info, arc, state, polarity, part, name, stage))
                 owners.append((r, s, start))
     outputs = run_jobs(bisection_run, jobs, flow.jobs)
-    values = [np.zeros((len(arc["states"]), len(points))) for arc, _, points in requests]
+    values = [np.full((len(arc["states"]), len(points)), np.nan) for arc, _, points in requests]
     for (r, s, start), job, output in zip(owners, jobs, outputs):
         points = requests[r][2]
-        for result in output["results"]:
-            k = int(result["p"])
+        for k, result in enumerate(place(output["results"], job["count"], job["folder"])):
             values[r][s, start + k] = interpret(result, output["trials"], points[start + k], job["folder"])
-    return [table.max(axis=0).tolist() for table in values]
+    return [widest(table, f"{info['cell']} {arc['name']} {polarity}").tolist()
+            for table, (arc, polarity, _) in zip(values, requests)]
 
 
 def measure(flow, info, arc, polarity, points, stage, tag):
     return measure_many(flow, info, [(arc, polarity, points)], stage, tag)[0]
+
+
+def nldm_points(flow, nominal, arc, indices):
+    timing = {k: np.array(v) for k, v in nominal["timing"][arc["name"]].items()}
+    delay = np.maximum(timing["cell_rise"], timing["cell_fall"])
+    transition = np.maximum(timing["rise_transition"], timing["fall_transition"])
+    slews, loads = nominal["index_1"], nominal["index_2"]
+    return [point_settings(flow, slews[i], loads[j], delay[i, j], transition[i, j]) for i, j in indices]
 
 
 # STAGE
@@ -148,10 +163,7 @@ def run(flow, cell):
     design = training_design(len(slews), len(loads))
     requests = []
     for arc in arcs:
-        timing = {k: np.array(v) for k, v in nominal["timing"][arc["name"]].items()}
-        delay = np.maximum(timing["cell_rise"], timing["cell_fall"])
-        transition = np.maximum(timing["rise_transition"], timing["fall_transition"])
-        points = [point_settings(flow, slews[i], loads[j], delay[i, j], transition[i, j]) for i, j in design]
+        points = nldm_points(flow, nominal, arc, design)
         requests += [(arc, polarity, points) for polarity in POLARITIES]
     train = {}
     for (arc, polarity, _), tmpw in zip(requests, measure_many(flow, info, requests, "pulse", "train")):

@@ -58,6 +58,23 @@ def records(output, kind, fields, folder=""):
     return rows
 
 
+def place(results, count, folder):
+    # Each point number of a deck must report exactly once.
+    seen = [r for r in results if not (0 <= int(r["p"]) < count and float(r["p"]).is_integer())]
+    if seen:
+        raise SimulationError(f"{folder}: result for point {seen[0]['p']:g}, outside 0 to {count - 1}")
+    placed = [None] * count
+    for result in results:
+        k = int(result["p"])
+        if placed[k] is not None:
+            raise SimulationError(f"{folder}: point {k} reported twice")
+        placed[k] = result
+    missing = [k for k, result in enumerate(placed) if result is None]
+    if missing:
+        raise SimulationError(f"{folder}: no result for point {missing[0]}")
+    return placed
+
+
 def check_errors(output, folder=""):
     for line in output.splitlines():
         lowered = line.strip().lower()
@@ -75,8 +92,8 @@ def pin_worker(cpus, counter):
 
 
 def run_jobs(function, jobs, workers):
-    # Each worker, and the ngspice it starts, is pinned to its own processor. Two ngspice runs
-    # that share a two-processor mask ran ten times slower on our virtual machines.
+    # Pin each worker, and the ngspice it starts, to its own processor. Left to share one mask,
+    # two ngspice runs under `taskset -c 0,1` ran far slower than the same decks pinned apart.
     if not jobs:
         return []
     if workers <= 1 or len(jobs) == 1:

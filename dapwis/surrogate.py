@@ -38,7 +38,7 @@ def features(flow, arc, polarity, nominal):
         "trail_delay": timing[f"cell_{trail}"],
         "lead_delay_added": timing[f"cell_{lead}"] - timing[f"cell_{lead}"][:, :1],
         "threshold_shift": np.repeat(ramps[:, None], shape[1], axis=1)
-        * (1 - 2 * nominal["threshold"][arc["name"]] / flow.header.vdd) * (1 if polarity == "high" else -1),
+        * (1 - 2 * nominal["threshold"][arc["name"]][polarity] / flow.header.vdd) * (1 if polarity == "high" else -1),
         "slew_index": np.repeat(np.arange(shape[0])[:, None], shape[1], axis=1).astype(float),
     }
     return np.stack([grid[name] for name in FEATURES], axis=-1)
@@ -155,6 +155,11 @@ def fit_table(grid_features, design, measured, percent, picoseconds):
 
 # STAGE
 
+def check_training_fraction(count, grid_size, limit, where):
+    if count > limit * grid_size:
+        raise FitError(f"{where}: {count} training points exceed {limit:g} of the {grid_size} grid points")
+
+
 def fit_job(job):
     grid, design, measured, percent, picoseconds = job
     return fit_table(np.asarray(grid), design, measured, percent, picoseconds)
@@ -170,18 +175,17 @@ def run(flow, cell):
     for arc in arcs:
         for polarity in POLARITIES:
             points = train["tmpw"][arc["name"]][polarity]
-            if len(points) > spec["training_fraction_max"] * grid_size:
-                raise FitError(f"{cell} {arc['name']}: {len(points)} training points exceed "
-                               f"{spec['training_fraction_max']:g} of the grid")
+            check_training_fraction(len(points), grid_size, spec["training_fraction_max"], f"{cell} {arc['name']}")
             design = [(p["i"], p["j"]) for p in points]
             grid = features(flow, arc, polarity, nominal)
             jobs.append((grid, design, [p["tmpw"] for p in points],
                          spec["heldout_error_pct"], spec["heldout_error_ps"]))
-            owners.append((arc["name"], polarity))
-    tables, choices = {}, {}
-    for (name, polarity), (table, model, scores) in zip(owners, run_jobs(fit_job, jobs, flow.jobs)):
+            owners.append((arc["name"], polarity, design))
+    tables, choices, designs = {}, {}, {}
+    for (name, polarity, design), (table, model, scores) in zip(owners, run_jobs(fit_job, jobs, flow.jobs)):
         tables.setdefault(name, {})[polarity] = table.tolist()
         choices.setdefault(name, {})[polarity] = {"model": model, "scores": scores}
+        designs.setdefault(name, {})[polarity] = [list(point) for point in design]
     write_json(flow.corner_dir(cell) / "pulse_tables.json", {
         "cell": cell, "index_1": nominal["index_1"], "index_2": nominal["index_2"],
-        "tmpw": tables, "models": choices})
+        "tmpw": tables, "models": choices, "design": designs})

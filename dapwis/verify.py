@@ -5,11 +5,10 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import decks
 from .cells import derive_arcs
-from .flow import read_json, read_spec, write_json
+from .flow import file_hash, read_json, read_spec, write_json
 from .liberty import arc_key
-from .pulse import POLARITIES, measure, point_settings, training_design
+from .pulse import POLARITIES, bisection_job, measure, point_settings
 
 # Off-grid points in index space: mid-interval on both axes, and inside the last interval.
 OFF_GRID = [(3.5, 3.5), (1.5, 5.5), (5.5, 1.5), (6.5, 6.5), (6.5, 2.5), (2.5, 6.5)]
@@ -64,7 +63,7 @@ def library_arcs(library, full_name, cell):
         raise VerifyError(f"cell {full_name} not in the Liberty")
     group = groups[0]
     inputs = [text(p.args[0]) for p in group.get_groups("pin") if text(p.get_attribute("direction")) == "input"]
-    found = []
+    found, implied = [], []
     for pin in group.get_groups("pin"):
         if text(pin.get_attribute("direction")) != "output":
             continue
@@ -72,6 +71,7 @@ def library_arcs(library, full_name, cell):
         if function is None:
             raise VerifyError(f"{full_name} pin {text(pin.args[0])} has no function")
         arcs = derive_arcs(cell, inputs, text(pin.args[0]), text(function))
+        implied += arcs
         for timing in pin.get_groups("timing"):
             related = text(timing.get_attribute("related_pin"))
             sense = text(timing.get_attribute("timing_sense"))
@@ -83,7 +83,24 @@ def library_arcs(library, full_name, cell):
             for sub in timing.groups:
                 tables[sub.group_name] = read_table(sub)
             found.append((matches[0], tables))
-    return found
+    return found, implied
+
+
+def check_coverage(cell, implied, found, excluded_arcs, pending_rows):
+    # Every arc that the function implies has a timing group, or is left out with a pending row.
+    have = {arc_key(cell, a.related_pin, a.pin, a.sense) for a, _ in found}
+    for arc in implied:
+        key = arc_key(cell, arc.related_pin, arc.pin, arc.sense)
+        if key in have:
+            continue
+        if key not in excluded_arcs:
+            raise VerifyError(f"{key}: the function implies this arc, but the Liberty has no timing group for it")
+        if not listed(key, pending_rows):
+            raise VerifyError(f"{key} is left out but has no row in {PENDING}")
+
+
+def listed(key, pending_rows):
+    return any(row.split()[0].endswith(key) for row in pending_rows if row.split())
 
 
 # INTERPOLATION
@@ -110,14 +127,22 @@ def axis_value(axis, position):
     return float(axis[low] * (axis[low + 1] / axis[low]) ** fraction)
 
 
-def verify_points(rows, columns, limit):
-    design = set(training_design(rows, columns))
+def verify_points(rows, columns, limit, design):
+    design = {tuple(point) for point in design}
     heldout = [(i, j) for i in range(rows) for j in range(columns) if (i, j) not in design]
     if limit and limit < len(heldout):
         # A fixed, evenly spread subset; the same every run.
         picks = np.linspace(0, len(heldout) - 1, limit).round().astype(int)
         heldout = [heldout[k] for k in picks]
     return [("grid", float(i), float(j)) for i, j in heldout] + [("off", i, j) for i, j in OFF_GRID]
+
+
+def check_heldout(points, design, where):
+    # A training point holds the measured value, so judging it would flatter the table.
+    trained = {tuple(point) for point in design}
+    for kind, i, j in points:
+        if kind == "grid" and (int(i), int(j)) in trained:
+            raise VerifyError(f"{where}: held-out point ({int(i)}, {int(j)}) is a training point of the fit")
 
 
 # ERROR BOUND
@@ -127,20 +152,24 @@ def within(table, measured, percent, picoseconds):
 
 
 def histogram(errors, percent, picoseconds):
-    # Five equal bins up to the percentage, one for points past it but within the time, one for misses.
+    # Points where the percentage is the larger bound go in five percent bins, the others in five
+    # bins of their error in ps; misses go in the last bin.
     edges = np.linspace(0.0, percent, 6)
+    times = np.linspace(0.0, picoseconds, 6)
     labels = [f"{a:g}-{b:g}%" for a, b in zip(edges, edges[1:])]
-    labels += [f"over {percent:g}%, within {picoseconds:g} ps", "beyond the bound"]
+    labels += [f"{a:g}-{b:g} ps" for a, b in zip(times, times[1:])]
+    labels.append("beyond the bound")
     counts = [0] * len(labels)
-    for relative, failed in errors:
+    for error_ps, measured_ps, failed in errors:
         if failed:
             counts[-1] += 1
-        elif relative > percent:
-            counts[-2] += 1
-        else:
+        elif percent / 100.0 * abs(measured_ps) >= picoseconds:
+            relative = 100.0 * abs(error_ps) / abs(measured_ps)
             counts[min(int(relative / percent * 5), 4)] += 1
+        else:
+            counts[5 + min(int(abs(error_ps) / picoseconds * 5), 4)] += 1
     width = max(counts) or 1
-    return [f"  {label:>24} {count:4d} {'#' * round(30 * count / width)}" for label, count in zip(labels, counts)]
+    return [f"  {label:>16} {count:4d} {'#' * round(30 * count / width)}" for label, count in zip(labels, counts)]
 
 
 def worst_row(rows):
@@ -160,9 +189,9 @@ class Cache:
     def __init__(self, folder):
         self.folder = Path(folder)
 
-    def key(self, netlist_text, template, seed, point):
+    def key(self, netlist_text, deck_text, seed, point, models_hash=""):
         digest = hashlib.sha256()
-        for part in (netlist_text, decks.template_hash(template), str(seed), json.dumps(point, sort_keys=True)):
+        for part in (netlist_text, deck_text, models_hash, str(seed), json.dumps(point, sort_keys=True)):
             digest.update(part.encode())
             digest.update(b"\0")
         return digest.hexdigest()
@@ -177,21 +206,46 @@ class Cache:
         path.write_text(json.dumps(record, sort_keys=True))
 
 
+def point_deck_text(flow, info, arc, polarity, point):
+    # The single-point decks that would measure this point, one per side state, with the paths
+    # of the models and the netlist replaced by names. A fault copy lives in another folder,
+    # and its results must still be found when its netlist and decks are unchanged.
+    texts = []
+    for state in arc["states"]:
+        job = bisection_job(flow, info, arc, state, polarity, [point], "key", "verify")
+        text_ = job["text"].replace(str(flow.kit.models_path), "MODELS")
+        texts.append(text_.replace(str(flow.netlist_path(info["cell"]).resolve()), "NETLIST"))
+    return "\n".join(texts)
+
+
 # PULSE CHECK
 
-def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.toml"):
+def training_points(flow, cell, arc_name, polarity):
+    fit = read_json(flow.corner_dir(cell) / "pulse_tables.json", "fit")
+    try:
+        return [tuple(point) for point in fit["design"][arc_name][polarity]]
+    except (KeyError, TypeError) as error:
+        raise VerifyError(f"{cell} {arc_name} {polarity}: the fit results hold no training design") from error
+
+
+def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.toml", pending_path=None):
+    pending_path = pending_path or PENDING
     spec = read_spec(spec_path)["pulse"]
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
     library = read_library(flow.liberty_path())
     cache = Cache(flow.verify_dir() / "pulse")
-    left_out = flow.config.get("exclude", {}).get("pulse_tables", [])
-    pending = Path(PENDING).read_text().splitlines() if left_out else []
-    report, failed, lines, simulated = [], False, [], 0
+    exclude = flow.config.get("exclude", {})
+    left_out = exclude.get("pulse_tables", [])
+    pending = Path(pending_path).read_text().splitlines() if Path(pending_path).is_file() else []
+    models_hash = file_hash(flow.kit.models_path)
+    report, failed, lines, simulated, compared, skipped = [], False, [], 0, 0, 0
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         netlist_text = flow.netlist_path(cell).read_text()
+        found, implied = library_arcs(library, info["name"], cell)
+        check_coverage(cell, implied, found, exclude.get("arcs", []), pending)
         cell_errors, groups_seen = [], 0
-        for arc, tables in library_arcs(library, info["name"], cell):
+        for arc, tables in found:
             if only_arc and only_arc != f"{cell}/{arc.related_pin}/{arc.pin}":
                 continue
             arc_dict = arc.to_dict()
@@ -207,25 +261,28 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
                 if table_key in left_out:
                     if group in tables:
                         raise VerifyError(f"{table_key} is to be left out but stands in the Liberty")
-                    if not any(row.split()[0].endswith(table_key) for row in pending if row.split()):
-                        raise VerifyError(f"{table_key} is left out but has no row in {PENDING}")
-                    lines.append(f"{cell} {arc.name} {group}: left out, listed in {PENDING}")
+                    if not listed(table_key, pending):
+                        raise VerifyError(f"{table_key} is left out but has no row in {pending_path}")
+                    lines.append(f"{cell} {arc.name} {group}: left out, listed in {pending_path}")
+                    skipped += 1
                     continue
                 if group not in tables:
                     raise VerifyError(f"{cell} {arc.name}: {group} missing from the Liberty")
                 index_1, index_2, values = tables[group]
                 if not (np.allclose(index_1, slews) and np.allclose(index_2, loads)):
                     raise VerifyError(f"{cell} {arc.name}: {group} axes differ from the delay tables")
-                chosen = verify_points(len(index_1), len(index_2), limit)
+                design = training_points(flow, cell, arc.name, polarity)
+                chosen = verify_points(len(index_1), len(index_2), limit, design)
+                check_heldout(chosen, design, table_key)
                 points, keys, predicted = [], [], []
                 for kind, i, j in chosen:
                     slew, load = axis_value(index_1, i), axis_value(index_2, j)
                     delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
                     transition = max(interpolate(*tables[n], slew, load) for n in ("rise_transition", "fall_transition"))
-                    points.append(point_settings(flow, slew, load, delay, transition))
-                    keys.append(cache.key(netlist_text, "pulse", 0, {
-                        "arc": arc_dict["name"], "states": arc_dict["states"], "polarity": polarity,
-                        "slew": f"{slew:.9g}", "load": f"{load:.9g}"}))
+                    point = point_settings(flow, slew, load, delay, transition)
+                    points.append(point)
+                    keys.append(cache.key(netlist_text, point_deck_text(flow, info, arc_dict, polarity, point), 0,
+                                          {"arc": arc_dict["name"], "polarity": polarity}, models_hash))
                     predicted.append(interpolate(index_1, index_2, values, slew, load) * 1e3)
                 missing = [k for k, cache_key in enumerate(keys) if cache.get(cache_key) is None]
                 if missing:
@@ -238,14 +295,14 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
                 for (kind, i, j), cache_key, table_ps, point in zip(chosen, keys, predicted, points):
                     measured_ps = cache.get(cache_key)["tmpw_ps"]
                     ok = bool(within(table_ps, measured_ps, percent, picoseconds))
-                    relative = 100.0 * abs(table_ps - measured_ps) / measured_ps if measured_ps > 0 else 0.0
-                    cell_errors.append((relative, not ok))
+                    cell_errors.append((table_ps - measured_ps, measured_ps, not ok))
                     allowed = max(percent / 100.0 * abs(measured_ps), picoseconds)
                     rows.append({"cell": cell, "arc": arc.name, "table": group, "key": table_key, "kind": kind,
                                  "i": i, "j": j, "slew_ns": point["slew"], "load_pf": point["load"],
                                  "table_ps": table_ps, "ngspice_ps": measured_ps, "error_ps": table_ps - measured_ps,
                                  "of_bound": abs(table_ps - measured_ps) / allowed, "pass": ok})
                 report += rows
+                compared += 1
                 misses = sum(not r["pass"] for r in rows)
                 failed |= misses > 0
                 worst = worst_row(rows)
@@ -259,7 +316,11 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
             lines.append(f"{cell} tmpw error histogram:")
             lines += histogram(cell_errors, percent, picoseconds)
     write_json(flow.verify_dir() / "pulse.json", {"bound_pct": percent, "bound_ps": picoseconds, "points": report})
-    lines.append(f"verify pulse: {len(report)} points, {simulated} simulated now, "
-                 f"{sum(not r['pass'] for r in report)} beyond {percent:g}% or {picoseconds:g} ps")
+    if not report:
+        failed = True
+        lines.append("verify pulse: no point was compared, so nothing is verified")
+    lines.append(f"verify pulse: {len(report)} points in {compared} tables, {skipped} tables left out, "
+                 f"{simulated} points simulated now, {sum(not r['pass'] for r in report)} beyond "
+                 f"{percent:g}% or {picoseconds:g} ps")
     lines.append("verify pulse: " + ("FAIL" if failed else "PASS"))
     return not failed, lines

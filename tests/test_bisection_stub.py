@@ -28,13 +28,15 @@ INFO = {"cell": "stub", "name": "stub", "ports": ["A", "X"], "pg_pins": []}
 
 # STUB KIT
 
-def stub_netlist(threshold=0.9, tau_ps=TAU_PS, inverting=False):
+def stub_netlist(threshold=0.9, tau_ps=TAU_PS, inverting=False, glitch=False):
     sign = "-" if inverting else "+"
+    # A broken cell that pulses by itself, with no input pulse at all.
+    extra = " + 1.8 * (time > 150p) * (time < 400p)" if glitch else ""
     return "\n".join([
         ".subckt stub A X",
         "rlow A n 1k",
         f"clow n 0 {tau_ps:g}f",
-        f"bout X 0 v = 0.9 {sign} 0.9 * tanh((v(n) - {threshold:g}) * 40)",
+        f"bout X 0 v = 0.9 {sign} 0.9 * tanh((v(n) - {threshold:g}) * 40){extra}",
         ".ends stub",
         "",
     ])
@@ -89,12 +91,21 @@ def test_high_pulse(flow):
 
 
 def test_one_doubling(flow):
+    # An upper end just below tmpw filters once, and the doubled end brackets it.
     write_stub(flow)
-    settings = point(60.0)
+    settings = point(TMPW_PS - 0.5)
     job, output, result = run_point(flow, "high", settings, "doubling")
     assert int(result["status"]) == 0
     assert int(result["doubled"]) == 1
-    assert upper_widths(output) == pytest.approx([60.0, 120.0])
+    assert upper_widths(output) == pytest.approx([TMPW_PS - 0.5, 2 * TMPW_PS - 1.0], abs=0.01)
+    assert pulse.interpret(result, output["trials"], settings, job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
+
+
+def test_upper_end_just_above(flow):
+    write_stub(flow)
+    settings = point(TMPW_PS + 1.0)
+    job, output, result = run_point(flow, "high", settings, "above")
+    assert int(result["doubled"]) == 0
     assert pulse.interpret(result, output["trials"], settings, job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
 
 
@@ -111,13 +122,27 @@ def test_upper_end_never_passes(flow):
         assert width in str(caught.value)
 
 
-def test_zero_width_passes(flow):
-    # The zero-width pulse on a 1 ns ramp is a triangle to 0.9 V, well above VT = 0.5.
+def test_negative_tmpw(flow):
+    # A fast stub that switches at 0.5 V passes a 1 ns triangle whose peak clears 0.5 V, so
+    # tmpw = r (2 VT / VDD - 1) = 1000 (1 / 1.8 - 1) = -444.4 ps, a pulse peaking well below 50%.
     write_stub(flow, threshold=0.5, tau_ps=1.0)
     settings = point(100.0, slew=SLOW_SLEW)
-    job, output, result = run_point(flow, "high", settings, "zero")
+    job, output, result = run_point(flow, "high", settings, "negative")
+    assert int(result["status"]) == 0
+    assert output["trials"][0]["width"] == pytest.approx(-1000.0)
+    tmpw = pulse.interpret(result, output["trials"], settings, job["folder"])
+    assert tmpw == pytest.approx(1000.0 * (1.0 / 1.8 - 1.0), abs=3.0)
+
+
+def test_flat_input_passes(flow):
+    write_stub(flow, glitch=True)
+    settings = point(100.0)
+    job, output, result = run_point(flow, "high", settings, "flat")
     assert int(result["status"]) == 1
-    assert pulse.interpret(result, output["trials"], settings, job["folder"]) == 0.0
+    with pytest.raises(pulse.PulseError, match="flat input passes") as caught:
+        pulse.interpret(result, output["trials"], settings, job["folder"])
+    assert "w=-1.0 ps" in str(caught.value)
+    assert "upper 100.0 ps" in str(caught.value)
 
 
 def test_low_pulse_inverting(flow):

@@ -2,12 +2,13 @@ from pathlib import Path
 
 import pytest
 
+from dapwis.flow import load_config
 from dapwis.kit import Kit, KitError, lef_area, read_header, subcircuit_text
 
-LIBRARY = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd")
-LIBERTY = LIBRARY / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
-LEF = LIBRARY / "lef" / "sky130_fd_sc_hd.lef"
-SPICE = LIBRARY / "spice" / "sky130_fd_sc_hd.spice"
+KIT = Kit.from_config(load_config(Path(__file__).resolve().parents[1] / "flow.toml"))
+LIBERTY = KIT.liberty_path
+LEF = KIT.lef_path
+SPICE = KIT.spice_path
 DELAY_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
 
 SMALL_LIBERTY = """library ("small") {

@@ -34,9 +34,10 @@ def write_cell(build, cell):
         "cell": cell, "max_capacitance": 0.05, "index_1": [0.01, 1.5], "index_2": [0.0005, 0.05],
         "timing": {"A_X_pos": {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}},
         "pins": {"A": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}},
-        "threshold": {"A_X_pos": 0.8}}))
+        "threshold": {"A_X_pos": {"high": 0.8, "low": 0.8}}}))
     (corner / "pulse_tables.json").write_text(json.dumps({
-        "cell": cell, "tmpw": {"A_X_pos": {"high": [[0.2, 0.3], [0.1, 0.4]], "low": [[0.25, 0.35], [0.3, 0.5]]}}}))
+        "cell": cell, "tmpw": {"A_X_pos": {"high": [[0.2, 0.3], [0.1, 0.4]], "low": [[0.25, 0.35], [0.3, 0.5]]}},
+        "design": {"A_X_pos": {"high": [[0, 0]], "low": [[0, 0]]}}}))
 
 
 @pytest.fixture
@@ -48,7 +49,8 @@ def flow(tmp_path):
 
 
 def groups(library, cell):
-    return {arc.sense: sorted(tables) for arc, tables in library_arcs(library, f"sky130_fd_sc_hd__{cell}", cell)}
+    found, _ = library_arcs(library, f"sky130_fd_sc_hd__{cell}", cell)
+    return {arc.sense: sorted(tables) for arc, tables in found}
 
 
 # LEFT-OUT PARTS
@@ -81,7 +83,7 @@ def test_left_out_cell(flow):
 
 def test_values_in_nanoseconds(flow):
     library = build_library(flow, ["buf_1"])
-    tables = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0][1]
+    tables = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0][0][1]
     index_1, index_2, values = tables["tmpw_high"]
     assert np.allclose(index_1, [0.01, 1.5])
     assert np.allclose(values, [[0.2, 0.3], [0.1, 0.4]])
@@ -135,8 +137,8 @@ def test_table_with_wrong_shape(flow):
 LEFT_OUT = ["buf_1/A/X/positive_unate/tmpw_high", "buf_1/A/X/positive_unate/tmpw_low"]
 
 
-def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows):
-    config = {**flow.config, "exclude": {"pulse_tables": LEFT_OUT}}
+def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LEFT_OUT):
+    config = {**flow.config, "exclude": {"pulse_tables": left_out}}
     flow = dataclasses.replace(flow, config=config)
     path = flow.liberty_path()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -148,11 +150,14 @@ def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows):
     return flow
 
 
-def test_left_out_tables_with_rows_pass(flow, tmp_path, monkeypatch):
+def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
+    # Every table left out with its row leaves no point to compare, which is no pass.
     flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
     ok, lines = verify.verify_pulse(flow, ["buf_1"], 0)
-    assert ok
-    assert sum("left out" in line for line in lines) == 2
+    assert not ok
+    assert sum("left out, listed" in line for line in lines) == 2
+    assert "0 points in 0 tables, 2 tables left out" in lines[-2]
+    assert lines[-1] == "verify pulse: FAIL"
 
 
 def test_left_out_table_without_row_fails(flow, tmp_path, monkeypatch):
@@ -165,3 +170,59 @@ def test_left_out_table_still_written_fails(flow, tmp_path, monkeypatch):
     flow = verify_setup(flow, tmp_path, monkeypatch, [], LEFT_OUT)
     with pytest.raises(VerifyError, match="stands in the Liberty"):
         verify.verify_pulse(flow, ["buf_1"], 0)
+
+
+def test_training_point_judged_as_heldout_fails(flow, tmp_path, monkeypatch):
+    # The fit trained on (0, 1), which the verify grid would otherwise hold out.
+    flow = verify_setup(flow, tmp_path, monkeypatch, [], [], left_out=[])
+    assert verify.verify_points(2, 2, 0, [(0, 0)])[0][1:] == (0.0, 1.0)
+    with pytest.raises(VerifyError, match=r"held-out point \(0, 1\) is a training point"):
+        verify.check_heldout(verify.verify_points(2, 2, 0, [(0, 0)]), [(0, 0), (0, 1)], "buf_1 tmpw_high")
+    fit = flow.corner_dir("buf_1") / "pulse_tables.json"
+    data = json.loads(fit.read_text())
+    data["design"] = {"A_X_pos": {"high": [[0, 0], [0, 1]]}}
+    fit.write_text(json.dumps(data))
+    assert verify.training_points(flow, "buf_1", "A_X_pos", "high") == [(0, 0), (0, 1)]
+    with pytest.raises(VerifyError, match="no training design"):
+        verify.training_points(flow, "buf_1", "A_X_pos", "low")
+
+
+# ARCS THAT THE FUNCTION IMPLIES
+
+def nand2_liberty(arcs):
+    timing = "".join(f"""
+      timing () {{
+        related_pin : "{pin}";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+      }}""" for pin in arcs)
+    return f"""library (small) {{
+  cell ("sky130_fd_sc_hd__nand2_1") {{
+    pin ("A") {{ direction : input; }}
+    pin ("B") {{ direction : input; }}
+    pin ("Y") {{
+      direction : output;
+      function : "!(A&B)";{timing}
+    }}
+  }}
+}}
+"""
+
+
+def test_every_implied_arc_present():
+    found, implied = library_arcs(parse_liberty(nand2_liberty(["A", "B"])), "sky130_fd_sc_hd__nand2_1", "nand2_1")
+    verify.check_coverage("nand2_1", implied, found, [], [])
+
+
+def test_missing_arc_fails():
+    found, implied = library_arcs(parse_liberty(nand2_liberty(["A"])), "sky130_fd_sc_hd__nand2_1", "nand2_1")
+    with pytest.raises(VerifyError, match="nand2_1/B/Y/negative_unate: the function implies this arc"):
+        verify.check_coverage("nand2_1", implied, found, [], [])
+
+
+def test_missing_arc_left_out_needs_row():
+    found, implied = library_arcs(parse_liberty(nand2_liberty(["A"])), "sky130_fd_sc_hd__nand2_1", "nand2_1")
+    key = "nand2_1/B/Y/negative_unate"
+    with pytest.raises(VerifyError, match="no row"):
+        verify.check_coverage("nand2_1", implied, found, [key], [])
+    verify.check_coverage("nand2_1", implied, found, [key], [f"dapwis:arcs:{key}   left out for a test"])

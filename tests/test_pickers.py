@@ -1,7 +1,11 @@
 import numpy as np
 import pytest
 
-from dapwis.nominal import NominalError, edges_to_tables, max_load_from, slowest
+from dapwis.nominal import (NominalError, edges_to_tables, max_load_from, slowest, smallest_max_load,
+                            switching_level)
+from dapwis.pulse import PulseError, widest
+from dapwis.simulate import SimulationError, place
+from dapwis.surrogate import FitError, check_training_fraction
 from dapwis.verify import VerifyError, worst_row
 
 
@@ -45,6 +49,79 @@ def test_slowest_point_by_point():
 def test_slowest_needs_a_state():
     with pytest.raises(ValueError):
         slowest([])
+
+
+# SIDE STATE KEPT FOR TMPW
+
+def test_widest_both_orders():
+    assert widest([[240.0, 10.0], [250.0, 5.0]], "arc").tolist() == [250.0, 10.0]
+    assert widest([[250.0, 5.0], [240.0, 10.0]], "arc").tolist() == [250.0, 10.0]
+
+
+def test_widest_keeps_negative_values():
+    assert widest([[-6.0], [-4.5]], "arc").tolist() == [-4.5]
+
+
+def test_widest_refuses_missing_point():
+    with pytest.raises(PulseError, match="no result"):
+        widest([[240.0, np.nan], [250.0, 5.0]], "arc")
+    with pytest.raises(PulseError, match="no side state"):
+        widest(np.zeros((0, 2)), "arc")
+
+
+# SWITCHING LEVEL AND MAXIMUM LOAD OVER STATES
+
+def test_switching_level_both_orders():
+    assert switching_level([0.79, 0.83], "high") == 0.83
+    assert switching_level([0.83, 0.79], "high") == 0.83
+    assert switching_level([0.79, 0.83], "low") == 0.79
+    assert switching_level([0.83, 0.79], "low") == 0.79
+    with pytest.raises(NominalError):
+        switching_level([], "high")
+
+
+def test_smallest_max_load_both_orders():
+    assert smallest_max_load([0.14e-12, 0.13e-12]) == 0.13e-12
+    assert smallest_max_load([0.13e-12, 0.14e-12]) == 0.13e-12
+    with pytest.raises(NominalError):
+        smallest_max_load([])
+
+
+# TRAINING FRACTION
+
+def test_training_fraction_at_quarter():
+    check_training_fraction(16, 64, 0.25, "arc")
+
+
+def test_training_fraction_just_past_quarter():
+    with pytest.raises(FitError, match="17 training points exceed 0.25"):
+        check_training_fraction(17, 64, 0.25, "arc")
+
+
+# DECK RESULTS BY POINT NUMBER
+
+def results(*numbers):
+    return [{"p": float(k), "value": 10.0 * k} for k in numbers]
+
+
+def test_place_by_point_number():
+    assert [r["value"] for r in place(results(1, 0, 2), 3, "deck")] == [0.0, 10.0, 20.0]
+
+
+def test_place_point_twice_and_one_never():
+    # The deck reported point 0 twice and point 1 never.
+    with pytest.raises(SimulationError, match="point 0 reported twice"):
+        place(results(0, 0), 2, "deck")
+
+
+def test_place_missing_point():
+    with pytest.raises(SimulationError, match="deck: no result for point 1"):
+        place(results(0, 2), 3, "deck")
+
+
+def test_place_point_outside_deck():
+    with pytest.raises(SimulationError, match="outside"):
+        place(results(0, 1, 3), 3, "deck")
 
 
 # MAXIMUM LOAD

@@ -36,15 +36,20 @@ def test_training_design_bad_grid(rows, columns):
 
 # DECK RESULTS
 
-def test_zero_width_passes():
-    assert interpret(result(1, halved=0.0), TRIALS, POINT, "run") == 0.0
+def test_flat_input_passes():
+    with pytest.raises(PulseError, match="flat input passes"):
+        interpret(result(1, halved=0.0), TRIALS, POINT, "run")
+
+
+def test_negative_tmpw_kept():
+    assert interpret({**result(0), "upper": -5.75}, TRIALS, POINT, "run") == -5.75
 
 
 def test_measured():
     assert interpret(result(0), TRIALS, POINT, "run") == 52.25
 
 
-@pytest.mark.parametrize("status", [2, 3, 4])
+@pytest.mark.parametrize("status", [1, 2, 3, 4])
 def test_failed_status(status):
     with pytest.raises(PulseError) as caught:
         interpret(result(status), TRIALS, POINT, "run")

@@ -8,7 +8,6 @@ from dapwis import kit, pulse
 from dapwis.flow import Flow
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path("/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice")
 
 CELL = "dlygate4sd3_1"
 FULL = "sky130_fd_sc_hd__dlygate4sd3_1"
@@ -75,10 +74,10 @@ def ladder_loop(polarity, widths):
     ]
 
 
-def ladder_deck(netlist, widths):
+def ladder_deck(flow, netlist, widths):
     lines = [
         f"* tmpw ladder {FULL}",
-        f'.lib "{MODELS}" tt',
+        f'.lib "{flow.kit.models_path}" {flow.kit.section}',
         f'.include "{netlist}"',
         ".option scale=1e-6",
         ".temp 25",
@@ -100,7 +99,7 @@ def ladder_deck(netlist, widths):
 def ladder(netlist, bisection, build):
     widths = {polarity: [factor * tmpw for factor in FACTORS] for polarity, tmpw in bisection.items()}
     deck = build / "ladder.sp"
-    deck.write_text(ladder_deck(netlist[1], widths))
+    deck.write_text(ladder_deck(netlist[0], netlist[1], widths))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=build, capture_output=True, text=True,
                          env={**os.environ, "OMP_NUM_THREADS": "1"})
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]

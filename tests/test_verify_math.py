@@ -68,17 +68,27 @@ def test_within(table_ps, measured_ps, passes):
 
 
 def test_histogram():
-    lines = histogram([(0.5, False), (4.9, False), (2.0, False), (7.0, False), (6.0, True)], 5, 2)
+    # (error, measured, missed): percent bins from 40 ps up, ps bins below
+    lines = histogram([(0.4, 200.0, False), (9.8, 200.0, False), (4.0, 200.0, False),
+                       (1.9, 20.0, False), (0.1, 0.0, False), (3.0, 0.0, True)], 5, 2)
     counts = [int(line.split("#")[0].split()[-1]) for line in lines]
-    assert counts == [1, 0, 1, 0, 1, 1, 1]
-    assert "within 2 ps" in lines[-2]
+    assert counts == [1, 0, 1, 0, 1, 1, 0, 0, 0, 1, 1]
+    assert "0-0.4 ps" in lines[5]
+    assert "1.6-2 ps" in lines[9]
     assert "beyond the bound" in lines[-1]
+
+
+def test_histogram_zero_measured_goes_by_time():
+    # A point measured at 0 ps has no relative error; 1.7 ps off lands in the 1.6-2 ps bin.
+    lines = histogram([(1.7, 0.0, False)], 5, 2)
+    assert int(lines[9].split("#")[0].split()[-1]) == 1
+    assert all(int(line.split("#")[0].split()[-1]) == 0 for line in lines[:5])
 
 
 # CHECK POINTS
 
 def test_all_points():
-    points = verify_points(8, 8, 0)
+    points = verify_points(8, 8, 0, training_design(8, 8))
     grid = [(i, j) for kind, i, j in points if kind == "grid"]
     assert len(grid) == 48
     assert len(set(grid)) == 48
@@ -87,9 +97,9 @@ def test_all_points():
 
 
 def test_limited_points():
-    points = verify_points(8, 8, 16)
+    points = verify_points(8, 8, 16, training_design(8, 8))
     grid = [(i, j) for kind, i, j in points if kind == "grid"]
     assert len(grid) == 16
     assert len(set(grid)) == 16
-    assert set(grid) <= {(i, j) for kind, i, j in verify_points(8, 8, 0) if kind == "grid"}
+    assert set(grid) <= {(i, j) for kind, i, j in verify_points(8, 8, 0, training_design(8, 8)) if kind == "grid"}
     assert len([point for point in points if point[0] == "off"]) == 6

@@ -23,12 +23,12 @@ while p lt npoint
   let settle = settles[p]
   alter cload $&load
 
-  * Phase 0 tries the zero-width pulse, 1 the upper end, 2 bisects; 3 ends the point.
-  * Status 0 measured, 1 zero width passes, 2 upper end never passes, 3 output never returns,
+  * Phase 0 tries the flat input (w = -r), 1 the upper end, 2 bisects; 3 ends the point.
+  * Status 0 measured, 1 flat input passes, 2 upper end never passes, 3 output never returns,
   * 4 transient stopped early.
   let phase = 0
   let status = 0
-  let lo = 0
+  let lo = -ramp
   let hi = uppers[p]
   let doubled = 0
   let halved = 0
@@ -36,7 +36,7 @@ while p lt npoint
   while k lt trials
     if phase lt 3
       if phase eq 0
-        let w = 0
+        let w = lo
       else
         if phase eq 1
           let w = hi
@@ -46,6 +46,12 @@ while p lt npoint
       end
 
       * INPUT PULSE
+      * Below the ramp time the pulse is a triangle with the same slopes, peaking at (1 + w / r) / 2
+      * of the swing; w is then the signed width of its extended edges at 50%. At w = -r it is flat.
+      if w le -ramp
+        let t3 = t0 + 1
+        alter @vin[pwl] = [ 0 {{rest}} {$&t0}p {{rest}} {$&t3}p {{rest}} ]
+      else
       if w lt ramp
         let tpeak = t0 + (ramp + w) / 2
         let vpeak = {{rest}} + ({{active}} - {{rest}}) * (ramp + w) / (2 * ramp)
@@ -56,6 +62,7 @@ while p lt npoint
         let t2 = t0 + w
         let t3 = t2 + ramp
         alter @vin[pwl] = [ 0 {{rest}} {$&t0}p {{rest}} {$&t1}p {{active}} {$&t2}p {{active}} {$&t3}p {{rest}} ]
+      end
       end
       let tstop = t3 + settle
       tran {{step}} {$&tstop}p
@@ -103,7 +110,6 @@ while p lt npoint
         if phase eq 0
           if passed
             let status = 1
-            let hi = 0
             let phase = 3
           else
             let phase = 1

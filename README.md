@@ -28,7 +28,7 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | fit | `pulse_tables.json`: the full tmpw tables from the surrogate | no |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
-`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection at the held-out grid points and at six fixed off-grid points. Its ngspice results are kept in `build/verify/pulse/`, keyed by the netlist text, the deck template, the seed and the point, so a second run on an unchanged netlist starts no ngspice.
+`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection at the held-out grid points and at six fixed off-grid points. The held-out points are the grid points outside the training design that the fit recorded, and verify fails if one of them was trained on. It also fails when an arc that a cell's function implies has no timing group and no listed exclusion, and when it compared no point at all. Its ngspice results are kept in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point, so a second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
 
 The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid and the bisection counts. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
@@ -39,6 +39,7 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 - The slew axis has 8 points from 10 ps to 1.5 ns. The load axis has 8 points from 0.5 fF to the cell's maximum load, the load at which the output transition reaches 1.5 ns with a 10 ps input.
 - An input pulse has its width between its 50% crossings. A pulse narrower than the ramp is a triangle with the same 50% width.
 - tmpw bisection starts with a zero-width pulse, a triangle that peaks at exactly 50%. If that pulse already propagates, tmpw is 0. The upper end is twice the arc delay plus the ramp, doubled at most three times, and 16 halvings follow.
+- Where an arc has several side states, each is simulated. The delay tables keep the slowest state at each point, and the tmpw tables keep the state that needs the widest pulse, since a pulse narrower than that can be lost in some state. The surrogate takes the switching level of the state that holds the pulse beyond it for the shortest time, the highest level for a high pulse and the lowest for a low one. The maximum load is the least over all arcs and states.
 - Every deck loads `libs.tech/combined/sky130.lib.spice` once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread.
 
 ## Surrogate

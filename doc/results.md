@@ -4,7 +4,7 @@ These figures come from the CI build of `dlygate4sd3_1` and `dlymetal6s4s_1` (`m
 
 ## Delay and transition tables
 
-`signoff run signoff/dapwis.toml` simulated the delay and slew tables again and passed all 18 of its arcs items on the two cells within 5% or 2 ps. The median error of our tables against the kit's shipped tt tables was 19.3%, against the 25% bound for plain netlists. Its logic and liberty checks passed for both cells, and OpenSTA and Yosys read the library without a warning.
+`signoff run signoff/dapwis.toml` simulated the delay and slew tables again. Of its 18 arcs items on the two cells, 16 are delay and slew items gated at 5% or 2 ps, and all 16 passed. The other 2 are pin capacitance items, which signoff compares only within a factor of 1.35. The median error of our tables against the kit's shipped tt tables was 19.3%, against the 25% bound for plain netlists. Its logic and liberty checks passed for both cells, and OpenSTA and Yosys read the library without a warning.
 
 ## tmpw tables
 
@@ -25,7 +25,7 @@ The miss of `dlygate4sd3_1` and the two off-grid misses of `dlymetal6s4s_1` high
 
 ## How the surrogate form was chosen
 
-The form of the surrogate was worked out on two kit cells that are not in the library, `dlygate4sd2_1` and `dlymetal6s2s_1`, whose full 8 by 8 tmpw grids were simulated for that purpose. The library cells' held-out points were not used to fit or choose it. After the first verify run on the library cells, one revision of the form (a heavy-load slope linear in the ramp) was tried. It was judged on the two design cells, where it helped one table, and it was then run on the library cells, where it made 16 misses instead of 11. It was dropped, and the tables above come from the first form.
+The first form of the surrogate and one revision of it (a heavy-load slope linear in the ramp) were both run on the library cells, and the revision was dropped because it made 16 misses there instead of 11. The held-out figures above therefore come from a build in which one choice of form was made on those same held-out points, and they are not independent of that choice. The form was first worked out on two kit cells outside the library, but the script and data of that study were not kept, so we make no claim from it.
 
 ## Faults
 
