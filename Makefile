@@ -18,6 +18,7 @@ install: $(VENV)/installed
 library: install
 	$(DAPWIS) --jobs $(JOBS) run --set library
 	$(DAPWIS) --jobs $(JOBS) verify pulse --set library
+	$(DAPWIS) verify limits --set library
 	cp $(LIB) liberty/dapwis__tt_025C_1v80.lib
 
 # CI
@@ -32,6 +33,7 @@ ci-build: install
 
 verify: install
 	$(DAPWIS) --jobs $(JOBS) verify pulse --set ci
+	$(DAPWIS) verify limits --set ci
 
 signoff:
 	@echo "signoff/pending:"; cat signoff/pending

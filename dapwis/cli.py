@@ -3,8 +3,9 @@ import sys
 import time
 
 from . import arcs, liberty, netlist, nominal, pulse, surrogate
-from .flow import Flow
+from .flow import Flow, read_spec
 from .kit import KitError
+from .simulate import PROGRESS
 
 STAGES = {
     "netlist": netlist.run,
@@ -51,7 +52,9 @@ def command_verify(args):
         limit = flow.config["verify"][f"heldout_{args.set}"]
         if args.arc:
             cells = [args.arc.split("/")[0]]
-        ok, lines = verify.verify_pulse(flow, cells, limit, args.arc)
+        ok, lines = verify.verify_pulse(flow, cells, limit, args.arc, whole=args.set == "library")
+    elif args.check == "limits":
+        ok, lines = verify.verify_limits(flow, cells)
     else:
         raise ValueError(f"unknown check {args.check}")
     print("\n".join(lines))
@@ -64,6 +67,10 @@ def command_study(args):
     if args.study == "grid":
         for path in study.grid(flow, args.cells):
             print(f"study grid: wrote {path}")
+    elif args.study == "step":
+        print("\n".join(study.step(flow, args.cells or flow.config["cells"]["ci"])))
+    elif args.study == "surrogate":
+        print("\n".join(study.surrogate(flow, args.cells, read_spec()["pulse"])))
     return 0
 
 
@@ -74,6 +81,7 @@ def main(argv=None):
     parser.add_argument("--config", default="flow.toml")
     parser.add_argument("--build", default="build")
     parser.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs (default: cores)")
+    parser.add_argument("--verbose", action="store_true", help="print the time of every deck")
     sub = parser.add_subparsers(dest="command", required=True)
 
     run = sub.add_parser("run", help="run flow stages on a cell set")
@@ -83,18 +91,19 @@ def main(argv=None):
     run.set_defaults(handler=command_run)
 
     check = sub.add_parser("verify", help="check the written Liberty against fresh ngspice runs")
-    check.add_argument("check", choices=["pulse"])
+    check.add_argument("check", choices=["pulse", "limits"])
     check.add_argument("--set", default="ci", choices=["ci", "library"])
     check.add_argument("--arc", default="", help="check one arc only, as CELL/INPUT/OUTPUT")
     check.add_argument("cells", nargs="*")
     check.set_defaults(handler=command_verify)
 
     study = sub.add_parser("study", help="design studies on cells outside the library")
-    study.add_argument("study", choices=["grid"])
-    study.add_argument("cells", nargs="+")
+    study.add_argument("study", choices=["grid", "surrogate", "step"])
+    study.add_argument("cells", nargs="*")
     study.set_defaults(handler=command_study)
 
     args = parser.parse_args(argv)
+    PROGRESS.verbose = args.verbose
     try:
         return args.handler(args)
     except (FileNotFoundError, KitError, RuntimeError, ValueError) as error:

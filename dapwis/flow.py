@@ -73,6 +73,11 @@ class Flow:
             "temp": f"{self.header.temperature:g}",
         }
 
+    # TRANSIENT STEP
+
+    def step_ps(self, deck, ramp_ps, transition_ps):
+        return step_rule(self.config["deck"][f"{deck}_step"], ramp_ps, transition_ps)
+
     # GRID
 
     def slew_axis(self):
@@ -86,6 +91,21 @@ class Flow:
 
 def geometric(low, high, count):
     return [float(x) for x in np.geomspace(low, high, count)]
+
+
+def step_rule(rule, ramp_ps, transition_ps):
+    # A number is a fixed step limit in ps. "auto:N:M" takes the shorter of the input ramp and the
+    # expected output transition over N, held between 1 ps and M ps.
+    if isinstance(rule, (int, float)) and not isinstance(rule, bool) and rule > 0:
+        return float(rule)
+    if isinstance(rule, str) and rule.startswith("auto:") and rule.count(":") == 2:
+        try:
+            divisor, most = (float(part) for part in rule.split(":")[1:])
+        except ValueError:
+            divisor, most = 0.0, 0.0
+        if divisor > 0 and most >= 1:
+            return float(min(max(min(ramp_ps, transition_ps) / divisor, 1.0), most))
+    raise ValueError(f"step rule {rule!r} is neither a step in ps nor auto:N:M")
 
 
 def read_spec(path="spec/accuracy.toml"):

@@ -7,6 +7,8 @@ from .flow import read_json
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PULSE_GROUPS = {"high": "tmpw_high", "low": "tmpw_low"}
 TIME_SCALE = 1.0
+TMPW_SIGN = ("tmpw is a signed width. A negative tmpw means that a pulse peaking below 50% of the swing "
+             "still propagates. A reader that needs a width takes max(0, tmpw).")
 
 
 def quoted(value):
@@ -34,6 +36,7 @@ def header_group(flow, name):
     header = flow.header
     library = Group("library", [quoted(name)])
     library.defines.append(Define("driver_model", "library", "string"))
+    library.defines.append(Define("tmpw_sign", "library", "string"))
     for group in PULSE_GROUPS.values():
         library.attributes.append(Attribute("define_group", [group, "timing"]))
     attributes = [
@@ -50,6 +53,7 @@ def header_group(flow, name):
         attributes.append((key, header.numbers[key]))
     attributes.append(("default_operating_conditions", quoted(header.operating_conditions_name)))
     attributes.append(("driver_model", quoted(header.driver_model)))
+    attributes.append(("tmpw_sign", quoted(TMPW_SIGN)))
     for key, value in attributes:
         library.attributes.append(Attribute(key, value))
     for voltage_name, level in header.voltage_maps:
@@ -74,12 +78,15 @@ def arc_key(cell, related_pin, pin, sense):
     return f"{cell}/{related_pin}/{pin}/{sense}"
 
 
-def pulse_tables(arc_tables, template, index_1, index_2, key, left_out):
+def pulse_tables(arc_tables, template, key, left_out):
+    # Each pulse table carries its own axes, refined where bilinear interpolation needed points.
     groups = []
-    for polarity, group in PULSE_GROUPS.items():
+    for group in PULSE_GROUPS.values():
         if f"{key}/{group}" in left_out:
             continue
-        groups.append(table(group, template, index_1, index_2, arc_tables[polarity], TIME_SCALE))
+        data = arc_tables[group]
+        groups.append(table(group, template, [s * TIME_SCALE for s in data["index_1"]], data["index_2"],
+                            data["values"], TIME_SCALE))
     return groups
 
 
@@ -125,8 +132,8 @@ def cell_group(flow, cell, exclude):
                 tables = nominal["timing"][arc["name"]]
                 for name in NLDM_TABLES:
                     timing.groups.append(table(name, template, index_1, index_2, tables[name], TIME_SCALE))
-                timing.groups += pulse_tables(pulse["tmpw"][arc["name"]], template, index_1, index_2,
-                                              key, exclude.get("pulse_tables", []))
+                timing.groups += pulse_tables(pulse["tables"][arc["name"]], template, key,
+                                              exclude.get("pulse_tables", []))
                 pin_group.groups.append(timing)
         group.groups.append(pin_group)
     return group, (template, index_1, index_2)

@@ -10,8 +10,6 @@ MAXLOAD_HIGH = 2e-12
 MAXLOAD_ITERATIONS = 14
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD = 1e-15
-STEP = "2p"
-RETRY_STEP = "1.7p"
 
 
 class NominalError(RuntimeError):
@@ -50,8 +48,6 @@ def common_values(flow, info, arc, state, title, load=1e-15, rest=0.0):
         "v_lower": f"{vdd * flow.header.threshold('slew_lower_threshold_pct_rise'):g}",
         "v_upper": f"{vdd * flow.header.threshold('slew_upper_threshold_pct_rise'):g}",
         "start": f"{START_PS:g}",
-        "step": STEP,
-        "retry_step": RETRY_STEP,
     })
     return values
 
@@ -93,7 +89,13 @@ def max_load_from(rows, target):
 
 # DELAY AND TRANSITION TABLES
 
-def table_job(flow, info, arc, state, index, points, max_load, chunk):
+def expected_transition_ps(load, max_load):
+    # The maximum load is where the transition reaches the header's 1.5 ns, and the output
+    # transition is close to linear in the load.
+    return 10.0 + 1500.0 * load / max_load
+
+
+def table_job(flow, info, arc, state, index, points, max_load, chunk, stage="nominal", tag="table"):
     rest = 0.0
     values = common_values(flow, info, arc, state, f"{info['cell']} {arc['name']} state {index}", rest=rest)
     ramps = [flow.header.ramp_time(slew) * 1e3 for slew, _ in points]
@@ -102,10 +104,12 @@ def table_job(flow, info, arc, state, index, points, max_load, chunk):
         "ramps": decks.numbers(ramps),
         "loads": decks.numbers(loads),
         "settles": decks.numbers([settle_ps(r, l * 1e12, max_load) for r, l in zip(ramps, loads)]),
+        "steps": decks.numbers([flow.step_ps("nominal", r, expected_transition_ps(l * 1e12, max_load))
+                                for r, l in zip(ramps, loads)]),
         "count": len(points),
     })
     return {
-        "folder": str(flow.run_dir("nominal", info["cell"], f"table_{arc['name']}_{index}_{chunk}")),
+        "folder": str(flow.run_dir(stage, info["cell"], f"{tag}_{arc['name']}_{index}_{chunk}")),
         "text": decks.render("nominal", values),
         "kind": "nominal",
         "fields": ["p", "delay1", "trans1", "delay2", "trans2", "vstart", "vsettled", "vfinal"],
@@ -166,6 +170,27 @@ def switching_level(levels, polarity):
     return max(levels) if polarity == "high" else min(levels)
 
 
+def measure_points(flow, info, requests, max_load, stage, tag, per_deck=16):
+    # Delay and transition tables at arbitrary (slew, load) points, each request being
+    # (arc, points); the slowest side state is kept, as on the grid.
+    jobs, owners = [], []
+    for r, (arc, points) in enumerate(requests):
+        for i, state in enumerate(arc["states"]):
+            for start in range(0, len(points), per_deck):
+                part = points[start: start + per_deck]
+                jobs.append(table_job(flow, info, arc, state, i, part, max_load, f"{r}_{start // per_deck}", stage, tag))
+                owners.append((r, i, start))
+    placed = [[[None] * len(points) for _ in arc["states"]] for arc, points in requests]
+    for (r, i, start), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, f"{stage} {info['cell']}")):
+        for k, row in enumerate(rows):
+            placed[r][i][start + k] = row
+    results = []
+    for (arc, points), per_state in zip(requests, placed):
+        tables = slowest([edges_to_tables(flow, arc, rows, (1, len(points))) for rows in per_state])
+        results.append({name: values[0].tolist() for name, values in tables.items()})
+    return results
+
+
 # PIN CAPACITANCE
 
 def capacitance_job(flow, info, arc, state, slew):
@@ -176,6 +201,7 @@ def capacitance_job(flow, info, arc, state, slew):
         "settle": f"{2000 + 2 * ramp:.9g}",
         "load": f"{CAPACITANCE_LOAD:g}",
         "swing": f"{flow.header.vdd:g}",
+        "step": "2p",
     })
     return {
         "folder": str(flow.run_dir("nominal", info["cell"], f"capacitance_{arc['related_pin']}")),
@@ -206,65 +232,87 @@ def grid_points(slews, loads):
     return [(s, l) for s in slews for l in loads]
 
 
-def run(flow, cell):
-    info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
-    arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+def deck_count(flow, groups, points, least_points=8):
+    # Enough decks that every core has work, but no deck with fewer than least_points points,
+    # since each deck loads the models again.
+    wanted = -(-flow.jobs // max(groups, 1))
+    return max(1, int(flow.config["grid"].get("chunks", 2)), min(wanted, points // least_points))
+
+
+def run(flow, cells):
+    # All cells share each pool of decks, so the stage scales with the cores.
     target = flow.header.numbers["default_max_transition"] * 1e-9
     slews = flow.slew_axis()
-    pairs = [(arc, i, state) for arc in arcs for i, state in enumerate(arc["states"])]
-    pins = {}
-    for arc in arcs:
-        pins.setdefault(arc["related_pin"], arc)
+    cases = []
+    for cell in cells:
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        pairs = [(arc, i, state) for arc in arcs for i, state in enumerate(arc["states"])]
+        pins = {}
+        for arc in arcs:
+            pins.setdefault(arc["related_pin"], arc)
+        cases.append({"cell": cell, "info": info, "arcs": arcs, "pairs": pairs, "pins": pins})
 
     # MAXIMUM LOAD, THRESHOLD AND PIN CAPACITANCE
-    jobs = [maxload_job(flow, info, arc, state, i) for arc, i, state in pairs]
-    jobs += [threshold_job(flow, info, arc, state, i) for arc, i, state in pairs]
-    jobs += [capacitance_job(flow, info, arc, arc["states"][0], slews[CAPACITANCE_SLEW_INDEX]) for arc in pins.values()]
-    results = run_jobs(deck_job, jobs, flow.jobs)
-    maxload_rows, threshold_rows, capacitance_rows = (
-        results[: len(pairs)], results[len(pairs): 2 * len(pairs)], results[2 * len(pairs):])
-    max_load = smallest_max_load([max_load_from(rows, target) for rows in maxload_rows]) * 1e12
-
-    threshold = {}
-    for arc in arcs:
-        levels = [rows[0]["volts"] for (owner, _, _), rows in zip(pairs, threshold_rows) if owner is arc]
-        threshold[arc["name"]] = {polarity: switching_level(levels, polarity) for polarity in ("high", "low")}
-
-    capacitance = {}
-    for pin, rows in zip(pins, capacitance_rows):
-        rise, fall = rows[0]["rise"] * 1e12, rows[0]["fall"] * 1e12
-        capacitance[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+    jobs, owners = [], []
+    for c, case in enumerate(cases):
+        info = case["info"]
+        for arc, i, state in case["pairs"]:
+            jobs += [maxload_job(flow, info, arc, state, i), threshold_job(flow, info, arc, state, i)]
+            owners += [(c, "maxload", arc["name"]), (c, "threshold", arc["name"])]
+        for pin, arc in case["pins"].items():
+            jobs.append(capacitance_job(flow, info, arc, arc["states"][0], slews[CAPACITANCE_SLEW_INDEX]))
+            owners.append((c, "capacitance", pin))
+    for case in cases:
+        case.update({"maxload": [], "levels": {}, "capacitance": {}})
+    for (c, kind, name), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, "nominal limits")):
+        case = cases[c]
+        if kind == "maxload":
+            case["maxload"].append(max_load_from(rows, target))
+        elif kind == "threshold":
+            case["levels"].setdefault(name, []).append(rows[0]["volts"])
+        else:
+            rise, fall = rows[0]["rise"] * 1e12, rows[0]["fall"] * 1e12
+            case["capacitance"][name] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise,
+                                         "fall_capacitance": fall}
+    for case in cases:
+        case["max_load"] = smallest_max_load(case["maxload"]) * 1e12
+        case["threshold"] = {name: {polarity: switching_level(levels, polarity) for polarity in ("high", "low")}
+                             for name, levels in case["levels"].items()}
 
     # DELAY AND TRANSITION TABLES
-    loads = flow.load_axis(max_load)
-    points = grid_points(slews, loads)
-    shape = (len(slews), len(loads))
-    chunks = max(1, int(flow.config["grid"].get("chunks", 2)))
-    split = np.array_split(np.arange(len(points)), chunks)
+    groups = sum(len(case["pairs"]) for case in cases)
     jobs, owners = [], []
-    for arc, i, state in pairs:
-        for c, part in enumerate(split):
-            jobs.append(table_job(flow, info, arc, state, i, [points[k] for k in part], max_load, c))
-            owners.append(((arc["name"], i), part))
-    rows_by_owner = {}
-    for (owner, part), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs)):
-        placed = rows_by_owner.setdefault(owner, [None] * len(points))
+    for c, case in enumerate(cases):
+        case["loads"] = flow.load_axis(case["max_load"])
+        points = grid_points(slews, case["loads"])
+        split = np.array_split(np.arange(len(points)), deck_count(flow, groups, len(points)))
+        for arc, i, state in case["pairs"]:
+            for k, part in enumerate(split):
+                jobs.append(table_job(flow, case["info"], arc, state, i, [points[n] for n in part], case["max_load"], k))
+                owners.append((c, (arc["name"], i), part))
+    placed = [{} for _ in cases]
+    for (c, owner, part), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, "nominal tables")):
+        slots = placed[c].setdefault(owner, [None] * (len(slews) * len(cases[c]["loads"])))
         for k, row in zip(part, rows):
-            placed[k] = row
+            slots[k] = row
 
-    timing = {}
-    for arc in arcs:
-        per_state = [edges_to_tables(flow, arc, rows_by_owner[(arc["name"], i)], shape)
-                     for i in range(len(arc["states"]))]
-        tables = slowest(per_state)
-        timing[arc["name"]] = {name: table.tolist() for name, table in tables.items()}
+    for c, case in enumerate(cases):
+        shape = (len(slews), len(case["loads"]))
+        timing = {}
+        for arc in case["arcs"]:
+            per_state = [edges_to_tables(flow, arc, placed[c][(arc["name"], i)], shape)
+                         for i in range(len(arc["states"]))]
+            timing[arc["name"]] = {name: table.tolist() for name, table in slowest(per_state).items()}
+        write_json(flow.corner_dir(case["cell"]) / "nominal.json", {
+            "cell": case["cell"],
+            "max_capacitance": case["max_load"],
+            "index_1": slews,
+            "index_2": case["loads"],
+            "timing": timing,
+            "pins": case["capacitance"],
+            "threshold": case["threshold"],
+        })
 
-    write_json(flow.corner_dir(cell) / "nominal.json", {
-        "cell": cell,
-        "max_capacitance": max_load,
-        "index_1": slews,
-        "index_2": loads,
-        "timing": timing,
-        "pins": capacitance,
-        "threshold": threshold,
-    })
+
+run.whole_library = True

@@ -2,7 +2,7 @@ import numpy as np
 
 from . import decks
 from .flow import read_json, write_json
-from .nominal import RETRY_STEP, START_PS, STEP
+from .nominal import START_PS
 from .simulate import SimulationError, check_errors, place, records, run_deck, run_jobs
 
 POLARITIES = ("high", "low")
@@ -57,14 +57,14 @@ def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse")
         "extreme": "maximum" if output_pulse == "high" else "minimum",
         "sign": "1" if output_pulse == "high" else "-1",
         "start": f"{START_PS:g}",
-        "step": STEP,
-        "retry_step": RETRY_STEP,
         "doublings": pulse["doublings"],
         "halvings": pulse["halvings"],
         "ramps": decks.numbers([flow.header.ramp_time(p["slew"]) * 1e3 for p in points]),
         "loads": decks.numbers([p["load"] * 1e-12 for p in points]),
         "uppers": decks.numbers([p["upper"] for p in points]),
         "settles": decks.numbers([p["settle"] for p in points]),
+        "steps": decks.numbers([flow.step_ps("pulse", flow.header.ramp_time(p["slew"]) * 1e3, p["transition"])
+                                for p in points]),
         "count": len(points),
     })
     return {
@@ -105,6 +105,7 @@ def point_settings(flow, slew, load, delay_ns, transition_ns):
         "load": load,
         "upper": 2.0 * delay + ramp,
         "settle": 500.0 + 2.0 * (delay + transition),
+        "transition": transition,
     }
 
 
@@ -119,26 +120,34 @@ def widest(values, where):
     return values.max(axis=0)
 
 
-def measure_many(flow, info, requests, stage, tag):
-    # Each request is (arc, polarity, points); all their decks run in one pool.
-    # Returns tmpw in ps for each request and point, the widest side state kept.
+def measure_many(flow, info, requests, stage, tag, steps=False):
+    # Each request is (arc, polarity, points), or (arc, polarity, points, info) for another
+    # cell; all their decks run in one pool. Returns tmpw in ps for each request and point, the
+    # widest side state kept, and with steps also the width of the final bracket (the largest
+    # over the states).
     chunk = max(1, int(flow.config["verify"].get("points_per_deck", 8)))
+    requests = [request if len(request) == 4 else (*request, info) for request in requests]
     jobs, owners = [], []
-    for r, (arc, polarity, points) in enumerate(requests):
+    for r, (arc, polarity, points, owner) in enumerate(requests):
         for s, state in enumerate(arc["states"]):
             for start in range(0, len(points), chunk):
                 part = points[start: start + chunk]
                 name = f"{tag}_{arc['name']}_{polarity}_{s}_{start // chunk}"
-                jobs.append(bisection_job(flow, info, arc, state, polarity, part, name, stage))
+                jobs.append(bisection_job(flow, owner, arc, state, polarity, part, name, stage))
                 owners.append((r, s, start))
-    outputs = run_jobs(bisection_run, jobs, flow.jobs)
-    values = [np.full((len(arc["states"]), len(points)), np.nan) for arc, _, points in requests]
+    outputs = run_jobs(bisection_run, jobs, flow.jobs, f"{stage} {tag}")
+    values = [np.full((len(arc["states"]), len(points)), np.nan) for arc, _, points, _ in requests]
+    brackets = [np.full((len(arc["states"]), len(points)), np.nan) for arc, _, points, _ in requests]
     for (r, s, start), job, output in zip(owners, jobs, outputs):
         points = requests[r][2]
         for k, result in enumerate(place(output["results"], job["count"], job["folder"])):
             values[r][s, start + k] = interpret(result, output["trials"], points[start + k], job["folder"])
-    return [widest(table, f"{info['cell']} {arc['name']} {polarity}").tolist()
-            for table, (arc, polarity, _) in zip(values, requests)]
+            brackets[r][s, start + k] = result["upper"] - result["lower"]
+    tmpw = [widest(table, f"{owner['cell']} {arc['name']} {polarity}").tolist()
+            for table, (arc, polarity, _, owner) in zip(values, requests)]
+    if steps:
+        return tmpw, [bracket.max(axis=0).tolist() for bracket in brackets]
+    return tmpw
 
 
 def measure(flow, info, arc, polarity, points, stage, tag):
@@ -155,19 +164,28 @@ def nldm_points(flow, nominal, arc, indices):
 
 # STAGE
 
-def run(flow, cell):
-    info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
-    arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
-    nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-    slews, loads = nominal["index_1"], nominal["index_2"]
-    design = training_design(len(slews), len(loads))
-    requests = []
-    for arc in arcs:
-        points = nldm_points(flow, nominal, arc, design)
-        requests += [(arc, polarity, points) for polarity in POLARITIES]
+def run(flow, cells):
+    # All cells share one pool of decks.
+    requests, owners = [], []
+    for cell in cells:
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        slews, loads = nominal["index_1"], nominal["index_2"]
+        design = training_design(len(slews), len(loads))
+        for arc in arcs:
+            points = nldm_points(flow, nominal, arc, design)
+            for polarity in POLARITIES:
+                requests.append((arc, polarity, points, info))
+                owners.append((cell, design, slews, loads))
     train = {}
-    for (arc, polarity, _), tmpw in zip(requests, measure_many(flow, info, requests, "pulse", "train")):
-        train.setdefault(arc["name"], {})[polarity] = [
+    for (arc, polarity, _, _), (cell, design, slews, loads), tmpw in zip(
+            requests, owners, measure_many(flow, None, requests, "pulse", "train")):
+        entry = train.setdefault(cell, {"cell": cell, "index_1": slews, "index_2": loads, "design": design, "tmpw": {}})
+        entry["tmpw"].setdefault(arc["name"], {})[polarity] = [
             {"i": i, "j": j, "tmpw": value / 1e3} for (i, j), value in zip(design, tmpw)]
-    write_json(flow.corner_dir(cell) / "pulse_train.json", {
-        "cell": cell, "index_1": slews, "index_2": loads, "design": design, "tmpw": train})
+    for cell, entry in train.items():
+        write_json(flow.corner_dir(cell) / "pulse_train.json", entry)
+
+
+run.whole_library = True

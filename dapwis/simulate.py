@@ -2,7 +2,9 @@ import multiprocessing
 import os
 import re
 import shutil
-from concurrent.futures import ProcessPoolExecutor
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
@@ -91,15 +93,60 @@ def pin_worker(cpus, counter):
     os.sched_setaffinity(0, {cpus[index % len(cpus)]})
 
 
-def run_jobs(function, jobs, workers):
+class Progress:
+    # One updating line of decks done for each pool, and the time of each deck for --verbose.
+
+    def __init__(self):
+        self.verbose = False
+        self.times = []
+        self.stream = sys.stderr
+
+    def show(self, label, done, total, started):
+        if total > 1:
+            end = "\n" if done == total else ""
+            print(f"\r{label}: {done} of {total} decks done, {time.time() - started:.0f} s", end=end,
+                  file=self.stream, flush=True)
+
+
+PROGRESS = Progress()
+
+
+def timed(function, job):
+    started = time.time()
+    result = function(job)
+    return result, time.time() - started
+
+
+def job_name(job):
+    if isinstance(job, tuple):
+        job = next((part for part in job if isinstance(part, dict)), None)
+    return Path(job["folder"]).name if isinstance(job, dict) and "folder" in job else ""
+
+
+def run_jobs(function, jobs, workers, label="decks"):
     # Pin each worker, and the ngspice it starts, to its own processor. Left to share one mask,
     # two ngspice runs under `taskset -c 0,1` ran far slower than the same decks pinned apart.
     if not jobs:
         return []
+    started = time.time()
+    results = [None] * len(jobs)
+    seconds = [0.0] * len(jobs)
     if workers <= 1 or len(jobs) == 1:
-        return [function(job) for job in jobs]
-    cpus = sorted(os.sched_getaffinity(0))
-    counter = multiprocessing.Value("i", 0)
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), initializer=pin_worker,
-                             initargs=(cpus, counter)) as pool:
-        return list(pool.map(function, jobs))
+        for k, job in enumerate(jobs):
+            results[k], seconds[k] = timed(function, job)
+            PROGRESS.show(label, k + 1, len(jobs), started)
+    else:
+        cpus = sorted(os.sched_getaffinity(0))
+        counter = multiprocessing.Value("i", 0)
+        with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), initializer=pin_worker,
+                                 initargs=(cpus, counter)) as pool:
+            futures = {pool.submit(timed, function, job): k for k, job in enumerate(jobs)}
+            for done, future in enumerate(as_completed(futures), start=1):
+                k = futures[future]
+                results[k], seconds[k] = future.result()
+                PROGRESS.show(label, done, len(jobs), started)
+    for job, elapsed in zip(jobs, seconds):
+        PROGRESS.times.append((label, job_name(job), elapsed))
+        if PROGRESS.verbose and job_name(job):
+            print(f"  {label} {job_name(job)}: {elapsed:.1f} s", file=PROGRESS.stream, flush=True)
+    return results

@@ -1,8 +1,13 @@
+import dataclasses
+
 import numpy as np
 
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
 from .flow import read_json, write_json
-from .pulse import POLARITIES, measure_many, nldm_points
+from .nominal import edges_to_tables
+from .pulse import POLARITIES, bisection_job, bisection_run, interpret, measure_many, nldm_points, training_design, widest
+from .simulate import PROGRESS, place, run_jobs
+from .surrogate import covariates, fit_table, lead_edge
 
 
 # FULL PULSE GRIDS OF DESIGN CELLS
@@ -16,7 +21,7 @@ def grid(flow, cells):
         netlist_stage.run(flow, cell)
         arcs_stage.run(flow, cell)
         if not (flow.corner_dir(cell) / "nominal.json").is_file():
-            nominal_stage.run(flow, cell)
+            nominal_stage.run(flow, [cell])
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
@@ -31,3 +36,175 @@ def grid(flow, cells):
         write_json(path, {"cell": cell, "index_1": slews, "index_2": loads, "tmpw": tmpw})
         written.append(path)
     return written
+
+
+# SURROGATE ON THE FULL GRIDS
+
+def surrogate(flow, cells, spec):
+    # Fits each table on the training design, exactly as the fit stage does, and compares the
+    # table with every measured grid point that the fit did not train on.
+    percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
+    lines, total = [], 0
+    for cell in cells:
+        data = read_json(flow.build / "study" / "grid" / f"{cell}.json", "study grid")
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        slews, loads = nominal["index_1"], nominal["index_2"]
+        design = training_design(len(slews), len(loads))
+        for arc in arcs:
+            for polarity in POLARITIES:
+                measured = np.array(data["tmpw"][arc["name"]][polarity])
+                lead = lead_edge(flow, arc, polarity)
+                grid = covariates(flow, arc, polarity, nominal["threshold"][arc["name"]][polarity], slews,
+                                  nominal["timing"][arc["name"]][f"cell_{lead}"])
+                table, model, _ = fit_table(grid, design, [measured[i, j] for i, j in design], percent, picoseconds)
+                bound = np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
+                ratio = np.abs(table - measured) / bound
+                held = np.ones(measured.shape, bool)
+                for i, j in design:
+                    held[i, j] = False
+                misses = int(np.sum(ratio[held] > 1))
+                total += misses
+                worst = np.unravel_index(np.argmax(np.where(held, ratio, -1)), ratio.shape)
+                lines.append(f"{cell} {arc['name']} tmpw_{polarity}: {model.name}, {misses} of {int(held.sum())} "
+                             f"held-out points beyond the bound, worst {ratio[worst]:.2f} of the bound at slew "
+                             f"{slews[worst[0]]:.4g} ns, load {loads[worst[1]]:.4g} pF "
+                             f"({table[worst] * 1e3:.1f} against {measured[worst] * 1e3:.1f} ps)")
+    lines.append(f"study surrogate: {total} misses")
+    return lines
+
+
+# TRANSIENT STEP
+
+STEP_SETTINGS = [1.0, 1.5, 2.0, 3.0, 5.0, 10.0, "auto:40:3", "auto:20:3", "auto:20:5", "auto:10:20"]
+STEP_REFERENCE = 1.0
+
+
+def study_points(nominal):
+    last_slew, last_load = len(nominal["index_1"]) - 1, len(nominal["index_2"]) - 1
+    return [(0, 0), (0, last_load), (last_slew, 0), (last_slew, last_load), (last_slew // 2, last_load // 2)]
+
+
+def step_job(job):
+    kind, work = job
+    if kind == "nominal":
+        return nominal_stage.deck_job(work)
+    return bisection_run(work)
+
+
+def step_results(flow, cells, settings=STEP_SETTINGS):
+    # Nominal delays and transitions, and tmpw for both polarities, at the corners and the
+    # middle of each grid, with every step setting. All decks run in one pool.
+    jobs, owners, max_loads = [], [], {}
+    for setting in settings:
+        trial = dataclasses.replace(flow, config={**flow.config, "deck": {"nominal_step": setting, "pulse_step": setting}})
+        tag = f"step_{str(setting).replace(':', '_').replace('.', 'p')}"
+        for cell in cells:
+            info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+            arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+            nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+            max_loads[cell] = nominal["max_capacitance"]
+            indices = study_points(nominal)
+            places = [(nominal["index_1"][i], nominal["index_2"][j]) for i, j in indices]
+            for arc in arcs:
+                points = nldm_points(flow, nominal, arc, indices)
+                for s, state in enumerate(arc["states"]):
+                    jobs.append(("nominal", nominal_stage.table_job(trial, info, arc, state, s, places,
+                                                                     nominal["max_capacitance"], 0, "study", tag)))
+                    owners.append((setting, trial, cell, arc, "nominal", s, places, points))
+                    for polarity in POLARITIES:
+                        name = f"{tag}_{arc['name']}_{polarity}_{s}"
+                        jobs.append(("pulse", bisection_job(trial, info, arc, state, polarity, points, name, "study")))
+                        owners.append((setting, trial, cell, arc, polarity, s, places, points))
+    outputs = run_jobs(step_job, jobs, flow.jobs, "study step")
+
+    collected = {}
+    for (setting, trial, cell, arc, kind, s, places, points), (_, work), output in zip(owners, jobs, outputs):
+        entry = collected.setdefault((setting, cell, arc["name"]), {"trial": trial, "places": places, "points": points,
+                                                                    "max_load": max_loads[cell],
+                                                                    "nominal": {}, "high": {}, "low": {}})
+        if kind == "nominal":
+            entry["nominal"][s] = edges_to_tables(flow, arc, output, (1, len(places)))
+        else:
+            results = place(output["results"], work["count"], work["folder"])
+            entry[kind][s] = [interpret(result, output["trials"], points[k], work["folder"])
+                              for k, result in enumerate(results)]
+    rows = []
+    for (setting, cell, arc_name), entry in collected.items():
+        timing = nominal_stage.slowest(list(entry["nominal"].values()))
+        tmpw = {polarity: widest(list(entry[polarity].values()), f"{cell} {arc_name}") for polarity in POLARITIES}
+        for k, (slew, load) in enumerate(entry["places"]):
+            ramp = flow.header.ramp_time(slew) * 1e3
+            row = {"setting": setting, "cell": cell, "arc": arc_name, "slew": slew, "load": load,
+                   "pulse_step_ps": entry["trial"].step_ps("pulse", ramp, entry["points"][k]["transition"]),
+                   "nominal_step_ps": entry["trial"].step_ps(
+                       "nominal", ramp, nominal_stage.expected_transition_ps(load, entry["max_load"]))}
+            row.update({name: float(values[0][k]) for name, values in timing.items()})
+            row.update({f"tmpw_{polarity}": float(values[k]) for polarity, values in tmpw.items()})
+            rows.append(row)
+    seconds = {}
+    for (setting, *_), (_, work) in zip(owners, jobs):
+        seconds.setdefault(setting, 0.0)
+    for (label, name, elapsed) in PROGRESS.times:
+        for setting in settings:
+            if label == "study step" and name.startswith(f"step_{str(setting).replace(':', '_').replace('.', 'p')}_"):
+                seconds[setting] += elapsed
+    for row in rows:
+        row["seconds"] = seconds[row["setting"]]
+    return rows
+
+
+def compare_steps(rows, reference=STEP_REFERENCE, tmpw_ps=0.2, timing_pct=0.5):
+    # For each setting, the worst tmpw change in ps and the worst delay or transition change in
+    # percent against the reference. The pulse deck keeps its limit on tmpw, the nominal deck
+    # on delays and transitions.
+    base = {(r["cell"], r["arc"], r["slew"], r["load"]): r for r in rows if r["setting"] == reference}
+    if not base:
+        raise ValueError("the step study has no reference results")
+    summary = {}
+    for row in rows:
+        if row["setting"] == reference:
+            continue
+        ref = base.get((row["cell"], row["arc"], row["slew"], row["load"]))
+        if ref is None:
+            raise ValueError(f"no reference result for {row['cell']} at {row['slew']:.4g} ns, {row['load']:.4g} pF")
+        entry = summary.setdefault(row["setting"], {"tmpw_ps": 0.0, "timing_pct": 0.0, "pulse_steps": [],
+                                                    "nominal_steps": [], "seconds": row["seconds"]})
+        for name in ("tmpw_high", "tmpw_low"):
+            entry["tmpw_ps"] = max(entry["tmpw_ps"], abs(row[name] - ref[name]))
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            entry["timing_pct"] = max(entry["timing_pct"], 100 * abs(row[name] / ref[name] - 1))
+        entry["pulse_steps"].append(row["pulse_step_ps"])
+        entry["nominal_steps"].append(row["nominal_step_ps"])
+    for entry in summary.values():
+        entry["pulse_step_ps"] = float(np.mean(entry["pulse_steps"]))
+        entry["nominal_step_ps"] = float(np.mean(entry["nominal_steps"]))
+        entry["keeps_pulse"] = entry["tmpw_ps"] <= tmpw_ps
+        entry["keeps_nominal"] = entry["timing_pct"] <= timing_pct
+    return summary
+
+
+def choose_step(summary, deck):
+    # The setting with the largest mean step that keeps the deck's limit, whatever the order of
+    # the results; the reference itself when none does.
+    passing = [(entry[f"{deck}_step_ps"], str(setting), setting) for setting, entry in summary.items()
+               if entry[f"keeps_{deck}"]]
+    if not passing:
+        return STEP_REFERENCE
+    return max(passing)[2]
+
+
+def step(flow, cells):
+    rows = step_results(flow, cells)
+    write_json(flow.build / "study" / "step.json", rows)
+    summary = compare_steps(rows)
+    reference_seconds = next(r["seconds"] for r in rows if r["setting"] == STEP_REFERENCE)
+    lines = ["| step setting | mean pulse step (ps) | worst tmpw change (ps) | mean nominal step (ps) | "
+             "worst delay or transition change | deck time (s) |", "|---|---|---|---|---|---|",
+             f"| {STEP_REFERENCE:g} ps (reference) | {STEP_REFERENCE:g} | | {STEP_REFERENCE:g} | | {reference_seconds:.0f} |"]
+    for setting, entry in summary.items():
+        name = f"{setting:g} ps" if isinstance(setting, float) else setting
+        lines.append(f"| {name} | {entry['pulse_step_ps']:.2f} | {entry['tmpw_ps']:.3f} | {entry['nominal_step_ps']:.2f} | "
+                     f"{entry['timing_pct']:.3f}% | {entry['seconds']:.0f} |")
+    lines.append(f"study step: pulse decks {choose_step(summary, 'pulse')}, nominal decks {choose_step(summary, 'nominal')}")
+    return lines

@@ -1,116 +1,113 @@
 import numpy as np
 from scipy.optimize import least_squares
-from sklearn.linear_model import Ridge
 
 from .flow import read_json, read_spec, write_json
 from .pulse import POLARITIES, levels
+from .refine import NominalPoints, TableRefinement, refine
 from .simulate import run_jobs
 
-# Per grid point, in ns and pF: the ramp time, the load, the nominal transitions and delays of
-# the output edge that leads the pulse and of the one that ends it, the delay that the load
-# adds to the leading edge, the threshold shift and the slew index.
-FEATURES = ["ramp", "load", "lead_transition", "trail_transition", "lead_delay", "trail_delay",
-            "lead_delay_added", "threshold_shift", "slew_index"]
-RAMP, ADDED, SHIFT, ROW = 0, 6, 7, 8
+# Slews enter the surrogate as u = ln(r / RAMP_REFERENCE), r the ramp time in ns.
+RAMP_REFERENCE = 0.1
+REFINE_CAP = 8
 
 
 class FitError(RuntimeError):
     pass
 
 
-# FEATURES FROM NLDM
+# COVARIATES FROM NLDM
 
-def features(flow, arc, polarity, nominal):
-    # threshold_shift is how much longer (or shorter) the input pulse stays beyond the cell's
-    # DC switching threshold than its 50% width: r (1 - 2 x) for a high pulse at threshold x.
+def covariates(flow, arc, polarity, threshold, slews, delay_lead):
+    # Per point: the ramp time r, the delay that the load adds to the output edge that leads the
+    # pulse, and the shift (1 - 2 f) r, signed by the pulse polarity, between the 50% width and
+    # the time that the pulse spends beyond the cell's DC switching level f.
+    delay_lead = np.asarray(delay_lead, dtype=float)
+    ramps = np.array([flow.header.ramp_time(s) for s in slews])
+    ramp = np.repeat(ramps[:, None], delay_lead.shape[1], axis=1)
+    sign = 1.0 if polarity == "high" else -1.0
+    shift = sign * (1.0 - 2.0 * threshold / flow.header.vdd) * ramp
+    added = delay_lead - delay_lead[:, :1]
+    return np.stack([ramp, added, shift], axis=-1)
+
+
+def lead_edge(flow, arc, polarity):
     _, _, output_pulse = levels(flow, arc, polarity)
-    timing = {k: np.asarray(v) for k, v in nominal["timing"][arc["name"]].items()}
-    lead, trail = ("rise", "fall") if output_pulse == "high" else ("fall", "rise")
-    ramps = np.array([flow.header.ramp_time(s) for s in nominal["index_1"]])
-    loads = np.array(nominal["index_2"])
-    shape = timing["cell_rise"].shape
-    grid = {
-        "ramp": np.repeat(ramps[:, None], shape[1], axis=1),
-        "load": np.repeat(loads[None, :], shape[0], axis=0),
-        "lead_transition": timing[f"{lead}_transition"],
-        "trail_transition": timing[f"{trail}_transition"],
-        "lead_delay": timing[f"cell_{lead}"],
-        "trail_delay": timing[f"cell_{trail}"],
-        "lead_delay_added": timing[f"cell_{lead}"] - timing[f"cell_{lead}"][:, :1],
-        "threshold_shift": np.repeat(ramps[:, None], shape[1], axis=1)
-        * (1 - 2 * nominal["threshold"][arc["name"]][polarity] / flow.header.vdd) * (1 if polarity == "high" else -1),
-        "slew_index": np.repeat(np.arange(shape[0])[:, None], shape[1], axis=1).astype(float),
-    }
-    return np.stack([grid[name] for name in FEATURES], axis=-1)
+    return "rise" if output_pulse == "high" else "fall"
 
 
 # CANDIDATE MODELS
 
-class RidgeBasis:
-    # Baseline: ridge regression on a polynomial in the ramp and the added lead delay.
+class Knee:
+    # tau, the time the pulse must spend beyond the switching level, joins a light-load line
+    # a + s D and a heavy-load line D + c with a softplus of width w, D being the delay that
+    # the load adds. a, s and w are exponentials and c a polynomial in u, so each is smooth in
+    # slew and the surrogate can be evaluated between grid slews. With a relative width, w is
+    # a fraction of a, since the knee widens as the light-load level rises at slow slews.
+    # A slope of size 0 leaves the light-load line flat.
 
-    def __init__(self):
-        self.name = "ridge on [r, r^2, D, rD, x]"
+    def __init__(self, sizes, relative):
+        self.sizes, self.relative = sizes, relative
+        self.name = ("relative " if relative else "") + "knee " + "/".join(str(n) for n in sizes)
 
-    @staticmethod
-    def basis(x):
-        r, added, shift = x[:, RAMP], x[:, ADDED], x[:, SHIFT]
-        return np.stack([r, r * r, added, r * added, shift], axis=1)
+    def parts(self, q, u):
+        out, k = [], 0
+        for n in self.sizes:
+            out.append(sum(q[k + i] * u ** i for i in range(n)))
+            k += n
+        return out
 
-    def fit(self, x, y):
-        self.model = Ridge(alpha=1e-6).fit(self.basis(x), y)
-        return self
+    def tau(self, q, x):
+        u = np.log(x[:, 0] / RAMP_REFERENCE)
+        added = x[:, 1]
+        log_a, log_s, offset, log_w = self.parts(q, u)
+        level = np.exp(log_a)
+        light = level + (np.exp(log_s) * added if self.sizes[1] else 0.0)
+        heavy = added + offset
+        width = np.exp(log_w) * (level if self.relative else 1.0)
+        return light + width * np.logaddexp(0.0, (heavy - light) / width)
 
-    def predict(self, x):
-        return np.maximum(self.model.predict(self.basis(x)), 0.0)
-
-
-class SoftKnee:
-    # The width needed beyond the switching threshold follows the stage term A + a D at light
-    # load and D + B at heavy load, D being the delay that the load adds to the leading edge,
-    # joined by a softplus of width S. A is free for each slew and held smooth over the slew
-    # index; B is linear in the ramp and S in the ramp or in A. The shift may stretch by up to
-    # half, since a slow ramp does not switch the first stage exactly at its DC threshold.
-
-    def __init__(self, lam, width_rule="ramp", rows=8):
-        self.lam, self.rows, self.width_rule = lam, rows, width_rule
-        self.name = f"softplus knee lam={lam:g} width~{width_rule}"
-
-    def combine(self, q, x):
-        stage_rows = q[: self.rows]
-        b0, b1, s0, s1, stretch, slope = q[self.rows:]
-        r, added, shift = x[:, RAMP], x[:, ADDED], x[:, SHIFT]
-        stage = stage_rows[x[:, ROW].astype(int)] + slope * added
-        if self.width_rule == "ramp":
-            width = np.maximum(s0 + s1 * r, 1e-4)
-        else:
-            width = np.maximum(s0 * stage, 1e-4)
-        excess = (added + b0 + b1 * r - stage) / width
-        knee = stage + width * np.logaddexp(0.0, excess)
-        return np.maximum(knee - shift * (1.0 + stretch), 0.0)
-
-    def fit(self, x, y):
-        scale = np.maximum(0.05 * y, 0.002)
-        second = np.diff(np.eye(self.rows), 2, axis=0)
-        weight = np.sqrt(self.lam)
+    def fit(self, x, tmpw, start=None):
+        tau = tmpw + x[:, 2]
+        scale = np.maximum(0.05 * np.abs(tmpw), 0.002)
 
         def residuals(q):
-            return np.concatenate([(self.combine(q, x) - y) / scale, weight * second @ q[: self.rows] / 0.002])
+            return (self.tau(q, x) - tau) / scale
 
-        base = max(float(np.min(y[y > 0])) if np.any(y > 0) else 0.05, 0.01)
-        start = np.concatenate([np.full(self.rows, base), [0.0, 0.0, 0.3 * base if self.width_rule == "ramp" else 0.3,
-                                                           0.01, 0.0, 0.1]])
-        low = np.concatenate([np.full(self.rows, -np.inf), [-np.inf, -np.inf, 1e-4, 0.0, -0.5, 0.0]])
-        high = np.concatenate([np.full(self.rows, np.inf), [np.inf, np.inf, np.inf, np.inf, 0.5, 1.0]])
-        self.parameters = least_squares(residuals, start, bounds=(low, high), method="trf", max_nfev=1500).x
+        starts = [start] if start is not None else self.starts(tau)
+        best = None
+        for first in starts:
+            q = least_squares(residuals, first, method="trf", max_nfev=2000).x
+            cost = float(np.sum(residuals(q) ** 2))
+            if best is None or cost < best[0]:
+                best = (cost, q)
+        self.parameters = best[1]
         return self
 
+    def starts(self, tau):
+        out = []
+        widths = (np.log(0.1), np.log(0.3)) if self.relative else (np.log(0.02),)
+        for lift in (0.0, 0.5, -0.5):
+            for slope in ((-3.0, -1.0) if self.sizes[1] else (0.0,)):
+                for width in widths:
+                    start = np.zeros(sum(self.sizes))
+                    start[0] = np.log(max(float(np.min(tau)), 1e-3)) + lift
+                    if self.sizes[1]:
+                        start[self.sizes[0]] = slope
+                    start[sum(self.sizes[:3])] = width
+                    out.append(start)
+        return out
+
     def predict(self, x):
-        return self.combine(self.parameters, x)
+        # tmpw is written as tau less the shift, with no clamp: a negative tmpw is kept.
+        return self.tau(self.parameters, x) - x[:, 2]
+
+
+CANDIDATES = [((4, 0, 2, 1), True), ((4, 0, 3, 1), True), ((4, 1, 2, 1), True), ((4, 2, 3, 1), False),
+              ((4, 0, 3, 2), False)]
 
 
 def candidates():
-    return [SoftKnee(0.001), SoftKnee(0.01), SoftKnee(0.001, "stage"), SoftKnee(0.01, "stage"), RidgeBasis()]
+    return [Knee(sizes, relative) for sizes, relative in CANDIDATES]
 
 
 # MODEL CHOICE
@@ -119,38 +116,42 @@ def bound_ratio(predicted, measured, percent, picoseconds):
     return np.abs(predicted - measured) / np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
 
 
-def leave_one_out(model_factory, x, y, percent, picoseconds):
+def leave_one_out(model_factory, x, y, percent, picoseconds, start=None):
+    # Each fold starts from the parameters of the fit to all training points.
     ratios = []
     for k in range(len(y)):
         keep = np.arange(len(y)) != k
-        model = model_factory().fit(x[keep], y[keep])
+        model = model_factory().fit(x[keep], y[keep], start)
         ratios.append(bound_ratio(model.predict(x[k: k + 1])[0], y[k], percent, picoseconds))
     return np.array(ratios)
 
 
 def choose(x, y, percent, picoseconds):
     # Chosen by the root mean square of leave-one-out errors, in units of the bound.
-    scored = []
+    scored, fitted = [], []
     for index, prototype in enumerate(candidates()):
+        whole = prototype.fit(x, y)
         factory = lambda index=index: candidates()[index]
-        ratios = leave_one_out(factory, x, y, percent, picoseconds)
+        ratios = leave_one_out(factory, x, y, percent, picoseconds, whole.parameters)
         scored.append((float(np.sqrt(np.mean(ratios ** 2))), float(ratios.max()), index, prototype.name))
+        fitted.append(whole)
     scored.sort()
-    best = scored[0]
-    model = candidates()[best[2]].fit(x, y)
+    model = fitted[scored[0][2]]
     return model, [{"model": name, "loo_rms_bound": rms, "loo_worst_bound": worst}
                    for rms, worst, _, name in scored]
 
 
-def fit_table(grid_features, design, measured, percent, picoseconds):
-    x = np.array([grid_features[i, j] for i, j in design])
+def fit_table(grid, design, measured, percent, picoseconds):
+    # grid holds the covariates at every point of the table; the table keeps the measured
+    # values at the training points and the predictions elsewhere.
+    x = np.array([grid[i, j] for i, j in design])
     y = np.array(measured)
     model, scores = choose(x, y, percent, picoseconds)
-    shape = grid_features.shape[:2]
-    table = model.predict(grid_features.reshape(-1, grid_features.shape[-1])).reshape(shape)
+    shape = grid.shape[:2]
+    table = model.predict(grid.reshape(-1, grid.shape[-1])).reshape(shape)
     for (i, j), value in zip(design, y):
         table[i, j] = value
-    return table, model.name, scores
+    return table, model, scores
 
 
 # STAGE
@@ -165,27 +166,64 @@ def fit_job(job):
     return fit_table(np.asarray(grid), design, measured, percent, picoseconds)
 
 
+def point_covariate(flow, arc_name, polarity, threshold, lead, base_load):
+    sign = 1.0 if polarity == "high" else -1.0
+
+    def covariate(nominal_points, slew, load):
+        ramp = flow.header.ramp_time(slew)
+        added = (nominal_points.get(arc_name, f"cell_{lead}", slew, load)
+                 - nominal_points.get(arc_name, f"cell_{lead}", slew, base_load))
+        return [ramp, added, sign * (1.0 - 2.0 * threshold / flow.header.vdd) * ramp]
+
+    return covariate
+
+
+def final_design(design, slews, loads, table):
+    return [[table["index_1"].index(slews[i]), table["index_2"].index(loads[j])] for i, j in design]
+
+
 def run(flow, cell):
     spec = read_spec()["pulse"]
+    info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
     arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
     nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
     train = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse")
-    grid_size = len(nominal["index_1"]) * len(nominal["index_2"])
+    slews, loads = nominal["index_1"], nominal["index_2"]
+    percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
+
+    # FIT ON THE BASE GRID
     jobs, owners = [], []
     for arc in arcs:
         for polarity in POLARITIES:
             points = train["tmpw"][arc["name"]][polarity]
-            check_training_fraction(len(points), grid_size, spec["training_fraction_max"], f"{cell} {arc['name']}")
+            check_training_fraction(len(points), len(slews) * len(loads), spec["training_fraction_max"],
+                                    f"{cell} {arc['name']}")
             design = [(p["i"], p["j"]) for p in points]
-            grid = features(flow, arc, polarity, nominal)
-            jobs.append((grid, design, [p["tmpw"] for p in points],
-                         spec["heldout_error_pct"], spec["heldout_error_ps"]))
-            owners.append((arc["name"], polarity, design))
+            lead = lead_edge(flow, arc, polarity)
+            threshold = nominal["threshold"][arc["name"]][polarity]
+            grid = covariates(flow, arc, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"])
+            jobs.append((grid, design, [p["tmpw"] for p in points], percent, picoseconds))
+            owners.append((arc, polarity, design, point_covariate(flow, arc["name"], polarity, threshold, lead, loads[0])))
+    fitted = run_jobs(fit_job, jobs, flow.jobs)
+
+    # REFINED AXES
+    refinements = []
+    for (arc, polarity, design, covariate), (table, model, _) in zip(owners, fitted):
+        name = f"{cell} {arc['name']} tmpw_{polarity}"
+        refinements.append((arc["name"], TableRefinement(name, model, covariate, slews, loads, table, percent,
+                                                         picoseconds, REFINE_CAP)))
+    nominal_points = NominalPoints(flow, info, arcs, nominal)
+    simulated = refine(nominal_points, refinements, loads[0])
+
     tables, choices, designs = {}, {}, {}
-    for (name, polarity, design), (table, model, scores) in zip(owners, run_jobs(fit_job, jobs, flow.jobs)):
-        tables.setdefault(name, {})[polarity] = table.tolist()
-        choices.setdefault(name, {})[polarity] = {"model": model, "scores": scores}
-        designs.setdefault(name, {})[polarity] = [list(point) for point in design]
+    for (arc, polarity, design, _), (table, model, scores), (_, refinement) in zip(owners, fitted, refinements):
+        final = refinement.table()
+        check_training_fraction(len(design), len(final["index_1"]) * len(final["index_2"]),
+                                spec["training_fraction_max"], f"{cell} {arc['name']}")
+        tables.setdefault(arc["name"], {})[f"tmpw_{polarity}"] = final
+        choices.setdefault(arc["name"], {})[polarity] = {"model": model.name, "scores": scores}
+        designs.setdefault(arc["name"], {})[polarity] = final_design(design, slews, loads, final)
+        for line in final["capped"]:
+            print(f"fit: {line}", flush=True)
     write_json(flow.corner_dir(cell) / "pulse_tables.json", {
-        "cell": cell, "index_1": nominal["index_1"], "index_2": nominal["index_2"],
-        "tmpw": tables, "models": choices, "design": designs})
+        "cell": cell, "tables": tables, "models": choices, "design": designs, "refine_nominal_points": simulated})

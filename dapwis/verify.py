@@ -1,20 +1,25 @@
 import hashlib
 import json
+import re
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 
 from .cells import derive_arcs
-from .flow import file_hash, read_json, read_spec, write_json
+from .flow import file_hash, read_json, read_spec, read_toml, write_json
 from .liberty import arc_key
-from .pulse import POLARITIES, bisection_job, measure, point_settings
-
-# Off-grid points in index space: mid-interval on both axes, and inside the last interval.
-OFF_GRID = [(3.5, 3.5), (1.5, 5.5), (5.5, 1.5), (6.5, 6.5), (6.5, 2.5), (2.5, 6.5)]
-
+from .pulse import POLARITIES, bisection_job, measure_many, point_settings
 
 PENDING = "signoff/pending"
+REVIEW_POINTS = "tests/cases/review_points.toml"
+
+# Off-grid points: (interval on the slew axis, fraction, interval on the load axis, fraction).
+# Refinement inserts geometric midpoints, so the points sit at 0.3 and 0.7 of an interval.
+OFF_GRID = [("middle", 0.3, "middle", 0.7), ("middle", 0.7, "middle", 0.3), ("last", 0.7, "last", 0.3),
+            ("last", 0.3, "middle", 0.7), ("middle", 0.3, "last", 0.7), ("quarter", 0.7, "last", 0.3),
+            ("last", 0.7, "quarter", 0.3)]
+OFF_GRID_CLEARANCE = 0.01
 
 
 class VerifyError(RuntimeError):
@@ -127,14 +132,43 @@ def axis_value(axis, position):
     return float(axis[low] * (axis[low + 1] / axis[low]) ** fraction)
 
 
-def verify_points(rows, columns, limit, design):
+def interval(axis, where):
+    # The interval that holds the geometric middle or first quarter of the axis, or the last one.
+    axis = np.asarray(axis, dtype=float)
+    if where == "last":
+        return len(axis) - 2
+    share = {"middle": 0.5, "quarter": 0.25}[where]
+    value = axis[0] * (axis[-1] / axis[0]) ** share
+    return int(min(max(np.searchsorted(axis, value) - 1, 0), len(axis) - 2))
+
+
+def off_grid_points(index_1, index_2):
+    return [("off", interval(index_1, a) + u, interval(index_2, b) + v) for a, u, b, v in OFF_GRID]
+
+
+def verify_points(index_1, index_2, limit, design):
+    # Held-out grid points on the table's own axes, then the off-grid points.
     design = {tuple(point) for point in design}
+    rows, columns = len(index_1), len(index_2)
     heldout = [(i, j) for i in range(rows) for j in range(columns) if (i, j) not in design]
     if limit and limit < len(heldout):
         # A fixed, evenly spread subset; the same every run.
         picks = np.linspace(0, len(heldout) - 1, limit).round().astype(int)
         heldout = [heldout[k] for k in picks]
-    return [("grid", float(i), float(j)) for i, j in heldout] + [("off", i, j) for i, j in OFF_GRID]
+    return [("grid", float(i), float(j)) for i, j in heldout] + off_grid_points(index_1, index_2)
+
+
+def check_off_grid(points, index_1, index_2, where):
+    # An off-grid point next to an index value checks the table only along one axis.
+    for kind, i, j in points:
+        if kind != "off":
+            continue
+        for axis, position, name in ((index_1, i, "slew"), (index_2, j, "load")):
+            value = axis_value(axis, position)
+            nearest = min(abs(value / x - 1.0) for x in axis)
+            if nearest < OFF_GRID_CLEARANCE:
+                raise VerifyError(f"{where}: off-grid {name} {value:.6g} lies within {100 * nearest:.2f}% "
+                                  f"of an index value of its table")
 
 
 def check_heldout(points, design, where):
@@ -218,6 +252,56 @@ def point_deck_text(flow, info, arc, polarity, point):
     return "\n".join(texts)
 
 
+# REVIEW POINTS AND PENDING ROWS
+
+MISS = re.compile(r"^\s*(\S+) ns, (\S+) pF, (\S+) against (\S+) ps\s*$")
+
+
+def review_points(path=REVIEW_POINTS):
+    data = read_toml(path, "review points")
+    points = {}
+    for entry in data.get("point", []):
+        try:
+            points.setdefault(entry["table"], []).append((float(entry["slew_ns"]), float(entry["load_pf"])))
+        except (KeyError, TypeError, ValueError) as error:
+            raise VerifyError(f"{path}: review point {entry} does not parse") from error
+    if not points:
+        raise VerifyError(f"{path}: no review point")
+    return points
+
+
+def row_misses(key, pending_rows, where):
+    # The points that a left-out table's row lists as missing, with the table and ngspice values.
+    rows = [row for row in pending_rows if row.split() and row.split()[0].endswith(key)]
+    if len(rows) != 1:
+        raise VerifyError(f"{key} is left out but has {len(rows)} rows in {where}, not one")
+    if "misses:" not in rows[0]:
+        raise VerifyError(f"{where}: the row of {key} lists no missing point")
+    misses = []
+    for entry in rows[0].split("misses:", 1)[1].split(";"):
+        match = MISS.match(entry)
+        if match is None:
+            raise VerifyError(f"{where}: the row of {key} has a garbled point {entry.strip()!r}")
+        misses.append(tuple(float(x) for x in match.groups()))
+    return misses
+
+
+def miss_text(row):
+    return f"{row['slew_ns']:.6g} ns, {row['load_pf']:.6g} pF, {row['table_ps']:.3f} against {row['ngspice_ps']:.3f} ps"
+
+
+def stale(listed_miss, row, percent, picoseconds):
+    # A listed miss is stale when it now meets the bound, or its error moved by more than one
+    # bisection step. Returns the reason, or an empty string while the row holds.
+    _, _, table_ps, ngspice_ps = listed_miss
+    if within(row["table_ps"], row["ngspice_ps"], percent, picoseconds):
+        return "now meets the bound"
+    moved = abs((row["table_ps"] - row["ngspice_ps"]) - (table_ps - ngspice_ps))
+    if moved > row["step_ps"]:
+        return f"error moved by {moved:.3f} ps, more than one bisection step ({row['step_ps']:.3f} ps)"
+    return ""
+
+
 # PULSE CHECK
 
 def training_points(flow, cell, arc_name, polarity):
@@ -228,7 +312,104 @@ def training_points(flow, cell, arc_name, polarity):
         raise VerifyError(f"{cell} {arc_name} {polarity}: the fit results hold no training design") from error
 
 
-def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.toml", pending_path=None):
+def fit_table(flow, cell, arc_name, polarity):
+    # A left-out table is judged on the fit results, since the Liberty does not hold it.
+    fit = read_json(flow.corner_dir(cell) / "pulse_tables.json", "fit")
+    try:
+        table = fit["tables"][arc_name][f"tmpw_{polarity}"]
+        index_1, index_2 = np.array(table["index_1"]), np.array(table["index_2"])
+        values = np.array(table["values"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise VerifyError(f"{cell} {arc_name} tmpw_{polarity} missing from the fit results") from error
+    if values.shape != (len(index_1), len(index_2)):
+        raise VerifyError(f"{cell} {arc_name} tmpw_{polarity}: fit table has shape {values.shape}, "
+                          f"axes {len(index_1)} by {len(index_2)}")
+    return index_1, index_2, values
+
+
+class Batch:
+    # Points that no cached result covers, gathered over every table so that one pool of decks
+    # measures them all.
+
+    def __init__(self, flow, cache):
+        self.flow, self.cache = flow, cache
+        self.wanted = {}
+
+    def add(self, info, arc_dict, polarity, point, key, meta):
+        group = self.wanted.setdefault((info["cell"], arc_dict["name"], polarity), (info, arc_dict, polarity, {}))
+        group[3].setdefault(key, (point, meta))
+
+    def run(self):
+        groups = list(self.wanted.values())
+        if not groups:
+            return 0
+        requests = [(arc_dict, polarity, [point for point, _ in points.values()], info)
+                    for info, arc_dict, polarity, points in groups]
+        measured, steps = measure_many(self.flow, None, requests, "verify", "heldout", steps=True)
+        for (info, arc_dict, polarity, points), values, brackets in zip(groups, measured, steps):
+            for (key, (point, meta)), value, step in zip(points.items(), values, brackets):
+                self.cache.put(key, {"tmpw_ps": value, "step_ps": step, "point": point, **meta})
+        self.wanted = {}
+        return sum(len(points) for *_, points in groups)
+
+
+class Judge:
+    # Compares a table with tmpw measured at its points. While collecting, it only gathers the
+    # points that the cache lacks; the rows it returns then are placeholders.
+
+    def __init__(self, flow, info, cache, models_hash, percent, picoseconds, batch=None):
+        self.flow, self.info, self.cache, self.batch = flow, info, cache, batch
+        self.models_hash, self.percent, self.picoseconds = models_hash, percent, picoseconds
+        self.netlist_text = flow.netlist_path(info["cell"]).read_text()
+
+    def rows(self, arc, tables, polarity, table, where, points):
+        # points are (kind, slew_ns, load_pf)
+        index_1, index_2, values = table
+        arc_dict = arc.to_dict()
+        rows = []
+        for kind, slew, load in points:
+            delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
+            transition = max(interpolate(*tables[n], slew, load) for n in ("rise_transition", "fall_transition"))
+            point = point_settings(self.flow, slew, load, delay, transition)
+            key = self.cache.key(self.netlist_text, point_deck_text(self.flow, self.info, arc_dict, polarity, point),
+                                 0, {"arc": arc_dict["name"], "polarity": polarity}, self.models_hash)
+            table_ps = interpolate(index_1, index_2, values, slew, load) * 1e3
+            record = self.cache.get(key)
+            if self.batch is not None:
+                if record is None:
+                    self.batch.add(self.info, arc_dict, polarity, point, key,
+                                   {"cell": self.info["cell"], "arc": arc.name, "polarity": polarity})
+                record = {"tmpw_ps": table_ps, "step_ps": 1.0}
+            elif record is None:
+                raise VerifyError(f"{where}: no measured result at {slew:.6g} ns, {load:.6g} pF")
+            measured_ps = record["tmpw_ps"]
+            allowed = max(self.percent / 100.0 * abs(measured_ps), self.picoseconds)
+            rows.append({"cell": self.info["cell"], "arc": arc.name, "table": f"tmpw_{polarity}", "key": where,
+                         "kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": table_ps,
+                         "ngspice_ps": measured_ps, "step_ps": record["step_ps"], "error_ps": table_ps - measured_ps,
+                         "of_bound": abs(table_ps - measured_ps) / allowed,
+                         "pass": bool(within(table_ps, measured_ps, self.percent, self.picoseconds))})
+        return rows
+
+
+def table_points(index_1, index_2, limit, design, reviews, where):
+    chosen = verify_points(index_1, index_2, limit, design)
+    check_heldout(chosen, design, where)
+    check_off_grid(chosen, index_1, index_2, where)
+    points = [(kind, axis_value(index_1, i), axis_value(index_2, j)) for kind, i, j in chosen]
+    return points + [("review", slew, load) for slew, load in reviews]
+
+
+def summary(where, rows):
+    worst = worst_row(rows)
+    misses = sum(not r["pass"] for r in rows)
+    return (f"{where}: worst {worst['error_ps']:+.2f} ps ({worst['table_ps']:.1f} against {worst['ngspice_ps']:.1f} ps, "
+            f"{worst['of_bound']:.2f} of the bound) at slew {worst['slew_ns']:.4g} ns, load {worst['load_pf']:.4g} pF "
+            f"({worst['kind']}); {len(rows)} points" + (f", {misses} beyond the bound" if misses else ""))
+
+
+def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.toml", pending_path=None,
+                 review_path=None, whole=False):
     pending_path = pending_path or PENDING
     spec = read_spec(spec_path)["pulse"]
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
@@ -237,90 +418,146 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
     exclude = flow.config.get("exclude", {})
     left_out = exclude.get("pulse_tables", [])
     pending = Path(pending_path).read_text().splitlines() if Path(pending_path).is_file() else []
+    reviews = review_points(review_path or REVIEW_POINTS)
     models_hash = file_hash(flow.kit.models_path)
-    report, failed, lines, simulated, compared, skipped = [], False, [], 0, 0, 0
+    batch = Batch(flow, cache)
+    settings = (flow, cells, only_arc, library, exclude, left_out, pending, pending_path, reviews, limit, whole,
+                percent, picoseconds)
+    judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds, batch))
+    simulated = batch.run()
+    ok, lines, report = judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds))
+    write_json(flow.verify_dir() / "pulse.json", {"bound_pct": percent, "bound_ps": picoseconds, "points": report})
+    lines[-2] = lines[-2].replace("SIMULATED", str(simulated))
+    return ok, lines
+
+
+def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pending_path, reviews, limit, whole,
+                 percent, picoseconds, make_judge):
+    report, failed, lines, compared, skipped = [], False, [], 0, 0
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
-        netlist_text = flow.netlist_path(cell).read_text()
+        judge = make_judge(info)
         found, implied = library_arcs(library, info["name"], cell)
         check_coverage(cell, implied, found, exclude.get("arcs", []), pending)
         cell_errors, groups_seen = [], 0
         for arc, tables in found:
             if only_arc and only_arc != f"{cell}/{arc.related_pin}/{arc.pin}":
                 continue
-            arc_dict = arc.to_dict()
             groups_seen += 1
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 if name not in tables:
                     raise VerifyError(f"{cell} {arc.name}: {name} missing from the Liberty")
-            slews, loads, _ = tables["cell_rise"]
             timing_key = arc_key(cell, arc.related_pin, arc.pin, arc.sense)
             for polarity in POLARITIES:
                 group = f"tmpw_{polarity}"
-                table_key = f"{timing_key}/{group}"
-                if table_key in left_out:
+                where = f"{timing_key}/{group}"
+                design = training_points(flow, cell, arc.name, polarity)
+
+                # LEFT-OUT TABLES
+                if where in left_out:
                     if group in tables:
-                        raise VerifyError(f"{table_key} is to be left out but stands in the Liberty")
-                    if not listed(table_key, pending):
-                        raise VerifyError(f"{table_key} is left out but has no row in {pending_path}")
-                    lines.append(f"{cell} {arc.name} {group}: left out, listed in {pending_path}")
+                        raise VerifyError(f"{where} is to be left out but stands in the Liberty")
+                    if not listed(where, pending):
+                        raise VerifyError(f"{where} is left out but has no row in {pending_path}")
                     skipped += 1
+                    table = fit_table(flow, cell, arc.name, polarity)
+                    misses = row_misses(where, pending, pending_path)
+                    rows = judge.rows(arc, tables, polarity, table, where,
+                                      [("listed", slew, load) for slew, load, _, _ in misses])
+                    for miss, row in zip(misses, rows):
+                        reason = stale(miss, row, percent, picoseconds)
+                        if reason:
+                            failed = True
+                            lines.append(f"{where}: listed miss at {miss[0]:.6g} ns, {miss[1]:.6g} pF {reason}: "
+                                         f"{miss_text(row)}  STALE ROW")
+                    lines.append(f"{where}: left out; {len(rows)} listed misses measured again")
+                    if whole:
+                        rows = judge.rows(arc, tables, polarity, table, where,
+                                          table_points(*table[:2], 0, design, reviews.get(where, []), where))
+                        bad = [r for r in rows if not r["pass"]]
+                        lines.append("  whole held-out set: " + summary(where, rows))
+                        lines.append("  row: " + (f"misses: {'; '.join(miss_text(r) for r in bad)}" if bad else
+                                                  "no miss; the table can go back into the library"))
                     continue
+
+                # TABLES IN THE LIBRARY
                 if group not in tables:
                     raise VerifyError(f"{cell} {arc.name}: {group} missing from the Liberty")
-                index_1, index_2, values = tables[group]
-                if not (np.allclose(index_1, slews) and np.allclose(index_2, loads)):
-                    raise VerifyError(f"{cell} {arc.name}: {group} axes differ from the delay tables")
-                design = training_points(flow, cell, arc.name, polarity)
-                chosen = verify_points(len(index_1), len(index_2), limit, design)
-                check_heldout(chosen, design, table_key)
-                points, keys, predicted = [], [], []
-                for kind, i, j in chosen:
-                    slew, load = axis_value(index_1, i), axis_value(index_2, j)
-                    delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
-                    transition = max(interpolate(*tables[n], slew, load) for n in ("rise_transition", "fall_transition"))
-                    point = point_settings(flow, slew, load, delay, transition)
-                    points.append(point)
-                    keys.append(cache.key(netlist_text, point_deck_text(flow, info, arc_dict, polarity, point), 0,
-                                          {"arc": arc_dict["name"], "polarity": polarity}, models_hash))
-                    predicted.append(interpolate(index_1, index_2, values, slew, load) * 1e3)
-                missing = [k for k, cache_key in enumerate(keys) if cache.get(cache_key) is None]
-                if missing:
-                    measured = measure(flow, info, arc_dict, polarity, [points[k] for k in missing], "verify", "heldout")
-                    simulated += len(missing)
-                    for k, value in zip(missing, measured):
-                        cache.put(keys[k], {"tmpw_ps": value, "point": points[k], "cell": cell,
-                                            "arc": arc.name, "polarity": polarity})
-                rows = []
-                for (kind, i, j), cache_key, table_ps, point in zip(chosen, keys, predicted, points):
-                    measured_ps = cache.get(cache_key)["tmpw_ps"]
-                    ok = bool(within(table_ps, measured_ps, percent, picoseconds))
-                    cell_errors.append((table_ps - measured_ps, measured_ps, not ok))
-                    allowed = max(percent / 100.0 * abs(measured_ps), picoseconds)
-                    rows.append({"cell": cell, "arc": arc.name, "table": group, "key": table_key, "kind": kind,
-                                 "i": i, "j": j, "slew_ns": point["slew"], "load_pf": point["load"],
-                                 "table_ps": table_ps, "ngspice_ps": measured_ps, "error_ps": table_ps - measured_ps,
-                                 "of_bound": abs(table_ps - measured_ps) / allowed, "pass": ok})
+                table = tables[group]
+                rows = judge.rows(arc, tables, polarity, table, where,
+                                  table_points(table[0], table[1], limit, design, reviews.get(where, []), where))
+                for row in rows:
+                    cell_errors.append((row["error_ps"], row["ngspice_ps"], not row["pass"]))
                 report += rows
                 compared += 1
-                misses = sum(not r["pass"] for r in rows)
-                failed |= misses > 0
-                worst = worst_row(rows)
-                lines.append(f"{table_key}: worst {worst['error_ps']:+.2f} ps ({worst['table_ps']:.1f} against "
-                             f"{worst['ngspice_ps']:.1f} ps, {worst['of_bound']:.2f} of the bound) at slew "
-                             f"{worst['slew_ns']:.4g} ns, load {worst['load_pf']:.4g} pF; {len(rows)} points"
-                             + (f", {misses} beyond the bound  FAIL" if misses else ""))
+                failed |= any(not r["pass"] for r in rows)
+                lines.append(summary(where, rows) + ("  FAIL" if any(not r["pass"] for r in rows) else ""))
+                for row in rows:
+                    if not row["pass"]:
+                        lines.append(f"  miss ({row['kind']}): {miss_text(row)}")
         if not groups_seen:
             raise VerifyError(f"{cell}: no timing group to check" + (f" for {only_arc}" if only_arc else ""))
         if cell_errors:
             lines.append(f"{cell} tmpw error histogram:")
             lines += histogram(cell_errors, percent, picoseconds)
-    write_json(flow.verify_dir() / "pulse.json", {"bound_pct": percent, "bound_ps": picoseconds, "points": report})
     if not report:
         failed = True
         lines.append("verify pulse: no point was compared, so nothing is verified")
     lines.append(f"verify pulse: {len(report)} points in {compared} tables, {skipped} tables left out, "
-                 f"{simulated} points simulated now, {sum(not r['pass'] for r in report)} beyond "
+                 f"SIMULATED points simulated now, {sum(not r['pass'] for r in report)} beyond "
                  f"{percent:g}% or {picoseconds:g} ps")
     lines.append("verify pulse: " + ("FAIL" if failed else "PASS"))
-    return not failed, lines
+    return not failed, lines, report
+
+
+# MAXIMUM LOAD BY A SECOND ROUTE
+
+MAX_TRANSITION_TOLERANCE = 0.02
+
+
+def max_capacitance_rows(library, full_names, max_transition):
+    # The written transition at the smallest slew and the written maximum load, read back, must
+    # give the header's maximum transition: that is how the maximum load was defined.
+    rows = []
+    for full_name in full_names:
+        groups = [g for g in library.get_groups("cell") if text(g.args[0]) == full_name]
+        if len(groups) != 1:
+            raise VerifyError(f"cell {full_name} not in the Liberty")
+        for pin in groups[0].get_groups("pin"):
+            if text(pin.get_attribute("direction")) != "output":
+                continue
+            limit = pin.get_attribute("max_capacitance")
+            if limit is None:
+                raise VerifyError(f"{full_name} pin {text(pin.args[0])} has no max_capacitance")
+            limit = float(limit)
+            slowest = None
+            for timing in pin.get_groups("timing"):
+                for name in ("rise_transition", "fall_transition"):
+                    groups_found = timing.get_groups(name)
+                    if len(groups_found) != 1:
+                        raise VerifyError(f"{full_name}: {name} missing from a timing group")
+                    index_1, index_2, values = read_table(groups_found[0])
+                    value = interpolate(index_1, index_2, values, index_1[0], limit)
+                    slowest = value if slowest is None else max(slowest, value)
+            if slowest is None:
+                raise VerifyError(f"{full_name} pin {text(pin.args[0])} has no timing group")
+            rows.append({"cell": full_name, "pin": text(pin.args[0]), "max_capacitance": limit,
+                         "transition": slowest, "error": slowest / max_transition - 1,
+                         "pass": abs(slowest / max_transition - 1) <= MAX_TRANSITION_TOLERANCE})
+    return rows
+
+
+def verify_limits(flow, cells):
+    library = read_library(flow.liberty_path())
+    excluded = set(flow.config.get("exclude", {}).get("cells", []))
+    names = [flow.kit.full_name(cell) for cell in cells if cell not in excluded]
+    if not names:
+        return False, ["verify limits: no cell to check  FAIL"]
+    target = flow.header.numbers["default_max_transition"]
+    rows = max_capacitance_rows(library, names, target)
+    lines = [f"{r['cell']} {r['pin']}: max_capacitance {r['max_capacitance'] * 1e3:.2f} fF gives a transition of "
+             f"{r['transition']:.4f} ns at the smallest slew, {100 * r['error']:+.2f}% from {target:g} ns"
+             + ("" if r["pass"] else "  FAIL") for r in rows]
+    ok = all(r["pass"] for r in rows)
+    lines.append("verify limits: " + ("PASS" if ok else "FAIL"))
+    return ok, lines

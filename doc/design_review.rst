@@ -57,15 +57,15 @@ list.
        and transition as covariates with load on a linear axis, and
        tmpw² = a² + (b · transition)² is the first form tried.
      - ``dapwis verify pulse``, which reports the worst error at the held-out
-       grid points and at fixed off-grid points. The unit test
+       grid points, the off-grid points and the review points. The unit test
        ``tests/test_pulse_design.py`` checks that the training design holds at
        most a quarter of the grid, with every slew and load index exactly
-       twice and the four corners. In fits made while designing the
-       surrogate on the kit cell dlygate4sd2_1, which is not in the library,
-       the quadrature form missed the bound at points it did not train on,
-       so the surrogate now joins a light-load and a
-       heavy-load term with a softplus. Three of the four tmpw tables of the
-       first two cells still miss and are left out (``doc/results.md``).
+       twice and the four corners. The surrogate fits the time beyond the
+       switching level, with the delay that the load adds as covariate and
+       the knee between a light-load and a heavy-load line. Its form was
+       compared on five kit delay cells outside the library with
+       ``dapwis study grid`` and ``dapwis study surrogate``
+       (``doc/results.md``). The quadrature form missed more points there.
    * - DR-4, the output width table on an absolute width axis missed 39%
      - High
      - On an absolute width axis from 5 ps to 3.4 ns, training widths of 528
@@ -125,11 +125,12 @@ list.
        and a copy or point that passes it has tmpw 0, which is recorded and
        counted. The tmpw variance is modelled as a(load) + b(load) · slew², and
        the acceptance includes a middle slew.
-     - The pulse deck starts each bisection at the zero-width pulse and
-       records tmpw 0 where that pulse passes. ``tests/test_bisection_stub.py``
-       runs the deck on a stub cell whose zero-width pulse passes and gets
-       tmpw 0, and ``tests/test_pulse_design.py`` checks how that status is
-       read. The Monte Carlo part waits for issue 4.
+     - Superseded by the signed width of DR-10 and DR-11. The pulse deck
+       starts each bisection at the flat input, w = -r, and a point where
+       that input propagates stops with its values printed
+       (``tests/test_bisection_stub.py``). A pulse that peaks below 50% and
+       still propagates gives a negative tmpw, which the tables keep. The
+       Monte Carlo part waits for issue 4.
    * - DR-9, a cell left out for a miss broke unrelated gates and faults
      - High
      - If dlygate4sd3_1 missed its tmpw sigma bound and were left out, the
@@ -145,6 +146,63 @@ list.
        arc is left out, which ``tests/test_liberty_writer.py`` checks. The
        fault targets are named in the signoff configuration. The chain check
        is not built, so it has no target yet.
+
+   * - DR-10, the Monte Carlo upper end fails where nominal tmpw is negative
+     - High
+     - For dlymetal6s4s_1 with a high pulse at 1.5 ns and 0.5 fF, the signed
+       nominal tmpw is -5.8 ps, so "nominal plus 50%" gives -8.7 ps, which 16
+       of 40 copies filter. Doubling a negative end moves it away from
+       propagation.
+     - Each copy's bracket runs from the flat input to the nominal upper end,
+       twice the delay plus r, widened by count as U to L + 2(U - L).
+     - Not built yet. The rule belongs to the Monte Carlo deck of issue 4,
+       which brackets every copy at once. The nominal pulse deck keeps its
+       own rule, since its upper end is always positive.
+   * - DR-11, a positive surrogate form cannot hold a signed table
+     - High
+     - For dlymetal6s4s_1 with a high pulse at 1.5 ns, ngspice gives -5.8,
+       -5.1, -4.5 and -3.8 ps at the four lightest loads. A form positive by
+       construction missed the held-out points by 1.9 to 2.6 times the bound.
+     - The surrogate fits tau = tmpw + (1 - 2f) r for a high pulse and
+       tmpw - (1 - 2f) r for a low one, which is positive, and writes tmpw
+       back with no clamp.
+     - ``tests/test_surrogate.py`` fits a stub table with negative values
+       along its slowest row and checks that the table keeps the negative
+       training value and stays negative at the next load.
+       ``tests/test_tmpw_ladder.py`` compares a negative tmpw of
+       dlymetal6s4s_1 with a ladder of triangle pulses.
+   * - DR-12, refinement moved the grid onto the fixed off-grid points
+     - High
+     - The off-grid points sat at geometric midpoints, which refinement
+       inserts, so a point at 1.05 ns on dlymetal6s4s_1 came to lie on a grid
+       line and the new intervals got no off-grid point.
+     - Off-grid points lie on each table's final axes at 0.3 and 0.7 of an
+       interval on the geometric scale, in the middle and the last interval
+       of both axes.
+     - ``dapwis verify pulse`` places them on the final axes and fails when
+       one lies within 1% of an index value of its table, which
+       ``tests/test_refine.py`` checks on refined axes and on a crowded one.
+   * - DR-13, an exact pending-row gate cannot hold in both CI and the full build
+     - Medium
+     - CI measures a subset of the held-out points, so a fixed subset would
+       hold the listed misses of a left-out table only by chance.
+     - Each row names its missing points with their errors. Verify measures
+       those points again on every run and fails when one now meets the bound
+       or its error moved by more than one bisection step. The decision to
+       put a table back is made on its whole held-out set with
+       ``dapwis verify pulse --set library``.
+     - ``tests/test_pending_rows.py`` checks a row that still holds, a point
+       that now passes, an error moved by two steps, and missing or garbled
+       rows.
+   * - DR-14, CI on two cores runs past 60 minutes
+     - High
+     - A pulse bisection cost about 5.8 s with the 2 ps step, and the first
+       CI run took 856 s on two cores for two timing groups.
+     - The deck step is chosen by measurement against a 1 ps reference, the
+       nominal stage runs every cell's decks in one pool, and the stage times
+       on two cores are kept in the README.
+     - ``dapwis study step`` and ``tests/test_step_study.py``. The README
+       gives the two-core stage times of the run that measured them.
 
 Cases from the second review
 ----------------------------

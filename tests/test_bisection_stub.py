@@ -48,7 +48,7 @@ def arc(sense="positive_unate"):
 
 
 def point(upper, slew=SHARP_SLEW):
-    return {"slew": slew, "load": 0.001, "upper": upper, "settle": 1000.0}
+    return {"slew": slew, "load": 0.001, "upper": upper, "settle": 1000.0, "transition": 20.0}
 
 
 @pytest.fixture

@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 
 from dapwis.flow import Flow
 from dapwis.kit import header_from_group, read_header
-from dapwis.liberty import build_library
+from dapwis.liberty import build_library, quoted as verify_text
 from dapwis import verify
 from dapwis.verify import VerifyError, library_arcs, read_library
 
@@ -36,7 +36,11 @@ def write_cell(build, cell):
         "pins": {"A": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}},
         "threshold": {"A_X_pos": {"high": 0.8, "low": 0.8}}}))
     (corner / "pulse_tables.json").write_text(json.dumps({
-        "cell": cell, "tmpw": {"A_X_pos": {"high": [[0.2, 0.3], [0.1, 0.4]], "low": [[0.25, 0.35], [0.3, 0.5]]}},
+        "cell": cell, "tables": {"A_X_pos": {
+            "tmpw_high": {"index_1": [0.01, 0.12, 1.5], "index_2": [0.0005, 0.05],
+                          "values": [[0.2, 0.3], [0.15, 0.35], [-0.01, 0.4]]},
+            "tmpw_low": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.005, 0.05],
+                         "values": [[0.25, 0.3, 0.35], [0.3, 0.4, 0.5]]}}},
         "design": {"A_X_pos": {"high": [[0, 0]], "low": [[0, 0]]}}}))
 
 
@@ -85,9 +89,18 @@ def test_values_in_nanoseconds(flow):
     library = build_library(flow, ["buf_1"])
     tables = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0][0][1]
     index_1, index_2, values = tables["tmpw_high"]
-    assert np.allclose(index_1, [0.01, 1.5])
-    assert np.allclose(values, [[0.2, 0.3], [0.1, 0.4]])
-    assert np.allclose(tables["tmpw_low"][2], [[0.25, 0.35], [0.3, 0.5]])
+    assert np.allclose(index_1, [0.01, 0.12, 1.5])
+    assert np.allclose(values, [[0.2, 0.3], [0.15, 0.35], [-0.01, 0.4]])
+    assert np.allclose(tables["tmpw_low"][1], [0.0005, 0.005, 0.05])
+    assert np.allclose(tables["tmpw_low"][2], [[0.25, 0.3, 0.35], [0.3, 0.4, 0.5]])
+    assert np.allclose(tables["cell_rise"][0], [0.01, 1.5])
+
+
+def test_signed_tmpw_stated_in_header(flow):
+    text = str(build_library(flow, ["buf_1"]))
+    assert "define (tmpw_sign, library, string);" in text.replace('"', "")
+    assert "max(0, tmpw)" in text
+    assert "-0.01" in text
 
 
 # HEADER AGAINST THE KIT
@@ -124,6 +137,16 @@ def test_cell_missing_from_liberty(flow):
         library_arcs(library, "sky130_fd_sc_hd__dlygate4sd3_1", "dlygate4sd3_1")
 
 
+def test_pulse_table_axes_do_not_match_values(flow):
+    library = build_library(flow, ["buf_1"])
+    timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    pulse = timing.get_groups("tmpw_low")[0]
+    pulse.attributes[0].value = pulse.attributes[0].value[:1] if isinstance(pulse.attributes[0].value, list) else pulse.attributes[0].value
+    pulse.attributes[1] = type(pulse.attributes[1])("index_2", [verify_text("0.0005, 0.05")])
+    with pytest.raises(VerifyError, match="tmpw_low has shape \\(2, 3\\), axes 2 by 2"):
+        library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")
+
+
 def test_table_with_wrong_shape(flow):
     library = build_library(flow, ["buf_1"])
     timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
@@ -145,8 +168,15 @@ def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LE
     path.write_text(str(build_library(flow, ["buf_1"], {"pulse_tables": written_exclude})))
     flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
     pending = tmp_path / "pending"
-    pending.write_text("".join(f"pulse:{key}   left out for a test\n" for key in rows))
+    pending.write_text("".join(f"pulse:{key}   left out for a test; misses: 0.1 ns, 0.001 pF, 250.000 against "
+                               "300.000 ps\n" for key in rows))
     monkeypatch.setattr(verify, "PENDING", str(pending))
+
+    # The listed misses measure again exactly as listed, with no ngspice on the stub cell.
+    def listed_rows(judge, arc, tables, polarity, table, where, points):
+        return [{"kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": 250.0, "ngspice_ps": 300.0,
+                 "step_ps": 0.05} for kind, slew, load in points]
+    monkeypatch.setattr(verify.Judge, "rows", listed_rows)
     return flow
 
 
@@ -155,7 +185,7 @@ def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
     flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
     ok, lines = verify.verify_pulse(flow, ["buf_1"], 0)
     assert not ok
-    assert sum("left out, listed" in line for line in lines) == 2
+    assert sum("left out; 1 listed misses measured again" in line for line in lines) == 2
     assert "0 points in 0 tables, 2 tables left out" in lines[-2]
     assert lines[-1] == "verify pulse: FAIL"
 
@@ -175,9 +205,10 @@ def test_left_out_table_still_written_fails(flow, tmp_path, monkeypatch):
 def test_training_point_judged_as_heldout_fails(flow, tmp_path, monkeypatch):
     # The fit trained on (0, 1), which the verify grid would otherwise hold out.
     flow = verify_setup(flow, tmp_path, monkeypatch, [], [], left_out=[])
-    assert verify.verify_points(2, 2, 0, [(0, 0)])[0][1:] == (0.0, 1.0)
+    axes = ([0.01, 1.5], [0.0005, 0.05])
+    assert verify.verify_points(*axes, 0, [(0, 0)])[0][1:] == (0.0, 1.0)
     with pytest.raises(VerifyError, match=r"held-out point \(0, 1\) is a training point"):
-        verify.check_heldout(verify.verify_points(2, 2, 0, [(0, 0)]), [(0, 0), (0, 1)], "buf_1 tmpw_high")
+        verify.check_heldout(verify.verify_points(*axes, 0, [(0, 0)]), [(0, 0), (0, 1)], "buf_1 tmpw_high")
     fit = flow.corner_dir("buf_1") / "pulse_tables.json"
     data = json.loads(fit.read_text())
     data["design"] = {"A_X_pos": {"high": [[0, 0], [0, 1]]}}

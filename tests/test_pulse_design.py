@@ -4,7 +4,7 @@ import pytest
 
 from dapwis.pulse import PulseError, interpret, training_design
 
-POINT = {"slew": 0.0613, "load": 0.00452, "upper": 180.0, "settle": 900.0}
+POINT = {"slew": 0.0613, "load": 0.00452, "upper": 180.0, "settle": 900.0, "transition": 40.0}
 TRIALS = [
     {"p": 0.0, "phase": 0.0, "width": 37.5, "margin": -0.4, "width_out": 0.0, "vend": 0.0},
     {"p": 0.0, "phase": 1.0, "width": 180.0, "margin": -0.2, "width_out": 0.0, "vend": 0.0},

@@ -23,7 +23,7 @@ ARC = {"related_pin": "A", "pin": "X", "sense": "positive_unate", "name": "A_X_p
 SLEW = 0.01
 RAMP_PS = SLEW / 0.6 * 1e3
 LOAD = 0.005
-POINT = {"slew": SLEW, "load": LOAD, "upper": 2 * 400.0 + 17.0, "settle": 2000.0}
+POINT = {"slew": SLEW, "load": LOAD, "upper": 2 * 400.0 + 17.0, "settle": 2000.0, "transition": 60.0}
 
 # widths relative to tmpw
 FACTORS = [0.80 + 0.02 * step for step in range(21)]
@@ -131,3 +131,77 @@ def test_ladder_matches_bisection(bisection, ladder, polarity):
 def test_polarities_differ(bisection):
     high, low = bisection["high"], bisection["low"]
     assert abs(high - low) > 0.1 * min(high, low)
+
+
+# NEGATIVE TMPW AGAINST A LADDER OF TRIANGLES
+
+SLOW_CELL = "dlymetal6s4s_1"
+SLOW_FULL = "sky130_fd_sc_hd__dlymetal6s4s_1"
+SLOW_SLEW = 1.5
+SLOW_RAMP_PS = SLOW_SLEW / 0.6 * 1e3
+SLOW_POINT = {"slew": SLOW_SLEW, "load": 0.0005, "upper": 2 * 200.0 + SLOW_RAMP_PS, "settle": 1500.0,
+              "transition": 30.0}
+
+# Triangle peaks from 0.890 to 0.906 V in 0.5 mV steps; a peak v has the signed width
+# r (2 v / 1.8 - 1), 1.39 ps a step at this ramp.
+PEAKS = [0.890 + 0.0005 * step for step in range(33)]
+
+
+def signed_width(peak):
+    return SLOW_RAMP_PS * (2 * peak / 1.8 - 1)
+
+
+@pytest.fixture(scope="module")
+def slow_bisection(build):
+    flow = Flow.open(ROOT / "flow.toml", build=build / "slow", jobs=1)
+    path = flow.netlist_path(SLOW_CELL)
+    path.parent.mkdir(parents=True)
+    path.write_text(kit.subcircuit_text(flow.kit.spice_path, SLOW_FULL))
+    info = {"cell": SLOW_CELL, "name": SLOW_FULL, "ports": kit.subcircuit_ports(path.read_text()), "pg_pins": PG_PINS}
+    tmpw = pulse.measure(flow, info, ARC, "high", [SLOW_POINT], "pulse", "slow")[0]
+    print(f"\nbisection tmpw high pulse at 1.5 ns: {tmpw:.2f} ps")
+    return flow, path, tmpw
+
+
+def triangle_deck(flow, netlist):
+    # A PULSE source with no flat top is a triangle with the ramp's slopes up to its peak.
+    lines = [
+        f"* tmpw triangle ladder {SLOW_FULL}",
+        f'.lib "{flow.kit.models_path}" {flow.kit.section}',
+        f'.include "{netlist}"',
+        ".option scale=1e-6",
+        ".temp 25",
+        "vpwr VPWR 0 1.8", "vpb VPB 0 1.8", "vgnd VGND 0 0", "vnb VNB 0 0",
+        "vin A 0 pulse(0 0.9 100p 1n 1n 1f 1u)",
+        f"xcell A VGND VNB VPB VPWR X {SLOW_FULL}",
+        "cload X 0 0.5f",
+        ".control",
+        f"foreach peak {' '.join(f'{peak:.4f}' for peak in PEAKS)}",
+        f"  let rise = $peak / 1.8 * {SLOW_RAMP_PS:.3f}e-12",
+        "  alter @vin[pulse] = [ 0 $peak 100p $&rise $&rise 1f 1u ]",
+        "  tran 2p 6n",
+        "  meas tran top max v(X)",
+        "  let crossed = top gt 0.9",
+        "  echo TRIANGLE $peak $&crossed $&top",
+        "end",
+        "quit", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def test_negative_tmpw_matches_triangle_ladder(slow_bisection, build):
+    flow, netlist, tmpw = slow_bisection
+    assert tmpw < 0
+    deck = build / "triangles.sp"
+    deck.write_text(triangle_deck(flow, netlist))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=build, capture_output=True, text=True,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    rows = [(float(w[1]), w[2] == "1") for w in (line.split() for line in run.stdout.splitlines()) if w[:1] == ["TRIANGLE"]]
+    assert len(rows) == len(PEAKS), run.stdout[-2000:]
+    crossed = [passed for _, passed in rows]
+    assert True in crossed and False in crossed, rows
+    first = crossed.index(True)
+    assert crossed == [False] * first + [True] * (len(rows) - first), rows
+    print(f"\nladder: first passing peak {rows[first][0]:.4f} V, signed width {signed_width(rows[first][0]):.2f} ps")
+    assert signed_width(rows[first - 1][0]) - 0.5 <= tmpw <= signed_width(rows[first][0]) + 0.5

@@ -5,7 +5,7 @@ import pytest
 from dapwis.flow import Flow
 from dapwis.verify import Cache, point_deck_text
 
-POINT = {"slew": 0.01, "load": 0.0005, "upper": 800.0, "settle": 1300.0}
+POINT = {"slew": 0.01, "load": 0.0005, "upper": 800.0, "settle": 1300.0, "transition": 20.0}
 INFO = {"cell": "buf_1", "name": "sky130_fd_sc_hd__buf_1", "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],
         "pg_pins": [{"name": "VGND", "pg_type": "primary_ground"}, {"name": "VPWR", "pg_type": "primary_power"}]}
 ARC = {"related_pin": "A", "pin": "X", "sense": "positive_unate", "name": "A_X_pos", "states": [{}]}

@@ -87,19 +87,21 @@ def test_histogram_zero_measured_goes_by_time():
 
 # CHECK POINTS
 
+AXIS = list(np.geomspace(0.01, 1.5, 8))
+
 def test_all_points():
-    points = verify_points(8, 8, 0, training_design(8, 8))
+    points = verify_points(AXIS, AXIS, 0, training_design(8, 8))
     grid = [(i, j) for kind, i, j in points if kind == "grid"]
     assert len(grid) == 48
     assert len(set(grid)) == 48
     assert not set(grid) & set(training_design(8, 8))
-    assert len([point for point in points if point[0] == "off"]) == 6
+    assert len([point for point in points if point[0] == "off"]) == 7
 
 
 def test_limited_points():
-    points = verify_points(8, 8, 16, training_design(8, 8))
+    points = verify_points(AXIS, AXIS, 16, training_design(8, 8))
     grid = [(i, j) for kind, i, j in points if kind == "grid"]
     assert len(grid) == 16
     assert len(set(grid)) == 16
-    assert set(grid) <= {(i, j) for kind, i, j in verify_points(8, 8, 0, training_design(8, 8)) if kind == "grid"}
-    assert len([point for point in points if point[0] == "off"]) == 6
+    assert set(grid) <= {(i, j) for kind, i, j in verify_points(AXIS, AXIS, 0, training_design(8, 8)) if kind == "grid"}
+    assert len([point for point in points if point[0] == "off"]) == 7

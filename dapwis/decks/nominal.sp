@@ -12,12 +12,15 @@ set noaskquit
 compose ramps values {{ramps}} 0
 compose loads values {{loads}} 0
 compose settles values {{settles}} 0
+compose steps values {{steps}} 0
 let npoint = {{count}}
 let p = 0
 while p lt npoint
   let ramp = ramps[p]
   let load = loads[p]
   let settle = settles[p]
+  let tstep = steps[p]
+  let tretry = 0.85 * tstep
   let t0 = {{start}}
   let t1 = t0 + ramp
   let t2 = t1 + settle
@@ -25,12 +28,12 @@ while p lt npoint
   let tstop = t3 + settle
   alter cload $&load
   alter @vin[pwl] = [ 0 {{rest}} {$&t0}p {{rest}} {$&t1}p {{active}} {$&t2}p {{active}} {$&t3}p {{rest}} ]
-  tran {{step}} {$&tstop}p
+  tran {$&tstep}p {$&tstop}p
 
   * A transient can stop early on a PWL corner (timestep too small); retry it once with another step.
   let reached = time[length(time) - 1] * 1e12
   if reached lt tstop * 0.9999
-    tran {{retry_step}} {$&tstop}p
+    tran {$&tretry}p {$&tstop}p
   end
 
   * EDGE TIMES

@@ -13,6 +13,7 @@ compose ramps values {{ramps}} 0
 compose loads values {{loads}} 0
 compose uppers values {{uppers}} 0
 compose settles values {{settles}} 0
+compose steps values {{steps}} 0
 let npoint = {{count}}
 let trials = 2 + {{doublings}} + {{halvings}}
 let t0 = {{start}}
@@ -21,6 +22,8 @@ while p lt npoint
   let ramp = ramps[p]
   let load = loads[p]
   let settle = settles[p]
+  let tstep = steps[p]
+  let tretry = 0.85 * tstep
   alter cload $&load
 
   * Phase 0 tries the flat input (w = -r), 1 the upper end, 2 bisects; 3 ends the point.
@@ -65,12 +68,12 @@ while p lt npoint
       end
       end
       let tstop = t3 + settle
-      tran {{step}} {$&tstop}p
+      tran {$&tstep}p {$&tstop}p
 
       * A transient can stop early on a PWL corner (timestep too small); retry it once with another step.
       let reached = time[length(time) - 1] * 1e12
       if reached lt tstop * 0.9999
-        tran {{retry_step}} {$&tstop}p
+        tran {$&tretry}p {$&tstop}p
         let reached = time[length(time) - 1] * 1e12
       end
 

@@ -1,0 +1,173 @@
+import hashlib
+
+import numpy as np
+
+from . import decks
+from .flow import read_json, write_json
+from .nominal import measure_points
+
+
+def key(slew, load):
+    return f"{slew:.9g}|{load:.9g}"
+
+
+def midpoint(a, b):
+    return float(np.sqrt(a * b))
+
+
+def linear(x0, x1, y0, y1, x):
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+# NOMINAL VALUES AT ANY POINT
+
+def source_key(flow, cell):
+    # Stored results hold only while the netlist, the deck, the models and the step are unchanged.
+    digest = hashlib.sha256()
+    for part in (flow.netlist_path(cell).read_text(), decks.template_text("nominal"), str(flow.kit.models_path),
+                 flow.kit.section, str(flow.config["deck"]["nominal_step"]), f"{flow.header.temperature:g}",
+                 f"{flow.header.vdd:g}"):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()
+
+
+class NominalPoints:
+    # Delays and transitions on the grid come from the nominal stage; anywhere else they come
+    # from fresh nominal decks, kept in refine_nominal.json so that a second fit reuses them.
+
+    def __init__(self, flow, info, arcs, nominal):
+        self.flow, self.info = flow, info
+        self.arcs = {arc["name"]: arc for arc in arcs}
+        self.max_load = nominal["max_capacitance"]
+        self.path = flow.corner_dir(info["cell"]) / "refine_nominal.json"
+        self.source = source_key(flow, info["cell"])
+        stored = read_json(self.path, "fit") if self.path.is_file() else {}
+        if stored.get("source") != self.source:
+            stored = {}
+        self.values = {name: dict(stored.get("values", {}).get(name, {})) for name in self.arcs}
+        for name in self.arcs:
+            tables = nominal["timing"][name]
+            for i, slew in enumerate(nominal["index_1"]):
+                for j, load in enumerate(nominal["index_2"]):
+                    self.values[name][key(slew, load)] = {t: tables[t][i][j] for t in tables}
+
+    def fetch(self, wanted):
+        # wanted maps an arc name to (slew, load) points; missing ones are simulated together.
+        requests = []
+        for name, points in wanted.items():
+            missing = sorted({(s, l) for s, l in points if key(s, l) not in self.values[name]})
+            if missing:
+                requests.append((name, missing))
+        if not requests:
+            return 0
+        results = measure_points(self.flow, self.info, [(self.arcs[name], points) for name, points in requests],
+                                 self.max_load, "refine", "nominal")
+        for (name, points), tables in zip(requests, results):
+            for k, (slew, load) in enumerate(points):
+                self.values[name][key(slew, load)] = {t: tables[t][k] for t in tables}
+        write_json(self.path, {"source": self.source, "values": self.values})
+        return sum(len(points) for _, points in requests)
+
+    def get(self, name, table, slew, load):
+        return self.values[name][key(slew, load)][table]
+
+
+# ONE TABLE
+
+class TableRefinement:
+    # A pulse table on its own axes. The surrogate gives the values at added points, and the
+    # base values (the measured ones at training points) stay where they are.
+
+    def __init__(self, name, model, covariate, slews, loads, base, percent, picoseconds, cap):
+        self.name, self.model, self.covariate = name, model, covariate
+        self.slews, self.loads = list(slews), list(loads)
+        self.values = {(s, l): float(base[i][j]) for i, s in enumerate(slews) for j, l in enumerate(loads)}
+        self.percent, self.picoseconds, self.cap = percent, picoseconds / 1e3, cap
+        self.added = {"slew": 0, "load": 0}
+        self.settled = False
+        self.capped = {}
+
+    def candidates(self):
+        # Interval midpoints along every grid line of the other axis.
+        points = [(midpoint(a, b), l) for a, b in zip(self.slews, self.slews[1:]) for l in self.loads]
+        return points + [(s, midpoint(a, b)) for s in self.slews for a, b in zip(self.loads, self.loads[1:])]
+
+    def predict(self, nominal, points):
+        if not points:
+            return np.zeros(0)
+        x = np.array([self.covariate(nominal, s, l) for s, l in points])
+        return self.model.predict(x)
+
+    def misses(self, nominal):
+        # Intervals where linear interpolation along the grid line misses the surrogate at the
+        # midpoint by more than half of the bound, with the worst ratio of each.
+        found = {}
+        lines = [("slew", self.slews, [(lambda m, l=l: (m, l)) for l in self.loads])]
+        lines.append(("load", self.loads, [(lambda m, s=s: (s, m)) for s in self.slews]))
+        for axis, values, places in lines:
+            for a, b in zip(values, values[1:]):
+                mid = midpoint(a, b)
+                truth = self.predict(nominal, [place(mid) for place in places])
+                for place, value in zip(places, truth):
+                    table = linear(a, b, self.values[place(a)], self.values[place(b)], mid)
+                    ratio = abs(table - value) / (0.5 * max(self.percent / 100 * abs(value), self.picoseconds))
+                    if ratio > 1:
+                        found[(axis, a, b)] = max(found.get((axis, a, b), 0.0), ratio)
+        return found
+
+    def split(self, found):
+        # The worst intervals first, within the cap on each axis. Returns the new grid points.
+        new = {"slew": [], "load": []}
+        for axis in ("slew", "load"):
+            mine = sorted(((ratio, a, b) for (kind, a, b), ratio in found.items() if kind == axis), reverse=True)
+            room = max(self.cap - self.added[axis], 0)
+            for ratio, a, b in mine[:room]:
+                new[axis].append(midpoint(a, b))
+            for ratio, a, b in mine[room:]:
+                unit = "ns" if axis == "slew" else "pF"
+                self.capped[(axis, a, b)] = (f"{self.name}: {axis} interval {a:.4g} to {b:.4g} {unit} still needs a "
+                                             f"point ({ratio / 2:.2f} of the bound at its midpoint) with the axis at "
+                                             f"its cap of {self.cap} added points")
+            self.added[axis] += len(new[axis])
+        self.slews = sorted(self.slews + new["slew"])
+        self.loads = sorted(self.loads + new["load"])
+        self.settled = not (new["slew"] or new["load"])
+        return [(s, l) for s in self.slews for l in self.loads if (s, l) not in self.values]
+
+    def fill(self, nominal, points):
+        for (s, l), value in zip(points, self.predict(nominal, points)):
+            self.values[(s, l)] = float(value)
+
+    def table(self):
+        return {"index_1": self.slews, "index_2": self.loads,
+                "values": [[self.values[(s, l)] for l in self.loads] for s in self.slews],
+                "added_slews": self.added["slew"], "added_loads": self.added["load"],
+                "capped": sorted(self.capped.values())}
+
+
+def covariate_points(points, base_load):
+    # The covariates at (s, l) need the delay at (s, l) and at the smallest load of the row.
+    return list(points) + [(s, base_load) for s, _ in points]
+
+
+def refine(nominal_points, tables, base_load):
+    # tables: (arc name, TableRefinement). Rounds run until every table is done.
+    simulated = 0
+    while True:
+        active = [(name, t) for name, t in tables if not t.settled]
+        if not active:
+            return simulated
+        wanted = {}
+        for name, t in active:
+            wanted.setdefault(name, set()).update(covariate_points(t.candidates(), base_load))
+        simulated += nominal_points.fetch(wanted)
+        fills = []
+        for name, t in active:
+            fills.append((name, t, t.split(t.misses(nominal_points))))
+        wanted = {}
+        for name, t, points in fills:
+            wanted.setdefault(name, set()).update(covariate_points(points, base_load))
+        simulated += nominal_points.fetch(wanted)
+        for name, t, points in fills:
+            t.fill(nominal_points, points)

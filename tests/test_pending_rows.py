@@ -1,0 +1,84 @@
+import pytest
+
+from dapwis.verify import VerifyError, review_points, row_misses, stale
+
+KEY = "dlymetal6s4s_1/A/X/positive_unate/tmpw_low"
+ROW = (f"pulse:{KEY}   left out; 2 of 70 held-out points beyond 5% or 2 ps; "
+       "misses: 0.73303 ns, 0.141117 pF, 679.930 against 739.520 ps; 1.5 ns, 0.0005 pF, -2.100 against -5.200 ps")
+
+
+def measured(table_ps, ngspice_ps, step_ps=0.04):
+    return {"table_ps": table_ps, "ngspice_ps": ngspice_ps, "step_ps": step_ps}
+
+
+# ROW PARSING
+
+def test_row_misses():
+    misses = row_misses(KEY, ["dapwis:liberty:x/tt/present   other", ROW], "pending")
+    assert misses == [(0.73303, 0.141117, 679.93, 739.52), (1.5, 0.0005, -2.1, -5.2)]
+
+
+def test_row_missing():
+    with pytest.raises(VerifyError, match="0 rows"):
+        row_misses(KEY, ["pulse:other/A/X/positive_unate/tmpw_low   misses: 1 ns, 1 pF, 1 against 2 ps"], "pending")
+
+
+def test_row_without_points():
+    with pytest.raises(VerifyError, match="lists no missing point"):
+        row_misses(KEY, [f"pulse:{KEY}   left out; worst 1.61 of the bound"], "pending")
+
+
+def test_row_garbled_point():
+    with pytest.raises(VerifyError, match="garbled point"):
+        row_misses(KEY, [f"pulse:{KEY}   misses: 0.733 ns, 0.141 pF, 679.9 against ps"], "pending")
+
+
+def test_row_twice():
+    with pytest.raises(VerifyError, match="2 rows"):
+        row_misses(KEY, [ROW, ROW], "pending")
+
+
+# STALE ROWS
+
+LISTED = (0.73303, 0.141117, 679.93, 739.52)
+
+
+def test_row_still_true():
+    # Error -59.59 ps listed, -59.60 ps now: within one step of 0.04 ps.
+    assert stale(LISTED, measured(679.93, 739.53), 5, 2) == ""
+
+
+def test_row_point_now_passes():
+    assert stale(LISTED, measured(735.0, 739.52), 5, 2) == "now meets the bound"
+
+
+def test_row_error_moved_two_steps():
+    # Two steps of 0.04 ps away from the listed error.
+    assert "moved by 0.080 ps" in stale(LISTED, measured(679.93, 739.60), 5, 2)
+
+
+def test_row_error_moved_just_one_step():
+    assert stale(LISTED, measured(679.93, 739.559), 5, 2) == ""
+
+
+# REVIEW POINTS
+
+def test_review_points_case_file():
+    points = review_points()
+    assert points["dlygate4sd3_1/A/X/positive_unate/tmpw_high"] == [(0.8059, 0.03009)]
+    assert points["dlygate4sd3_1/A/X/positive_unate/tmpw_low"] == [(0.0202, 0.04126)]
+
+
+def test_review_points_garbled(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text('[[point]]\ntable = "x"\nslew_ns = "fast"\nload_pf = 0.01\n')
+    with pytest.raises(VerifyError, match="does not parse"):
+        review_points(path)
+
+
+def test_review_points_missing(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        review_points(tmp_path / "none.toml")
+    (tmp_path / "empty.toml").write_text("")
+    with pytest.raises(VerifyError, match="no review point"):
+        review_points(tmp_path / "empty.toml")

@@ -9,7 +9,7 @@ Two commands cover normal use. Both create a local virtual environment in `.venv
 | command | what it does |
 |---|---|
 | `make library` | characterises the default cells, checks the tmpw tables against direct ngspice bisection at every held-out point, and copies the library to `liberty/` |
-| `make test` | runs the unit tests, builds the CI sample of cells, runs `dapwis verify pulse` and then `signoff run signoff/dapwis.toml` |
+| `make test` | runs the unit tests, builds the CI sample of cells, runs `dapwis verify pulse` and `dapwis verify limits`, and then `signoff run signoff/dapwis.toml` |
 
 `.ci/run` installs what it uses and calls `make test`. It prints the CI wall time at the end.
 
@@ -17,35 +17,60 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the sk
 
 ## Flow
 
-Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`.
+Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`. The ngspice stages run the decks of all cells in one pool, print how many decks are done on one updating line, and print each deck's time with `--verbose`.
 
 | stage | writes | ngspice |
 |---|---|---|
 | netlist | `build/netlists/CELL.spice` (the kit subcircuit, unchanged) and `CELL.json` (pins, area from the kit LEF) | no |
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
-| nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching threshold | yes |
+| nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
 | pulse | `pulse_train.json`: tmpw by bisection at 16 training points per table | yes |
-| fit | `pulse_tables.json`: the full tmpw tables from the surrogate | no |
+| fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
-`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection at the held-out grid points and at six fixed off-grid points. The held-out points are the grid points outside the training design that the fit recorded, and verify fails if one of them was trained on. It also fails when an arc that a cell's function implies has no timing group and no listed exclusion, and when it compared no point at all. Its ngspice results are kept in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point, so a second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
-
-The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid and the bisection counts. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ## Measurements
 
 - Thresholds, units and slew derate come from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` at run time and are written unchanged into our header.
-- The input is an ideal ramp whose 0 to 100% time is the table slew over 0.6, and the load is an ideal capacitor.
+- The input is an ideal ramp whose 0 to 100% time r is the table slew over 0.6, and the load is an ideal capacitor.
 - The slew axis has 8 points from 10 ps to 1.5 ns. The load axis has 8 points from 0.5 fF to the cell's maximum load, the load at which the output transition reaches 1.5 ns with a 10 ps input.
-- An input pulse has its width between its 50% crossings. A pulse narrower than the ramp is a triangle with the same 50% width.
-- tmpw bisection starts with a zero-width pulse, a triangle that peaks at exactly 50%. If that pulse already propagates, tmpw is 0. The upper end is twice the arc delay plus the ramp, doubled at most three times, and 16 halvings follow.
+- An input pulse has its width w between its 50% crossings. A pulse narrower than the ramp is a triangle with the same slopes, which peaks at (1 + w/r)/2 of the swing. The same triangle continues below zero width, and at w = -r the input stays flat.
+- tmpw is found by bisection on the signed width. The lower end is the flat input, which must filter, and a point where it does not stops with its values printed. The upper end is twice the arc delay plus the ramp, doubled at most three times, and 16 halvings follow. tmpw is the upper end of the final bracket.
 - Where an arc has several side states, each is simulated. The delay tables keep the slowest state at each point, and the tmpw tables keep the state that needs the widest pulse, since a pulse narrower than that can be lost in some state. The surrogate takes the switching level of the state that holds the pulse beyond it for the shortest time, the highest level for a high pulse and the lowest for a low one. The maximum load is the least over all arcs and states.
-- Every deck loads `libs.tech/combined/sky130.lib.spice` once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread.
+- Every deck loads `libs.tech/combined/sky130.lib.spice` once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread. The pulse decks limit the time step to 2 ps, and the nominal decks to a twentieth of the shorter of the ramp and the expected transition, held between 1 and 3 ps. `doc/step_study.md` gives the study that chose both.
+
+### Signed tmpw
+
+tmpw is a signed width, held in the tables as negative setup and hold values are. A negative tmpw means that a pulse whose peak stays below 50% of the swing still propagates, which happens at slow slews on a cell that switches below 50% for a high pulse, or above 50% for a low pulse. A reader who needs a width takes max(0, tmpw). The library header states this in the user attribute `tmpw_sign`, declared with `define()`.
 
 ## Surrogate
 
-The surrogate is trained on 16 of the 64 grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. Its inputs at every grid point are what the nominal stage measured there: the ramp time, the delay that the load adds to the leading output edge and the shift of the pulse's time above the cell's DC switching threshold. The model is chosen among a few candidates by leave-one-out error on the training points alone. The tables hold the measured values at the training points and the predictions elsewhere.
+The surrogate is trained on 16 of the 64 base grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. The model is chosen among five such forms by leave-one-out error on the training points alone. The tables hold the measured values at the training points and the predictions elsewhere.
+
+After the fit, each table's axes are refined. The surrogate is evaluated at the geometric midpoint of every interval, on every grid line of the other axis, with delays from nominal decks run at those points. Where linear interpolation of the table misses it by more than half of the bound, the midpoint joins that table's axis. This repeats until no interval needs a point, or an axis has gained 8 points, in which case the fit names the interval that still needs one. Each pulse table writes its own `index_1` and `index_2`.
+
+## Checks
+
+`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
+
+- when a point misses the bound,
+- when it compared no point at all,
+- when a held-out point is a training point that the fit recorded,
+- when an off-grid point lies within 1% of an index value of its table,
+- when an arc that a cell's function implies has no timing group and no listed exclusion,
+- when a left-out table's row in `signoff/pending` has gone stale.
+
+A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound or its error has moved by more than one bisection step. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand, which decides whether the table goes back in.
+
+Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point. A second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
+
+`dapwis verify limits` reads the Liberty back and checks `max_capacitance` by a second route: the written transition table at the smallest slew, read at the written maximum load, must give the header's 1.5 ns within 2%.
+
+## Design studies
+
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The surrogate's form was compared on such cells, not on the library's held-out points. `dapwis study step` compares deck step settings against a 1 ps reference.
 
 ## Results
 
-`doc/results.md` gives the figures of the last CI build with the commands that made them, and `doc/design_review.rst` lists the findings of the design reviews with what covers each. `signoff/pending` lists what is not met or not built yet, each with its reason.
+`doc/results.md` gives the figures of the last builds with the commands that made them, `doc/step_study.md` the step study, and `doc/design_review.rst` the findings of the design reviews with what covers each. `signoff/pending` lists what is not met or not built yet, each with its reason.
