@@ -35,8 +35,8 @@ verify: install
 	$(DAPWIS) --jobs $(JOBS) verify pulse --set ci
 	$(DAPWIS) verify limits --set ci
 
-signoff:
-	@echo "signoff/pending:"; cat signoff/pending
+signoff: install
+	$(DAPWIS) pending signoff/pending
 	signoff run signoff/dapwis.toml
 
 # SINGLE STAGES

@@ -74,6 +74,16 @@ def command_study(args):
     return 0
 
 
+def command_pending(args):
+    from . import pending
+    rows = pending.check_rows(pending.read_rows(args.path))
+    print(f"{args.path}:")
+    for key, reason in rows:
+        print(f"  {key}   {reason}")
+    print(f"pending: {len(rows)} rows, none on an accuracy gate")
+    return 0
+
+
 # ENTRY
 
 def main(argv=None):
@@ -101,6 +111,10 @@ def main(argv=None):
     study.add_argument("study", choices=["grid", "surrogate", "step"])
     study.add_argument("cells", nargs="*")
     study.set_defaults(handler=command_study)
+
+    rows = sub.add_parser("pending", help="print the pending list and refuse rows on accuracy gates")
+    rows.add_argument("path", nargs="?", default="signoff/pending")
+    rows.set_defaults(handler=command_pending)
 
     args = parser.parse_args(argv)
     PROGRESS.verbose = args.verbose

@@ -1,38 +1,59 @@
 # Results on the first two cells
 
-These figures come from the CI build of `dlygate4sd3_1` and `dlymetal6s4s_1` (`make ci-build`, which is `python -m dapwis run --set ci`), followed by `python -m dapwis verify pulse` and `signoff run signoff/dapwis.toml`. Both cells are characterised at tt, 25 C and 1.8 V on the plain kit netlists. The numbers change when the flow changes, so each section names the command that made them.
-
-## Delay and transition tables
-
-`signoff run signoff/dapwis.toml` simulated the delay and slew tables again. Of its 18 arcs items on the two cells, 16 are delay and slew items gated at 5% or 2 ps, and all 16 passed. The other 2 are pin capacitance items, which signoff compares only within a factor of 1.35. The median error of our tables against the kit's shipped tt tables was 19.3%, against the 25% bound for plain netlists. Its logic and liberty checks passed for both cells, and OpenSTA and Yosys read the library without a warning.
+These figures come from builds of `dlygate4sd3_1` and `dlymetal6s4s_1` at tt, 25 C and 1.8 V on the plain kit netlists. Each section names the command that made its figures. The numbers change when the flow changes.
 
 ## tmpw tables
 
-`dapwis verify pulse` compares each tmpw table with direct ngspice bisection at the 48 grid points that the surrogate did not train on and at six fixed off-grid points, 54 points a table. The bound is 5% or 2 ps, whichever is larger.
+The build was `python -m dapwis --jobs 8 run --set ci` with the deck steps of `doc/step_study.md`, followed by `python -m dapwis --jobs 8 verify pulse --set library`, which judges every table on its whole held-out set. That set is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
 
-| cell | table | points beyond the bound | worst point | in the library |
-|---|---|---|---|---|
-| dlygate4sd3_1 | tmpw_high | 0 of 54 | 178.1 against 170.8 ps at 1.5 ns, 28 fF (0.86 of the bound) | yes |
-| dlygate4sd3_1 | tmpw_low | 1 of 54 | 250.3 against 236.8 ps at 29 ps, 42 fF (off-grid, 1.14 of the bound) | no |
-| dlymetal6s4s_1 | tmpw_high | 7 of 54 | 11.4 against 0.0 ps at 1.5 ns, 12.6 fF | no |
-| dlymetal6s4s_1 | tmpw_low | 3 of 54 | 679.9 against 739.5 ps at 0.73 ns, 141 fF (1.61 of the bound) | no |
+| cell | table | final axes | points beyond the bound | worst point | in the library |
+|---|---|---|---|---|---|
+| dlygate4sd3_1 | tmpw_high | 9 by 13 | 4 of 100 | 259.5 against 228.1 ps at 1.5 ns, 63 fF (2.75 of the bound) | no |
+| dlygate4sd3_1 | tmpw_low | 10 by 10 | 3 of 73 | 247.8 against 231.9 ps at the review point, 20.2 ps and 41.3 fF (1.37 of the bound) | no |
+| dlymetal6s4s_1 | tmpw_high | 13 by 16 | 22 of 199 | 17.8 against 33.8 ps at 1.5 ns, 34 fF (7.99 of the bound) | no |
+| dlymetal6s4s_1 | tmpw_low | 9 by 9 | 0 of 55 | 707.8 against 739.6 ps at 0.73 ns, 141 fF (0.86 of the bound) | yes |
 
-The three tables that miss are left out of the written library and stand in `signoff/pending` with these errors. The other tables of the two cells are in the library. The median error of the table that passed was 0.73% over its 54 points.
+The three tables that miss are left out of the written library, and each stands in `signoff/pending` with the points that missed and their table and ngspice values. `python -m dapwis verify pulse --set ci` then measured those 29 points again and found every row still true, and it passed the table in the library on its CI subset of 23 points (16 held-out, 7 off-grid).
 
-The misses fall in two places. In `dlymetal6s4s_1` the high-pulse tmpw collapses to zero at the slowest slew, because the cell switches below 50% and a slow triangle stays above its threshold long enough to pass. Near the collapse tmpw is the small difference of two widths of about 300 ps, the width the first stage needs and the shift of the slow ramp, so a 2 ps bound there asks for the needed width to within about 1%. The surrogate places the onset of the collapse up to 11 ps off. The two off-grid misses of that table, at 0.51 ns and 1.05 ns, have a second cause. Along the slew axis tmpw first rises to a peak and then collapses, and the table's bilinear interpolation cannot follow that curve between grid slews so far apart. The low-pulse misses lie at the heaviest load and slow slews, where the surrogate extrapolates past the training points of those rows. The one miss of `dlygate4sd3_1` is an off-grid point, where the tmpw table is curved between two load points and bilinear interpolation overshoots. Its neighbouring grid values are within the bound.
+The misses have one cause. The training design gives each slew two points, and at the slowest slews the knee between the light-load level and the heavy-load line widens, so the surrogate has to place a broad knee from the rows next to it. All four misses of dlygate4sd3_1 `tmpw_high` and 15 of the 22 of dlymetal6s4s_1 `tmpw_high` lie at 1.05 ns and above. A high pulse there is hard for a second reason: both cells switch below 50%, so tmpw is the small difference of τ, about 300 ps, and the shift (1 − 2f) r of about 320 ps, and the 2 ps bound asks for τ to within 0.7%. The low-pulse tables have a wider bound at slow slews, where tmpw is 700 to 900 ps, and that is where dlymetal6s4s_1 `tmpw_low` passes.
 
-The miss of `dlygate4sd3_1` and the two off-grid misses of `dlymetal6s4s_1` high are therefore a matter of the grid rather than of the model. A denser slew axis near the collapse and a denser load axis near the knee would be needed, added in pairs of a slew and a load point so that the training design can still use every index twice within a quarter of the grid.
+Refinement added points where the surrogate said bilinear interpolation needed them. dlymetal6s4s_1 `tmpw_high` reached the cap of 8 added points on both axes, and the fit reported three load intervals that still needed a point. Refinement cannot mend a table whose surrogate is wrong, since it compares the table with the surrogate.
 
 ## How the surrogate form was chosen
 
-The first form of the surrogate and one revision of it (a heavy-load slope linear in the ramp) were both run on the library cells, and the revision was dropped because it made 16 misses there instead of 11. The held-out figures above therefore come from a build in which one choice of form was made on those same held-out points, and they are not independent of that choice. The form was first worked out on two kit cells outside the library, but the script and data of that study were not kept, so we make no claim from it.
+The form was chosen on five kit delay cells outside the library: dlygate4sd1_1, dlygate4sd2_1, dlymetal6s2s_1, dlymetal6s6s_1 and clkdlybuf4s25_1. `python -m dapwis --jobs 7 study grid CELL...` measured all 64 points of both tmpw tables of each (nominal step 2 ps then), and `python -m dapwis study surrogate CELL...` fitted each table as the fit stage does, on the 16 training points with the model chosen by leave-one-out, and compared it with the other 48 points.
+
+| cell | tmpw_high misses of 48 | worst | tmpw_low misses of 48 | worst |
+|---|---|---|---|---|
+| dlygate4sd2_1 | 9 | 8.91 of the bound | 0 | 0.98 |
+| dlymetal6s2s_1 | 11 | 11.52 | 2 | 1.16 |
+| dlygate4sd1_1 | 12 | 10.75 | 0 | 0.87 |
+| dlymetal6s6s_1 | 5 | 3.87 | 0 | 0.91 |
+| clkdlybuf4s25_1 | 3 | 2.87 | 1 | 1.07 |
+
+Every worst high-pulse point lies at 1.5 ns. While choosing the form we also fitted each row of the dlygate4sd2_1 and dlymetal6s2s_1 grids alone with all 8 of its points. The knee form with four parameters met the bound on 31 of those 32 rows, and missed the slowest row of dlymetal6s2s_1 `tmpw_high` by 2.08 of the bound, so the form fits a row. What the training design cannot give is the change of those parameters with slew at the slowest rows. Six other training designs with every index twice, fitted with one form each, gave between 38 and 64 high-pulse misses over the five cells, against 49 for the design we use. Those row fits and design trials were exploratory scripts and are not kept.
+
+The first build of these tables (before signed tmpw) compared two surrogate forms on the library cells' held-out points and kept the better one. The forms above replace both, and the library cells' held-out points played no part in choosing them.
+
+## Delay and transition tables
+
+`signoff run signoff/dapwis.toml` on the same build simulated the delay and slew tables again. Of its 18 arcs items on the two cells, 16 are delay and slew items gated at 5% or 2 ps, and all 16 passed. The other 2 are pin capacitance items, which signoff compares only within a factor of 1.35. The median error against the kit's shipped tt tables was 19.3%, against the 25% bound for plain netlists. Its logic and liberty checks passed for both cells, and OpenSTA and Yosys read the library, with its refined pulse-table axes, without a warning. The verdict was SIGNOFF OPEN, with only the seven cells not built yet failing, each on the pending list.
+
+## Second methods
+
+| figure | second method | result | test |
+|---|---|---|---|
+| pin capacitance of dlygate4sd3_1 A | small-signal input current at 19 biases across the swing, averaged | 1.102 fF against 1.090 fF by charge over swing; the output pin gives 2.08 fF | `tests/test_capacitance.py` |
+| max_capacitance | the written transition table at 10 ps, read at the written maximum load | 1.4999 ns and 1.4996 ns against 1.5 ns (`python -m dapwis verify limits --set ci`) | `tests/test_max_capacitance.py` |
+| negative tmpw of dlymetal6s4s_1, high pulse, 1.5 ns, 0.5 fF | a ladder of triangle pulses with peaks 0.5 mV apart | −5.09 ps by bisection, between −5.56 and −4.17 ps on the ladder | `tests/test_tmpw_ladder.py` |
+| tmpw of dlygate4sd3_1 at 10 ps and 5 fF | a ladder of PULSE widths | within 3% for both polarities | `tests/test_tmpw_ladder.py` |
 
 ## Faults
 
-`signoff run signoff/dapwis.toml` caught all three planted faults of this stage.
+The same signoff run caught all three planted faults.
 
 | fault | caught by |
 |---|---|
-| high and low tmpw tables swapped in the writer | `dapwis verify pulse --arc dlygate4sd3_1/A/X`: 52 of 54 points beyond the bound |
+| high and low tmpw tables swapped in the writer | `dapwis verify pulse --arc dlymetal6s4s_1/A/X` printed `verify pulse: FAIL`; the swap puts the high-pulse table in `tmpw_low`, the table in the library |
 | times written in ps as ns | signoff arcs on dlygate4sd3_1 A to X, fall delay |
 | one transistor length doubled in dlygate4sd3_1 | signoff arcs on dlygate4sd3_1 A to X, fall delay, +7.6% at 142 fF |
