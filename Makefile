@@ -19,6 +19,7 @@ library: install
 	$(DAPWIS) --jobs $(JOBS) run --set library
 	$(DAPWIS) --jobs $(JOBS) verify pulse --set library
 	$(DAPWIS) verify limits --set library
+	$(DAPWIS) verify map
 	cp $(LIB) liberty/dapwis__tt_025C_1v80.lib
 
 # CI
@@ -34,6 +35,7 @@ ci-build: install
 verify: install
 	$(DAPWIS) --jobs $(JOBS) verify pulse --set ci
 	$(DAPWIS) verify limits --set ci
+	$(DAPWIS) verify map
 
 signoff: install
 	$(DAPWIS) pending signoff/pending

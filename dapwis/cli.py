@@ -35,10 +35,11 @@ def command_run(args):
     for name in names:
         stage = STAGES[name]
         started = time.time()
+        chosen = flow.pulse_cells(cells) if getattr(stage, "pulse_tables", False) else cells
         if getattr(stage, "whole_library", False):
-            stage(flow, cells)
+            stage(flow, chosen)
         else:
-            for cell in cells:
+            for cell in chosen:
                 stage(flow, cell)
         print(f"{name}: {time.time() - started:.1f} s", flush=True)
     return 0
@@ -55,6 +56,8 @@ def command_verify(args):
         ok, lines = verify.verify_pulse(flow, cells, limit, args.arc, whole=args.set == "library")
     elif args.check == "limits":
         ok, lines = verify.verify_limits(flow, cells)
+    elif args.check == "map":
+        ok, lines = verify.verify_map(flow)
     else:
         raise ValueError(f"unknown check {args.check}")
     print("\n".join(lines))
@@ -101,7 +104,7 @@ def main(argv=None):
     run.set_defaults(handler=command_run)
 
     check = sub.add_parser("verify", help="check the written Liberty against fresh ngspice runs")
-    check.add_argument("check", choices=["pulse", "limits"])
+    check.add_argument("check", choices=["pulse", "limits", "map"])
     check.add_argument("--set", default="ci", choices=["ci", "library"])
     check.add_argument("--arc", default="", help="check one arc only, as CELL/INPUT/OUTPUT")
     check.add_argument("cells", nargs="*")
@@ -121,7 +124,7 @@ def main(argv=None):
     try:
         return args.handler(args)
     except (FileNotFoundError, KitError, RuntimeError, ValueError) as error:
-        print(f"dapwis: {error}", file=sys.stderr)
+        print(f"\ndapwis: {error}", file=sys.stderr)
         return 1
 
 

@@ -44,6 +44,10 @@ class Flow:
                 raise kitmodule.KitError(f"kit header {key} is {header.numbers[key]}; the pulse decks assume 50")
         return cls(config, kit, header, Path(build), jobs or os.cpu_count() or 1)
 
+    def pulse_cells(self, cells):
+        # Cells that get pulse tables; the others carry delay tables and function only.
+        return [cell for cell in cells if cell not in self.config["cells"].get("nldm_only", [])]
+
     # PATHS
 
     def corner_dir(self, cell):

@@ -94,7 +94,7 @@ def cell_group(flow, cell, exclude):
     info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
     arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
     nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-    pulse = read_json(flow.corner_dir(cell) / "pulse_tables.json", "fit")
+    pulse = read_json(flow.corner_dir(cell) / "pulse_tables.json", "fit") if flow.pulse_cells([cell]) else None
     index_1 = [s * TIME_SCALE for s in nominal["index_1"]]
     index_2 = nominal["index_2"]
     template = template_name(cell)
@@ -132,8 +132,9 @@ def cell_group(flow, cell, exclude):
                 tables = nominal["timing"][arc["name"]]
                 for name in NLDM_TABLES:
                     timing.groups.append(table(name, template, index_1, index_2, tables[name], TIME_SCALE))
-                timing.groups += pulse_tables(pulse["tables"][arc["name"]], template, key,
-                                              exclude.get("pulse_tables", []))
+                if pulse is not None:
+                    timing.groups += pulse_tables(pulse["tables"][arc["name"]], template, key,
+                                                  exclude.get("pulse_tables", []))
                 pin_group.groups.append(timing)
         group.groups.append(pin_group)
     return group, (template, index_1, index_2)

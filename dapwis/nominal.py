@@ -61,6 +61,7 @@ def maxload_job(flow, info, arc, state, index):
         "target": f"{flow.header.numbers['default_max_transition'] * 1e-9:.9g}",
         "ramp": f"{flow.header.ramp_time(slew) * 1e3:.9g}",
         "settle": "30000",
+        "settle_per_farad": "1e17",
         "load_low": f"{MAXLOAD_LOW:g}",
         "load_high": f"{MAXLOAD_HIGH:g}",
         "iterations": MAXLOAD_ITERATIONS,
@@ -172,20 +173,22 @@ def switching_level(levels, polarity):
 
 def measure_points(flow, info, requests, max_load, stage, tag, per_deck=16):
     # Delay and transition tables at arbitrary (slew, load) points, each request being
-    # (arc, points); the slowest side state is kept, as on the grid.
+    # (arc, points), or (arc, points, info, max_load) for another cell; all decks run in one
+    # pool, and the slowest side state is kept, as on the grid.
+    requests = [request if len(request) == 4 else (*request, info, max_load) for request in requests]
     jobs, owners = [], []
-    for r, (arc, points) in enumerate(requests):
+    for r, (arc, points, owner, limit) in enumerate(requests):
         for i, state in enumerate(arc["states"]):
             for start in range(0, len(points), per_deck):
                 part = points[start: start + per_deck]
-                jobs.append(table_job(flow, info, arc, state, i, part, max_load, f"{r}_{start // per_deck}", stage, tag))
+                jobs.append(table_job(flow, owner, arc, state, i, part, limit, f"{r}_{start // per_deck}", stage, tag))
                 owners.append((r, i, start))
-    placed = [[[None] * len(points) for _ in arc["states"]] for arc, points in requests]
-    for (r, i, start), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, f"{stage} {info['cell']}")):
+    placed = [[[None] * len(points) for _ in arc["states"]] for arc, points, _, _ in requests]
+    for (r, i, start), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, f"{stage} {tag}")):
         for k, row in enumerate(rows):
             placed[r][i][start + k] = row
     results = []
-    for (arc, points), per_state in zip(requests, placed):
+    for (arc, points, _, _), per_state in zip(requests, placed):
         tables = slowest([edges_to_tables(flow, arc, rows, (1, len(points))) for rows in per_state])
         results.append({name: values[0].tolist() for name, values in tables.items()})
     return results

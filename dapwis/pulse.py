@@ -189,3 +189,4 @@ def run(flow, cells):
 
 
 run.whole_library = True
+run.pulse_tables = True

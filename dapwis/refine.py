@@ -52,22 +52,26 @@ class NominalPoints:
                 for j, load in enumerate(nominal["index_2"]):
                     self.values[name][key(slew, load)] = {t: tables[t][i][j] for t in tables}
 
-    def fetch(self, wanted):
-        # wanted maps an arc name to (slew, load) points; missing ones are simulated together.
+    def missing(self, wanted):
+        # wanted maps an arc name to (slew, load) points; the ones not known yet, as requests.
         requests = []
         for name, points in wanted.items():
-            missing = sorted({(s, l) for s, l in points if key(s, l) not in self.values[name]})
-            if missing:
-                requests.append((name, missing))
-        if not requests:
-            return 0
-        results = measure_points(self.flow, self.info, [(self.arcs[name], points) for name, points in requests],
-                                 self.max_load, "refine", "nominal")
-        for (name, points), tables in zip(requests, results):
+            points = sorted({(s, l) for s, l in points if key(s, l) not in self.values[name]})
+            if points:
+                requests.append((self.arcs[name], points, self.info, self.max_load))
+        return requests
+
+    def store(self, requests, results):
+        for (arc, points, _, _), tables in zip(requests, results):
             for k, (slew, load) in enumerate(points):
-                self.values[name][key(slew, load)] = {t: tables[t][k] for t in tables}
+                self.values[arc["name"]][key(slew, load)] = {t: tables[t][k] for t in tables}
         write_json(self.path, {"source": self.source, "values": self.values})
-        return sum(len(points) for _, points in requests)
+
+    def fetch(self, wanted):
+        requests = self.missing(wanted)
+        if requests:
+            self.store(requests, measure_points(self.flow, self.info, requests, self.max_load, "refine", "nominal"))
+        return sum(len(points) for _, points, _, _ in requests)
 
     def get(self, name, table, slew, load):
         return self.values[name][key(slew, load)][table]
@@ -151,23 +155,55 @@ def covariate_points(points, base_load):
     return list(points) + [(s, base_load) for s, _ in points]
 
 
-def refine(nominal_points, tables, base_load):
-    # tables: (arc name, TableRefinement). Rounds run until every table is done.
-    simulated = 0
+class NominalSet:
+    # NominalPoints of several cells, fetched in one pool; names are (cell, arc name).
+
+    def __init__(self, members):
+        self.members = members
+
+    def fetch(self, wanted):
+        split = {}
+        for (cell, name), points in wanted.items():
+            split.setdefault(cell, {})[name] = points
+        requests, owners = [], []
+        for cell, part in split.items():
+            mine = self.members[cell].missing(part)
+            requests += mine
+            owners += [cell] * len(mine)
+        if not requests:
+            return 0
+        member = next(iter(self.members.values()))
+        results = measure_points(member.flow, None, requests, None, "refine", "nominal")
+        for cell in split:
+            chosen = [(request, result) for request, result, owner in zip(requests, results, owners) if owner == cell]
+            if chosen:
+                self.members[cell].store([r for r, _ in chosen], [t for _, t in chosen])
+        return sum(len(points) for _, points, _, _ in requests)
+
+    def get(self, name, table, slew, load):
+        cell, arc_name = name
+        return self.members[cell].get(arc_name, table, slew, load)
+
+
+def refine(nominal_points, tables, base_loads):
+    # tables: (name, TableRefinement), where name is what nominal_points knows the arc by, and
+    # base_loads gives each name its smallest load. Rounds run until every table is settled.
+    # Each round fetches, in one pool, the values at the points just added and at the
+    # midpoints that the next round checks.
+    wanted = {}
+    for name, t in tables:
+        wanted.setdefault(name, set()).update(covariate_points(t.candidates(), base_loads[name]))
+    simulated = nominal_points.fetch(wanted)
     while True:
         active = [(name, t) for name, t in tables if not t.settled]
         if not active:
             return simulated
-        wanted = {}
+        fills, wanted = [], {}
         for name, t in active:
-            wanted.setdefault(name, set()).update(covariate_points(t.candidates(), base_load))
-        simulated += nominal_points.fetch(wanted)
-        fills = []
-        for name, t in active:
-            fills.append((name, t, t.split(t.misses(nominal_points))))
-        wanted = {}
-        for name, t, points in fills:
-            wanted.setdefault(name, set()).update(covariate_points(points, base_load))
+            points = t.split(t.misses(nominal_points))
+            fills.append((name, t, points))
+            if not t.settled:
+                wanted.setdefault(name, set()).update(covariate_points(points + t.candidates(), base_loads[name]))
         simulated += nominal_points.fetch(wanted)
         for name, t, points in fills:
             t.fill(nominal_points, points)

@@ -3,7 +3,7 @@ from scipy.optimize import least_squares
 
 from .flow import read_json, read_spec, write_json
 from .pulse import POLARITIES, levels
-from .refine import NominalPoints, TableRefinement, refine
+from .refine import NominalPoints, NominalSet, TableRefinement, refine
 from .simulate import run_jobs
 
 # Slews enter the surrogate as u = ln(r / RAMP_REFERENCE), r the ramp time in ns.
@@ -166,13 +166,13 @@ def fit_job(job):
     return fit_table(np.asarray(grid), design, measured, percent, picoseconds)
 
 
-def point_covariate(flow, arc_name, polarity, threshold, lead, base_load):
+def point_covariate(flow, name, polarity, threshold, lead, base_load):
     sign = 1.0 if polarity == "high" else -1.0
 
     def covariate(nominal_points, slew, load):
         ramp = flow.header.ramp_time(slew)
-        added = (nominal_points.get(arc_name, f"cell_{lead}", slew, load)
-                 - nominal_points.get(arc_name, f"cell_{lead}", slew, base_load))
+        added = (nominal_points.get(name, f"cell_{lead}", slew, load)
+                 - nominal_points.get(name, f"cell_{lead}", slew, base_load))
         return [ramp, added, sign * (1.0 - 2.0 * threshold / flow.header.vdd) * ramp]
 
     return covariate
@@ -182,48 +182,60 @@ def final_design(design, slews, loads, table):
     return [[table["index_1"].index(slews[i]), table["index_2"].index(loads[j])] for i, j in design]
 
 
-def run(flow, cell):
+def run(flow, cells):
+    # All cells' fits share one pool, and their refinements one pool of nominal decks a round.
     spec = read_spec()["pulse"]
-    info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
-    arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
-    nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-    train = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse")
-    slews, loads = nominal["index_1"], nominal["index_2"]
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
 
     # FIT ON THE BASE GRID
-    jobs, owners = [], []
-    for arc in arcs:
-        for polarity in POLARITIES:
-            points = train["tmpw"][arc["name"]][polarity]
-            check_training_fraction(len(points), len(slews) * len(loads), spec["training_fraction_max"],
-                                    f"{cell} {arc['name']}")
-            design = [(p["i"], p["j"]) for p in points]
-            lead = lead_edge(flow, arc, polarity)
-            threshold = nominal["threshold"][arc["name"]][polarity]
-            grid = covariates(flow, arc, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"])
-            jobs.append((grid, design, [p["tmpw"] for p in points], percent, picoseconds))
-            owners.append((arc, polarity, design, point_covariate(flow, arc["name"], polarity, threshold, lead, loads[0])))
-    fitted = run_jobs(fit_job, jobs, flow.jobs)
+    jobs, owners, members, base_loads = [], [], {}, {}
+    for cell in cells:
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        train = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse")
+        slews, loads = nominal["index_1"], nominal["index_2"]
+        members[cell] = NominalPoints(flow, info, arcs, nominal)
+        for arc in arcs:
+            name = (cell, arc["name"])
+            base_loads[name] = loads[0]
+            for polarity in POLARITIES:
+                points = train["tmpw"][arc["name"]][polarity]
+                check_training_fraction(len(points), len(slews) * len(loads), spec["training_fraction_max"],
+                                        f"{cell} {arc['name']}")
+                design = [(p["i"], p["j"]) for p in points]
+                lead = lead_edge(flow, arc, polarity)
+                threshold = nominal["threshold"][arc["name"]][polarity]
+                grid = covariates(flow, arc, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"])
+                jobs.append((grid, design, [p["tmpw"] for p in points], percent, picoseconds))
+                owners.append((cell, arc, polarity, design, slews, loads,
+                               point_covariate(flow, name, polarity, threshold, lead, loads[0])))
+    fitted = run_jobs(fit_job, jobs, flow.jobs, "fit")
 
     # REFINED AXES
     refinements = []
-    for (arc, polarity, design, covariate), (table, model, _) in zip(owners, fitted):
-        name = f"{cell} {arc['name']} tmpw_{polarity}"
-        refinements.append((arc["name"], TableRefinement(name, model, covariate, slews, loads, table, percent,
-                                                         picoseconds, REFINE_CAP)))
-    nominal_points = NominalPoints(flow, info, arcs, nominal)
-    simulated = refine(nominal_points, refinements, loads[0])
+    for (cell, arc, polarity, design, slews, loads, covariate), (table, model, _) in zip(owners, fitted):
+        label = f"{cell} {arc['name']} tmpw_{polarity}"
+        refinements.append(((cell, arc["name"]), TableRefinement(label, model, covariate, slews, loads, table,
+                                                                 percent, picoseconds, REFINE_CAP)))
+    simulated = refine(NominalSet(members), refinements, base_loads)
+    print(f"fit: {simulated} nominal points simulated for refinement", flush=True)
 
-    tables, choices, designs = {}, {}, {}
-    for (arc, polarity, design, _), (table, model, scores), (_, refinement) in zip(owners, fitted, refinements):
+    results = {cell: {"cell": cell, "tables": {}, "models": {}, "design": {}} for cell in cells}
+    for (cell, arc, polarity, design, slews, loads, _), (table, model, scores), (_, refinement) in zip(
+            owners, fitted, refinements):
         final = refinement.table()
         check_training_fraction(len(design), len(final["index_1"]) * len(final["index_2"]),
                                 spec["training_fraction_max"], f"{cell} {arc['name']}")
-        tables.setdefault(arc["name"], {})[f"tmpw_{polarity}"] = final
-        choices.setdefault(arc["name"], {})[polarity] = {"model": model.name, "scores": scores}
-        designs.setdefault(arc["name"], {})[polarity] = final_design(design, slews, loads, final)
+        entry = results[cell]
+        entry["tables"].setdefault(arc["name"], {})[f"tmpw_{polarity}"] = final
+        entry["models"].setdefault(arc["name"], {})[polarity] = {"model": model.name, "scores": scores}
+        entry["design"].setdefault(arc["name"], {})[polarity] = final_design(design, slews, loads, final)
         for line in final["capped"]:
             print(f"fit: {line}", flush=True)
-    write_json(flow.corner_dir(cell) / "pulse_tables.json", {
-        "cell": cell, "tables": tables, "models": choices, "design": designs, "refine_nominal_points": simulated})
+    for cell, entry in results.items():
+        write_json(flow.corner_dir(cell) / "pulse_tables.json", entry)
+
+
+run.whole_library = True
+run.pulse_tables = True

@@ -30,9 +30,11 @@ list.
        the three support cells (10 arcs) and runs the 200-sample acceptance on
        two arcs. Both pulse polarities share one Monte Carlo transient, and
        ``make library`` builds every cell.
-     - Not yet. The CI sample is two cells so far, dlygate4sd3_1 and
-       dlymetal6s4s_1, and it has no Monte Carlo yet. The CI wall time is
-       printed by ``.ci/run``, and the Monte Carlo budget belongs to issue 4.
+     - Partly. The CI sample is dlygate4sd3_1 and dlymetal6s4s_1 with every
+       table built so far, and inv_1, buf_1 and nand2_1 with delay tables and
+       function only. xor2_1 and the Monte Carlo wait for issues 3 and 4. The
+       CI wall time is printed by ``.ci/run``, and the README gives the
+       stage times of one run on two cores.
    * - DR-2, the sigma gate would pass or fail on the draw
      - High
      - The relative standard error of a sample sigma is 7.1% at 100 samples

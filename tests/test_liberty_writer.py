@@ -46,10 +46,12 @@ def write_cell(build, cell):
 
 @pytest.fixture
 def flow(tmp_path):
+    # Both stub cells get pulse tables here, buf_1 included.
     opened = Flow.open()
     for cell in ("buf_1", "dlygate4sd3_1"):
         write_cell(tmp_path, cell)
-    return dataclasses.replace(opened, build=tmp_path)
+    config = {**opened.config, "cells": {**opened.config["cells"], "nldm_only": []}}
+    return dataclasses.replace(opened, build=tmp_path, config=config)
 
 
 def groups(library, cell):
@@ -63,6 +65,13 @@ def test_all_parts_written(flow):
     library = build_library(flow, ["buf_1", "dlygate4sd3_1"])
     assert groups(library, "buf_1")["positive_unate"] == [
         "cell_fall", "cell_rise", "fall_transition", "rise_transition", "tmpw_high", "tmpw_low"]
+
+
+def test_delay_tables_only_cell(flow):
+    flow = dataclasses.replace(flow, config={**flow.config, "cells": {**flow.config["cells"], "nldm_only": ["buf_1"]}})
+    library = build_library(flow, ["buf_1", "dlygate4sd3_1"])
+    assert groups(library, "buf_1")["positive_unate"] == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert "tmpw_high" in groups(library, "dlygate4sd3_1")["positive_unate"]
 
 
 def test_left_out_table_keeps_arc(flow):

@@ -10,7 +10,6 @@ set noaskquit
 * Bisect on the logarithm of the load until the slower output edge meets the target transition.
 let target = {{target}}
 let ramp = {{ramp}}
-let settle = {{settle}}
 let lo = ln({{load_low}})
 let hi = ln({{load_high}})
 let k = 0
@@ -25,6 +24,8 @@ while k lt {{iterations}} + 2
     end
   end
   let load = exp(logload)
+  * A weak cell at the upper end needs far longer than the base settle time to finish its edge.
+  let settle = {{settle}} + load * {{settle_per_farad}}
   let t0 = {{start}}
   let t1 = t0 + ramp
   let t2 = t1 + settle

@@ -9,7 +9,7 @@ Two commands cover normal use. Both create a local virtual environment in `.venv
 | command | what it does |
 |---|---|
 | `make library` | characterises the default cells, checks the tmpw tables against direct ngspice bisection at every held-out point, and copies the library to `liberty/` |
-| `make test` | runs the unit tests, builds the CI sample of cells, runs `dapwis verify pulse` and `dapwis verify limits`, and then `signoff run signoff/dapwis.toml` |
+| `make test` | runs the unit tests, builds the CI sample of cells, runs `dapwis verify pulse`, `dapwis verify limits` and `dapwis verify map`, and then `signoff run signoff/dapwis.toml` |
 
 `.ci/run` installs what it uses and calls `make test`. It prints the CI wall time at the end.
 
@@ -28,7 +28,7 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
-The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. Both cell sets hold the delay cells dlygate4sd3_1 and dlymetal6s4s_1 and the support cells inv_1, buf_1 and nand2_1. The support cells get delay and transition tables and their function only, which is what Yosys needs to map a design. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ## Measurements
 
@@ -66,6 +66,8 @@ A table that misses is left out of the library and listed in `signoff/pending` w
 Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point. A second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
 
 `dapwis verify limits` reads the Liberty back and checks `max_capacitance` by a second route: the written transition table at the smallest slew, read at the written maximum load, must give the header's 1.5 ns within 2%.
+
+`dapwis verify map` runs Yosys (`synth/map.tcl`) on a small design, a delay chain feeding an and-or-invert, a multiplexer and an exclusive or (`synth/chain.v`), maps it with `abc -liberty` onto the written library, and fails on an ABC error or on any cell left unmapped to the library. A library of delay cells alone fails it, since they are all buffers.
 
 ## Design studies
 

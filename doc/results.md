@@ -39,6 +39,10 @@ The first build of these tables (before signed tmpw) compared two surrogate form
 
 `signoff run signoff/dapwis.toml` on the same build simulated the delay and slew tables again. Of its 18 arcs items on the two cells, 16 are delay and slew items gated at 5% or 2 ps, and all 16 passed. The other 2 are pin capacitance items, which signoff compares only within a factor of 1.35. The median error against the kit's shipped tt tables was 19.3%, against the 25% bound for plain netlists. Its logic and liberty checks passed for both cells, and OpenSTA and Yosys read the library, with its refined pulse-table axes, without a warning. The verdict was SIGNOFF OPEN, with only the seven cells not built yet failing, each on the pending list.
 
+## Support cells and the mapping check
+
+inv_1, buf_1 and nand2_1 were built with `python -m dapwis --jobs 6 run --set ci --stages netlist,arcs,nominal inv_1 buf_1 nand2_1`, delay and transition tables and function only. `python -m dapwis verify map` then mapped `synth/chain.v` onto the library of the five cells: 6 inv_1, 14 nand2_1 and the two delay cells that the design instantiates. `python -m dapwis verify limits` found every maximum load within 0.03% of the 1.5 ns transition it was defined by.
+
 ## Second methods
 
 | figure | second method | result | test |
