@@ -40,6 +40,7 @@ verify: install
 signoff: install
 	$(DAPWIS) pending signoff/pending
 	signoff run signoff/dapwis.toml
+	signoff run signoff/dapwis-library.toml
 
 # SINGLE STAGES
 

@@ -132,9 +132,16 @@ def run_jobs(function, jobs, workers, label="decks"):
     results = [None] * len(jobs)
     seconds = [0.0] * len(jobs)
     if workers <= 1 or len(jobs) == 1:
-        for k, job in enumerate(jobs):
-            results[k], seconds[k] = timed(function, job)
-            PROGRESS.show(label, k + 1, len(jobs), started)
+        # A serial run, as in a fault copy with one job, is pinned too, to a processor chosen by
+        # the process id, so that copies running side by side tend to land apart.
+        mask = os.sched_getaffinity(0)
+        os.sched_setaffinity(0, {sorted(mask)[os.getpid() % len(mask)]})
+        try:
+            for k, job in enumerate(jobs):
+                results[k], seconds[k] = timed(function, job)
+                PROGRESS.show(label, k + 1, len(jobs), started)
+        finally:
+            os.sched_setaffinity(0, mask)
     else:
         cpus = sorted(os.sched_getaffinity(0))
         counter = multiprocessing.Value("i", 0)

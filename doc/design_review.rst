@@ -146,8 +146,12 @@ list.
      - Partly. The Liberty writer takes lists of left-out cells, arcs and
        tmpw tables from the flow configuration and keeps the cell when only an
        arc is left out, which ``tests/test_liberty_writer.py`` checks. The
-       fault targets are named in the signoff configuration. The chain check
-       is not built, so it has no target yet.
+       fault targets are named in the signoff configuration. When both tmpw
+       tables of dlygate4sd3_1 were left out, the swap fault moved to
+       dlymetal6s4s_1, whose ``tmpw_low`` is in the library, in the same
+       commit. The support cells carry delay tables only, so a left-out
+       pulse table cannot stop the Yosys mapping. The chain check is not
+       built, so it has no target yet.
 
    * - DR-10, the Monte Carlo upper end fails where nominal tmpw is negative
      - High

@@ -1,35 +1,21 @@
 import math
 import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from dapwis import kit, nominal
-from dapwis.flow import Flow
+from dapwis import nominal
 from dapwis.simulate import SimulationError, records
+from kit_cells import BUFFER_ARC as ARC, kit_cell
 
-ROOT = Path(__file__).resolve().parents[1]
-CELL = "dlygate4sd3_1"
 FULL = "sky130_fd_sc_hd__dlygate4sd3_1"
-PG_PINS = [
-    {"name": "VGND", "pg_type": "primary_ground"},
-    {"name": "VNB", "pg_type": "pwell"},
-    {"name": "VPB", "pg_type": "nwell"},
-    {"name": "VPWR", "pg_type": "primary_power"},
-]
-ARC = {"related_pin": "A", "pin": "X", "sense": "positive_unate", "name": "A_X_pos", "states": [{}]}
 FREQUENCY = 1e6
 
 
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
     build = tmp_path_factory.mktemp("capacitance")
-    flow = Flow.open(ROOT / "flow.toml", build=build, jobs=1)
-    path = flow.netlist_path(CELL)
-    path.parent.mkdir(parents=True)
-    path.write_text(kit.subcircuit_text(flow.kit.spice_path, FULL))
-    info = {"cell": CELL, "name": FULL, "ports": kit.subcircuit_ports(path.read_text()), "pg_pins": PG_PINS}
+    flow, info, path = kit_cell(build, "dlygate4sd3_1")
     return flow, info, path, build
 
 

@@ -1,6 +1,8 @@
+import os
+
 import pytest
 
-from dapwis.simulate import SimulationError, records
+from dapwis.simulate import SimulationError, records, run_jobs
 
 FIELDS = ["p", "status", "upper"]
 
@@ -31,3 +33,21 @@ def test_other_kinds_ignored():
 def test_garbled_record(line):
     with pytest.raises(SimulationError, match="run"):
         records(f"DAPWIS tmpw 0 1 2\n{line}\n", "tmpw", FIELDS, "run")
+
+
+# PINNING
+
+def processors(job):
+    return sorted(os.sched_getaffinity(0))
+
+
+def test_serial_run_pinned_to_one_processor():
+    before = os.sched_getaffinity(0)
+    masks = run_jobs(processors, [{}, {}], 1)
+    assert all(len(mask) == 1 and set(mask) <= before for mask in masks)
+    assert os.sched_getaffinity(0) == before
+
+
+def test_pool_workers_pinned_to_one_processor():
+    masks = run_jobs(processors, [{}, {}, {}], 2)
+    assert all(len(mask) == 1 for mask in masks)

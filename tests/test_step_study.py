@@ -73,20 +73,11 @@ def test_garbled_rule_fails(rule):
 def test_chosen_setting_at_one_point(tmp_path):
     # The light-load corner at the fastest slew moved most in the study.
     import dataclasses
-    from pathlib import Path
 
-    from dapwis import kit, nominal, pulse
-    from dapwis.flow import Flow
+    from dapwis import nominal, pulse
+    from kit_cells import BUFFER_ARC as arc, kit_cell
 
-    flow = Flow.open(Path(__file__).resolve().parents[1] / "flow.toml", build=tmp_path, jobs=1)
-    cell, full = "dlymetal6s4s_1", "sky130_fd_sc_hd__dlymetal6s4s_1"
-    path = flow.netlist_path(cell)
-    path.parent.mkdir(parents=True)
-    path.write_text(kit.subcircuit_text(flow.kit.spice_path, full))
-    info = {"cell": cell, "name": full, "ports": kit.subcircuit_ports(path.read_text()),
-            "pg_pins": [{"name": "VGND", "pg_type": "primary_ground"}, {"name": "VNB", "pg_type": "pwell"},
-                        {"name": "VPB", "pg_type": "nwell"}, {"name": "VPWR", "pg_type": "primary_power"}]}
-    arc = {"related_pin": "A", "pin": "X", "sense": "positive_unate", "name": "A_X_pos", "states": [{}]}
+    flow, info, _ = kit_cell(tmp_path, "dlymetal6s4s_1")
     reference = dataclasses.replace(flow, config={**flow.config, "deck": {"nominal_step": 1.0, "pulse_step": 1.0}})
     results = {}
     for name, trial in (("chosen", flow), ("reference", reference)):

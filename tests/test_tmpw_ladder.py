@@ -1,23 +1,13 @@
 import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from dapwis import kit, pulse
-from dapwis.flow import Flow
-
-ROOT = Path(__file__).resolve().parents[1]
+from dapwis import pulse
+from kit_cells import BUFFER_ARC as ARC, kit_cell
 
 CELL = "dlygate4sd3_1"
 FULL = "sky130_fd_sc_hd__dlygate4sd3_1"
-PG_PINS = [
-    {"name": "VGND", "pg_type": "primary_ground"},
-    {"name": "VNB", "pg_type": "pwell"},
-    {"name": "VPB", "pg_type": "nwell"},
-    {"name": "VPWR", "pg_type": "primary_power"},
-]
-ARC = {"related_pin": "A", "pin": "X", "sense": "positive_unate", "name": "A_X_pos", "states": [{}]}
 
 # ramp is slew / 0.6
 SLEW = 0.01
@@ -38,17 +28,13 @@ def build(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def netlist(build):
-    flow = Flow.open(ROOT / "flow.toml", build=build, jobs=1)
-    path = flow.netlist_path(CELL)
-    path.parent.mkdir(parents=True)
-    path.write_text(kit.subcircuit_text(flow.kit.spice_path, FULL))
-    return flow, path
+    flow, info, path = kit_cell(build, CELL)
+    return flow, path, info
 
 
 @pytest.fixture(scope="module")
 def bisection(netlist):
-    flow, path = netlist
-    info = {"cell": CELL, "name": FULL, "ports": kit.subcircuit_ports(path.read_text()), "pg_pins": PG_PINS}
+    flow, path, info = netlist
     tmpw = {}
     for polarity in pulse.POLARITIES:
         tmpw[polarity] = pulse.measure(flow, info, ARC, polarity, [POINT], "pulse", "ladder")[0]
@@ -153,11 +139,7 @@ def signed_width(peak):
 
 @pytest.fixture(scope="module")
 def slow_bisection(build):
-    flow = Flow.open(ROOT / "flow.toml", build=build / "slow", jobs=1)
-    path = flow.netlist_path(SLOW_CELL)
-    path.parent.mkdir(parents=True)
-    path.write_text(kit.subcircuit_text(flow.kit.spice_path, SLOW_FULL))
-    info = {"cell": SLOW_CELL, "name": SLOW_FULL, "ports": kit.subcircuit_ports(path.read_text()), "pg_pins": PG_PINS}
+    flow, info, path = kit_cell(build / "slow", SLOW_CELL)
     tmpw = pulse.measure(flow, info, ARC, "high", [SLOW_POINT], "pulse", "slow")[0]
     print(f"\nbisection tmpw high pulse at 1.5 ns: {tmpw:.2f} ps")
     return flow, path, tmpw

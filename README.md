@@ -8,8 +8,8 @@ Two commands cover normal use. Both create a local virtual environment in `.venv
 
 | command | what it does |
 |---|---|
-| `make library` | characterises the default cells, checks the tmpw tables against direct ngspice bisection at every held-out point, and copies the library to `liberty/` |
-| `make test` | runs the unit tests, builds the CI sample of cells, runs `dapwis verify pulse`, `dapwis verify limits` and `dapwis verify map`, and then `signoff run signoff/dapwis.toml` |
+| `make library` | characterises all nine cells, checks the tmpw tables against direct ngspice bisection at every held-out point, runs the other checks, and copies the library to `liberty/` |
+| `make test` | runs the unit tests, builds the CI sample of cells, runs `dapwis verify pulse`, `dapwis verify limits` and `dapwis verify map`, and then signoff on the CI build (`signoff/dapwis.toml`) and on the committed library (`signoff/dapwis-library.toml`) |
 
 `.ci/run` installs what it uses and calls `make test`. It prints the CI wall time at the end.
 
@@ -28,7 +28,16 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
-The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. Both cell sets hold the delay cells dlygate4sd3_1 and dlymetal6s4s_1 and the support cells inv_1, buf_1 and nand2_1. The support cells get delay and transition tables and their function only, which is what Yosys needs to map a design. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. The cell sets are these.
+
+| set | cells | tables |
+|---|---|---|
+| CI (`make test`) | dlygate4sd3_1, dlymetal6s4s_1 | delay, transition and tmpw |
+| | inv_1, buf_1, nand2_1 | delay and transition, and function |
+| library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2 | delay, transition and tmpw |
+| | a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
+
+The support cells need no more than their function and delay tables for Yosys to map a design. The tmpw tables of the logic and support cells are not built yet, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ## Measurements
 

@@ -1,8 +1,31 @@
-# Results on the first two cells
+# Results
 
-These figures come from builds of `dlygate4sd3_1` and `dlymetal6s4s_1` at tt, 25 C and 1.8 V on the plain kit netlists. Each section names the command that made its figures. The numbers change when the flow changes.
+These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. Each section names the command that made its figures. The numbers change when the flow changes.
 
-## tmpw tables
+## The library of nine cells
+
+`python -m dapwis --jobs 8 run --set library` built all nine cells of the library set, and `python -m dapwis --jobs 8 verify pulse --set library`, `verify limits` and `verify map` checked the result, which is the committed `liberty/dapwis__tt_025C_1v80.lib`. `signoff run signoff/dapwis-library.toml` on that file gave SIGNOFF PASS.
+
+| check | result |
+|---|---|
+| signoff liberty (OpenSTA and Yosys read it, pins, area, senses) | 31 of 31 items |
+| signoff logic (function against the transistors) | 9 of 9 cells |
+| signoff arcs, delay and slew on and between grid points, 5% or 2 ps | 144 of 144 gated items; 15 capacitance items compared within a factor of 1.35 |
+| signoff reference, median error against the kit's tt tables | 10.7% (bound 25%) |
+| `dapwis verify limits` | every maximum load within 0.09% of the 1.5 ns that defines it |
+| `dapwis verify map` | the design maps onto inv_1, nand2_1 and the two delay cells |
+| `dapwis verify pulse --set library` | the one tmpw table in the library passes its 55 points; the five left-out tables' 63 listed misses all still hold |
+
+The library carries delay and transition tables for all 14 timing groups of the six cells of the brief and the 4 of the support cells, with the side states and `when` conditions of the "Cells and arcs" table of the architecture: B1 of a21oi_2 keeps the slowest of three states, and the S arcs of mux2i_1 and both arcs of xor2_1 are written as a positive and a negative unate group. Of the tmpw tables, only the three delay cells' are built so far.
+
+| cell | table | final axes | points beyond the bound | worst point | in the library |
+|---|---|---|---|---|---|
+| clkdlybuf4s50_2 | tmpw_high | 8 by 11 | 1 of 79 | 399.2 against 375.4 ps at 1.5 ns, 115 fF (1.27 of the bound) | no |
+| clkdlybuf4s50_2 | tmpw_low | 16 by 16 | 33 of 247 | 232.0 against 217.4 ps at 0.12 ns, 46 fF (1.34 of the bound) | no |
+
+The figures of the other two delay cells follow, from the CI build.
+
+## tmpw tables of the CI cells
 
 The build was `python -m dapwis --jobs 8 run --set ci` with the deck steps of `doc/step_study.md`, followed by `python -m dapwis --jobs 8 verify pulse --set library`, which judges every table on its whole held-out set. That set is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
 
