@@ -1,7 +1,8 @@
 PYTHON ?= python3.11
 VENV := .venv
 DAPWIS := $(VENV)/bin/python -m dapwis
-JOBS ?= $(shell nproc)
+# Processors this process may run on. nproc would follow OMP_NUM_THREADS, which signoff sets.
+JOBS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 LIB := build/lib/tt/dapwis__tt_025C_1v80.lib
 
 .PHONY: install library test unit ci-build verify liberty cell verify-arc signoff clean

@@ -77,7 +77,7 @@ inv_1, buf_1 and nand2_1 were built with `python -m dapwis --jobs 6 run --set ci
 
 ## Faults
 
-The same signoff run caught all three planted faults.
+The same signoff run caught all three planted faults. A later run of `signoff run signoff/dapwis.toml` on the CI build of five cells, with the committed library signed off separately, gave SIGNOFF PASS and caught all three again.
 
 | fault | caught by |
 |---|---|
