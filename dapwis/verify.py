@@ -479,6 +479,11 @@ def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pen
                             lines.append(f"{where}: listed miss at {miss[0]:.6g} ns, {miss[1]:.6g} pF {reason}: "
                                          f"{miss_text(row)}  STALE ROW")
                     lines.append(f"{where}: left out; {len(rows)} listed misses measured again")
+                    listed_points = {(slew, load) for slew, load, _, _ in misses}
+                    others = [("review", s, l) for s, l in reviews.get(where, []) if (s, l) not in listed_points]
+                    for row in judge.rows(arc, tables, polarity, table, where, others):
+                        lines.append(f"  review point, not listed: {miss_text(row)}, "
+                                     f"{'within' if row['pass'] else 'beyond'} the bound")
                     if whole:
                         rows = judge.rows(arc, tables, polarity, table, where,
                                           table_points(*table[:2], 0, design, reviews.get(where, []), where))

@@ -56,7 +56,7 @@ The form was chosen on five kit delay cells outside the library: dlygate4sd1_1, 
 
 Every worst high-pulse point lies at 1.5 ns. While choosing the form we also fitted each row of the dlygate4sd2_1 and dlymetal6s2s_1 grids alone with all 8 of its points. The knee form with four parameters met the bound on 31 of those 32 rows, and missed the slowest row of dlymetal6s2s_1 `tmpw_high` by 2.08 of the bound, so the form fits a row. What the training design cannot give is the change of those parameters with slew at the slowest rows. Six other training designs with every index twice, fitted with one form each, gave between 38 and 64 high-pulse misses over the five cells, against 49 for the design we use. Those row fits and design trials were exploratory scripts and are not kept.
 
-The first build of these tables (before signed tmpw) compared two surrogate forms on the library cells' held-out points and kept the better one. The forms above replace both, and the library cells' held-out points played no part in choosing them.
+The first build of these tables (before signed tmpw) compared two surrogate forms on the library cells' held-out points and kept the better one. The forms above replace both. In this round, `verify pulse --set library` ran once on the CI cells with an earlier candidate set, knee forms whose width did not scale with the light-load level. The candidate set was then changed to the one above on the strength of the design cells' figures, but that change came after the library cells' run had been seen, so the figures of the CI cells are not wholly independent of it.
 
 ## Delay and transition tables
 
