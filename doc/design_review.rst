@@ -207,8 +207,11 @@ list.
      - The deck step is chosen by measurement against a 1 ps reference, the
        nominal stage runs every cell's decks in one pool, and the stage times
        on two cores are kept in the README.
-     - ``dapwis study step`` and ``tests/test_step_study.py``. The README
-       gives the two-core stage times of the run that measured them.
+     - ``dapwis study step`` and ``tests/test_step_study.py``. The step
+       study kept 2 ps for the pulse decks, so a bisection is no faster; the
+       budget came from running every cell's decks in one pool and pinning
+       each ngspice run to one processor. The README gives the two-core stage
+       times of one CI run, 1848 s in all.
 
 Cases from the second review
 ----------------------------

@@ -78,6 +78,22 @@ Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist 
 
 `dapwis verify map` runs Yosys (`synth/map.tcl`) on a small design, a delay chain feeding an and-or-invert, a multiplexer and an exclusive or (`synth/chain.v`), maps it with `abc -liberty` onto the written library, and fails on an ABC error or on any cell left unmapped to the library. A library of delay cells alone fails it, since they are all buffers.
 
+## CI time on two cores
+
+CI must end within 45 minutes on two cores. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit "Take the job count from the processor mask, since nproc follows OMP_NUM_THREADS". It was green.
+
+| part | wall time on 2 cores |
+|---|---|
+| pytest (208 tests) | 172 s |
+| nominal, 5 cells | 299 s |
+| pulse training, 4 tables | 194 s |
+| fit and refinement (793 nominal points) | 469 s |
+| `dapwis verify pulse --set ci` (52 points simulated) | about 200 s |
+| signoff faults (three fault copies) | 409 s |
+| whole CI, with pip install, the other checks and both signoff runs | 1848 s |
+
+The refinement of the fit stage is the largest part. Each point it adds, and each interval midpoint it checks, costs a nominal simulation, and dlymetal6s4s_1 `tmpw_high` takes the full 8 added points on both axes.
+
 ## Design studies
 
 `dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The surrogate's form was compared on such cells, not on the library's held-out points. `dapwis study step` compares deck step settings against a 1 ps reference.
