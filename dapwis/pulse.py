@@ -3,7 +3,7 @@ import numpy as np
 from . import decks
 from .flow import read_json, write_json
 from .nominal import START_PS
-from .simulate import SimulationError, check_errors, place, records, run_deck, run_jobs
+from .simulate import check_errors, place, records, run_deck, run_jobs
 
 POLARITIES = ("high", "low")
 STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3: "output never returns",
