@@ -34,7 +34,8 @@ def source_key(flow, cell):
 
 class NominalPoints:
     # Delays and transitions on the grid come from the nominal stage; anywhere else they come
-    # from fresh nominal decks, kept in refine_nominal.json so that a second fit reuses them.
+    # from fresh nominal decks, which NominalSet runs, kept in refine_nominal.json so that a
+    # second fit reuses them.
 
     def __init__(self, flow, info, arcs, nominal):
         self.flow, self.info = flow, info
@@ -66,12 +67,6 @@ class NominalPoints:
             for k, (slew, load) in enumerate(points):
                 self.values[arc["name"]][key(slew, load)] = {t: tables[t][k] for t in tables}
         write_json(self.path, {"source": self.source, "values": self.values})
-
-    def fetch(self, wanted):
-        requests = self.missing(wanted)
-        if requests:
-            self.store(requests, measure_points(self.flow, self.info, requests, self.max_load, "refine", "nominal"))
-        return sum(len(points) for _, points, _, _ in requests)
 
     def get(self, name, table, slew, load):
         return self.values[name][key(slew, load)][table]

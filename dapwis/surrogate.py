@@ -17,7 +17,7 @@ class FitError(RuntimeError):
 
 # COVARIATES FROM NLDM
 
-def covariates(flow, arc, polarity, threshold, slews, delay_lead):
+def covariates(flow, polarity, threshold, slews, delay_lead):
     # Per point: the ramp time r, the delay that the load adds to the output edge that leads the
     # pulse, and the shift (1 - 2 f) r, signed by the pulse polarity, between the 50% width and
     # the time that the pulse spends beyond the cell's DC switching level f.
@@ -206,7 +206,7 @@ def run(flow, cells):
                 design = [(p["i"], p["j"]) for p in points]
                 lead = lead_edge(flow, arc, polarity)
                 threshold = nominal["threshold"][arc["name"]][polarity]
-                grid = covariates(flow, arc, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"])
+                grid = covariates(flow, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"])
                 jobs.append((grid, design, [p["tmpw"] for p in points], percent, picoseconds))
                 owners.append((cell, arc, polarity, design, slews, loads,
                                point_covariate(flow, name, polarity, threshold, lead, loads[0])))

@@ -68,6 +68,8 @@ inv_1, buf_1 and nand2_1 were built with `python -m dapwis --jobs 6 run --set ci
 
 ## Second methods
 
+The figures of this table come from `pytest -s` runs of the named tests on this repository, except the max_capacitance row, which names its command.
+
 | figure | second method | result | test |
 |---|---|---|---|
 | pin capacitance of dlygate4sd3_1 A | small-signal input current at 19 biases across the swing, averaged | 1.102 fF against 1.090 fF by charge over swing; the output pin gives 2.08 fF | `tests/test_capacitance.py` |
