@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import decks
-from .flow import read_json, write_json
+from .flow import read_json, read_spec, write_json
 from .nominal import START_PS
 from .simulate import check_errors, place, records, run_deck, run_jobs
 
@@ -164,26 +164,60 @@ def nldm_points(flow, nominal, arc, indices):
 
 # STAGE
 
+def design_job(job):
+    from .surrogate import next_points
+    return next_points(*job)
+
+
+def table_covariates(flow, nominal, arc, polarity):
+    from .surrogate import covariates, lead_edge
+    lead = lead_edge(flow, arc, polarity)
+    return covariates(flow, polarity, nominal["threshold"][arc["name"]][polarity], nominal["index_1"],
+                      nominal["timing"][arc["name"]][f"cell_{lead}"])
+
+
 def run(flow, cells):
-    # All cells share one pool of decks.
-    requests, owners = [], []
+    # All cells share one pool of decks. After the initial design, each round fits every table,
+    # adds the grid points where the leave-one-out fits disagree most, and measures them.
+    settings = flow.config["pulse"]
+    spec = read_spec()["pulse"]
+    tables = []
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-        slews, loads = nominal["index_1"], nominal["index_2"]
-        design = training_design(len(slews), len(loads))
+        design = training_design(len(nominal["index_1"]), len(nominal["index_2"]))
         for arc in arcs:
-            points = nldm_points(flow, nominal, arc, design)
             for polarity in POLARITIES:
-                requests.append((arc, polarity, points, info))
-                owners.append((cell, design, slews, loads))
+                tables.append({"cell": cell, "info": info, "nominal": nominal, "arc": arc, "polarity": polarity,
+                               "grid": table_covariates(flow, nominal, arc, polarity), "new": list(design),
+                               "points": []})
+
+    for round_number in range(settings["added_rounds"] + 1):
+        waiting = [t for t in tables if t["new"]]
+        if not waiting:
+            break
+        requests = [(t["arc"], t["polarity"], nldm_points(flow, t["nominal"], t["arc"], t["new"]), t["info"])
+                    for t in waiting]
+        for t, tmpw in zip(waiting, measure_many(flow, None, requests, "pulse", f"train{round_number}")):
+            t["points"] += [{"i": i, "j": j, "tmpw": value / 1e3, "round": round_number}
+                            for (i, j), value in zip(t["new"], tmpw)]
+            t["new"] = []
+        if round_number == settings["added_rounds"]:
+            break
+        jobs = [(t["grid"], [(p["i"], p["j"]) for p in t["points"]], [p["tmpw"] for p in t["points"]],
+                 spec["heldout_error_pct"], spec["heldout_error_ps"], settings["added_per_round"],
+                 settings["added_spread"]) for t in waiting]
+        for t, added in zip(waiting, run_jobs(design_job, jobs, flow.jobs, f"pulse design {round_number + 1}")):
+            t["new"] = added
+
     train = {}
-    for (arc, polarity, _, _), (cell, design, slews, loads), tmpw in zip(
-            requests, owners, measure_many(flow, None, requests, "pulse", "train")):
-        entry = train.setdefault(cell, {"cell": cell, "index_1": slews, "index_2": loads, "design": design, "tmpw": {}})
-        entry["tmpw"].setdefault(arc["name"], {})[polarity] = [
-            {"i": i, "j": j, "tmpw": value / 1e3} for (i, j), value in zip(design, tmpw)]
+    for t in tables:
+        nominal = t["nominal"]
+        entry = train.setdefault(t["cell"], {"cell": t["cell"], "index_1": nominal["index_1"],
+                                             "index_2": nominal["index_2"], "tmpw": {}})
+        entry["tmpw"].setdefault(t["arc"]["name"], {})[t["polarity"]] = sorted(
+            t["points"], key=lambda p: (p["i"], p["j"]))
     for cell, entry in train.items():
         write_json(flow.corner_dir(cell) / "pulse_train.json", entry)
 

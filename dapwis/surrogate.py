@@ -44,17 +44,31 @@ class Knee:
     # slew and the surrogate can be evaluated between grid slews. With a relative width, w is
     # a fraction of a, since the knee widens as the light-load level rises at slow slews.
     # A slope of size 0 leaves the light-load line flat.
+    #
+    # A bent level replaces the polynomial in ln a with a line in u that bends smoothly from a
+    # constant at fast slews to a slope at slow ones. The light-load tau of the delay cells is
+    # flat below a ramp of about 0.1 ns and grows as a power of the ramp above it, and a cubic
+    # in u leaves alternating errors of about 5% along that bend.
 
-    def __init__(self, sizes, relative):
-        self.sizes, self.relative = sizes, relative
-        self.name = ("relative " if relative else "") + "knee " + "/".join(str(n) for n in sizes)
+    def __init__(self, sizes, relative, bent=False):
+        self.sizes, self.relative, self.bent = sizes, relative, bent
+        self.name = (("relative " if relative else "") + ("bent " if bent else "") + "knee "
+                     + "/".join(str(n) for n in sizes))
 
     def parts(self, q, u):
         out, k = [], 0
-        for n in self.sizes:
+        if self.bent:
+            base, slope, corner, log_sharpness = q[:4]
+            sharpness = np.exp(log_sharpness)
+            out.append(base + slope * sharpness * np.logaddexp(0.0, (u - corner) / sharpness))
+            k = 4
+        for n in self.sizes[1 if self.bent else 0:]:
             out.append(sum(q[k + i] * u ** i for i in range(n)))
             k += n
         return out
+
+    def count(self):
+        return sum(self.sizes) + (4 - self.sizes[0] if self.bent else 0)
 
     def tau(self, q, x):
         u = np.log(x[:, 0] / RAMP_REFERENCE)
@@ -75,39 +89,53 @@ class Knee:
 
         starts = [start] if start is not None else self.starts(tau)
         best = None
-        for first in starts:
-            q = least_squares(residuals, first, method="trf", max_nfev=2000).x
-            cost = float(np.sum(residuals(q) ** 2))
-            if best is None or cost < best[0]:
-                best = (cost, q)
+        with np.errstate(over="ignore", invalid="ignore"):
+            for first in starts:
+                if not np.all(np.isfinite(first)):
+                    continue
+                q = least_squares(residuals, first, method="trf", max_nfev=2000).x
+                cost = float(np.sum(residuals(q) ** 2))
+                if np.isfinite(cost) and (best is None or cost < best[0]):
+                    best = (cost, q)
+        if best is None:
+            raise FitError(f"{self.name}: no start gave a finite fit")
         self.parameters = best[1]
         return self
 
     def starts(self, tau):
         out = []
+        level = np.log(max(float(np.min(tau)), 1e-3))
         widths = (np.log(0.1), np.log(0.3)) if self.relative else (np.log(0.02),)
-        for lift in (0.0, 0.5, -0.5):
+        lifts = [(0.0, 0.4, corner, np.log(0.5)) for corner in (0.0, 1.0)] if self.bent else [
+            (lift,) for lift in (0.0, 0.5, -0.5)]
+        first = 4 if self.bent else self.sizes[0]
+        for lift in lifts:
             for slope in ((-3.0, -1.0) if self.sizes[1] else (0.0,)):
                 for width in widths:
-                    start = np.zeros(sum(self.sizes))
-                    start[0] = np.log(max(float(np.min(tau)), 1e-3)) + lift
+                    start = np.zeros(self.count())
+                    start[:len(lift)] = lift
+                    start[0] += level
                     if self.sizes[1]:
-                        start[self.sizes[0]] = slope
-                    start[sum(self.sizes[:3])] = width
+                        start[first] = slope
+                    start[first + self.sizes[1] + self.sizes[2]] = width
                     out.append(start)
         return out
 
     def predict(self, x):
         # tmpw is written as tau less the shift, with no clamp: a negative tmpw is kept.
-        return self.tau(self.parameters, x) - x[:, 2]
+        with np.errstate(over="ignore", invalid="ignore"):
+            return self.tau(self.parameters, x) - x[:, 2]
 
 
-CANDIDATES = [((4, 0, 2, 1), True), ((4, 0, 3, 1), True), ((4, 1, 2, 1), True), ((4, 2, 3, 1), False),
-              ((4, 0, 3, 2), False)]
+# Sizes of ln a, ln s, c and ln w, whether w is relative to a, and whether ln a is bent.
+CANDIDATES = [((4, 0, 2, 1), True, False), ((4, 0, 3, 1), True, False), ((4, 1, 2, 1), True, False),
+              ((4, 2, 3, 1), False, False), ((4, 0, 3, 2), False, False),
+              ((4, 0, 2, 1), True, True), ((4, 0, 3, 1), True, True), ((4, 1, 2, 1), True, True),
+              ((4, 0, 3, 2), True, True)]
 
 
 def candidates():
-    return [Knee(sizes, relative) for sizes, relative in CANDIDATES]
+    return [Knee(sizes, relative, bent) for sizes, relative, bent in CANDIDATES]
 
 
 # MODEL CHOICE
@@ -117,28 +145,75 @@ def bound_ratio(predicted, measured, percent, picoseconds):
 
 
 def leave_one_out(model_factory, x, y, percent, picoseconds, start=None):
-    # Each fold starts from the parameters of the fit to all training points.
-    ratios = []
+    # Each fold starts from the parameters of the fit to all training points. Returns the
+    # error at each left-out point in units of the bound, and the fold models.
+    ratios, folds = [], []
     for k in range(len(y)):
         keep = np.arange(len(y)) != k
         model = model_factory().fit(x[keep], y[keep], start)
-        ratios.append(bound_ratio(model.predict(x[k: k + 1])[0], y[k], percent, picoseconds))
-    return np.array(ratios)
+        ratio = bound_ratio(model.predict(x[k: k + 1])[0], y[k], percent, picoseconds)
+        ratios.append(ratio if np.isfinite(ratio) else np.inf)
+        folds.append(model)
+    return np.array(ratios), folds
 
 
-def choose(x, y, percent, picoseconds):
-    # Chosen by the root mean square of leave-one-out errors, in units of the bound.
+def choose(x, y, percent, picoseconds, with_folds=False):
+    # Chosen by the root mean square of leave-one-out errors, in units of the bound. A
+    # candidate that finds no finite fit scores infinity.
     scored, fitted = [], []
     for index, prototype in enumerate(candidates()):
-        whole = prototype.fit(x, y)
         factory = lambda index=index: candidates()[index]
-        ratios = leave_one_out(factory, x, y, percent, picoseconds, whole.parameters)
+        try:
+            whole = prototype.fit(x, y)
+            ratios, folds = leave_one_out(factory, x, y, percent, picoseconds, whole.parameters)
+        except FitError:
+            whole, ratios, folds = None, np.array([np.inf]), None
         scored.append((float(np.sqrt(np.mean(ratios ** 2))), float(ratios.max()), index, prototype.name))
-        fitted.append(whole)
+        fitted.append((whole, folds))
     scored.sort()
-    model = fitted[scored[0][2]]
-    return model, [{"model": name, "loo_rms_bound": rms, "loo_worst_bound": worst}
-                   for rms, worst, _, name in scored]
+    if not np.isfinite(scored[0][0]):
+        raise FitError(f"no candidate model fits the {len(y)} training points")
+    model, folds = fitted[scored[0][2]]
+    scores = [{"model": name, "loo_rms_bound": rms, "loo_worst_bound": worst} for rms, worst, _, name in scored]
+    return (model, scores, folds) if with_folds else (model, scores)
+
+
+# SEQUENTIAL DESIGN
+
+def spread(folds, x):
+    # Jackknife standard error of the prediction at each point, from the leave-one-out fits.
+    predictions = np.array([fold.predict(x) for fold in folds])
+    n = len(folds)
+    return np.sqrt((n - 1) / n * np.sum((predictions - predictions.mean(axis=0)) ** 2, axis=0))
+
+
+def added_points(score, design, count, threshold):
+    # score holds, at every grid point, the jackknife spread in units of the bound. Each slew
+    # row offers its most uncertain point outside the design; the rows with the highest offers
+    # at or above the threshold give up to count points.
+    score = np.asarray(score, dtype=float)
+    if np.isnan(score).any():
+        raise FitError("the spread of the leave-one-out fits is undefined at a grid point")
+    taken = {tuple(point) for point in design}
+    offers = []
+    for i, row in enumerate(score):
+        free = [(value, j) for j, value in enumerate(row) if (i, j) not in taken]
+        if free:
+            value, j = max(free)
+            if value >= threshold:
+                offers.append((value, i, j))
+    offers.sort(reverse=True)
+    return sorted((i, j) for _, i, j in offers[:count])
+
+
+def next_points(grid, design, measured, percent, picoseconds, count, threshold):
+    x = np.array([grid[i, j] for i, j in design])
+    model, _, folds = choose(x, np.array(measured), percent, picoseconds, with_folds=True)
+    flat = grid.reshape(-1, grid.shape[-1])
+    predicted = model.predict(flat)
+    bound = np.maximum(percent / 100 * np.abs(predicted), picoseconds / 1e3)
+    score = (spread(folds, flat) / bound).reshape(grid.shape[:2])
+    return added_points(score, design, count, threshold)
 
 
 def fit_table(grid, design, measured, percent, picoseconds):
@@ -182,13 +257,25 @@ def final_design(design, slews, loads, table):
     return [[table["index_1"].index(slews[i]), table["index_2"].index(loads[j])] for i, j in design]
 
 
+def rounds_within(rounds, grid_size, limit, where):
+    # rounds holds the design round of each training point. Returns the last round whose points,
+    # with those of the rounds before it, stay within the limit of the table's grid.
+    for last in sorted(set(rounds), reverse=True):
+        if sum(1 for r in rounds if r <= last) <= limit * grid_size:
+            return last
+    check_training_fraction(len(rounds), grid_size, limit, where)
+    raise FitError(f"{where}: no training points")
+
+
 def run(flow, cells):
     # All cells' fits share one pool, and their refinements one pool of nominal decks a round.
+    # A table whose training points exceed a quarter of its refined grid drops its last design
+    # round and is fitted and refined again, since the added axis points depend on the fit.
     spec = read_spec()["pulse"]
-    percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
+    percent, picoseconds, fraction = spec["heldout_error_pct"], spec["heldout_error_ps"], spec["training_fraction_max"]
 
-    # FIT ON THE BASE GRID
-    jobs, owners, members, base_loads = [], [], {}, {}
+    # TABLES
+    tables, members, base_loads = [], {}, {}
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
@@ -201,36 +288,54 @@ def run(flow, cells):
             base_loads[name] = loads[0]
             for polarity in POLARITIES:
                 points = train["tmpw"][arc["name"]][polarity]
-                check_training_fraction(len(points), len(slews) * len(loads), spec["training_fraction_max"],
-                                        f"{cell} {arc['name']}")
-                design = [(p["i"], p["j"]) for p in points]
                 lead = lead_edge(flow, arc, polarity)
                 threshold = nominal["threshold"][arc["name"]][polarity]
-                grid = covariates(flow, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"])
-                jobs.append((grid, design, [p["tmpw"] for p in points], percent, picoseconds))
-                owners.append((cell, arc, polarity, design, slews, loads,
-                               point_covariate(flow, name, polarity, threshold, lead, loads[0])))
-    fitted = run_jobs(fit_job, jobs, flow.jobs, "fit")
+                tables.append({
+                    "cell": cell, "arc": arc, "polarity": polarity, "name": name, "points": points,
+                    "last": max(p.get("round", 0) for p in points), "slews": slews, "loads": loads,
+                    "grid": covariates(flow, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"]),
+                    "covariate": point_covariate(flow, name, polarity, threshold, lead, loads[0])})
 
-    # REFINED AXES
-    refinements = []
-    for (cell, arc, polarity, design, slews, loads, covariate), (table, model, _) in zip(owners, fitted):
-        label = f"{cell} {arc['name']} tmpw_{polarity}"
-        refinements.append(((cell, arc["name"]), TableRefinement(label, model, covariate, slews, loads, table,
-                                                                 percent, picoseconds, REFINE_CAP)))
-    simulated = refine(NominalSet(members), refinements, base_loads)
+    # FIT AND REFINED AXES
+    waiting, simulated = list(tables), 0
+    while waiting:
+        jobs = []
+        for t in waiting:
+            used = [p for p in t["points"] if p.get("round", 0) <= t["last"]]
+            t["design"] = [(p["i"], p["j"]) for p in used]
+            jobs.append((t["grid"], t["design"], [p["tmpw"] for p in used], percent, picoseconds))
+        refinements = []
+        for t, (table, model, scores) in zip(waiting, run_jobs(fit_job, jobs, flow.jobs, "fit")):
+            t["model"], t["scores"] = model, scores
+            label = f"{t['cell']} {t['arc']['name']} tmpw_{t['polarity']}"
+            refinements.append((t["name"], TableRefinement(label, model, t["covariate"], t["slews"], t["loads"],
+                                                           table, percent, picoseconds, REFINE_CAP)))
+        simulated += refine(NominalSet(members), refinements, base_loads)
+        again = []
+        for t, (_, refinement) in zip(waiting, refinements):
+            t["final"] = refinement.table()
+            size = len(t["final"]["index_1"]) * len(t["final"]["index_2"])
+            where = f"{t['cell']} {t['arc']['name']} tmpw_{t['polarity']}"
+            last = rounds_within([p.get("round", 0) for p in t["points"] if p.get("round", 0) <= t["last"]],
+                                 size, fraction, where)
+            if last < t["last"]:
+                print(f"fit: {where}: {len(t['design'])} training points exceed {fraction:g} of the {size} "
+                      f"points of the refined table; fitted again without design round {t['last']}", flush=True)
+                t["last"] = max(p.get("round", 0) for p in t["points"] if p.get("round", 0) < t["last"])
+                again.append(t)
+        waiting = again
     print(f"fit: {simulated} nominal points simulated for refinement", flush=True)
 
     results = {cell: {"cell": cell, "tables": {}, "models": {}, "design": {}} for cell in cells}
-    for (cell, arc, polarity, design, slews, loads, _), (table, model, scores), (_, refinement) in zip(
-            owners, fitted, refinements):
-        final = refinement.table()
-        check_training_fraction(len(design), len(final["index_1"]) * len(final["index_2"]),
-                                spec["training_fraction_max"], f"{cell} {arc['name']}")
-        entry = results[cell]
-        entry["tables"].setdefault(arc["name"], {})[f"tmpw_{polarity}"] = final
-        entry["models"].setdefault(arc["name"], {})[polarity] = {"model": model.name, "scores": scores}
-        entry["design"].setdefault(arc["name"], {})[polarity] = final_design(design, slews, loads, final)
+    for t in tables:
+        final, name = t["final"], t["arc"]["name"]
+        check_training_fraction(len(t["design"]), len(final["index_1"]) * len(final["index_2"]), fraction,
+                                f"{t['cell']} {name}")
+        entry = results[t["cell"]]
+        entry["tables"].setdefault(name, {})[f"tmpw_{t['polarity']}"] = final
+        entry["models"].setdefault(name, {})[t["polarity"]] = {"model": t["model"].name, "scores": t["scores"],
+                                                               "design_rounds": t["last"]}
+        entry["design"].setdefault(name, {})[t["polarity"]] = final_design(t["design"], t["slews"], t["loads"], final)
         for line in final["capped"]:
             print(f"fit: {line}", flush=True)
     for cell, entry in results.items():

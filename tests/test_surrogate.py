@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dapwis.pulse import training_design
-from dapwis.surrogate import Knee, fit_table
+from dapwis.surrogate import CANDIDATES, Knee, fit_table
 
 RAMPS = np.geomspace(0.01, 1.5, 8) / 0.6
 ADDED = np.array([0.0, 0.005, 0.017, 0.041, 0.094, 0.21, 0.47, 1.05])
@@ -35,7 +35,7 @@ def test_signed_table_keeps_negative_values():
     assert table[7, 0] == truth[7, 0]
     assert table[7, 1] < 0
     assert table[7, 1] == pytest.approx(truth[7, 1], abs=0.002)
-    assert len(scores) == 5
+    assert len(scores) == len(CANDIDATES)
 
 
 def test_prediction_has_no_clamp():

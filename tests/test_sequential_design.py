@@ -1,0 +1,85 @@
+import numpy as np
+import pytest
+
+from dapwis.surrogate import FitError, Knee, added_points, rounds_within, spread
+
+
+class Constant:
+    def __init__(self, value):
+        self.value = value
+
+    def predict(self, x):
+        return np.full(len(x), self.value)
+
+
+def test_spread_against_hand_jackknife():
+    # Three folds predicting 1, 2 and 3: mean 2, sum of squares 2, (2/3) * 2 = 4/3.
+    folds = [Constant(1.0), Constant(2.0), Constant(3.0)]
+    assert spread(folds, np.zeros((2, 3))) == pytest.approx([np.sqrt(4 / 3)] * 2)
+
+
+def test_one_point_a_row_highest_rows_first():
+    score = np.zeros((3, 4))
+    score[0, 1], score[0, 2] = 0.9, 0.8
+    score[1, 3] = 0.6
+    score[2, 0] = 0.7
+    assert added_points(score, [], 2, 0.5) == [(0, 1), (2, 0)]
+
+
+def test_unequal_scores_in_both_orders():
+    score = np.zeros((1, 2))
+    score[0] = [0.6, 0.7]
+    assert added_points(score, [], 1, 0.5) == [(0, 1)]
+    score[0] = [0.7, 0.6]
+    assert added_points(score, [], 1, 0.5) == [(0, 0)]
+
+
+def test_design_points_are_not_offered_again():
+    score = np.array([[0.9, 0.6]])
+    assert added_points(score, [(0, 0)], 4, 0.5) == [(0, 1)]
+
+
+def test_threshold_edges():
+    assert added_points(np.array([[0.5]]), [], 1, 0.5) == [(0, 0)]
+    assert added_points(np.array([[0.4999]]), [], 1, 0.5) == []
+
+
+def test_undefined_spread_fails():
+    with pytest.raises(FitError, match="undefined"):
+        added_points(np.array([[np.nan, 1.0]]), [], 1, 0.5)
+
+
+def test_bent_level_against_hand_values():
+    # ln a = base + slope * k * ln(1 + exp((u - corner) / k)); at u = corner it is
+    # base + slope * k * ln 2, and far past the corner it approaches base + slope * (u - corner).
+    model = Knee((4, 0, 2, 1), True, bent=True)
+    q = np.array([np.log(0.2), 0.4, 1.0, np.log(0.5), 0.0, 0.0, np.log(0.1)])
+    assert model.count() == len(q)
+    u = np.array([1.0, 11.0])
+    log_a = model.parts(q, u)[0]
+    assert log_a[0] == pytest.approx(np.log(0.2) + 0.4 * 0.5 * np.log(2.0))
+    assert log_a[1] == pytest.approx(np.log(0.2) + 0.4 * 10.0, abs=1e-6)
+
+
+def test_bent_level_follows_a_power_of_the_ramp():
+    # tau flat at 0.17 ns for fast ramps and 0.17 (r / 0.3)^0.4 above 0.3 ns, at light load only.
+    ramps = np.geomspace(0.0167, 2.5, 8)
+    tau = np.maximum(0.17, 0.17 * (ramps / 0.3) ** 0.4)
+    x = np.stack([ramps, np.zeros(8), np.zeros(8)], axis=-1)
+    bent = Knee((4, 0, 2, 1), True, bent=True).fit(x, tau)
+    cubic = Knee((4, 0, 2, 1), True).fit(x, tau)
+    assert np.max(np.abs(bent.predict(x) / tau - 1)) < 0.02
+    assert np.max(np.abs(bent.predict(x) / tau - 1)) < np.max(np.abs(cubic.predict(x) / tau - 1))
+
+
+def test_rounds_within_keeps_rounds_that_fit():
+    # 16 points of round 0, 4 of round 1 and 4 of round 2 on a table of 81 points (20.25 allowed).
+    rounds = [0] * 16 + [1] * 4 + [2] * 4
+    assert rounds_within(rounds, 81, 0.25, "arc") == 1
+    assert rounds_within(rounds, 96, 0.25, "arc") == 2
+    assert rounds_within(rounds, 95, 0.25, "arc") == 1
+
+
+def test_rounds_within_fails_when_the_first_round_is_too_many():
+    with pytest.raises(FitError, match="16 training points exceed 0.25 of the 63"):
+        rounds_within([0] * 16, 63, 0.25, "arc")

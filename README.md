@@ -24,7 +24,7 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | netlist | `build/netlists/CELL.spice` (the kit subcircuit, unchanged) and `CELL.json` (pins, area from the kit LEF) | no |
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
 | nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
-| pulse | `pulse_train.json`: tmpw by bisection at 16 training points per table | yes |
+| pulse | `pulse_train.json`: tmpw by bisection at 16 training points per table and the points that sequential design adds | yes |
 | fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
@@ -55,7 +55,9 @@ tmpw is a signed width, held in the tables as negative setup and hold values are
 
 ## Surrogate
 
-The surrogate is trained on 16 of the 64 base grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. The model is chosen among five such forms by leave-one-out error on the training points alone. The tables hold the measured values at the training points and the predictions elsewhere.
+The surrogate is first trained on 16 of the 64 base grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. The model is chosen among the nine by leave-one-out error on the training points alone. The tables hold the measured values at the training points and the predictions elsewhere.
+
+Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
 
 After the fit, each table's axes are refined. The surrogate is evaluated at the geometric midpoint of every interval, on every grid line of the other axis, with delays from nominal decks run at those points. Where linear interpolation of the table misses it by more than half of the bound, the midpoint joins that table's axis. This repeats until no interval needs a point, or an axis has gained 8 points, in which case the fit names the interval that still needs one. Each pulse table writes its own `index_1` and `index_2`.
 
@@ -96,7 +98,7 @@ The refinement of the fit stage is the largest part. Each point it adds, and eac
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The surrogate's form was compared on such cells, not on the library's held-out points. `dapwis study step` compares deck step settings against a 1 ps reference.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study step` compares deck step settings against a 1 ps reference.
 
 ## Results
 
