@@ -169,55 +169,81 @@ def design_job(job):
     return next_points(*job)
 
 
-def table_covariates(flow, nominal, arc, polarity):
-    from .surrogate import covariates, lead_edge
-    lead = lead_edge(flow, arc, polarity)
-    return covariates(flow, polarity, nominal["threshold"][arc["name"]][polarity], nominal["index_1"],
-                      nominal["timing"][arc["name"]][f"cell_{lead}"])
+def candidate_points(slews, loads):
+    # Where sequential design may add a training point: the base grid, and the geometric
+    # midpoints of its intervals along every grid line, which are the points that refinement
+    # checks first. Training points off the base grid join the table's own axes.
+    middle = lambda values: [float(np.sqrt(a * b)) for a, b in zip(values, values[1:])]
+    grid = [(s, l) for s in slews for l in loads]
+    return grid + [(s, l) for s in middle(slews) for l in loads] + [(s, l) for s in slews for l in middle(loads)]
+
+
+def settings_at(flow, nominal_points, name, slew, load):
+    get = lambda table: nominal_points.get(name, table, slew, load)
+    return point_settings(flow, slew, load, max(get("cell_rise"), get("cell_fall")),
+                          max(get("rise_transition"), get("fall_transition")))
 
 
 def run(flow, cells):
     # All cells share one pool of decks. After the initial design, each round fits every table,
-    # adds the grid points where the leave-one-out fits disagree most, and measures them.
+    # adds the candidate points where the leave-one-out fits disagree most, and measures them.
+    from .refine import NominalPoints, NominalSet, covariate_points
+    from .surrogate import lead_edge, point_covariate
+
     settings = flow.config["pulse"]
     spec = read_spec()["pulse"]
-    tables = []
+    tables, members, base_loads = [], {}, {}
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-        design = training_design(len(nominal["index_1"]), len(nominal["index_2"]))
+        members[cell] = NominalPoints(flow, info, arcs, nominal)
+        slews, loads = nominal["index_1"], nominal["index_2"]
+        design = [(slews[i], loads[j]) for i, j in training_design(len(slews), len(loads))]
         for arc in arcs:
+            name = (cell, arc["name"])
+            base_loads[name] = loads[0]
             for polarity in POLARITIES:
-                tables.append({"cell": cell, "info": info, "nominal": nominal, "arc": arc, "polarity": polarity,
-                               "grid": table_covariates(flow, nominal, arc, polarity), "new": list(design),
-                               "points": []})
+                lead = lead_edge(flow, arc, polarity)
+                threshold = nominal["threshold"][arc["name"]][polarity]
+                tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "name": name,
+                               "candidates": candidate_points(slews, loads), "new": list(design), "points": [],
+                               "covariate": point_covariate(flow, name, polarity, threshold, lead, loads[0])})
+    nominal_points = NominalSet(members)
+    if settings["added_rounds"] > 0:
+        wanted = {}
+        for t in tables:
+            wanted.setdefault(t["name"], set()).update(covariate_points(t["candidates"], base_loads[t["name"]]))
+        nominal_points.fetch(wanted)
 
     for round_number in range(settings["added_rounds"] + 1):
         waiting = [t for t in tables if t["new"]]
         if not waiting:
             break
-        requests = [(t["arc"], t["polarity"], nldm_points(flow, t["nominal"], t["arc"], t["new"]), t["info"])
-                    for t in waiting]
+        requests = [(t["arc"], t["polarity"], [settings_at(flow, nominal_points, t["name"], s, l) for s, l in t["new"]],
+                     t["info"]) for t in waiting]
         for t, tmpw in zip(waiting, measure_many(flow, None, requests, "pulse", f"train{round_number}")):
-            t["points"] += [{"i": i, "j": j, "tmpw": value / 1e3, "round": round_number}
-                            for (i, j), value in zip(t["new"], tmpw)]
+            t["points"] += [{"slew": s, "load": l, "tmpw": value / 1e3, "round": round_number}
+                            for (s, l), value in zip(t["new"], tmpw)]
             t["new"] = []
         if round_number == settings["added_rounds"]:
             break
-        jobs = [(t["grid"], [(p["i"], p["j"]) for p in t["points"]], [p["tmpw"] for p in t["points"]],
-                 spec["heldout_error_pct"], spec["heldout_error_ps"], settings["added_per_round"],
-                 settings["added_spread"]) for t in waiting]
+        jobs = []
+        for t in waiting:
+            x = np.array([t["covariate"](nominal_points, s, l) for s, l in t["candidates"]])
+            index = {point: k for k, point in enumerate(t["candidates"])}
+            chosen = [index[(p["slew"], p["load"])] for p in t["points"]]
+            jobs.append((x, [s for s, _ in t["candidates"]], chosen, [p["tmpw"] for p in t["points"]],
+                         spec["heldout_error_pct"], spec["heldout_error_ps"], settings["added_per_round"],
+                         settings["added_spread"]))
         for t, added in zip(waiting, run_jobs(design_job, jobs, flow.jobs, f"pulse design {round_number + 1}")):
-            t["new"] = added
+            t["new"] = [t["candidates"][k] for k in added]
 
     train = {}
     for t in tables:
-        nominal = t["nominal"]
-        entry = train.setdefault(t["cell"], {"cell": t["cell"], "index_1": nominal["index_1"],
-                                             "index_2": nominal["index_2"], "tmpw": {}})
+        entry = train.setdefault(t["cell"], {"cell": t["cell"], "tmpw": {}})
         entry["tmpw"].setdefault(t["arc"]["name"], {})[t["polarity"]] = sorted(
-            t["points"], key=lambda p: (p["i"], p["j"]))
+            t["points"], key=lambda p: (p["slew"], p["load"]))
     for cell, entry in train.items():
         write_json(flow.corner_dir(cell) / "pulse_train.json", entry)
 

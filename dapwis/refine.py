@@ -134,6 +134,20 @@ class TableRefinement:
         self.settled = not (new["slew"] or new["load"])
         return [(s, l) for s in self.slews for l in self.loads if (s, l) not in self.values]
 
+    def extend(self, slews, loads):
+        # Puts the given slews and loads on the axes, counted as added points, and returns the
+        # grid points that now need a value.
+        new = {"slew": sorted(set(slews) - set(self.slews)), "load": sorted(set(loads) - set(self.loads))}
+        for axis in new:
+            self.added[axis] += len(new[axis])
+        self.slews = sorted(self.slews + new["slew"])
+        self.loads = sorted(self.loads + new["load"])
+        return [(s, l) for s in self.slews for l in self.loads if (s, l) not in self.values]
+
+    def hold(self, points, values):
+        for point, value in zip(points, values):
+            self.values[point] = float(value)
+
     def fill(self, nominal, points):
         for (s, l), value in zip(points, self.predict(nominal, points)):
             self.values[(s, l)] = float(value)

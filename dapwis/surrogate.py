@@ -3,7 +3,7 @@ from scipy.optimize import least_squares
 
 from .flow import read_json, read_spec, write_json
 from .pulse import POLARITIES, levels
-from .refine import NominalPoints, NominalSet, TableRefinement, refine
+from .refine import NominalPoints, NominalSet, TableRefinement, covariate_points, refine
 from .simulate import run_jobs
 
 # Slews enter the surrogate as u = ln(r / RAMP_REFERENCE), r the ramp time in ns.
@@ -187,33 +187,28 @@ def spread(folds, x):
     return np.sqrt((n - 1) / n * np.sum((predictions - predictions.mean(axis=0)) ** 2, axis=0))
 
 
-def added_points(score, design, count, threshold):
-    # score holds, at every grid point, the jackknife spread in units of the bound. Each slew
-    # row offers its most uncertain point outside the design; the rows with the highest offers
-    # at or above the threshold give up to count points.
+def added_points(score, rows, design, count, threshold):
+    # score holds the jackknife spread in units of the bound at each candidate point, and rows
+    # its slew. Each slew row offers its most uncertain candidate outside the design; the rows
+    # with the highest offers at or above the threshold give up to count points.
     score = np.asarray(score, dtype=float)
     if np.isnan(score).any():
-        raise FitError("the spread of the leave-one-out fits is undefined at a grid point")
-    taken = {tuple(point) for point in design}
-    offers = []
-    for i, row in enumerate(score):
-        free = [(value, j) for j, value in enumerate(row) if (i, j) not in taken]
-        if free:
-            value, j = max(free)
-            if value >= threshold:
-                offers.append((value, i, j))
-    offers.sort(reverse=True)
-    return sorted((i, j) for _, i, j in offers[:count])
+        raise FitError("the spread of the leave-one-out fits is undefined at a candidate point")
+    taken = set(design)
+    best = {}
+    for k, (value, row) in enumerate(zip(score, rows)):
+        if k not in taken and (row not in best or value > best[row][0]):
+            best[row] = (value, k)
+    offers = sorted((value, k) for value, k in best.values() if value >= threshold)[::-1]
+    return sorted(k for _, k in offers[:count])
 
 
-def next_points(grid, design, measured, percent, picoseconds, count, threshold):
-    x = np.array([grid[i, j] for i, j in design])
-    model, _, folds = choose(x, np.array(measured), percent, picoseconds, with_folds=True)
-    flat = grid.reshape(-1, grid.shape[-1])
-    predicted = model.predict(flat)
+def next_points(x, rows, design, measured, percent, picoseconds, count, threshold):
+    # x holds the covariates of every candidate point and design the candidates measured so far.
+    model, _, folds = choose(x[design], np.array(measured), percent, picoseconds, with_folds=True)
+    predicted = model.predict(x)
     bound = np.maximum(percent / 100 * np.abs(predicted), picoseconds / 1e3)
-    score = (spread(folds, flat) / bound).reshape(grid.shape[:2])
-    return added_points(score, design, count, threshold)
+    return added_points(spread(folds, x) / bound, rows, design, count, threshold)
 
 
 def fit_table(grid, design, measured, percent, picoseconds):
@@ -237,8 +232,10 @@ def check_training_fraction(count, grid_size, limit, where):
 
 
 def fit_job(job):
-    grid, design, measured, percent, picoseconds = job
-    return fit_table(np.asarray(grid), design, measured, percent, picoseconds)
+    x, measured, grid, percent, picoseconds = job
+    model, scores = choose(np.asarray(x), np.asarray(measured), percent, picoseconds)
+    grid = np.asarray(grid)
+    return model.predict(grid.reshape(-1, grid.shape[-1])).reshape(grid.shape[:2]), model, scores
 
 
 def point_covariate(flow, name, polarity, threshold, lead, base_load):
@@ -253,8 +250,8 @@ def point_covariate(flow, name, polarity, threshold, lead, base_load):
     return covariate
 
 
-def final_design(design, slews, loads, table):
-    return [[table["index_1"].index(slews[i]), table["index_2"].index(loads[j])] for i, j in design]
+def final_design(design, table):
+    return [[table["index_1"].index(slew), table["index_2"].index(load)] for slew, load in design]
 
 
 def rounds_within(rounds, grid_size, limit, where):
@@ -297,20 +294,40 @@ def run(flow, cells):
                     "covariate": point_covariate(flow, name, polarity, threshold, lead, loads[0])})
 
     # FIT AND REFINED AXES
+    nominal_points = NominalSet(members)
     waiting, simulated = list(tables), 0
     while waiting:
         jobs = []
         for t in waiting:
             used = [p for p in t["points"] if p.get("round", 0) <= t["last"]]
-            t["design"] = [(p["i"], p["j"]) for p in used]
-            jobs.append((t["grid"], t["design"], [p["tmpw"] for p in used], percent, picoseconds))
-        refinements = []
+            t["design"] = [(p["slew"], p["load"]) for p in used]
+            t["measured"] = [p["tmpw"] for p in used]
+        wanted = {}
+        for t in waiting:
+            wanted.setdefault(t["name"], set()).update(covariate_points(t["design"], base_loads[t["name"]]))
+        simulated += nominal_points.fetch(wanted)
+        for t in waiting:
+            x = [t["covariate"](nominal_points, s, l) for s, l in t["design"]]
+            jobs.append((x, t["measured"], t["grid"], percent, picoseconds))
+
+        # Training points off the base grid join the axes first, so that the table holds them.
+        refinements, extended = [], {}
         for t, (table, model, scores) in zip(waiting, run_jobs(fit_job, jobs, flow.jobs, "fit")):
             t["model"], t["scores"] = model, scores
             label = f"{t['cell']} {t['arc']['name']} tmpw_{t['polarity']}"
-            refinements.append((t["name"], TableRefinement(label, model, t["covariate"], t["slews"], t["loads"],
-                                                           table, percent, picoseconds, REFINE_CAP)))
-        simulated += refine(NominalSet(members), refinements, base_loads)
+            refinement = TableRefinement(label, model, t["covariate"], t["slews"], t["loads"], table,
+                                         percent, picoseconds, REFINE_CAP)
+            extended[label] = refinement.extend([s for s, _ in t["design"]], [l for _, l in t["design"]])
+            refinements.append((t["name"], refinement))
+        wanted = {}
+        for (name, refinement) in refinements:
+            wanted.setdefault(name, set()).update(covariate_points(extended[refinement.name], base_loads[name]))
+        simulated += nominal_points.fetch(wanted)
+        for t, (_, refinement) in zip(waiting, refinements):
+            refinement.fill(nominal_points, extended[refinement.name])
+            refinement.hold(t["design"], t["measured"])
+        simulated += refine(nominal_points, refinements, base_loads)
+
         again = []
         for t, (_, refinement) in zip(waiting, refinements):
             t["final"] = refinement.table()
@@ -335,7 +352,7 @@ def run(flow, cells):
         entry["tables"].setdefault(name, {})[f"tmpw_{t['polarity']}"] = final
         entry["models"].setdefault(name, {})[t["polarity"]] = {"model": t["model"].name, "scores": t["scores"],
                                                                "design_rounds": t["last"]}
-        entry["design"].setdefault(name, {})[t["polarity"]] = final_design(t["design"], t["slews"], t["loads"], final)
+        entry["design"].setdefault(name, {})[t["polarity"]] = final_design(t["design"], final)
         for line in final["capped"]:
             print(f"fit: {line}", flush=True)
     for cell, entry in results.items():

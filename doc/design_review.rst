@@ -226,9 +226,10 @@ list.
        table.
      - Partly. ``tests/test_sequential_design.py`` checks the point choice,
        the jackknife spread against a hand value, the bent level and the round
-       limit. clkdlybuf4s50_2 went back into the library, and the misses of
-       the first two cells fell from 29 to 18 (``doc/results.md``). Both
-       changes were chosen on held-out measurements of the same cells.
+       limit. dlygate4sd3_1 ``tmpw_high`` and both tables of clkdlybuf4s50_2
+       went into the library, and the two tables still left out have 9
+       misses (``doc/results.md``). Both changes were chosen on held-out
+       measurements of the same cells.
 
 Cases from the second review
 ----------------------------

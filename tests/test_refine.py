@@ -183,3 +183,15 @@ def test_stored_points_dropped_when_netlist_changes(tmp_path):
     fresh = NominalPoints(flow, info, arcs, nominal)
     assert "0.02|0.001" not in fresh.values["A_X_pos"]
     assert fresh.get("A_X_pos", "cell_rise", 0.01, 0.0005) == 0.1
+
+
+def test_extended_axes_hold_the_training_points():
+    base = np.array([[1.0, 2.0], [3.0, 4.0]])
+    table = TableRefinement("t", None, None, [0.1, 0.4], [0.001, 0.004], base, 5.0, 2.0, 8)
+    missing = table.extend([0.2, 0.1], [0.002])
+    assert table.slews == [0.1, 0.2, 0.4] and table.loads == [0.001, 0.002, 0.004]
+    assert table.added == {"slew": 1, "load": 1}
+    assert sorted(missing) == [(0.1, 0.002), (0.2, 0.001), (0.2, 0.002), (0.2, 0.004), (0.4, 0.002)]
+    table.hold([(0.2, 0.002)], [7.5])
+    assert table.values[(0.2, 0.002)] == 7.5
+    assert table.values[(0.1, 0.001)] == 1.0

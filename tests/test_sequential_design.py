@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from dapwis.pulse import candidate_points
 from dapwis.surrogate import FitError, Knee, added_points, rounds_within, spread
 
 
@@ -19,34 +20,33 @@ def test_spread_against_hand_jackknife():
 
 
 def test_one_point_a_row_highest_rows_first():
-    score = np.zeros((3, 4))
-    score[0, 1], score[0, 2] = 0.9, 0.8
-    score[1, 3] = 0.6
-    score[2, 0] = 0.7
-    assert added_points(score, [], 2, 0.5) == [(0, 1), (2, 0)]
+    # Candidates 0 to 3 lie on slew 0.01, 4 to 7 on 0.02 and 8 to 11 on 0.04.
+    rows = [0.01] * 4 + [0.02] * 4 + [0.04] * 4
+    score = np.zeros(12)
+    score[1], score[2] = 0.9, 0.8
+    score[7] = 0.6
+    score[8] = 0.7
+    assert added_points(score, rows, [], 2, 0.5) == [1, 8]
 
 
 def test_unequal_scores_in_both_orders():
-    score = np.zeros((1, 2))
-    score[0] = [0.6, 0.7]
-    assert added_points(score, [], 1, 0.5) == [(0, 1)]
-    score[0] = [0.7, 0.6]
-    assert added_points(score, [], 1, 0.5) == [(0, 0)]
+    rows = [0.01, 0.01]
+    assert added_points([0.6, 0.7], rows, [], 1, 0.5) == [1]
+    assert added_points([0.7, 0.6], rows, [], 1, 0.5) == [0]
 
 
 def test_design_points_are_not_offered_again():
-    score = np.array([[0.9, 0.6]])
-    assert added_points(score, [(0, 0)], 4, 0.5) == [(0, 1)]
+    assert added_points([0.9, 0.6], [0.01, 0.01], [0], 4, 0.5) == [1]
 
 
 def test_threshold_edges():
-    assert added_points(np.array([[0.5]]), [], 1, 0.5) == [(0, 0)]
-    assert added_points(np.array([[0.4999]]), [], 1, 0.5) == []
+    assert added_points([0.5], [0.01], [], 1, 0.5) == [0]
+    assert added_points([0.4999], [0.01], [], 1, 0.5) == []
 
 
 def test_undefined_spread_fails():
     with pytest.raises(FitError, match="undefined"):
-        added_points(np.array([[np.nan, 1.0]]), [], 1, 0.5)
+        added_points([np.nan, 1.0], [0.01, 0.02], [], 1, 0.5)
 
 
 def test_bent_level_against_hand_values():
@@ -83,3 +83,11 @@ def test_rounds_within_keeps_rounds_that_fit():
 def test_rounds_within_fails_when_the_first_round_is_too_many():
     with pytest.raises(FitError, match="16 training points exceed 0.25 of the 63"):
         rounds_within([0] * 16, 63, 0.25, "arc")
+
+
+def test_candidates_are_the_grid_and_its_midpoints():
+    points = candidate_points([0.01, 0.04, 0.16], [0.001, 0.004])
+    assert len(points) == 6 + 2 * 2 + 3 * 1
+    assert (pytest.approx(0.02), 0.004) in [(pytest.approx(s), l) for s, l in points]
+    assert (0.16, pytest.approx(0.002)) in [(s, pytest.approx(l)) for s, l in points]
+    assert len(set(points)) == len(points)

@@ -57,7 +57,7 @@ tmpw is a signed width, held in the tables as negative setup and hold values are
 
 The surrogate is first trained on 16 of the 64 base grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. The model is chosen among the nine by leave-one-out error on the training points alone. The tables hold the measured values at the training points and the predictions elsewhere.
 
-Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
+Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point and at the midpoints of its intervals along every grid line, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. A training point off the base grid joins the table's own axes. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
 
 After the fit, each table's axes are refined. The surrogate is evaluated at the geometric midpoint of every interval, on every grid line of the other axis, with delays from nominal decks run at those points. Where linear interpolation of the table misses it by more than half of the bound, the midpoint joins that table's axis. This repeats until no interval needs a point, or an axis has gained 8 points, in which case the fit names the interval that still needs one. Each pulse table writes its own `index_1` and `index_2`.
 
