@@ -1,6 +1,7 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
 from . import arcs, liberty, netlist, nominal, pulse, surrogate
 from .flow import Flow, read_spec
@@ -25,8 +26,17 @@ def cell_list(flow, args):
 
 # COMMANDS
 
+def command_report(args):
+    from . import report
+    build = Path(args.build)
+    lines = report.report(build / "signoff" / args.signoff / "models" / "reference.tt.csv",
+                          build / "verify" / "pulse.json")
+    print("\n".join(lines))
+    return 0
+
+
 def command_run(args):
-    flow = Flow.open(args.config, args.build, args.jobs)
+    flow = Flow.open(args.config, args.build, args.jobs, args.set)
     names = args.stages.split(",") if args.stages else list(STAGES)
     for name in names:
         if name not in STAGES:
@@ -47,7 +57,7 @@ def command_run(args):
 
 def command_verify(args):
     from . import verify
-    flow = Flow.open(args.config, args.build, args.jobs)
+    flow = Flow.open(args.config, args.build, args.jobs, args.set)
     cells = cell_list(flow, args)
     if args.check == "pulse":
         limit = flow.config["verify"][f"heldout_{args.set}"]
@@ -115,6 +125,10 @@ def main(argv=None):
     study.add_argument("cells", nargs="*")
     study.set_defaults(handler=command_study)
 
+    summary = sub.add_parser("report", help="kit-table medians and the worst held-out pulse points")
+    summary.add_argument("--signoff", default="dapwis-library", help="signoff run whose kit reference is read")
+    summary.set_defaults(handler=command_report)
+
     rows = sub.add_parser("pending", help="print the pending list and refuse rows on accuracy gates")
     rows.add_argument("path", nargs="?", default="signoff/pending")
     rows.set_defaults(handler=command_pending)
@@ -123,7 +137,7 @@ def main(argv=None):
     PROGRESS.verbose = args.verbose
     try:
         return args.handler(args)
-    except (FileNotFoundError, KitError, RuntimeError, ValueError) as error:
+    except (FileNotFoundError, KeyError, KitError, RuntimeError, ValueError) as error:
         print(f"\ndapwis: {error}", file=sys.stderr)
         return 1
 

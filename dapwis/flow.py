@@ -31,9 +31,10 @@ class Flow:
     header: kitmodule.Header
     build: Path
     jobs: int
+    cell_set: str = "ci"
 
     @classmethod
-    def open(cls, config_path="flow.toml", build="build", jobs=None):
+    def open(cls, config_path="flow.toml", build="build", jobs=None, cell_set="ci"):
         config = load_config(config_path)
         kit = kitmodule.Kit.from_config(config)
         header = kitmodule.read_header(kit.liberty_path)
@@ -42,11 +43,14 @@ class Flow:
                     "output_threshold_pct_rise", "output_threshold_pct_fall"):
             if header.numbers[key] != 50.0:
                 raise kitmodule.KitError(f"kit header {key} is {header.numbers[key]}; the pulse decks assume 50")
-        return cls(config, kit, header, Path(build), jobs or os.cpu_count() or 1)
+        return cls(config, kit, header, Path(build), jobs or os.cpu_count() or 1, cell_set)
 
     def pulse_cells(self, cells):
-        # Cells that get pulse tables; the others carry delay tables and function only.
-        return [cell for cell in cells if cell not in self.config["cells"].get("nldm_only", [])]
+        # Cells that get pulse tables in this cell set; the others carry delay tables and function only.
+        only = self.config["cells"]["nldm_only"]
+        if not isinstance(only, dict) or self.cell_set not in only:
+            raise KeyError(f"flow configuration: [cells.nldm_only] has no list for the {self.cell_set} set")
+        return [cell for cell in cells if cell not in only[self.cell_set]]
 
     # PATHS
 

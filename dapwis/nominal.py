@@ -171,17 +171,21 @@ def switching_level(levels, polarity):
     return max(levels) if polarity == "high" else min(levels)
 
 
-def measure_points(flow, info, requests, max_load, stage, tag, per_deck=16):
+def measure_points(flow, info, requests, max_load, stage, tag):
     # Delay and transition tables at arbitrary (slew, load) points, each request being
     # (arc, points), or (arc, points, info, max_load) for another cell; all decks run in one
     # pool, and the slowest side state is kept, as on the grid.
     requests = [request if len(request) == 4 else (*request, info, max_load) for request in requests]
+    groups = sum(len(arc["states"]) for arc, _, _, _ in requests)
     jobs, owners = [], []
     for r, (arc, points, owner, limit) in enumerate(requests):
         for i, state in enumerate(arc["states"]):
-            for start in range(0, len(points), per_deck):
-                part = points[start: start + per_deck]
-                jobs.append(table_job(flow, owner, arc, state, i, part, limit, f"{r}_{start // per_deck}", stage, tag))
+            for part_number, part in enumerate(np.array_split(np.arange(len(points)), deck_count(flow, groups, len(points)))):
+                if len(part) == 0:
+                    continue
+                start = int(part[0])
+                jobs.append(table_job(flow, owner, arc, state, i, points[start: start + len(part)], limit,
+                                      f"{r}_{part_number}", stage, tag))
                 owners.append((r, i, start))
     placed = [[[None] * len(points) for _ in arc["states"]] for arc, points, _, _ in requests]
     for (r, i, start), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, f"{stage} {tag}")):

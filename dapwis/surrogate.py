@@ -89,11 +89,16 @@ class Knee:
 
         starts = [start] if start is not None else self.starts(tau)
         best = None
-        with np.errstate(over="ignore", invalid="ignore"):
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
             for first in starts:
                 if not np.all(np.isfinite(first)):
                     continue
-                q = least_squares(residuals, first, method="trf", max_nfev=2000).x
+                try:
+                    q = least_squares(residuals, first, method="trf", max_nfev=2000).x
+                except ValueError:
+                    # The exponentials can overflow on the way, which least_squares reports as
+                    # non-finite residuals; that start is dropped and the others stand.
+                    continue
                 cost = float(np.sum(residuals(q) ** 2))
                 if np.isfinite(cost) and (best is None or cost < best[0]):
                     best = (cost, q)
@@ -123,7 +128,7 @@ class Knee:
 
     def predict(self, x):
         # tmpw is written as tau less the shift, with no clamp: a negative tmpw is kept.
-        with np.errstate(over="ignore", invalid="ignore"):
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
             return self.tau(self.parameters, x) - x[:, 2]
 
 

@@ -50,7 +50,7 @@ def flow(tmp_path):
     opened = Flow.open()
     for cell in ("buf_1", "dlygate4sd3_1"):
         write_cell(tmp_path, cell)
-    config = {**opened.config, "cells": {**opened.config["cells"], "nldm_only": []}}
+    config = {**opened.config, "cells": {**opened.config["cells"], "nldm_only": {"ci": []}}}
     return dataclasses.replace(opened, build=tmp_path, config=config)
 
 
@@ -68,7 +68,7 @@ def test_all_parts_written(flow):
 
 
 def test_delay_tables_only_cell(flow):
-    flow = dataclasses.replace(flow, config={**flow.config, "cells": {**flow.config["cells"], "nldm_only": ["buf_1"]}})
+    flow = dataclasses.replace(flow, config={**flow.config, "cells": {**flow.config["cells"], "nldm_only": {"ci": ["buf_1"]}}})
     library = build_library(flow, ["buf_1", "dlygate4sd3_1"])
     assert groups(library, "buf_1")["positive_unate"] == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
     assert "tmpw_high" in groups(library, "dlygate4sd3_1")["positive_unate"]
@@ -266,3 +266,10 @@ def test_missing_arc_left_out_needs_row():
     with pytest.raises(VerifyError, match="no row"):
         verify.check_coverage("nand2_1", implied, found, [key], [])
     verify.check_coverage("nand2_1", implied, found, [key], [f"dapwis:arcs:{key}   left out for a test"])
+
+
+def test_cell_set_without_a_delay_table_list_fails(flow):
+    flow = dataclasses.replace(flow, cell_set="library", config={**flow.config, "cells": {
+        **flow.config["cells"], "nldm_only": {"ci": []}}})
+    with pytest.raises(KeyError, match="no list for the library set"):
+        flow.pulse_cells(["buf_1"])

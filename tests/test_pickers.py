@@ -186,3 +186,16 @@ def test_edges_not_settled_just_past():
 def test_edges_against_sense():
     with pytest.raises(NominalError, match="against its sense"):
         edges_to_tables(Flow(), ARC, [edge_row(1.8, 0.0, 1.8)], (1, 1))
+
+
+# DECKS PER GROUP
+
+def test_deck_count_fills_the_cores_without_small_decks():
+    from types import SimpleNamespace
+    from dapwis.nominal import deck_count
+    flow = SimpleNamespace(jobs=8, config={"grid": {"chunks": 2}})
+    assert deck_count(flow, 2, 200) == 4
+    assert deck_count(flow, 2, 24) == 3
+    assert deck_count(flow, 16, 200) == 2
+    flow.jobs = 2
+    assert deck_count(flow, 1, 200) == 2

@@ -91,3 +91,31 @@ def test_candidates_are_the_grid_and_its_midpoints():
     assert (pytest.approx(0.02), 0.004) in [(pytest.approx(s), l) for s, l in points]
     assert (0.16, pytest.approx(0.002)) in [(s, pytest.approx(l)) for s, l in points]
     assert len(set(points)) == len(points)
+
+
+def test_start_that_overflows_is_dropped():
+    # A start with a huge level makes the exponentials overflow; the fit goes on from the others.
+    ramps = np.geomspace(0.0167, 2.5, 8)
+    x = np.stack([ramps, np.zeros(8), np.zeros(8)], axis=-1)
+    tau = np.full(8, 0.17)
+    model = Knee((4, 0, 2, 1), True)
+    bad = np.zeros(model.count())
+    bad[0] = 800.0
+    good = np.zeros(model.count())
+    good[0] = np.log(0.17)
+    starts = model.starts
+    model.starts = lambda tau: [bad, good]
+    model.fit(x, tau)
+    model.starts = starts
+    assert model.predict(x) == pytest.approx(tau, rel=1e-3)
+
+
+def test_no_finite_start_fails():
+    ramps = np.geomspace(0.0167, 2.5, 8)
+    x = np.stack([ramps, np.zeros(8), np.zeros(8)], axis=-1)
+    model = Knee((4, 0, 2, 1), True)
+    bad = np.zeros(model.count())
+    bad[0] = 800.0
+    model.starts = lambda tau: [bad]
+    with pytest.raises(FitError, match="no start gave a finite fit"):
+        model.fit(x, np.full(8, 0.17))

@@ -37,7 +37,7 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 | library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2 | delay, transition and tmpw |
 | | a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design. The tmpw tables of the logic and support cells are not built yet, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no tmpw tables for them (`[cells.nldm_only]` in `flow.toml`). The tmpw tables of the logic and support cells are not in the library yet, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ## Measurements
 
@@ -80,21 +80,25 @@ Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist 
 
 `dapwis verify map` runs Yosys (`synth/map.tcl`) on a small design, a delay chain feeding an and-or-invert, a multiplexer and an exclusive or (`synth/chain.v`), maps it with `abc -liberty` onto the written library, and fails on an ABC error or on any cell left unmapped to the library. A library of delay cells alone fails it, since they are all buffers.
 
+## Report
+
+`dapwis report` reads the kit reference that signoff writes for the committed library (`build/signoff/dapwis-library/models/reference.tt.csv`) and the last `dapwis verify pulse` results (`build/verify/pulse.json`). It prints the median error of each cell's delay and transition tables against the kit's tt tables, a histogram of all those entries, and the worst held-out point of each pulse table in the library. It is a summary and gates nothing. A negative kit delay, which a fast input gives on some inverting arcs, is compared by its size.
+
 ## CI time on two cores
 
-CI must end within 45 minutes on two cores. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit "Take the job count from the processor mask, since nproc follows OMP_NUM_THREADS". It was green.
+CI must end within 45 minutes on two cores. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit "Place sequential design points at grid midpoints too, keep training points on the table's axes, and put dlygate4sd3_1 tmpw_high in the library". It was green.
 
 | part | wall time on 2 cores |
 |---|---|
-| pytest (208 tests) | 172 s |
-| nominal, 5 cells | 299 s |
-| pulse training, 4 tables | 194 s |
-| fit and refinement (793 nominal points) | 469 s |
-| `dapwis verify pulse --set ci` (52 points simulated) | about 200 s |
-| signoff faults (three fault copies) | 409 s |
-| whole CI, with pip install, the other checks and both signoff runs | 1848 s |
+| pytest (220 tests) | 152 s |
+| nominal, 5 cells | 322 s |
+| pulse training with sequential design, 4 tables | 534 s |
+| fit and refinement (804 nominal points) | 422 s |
+| `dapwis verify pulse --set ci` (56 points simulated) | 188 s |
+| signoff faults (three fault copies) | 847 s |
+| whole CI, with pip install, the other checks and both signoff runs | 2569 s |
 
-The refinement of the fit stage is the largest part. Each point it adds, and each interval midpoint it checks, costs a nominal simulation, and dlymetal6s4s_1 `tmpw_high` takes the full 8 added points on both axes.
+That leaves about two minutes below the limit. The later commits of that round changed the CI build only by running the nominal points of refinement in fewer decks, each loading the models once, and we did not measure them on two cores. The fault that doubles a transistor length rebuilds dlygate4sd3_1 through the pulse and fit stages, which is why the fault copies take the longest part.
 
 ## Design studies
 
