@@ -171,16 +171,22 @@ def switching_level(levels, polarity):
     return max(levels) if polarity == "high" else min(levels)
 
 
+def points_per_deck(total, jobs, least=16, decks_per_job=4):
+    # Decks of equal size, about four for each worker so that the last ones finish together,
+    # and none with fewer than least points, since each deck loads the models again.
+    return max(least, -(-total // (decks_per_job * max(jobs, 1))))
+
+
 def measure_points(flow, info, requests, max_load, stage, tag):
     # Delay and transition tables at arbitrary (slew, load) points, each request being
     # (arc, points), or (arc, points, info, max_load) for another cell; all decks run in one
     # pool, and the slowest side state is kept, as on the grid.
     requests = [request if len(request) == 4 else (*request, info, max_load) for request in requests]
-    groups = sum(len(arc["states"]) for arc, _, _, _ in requests)
+    size = points_per_deck(sum(len(arc["states"]) * len(points) for arc, points, _, _ in requests), flow.jobs)
     jobs, owners = [], []
     for r, (arc, points, owner, limit) in enumerate(requests):
         for i, state in enumerate(arc["states"]):
-            for part_number, part in enumerate(np.array_split(np.arange(len(points)), deck_count(flow, groups, len(points)))):
+            for part_number, part in enumerate(np.array_split(np.arange(len(points)), max(1, -(-len(points) // size)))):
                 if len(part) == 0:
                     continue
                 start = int(part[0])

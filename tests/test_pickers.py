@@ -199,3 +199,11 @@ def test_deck_count_fills_the_cores_without_small_decks():
     assert deck_count(flow, 16, 200) == 2
     flow.jobs = 2
     assert deck_count(flow, 1, 200) == 2
+
+
+def test_points_per_deck():
+    from dapwis.nominal import points_per_deck
+    assert points_per_deck(800, 2) == 100
+    assert points_per_deck(801, 2) == 101
+    assert points_per_deck(100, 8) == 16
+    assert points_per_deck(0, 8) == 16

@@ -42,6 +42,10 @@ Both changes, and the spread of 0.3, were chosen on the held-out measurements of
 
 Refinement reached the cap of 8 added points on the load axis of dlymetal6s4s_1 `tmpw_high`, and the fit reported the load intervals that still need a point.
 
+## tmpw tables of the logic and support cells
+
+`python -m dapwis --jobs 8 run --set library --stages pulse,fit a21oi_2 mux2i_1 xor2_1 inv_1 buf_1 nand2_1`, with those cells taken out of the library's delay-tables-only list, ran the pulse and fit stages on all 30 of their tmpw tables in 84 minutes on 8 cores. Leave-one-out chose the knee 4/2/3/1 form for 24 of the 30 tables. Refinement simulated 10191 nominal points and reached its cap of 8 added points on both axes of 22 tables, which then hold 224 held-out points each. We did not run `verify pulse` on them, since their 5689 grid points outside the training sets, before the off-grid points, would not have been measured in the time left, so none of these tables has a measured error and none is in the library. The rows `brief:pulse:support_cell_tables` and `brief:pulse:logic_cell_tables` of `signoff/pending` stand for them. The capped refinement suggests that the delay-cell forms do not follow these tables well, and the held-out measurement will show where.
+
 ## How the surrogate form was chosen
 
 The form was chosen on five kit delay cells outside the library: dlygate4sd1_1, dlygate4sd2_1, dlymetal6s2s_1, dlymetal6s6s_1 and clkdlybuf4s25_1. `python -m dapwis --jobs 7 study grid CELL...` measured all 64 points of both tmpw tables of each (nominal step 2 ps then), and `python -m dapwis study surrogate CELL...` fitted each table as the fit stage does, on the 16 training points with the model chosen by leave-one-out, and compared it with the other 48 points.
