@@ -4,7 +4,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## The library of nine cells
 
-`python -m dapwis --jobs 8 run --set library` built all nine cells of the library set, and `python -m dapwis --jobs 8 verify pulse --set library`, `verify limits` and `verify map` checked the result, which is the committed `liberty/dapwis__tt_025C_1v80.lib`. `signoff run signoff/dapwis-library.toml` on that file gave SIGNOFF PASS.
+`python -m dapwis --jobs 8 run --set library` built all nine cells of the library set. The pulse and fit stages of the three delay cells were then run again with the surrogate of the latest round (`python -m dapwis --jobs 8 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2`, then `run --set library --stages liberty`). `python -m dapwis --jobs 8 verify pulse --set library`, `verify limits` and `verify map` checked the result, which is the committed `liberty/dapwis__tt_025C_1v80.lib`. `signoff run signoff/dapwis-library.toml` on that file gave SIGNOFF PASS.
 
 | check | result |
 |---|---|
@@ -20,7 +20,7 @@ The library carries delay and transition tables for all 14 timing groups of the 
 
 ## tmpw tables
 
-The pulse tables of the three delay cells come from the same library build. `verify pulse --set library` judges every table on its whole held-out set, which is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
+The pulse tables of the three delay cells come from that second run of the pulse and fit stages. `verify pulse --set library` judges every table on its whole held-out set, which is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
 
 | cell | table | final axes | training points | model | points beyond the bound | worst point | in the library |
 |---|---|---|---|---|---|---|---|
