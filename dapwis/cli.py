@@ -137,7 +137,7 @@ def main(argv=None):
     PROGRESS.verbose = args.verbose
     try:
         return args.handler(args)
-    except (FileNotFoundError, KeyError, KitError, RuntimeError, ValueError) as error:
+    except (FileNotFoundError, KitError, RuntimeError, ValueError) as error:
         print(f"\ndapwis: {error}", file=sys.stderr)
         return 1
 

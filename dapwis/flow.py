@@ -49,7 +49,7 @@ class Flow:
         # Cells that get pulse tables in this cell set; the others carry delay tables and function only.
         only = self.config["cells"]["nldm_only"]
         if not isinstance(only, dict) or self.cell_set not in only:
-            raise KeyError(f"flow configuration: [cells.nldm_only] has no list for the {self.cell_set} set")
+            raise ValueError(f"flow configuration: [cells.nldm_only] has no list for the {self.cell_set} set")
         return [cell for cell in cells if cell not in only[self.cell_set]]
 
     # PATHS

@@ -215,6 +215,9 @@ def run(flow, cells):
         for t in tables:
             wanted.setdefault(t["name"], set()).update(covariate_points(t["candidates"], base_loads[t["name"]]))
         nominal_points.fetch(wanted)
+        for t in tables:
+            t["x"] = np.array([t["covariate"](nominal_points, s, l) for s, l in t["candidates"]])
+            t["index"] = {point: k for k, point in enumerate(t["candidates"])}
 
     for round_number in range(settings["added_rounds"] + 1):
         waiting = [t for t in tables if t["new"]]
@@ -230,10 +233,8 @@ def run(flow, cells):
             break
         jobs = []
         for t in waiting:
-            x = np.array([t["covariate"](nominal_points, s, l) for s, l in t["candidates"]])
-            index = {point: k for k, point in enumerate(t["candidates"])}
-            chosen = [index[(p["slew"], p["load"])] for p in t["points"]]
-            jobs.append((x, [s for s, _ in t["candidates"]], chosen, [p["tmpw"] for p in t["points"]],
+            chosen = [t["index"][(p["slew"], p["load"])] for p in t["points"]]
+            jobs.append((t["x"], [s for s, _ in t["candidates"]], chosen, [p["tmpw"] for p in t["points"]],
                          spec["heldout_error_pct"], spec["heldout_error_ps"], settings["added_per_round"],
                          settings["added_spread"]))
         for t, added in zip(waiting, run_jobs(design_job, jobs, flow.jobs, f"pulse design {round_number + 1}")):

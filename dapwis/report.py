@@ -6,6 +6,7 @@ import numpy as np
 
 KIT_FIELDS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 KIT_PREFIX = "sky130_fd_sc_hd__"
+POINT_NUMBERS = ["of_bound", "slew_ns", "load_pf", "table_ps", "ngspice_ps"]
 
 
 class ReportError(RuntimeError):
@@ -52,15 +53,15 @@ def heldout_worst(path):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"pulse results {path} not found; run dapwis verify pulse first")
-    try:
-        points = json.loads(path.read_text())["points"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise ReportError(f"{path}: unreadable pulse results ({error})") from None
     worst = {}
-    for point in points:
-        key = (point["cell"], point["table"])
-        if key not in worst or point["of_bound"] > worst[key]["of_bound"]:
-            worst[key] = point
+    try:
+        for point in json.loads(path.read_text())["points"]:
+            point = {**point, **{field: float(point[field]) for field in POINT_NUMBERS}}
+            key = (point["cell"], point["table"])
+            if key not in worst or point["of_bound"] > worst[key]["of_bound"]:
+                worst[key] = point
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise ReportError(f"{path}: unreadable pulse results ({error!r})") from None
     return worst
 
 

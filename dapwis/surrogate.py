@@ -259,6 +259,21 @@ def final_design(design, table):
     return [[table["index_1"].index(slew), table["index_2"].index(load)] for slew, load in design]
 
 
+def training_records(train, arc_name, polarity, where):
+    # Each training point carries its slew, load, measured tmpw and design round.
+    try:
+        points = train["tmpw"][arc_name][polarity]
+    except (KeyError, TypeError):
+        raise FitError(f"{where}: the pulse results hold no training points") from None
+    fields = {"slew", "load", "tmpw", "round"}
+    for point in points:
+        if not isinstance(point, dict) or set(point) != fields:
+            raise FitError(f"{where}: training point {point!r} does not hold exactly {sorted(fields)}")
+    if not points:
+        raise FitError(f"{where}: the pulse results hold no training points")
+    return points
+
+
 def rounds_within(rounds, grid_size, limit, where):
     # rounds holds the design round of each training point. Returns the last round whose points,
     # with those of the rounds before it, stay within the limit of the table's grid.
@@ -289,12 +304,12 @@ def run(flow, cells):
             name = (cell, arc["name"])
             base_loads[name] = loads[0]
             for polarity in POLARITIES:
-                points = train["tmpw"][arc["name"]][polarity]
+                points = training_records(train, arc["name"], polarity, f"{cell} {arc['name']} {polarity}")
                 lead = lead_edge(flow, arc, polarity)
                 threshold = nominal["threshold"][arc["name"]][polarity]
                 tables.append({
                     "cell": cell, "arc": arc, "polarity": polarity, "name": name, "points": points,
-                    "last": max(p.get("round", 0) for p in points), "slews": slews, "loads": loads,
+                    "last": max(p["round"] for p in points), "slews": slews, "loads": loads,
                     "grid": covariates(flow, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"]),
                     "covariate": point_covariate(flow, name, polarity, threshold, lead, loads[0])})
 
@@ -304,7 +319,7 @@ def run(flow, cells):
     while waiting:
         jobs = []
         for t in waiting:
-            used = [p for p in t["points"] if p.get("round", 0) <= t["last"]]
+            used = [p for p in t["points"] if p["round"] <= t["last"]]
             t["design"] = [(p["slew"], p["load"]) for p in used]
             t["measured"] = [p["tmpw"] for p in used]
         wanted = {}
@@ -338,12 +353,12 @@ def run(flow, cells):
             t["final"] = refinement.table()
             size = len(t["final"]["index_1"]) * len(t["final"]["index_2"])
             where = f"{t['cell']} {t['arc']['name']} tmpw_{t['polarity']}"
-            last = rounds_within([p.get("round", 0) for p in t["points"] if p.get("round", 0) <= t["last"]],
+            last = rounds_within([p["round"] for p in t["points"] if p["round"] <= t["last"]],
                                  size, fraction, where)
             if last < t["last"]:
                 print(f"fit: {where}: {len(t['design'])} training points exceed {fraction:g} of the {size} "
                       f"points of the refined table; fitted again without design round {t['last']}", flush=True)
-                t["last"] = max(p.get("round", 0) for p in t["points"] if p.get("round", 0) < t["last"])
+                t["last"] = max(p["round"] for p in t["points"] if p["round"] < t["last"])
                 again.append(t)
         waiting = again
     print(f"fit: {simulated} nominal points simulated for refinement", flush=True)

@@ -271,5 +271,5 @@ def test_missing_arc_left_out_needs_row():
 def test_cell_set_without_a_delay_table_list_fails(flow):
     flow = dataclasses.replace(flow, cell_set="library", config={**flow.config, "cells": {
         **flow.config["cells"], "nldm_only": {"ci": []}}})
-    with pytest.raises(KeyError, match="no list for the library set"):
+    with pytest.raises(ValueError, match="no list for the library set"):
         flow.pulse_cells(["buf_1"])

@@ -49,8 +49,8 @@ def test_kit_reference_wrong_columns(tmp_path):
 
 
 def write_points(tmp_path, ratios):
-    points = [{"cell": "inv_1", "table": "tmpw_high", "of_bound": ratio, "slew_ns": 0.01 * (k + 1)}
-              for k, ratio in enumerate(ratios)]
+    points = [{"cell": "inv_1", "table": "tmpw_high", "of_bound": ratio, "slew_ns": 0.01 * (k + 1),
+               "load_pf": 0.001, "table_ps": 240.0, "ngspice_ps": 238.0} for k, ratio in enumerate(ratios)]
     path = tmp_path / "pulse.json"
     path.write_text(json.dumps({"points": points}))
     return path
@@ -66,5 +66,12 @@ def test_heldout_results_missing_or_garbled(tmp_path):
         heldout_worst(tmp_path / "pulse.json")
     path = tmp_path / "pulse.json"
     path.write_text('{"points": [')
+    with pytest.raises(ReportError, match="unreadable"):
+        heldout_worst(path)
+
+
+def test_heldout_point_without_its_ratio_fails(tmp_path):
+    path = tmp_path / "pulse.json"
+    path.write_text(json.dumps({"points": [{"cell": "inv_1", "table": "tmpw_high"}]}))
     with pytest.raises(ReportError, match="unreadable"):
         heldout_worst(path)

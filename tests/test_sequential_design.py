@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dapwis.pulse import candidate_points
-from dapwis.surrogate import FitError, Knee, added_points, rounds_within, spread
+from dapwis.surrogate import FitError, Knee, added_points, rounds_within, spread, training_records
 
 
 class Constant:
@@ -119,3 +119,14 @@ def test_no_finite_start_fails():
     model.starts = lambda tau: [bad]
     with pytest.raises(FitError, match="no start gave a finite fit"):
         model.fit(x, np.full(8, 0.17))
+
+
+def test_training_records_read_and_refused():
+    good = {"slew": 0.01, "load": 0.0005, "tmpw": 0.24, "round": 0}
+    train = {"tmpw": {"A_X_pos": {"high": [good]}}}
+    assert training_records(train, "A_X_pos", "high", "arc") == [good]
+    with pytest.raises(FitError, match="no training points"):
+        training_records(train, "A_X_pos", "low", "arc")
+    old_format = {"tmpw": {"A_X_pos": {"high": [{"i": 0, "j": 0, "tmpw": 0.24}]}}}
+    with pytest.raises(FitError, match="does not hold exactly"):
+        training_records(old_format, "A_X_pos", "high", "arc")
