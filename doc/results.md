@@ -33,12 +33,12 @@ The pulse tables of the three delay cells come from that second run of the pulse
 
 The two tables that miss are left out of the written library, and each stands in `signoff/pending` with the points that missed and their table and ngspice values. CI measures those points again on every run.
 
-Two changes to the surrogate brought dlygate4sd3_1 `tmpw_high` and both tables of clkdlybuf4s50_2 into the library, and cut the misses of the other two tables of the first two cells from 25 to 9.
+Two changes to the surrogate brought dlygate4sd3_1 `tmpw_high` and both tables of clkdlybuf4s50_2 into the library, and cut the misses of the other two tables of the first two cells from 25 to 9. Both counts are those of `verify pulse --set library`, as its rows in `signoff/pending` stood before this round and after it.
 
-- A bent light-load level. The light-load τ of these cells is flat up to a ramp of about 0.1 ns and then grows as about the 0.4th power of the ramp. A cubic in ln r cannot follow that bend and left errors of alternating sign of about 5% from row to row (dlygate4sd3_1 `tmpw_low`, fitted to all 64 grid points, worst 0.92 of the bound). A line in ln r that bends smoothly from flat to a slope fits the same 64 points to 0.43 of the bound. Four bent candidates joined the five earlier ones, and leave-one-out still chooses among all nine.
+- A bent light-load level. The light-load τ of these cells is flat up to a ramp of about 0.1 ns and then grows as about the 0.4th power of the ramp. A cubic in ln r cannot follow that bend. In an exploratory script, which is not kept, the knee 4/2/3/1 form fitted to all 64 grid measurements of dlygate4sd3_1 `tmpw_low` in `build/verify/` left errors of alternating sign of about 5% from row to row (worst 0.92 of the bound), and the same form with the bent level fitted them to 0.43 of the bound. Four bent candidates joined the five earlier ones, and leave-one-out still chooses among all nine.
 - Sequential design. After the initial 16 points, up to four rounds each add one point in up to four slew rows, where the jackknife spread of the leave-one-out fits is at least 0.3 of the bound. The candidates are the base grid and the midpoints of its intervals along every grid line, which are the points that refinement checks first, and a training point off the base grid joins the table's axes. The fit stage keeps only the rounds whose points stay within a quarter of the refined table, and fits again without the last round where they do not.
 
-Both changes, and the spread of 0.3, were chosen on the held-out measurements of these three cells, which `build/verify/` held from earlier runs, so the figures above are not independent of the choice. We also tried the gap between the chosen form and the runner-up as a second uncertainty, and eight rounds with a spread of 0.2. Neither mended dlygate4sd3_1 `tmpw_low`, and the runner-up gap raised the misses of dlymetal6s4s_1 `tmpw_high` from 8 to 15, so both were dropped. The one remaining miss of dlygate4sd3_1 `tmpw_low` is the review point in the knee between 28 and 63 fF at fast slews, where all the fits agree on a knee that is too wide. The misses of dlymetal6s4s_1 `tmpw_high` lie at the slowest slews, where tmpw is the small difference of τ and the shift (1 − 2f) r.
+Both changes, and the spread of 0.3, were chosen on the held-out measurements of these three cells, which `build/verify/` held from earlier runs, so the figures above are not independent of the choice. We also tried the gap between the chosen form and the runner-up as a second uncertainty, and eight rounds with a spread of 0.2. Each trial was a change to the code, run through `run --set library --stages pulse,fit` on the three delay cells and `verify pulse --set library`, and then taken out again. Neither mended dlygate4sd3_1 `tmpw_low`, and the runner-up gap raised the misses of dlymetal6s4s_1 `tmpw_high` from 8 to 15, so both were dropped. The one remaining miss of dlygate4sd3_1 `tmpw_low` is the review point in the knee between 28 and 63 fF at fast slews, where all the fits agree on a knee that is too wide. In the same exploratory script, every form fitted to all 64 grid points predicts 237 to 241 ps there against 231.9 ps in ngspice. The misses of dlymetal6s4s_1 `tmpw_high` lie at the slowest slews, where tmpw is the small difference of τ and the shift (1 − 2f) r.
 
 Refinement reached the cap of 8 added points on the load axis of dlymetal6s4s_1 `tmpw_high`, and the fit reported the load intervals that still need a point.
 
