@@ -5,7 +5,7 @@ DAPWIS := $(VENV)/bin/python -m dapwis
 JOBS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 LIB := build/lib/tt/dapwis__tt_025C_1v80.lib
 
-.PHONY: install library test unit ci-build verify liberty cell verify-arc signoff clean
+.PHONY: install library test unit ci-build verify liberty cell cell-delays verify-arc signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -50,6 +50,11 @@ liberty: install
 
 cell: install
 	$(DAPWIS) --jobs $(JOBS) run --stages netlist,arcs,nominal,pulse,fit $(CELL)
+	$(DAPWIS) run --set ci --stages liberty
+
+# The delay and transition tables of one cell, and the Liberty again; its pulse tables stay as built.
+cell-delays: install
+	$(DAPWIS) --jobs $(JOBS) run --stages netlist,arcs,nominal $(CELL)
 	$(DAPWIS) run --set ci --stages liberty
 
 verify-arc: install

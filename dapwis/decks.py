@@ -3,6 +3,7 @@ import re
 from importlib import resources
 
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+INCLUDE = re.compile(r"^\{\{include (\w+)\}\}\n", re.MULTILINE)
 
 
 class DeckError(ValueError):
@@ -18,7 +19,9 @@ def template_hash(name):
 
 
 def render(name, values):
-    text = template_text(name)
+    # A line {{include PART}} takes the text of the template PART, which shares one block
+    # between decks.
+    text = INCLUDE.sub(lambda match: template_text(match.group(1)), template_text(name))
     missing = sorted(set(PLACEHOLDER.findall(text)) - set(values))
     if missing:
         raise DeckError(f"deck {name} needs values for {', '.join(missing)}")
@@ -26,7 +29,9 @@ def render(name, values):
 
 
 def numbers(values, scale=1.0):
-    return " ".join(f"{value * scale:.9g}" for value in values)
+    # A negative value goes in parentheses, since ngspice reads "compose v values 3 -2" as the
+    # one value 3 - 2.
+    return " ".join(f"({value * scale:.9g})" if value * scale < 0 else f"{value * scale:.9g}" for value in values)
 
 
 # CIRCUIT AROUND THE CELL

@@ -6,9 +6,18 @@ from .flow import read_json
 
 NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 PULSE_GROUPS = {"high": "tmpw_high", "low": "tmpw_low"}
+WIDTH_GROUPS = {"high": "pulse_width_out_high", "low": "pulse_width_out_low"}
+# Liberty has no variable for a pulse width in a timing table; the noise tables' input_noise_width
+# is the nearest, and the width_axis attribute says what it holds here.
+WIDTH_VARIABLE = "input_noise_width"
 TIME_SCALE = 1.0
 TMPW_SIGN = ("tmpw is a signed width. A negative tmpw means that a pulse peaking below 50% of the swing "
              "still propagates. A reader that needs a width takes max(0, tmpw).")
+WIDTH_LOOKUP = ("pulse_width_out_high and pulse_width_out_low give the output pulse width for an input pulse of "
+                "that polarity whose width w exceeds tmpw. Look them up at the input slew, the load and w - tmpw, "
+                "with tmpw from the tmpw table of the same timing group at that slew and load. The output pulse is "
+                "of the same polarity on a positive unate arc and of the other polarity on a negative unate arc.")
+WIDTH_AXIS = "index_3 is the input pulse width above tmpw, not the input pulse width"
 
 
 def quoted(value):
@@ -30,6 +39,21 @@ def table(name, template, index_1, index_2, values, scale=1.0):
     ])
 
 
+def table_3(name, template, index_1, index_2, index_3, values, scale=1.0):
+    # Liberty lists a three-axis table as one row of index_3 values for each index_1 and
+    # index_2 pair, index_2 varying fastest.
+    values = np.asarray(values, dtype=float) * scale
+    if values.shape != (len(index_1), len(index_2), len(index_3)):
+        raise ValueError(f"{name}: table shape {values.shape} does not match its axes")
+    return Group(name, [template], attributes=[
+        Attribute("width_axis", quoted(WIDTH_AXIS)),
+        Attribute("index_1", [row_text(index_1)]),
+        Attribute("index_2", [row_text(index_2)]),
+        Attribute("index_3", [row_text(index_3)]),
+        Attribute("values", [row_text(row) for row in values.reshape(-1, len(index_3))]),
+    ])
+
+
 # HEADER
 
 def header_group(flow, name):
@@ -37,7 +61,10 @@ def header_group(flow, name):
     library = Group("library", [quoted(name)])
     library.defines.append(Define("driver_model", "library", "string"))
     library.defines.append(Define("tmpw_sign", "library", "string"))
-    for group in PULSE_GROUPS.values():
+    library.defines.append(Define("pulse_width_lookup", "library", "string"))
+    for group in WIDTH_GROUPS.values():
+        library.defines.append(Define("width_axis", group, "string"))
+    for group in (*PULSE_GROUPS.values(), *WIDTH_GROUPS.values()):
         library.attributes.append(Attribute("define_group", [group, "timing"]))
     attributes = [
         ("technology", ["cmos"]),
@@ -54,6 +81,7 @@ def header_group(flow, name):
     attributes.append(("default_operating_conditions", quoted(header.operating_conditions_name)))
     attributes.append(("driver_model", quoted(header.driver_model)))
     attributes.append(("tmpw_sign", quoted(TMPW_SIGN)))
+    attributes.append(("pulse_width_lookup", quoted(WIDTH_LOOKUP)))
     for key, value in attributes:
         library.attributes.append(Attribute(key, value))
     for voltage_name, level in header.voltage_maps:
@@ -74,11 +102,15 @@ def template_name(cell):
     return f"dapwis_{cell}"
 
 
+def width_template_name(cell):
+    return f"dapwis_{cell}_width"
+
+
 def arc_key(cell, related_pin, pin, sense):
     return f"{cell}/{related_pin}/{pin}/{sense}"
 
 
-def pulse_tables(arc_tables, template, key, left_out):
+def pulse_tables(arc_tables, template, width_template, key, left_out):
     # Each pulse table carries its own axes, refined where bilinear interpolation needed points.
     groups = []
     for group in PULSE_GROUPS.values():
@@ -87,6 +119,12 @@ def pulse_tables(arc_tables, template, key, left_out):
         data = arc_tables[group]
         groups.append(table(group, template, [s * TIME_SCALE for s in data["index_1"]], data["index_2"],
                             data["values"], TIME_SCALE))
+    for group in WIDTH_GROUPS.values():
+        if f"{key}/{group}" in left_out:
+            continue
+        data = arc_tables[group]
+        groups.append(table_3(group, width_template, [s * TIME_SCALE for s in data["index_1"]], data["index_2"],
+                              [w * TIME_SCALE for w in data["index_3"]], data["values"], TIME_SCALE))
     return groups
 
 
@@ -133,11 +171,18 @@ def cell_group(flow, cell, exclude):
                 for name in NLDM_TABLES:
                     timing.groups.append(table(name, template, index_1, index_2, tables[name], TIME_SCALE))
                 if pulse is not None:
-                    timing.groups += pulse_tables(pulse["tables"][arc["name"]], template, key,
-                                                  exclude.get("pulse_tables", []))
+                    timing.groups += pulse_tables(pulse["tables"][arc["name"]], template,
+                                                  width_template_name(cell), key, exclude.get("pulse_tables", []))
                 pin_group.groups.append(timing)
         group.groups.append(pin_group)
-    return group, (template, index_1, index_2)
+    # The cell's output width template, written only when one of its width groups is.
+    axes = None
+    written = [t for p in group.get_groups("pin") for t in p.get_groups("timing")
+               if any(t.get_groups(name) for name in WIDTH_GROUPS.values())]
+    if written:
+        first = next(iter(pulse["tables"].values()))[WIDTH_GROUPS["high"]]
+        axes = ([s * TIME_SCALE for s in first["index_1"]], first["index_2"], [w * TIME_SCALE for w in first["index_3"]])
+    return group, (template, index_1, index_2), axes
 
 
 # LIBRARY
@@ -149,13 +194,20 @@ def build_library(flow, cells, exclude=None):
     for cell in cells:
         if cell in exclude.get("cells", []):
             continue
-        group, (template, index_1, index_2) = cell_group(flow, cell, exclude)
+        group, (template, index_1, index_2), width_axes = cell_group(flow, cell, exclude)
         library.groups.append(Group("lu_table_template", [template], attributes=[
             Attribute("variable_1", "input_net_transition"),
             Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", [row_text(index_1)]),
             Attribute("index_2", [row_text(index_2)]),
         ]))
+        if width_axes is not None:
+            library.groups.append(Group("lu_table_template", [width_template_name(cell)], attributes=[
+                Attribute("variable_1", "input_net_transition"),
+                Attribute("variable_2", "total_output_net_capacitance"),
+                Attribute("variable_3", WIDTH_VARIABLE),
+                *[Attribute(f"index_{k + 1}", [row_text(axis)]) for k, axis in enumerate(width_axes)],
+            ]))
         library.groups.append(group)
     return library
 

@@ -10,6 +10,9 @@ STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3:
           4: "transient stopped early"}
 TRIAL_FIELDS = ["p", "phase", "width", "margin", "width_out", "vend"]
 RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved"]
+WIDTH_FIELDS = ["p", "k", "width", "margin", "width_out", "vend", "reached", "stop"]
+# The output has returned when it lies within this share of the supply of its resting level.
+RETURN_BAND = 0.1
 
 
 class PulseError(RuntimeError):
@@ -28,6 +31,34 @@ def training_design(rows, columns):
     return sorted([(i, light[i]) for i in range(rows)] + [(i, heavy[i]) for i in range(rows)])
 
 
+# Slew indices of the output width tables, and their axis of the input width above tmpw: from
+# WIDTH_FIRST_NS to twice the cell's largest delay, geometric.
+WIDTH_SLEWS = (0, 2, 5, 7)
+WIDTH_POINTS = 8
+WIDTH_FIRST_NS = 0.005
+
+
+def width_design(slews, loads, widths):
+    # For each slew, every load gets one width from the lower half of the axis, where the knee
+    # is, and one from the upper half. The pattern turns by one width from slew to slew, and
+    # every width and load index appears exactly twice at each slew.
+    if loads != 8 or widths != 8:
+        raise ValueError(f"output width design is laid out for 8 loads and 8 widths, not {loads} and {widths}")
+    light = [0, 1, 2, 3, 1, 2, 3, 0]
+    heavy = [7, 4, 5, 6, 4, 5, 6, 7]
+    design = []
+    for a in range(slews):
+        for j in range(loads):
+            design += [(a, j, (light[j] + a) % 4), (a, j, 4 + (heavy[j] - 4 + a) % 4)]
+    return sorted(design)
+
+
+def width_axis(nominal):
+    largest = max(float(np.max(tables[name])) for tables in nominal["timing"].values()
+                  for name in ("cell_rise", "cell_fall"))
+    return np.geomspace(WIDTH_FIRST_NS, 2.0 * largest, WIDTH_POINTS).tolist()
+
+
 # LEVELS
 
 def levels(flow, arc, polarity):
@@ -41,11 +72,10 @@ def levels(flow, arc, polarity):
 
 # BISECTION DECK
 
-def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse"):
+def deck_values(flow, info, arc, state, polarity, points, title):
     vdd = flow.header.vdd
     input_rest, output_rest, output_pulse = levels(flow, arc, polarity)
-    pulse = flow.config["pulse"]
-    values = flow.deck_values(info, f"{info['cell']} {arc['name']} {polarity} pulse")
+    values = flow.deck_values(info, f"{info['cell']} {arc['name']} {polarity} {title}")
     values.update({
         "circuit": decks.circuit(info, arc, state, vdd, input_rest),
         "out": arc["pin"],
@@ -53,19 +83,27 @@ def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse")
         "active": f"{vdd - input_rest:g}",
         "vth_out": f"{vdd * flow.header.threshold('output_threshold_pct_rise'):g}",
         "out_rest": f"{output_rest:g}",
-        "return_band": f"{0.1 * vdd:g}",
+        "return_band": f"{RETURN_BAND * vdd:g}",
         "extreme": "maximum" if output_pulse == "high" else "minimum",
         "sign": "1" if output_pulse == "high" else "-1",
         "start": f"{START_PS:g}",
-        "doublings": pulse["doublings"],
-        "halvings": pulse["halvings"],
         "ramps": decks.numbers([flow.header.ramp_time(p["slew"]) * 1e3 for p in points]),
         "loads": decks.numbers([p["load"] * 1e-12 for p in points]),
-        "uppers": decks.numbers([p["upper"] for p in points]),
         "settles": decks.numbers([p["settle"] for p in points]),
         "steps": decks.numbers([flow.step_ps("pulse", flow.header.ramp_time(p["slew"]) * 1e3, p["transition"])
                                 for p in points]),
         "count": len(points),
+    })
+    return values
+
+
+def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse"):
+    pulse = flow.config["pulse"]
+    values = deck_values(flow, info, arc, state, polarity, points, "pulse")
+    values.update({
+        "doublings": pulse["doublings"],
+        "halvings": pulse["halvings"],
+        "uppers": decks.numbers([p["upper"] for p in points]),
     })
     return {
         "folder": str(flow.run_dir(stage, info["cell"], name)),
@@ -120,11 +158,17 @@ def widest(values, where):
     return values.max(axis=0)
 
 
-def measure_many(flow, info, requests, stage, tag, steps=False):
+def kept_states(values, where):
+    # The index of the side state that widest keeps at each point; the first of equals.
+    widest(values, where)
+    return np.asarray(values, dtype=float).argmax(axis=0).tolist()
+
+
+def measure_many(flow, info, requests, stage, tag, steps=False, kept=False):
     # Each request is (arc, polarity, points), or (arc, polarity, points, info) for another
     # cell; all their decks run in one pool. Returns tmpw in ps for each request and point, the
-    # widest side state kept, and with steps also the width of the final bracket (the largest
-    # over the states).
+    # widest side state kept, with steps also the width of the final bracket (the largest over
+    # the states), and with kept the index of the kept state.
     chunk = max(1, int(flow.config["verify"].get("points_per_deck", 8)))
     requests = [request if len(request) == 4 else (*request, info) for request in requests]
     jobs, owners = [], []
@@ -145,13 +189,101 @@ def measure_many(flow, info, requests, stage, tag, steps=False):
             brackets[r][s, start + k] = result["upper"] - result["lower"]
     tmpw = [widest(table, f"{owner['cell']} {arc['name']} {polarity}").tolist()
             for table, (arc, polarity, _, owner) in zip(values, requests)]
+    extra = []
     if steps:
-        return tmpw, [bracket.max(axis=0).tolist() for bracket in brackets]
-    return tmpw
+        extra.append([bracket.max(axis=0).tolist() for bracket in brackets])
+    if kept:
+        extra.append([kept_states(table, f"{owner['cell']} {arc['name']} {polarity}")
+                      for table, (arc, polarity, _, owner) in zip(values, requests)])
+    return (tmpw, *extra) if extra else tmpw
 
 
 def measure(flow, info, arc, polarity, points, stage, tag):
     return measure_many(flow, info, [(arc, polarity, points)], stage, tag)[0]
+
+
+# OUTPUT WIDTH DECK
+
+def width_job(flow, info, arc, state, polarity, points, name, stage="pulse"):
+    # Each point carries its input widths in ps.
+    firsts = np.cumsum([0] + [len(p["widths"]) for p in points[:-1]])
+    values = deck_values(flow, info, arc, state, polarity, points, "width")
+    values.update({
+        "widths": decks.numbers([w for p in points for w in p["widths"]]),
+        "firsts": decks.numbers(firsts),
+        "counts": decks.numbers([len(p["widths"]) for p in points]),
+    })
+    return {
+        "folder": str(flow.run_dir(stage, info["cell"], name)),
+        "text": decks.render("width", values),
+        "count": len(points),
+        "widths": [len(p["widths"]) for p in points],
+    }
+
+
+def width_run(job):
+    output = run_deck(job["folder"], job["text"])
+    check_errors(output, job["folder"])
+    return records(output, "width", WIDTH_FIELDS, job["folder"])
+
+
+def output_widths(rows, points, output_rest, band, where):
+    # Output width in ps of every input width of every point. Each trial must reach its stop time,
+    # pass and return to rest; one that does not stops the point with its values, never a default.
+    found = {}
+    for row in rows:
+        key = (int(row["p"]), int(row["k"]))
+        if not (0 <= key[0] < len(points) and 0 <= key[1] < len(points[key[0]]["widths"])) or key in found:
+            raise PulseError(f"{where}: width trial {key} unexpected or reported twice")
+        found[key] = row
+    out = []
+    for p, point in enumerate(points):
+        widths = []
+        for k, width in enumerate(point["widths"]):
+            row = found.get((p, k))
+            if row is None:
+                raise PulseError(f"{where}: no result for input width {width:.1f} ps at point {p}")
+            problem = ("the transient stopped early" if row["reached"] < 0.9999 * row["stop"] else
+                       "the pulse was filtered" if row["margin"] <= 0 else
+                       "the output never returned" if abs(row["vend"] - output_rest) >= band else "")
+            if problem:
+                raise PulseError(f"{where}: {problem} at slew {point['slew']:.4g} ns, load {point['load']:.4g} pF, "
+                                 f"input width {row['width']:.2f} ps (margin {row['margin']:.3f} V, "
+                                 f"end {row['vend']:.3f} V)")
+            widths.append(row["width_out"])
+        out.append(widths)
+    return out
+
+
+def measure_widths(flow, requests, stage, tag):
+    # Each request is (arc, polarity, points, info, states), states holding the side state of
+    # each point. Returns the output widths in ps for each request, point and input width.
+    budget = max(1, int(flow.config["verify"].get("points_per_deck", 8))) * (
+        2 + flow.config["pulse"]["doublings"] + flow.config["pulse"]["halvings"])
+    jobs, owners = [], []
+    for r, (arc, polarity, points, owner, states) in enumerate(requests):
+        for s, state in enumerate(arc["states"]):
+            mine = [k for k, state_index in enumerate(states) if state_index == s]
+            part, trials = [], 0
+            for k in mine + [None]:
+                if part and (k is None or trials + len(points[k]["widths"]) > budget):
+                    name = f"{tag}_{arc['name']}_{polarity}_{s}_{part[0]}"
+                    jobs.append(width_job(flow, owner, arc, state, polarity, [points[i] for i in part], name, stage))
+                    owners.append((r, part))
+                    part, trials = [], 0
+                if k is not None:
+                    part.append(k)
+                    trials += len(points[k]["widths"])
+    outputs = run_jobs(width_run, jobs, flow.jobs, f"{stage} {tag}")
+    results = [[None] * len(points) for _, _, points, _, _ in requests]
+    for (r, part), job, rows in zip(owners, jobs, outputs):
+        arc, polarity, points, owner, _ = requests[r]
+        _, output_rest, _ = levels(flow, arc, polarity)
+        widths = output_widths(rows, [points[i] for i in part], output_rest, RETURN_BAND * flow.header.vdd,
+                               job["folder"])
+        for i, value in zip(part, widths):
+            results[r][i] = value
+    return results
 
 
 def nldm_points(flow, nominal, arc, indices):
@@ -242,11 +374,51 @@ def run(flow, cells):
 
     train = {}
     for t in tables:
-        entry = train.setdefault(t["cell"], {"cell": t["cell"], "tmpw": {}})
+        entry = train.setdefault(t["cell"], {"cell": t["cell"], "tmpw": {}, "output_width": {}})
         entry["tmpw"].setdefault(t["arc"]["name"], {})[t["polarity"]] = sorted(
             t["points"], key=lambda p: (p["slew"], p["load"]))
+    for cell, arc_name, polarity, record in output_width_training(flow, cells):
+        train[cell]["output_width"].setdefault(arc_name, {})[polarity] = record
     for cell, entry in train.items():
         write_json(flow.corner_dir(cell) / "pulse_train.json", entry)
+
+
+def output_width_training(flow, cells):
+    # tmpw is bisected at every slew and load of the table, and the output width measured at the
+    # design's widths above it, in the side state that tmpw kept.
+    tables = []
+    for cell in cells:
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        above = width_axis(nominal)
+        indices = [(i, j) for i in WIDTH_SLEWS for j in range(len(nominal["index_2"]))]
+        design = width_design(len(WIDTH_SLEWS), len(nominal["index_2"]), len(above))
+        for arc in arcs:
+            for polarity in POLARITIES:
+                tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "above": above,
+                               "design": design, "points": nldm_points(flow, nominal, arc, indices),
+                               "slews": [nominal["index_1"][i] for i in WIDTH_SLEWS], "loads": nominal["index_2"]})
+    tmpw, kept = measure_many(flow, None, [(t["arc"], t["polarity"], t["points"], t["info"]) for t in tables],
+                              "pulse", "width_tmpw", kept=True)
+    requests = []
+    for t, values, states in zip(tables, tmpw, kept):
+        columns = len(t["loads"])
+        t["tmpw"] = np.array(values).reshape(len(t["slews"]), columns) / 1e3
+        trials = [dict(point, widths=[]) for point in t["points"]]
+        for a, j, k in t["design"]:
+            trials[a * columns + j]["widths"].append(values[a * columns + j] + 1e3 * t["above"][k])
+        requests.append((t["arc"], t["polarity"], trials, t["info"], states))
+    for t, widths in zip(tables, measure_widths(flow, requests, "pulse", "width")):
+        columns = len(t["loads"])
+        order = {}
+        for a, j, k in t["design"]:
+            order.setdefault(a * columns + j, []).append(k)
+        points = [{"slew_index": n // columns, "load_index": n % columns, "width_index": k, "width_out": value / 1e3}
+                  for n, values in enumerate(widths) for k, value in zip(order[n], values)]
+        yield t["cell"], t["arc"]["name"], t["polarity"], {
+            "index_1": t["slews"], "index_2": t["loads"], "index_3": t["above"], "tmpw": t["tmpw"].tolist(),
+            "points": sorted(points, key=lambda p: (p["slew_index"], p["load_index"], p["width_index"]))}
 
 
 run.whole_library = True

@@ -86,8 +86,10 @@ def report(kit_path, pulse_path):
 
     worst = heldout_worst(pulse_path)
     lines += ["pulse tables: worst held-out point of each table in the library",
-              f"  {'cell':<18} {'table':<10} {'slew ns':>9} {'load pF':>9} {'table ps':>9} {'ngspice ps':>10} {'of bound':>8}"]
+              f"  {'cell':<18} {'table':<20} {'slew ns':>9} {'load pF':>9} {'above ps':>9} {'table ps':>9} "
+              f"{'ngspice ps':>10} {'of bound':>8}"]
     for (cell, table), point in sorted(worst.items()):
-        lines.append(f"  {cell:<18} {table:<10} {point['slew_ns']:9.4g} {point['load_pf']:9.4g} "
+        above = f"{1e3 * point['above_ns']:9.4g}" if point.get("above_ns") is not None else f"{'':>9}"
+        lines.append(f"  {cell:<18} {table:<20} {point['slew_ns']:9.4g} {point['load_pf']:9.4g} {above} "
                      f"{point['table_ps']:9.1f} {point['ngspice_ps']:10.1f} {point['of_bound']:8.2f}")
     return lines

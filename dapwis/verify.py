@@ -12,7 +12,7 @@ from liberty.parser import parse_liberty
 from .cells import derive_arcs
 from .flow import file_hash, read_json, read_spec, read_toml, write_json
 from .liberty import arc_key
-from .pulse import POLARITIES, bisection_job, measure_many, point_settings
+from .pulse import POLARITIES, bisection_job, measure_many, measure_widths, point_settings, width_job
 
 PENDING = "signoff/pending"
 REVIEW_POINTS = "tests/cases/review_points.toml"
@@ -22,6 +22,11 @@ REVIEW_POINTS = "tests/cases/review_points.toml"
 OFF_GRID = [("middle", 0.3, "middle", 0.7), ("middle", 0.7, "middle", 0.3), ("last", 0.7, "last", 0.3),
             ("last", 0.3, "middle", 0.7), ("middle", 0.3, "last", 0.7), ("quarter", 0.7, "last", 0.3),
             ("last", 0.7, "quarter", 0.3)]
+# The output width tables add the interval and fraction on the axis of the width above tmpw.
+# Its first interval holds the knee.
+OFF_GRID_WIDTH = [("middle", 0.3, "middle", 0.7, "middle", 0.3), ("middle", 0.7, "middle", 0.3, "first", 0.3),
+                  ("last", 0.7, "last", 0.3, "last", 0.7), ("last", 0.3, "middle", 0.7, "first", 0.7),
+                  ("middle", 0.3, "last", 0.7, "quarter", 0.7), ("first", 0.7, "quarter", 0.3, "middle", 0.7)]
 OFF_GRID_CLEARANCE = 0.01
 
 
@@ -42,16 +47,20 @@ def numbers(value):
 
 
 def read_table(group):
+    # A table with index_3 comes back as three axes and an array of their shape.
     try:
-        index_1 = numbers(group.get_attribute("index_1"))
-        index_2 = numbers(group.get_attribute("index_2"))
+        axes = [numbers(group.get_attribute(f"index_{k}")) for k in (1, 2)]
+        if group.get_attribute("index_3") is not None:
+            axes.append(numbers(group.get_attribute("index_3")))
         rows = group.get_attribute("values")
         values = np.array([numbers(row) for row in rows], dtype=float)
     except (TypeError, ValueError, AttributeError) as error:
         raise VerifyError(f"table {group.group_name} does not parse: {error}") from error
-    if values.shape != (len(index_1), len(index_2)):
-        raise VerifyError(f"table {group.group_name} has shape {values.shape}, axes {len(index_1)} by {len(index_2)}")
-    return np.array(index_1), np.array(index_2), values
+    shape = tuple(len(axis) for axis in axes)
+    expected = (shape[0], shape[1]) if len(shape) == 2 else (shape[0] * shape[1], shape[2])
+    if values.shape != expected:
+        raise VerifyError(f"table {group.group_name} has shape {values.shape}, axes {' by '.join(map(str, shape))}")
+    return (*[np.array(axis) for axis in axes], values.reshape(shape))
 
 
 def read_library(path):
@@ -126,6 +135,19 @@ def interpolate(index_1, index_2, values, x, y):
             + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
 
 
+def interpolate_3(index_1, index_2, index_3, values, x, y, z):
+    # Trilinear: bilinear on the two index_3 planes around z, then linear between them.
+    index_3 = np.asarray(index_3)
+    if not index_3[0] <= z <= index_3[-1]:
+        raise VerifyError(f"width {z} lies outside the table")
+    k = min(max(np.searchsorted(index_3, z) - 1, 0), len(index_3) - 2)
+    w = (z - index_3[k]) / (index_3[k + 1] - index_3[k])
+    values = np.asarray(values)
+    low = interpolate(index_1, index_2, values[:, :, k], x, y)
+    high = interpolate(index_1, index_2, values[:, :, k + 1], x, y)
+    return (1 - w) * low + w * high
+
+
 def axis_value(axis, position):
     # Geometric position between grid points, since the axes are geometric.
     low = int(np.floor(position))
@@ -136,10 +158,13 @@ def axis_value(axis, position):
 
 
 def interval(axis, where):
-    # The interval that holds the geometric middle or first quarter of the axis, or the last one.
+    # The interval that holds the geometric middle or first quarter of the axis, or the first or
+    # last one.
     axis = np.asarray(axis, dtype=float)
     if where == "last":
         return len(axis) - 2
+    if where == "first":
+        return 0
     share = {"middle": 0.5, "quarter": 0.25}[where]
     value = axis[0] * (axis[-1] / axis[0]) ** share
     return int(min(max(np.searchsorted(axis, value) - 1, 0), len(axis) - 2))
@@ -149,24 +174,31 @@ def off_grid_points(index_1, index_2):
     return [("off", interval(index_1, a) + u, interval(index_2, b) + v) for a, u, b, v in OFF_GRID]
 
 
-def verify_points(index_1, index_2, limit, design):
+def off_grid_points_3(index_1, index_2, index_3):
+    return [("off", interval(index_1, a) + u, interval(index_2, b) + v, interval(index_3, c) + w)
+            for a, u, b, v, c, w in OFF_GRID_WIDTH]
+
+
+def verify_points(index_1, index_2, limit, design, index_3=None):
     # Held-out grid points on the table's own axes, then the off-grid points.
     design = {tuple(point) for point in design}
-    rows, columns = len(index_1), len(index_2)
-    heldout = [(i, j) for i in range(rows) for j in range(columns) if (i, j) not in design]
+    axes = [index_1, index_2] + ([] if index_3 is None else [index_3])
+    heldout = [point for point in np.ndindex(*[len(axis) for axis in axes]) if point not in design]
     if limit and limit < len(heldout):
         # A fixed, evenly spread subset; the same every run.
         picks = np.linspace(0, len(heldout) - 1, limit).round().astype(int)
         heldout = [heldout[k] for k in picks]
-    return [("grid", float(i), float(j)) for i, j in heldout] + off_grid_points(index_1, index_2)
+    off = off_grid_points(index_1, index_2) if index_3 is None else off_grid_points_3(index_1, index_2, index_3)
+    return [("grid", *map(float, point)) for point in heldout] + off
 
 
-def check_off_grid(points, index_1, index_2, where):
+def check_off_grid(points, axes, where):
     # An off-grid point next to an index value checks the table only along one axis.
-    for kind, i, j in points:
+    names = ("slew", "load", "width")
+    for kind, *positions in points:
         if kind != "off":
             continue
-        for axis, position, name in ((index_1, i, "slew"), (index_2, j, "load")):
+        for axis, position, name in zip(axes, positions, names):
             value = axis_value(axis, position)
             nearest = min(abs(value / x - 1.0) for x in axis)
             if nearest < OFF_GRID_CLEARANCE:
@@ -177,9 +209,10 @@ def check_off_grid(points, index_1, index_2, where):
 def check_heldout(points, design, where):
     # A training point holds the measured value, so judging it would flatter the table.
     trained = {tuple(point) for point in design}
-    for kind, i, j in points:
-        if kind == "grid" and (int(i), int(j)) in trained:
-            raise VerifyError(f"{where}: held-out point ({int(i)}, {int(j)}) is a training point of the fit")
+    for kind, *positions in points:
+        index = tuple(int(p) for p in positions)
+        if kind == "grid" and index in trained:
+            raise VerifyError(f"{where}: held-out point {index} is a training point of the fit")
 
 
 # ERROR BOUND
@@ -255,9 +288,15 @@ def point_deck_text(flow, info, arc, polarity, point):
     return "\n".join(texts)
 
 
+def width_deck_text(flow, info, arc, state, polarity, point):
+    job = width_job(flow, info, arc, arc["states"][state], polarity, [point], "key", "verify")
+    text_ = job["text"].replace(str(flow.kit.models_path), "MODELS")
+    return text_.replace(str(flow.netlist_path(info["cell"]).resolve()), "NETLIST")
+
+
 # REVIEW POINTS AND PENDING ROWS
 
-MISS = re.compile(r"^\s*(\S+) ns, (\S+) pF, (\S+) against (\S+) ps\s*$")
+MISS = re.compile(r"^\s*(\S+) ns, (\S+) pF, (?:(\S+) ns above tmpw, )?(\S+) against (\S+) ps\s*$")
 
 
 def review_points(path=REVIEW_POINTS):
@@ -274,7 +313,8 @@ def review_points(path=REVIEW_POINTS):
 
 
 def row_misses(key, pending_rows, where):
-    # The points that a left-out table's row lists as missing, with the table and ngspice values.
+    # The points that a left-out table's row lists as missing, each as its point (slew and load,
+    # and for an output width table the width above tmpw) and the table and ngspice values.
     rows = [row for row in pending_rows if row.split() and row.split()[0].endswith(key)]
     if len(rows) != 1:
         raise VerifyError(f"{key} is left out but has {len(rows)} rows in {where}, not one")
@@ -285,18 +325,33 @@ def row_misses(key, pending_rows, where):
         match = MISS.match(entry)
         if match is None:
             raise VerifyError(f"{where}: the row of {key} has a garbled point {entry.strip()!r}")
-        misses.append(tuple(float(x) for x in match.groups()))
+        slew, load, above, table_ps, ngspice_ps = match.groups()
+        width = key.rsplit("/", 1)[-1].startswith("pulse_width_out")
+        if width != (above is not None):
+            raise VerifyError(f"{where}: the row of {key} has a point {entry.strip()!r} "
+                              + ("without its width above tmpw" if width else "with a width above tmpw"))
+        try:
+            point = tuple(float(x) for x in (slew, load, above) if x is not None)
+            misses.append((point, float(table_ps), float(ngspice_ps)))
+        except ValueError:
+            raise VerifyError(f"{where}: the row of {key} has a garbled point {entry.strip()!r}") from None
     return misses
 
 
+def point_text(point):
+    text_ = f"{point[0]:.6g} ns, {point[1]:.6g} pF"
+    return text_ + (f", {point[2]:.6g} ns above tmpw" if len(point) == 3 else "")
+
+
 def miss_text(row):
-    return f"{row['slew_ns']:.6g} ns, {row['load_pf']:.6g} pF, {row['table_ps']:.3f} against {row['ngspice_ps']:.3f} ps"
+    point = (row["slew_ns"], row["load_pf"]) + ((row["above_ns"],) if "above_ns" in row else ())
+    return f"{point_text(point)}, {row['table_ps']:.3f} against {row['ngspice_ps']:.3f} ps"
 
 
 def stale(listed_miss, row, percent, picoseconds):
     # A listed miss is stale when it now meets the bound, or its error moved by more than one
     # bisection step. Returns the reason, or an empty string while the row holds.
-    _, _, table_ps, ngspice_ps = listed_miss
+    _, table_ps, ngspice_ps = listed_miss
     if within(row["table_ps"], row["ngspice_ps"], percent, picoseconds):
         return "now meets the bound"
     moved = abs((row["table_ps"] - row["ngspice_ps"]) - (table_ps - ngspice_ps))
@@ -307,27 +362,27 @@ def stale(listed_miss, row, percent, picoseconds):
 
 # PULSE CHECK
 
-def training_points(flow, cell, arc_name, polarity):
+def training_points(flow, cell, arc_name, polarity, width=False):
     fit = read_json(flow.corner_dir(cell) / "pulse_tables.json", "fit")
     try:
-        return [tuple(point) for point in fit["design"][arc_name][polarity]]
+        return [tuple(point) for point in fit["width_design" if width else "design"][arc_name][polarity]]
     except (KeyError, TypeError) as error:
         raise VerifyError(f"{cell} {arc_name} {polarity}: the fit results hold no training design") from error
 
 
-def fit_table(flow, cell, arc_name, polarity):
+def fit_table(flow, cell, arc_name, group):
     # A left-out table is judged on the fit results, since the Liberty does not hold it.
     fit = read_json(flow.corner_dir(cell) / "pulse_tables.json", "fit")
     try:
-        table = fit["tables"][arc_name][f"tmpw_{polarity}"]
-        index_1, index_2 = np.array(table["index_1"]), np.array(table["index_2"])
+        table = fit["tables"][arc_name][group]
+        axes = [np.array(table[f"index_{k}"]) for k in (1, 2, 3) if f"index_{k}" in table]
         values = np.array(table["values"], dtype=float)
     except (KeyError, TypeError, ValueError) as error:
-        raise VerifyError(f"{cell} {arc_name} tmpw_{polarity} missing from the fit results") from error
-    if values.shape != (len(index_1), len(index_2)):
-        raise VerifyError(f"{cell} {arc_name} tmpw_{polarity}: fit table has shape {values.shape}, "
-                          f"axes {len(index_1)} by {len(index_2)}")
-    return index_1, index_2, values
+        raise VerifyError(f"{cell} {arc_name} {group} missing from the fit results") from error
+    if values.shape != tuple(len(axis) for axis in axes):
+        raise VerifyError(f"{cell} {arc_name} {group}: fit table has shape {values.shape}, "
+                          f"axes {' by '.join(str(len(axis)) for axis in axes)}")
+    return (*axes, values)
 
 
 class Batch:
@@ -336,24 +391,38 @@ class Batch:
 
     def __init__(self, flow, cache):
         self.flow, self.cache = flow, cache
-        self.wanted = {}
+        self.wanted, self.widths = {}, {}
 
     def add(self, info, arc_dict, polarity, point, key, meta):
         group = self.wanted.setdefault((info["cell"], arc_dict["name"], polarity), (info, arc_dict, polarity, {}))
         group[3].setdefault(key, (point, meta))
 
+    def add_width(self, info, arc_dict, polarity, state, point, key, meta):
+        group = self.widths.setdefault((info["cell"], arc_dict["name"], polarity), (info, arc_dict, polarity, {}))
+        group[3].setdefault(key, (point, state, meta))
+
     def run(self):
+        count = 0
         groups = list(self.wanted.values())
-        if not groups:
-            return 0
-        requests = [(arc_dict, polarity, [point for point, _ in points.values()], info)
-                    for info, arc_dict, polarity, points in groups]
-        measured, steps = measure_many(self.flow, None, requests, "verify", "heldout", steps=True)
-        for (info, arc_dict, polarity, points), values, brackets in zip(groups, measured, steps):
-            for (key, (point, meta)), value, step in zip(points.items(), values, brackets):
-                self.cache.put(key, {"tmpw_ps": value, "step_ps": step, "point": point, **meta})
-        self.wanted = {}
-        return sum(len(points) for *_, points in groups)
+        if groups:
+            requests = [(arc_dict, polarity, [point for point, _ in points.values()], info)
+                        for info, arc_dict, polarity, points in groups]
+            measured, steps, kept = measure_many(self.flow, None, requests, "verify", "heldout", steps=True, kept=True)
+            for (info, arc_dict, polarity, points), values, brackets, states in zip(groups, measured, steps, kept):
+                for (key, (point, meta)), value, step, state in zip(points.items(), values, brackets, states):
+                    self.cache.put(key, {"tmpw_ps": value, "step_ps": step, "state": state, "point": point, **meta})
+                count += len(points)
+        groups = list(self.widths.values())
+        if groups:
+            requests = [(arc_dict, polarity, [point for point, _, _ in points.values()], info,
+                         [state for _, state, _ in points.values()]) for info, arc_dict, polarity, points in groups]
+            measured = measure_widths(self.flow, requests, "verify", "width")
+            for (info, arc_dict, polarity, points), values in zip(groups, measured):
+                for (key, (point, state, meta)), value in zip(points.items(), values):
+                    self.cache.put(key, {"width_out_ps": value[0], "state": state, "point": point, **meta})
+                count += len(points)
+        self.wanted, self.widths = {}, {}
+        return count
 
 
 class Judge:
@@ -365,50 +434,97 @@ class Judge:
         self.models_hash, self.percent, self.picoseconds = models_hash, percent, picoseconds
         self.netlist_text = flow.netlist_path(info["cell"]).read_text()
 
+    def tmpw_record(self, arc, tables, polarity, slew, load, need_state=False):
+        # tmpw measured at this point, or None while collecting; the kept side state is needed
+        # for an output width, and a record made before states were kept lacks it.
+        arc_dict = arc.to_dict()
+        delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
+        transition = max(interpolate(*tables[n], slew, load) for n in ("rise_transition", "fall_transition"))
+        point = point_settings(self.flow, slew, load, delay, transition)
+        key = self.cache.key(self.netlist_text, point_deck_text(self.flow, self.info, arc_dict, polarity, point),
+                             0, {"arc": arc_dict["name"], "polarity": polarity}, self.models_hash)
+        record = self.cache.get(key)
+        if record is not None and "state" not in record and len(arc_dict["states"]) == 1:
+            record = {**record, "state": 0}
+        if record is None or (need_state and "state" not in record):
+            if self.batch is None:
+                raise VerifyError(f"no measured tmpw at {slew:.6g} ns, {load:.6g} pF")
+            self.batch.add(self.info, arc_dict, polarity, point, key,
+                           {"cell": self.info["cell"], "arc": arc.name, "polarity": polarity})
+            return None, point
+        return record, point
+
     def rows(self, arc, tables, polarity, table, where, points):
         # points are (kind, slew_ns, load_pf)
         index_1, index_2, values = table
-        arc_dict = arc.to_dict()
         rows = []
         for kind, slew, load in points:
-            delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
-            transition = max(interpolate(*tables[n], slew, load) for n in ("rise_transition", "fall_transition"))
-            point = point_settings(self.flow, slew, load, delay, transition)
-            key = self.cache.key(self.netlist_text, point_deck_text(self.flow, self.info, arc_dict, polarity, point),
-                                 0, {"arc": arc_dict["name"], "polarity": polarity}, self.models_hash)
             table_ps = interpolate(index_1, index_2, values, slew, load) * 1e3
-            record = self.cache.get(key)
-            if self.batch is not None:
-                if record is None:
-                    self.batch.add(self.info, arc_dict, polarity, point, key,
-                                   {"cell": self.info["cell"], "arc": arc.name, "polarity": polarity})
+            record, _ = self.tmpw_record(arc, tables, polarity, slew, load)
+            if record is None:
                 record = {"tmpw_ps": table_ps, "step_ps": 1.0}
-            elif record is None:
-                raise VerifyError(f"{where}: no measured result at {slew:.6g} ns, {load:.6g} pF")
-            measured_ps = record["tmpw_ps"]
-            allowed = max(self.percent / 100.0 * abs(measured_ps), self.picoseconds)
-            rows.append({"cell": self.info["cell"], "arc": arc.name, "table": f"tmpw_{polarity}", "key": where,
-                         "kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": table_ps,
-                         "ngspice_ps": measured_ps, "step_ps": record["step_ps"], "error_ps": table_ps - measured_ps,
-                         "of_bound": abs(table_ps - measured_ps) / allowed,
-                         "pass": bool(within(table_ps, measured_ps, self.percent, self.picoseconds))})
+            rows.append(self.row(arc, f"tmpw_{polarity}", where, kind, slew, load, table_ps, record["tmpw_ps"],
+                                 record["step_ps"]))
         return rows
 
+    def width_rows(self, arc, tables, polarity, table, where, points):
+        # points are (kind, slew_ns, load_pf, width above tmpw in ns). The output width is
+        # measured at tmpw, bisected at that slew and load, plus the width above it, in the
+        # side state that tmpw kept.
+        arc_dict = arc.to_dict()
+        rows = []
+        for kind, slew, load, above in points:
+            table_ps = interpolate_3(*table, slew, load, above) * 1e3
+            measured_ps, step_ps = None, 1.0
+            record, point = self.tmpw_record(arc, tables, polarity, slew, load, need_state=True)
+            if record is not None:
+                state, step_ps = int(record["state"]), record["step_ps"]
+                trial = {**point, "widths": [record["tmpw_ps"] + above * 1e3]}
+                key = self.cache.key(self.netlist_text, width_deck_text(self.flow, self.info, arc_dict, state,
+                                                                        polarity, trial),
+                                     0, {"arc": arc_dict["name"], "polarity": polarity, "table": "width"},
+                                     self.models_hash)
+                width = self.cache.get(key)
+                if width is not None:
+                    measured_ps = width["width_out_ps"]
+                elif self.batch is not None:
+                    self.batch.add_width(self.info, arc_dict, polarity, state, trial, key,
+                                         {"cell": self.info["cell"], "arc": arc.name, "polarity": polarity})
+                else:
+                    raise VerifyError(f"{where}: no measured output width at {slew:.6g} ns, {load:.6g} pF, "
+                                      f"{above * 1e3:.2f} ps above tmpw")
+            if measured_ps is None:
+                measured_ps = table_ps
+            # A width trial inherits the bisection step of the tmpw that places it.
+            rows.append({**self.row(arc, where.rsplit("/", 1)[1], where, kind, slew, load, table_ps, measured_ps,
+                                    step_ps), "above_ns": above})
+        return rows
 
-def table_points(index_1, index_2, limit, design, reviews, where):
-    chosen = verify_points(index_1, index_2, limit, design)
+    def row(self, arc, table_name, where, kind, slew, load, table_ps, measured_ps, step_ps):
+        allowed = max(self.percent / 100.0 * abs(measured_ps), self.picoseconds)
+        return {"cell": self.info["cell"], "arc": arc.name, "table": table_name, "key": where,
+                "kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": table_ps,
+                "ngspice_ps": measured_ps, "step_ps": step_ps, "error_ps": table_ps - measured_ps,
+                "of_bound": abs(table_ps - measured_ps) / allowed,
+                "pass": bool(within(table_ps, measured_ps, self.percent, self.picoseconds))}
+
+
+def table_points(index_1, index_2, limit, design, reviews, where, index_3=None):
+    chosen = verify_points(index_1, index_2, limit, design, index_3)
     check_heldout(chosen, design, where)
-    check_off_grid(chosen, index_1, index_2, where)
-    points = [(kind, axis_value(index_1, i), axis_value(index_2, j)) for kind, i, j in chosen]
-    return points + [("review", slew, load) for slew, load in reviews]
+    axes = [index_1, index_2] + ([] if index_3 is None else [index_3])
+    check_off_grid(chosen, axes, where)
+    points = [(kind, *[axis_value(axis, p) for axis, p in zip(axes, positions)]) for kind, *positions in chosen]
+    return points + [("review", *point) for point in reviews]
 
 
 def summary(where, rows):
     worst = worst_row(rows)
     misses = sum(not r["pass"] for r in rows)
     return (f"{where}: worst {worst['error_ps']:+.2f} ps ({worst['table_ps']:.1f} against {worst['ngspice_ps']:.1f} ps, "
-            f"{worst['of_bound']:.2f} of the bound) at slew {worst['slew_ns']:.4g} ns, load {worst['load_pf']:.4g} pF "
-            f"({worst['kind']}); {len(rows)} points" + (f", {misses} beyond the bound" if misses else ""))
+            f"{worst['of_bound']:.2f} of the bound) at slew {worst['slew_ns']:.4g} ns, load {worst['load_pf']:.4g} pF"
+            + (f", {1e3 * worst['above_ns']:.4g} ps above tmpw" if "above_ns" in worst else "")
+            + f" ({worst['kind']}); {len(rows)} points" + (f", {misses} beyond the bound" if misses else ""))
 
 
 def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.toml", pending_path=None,
@@ -426,8 +542,11 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
     batch = Batch(flow, cache)
     settings = (flow, cells, only_arc, library, exclude, left_out, pending, pending_path, reviews, limit, whole,
                 percent, picoseconds)
-    judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds, batch))
-    simulated = batch.run()
+    # An output width trial starts from a measured tmpw, so collecting runs twice.
+    simulated = 0
+    for _ in range(2):
+        judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds, batch))
+        simulated += batch.run()
     ok, lines, report = judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds))
     write_json(flow.verify_dir() / "pulse.json", {"bound_pct": percent, "bound_ps": picoseconds, "points": report})
     lines[-2] = lines[-2].replace("SIMULATED", str(simulated))
@@ -452,66 +571,71 @@ def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pen
                     raise VerifyError(f"{cell} {arc.name}: {name} missing from the Liberty")
             timing_key = arc_key(cell, arc.related_pin, arc.pin, arc.sense)
             if not flow.pulse_cells([cell]):
-                stray = [name for name in tables if name.startswith("tmpw_")]
+                stray = [name for name in tables if name.startswith(("tmpw_", "pulse_width_out_"))]
                 if stray:
                     raise VerifyError(f"{timing_key}: {stray[0]} written for a cell with delay tables only")
                 continue
             for polarity in POLARITIES:
-                group = f"tmpw_{polarity}"
-                where = f"{timing_key}/{group}"
-                design = training_points(flow, cell, arc.name, polarity)
+                for group in (f"tmpw_{polarity}", f"pulse_width_out_{polarity}"):
+                    where = f"{timing_key}/{group}"
+                    width = group.startswith("pulse_width_out")
+                    rows_of = judge.width_rows if width else judge.rows
+                    design = training_points(flow, cell, arc.name, polarity, width)
 
-                # LEFT-OUT TABLES
-                if where in left_out:
-                    if group in tables:
-                        raise VerifyError(f"{where} is to be left out but stands in the Liberty")
-                    if not listed(where, pending):
-                        raise VerifyError(f"{where} is left out but has no row in {pending_path}")
-                    skipped += 1
-                    table = fit_table(flow, cell, arc.name, polarity)
-                    misses = row_misses(where, pending, pending_path)
-                    rows = judge.rows(arc, tables, polarity, table, where,
-                                      [("listed", slew, load) for slew, load, _, _ in misses])
-                    for miss, row in zip(misses, rows):
-                        reason = stale(miss, row, percent, picoseconds)
-                        if reason:
-                            failed = True
-                            lines.append(f"{where}: listed miss at {miss[0]:.6g} ns, {miss[1]:.6g} pF {reason}: "
-                                         f"{miss_text(row)}  STALE ROW")
-                    lines.append(f"{where}: left out; {len(rows)} listed misses measured again")
-                    listed_points = {(slew, load) for slew, load, _, _ in misses}
-                    others = [("review", s, l) for s, l in reviews.get(where, []) if (s, l) not in listed_points]
-                    for row in judge.rows(arc, tables, polarity, table, where, others):
-                        lines.append(f"  review point, not listed: {miss_text(row)}, "
-                                     f"{'within' if row['pass'] else 'beyond'} the bound")
-                    if whole:
-                        rows = judge.rows(arc, tables, polarity, table, where,
-                                          table_points(*table[:2], 0, design, reviews.get(where, []), where))
-                        bad = [r for r in rows if not r["pass"]]
-                        lines.append("  whole held-out set: " + summary(where, rows))
-                        lines.append("  row: " + (f"misses: {'; '.join(miss_text(r) for r in bad)}" if bad else
-                                                  "no miss; the table can go back into the library"))
-                    continue
+                    # LEFT-OUT TABLES
+                    if where in left_out:
+                        if group in tables:
+                            raise VerifyError(f"{where} is to be left out but stands in the Liberty")
+                        if not listed(where, pending):
+                            raise VerifyError(f"{where} is left out but has no row in {pending_path}")
+                        skipped += 1
+                        table = fit_table(flow, cell, arc.name, group)
+                        misses = row_misses(where, pending, pending_path)
+                        rows = rows_of(arc, tables, polarity, table, where, [("listed", *miss[0]) for miss in misses])
+                        for miss, row in zip(misses, rows):
+                            reason = stale(miss, row, percent, picoseconds)
+                            if reason:
+                                failed = True
+                                lines.append(f"{where}: listed miss at {point_text(miss[0])} {reason}: "
+                                             f"{miss_text(row)}  STALE ROW")
+                        lines.append(f"{where}: left out; {len(rows)} listed misses measured again")
+                        listed_points = {miss[0] for miss in misses}
+                        others = [("review", *point) for point in reviews.get(where, []) if point not in listed_points]
+                        for row in rows_of(arc, tables, polarity, table, where, others):
+                            lines.append(f"  review point, not listed: {miss_text(row)}, "
+                                         f"{'within' if row['pass'] else 'beyond'} the bound")
+                        if whole:
+                            rows = rows_of(arc, tables, polarity, table, where,
+                                           table_points(table[0], table[1], 0, design, reviews.get(where, []), where,
+                                                        table[2] if width else None))
+                            bad = [r for r in rows if not r["pass"]]
+                            lines.append("  whole held-out set: " + summary(where, rows))
+                            lines.append("  row: " + (f"misses: {'; '.join(miss_text(r) for r in bad)}" if bad else
+                                                      "no miss; the table can go back into the library"))
+                        continue
 
-                # TABLES IN THE LIBRARY
-                if group not in tables:
-                    raise VerifyError(f"{cell} {arc.name}: {group} missing from the Liberty")
-                table = tables[group]
-                rows = judge.rows(arc, tables, polarity, table, where,
-                                  table_points(table[0], table[1], limit, design, reviews.get(where, []), where))
-                for row in rows:
-                    cell_errors.append((row["error_ps"], row["ngspice_ps"], not row["pass"]))
-                report += rows
-                compared += 1
-                failed |= any(not r["pass"] for r in rows)
-                lines.append(summary(where, rows) + ("  FAIL" if any(not r["pass"] for r in rows) else ""))
-                for row in rows:
-                    if not row["pass"]:
-                        lines.append(f"  miss ({row['kind']}): {miss_text(row)}")
+                    # TABLES IN THE LIBRARY
+                    if group not in tables:
+                        raise VerifyError(f"{cell} {arc.name}: {group} missing from the Liberty")
+                    table = tables[group]
+                    if len(table) != (4 if width else 3):
+                        raise VerifyError(f"{where}: table has {len(table) - 1} axes, not {3 if width else 2}")
+                    rows = rows_of(arc, tables, polarity, table, where,
+                                   table_points(table[0], table[1], limit, design, reviews.get(where, []), where,
+                                                table[2] if width else None))
+                    for row in rows:
+                        cell_errors.append((row["error_ps"], row["ngspice_ps"], not row["pass"]))
+                    report += rows
+                    compared += 1
+                    failed |= any(not r["pass"] for r in rows)
+                    lines.append(summary(where, rows) + ("  FAIL" if any(not r["pass"] for r in rows) else ""))
+                    for row in rows:
+                        if not row["pass"]:
+                            lines.append(f"  miss ({row['kind']}): {miss_text(row)}")
         if not groups_seen:
             raise VerifyError(f"{cell}: no timing group to check" + (f" for {only_arc}" if only_arc else ""))
         if cell_errors:
-            lines.append(f"{cell} tmpw error histogram:")
+            lines.append(f"{cell} pulse table error histogram:")
             lines += histogram(cell_errors, percent, picoseconds)
     if not report:
         failed = True

@@ -236,8 +236,12 @@ Cases from the second review
 ----------------------------
 
 The second review read the plan and the specification without simulating.
-Both of its cases held for the plan. Neither part is built yet, so each case
-stands in ``signoff/pending`` with the rule that the part must follow.
+Both of its cases held for the plan. The sigma part of case 1 is not built
+yet, and the case stands in ``signoff/pending`` with the rule that the part
+must follow. The output width tables of case 2 are built to its rule: each
+group carries the ``width_axis`` attribute, the library header carries
+``pulse_width_lookup``, both declared with ``define()``, and the README gives
+the lookup.
 
 .. list-table::
    :header-rows: 1

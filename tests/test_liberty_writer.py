@@ -15,6 +15,11 @@ from dapwis.verify import VerifyError, library_arcs, read_library
 
 # SMALL CELL
 
+# Output widths with every entry different: 100 i + 10 j + k ps.
+WIDTH_AXES = {"index_1": [0.01, 0.1, 1.5], "index_2": [0.0005, 0.05], "index_3": [0.005, 0.05, 0.5, 1.0]}
+WIDTH_VALUES = np.fromfunction(lambda i, j, k: (100 * i + 10 * j + k) / 1e3, (3, 2, 4))
+
+
 def write_cell(build, cell):
     netlists = build / "netlists"
     corner = build / "tt" / cell
@@ -40,8 +45,11 @@ def write_cell(build, cell):
             "tmpw_high": {"index_1": [0.01, 0.12, 1.5], "index_2": [0.0005, 0.05],
                           "values": [[0.2, 0.3], [0.15, 0.35], [-0.01, 0.4]]},
             "tmpw_low": {"index_1": [0.01, 1.5], "index_2": [0.0005, 0.005, 0.05],
-                         "values": [[0.25, 0.3, 0.35], [0.3, 0.4, 0.5]]}}},
-        "design": {"A_X_pos": {"high": [[0, 0]], "low": [[0, 0]]}}}))
+                         "values": [[0.25, 0.3, 0.35], [0.3, 0.4, 0.5]]},
+            "pulse_width_out_high": {**WIDTH_AXES, "values": WIDTH_VALUES.tolist()},
+            "pulse_width_out_low": {**WIDTH_AXES, "values": (WIDTH_VALUES + 0.01).tolist()}}},
+        "design": {"A_X_pos": {"high": [[0, 0]], "low": [[0, 0]]}},
+        "width_design": {"A_X_pos": {"high": [[0, 0, 0]], "low": [[0, 0, 1]]}}}))
 
 
 @pytest.fixture
@@ -64,7 +72,8 @@ def groups(library, cell):
 def test_all_parts_written(flow):
     library = build_library(flow, ["buf_1", "dlygate4sd3_1"])
     assert groups(library, "buf_1")["positive_unate"] == [
-        "cell_fall", "cell_rise", "fall_transition", "rise_transition", "tmpw_high", "tmpw_low"]
+        "cell_fall", "cell_rise", "fall_transition", "pulse_width_out_high", "pulse_width_out_low", "rise_transition",
+        "tmpw_high", "tmpw_low"]
 
 
 def test_delay_tables_only_cell(flow):
@@ -164,9 +173,45 @@ def test_table_with_wrong_shape(flow):
         library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")
 
 
+def test_width_tables_written_and_read_back(flow):
+    library = build_library(flow, ["buf_1"])
+    tables = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0][0][1]
+    index_1, index_2, index_3, values = tables["pulse_width_out_high"]
+    assert np.allclose(index_1, WIDTH_AXES["index_1"]) and np.allclose(index_3, WIDTH_AXES["index_3"])
+    assert values.shape == (3, 2, 4)
+    assert values[2, 1, 3] == pytest.approx(0.213) and values[1, 0, 2] == pytest.approx(0.102)
+    assert np.allclose(tables["pulse_width_out_low"][3], WIDTH_VALUES + 0.01)
+
+
+def test_width_lookup_stated(flow):
+    text = str(build_library(flow, ["buf_1"])).replace('"', "")
+    assert "define_group (pulse_width_out_high, timing);" in text
+    assert "define (width_axis, pulse_width_out_low, string);" in text
+    assert "variable_3 : input_noise_width;" in text
+    assert "w - tmpw" in text and "above tmpw" in text
+
+
+def test_width_table_with_wrong_row_count(flow):
+    library = build_library(flow, ["buf_1"])
+    timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    timing.get_groups("pulse_width_out_low")[0].attributes[-1].value.pop()
+    with pytest.raises(VerifyError, match=r"pulse_width_out_low has shape \(5, 4\), axes 3 by 2 by 4"):
+        library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")
+
+
+def test_width_table_with_a_garbled_value(flow):
+    library = build_library(flow, ["buf_1"])
+    timing = library.get_groups("cell")[0].get_groups("pin")[1].get_groups("timing")[0]
+    rows = timing.get_groups("pulse_width_out_high")[0].attributes[-1].value
+    rows[0] = verify_text("0.1, x, 0.2, 0.3")
+    with pytest.raises(VerifyError, match="does not parse"):
+        library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")
+
+
 # LEFT-OUT TABLES IN VERIFY
 
-LEFT_OUT = ["buf_1/A/X/positive_unate/tmpw_high", "buf_1/A/X/positive_unate/tmpw_low"]
+LEFT_OUT = [f"buf_1/A/X/positive_unate/{group}" for group in ("tmpw_high", "tmpw_low", "pulse_width_out_high",
+                                                               "pulse_width_out_low")]
 
 
 def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LEFT_OUT):
@@ -177,15 +222,17 @@ def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LE
     path.write_text(str(build_library(flow, ["buf_1"], {"pulse_tables": written_exclude})))
     flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
     pending = tmp_path / "pending"
-    pending.write_text("".join(f"pulse:{key}   left out for a test; misses: 0.1 ns, 0.001 pF, 250.000 against "
-                               "300.000 ps\n" for key in rows))
+    pending.write_text("".join(f"pulse:{key}   left out for a test; misses: 0.1 ns, 0.001 pF, "
+                               + ("0.005 ns above tmpw, " if "width" in key else "") + "250.000 against 300.000 ps\n"
+                               for key in rows))
     monkeypatch.setattr(verify, "PENDING", str(pending))
 
     # The listed misses measure again exactly as listed, with no ngspice on the stub cell.
     def listed_rows(judge, arc, tables, polarity, table, where, points):
         return [{"kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": 250.0, "ngspice_ps": 300.0,
-                 "step_ps": 0.05} for kind, slew, load in points]
+                 "step_ps": 0.05, **({"above_ns": rest[0]} if rest else {})} for kind, slew, load, *rest in points]
     monkeypatch.setattr(verify.Judge, "rows", listed_rows)
+    monkeypatch.setattr(verify.Judge, "width_rows", listed_rows)
     return flow
 
 
@@ -194,8 +241,8 @@ def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
     flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
     ok, lines = verify.verify_pulse(flow, ["buf_1"], 0)
     assert not ok
-    assert sum("left out; 1 listed misses measured again" in line for line in lines) == 2
-    assert "0 points in 0 tables, 2 tables left out" in lines[-2]
+    assert sum("left out; 1 listed misses measured again" in line for line in lines) == 4
+    assert "0 points in 0 tables, 4 tables left out" in lines[-2]
     assert lines[-1] == "verify pulse: FAIL"
 
 
@@ -273,3 +320,11 @@ def test_cell_set_without_a_delay_table_list_fails(flow):
         **flow.config["cells"], "nldm_only": {"ci": []}}})
     with pytest.raises(ValueError, match="no list for the library set"):
         flow.pulse_cells(["buf_1"])
+
+
+def test_width_template_only_with_a_width_group(flow):
+    text = str(build_library(flow, ["buf_1"]))
+    assert "lu_table_template (dapwis_buf_1_width)" in text
+    left_out = [f"buf_1/A/X/positive_unate/pulse_width_out_{p}" for p in ("high", "low")]
+    text = str(build_library(flow, ["buf_1"], {"pulse_tables": left_out}))
+    assert "dapwis_buf_1_width" not in text and "tmpw_high (dapwis_buf_1)" in text

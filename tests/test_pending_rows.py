@@ -15,7 +15,7 @@ def measured(table_ps, ngspice_ps, step_ps=0.04):
 
 def test_row_misses():
     misses = row_misses(KEY, ["dapwis:liberty:x/tt/present   other", ROW], "pending")
-    assert misses == [(0.73303, 0.141117, 679.93, 739.52), (1.5, 0.0005, -2.1, -5.2)]
+    assert misses == [((0.73303, 0.141117), 679.93, 739.52), ((1.5, 0.0005), -2.1, -5.2)]
 
 
 def test_row_missing():
@@ -38,9 +38,33 @@ def test_row_twice():
         row_misses(KEY, [ROW, ROW], "pending")
 
 
+WIDTH_KEY = "dlymetal6s4s_1/A/X/positive_unate/pulse_width_out_high"
+
+
+def test_width_row_misses():
+    row = f"pulse:{WIDTH_KEY}   misses: 0.01 ns, 0.0005 pF, 0.005 ns above tmpw, 61.000 against 70.500 ps"
+    assert row_misses(WIDTH_KEY, [row], "pending") == [((0.01, 0.0005, 0.005), 61.0, 70.5)]
+
+
+def test_width_row_without_width():
+    with pytest.raises(VerifyError, match="without its width above tmpw"):
+        row_misses(WIDTH_KEY, [f"pulse:{WIDTH_KEY}   misses: 0.01 ns, 0.0005 pF, 61.000 against 70.500 ps"], "pending")
+
+
+def test_tmpw_row_with_width():
+    with pytest.raises(VerifyError, match="with a width above tmpw"):
+        row_misses(KEY, [f"pulse:{KEY}   misses: 0.01 ns, 0.0005 pF, 0.005 ns above tmpw, 1 against 2 ps"], "pending")
+
+
+def test_width_row_garbled_width():
+    with pytest.raises(VerifyError, match="garbled point"):
+        row_misses(WIDTH_KEY, [f"pulse:{WIDTH_KEY}   misses: 0.01 ns, 0.0005 pF, x ns above tmpw, 1 against 2 ps"],
+                   "pending")
+
+
 # STALE ROWS
 
-LISTED = (0.73303, 0.141117, 679.93, 739.52)
+LISTED = ((0.73303, 0.141117), 679.93, 739.52)
 
 
 def test_row_still_true():

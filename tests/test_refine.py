@@ -105,7 +105,7 @@ REFINED_LOADS = [0.0005, 0.00112, 0.00251, 0.00563, 0.0126, 0.0189, 0.0283, 0.04
 
 def test_off_grid_points_clear_of_index_values():
     points = off_grid_points(REFINED_SLEWS, REFINED_LOADS)
-    check_off_grid(points, REFINED_SLEWS, REFINED_LOADS, "table")
+    check_off_grid(points, [REFINED_SLEWS, REFINED_LOADS], "table")
     for _, i, j in points:
         slew, load = axis_value(REFINED_SLEWS, i), axis_value(REFINED_LOADS, j)
         assert min(abs(slew / x - 1) for x in REFINED_SLEWS) >= 0.01
@@ -127,7 +127,7 @@ def test_off_grid_point_too_close_fails():
     crowded = [0.01, 0.1] + [0.1 * 1.5 ** (k / 32) for k in range(1, 32)] + [0.15, 1.0]
     points = [("off", 1.3, 0.0)]
     with pytest.raises(VerifyError, match="within"):
-        check_off_grid(points, crowded, LOADS, "table")
+        check_off_grid(points, [crowded, LOADS], "table")
 
 
 # INTERPOLATION ON A TABLE WITH ITS OWN AXES

@@ -3,17 +3,15 @@ import subprocess
 
 import pytest
 
+from conftest import BUFFER_POINT
 from dapwis import pulse
 from kit_cells import BUFFER_ARC as ARC, kit_cell
 
-CELL = "dlygate4sd3_1"
 FULL = "sky130_fd_sc_hd__dlygate4sd3_1"
 
 # ramp is slew / 0.6
-SLEW = 0.01
-RAMP_PS = SLEW / 0.6 * 1e3
-LOAD = 0.005
-POINT = {"slew": SLEW, "load": LOAD, "upper": 2 * 400.0 + 17.0, "settle": 2000.0, "transition": 60.0}
+RAMP_PS = BUFFER_POINT["slew"] / 0.6 * 1e3
+LOAD = BUFFER_POINT["load"]
 
 # widths relative to tmpw
 FACTORS = [0.80 + 0.02 * step for step in range(21)]
@@ -27,19 +25,14 @@ def build(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def netlist(build):
-    flow, info, path = kit_cell(build, CELL)
+def netlist(buffer_tmpw):
+    flow, info, path, _, _ = buffer_tmpw
     return flow, path, info
 
 
 @pytest.fixture(scope="module")
-def bisection(netlist):
-    flow, path, info = netlist
-    tmpw = {}
-    for polarity in pulse.POLARITIES:
-        tmpw[polarity] = pulse.measure(flow, info, ARC, polarity, [POINT], "pulse", "ladder")[0]
-        print(f"\nbisection tmpw {polarity} pulse: {tmpw[polarity]:.2f} ps")
-    return tmpw
+def bisection(buffer_tmpw):
+    return buffer_tmpw[4]
 
 
 # LADDER DECK

@@ -61,9 +61,18 @@ Sequential design then adds training points. The pulse stage fits each table, co
 
 After the fit, each table's axes are refined. The surrogate is evaluated at the geometric midpoint of every interval, on every grid line of the other axis, with delays from nominal decks run at those points. Where linear interpolation of the table misses it by more than half of the bound, the midpoint joins that table's axis. This repeats until no interval needs a point, or an axis has gained 8 points, in which case the fit names the interval that still needs one. Each pulse table writes its own `index_1` and `index_2`.
 
+### Output pulse width
+
+Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, the output pulse width for an input pulse of each polarity. Their axes are the slew (indices 0, 2, 5 and 7 of the slew axis), the load, and the input width above tmpw, 8 points geometric from 5 ps to twice the cell's largest delay. The output pulse has the input's polarity on a positive unate arc and the other one on a negative unate arc.
+
+- The pulse stage bisects tmpw at all 32 slews and loads of the table, in the same deck as the tmpw tables, and then drives input widths of tmpw plus the width above it through a second deck, `width.sp`, that shares the pulse source with the first. The output width is the time between the two 50% crossings of the output. A width trial that is filtered, that does not return to rest or whose transient stops early stops the point with its values.
+- The training design takes 16 points at each slew, 64 of 256. Every load gets one width from the lower half of the width axis, where the knee is, and one from the upper half, so every width and load index appears exactly twice. The pattern turns by one width from one slew to the next.
+- The fit writes the output width as F (w + c), where w + c is the output width of a long pulse, the input width plus the trailing output edge's delay less the leading one's from the nominal tables. F rises from near zero just above tmpw to 1 for a long pulse, and ln F is a Gaussian process on ln r, the log of the width above tmpw, ln (w + c) and the log of one or both output transitions. Three such candidates are chosen among by their closed-form leave-one-out error on the training points. The tables hold the measured values at the training points.
+- Liberty has no variable for a pulse width in a timing table. The template names the third axis `input_noise_width`, the variable of the noise tables, and each group's `width_axis` attribute and the header's `pulse_width_lookup` attribute, both declared with `define()`, say that it holds the width above tmpw and how to look the table up.
+
 ## Checks
 
-`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
+`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. An output width table is judged the same way at its held-out points and at six off-grid points, which fall in the first, middle and last intervals of the width axis. At each point verify bisects tmpw at that slew and load and then measures the output width of a pulse that much wider than tmpw, in the side state that tmpw kept. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
 
 - when a point misses the bound,
 - when it compared no point at all,

@@ -14,7 +14,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 | signoff reference, median error against the kit's tt tables | 10.7% (bound 25%) |
 | `dapwis verify limits` | every maximum load within 0.09% of the 1.5 ns that defines it |
 | `dapwis verify map` | the design maps onto inv_1, nand2_1 and the two delay cells |
-| `dapwis verify pulse --set library` | the four tmpw tables in the library pass all 474 of their held-out points; the two left-out tables' 9 listed misses all still hold |
+| `dapwis verify pulse --set library` | the four tmpw tables in the library pass all 474 of their held-out points; the eight left-out tables' listed misses all still hold |
 
 The library carries delay and transition tables for all 14 timing groups of the six cells of the brief and the 4 of the support cells, with the side states and `when` conditions of the "Cells and arcs" table of the architecture. B1 of a21oi_2 keeps the slowest of three states, and the S arcs of mux2i_1 and both arcs of xor2_1 are written as a positive and a negative unate group. Of the tmpw tables, only the three delay cells' are built so far.
 
@@ -41,6 +41,23 @@ Two changes to the surrogate brought dlygate4sd3_1 `tmpw_high` and both tables o
 Both changes, and the spread of 0.3, were chosen on the held-out measurements of these three cells, which `build/verify/` held from earlier runs, so the figures above are not independent of the choice. We also tried the gap between the chosen form and the runner-up as a second uncertainty, and eight rounds with a spread of 0.2. Each trial was a change to the code, run through `run --set library --stages pulse,fit` on the three delay cells and `verify pulse --set library`, and then taken out again. Neither mended dlygate4sd3_1 `tmpw_low`, and the runner-up gap raised the misses of dlymetal6s4s_1 `tmpw_high` from 8 to 15, so both were dropped. The one remaining miss of dlygate4sd3_1 `tmpw_low` is the review point in the knee between 28 and 63 fF at fast slews, where all the fits agree on a knee that is too wide. In the same exploratory script, every form fitted to all 64 grid points predicts 237 to 241 ps there against 231.9 ps in ngspice. The misses of dlymetal6s4s_1 `tmpw_high` lie at the slowest slews, where tmpw is the small difference of τ and the shift (1 − 2f) r.
 
 Refinement reached the cap of 8 added points on the load axis of dlymetal6s4s_1 `tmpw_high`, and the fit reported the load intervals that still need a point.
+
+## Output pulse width tables
+
+`python -m dapwis --jobs 2 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2` built the output width tables of the three delay cells, and `python -m dapwis --jobs 2 verify pulse --set library` judged each one on its 192 held-out grid points and 6 off-grid points. The bound is the tmpw tables' bound, 5% or 2 ps. No output width table meets it, so all six are left out of the library, and each stands in `signoff/pending` with the points that missed.
+
+| cell | table | model | points beyond the bound | worst point |
+|---|---|---|---|---|
+| dlygate4sd3_1 | pulse_width_out_high | width process, both transitions | 17 of 198 | 71.3 against 60.3 ps at 42 ps, 28 fF, 5 ps above tmpw (3.64 of the bound) |
+| dlygate4sd3_1 | pulse_width_out_low | width process, both transitions | 63 of 198 | 177.6 against 143.2 ps at 42 ps, 63 fF, 31 ps above tmpw (4.81 of the bound) |
+| dlymetal6s4s_1 | pulse_width_out_high | width process, trailing transition | 40 of 198 | 43.9 against 35.3 ps at 42 ps, 13 fF, 5 ps above tmpw (4.26 of the bound) |
+| dlymetal6s4s_1 | pulse_width_out_low | width process, both transitions | 33 of 198 | 115.8 against 143.0 ps at 0.55 ns, 9.9 fF, 9.3 ps above tmpw, off the grid (3.81 of the bound) |
+| clkdlybuf4s50_2 | pulse_width_out_high | width process, trailing transition | 16 of 198 | 91.2 against 77.6 ps at 42 ps, 46 fF, 5 ps above tmpw (3.51 of the bound) |
+| clkdlybuf4s50_2 | pulse_width_out_low | width process, both transitions | 20 of 198 | 86.8 against 72.1 ps at 42 ps, 46 fF, 5 ps above tmpw (4.07 of the bound) |
+
+Of the 189 misses, 102 lie at the first two widths above tmpw, 5 ps and about 12 ps, where the output width changes fastest. 12 lie at off-grid slews, which fall between the table's slews of 10 ps, 42 ps, 358 ps and 1.5 ns, since the slew axis holds only 4 of the 8 slews. The axes of these tables are not refined yet.
+
+The form was chosen on dlygate4sd2_1 and dlymetal6s2s_1, which are not in the library. An exploratory script, which is not kept, measured their output widths at all 32 slews and loads of the table and at 15 widths above tmpw, the table's 8 and the geometric midpoints between them. At light loads F = out / (w + c) is a curve in ln x of the same shape at every slew. At heavy loads the output width grows about three times as fast as the input width before it meets the long-pulse line, because the leading output edge is faster than the trailing one, and the output width just above tmpw hardly depends on the load at fast slews. Three parametric forms of F in ln x, with a knee place that depended on the slew and the output transitions, missed a third of the held-out points of dlygate4sd2_1 by up to 8 times the bound. The Gaussian process of the fit stage, trained on the 64 design points, missed 11 and 29 of the 192 held-out grid points of dlygate4sd2_1 (high and low pulse, worst 2.3 and 2.4 of the bound) and 44 and 55 of dlymetal6s2s_1 (worst 4.1 and 3.6). Feature sets with the tmpw itself, with the gain of the output stage, or with a fixed exponential knee as a baseline did no better in the same script.
 
 ## tmpw tables of the logic and support cells
 
@@ -80,6 +97,7 @@ The figures of this table come from `pytest -s` runs of the named tests on this 
 | max_capacitance | the written transition table at 10 ps, read at the written maximum load | 1.4999 ns and 1.4996 ns against 1.5 ns (`python -m dapwis verify limits --set ci`) | `tests/test_max_capacitance.py` |
 | negative tmpw of dlymetal6s4s_1, high pulse, 1.5 ns, 0.5 fF | a ladder of triangle pulses with peaks 0.5 mV apart | −5.09 ps by bisection, between −5.56 and −4.17 ps on the ladder | `tests/test_tmpw_ladder.py` |
 | tmpw of dlygate4sd3_1 at 10 ps and 5 fF | a ladder of PULSE widths | within 3% for both polarities | `tests/test_tmpw_ladder.py` |
+| output width of dlygate4sd3_1 at 10 ps and 5 fF, 8 and 120 ps above tmpw | a PULSE source and the output's 50% crossings read off a saved waveform | 136.99 against 137.10 ps and 344.47 against 344.41 ps (high pulse), 124.87 against 125.03 ps and 288.04 against 288.08 ps (low pulse), held to 1.5 ps | `tests/test_output_width.py` |
 
 ## Faults
 
