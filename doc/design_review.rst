@@ -232,6 +232,23 @@ list.
        misses (``doc/results.md``). Both changes were chosen on held-out
        measurements of the same cells.
 
+   * - DR-16, the output width surrogate misses near the knee and between slews
+     - High
+     - The first output width tables of the three delay cells missed 5% or
+       2 ps at 189 of their 1188 held-out points, worst 4.81 of the bound,
+       most of them at 5 and 12 ps above tmpw. On dlygate4sd2_1, measured
+       densely, the output width at heavy loads grows about three times as
+       fast as the input width before it meets the long-pulse line, and just
+       above tmpw it hardly depends on the load at fast slews. No form that
+       we tried with one knee place followed that.
+     - Not fixed. All six tables are left out of the library, each with its
+       missing points in ``signoff/pending``. Refining their axes, the slew
+       axis first, is listed there too.
+     - ``dapwis verify pulse``, which measures the rows of the six tables
+       again, CI those of the two CI cells. ``tests/test_output_width.py`` checks the design, the deck
+       against a saved waveform, the fit on a stub with a knee and the
+       closed-form leave-one-out.
+
 Cases from the second review
 ----------------------------
 

@@ -24,20 +24,20 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | netlist | `build/netlists/CELL.spice` (the kit subcircuit, unchanged) and `CELL.json` (pins, area from the kit LEF) | no |
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
 | nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
-| pulse | `pulse_train.json`: tmpw by bisection at 16 training points per table and the points that sequential design adds | yes |
-| fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes | for added points only |
+| pulse | `pulse_train.json`: tmpw by bisection at 16 training points per table and the points that sequential design adds, and output widths at 64 training points per output width table | yes |
+| fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes, and the output width tables | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
 The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. The cell sets are these.
 
 | set | cells | tables |
 |---|---|---|
-| CI (`make test`) | dlygate4sd3_1, dlymetal6s4s_1 | delay, transition and tmpw |
-| | inv_1, buf_1, nand2_1 | delay and transition, and function |
-| library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2 | delay, transition and tmpw |
+| CI (`make test`) | dlygate4sd3_1, dlymetal6s4s_1 | delay, transition, tmpw and output width |
+| | xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
+| library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2 | delay, transition, tmpw and output width |
 | | a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no tmpw tables for them (`[cells.nldm_only]` in `flow.toml`). The tmpw tables of the logic and support cells are not in the library yet, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`), and it builds none for xor2_1 either, whose tmpw tables miss their bound. The pulse tables of the logic and support cells are not in the library yet, all six output width tables miss their bound and are left out, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ## Measurements
 

@@ -61,7 +61,14 @@ The form was chosen on dlygate4sd2_1 and dlymetal6s2s_1, which are not in the li
 
 ## tmpw tables of the logic and support cells
 
-`python -m dapwis --jobs 8 run --set library --stages pulse,fit a21oi_2 mux2i_1 xor2_1 inv_1 buf_1 nand2_1`, with those cells taken out of the library's delay-tables-only list, ran the pulse and fit stages on all 30 of their tmpw tables in 84 minutes on 8 cores. Leave-one-out chose the knee 4/2/3/1 form for 24 of the 30 tables. Refinement simulated 10191 nominal points and reached its cap of 8 added points on both axes of 22 tables, which then hold 224 held-out points each. We did not run `verify pulse` on them, since their 5689 grid points outside the training sets, before the off-grid points, would not have been measured in the time left, so none of these tables has a measured error and none is in the library. The rows `brief:pulse:support_cell_tables` and `brief:pulse:logic_cell_tables` of `signoff/pending` stand for them. The capped refinement suggests that the delay-cell forms do not follow these tables well, and the held-out measurement will show where.
+`python -m dapwis --jobs 8 run --set library --stages pulse,fit a21oi_2 mux2i_1 xor2_1 inv_1 buf_1 nand2_1`, with those cells taken out of the library's delay-tables-only list, ran the pulse and fit stages on all 30 of their tmpw tables in 84 minutes on 8 cores. Leave-one-out chose the knee 4/2/3/1 form for 24 of the 30 tables. Refinement simulated 10191 nominal points and reached its cap of 8 added points on both axes of 22 tables, which then hold 224 held-out points each. In a later round, a copy of the project with the delay-tables-only list of the library set emptied wrote those tables into its Liberty, and `python -m dapwis --jobs 6 verify pulse --set library` measured their whole held-out sets, 5899 points with the off-grid and review points, in 103 minutes on 6 cores. Only 3 of the 30 tables meet the bound, buf_1 `tmpw_low`, mux2i_1 S positive unate `tmpw_low` and xor2_1 A positive unate `tmpw_low`.
+
+| cells | tables | tables that miss | points beyond the bound | worst |
+|---|---|---|---|---|
+| a21oi_2, mux2i_1, xor2_1 | 22 | 20 | 730 of 4191 | 3.28 of the bound, xor2_1 B positive unate `tmpw_high` |
+| inv_1, buf_1, nand2_1 | 8 | 7 | 655 of 1708 | 4.58 of the bound, nand2_1 B `tmpw_high` |
+
+None of these tables is in the library, since their cells have no output width tables yet either. The rows `brief:pulse:support_cell_tables` and `brief:pulse:logic_cell_tables` of `signoff/pending` stand for them. The delay-cell forms do not follow these tables, as the capped refinement suggested.
 
 ## How the surrogate form was chosen
 
