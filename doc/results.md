@@ -4,7 +4,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## The library of nine cells
 
-`python -m dapwis --jobs 8 run --set library` built all nine cells of the library set. The pulse and fit stages of the three delay cells were then run again with the surrogate of the latest round (`python -m dapwis --jobs 8 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2`, then `run --set library --stages liberty`). `python -m dapwis --jobs 8 verify pulse --set library`, `verify limits` and `verify map` checked the result, which is the committed `liberty/dapwis__tt_025C_1v80.lib`. `signoff run signoff/dapwis-library.toml` on that file gave SIGNOFF PASS.
+`make library JOBS=6`, run whole once under `taskset -c 2-7` after the output width tables were added, took 16 minutes and 43 seconds and wrote a Liberty equal to the committed one. Its verify pulse measured nothing new, since `build/verify/` held every point from the runs below. Before that, `python -m dapwis --jobs 8 run --set library` built all nine cells of the library set. The pulse and fit stages of the three delay cells were then run again with the surrogate of the latest round (`python -m dapwis --jobs 8 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2`, then `run --set library --stages liberty`). `python -m dapwis --jobs 8 verify pulse --set library`, `verify limits` and `verify map` checked the result, which is the committed `liberty/dapwis__tt_025C_1v80.lib`. `signoff run signoff/dapwis-library.toml` on that file gave SIGNOFF PASS.
 
 | check | result |
 |---|---|
@@ -57,7 +57,7 @@ Refinement reached the cap of 8 added points on the load axis of dlymetal6s4s_1 
 
 Of the 189 misses, 102 lie at the first two widths above tmpw, 5 ps and about 12 ps, where the output width changes fastest. 12 lie at off-grid slews, which fall between the table's slews of 10 ps, 42 ps, 358 ps and 1.5 ns, since the slew axis holds only 4 of the 8 slews. The axes of these tables are not refined yet.
 
-The form was chosen on dlygate4sd2_1 and dlymetal6s2s_1, which are not in the library. An exploratory script, which is not kept, measured their output widths at all 32 slews and loads of the table and at 15 widths above tmpw, the table's 8 and the geometric midpoints between them. At light loads F = out / (w + c) is a curve in ln x of the same shape at every slew. At heavy loads the output width grows about three times as fast as the input width before it meets the long-pulse line, because the leading output edge is faster than the trailing one, and the output width just above tmpw hardly depends on the load at fast slews. Three parametric forms of F in ln x, with a knee place that depended on the slew and the output transitions, missed a third of the held-out points of dlygate4sd2_1 by up to 8 times the bound. The Gaussian process of the fit stage, trained on the 64 design points, missed 11 and 29 of the 192 held-out grid points of dlygate4sd2_1 (high and low pulse, worst 2.3 and 2.4 of the bound) and 44 and 55 of dlymetal6s2s_1 (worst 4.1 and 3.6). Feature sets with the tmpw itself, with the gain of the output stage, or with a fixed exponential knee as a baseline did no better in the same script.
+The form was chosen on dlygate4sd2_1 and dlymetal6s2s_1, which are not in the library. An exploratory script, which is not kept, measured their output widths at all 32 slews and loads of the table and at 15 widths above tmpw, the table's 8 and the geometric midpoints between them. At light loads F = out / (w + c) is a curve in ln x of the same shape at every slew. At heavy loads the output width grows about three times as fast as the input width before it meets the long-pulse line, because the leading output edge is faster than the trailing one, and the output width just above tmpw hardly depends on the load at fast slews. Three parametric forms of F in ln x, with a knee place that depended on the slew and the output transitions, missed a third of the held-out points of dlygate4sd2_1 by up to 8 times the bound. The Gaussian process of the fit stage, trained on the 64 design points, missed 11 and 29 of the 192 held-out grid points of dlygate4sd2_1 (high and low pulse, worst 2.3 and 2.4 of the bound) and 44 and 55 of dlymetal6s2s_1 (worst 4.1 and 3.6). In the same script, feature sets with the tmpw itself, with the gain of the output stage or with a fixed exponential knee as a baseline did no better, and neither did ln out in place of ln F, a soft minimum of an unsaturated curve and the long-pulse line, or separate fits to the two halves of the width axis.
 
 ## tmpw tables of the logic and support cells
 
