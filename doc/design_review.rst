@@ -211,8 +211,10 @@ list.
        study kept 2 ps for the pulse decks, so a bisection is no faster; the
        budget came from running every cell's decks in one pool and pinning
        each ngspice run to one processor. The README gives the two-core stage
-       times of one CI run. It took 1848 s before sequential design (DR-15)
-       and 2569 s after it, against the limit of 2700 s.
+       times of one CI run. It took 1848 s before sequential design (DR-15),
+       2569 s after it, and 2301 s with the output width tables once the
+       doubled-length fault stopped rebuilding the pulse tables, against the
+       limit of 2700 s.
 
    * - DR-15, two points a slew cannot place the slow-slew knee
      - High

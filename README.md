@@ -33,11 +33,11 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 | set | cells | tables |
 |---|---|---|
 | CI (`make test`) | dlygate4sd3_1, dlymetal6s4s_1 | delay, transition, tmpw and output width |
-| | xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
+| | inv_1, buf_1, nand2_1 | delay and transition, and function |
 | library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2 | delay, transition, tmpw and output width |
 | | a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`), and it builds none for xor2_1 either, whose tmpw tables miss their bound. The pulse tables of the logic and support cells are not in the library yet, all six output width tables miss their bound and are left out, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The pulse tables of the logic and support cells are not in the library yet, all six output width tables miss their bound and are left out, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ## Measurements
 
@@ -95,19 +95,22 @@ Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist 
 
 ## CI time on two cores
 
-CI must end within 45 minutes on two cores. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit "Place sequential design points at grid midpoints too, keep training points on the table's axes, and put dlygate4sd3_1 tmpw_high in the library". It was green.
+CI must end within 45 minutes on two cores. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit "Build output pulse width tables: a width deck sharing the pulse source, a quarter-grid design, a Gaussian-process fit of the compression, three-axis Liberty groups and their verify; all six miss and are left out with their points". It was green. Exploratory fits ran on other processors for part of that time.
 
 | part | wall time on 2 cores |
 |---|---|
-| pytest (220 tests) | 152 s |
-| nominal, 5 cells | 322 s |
-| pulse training with sequential design, 4 tables | 534 s |
-| fit and refinement (804 nominal points) | 422 s |
-| `dapwis verify pulse --set ci` (56 points simulated) | 188 s |
-| signoff faults (three fault copies) | 847 s |
-| whole CI, with pip install, the other checks and both signoff runs | 2569 s |
+| pytest (277 tests) | 155 s |
+| nominal, 5 cells | 240 s |
+| pulse, tmpw training with sequential design and output width training, 8 tables | 865 s |
+| fit and refinement | 371 s |
+| `dapwis verify pulse --set ci`, tmpw bisections (294 points in all) | 389 s |
+| `dapwis verify pulse --set ci`, output width trials | 44 s |
+| signoff faults (three fault copies) | 157 s |
+| whole CI, with pip install, the other checks and both signoff runs | 2301 s |
 
-That leaves about two minutes below the limit. The later commits of that round changed the CI build only by running the nominal points of refinement in fewer decks, each loading the models once, and we did not measure them on two cores. The fault that doubles a transistor length rebuilds dlygate4sd3_1 through the pulse and fit stages, which is why the fault copies take the longest part.
+The output width tables added about 330 s of training and 250 s of verify. The fault that doubles a transistor length now rebuilds only the netlist, arcs and nominal stages of dlygate4sd3_1 and the Liberty (`make cell-delays`), since the arcs check that catches it reads only the delay tables. That took the fault copies from 847 s to 157 s. The later commits changed documents, pending rows and the CI cell list, which is back to the cells of the timed run.
+
+xor2_1 is not in the CI sample. A run with it, as delay tables and function only, on commit "Record the whole make library run and the other output width forms tried", took 520 s for the nominal stage instead of 240 s and was stopped there. With the other stages as above, CI would end about 2 minutes below the limit, and the pytest stage of those two runs alone differed by 65 s (155 and 220 s).
 
 ## Design studies
 
