@@ -276,22 +276,23 @@ class Cache:
         path.write_text(json.dumps(record, sort_keys=True))
 
 
+def key_text(flow, info, text_):
+    # A deck with the paths of the models and the netlist replaced by names. A fault copy lives
+    # in another folder, and its results must still be found when its netlist and decks are
+    # unchanged.
+    text_ = text_.replace(str(flow.kit.models_path), "MODELS")
+    return text_.replace(str(flow.netlist_path(info["cell"]).resolve()), "NETLIST")
+
+
 def point_deck_text(flow, info, arc, polarity, point):
-    # The single-point decks that would measure this point, one per side state, with the paths
-    # of the models and the netlist replaced by names. A fault copy lives in another folder,
-    # and its results must still be found when its netlist and decks are unchanged.
-    texts = []
-    for state in arc["states"]:
-        job = bisection_job(flow, info, arc, state, polarity, [point], "key", "verify")
-        text_ = job["text"].replace(str(flow.kit.models_path), "MODELS")
-        texts.append(text_.replace(str(flow.netlist_path(info["cell"]).resolve()), "NETLIST"))
-    return "\n".join(texts)
+    # The single-point decks that would measure this point, one per side state.
+    jobs = [bisection_job(flow, info, arc, state, polarity, [point], "key", "verify") for state in arc["states"]]
+    return "\n".join(key_text(flow, info, job["text"]) for job in jobs)
 
 
 def width_deck_text(flow, info, arc, state, polarity, point):
     job = width_job(flow, info, arc, arc["states"][state], polarity, [point], "key", "verify")
-    text_ = job["text"].replace(str(flow.kit.models_path), "MODELS")
-    return text_.replace(str(flow.netlist_path(info["cell"]).resolve()), "NETLIST")
+    return key_text(flow, info, job["text"])
 
 
 # REVIEW POINTS AND PENDING ROWS
@@ -434,7 +435,7 @@ class Judge:
         self.models_hash, self.percent, self.picoseconds = models_hash, percent, picoseconds
         self.netlist_text = flow.netlist_path(info["cell"]).read_text()
 
-    def tmpw_record(self, arc, tables, polarity, slew, load, need_state=False):
+    def tmpw_record(self, arc, tables, polarity, slew, load, where, need_state=False):
         # tmpw measured at this point, or None while collecting; the kept side state is needed
         # for an output width, and a record made before states were kept lacks it.
         arc_dict = arc.to_dict()
@@ -448,7 +449,7 @@ class Judge:
             record = {**record, "state": 0}
         if record is None or (need_state and "state" not in record):
             if self.batch is None:
-                raise VerifyError(f"no measured tmpw at {slew:.6g} ns, {load:.6g} pF")
+                raise VerifyError(f"{where}: no measured tmpw at {slew:.6g} ns, {load:.6g} pF")
             self.batch.add(self.info, arc_dict, polarity, point, key,
                            {"cell": self.info["cell"], "arc": arc.name, "polarity": polarity})
             return None, point
@@ -460,7 +461,7 @@ class Judge:
         rows = []
         for kind, slew, load in points:
             table_ps = interpolate(index_1, index_2, values, slew, load) * 1e3
-            record, _ = self.tmpw_record(arc, tables, polarity, slew, load)
+            record, _ = self.tmpw_record(arc, tables, polarity, slew, load, where)
             if record is None:
                 record = {"tmpw_ps": table_ps, "step_ps": 1.0}
             rows.append(self.row(arc, f"tmpw_{polarity}", where, kind, slew, load, table_ps, record["tmpw_ps"],
@@ -476,7 +477,7 @@ class Judge:
         for kind, slew, load, above in points:
             table_ps = interpolate_3(*table, slew, load, above) * 1e3
             measured_ps, step_ps = None, 1.0
-            record, point = self.tmpw_record(arc, tables, polarity, slew, load, need_state=True)
+            record, point = self.tmpw_record(arc, tables, polarity, slew, load, where, need_state=True)
             if record is not None:
                 state, step_ps = int(record["state"]), record["step_ps"]
                 trial = {**point, "widths": [record["tmpw_ps"] + above * 1e3]}
