@@ -237,9 +237,10 @@ list.
    * - DR-16, the output width surrogate misses near the knee and between slews
      - High
      - The first output width tables of the three delay cells missed 5% or
-       2 ps at 189 of their 1188 held-out points, worst 4.81 of the bound,
-       most of them at 5 and 12 ps above tmpw. On dlygate4sd2_1, measured
-       densely, the output width at heavy loads grows about three times as
+       2 ps at 189 of their 1188 held-out points in
+       ``dapwis verify pulse --set library``, worst 4.81 of the bound, most
+       of them at 5 and 12 ps above tmpw. On dlygate4sd2_1, measured densely
+       in an exploratory script that is not kept, the output width at heavy loads grows about three times as
        fast as the input width before it meets the long-pulse line, and just
        above tmpw it hardly depends on the load at fast slews. No form that
        we tried with one knee place followed that.
