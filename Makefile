@@ -5,7 +5,7 @@ DAPWIS := $(VENV)/bin/python -m dapwis
 JOBS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 LIB := build/lib/tt/dapwis__tt_025C_1v80.lib
 
-.PHONY: install library test unit ci-build verify liberty cell cell-delays verify-arc signoff clean
+.PHONY: install library ci-liberty test unit ci-build verify liberty cell cell-delays verify-arc signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -22,6 +22,11 @@ library: install
 	$(DAPWIS) verify limits --set library
 	$(DAPWIS) verify map
 	cp $(LIB) liberty/dapwis__tt_025C_1v80.lib
+
+# The CI sample's Liberty, which signoff's rebuilt check compares with what make test builds.
+ci-liberty: ci-build
+	mkdir -p liberty/ci
+	cp $(LIB) liberty/ci/dapwis__tt_025C_1v80.lib
 
 # CI
 

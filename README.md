@@ -37,7 +37,18 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 | library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2 | delay, transition, tmpw and output width |
 | | a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The pulse tables of the logic and support cells are not in the library yet, all six output width tables miss their bound and are left out, and `signoff/pending` says so. The committed `liberty/dapwis__tt_025C_1v80.lib` is the library set's Liberty, written by `make library`. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The pulse tables of the logic and support cells are not in the library yet, all six output width tables miss their bound and are left out, and `signoff/pending` says so. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+
+### Committed Liberty
+
+Two generated libraries are committed, and the first line of each names the command that wrote it.
+
+| file | cell set | rewritten by | signed off by |
+|---|---|---|---|
+| `liberty/dapwis__tt_025C_1v80.lib` | library | `make library` | `signoff/dapwis-library.toml` |
+| `liberty/ci/dapwis__tt_025C_1v80.lib` | CI | `make ci-liberty`, the build of `make test` followed by a copy of its Liberty | `signoff/dapwis.toml`, as `[[rebuilt]]` |
+
+signoff's rebuilt check compares the committed CI sample with the Liberty that CI has just built, and fails when a figure differs by more than 1% or 0.5 ps. A change to the flow that moves a table must therefore rewrite both files and commit them with the change.
 
 ## Measurements
 
