@@ -1,15 +1,18 @@
 Design review findings
 ======================
 
-This is our own table of the findings that the design review raised against
-the plan, before any design work began. The findings and their failing cases
-are those of *Design review of the Dapwis plan*, and the plan they were raised
-against is *Dapwis architecture*, which now carries the fixes. For each
-finding the table gives its severity, the case that failed with the numbers
-the review measured, the fix we adopted, and what covers the finding in the
-project today. Where nothing covers a finding yet, the last column says so and
-names the issue that will build it. Issue numbers refer to the project's issue
-list.
+This is our own table of the findings raised against the plan, *Dapwis
+architecture*, and in our own builds, with what covers each finding in the
+project today. The findings DR-1 to DR-19 and their failing cases are those of
+*Design review of the Dapwis plan*, and the plan now carries their fixes. DR-1
+to DR-9 were raised before any design work began and DR-10 to DR-14 after the
+first build, and the first table holds them. The two cases of the second review
+and the findings DR-15 to DR-19 of the third review follow in sections of their
+own, and the last section holds two findings of our own builds. For each
+finding the table gives its severity, the case that failed with its numbers,
+the fix we adopted, and what covers the finding in the project today. Where
+nothing covers a finding yet, the last column says so and names the issue that
+will build it. Issue numbers refer to the project's issue list.
 
 .. list-table::
    :header-rows: 1
@@ -211,46 +214,10 @@ list.
        study kept 2 ps for the pulse decks, so a bisection is no faster; the
        budget came from running every cell's decks in one pool and pinning
        each ngspice run to one processor. The README gives the two-core stage
-       times of one CI run. It took 1848 s before sequential design (DR-15),
-       2569 s after it, and 2301 s with the output width tables once the
-       doubled-length fault stopped rebuilding the pulse tables, against the
-       limit of 2700 s.
-
-   * - DR-15, two points a slew cannot place the slow-slew knee
-     - High
-     - With 16 training points, three tmpw tables of the first two cells and
-       both of clkdlybuf4s50_2 missed the bound, most of the misses at the
-       slowest slews. The light-load level of τ also bends from flat to a
-       power of the ramp near 0.1 ns, which a cubic in ln r cannot follow.
-     - Four candidates with a bent light-load level join the five earlier
-       ones. The pulse stage adds training points in rounds where the
-       jackknife spread of the leave-one-out fits is largest, and the fit
-       stage keeps only the rounds that stay within a quarter of the refined
-       table.
-     - Partly. ``tests/test_sequential_design.py`` checks the point choice,
-       the jackknife spread against a hand value, the bent level and the round
-       limit. dlygate4sd3_1 ``tmpw_high`` and both tables of clkdlybuf4s50_2
-       went into the library, and the two tables still left out have 9
-       misses (``doc/results.md``). Both changes were chosen on held-out
-       measurements of the same cells.
-
-   * - DR-16, the output width surrogate misses near the knee and between slews
-     - High
-     - The first output width tables of the three delay cells missed 5% or
-       2 ps at 189 of their 1188 held-out points in
-       ``dapwis verify pulse --set library``, worst 4.81 of the bound, most
-       of them at 5 and 12 ps above tmpw. On dlygate4sd2_1, measured densely
-       in an exploratory script that is not kept, the output width at heavy loads grows about three times as
-       fast as the input width before it meets the long-pulse line, and just
-       above tmpw it hardly depends on the load at fast slews. No form that
-       we tried with one knee place followed that.
-     - Not fixed. All six tables are left out of the library, each with its
-       missing points in ``signoff/pending``. Refining their axes, the slew
-       axis first, is listed there too.
-     - ``dapwis verify pulse``, which measures the rows of the six tables
-       again, CI those of the two CI cells. ``tests/test_output_width.py`` checks the design, the deck
-       against a saved waveform, the fit on a stub with a knee and the
-       closed-form leave-one-out.
+       times of one CI run. It took 1848 s before sequential design (build
+       finding 1), 2569 s after it, and 2301 s with the output width tables
+       once the doubled-length fault stopped rebuilding the pulse tables,
+       against the limit of 2700 s.
 
 Cases from the second review
 ----------------------------
@@ -286,3 +253,170 @@ the lookup.
      - Each output width group carries a ``define()`` attribute that states
        the axis is the input width minus tmpw, and the library header and the
        README give the lookup.
+
+Findings of the third review
+----------------------------
+
+The third review read the changes to the plan that followed the first pulse
+tables, and ran no simulation. Its findings are in the section Third review
+of *Design review of the Dapwis plan*, and the failing cases below give the
+review's figures. DR-20 of the same review, the cost of Monte Carlo, is left
+to issue 21, which enters it here with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-15, left-out tables leave the chain gates with nothing to test
+     - High
+     - The CI build holds only dlygate4sd3_1 ``tmpw_high`` and dlymetal6s4s_1
+       ``tmpw_low``, so neither polarity of the chain pair is complete. The
+       rule-verdict gate then has no rows, and the reversed comparator
+       changes nothing, so its fault fails on every landing. The committed
+       library adds only clkdlybuf4s50_2, which with dlygate4sd3_1 breaks the
+       rule in both orders and cannot catch the reversed comparator either.
+       The review found the polarity swap fault already handled, because its
+       patch swaps the tables before the left-out ones are dropped.
+     - The rule verdicts are judged on the tD and tmpw values kept in
+       ``tests/cases/``, whatever the library holds. The ngspice comparison
+       runs on a pair and polarity whose tables are all in the library that
+       CI signs off and that are shown to be unequal, for example
+       clkdlybuf4s50_2 then dlymetal6s4s_1 with a low pulse.
+     - Not built yet. The chain check of issue 23 will cover it with
+       ``dapwis verify chain`` and the fault "ordering comparator reversed".
+   * - DR-16, the CI budget does not add up with Monte Carlo
+     - High
+     - CI took 2567 s on two cores at the review. Monte Carlo in CI adds
+       about 7 minutes, and the narrow bracket saves at most about 580 s even
+       if every bisection fell from 17 to 10 transients. That leaves about 33
+       plus 7 minutes before the chain check, and xor2_1 cannot come back.
+       The plan's fault table also still said that the doubled-length fault
+       rebuilds the pulse and fit stages.
+     - The number of decks of a stage follows the number of workers, since
+       every deck spends 6.6 s loading the models and CI runs about 140
+       decks. The target before Monte Carlo joins CI is 30 minutes on two
+       cores, xor2_1 joins the CI sample only once it fits, and the fault
+       table says what each fault rebuilds.
+     - Being built in issue 18. It brings the tmpw bracket around an
+       expected value, ``dapwis study cost``, a number of decks per stage
+       that follows the number of workers, and the two-core CI time measured
+       from a fresh clone, which the README will give. The doubled-length
+       fault already rebuilds only the netlist, arcs and nominal stages of
+       dlygate4sd3_1 and the Liberty (``make cell-delays``). xor2_1 stays out
+       of the CI sample with its reason in ``signoff/pending``.
+   * - DR-17, the width axis cannot follow the clip onto the long-pulse line
+     - Medium
+     - dlygate4sd3_1's width axis has points at 377 and 785 ps. Low pulses at
+       heavy loads grow by 2 to 3 ps of output per ps of input and then clip
+       to a slope of 1. A slope change of 1.5 in the middle of that interval
+       leaves linear reading about 150 ps off, about 9% of the output width.
+       With only the slew and load axes refined and off-grid points on those
+       two axes, as the plan had it, no check sees the error.
+     - All three axes of an output width table are refined, the width axis
+       included. Its off-grid points lie on all three axes, in the first, a
+       middle and the last interval of each.
+     - Not built yet. Issue 20, on the output width tables, will refine all
+       three axes and run ``dapwis verify pulse`` on them. The off-grid
+       points of ``dapwis verify pulse`` already lie on the width axis in its
+       first, a middle and the last interval. Today the six output width
+       tables are left out of the library and listed in ``signoff/pending``
+       with their missing points, and the refinement of their axes is listed
+       there too.
+   * - DR-18, permission for the 20-point design came from the fit's own
+       refinement
+     - Medium
+     - The plan let a table train on 20 points when its final, refined grid
+       held 80 points. Refinement adds those points after the fit that the
+       20 points produced, so the permission rests on its own result. A table
+       that ends at 9 by 8 points would fall back to 16 points, which missed
+       by up to 1.31 of the bound in the study. The study's grids of nand2_1
+       and inv_1 chose the form and are also library cells whose held-out
+       points gate it.
+     - A table that trains on 20 points starts from a base grid of its own
+       with at least 80 points, for example 9 by 9, chosen before any fit.
+       Forms are worked out on kit cells outside the library, and the
+       study's figures are stated as not independent.
+     - Not built yet (issue 19, tmpw tables of the logic and support cells).
+   * - DR-19, a width axis cut at 20 ps above tmpw had no sound reason
+     - Medium
+     - The plan started the width axis at 20 ps, because a 2 ps error in tmpw
+       moves the output width by 2 ps × W / 2u, which is within 5% of W from
+       u = 20 ps. At a tmpw of 239 ps the tmpw bound is 12 ps, not 2 ps, and
+       the same relation then asks for a start near 120 ps. The cut also
+       changed the reported least compression, about −114 ps at 20 ps above
+       tmpw against −171 ps at 5 ps on the first review's point.
+     - The width axis starts at 5 ps again, and the table is exact about its
+       own variable, which verify measures at the ngspice tmpw plus the width
+       above it. The header's ``pulse_width_lookup`` attribute states the
+       reader's sensitivity, 5 to 54 ps of output width for 2 ps of tmpw at
+       5 ps above tmpw. The chain check carries it as an interval, and the
+       report says that its least compression is the least over the
+       tabulated widths.
+     - Partly. The width axis starts at 5 ps (``WIDTH_FIRST_NS`` in
+       ``dapwis/pulse.py``), which ``test_width_axis_from_largest_delay`` in
+       ``tests/test_output_width.py`` checks, and ``dapwis verify pulse``
+       measures the output width at the tmpw that it bisects plus the width
+       above it. The header's ``pulse_width_lookup`` attribute gives the
+       lookup at w − tmpw. ``test_width_lookup_stated`` in
+       ``tests/test_liberty_writer.py`` finds that text in the library that
+       the writer builds, but does not check the attribute's name. The
+       sensitivity in the attribute waits for issue 20, the chain check's
+       interval for issue 23 and the least compression for issue 24.
+
+Findings of our own builds
+--------------------------
+
+Two findings came from our own builds, not from a review. They are numbered
+apart from the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Build finding 1, two points a slew cannot place the slow-slew
+       knee
+     - High
+     - With 16 training points, three tmpw tables of the first two cells and
+       both of clkdlybuf4s50_2 missed the bound, most of the misses at the
+       slowest slews. The light-load level of τ also bends from flat to a
+       power of the ramp near 0.1 ns, which a cubic in ln r cannot follow.
+     - Four candidates with a bent light-load level join the five earlier
+       ones. The pulse stage adds training points in rounds where the
+       jackknife spread of the leave-one-out fits is largest, and the fit
+       stage keeps only the rounds that stay within a quarter of the refined
+       table.
+     - Partly. ``tests/test_sequential_design.py`` checks the point choice,
+       the jackknife spread against a hand value, the bent level and the round
+       limit. dlygate4sd3_1 ``tmpw_high`` and both tables of clkdlybuf4s50_2
+       went into the library, and the two tables still left out have 9
+       misses (``doc/results.md``). Both changes were chosen on held-out
+       measurements of the same cells.
+   * - Build finding 2, the output width surrogate misses near the knee
+       and between slews
+     - High
+     - The first output width tables of the three delay cells missed 5% or
+       2 ps at 189 of their 1188 held-out points in
+       ``dapwis verify pulse --set library``, worst 4.81 of the bound, most
+       of them at 5 and 12 ps above tmpw. On dlygate4sd2_1, measured densely
+       in an exploratory script that is not kept, the output width at heavy
+       loads grows about three times as fast as the input width before it
+       meets the long-pulse line, and just above tmpw it hardly depends on
+       the load at fast slews. No form that we tried with one knee place
+       followed that.
+     - Not fixed. All six tables are left out of the library, each with its
+       missing points in ``signoff/pending``. Refining their axes, the slew
+       axis first, is listed there too.
+     - ``dapwis verify pulse``, which measures the rows of the six tables
+       again, CI those of the two CI cells. ``tests/test_output_width.py``
+       checks the design, the deck against a saved waveform, the fit on a
+       stub with a knee and the closed-form leave-one-out.
