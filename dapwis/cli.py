@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from . import arcs, liberty, netlist, nominal, pulse, surrogate
-from .flow import Flow, read_spec
+from .flow import Flow, read_spec, write_json
 from .kit import KitError
 from .simulate import PROGRESS
 
@@ -51,6 +51,7 @@ def command_run(args):
         else:
             for cell in chosen:
                 stage(flow, cell)
+        write_json(flow.build / "runs" / "records" / f"{name}.json", {"stage": name, "decks": PROGRESS.take()})
         print(f"{name}: {time.time() - started:.1f} s", flush=True)
     return 0
 

@@ -2,7 +2,7 @@ import numpy as np
 
 from . import decks
 from .flow import read_json, write_json
-from .simulate import SimulationError, check_errors, place, records, run_deck, run_jobs
+from .simulate import SimulationError, check_errors, deck_split, place, records, run_deck, run_jobs
 
 START_PS = 100.0
 MAXLOAD_LOW = 1e-15
@@ -171,32 +171,24 @@ def switching_level(levels, polarity):
     return max(levels) if polarity == "high" else min(levels)
 
 
-def points_per_deck(total, jobs, least=16, decks_per_job=4):
-    # Decks of equal size, about four for each worker so that the last ones finish together,
-    # and none with fewer than least points, since each deck loads the models again.
-    return max(least, -(-total // (decks_per_job * max(jobs, 1))))
-
-
 def measure_points(flow, info, requests, max_load, stage, tag):
     # Delay and transition tables at arbitrary (slew, load) points, each request being
     # (arc, points), or (arc, points, info, max_load) for another cell; all decks run in one
     # pool, and the slowest side state is kept, as on the grid.
     requests = [request if len(request) == 4 else (*request, info, max_load) for request in requests]
-    size = points_per_deck(sum(len(arc["states"]) * len(points) for arc, points, _, _ in requests), flow.jobs)
+    groups = [(r, i, state) for r, (arc, _, _, _) in enumerate(requests) for i, state in enumerate(arc["states"])]
+    split = deck_split([len(requests[r][1]) for r, _, _ in groups], flow.jobs)
     jobs, owners = [], []
-    for r, (arc, points, owner, limit) in enumerate(requests):
-        for i, state in enumerate(arc["states"]):
-            for part_number, part in enumerate(np.array_split(np.arange(len(points)), max(1, -(-len(points) // size)))):
-                if len(part) == 0:
-                    continue
-                start = int(part[0])
-                jobs.append(table_job(flow, owner, arc, state, i, points[start: start + len(part)], limit,
-                                      f"{r}_{part_number}", stage, tag))
-                owners.append((r, i, start))
+    for (r, i, state), parts in zip(groups, split):
+        arc, points, owner, limit = requests[r]
+        for part_number, part in enumerate(parts):
+            jobs.append(table_job(flow, owner, arc, state, i, [points[k] for k in part], limit,
+                                  f"{r}_{part_number}", stage, tag))
+            owners.append((r, i, part))
     placed = [[[None] * len(points) for _ in arc["states"]] for arc, points, _, _ in requests]
-    for (r, i, start), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, f"{stage} {tag}")):
-        for k, row in enumerate(rows):
-            placed[r][i][start + k] = row
+    for (r, i, part), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, f"{stage} {tag}")):
+        for k, row in zip(part, rows):
+            placed[r][i][k] = row
     results = []
     for (arc, points, _, _), per_state in zip(requests, placed):
         tables = slowest([edges_to_tables(flow, arc, rows, (1, len(points))) for rows in per_state])
@@ -245,13 +237,6 @@ def grid_points(slews, loads):
     return [(s, l) for s in slews for l in loads]
 
 
-def deck_count(flow, groups, points, least_points=8):
-    # Enough decks that every core has work, but no deck with fewer than least_points points,
-    # since each deck loads the models again.
-    wanted = -(-flow.jobs // max(groups, 1))
-    return max(1, int(flow.config["grid"].get("chunks", 2)), min(wanted, points // least_points))
-
-
 def run(flow, cells):
     # All cells share each pool of decks, so the stage scales with the cores.
     target = flow.header.numbers["default_max_transition"] * 1e-9
@@ -294,16 +279,18 @@ def run(flow, cells):
                              for name, levels in case["levels"].items()}
 
     # DELAY AND TRANSITION TABLES
-    groups = sum(len(case["pairs"]) for case in cases)
-    jobs, owners = [], []
-    for c, case in enumerate(cases):
+    groups = [(c, arc, i, state) for c, case in enumerate(cases) for arc, i, state in case["pairs"]]
+    for case in cases:
         case["loads"] = flow.load_axis(case["max_load"])
-        points = grid_points(slews, case["loads"])
-        split = np.array_split(np.arange(len(points)), deck_count(flow, groups, len(points)))
-        for arc, i, state in case["pairs"]:
-            for k, part in enumerate(split):
-                jobs.append(table_job(flow, case["info"], arc, state, i, [points[n] for n in part], case["max_load"], k))
-                owners.append((c, (arc["name"], i), part))
+        case["points"] = grid_points(slews, case["loads"])
+    split = deck_split([len(cases[c]["points"]) for c, _, _, _ in groups], flow.jobs)
+    jobs, owners = [], []
+    for (c, arc, i, state), parts in zip(groups, split):
+        case = cases[c]
+        for k, part in enumerate(parts):
+            jobs.append(table_job(flow, case["info"], arc, state, i, [case["points"][n] for n in part],
+                                  case["max_load"], k))
+            owners.append((c, (arc["name"], i), part))
     placed = [{} for _ in cases]
     for (c, owner, part), rows in zip(owners, run_jobs(deck_job, jobs, flow.jobs, "nominal tables")):
         slots = placed[c].setdefault(owner, [None] * (len(slews) * len(cases[c]["loads"])))

@@ -1,15 +1,17 @@
+import math
+
 import numpy as np
 
 from . import decks
 from .flow import read_json, read_spec, write_json
 from .nominal import START_PS
-from .simulate import check_errors, place, records, run_deck, run_jobs
+from .simulate import check_errors, deck_split, place, records, run_deck, run_jobs
 
 POLARITIES = ("high", "low")
 STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3: "output never returns",
           4: "transient stopped early"}
 TRIAL_FIELDS = ["p", "phase", "width", "margin", "width_out", "vend"]
-RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved"]
+RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved", "moved", "fell"]
 WIDTH_FIELDS = ["p", "k", "width", "margin", "width_out", "vend", "reached", "stop"]
 # The output has returned when it lies within this share of the supply of its resting level.
 RETURN_BAND = 0.1
@@ -97,13 +99,57 @@ def deck_values(flow, info, arc, state, polarity, points, title):
     return values
 
 
+# BRACKET
+
+# Where a tmpw is expected, the bracket spans it by this share of its size, and at least by
+# NARROW_LEAST_PS, on each side. Every bracket halves down to FINAL_BRACKET_PS.
+NARROW_SHARE = 0.1
+NARROW_LEAST_PS = 10.0
+FINAL_BRACKET_PS = 0.2
+
+
+def halving_count(width_ps, final_ps=FINAL_BRACKET_PS):
+    # The fewest halvings that bring a bracket of this width to at most final_ps.
+    if not (math.isfinite(width_ps) and width_ps > 0):
+        raise PulseError(f"bracket width {width_ps} ps cannot be halved")
+    count = 0
+    while width_ps / 2 ** count > final_ps:
+        count += 1
+    return max(count, 1)
+
+
+def bracket(point, ramp_ps, doublings):
+    # The starting bracket of a point in ps as (lower, upper, narrow, halvings), and the halving
+    # counts of the full bracket after 0 to doublings doublings of its upper end. The full bracket
+    # runs from the flat input to the upper end; a doubling keeps the half it moved into.
+    upper = point["upper"]
+    full = [halving_count(upper + ramp_ps)] + [halving_count(upper * 2 ** (d - 1)) for d in range(1, doublings + 1)]
+    expected = point.get("expected")
+    if expected is not None:
+        margin = max(NARROW_SHARE * abs(expected), NARROW_LEAST_PS)
+        lower, higher = max(expected - margin, -ramp_ps), expected + margin
+        if higher > lower:
+            return (lower, higher, 1, halving_count(higher - lower)), full
+    return (-ramp_ps, upper, 0, full[0]), full
+
+
 def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse"):
     pulse = flow.config["pulse"]
+    doublings, moves = pulse["doublings"], pulse["moves"]
     values = deck_values(flow, info, arc, state, polarity, points, "pulse")
+    starts, fulls = zip(*[bracket(p, flow.header.ramp_time(p["slew"]) * 1e3, doublings) for p in points])
+    trials = max(2 + moves + start[3] + 2 + doublings + max(full) for start, full in zip(starts, fulls))
     values.update({
-        "doublings": pulse["doublings"],
-        "halvings": pulse["halvings"],
-        "uppers": decks.numbers([p["upper"] for p in points]),
+        "doublings": doublings,
+        "moves": moves,
+        "lowers": decks.numbers([start[0] for start in starts]),
+        "uppers": decks.numbers([start[1] for start in starts]),
+        "narrows": decks.numbers([start[2] for start in starts]),
+        "halvings": decks.numbers([start[3] for start in starts]),
+        "fulls": decks.numbers([p["upper"] for p in points]),
+        "full_halvings": decks.numbers([count for full in fulls for count in full]),
+        "stride": doublings + 1,
+        "trials": trials,
     })
     return {
         "folder": str(flow.run_dir(stage, info["cell"], name)),
@@ -164,29 +210,36 @@ def kept_states(values, where):
     return np.asarray(values, dtype=float).argmax(axis=0).tolist()
 
 
-def measure_many(flow, info, requests, stage, tag, steps=False, kept=False):
+def measure_many(flow, info, requests, stage, tag, steps=False, kept=False, counts=False):
     # Each request is (arc, polarity, points), or (arc, polarity, points, info) for another
     # cell; all their decks run in one pool. Returns tmpw in ps for each request and point, the
     # widest side state kept, with steps also the width of the final bracket (the largest over
-    # the states), and with kept the index of the kept state.
-    chunk = max(1, int(flow.config["verify"].get("points_per_deck", 8)))
+    # the states), with kept the index of the kept state, and with counts the transients that
+    # each point took over all its states and its share of the decks' seconds, by transients.
     requests = [request if len(request) == 4 else (*request, info) for request in requests]
+    groups = [(r, s, state) for r, (arc, _, _, _) in enumerate(requests) for s, state in enumerate(arc["states"])]
+    split = deck_split([len(requests[r][2]) for r, _, _ in groups], flow.jobs)
     jobs, owners = [], []
-    for r, (arc, polarity, points, owner) in enumerate(requests):
-        for s, state in enumerate(arc["states"]):
-            for start in range(0, len(points), chunk):
-                part = points[start: start + chunk]
-                name = f"{tag}_{arc['name']}_{polarity}_{s}_{start // chunk}"
-                jobs.append(bisection_job(flow, owner, arc, state, polarity, part, name, stage))
-                owners.append((r, s, start))
-    outputs = run_jobs(bisection_run, jobs, flow.jobs, f"{stage} {tag}")
-    values = [np.full((len(arc["states"]), len(points)), np.nan) for arc, _, points, _ in requests]
-    brackets = [np.full((len(arc["states"]), len(points)), np.nan) for arc, _, points, _ in requests]
-    for (r, s, start), job, output in zip(owners, jobs, outputs):
+    for (r, s, state), parts in zip(groups, split):
+        arc, polarity, points, owner = requests[r]
+        for d, part in enumerate(parts):
+            name = f"{tag}_{arc['name']}_{polarity}_{s}_{d}"
+            jobs.append(bisection_job(flow, owner, arc, state, polarity, [points[k] for k in part], name, stage))
+            owners.append((r, s, part))
+    outputs, times = run_jobs(bisection_run, jobs, flow.jobs, f"{stage} {tag}", with_times=True)
+    shape = lambda arc, points: (len(arc["states"]), len(points))
+    values = [np.full(shape(arc, points), np.nan) for arc, _, points, _ in requests]
+    brackets = [np.full(shape(arc, points), np.nan) for arc, _, points, _ in requests]
+    transients = [np.zeros(shape(arc, points)) for arc, _, points, _ in requests]
+    seconds = [np.zeros(shape(arc, points)) for arc, _, points, _ in requests]
+    for (r, s, part), job, output, elapsed in zip(owners, jobs, outputs, times):
         points = requests[r][2]
-        for k, result in enumerate(place(output["results"], job["count"], job["folder"])):
-            values[r][s, start + k] = interpret(result, output["trials"], points[start + k], job["folder"])
-            brackets[r][s, start + k] = result["upper"] - result["lower"]
+        for k, result in zip(part, place(output["results"], job["count"], job["folder"])):
+            values[r][s, k] = interpret(result, output["trials"], points[k], job["folder"])
+            brackets[r][s, k] = result["upper"] - result["lower"]
+        for trial in output["trials"]:
+            transients[r][s, part[int(trial["p"])]] += 1
+            seconds[r][s, part[int(trial["p"])]] += elapsed / len(output["trials"])
     tmpw = [widest(table, f"{owner['cell']} {arc['name']} {polarity}").tolist()
             for table, (arc, polarity, _, owner) in zip(values, requests)]
     extra = []
@@ -195,6 +248,9 @@ def measure_many(flow, info, requests, stage, tag, steps=False, kept=False):
     if kept:
         extra.append([kept_states(table, f"{owner['cell']} {arc['name']} {polarity}")
                       for table, (arc, polarity, _, owner) in zip(values, requests)])
+    if counts:
+        extra.append([table.sum(axis=0).astype(int).tolist() for table in transients])
+        extra.append([table.sum(axis=0).tolist() for table in seconds])
     return (tmpw, *extra) if extra else tmpw
 
 
@@ -258,22 +314,19 @@ def output_widths(rows, points, output_rest, band, where):
 def measure_widths(flow, requests, stage, tag):
     # Each request is (arc, polarity, points, info, states), states holding the side state of
     # each point. Returns the output widths in ps for each request, point and input width.
-    budget = max(1, int(flow.config["verify"].get("points_per_deck", 8))) * (
-        2 + flow.config["pulse"]["doublings"] + flow.config["pulse"]["halvings"])
+    # A width trial is one transient, against a dozen for a bisection, so one deck a worker
+    # is enough to keep the pool balanced.
+    groups = [(r, s, state, [k for k, kept in enumerate(requests[r][4]) if kept == s])
+              for r, (arc, _, _, _, _) in enumerate(requests) for s, state in enumerate(arc["states"])]
+    split = deck_split([len(mine) for _, _, _, mine in groups], flow.jobs, per_worker=1)
     jobs, owners = [], []
-    for r, (arc, polarity, points, owner, states) in enumerate(requests):
-        for s, state in enumerate(arc["states"]):
-            mine = [k for k, state_index in enumerate(states) if state_index == s]
-            part, trials = [], 0
-            for k in mine + [None]:
-                if part and (k is None or trials + len(points[k]["widths"]) > budget):
-                    name = f"{tag}_{arc['name']}_{polarity}_{s}_{part[0]}"
-                    jobs.append(width_job(flow, owner, arc, state, polarity, [points[i] for i in part], name, stage))
-                    owners.append((r, part))
-                    part, trials = [], 0
-                if k is not None:
-                    part.append(k)
-                    trials += len(points[k]["widths"])
+    for (r, s, state, mine), parts in zip(groups, split):
+        arc, polarity, points, owner, _ = requests[r]
+        for d, indices in enumerate(parts):
+            part = [mine[k] for k in indices]
+            name = f"{tag}_{arc['name']}_{polarity}_{s}_{d}"
+            jobs.append(width_job(flow, owner, arc, state, polarity, [points[i] for i in part], name, stage))
+            owners.append((r, part))
     outputs = run_jobs(width_run, jobs, flow.jobs, f"{stage} {tag}")
     results = [[None] * len(points) for _, _, points, _, _ in requests]
     for (r, part), job, rows in zip(owners, jobs, outputs):

@@ -7,6 +7,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
+import numpy as np
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 NGspiceSimulator.set_compatibility_mode(None)
@@ -86,6 +87,26 @@ def check_errors(output, folder=""):
 
 # MANY DECKS
 
+# Decks a worker in a pool. Each deck loads the models once, which costs about as much as two
+# bisections, so a stage runs as few decks as keep the workers evenly busy.
+DECKS_PER_WORKER = 3
+
+
+def deck_split(sizes, workers, per_worker=DECKS_PER_WORKER):
+    # Each group (one arc, polarity and side state) needs decks of its own. The pool gets about
+    # per_worker decks a worker, shared out by group size, at least one a group. Returns, for each
+    # group, the point indices of each of its decks.
+    if any(size < 0 for size in sizes):
+        raise SimulationError(f"negative group size in {list(sizes)}")
+    total = sum(sizes)
+    wanted = per_worker * max(int(workers), 1)
+    split = []
+    for size in sizes:
+        count = min(size, max(1, round(wanted * size / total))) if size else 0
+        split.append([[int(k) for k in part] for part in np.array_split(np.arange(size), count)] if count else [])
+    return split
+
+
 def pin_worker(cpus, counter):
     with counter.get_lock():
         index = counter.value
@@ -95,11 +116,19 @@ def pin_worker(cpus, counter):
 
 class Progress:
     # One updating line of decks done for each pool, and the time of each deck for --verbose.
+    # times holds (pool label, deck folder, seconds) of every deck run since the last take().
 
     def __init__(self):
         self.verbose = False
         self.times = []
         self.stream = sys.stderr
+
+    def take(self):
+        # Each worker runs one single-threaded ngspice on its own processor, so a deck's wall
+        # time is taken as its ngspice CPU time.
+        taken = [{"label": label, "folder": folder, "seconds": round(seconds, 3)} for label, folder, seconds in self.times]
+        self.times = []
+        return taken
 
     def show(self, label, done, total, started):
         if total > 1:
@@ -117,17 +146,17 @@ def timed(function, job):
     return result, time.time() - started
 
 
-def job_name(job):
+def job_folder(job):
     if isinstance(job, tuple):
         job = next((part for part in job if isinstance(part, dict)), None)
-    return Path(job["folder"]).name if isinstance(job, dict) and "folder" in job else ""
+    return str(job["folder"]) if isinstance(job, dict) and "folder" in job else ""
 
 
-def run_jobs(function, jobs, workers, label="decks"):
+def run_jobs(function, jobs, workers, label="decks", with_times=False):
     # Pin each worker, and the ngspice it starts, to its own processor. Left to share one mask,
     # two ngspice runs under `taskset -c 0,1` ran far slower than the same decks pinned apart.
     if not jobs:
-        return []
+        return ([], []) if with_times else []
     started = time.time()
     results = [None] * len(jobs)
     seconds = [0.0] * len(jobs)
@@ -153,7 +182,9 @@ def run_jobs(function, jobs, workers, label="decks"):
                 results[k], seconds[k] = future.result()
                 PROGRESS.show(label, done, len(jobs), started)
     for job, elapsed in zip(jobs, seconds):
-        PROGRESS.times.append((label, job_name(job), elapsed))
-        if PROGRESS.verbose and job_name(job):
-            print(f"  {label} {job_name(job)}: {elapsed:.1f} s", file=PROGRESS.stream, flush=True)
-    return results
+        folder = job_folder(job)
+        if folder:
+            PROGRESS.times.append((label, folder, elapsed))
+            if PROGRESS.verbose:
+                print(f"  {label} {Path(folder).name}: {elapsed:.1f} s", file=PROGRESS.stream, flush=True)
+    return (results, seconds) if with_times else results

@@ -116,7 +116,7 @@ def step_results(flow, cells, settings=STEP_SETTINGS):
                         name = f"{tag}_{arc['name']}_{polarity}_{s}"
                         jobs.append(("pulse", bisection_job(trial, info, arc, state, polarity, points, name, "study")))
                         owners.append((setting, trial, cell, arc, polarity, s, places, points))
-    outputs = run_jobs(step_job, jobs, flow.jobs, "study step")
+    outputs, times = run_jobs(step_job, jobs, flow.jobs, "study step", with_times=True)
 
     collected = {}
     for (setting, trial, cell, arc, kind, s, places, points), (_, work), output in zip(owners, jobs, outputs):
@@ -143,12 +143,8 @@ def step_results(flow, cells, settings=STEP_SETTINGS):
             row.update({f"tmpw_{polarity}": float(values[k]) for polarity, values in tmpw.items()})
             rows.append(row)
     seconds = {}
-    for (setting, *_), (_, work) in zip(owners, jobs):
-        seconds.setdefault(setting, 0.0)
-    for (label, name, elapsed) in PROGRESS.times:
-        for setting in settings:
-            if label == "study step" and name.startswith(f"step_{str(setting).replace(':', '_').replace('.', 'p')}_"):
-                seconds[setting] += elapsed
+    for (setting, *_), elapsed in zip(owners, times):
+        seconds[setting] = seconds.get(setting, 0.0) + elapsed
     for row in rows:
         row["seconds"] = seconds[row["setting"]]
     return rows

@@ -47,8 +47,9 @@ def arc(sense="positive_unate"):
     return {"related_pin": "A", "pin": "X", "sense": sense, "name": name, "states": [{}]}
 
 
-def point(upper, slew=SHARP_SLEW):
-    return {"slew": slew, "load": 0.001, "upper": upper, "settle": 1000.0, "transition": 20.0}
+def point(upper, slew=SHARP_SLEW, expected=None):
+    settings = {"slew": slew, "load": 0.001, "upper": upper, "settle": 1000.0, "transition": 20.0}
+    return settings if expected is None else {**settings, "expected": expected}
 
 
 @pytest.fixture
@@ -75,6 +76,10 @@ def run_point(flow, polarity, settings, name, sense="positive_unate"):
 
 def upper_widths(output):
     return [trial["width"] for trial in output["trials"] if int(trial["phase"]) == 1]
+
+
+def end_widths(output):
+    return [trial["width"] for trial in output["trials"] if int(trial["phase"]) < 2]
 
 
 # BISECTION
@@ -151,6 +156,99 @@ def test_low_pulse_inverting(flow):
     assert tmpw[0] == pytest.approx(TMPW_PS, abs=0.5)
 
 
+# BRACKET AROUND AN EXPECTED VALUE
+
+def test_halving_count_around_a_power_of_two():
+    # 0.2 ps times 2^7 is 25.6 ps, which seven halvings bring to 0.2 ps exactly.
+    assert pulse.halving_count(25.6) == 7
+    assert pulse.halving_count(25.599) == 7
+    assert pulse.halving_count(25.601) == 8
+    assert pulse.halving_count(51.199) == 8
+    assert pulse.halving_count(51.201) == 9
+    assert pulse.halving_count(0.1) == 1
+
+
+@pytest.mark.parametrize("width", [0.0, -3.0, float("nan")])
+def test_halving_count_refuses_an_empty_bracket(width):
+    with pytest.raises(pulse.PulseError):
+        pulse.halving_count(width)
+
+
+def test_narrow_bracket_settings():
+    # m = max(0.1 |t|, 10 ps) each side; the lower end stops at the flat input, here -1 ps.
+    (low, high, narrow, halvings), full = pulse.bracket(point(100.0, expected=250.0), 1.0, 3)
+    assert (low, high, narrow) == (225.0, 275.0, 1)
+    assert halvings == 8
+    (low, high, _, _), _ = pulse.bracket(point(100.0, expected=-5.0), 1.0, 3)
+    assert (low, high) == (-1.0, 5.0)
+    (low, high, narrow, halvings), full = pulse.bracket(point(100.0), 1.0, 3)
+    assert (low, high, narrow, halvings) == (-1.0, 100.0, 0, 9)
+    assert full == [9, 9, 10, 11]
+
+
+def test_expected_value_below(flow):
+    # Expected 25 ps below tmpw: both ends filter, and the upper end moves up by the bracket's width.
+    write_stub(flow)
+    settings = point(100.0, expected=TMPW_PS - 25.0)
+    job, output, result = run_point(flow, "high", settings, "below")
+    assert (int(result["status"]), int(result["moved"]), int(result["fell"])) == (0, 1, 0)
+    assert end_widths(output) == pytest.approx([TMPW_PS - 35.0, TMPW_PS - 15.0, TMPW_PS + 5.0], abs=0.01)
+    assert result["upper"] - result["lower"] <= pulse.FINAL_BRACKET_PS
+    assert pulse.interpret(result, output["trials"], settings, job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
+
+
+def test_expected_value_above(flow):
+    # Expected 25 ps above tmpw: the lower end passes and moves down, and the end it left is the
+    # upper end, which is not simulated again.
+    write_stub(flow)
+    settings = point(100.0, expected=TMPW_PS + 25.0)
+    job, output, result = run_point(flow, "high", settings, "above_expected")
+    assert (int(result["status"]), int(result["moved"]), int(result["fell"])) == (0, 1, 0)
+    assert end_widths(output) == pytest.approx([TMPW_PS + 15.0, TMPW_PS - 5.0], abs=0.01)
+    assert pulse.interpret(result, output["trials"], settings, job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
+
+
+def test_far_expected_value_falls_back_to_the_full_bracket(flow):
+    # Three moves of a 53.9 ps bracket from 269 ps leave it above tmpw, so the point is bisected
+    # again from the flat input, as a listed miss far from its table value would be.
+    write_stub(flow)
+    far, full = point(100.0, expected=TMPW_PS + 200.0), point(100.0)
+    narrow_tmpw, full_tmpw = pulse.measure(flow, INFO, arc(), "high", [far, full], "pulse", "far")
+    job, output, result = run_point(flow, "high", far, "far_detail")
+    assert (int(result["moved"]), int(result["fell"])) == (3, 1)
+    assert narrow_tmpw == pytest.approx(full_tmpw, abs=pulse.FINAL_BRACKET_PS)
+    assert full_tmpw == pytest.approx(TMPW_PS, abs=0.5)
+
+
+def test_narrow_and_full_bracket_agree(flow):
+    write_stub(flow)
+    narrow_tmpw, full_tmpw = pulse.measure(flow, INFO, arc(), "high", [point(100.0, expected=TMPW_PS + 4.0),
+                                                                       point(100.0)], "pulse", "agree")
+    assert narrow_tmpw == pytest.approx(full_tmpw, abs=pulse.FINAL_BRACKET_PS)
+
+
+def test_lower_end_stops_at_the_flat_input(flow):
+    # Expected -5 ps with a 1 ps ramp puts the lower end at -15 ps, below the flat input at -1 ps.
+    write_stub(flow, glitch=True)
+    settings = point(100.0, expected=-5.0)
+    job, output, result = run_point(flow, "high", settings, "flat_narrow")
+    assert output["trials"][0]["width"] == pytest.approx(-1.0)
+    assert int(result["status"]) == 1
+    with pytest.raises(pulse.PulseError, match="flat input passes"):
+        pulse.interpret(result, output["trials"], settings, job["folder"])
+
+
+def test_flat_input_passing_after_the_moves_fails(flow):
+    # The lower end passes at 70, 50, 30 and 10 ps, and the full bracket's flat input passes too.
+    write_stub(flow, glitch=True)
+    settings = point(100.0, expected=80.0)
+    job, output, result = run_point(flow, "high", settings, "flat_after_moves")
+    assert (int(result["status"]), int(result["moved"]), int(result["fell"])) == (1, 3, 1)
+    assert end_widths(output)[-1] == pytest.approx(-1.0)
+    with pytest.raises(pulse.PulseError, match="flat input passes"):
+        pulse.interpret(result, output["trials"], settings, job["folder"])
+
+
 # BROKEN DECK
 
 def test_garbled_deck(flow):
@@ -160,3 +258,12 @@ def test_garbled_deck(flow):
     assert count > 0
     with pytest.raises(SimulationError, match=re.escape(job["folder"])):
         pulse.bisection_run(job)
+
+
+def test_transients_are_counted(flow):
+    # Three end trials and seven halvings of the 20 ps bracket.
+    write_stub(flow)
+    tmpw, transients, seconds = pulse.measure_many(flow, INFO, [(arc(), "high", [point(100.0, expected=TMPW_PS - 25.0)])],
+                                                   "pulse", "counted", counts=True)
+    assert transients == [[10]]
+    assert seconds[0][0] > 0

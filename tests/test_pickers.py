@@ -190,20 +190,28 @@ def test_edges_against_sense():
 
 # DECKS PER GROUP
 
-def test_deck_count_fills_the_cores_without_small_decks():
-    from types import SimpleNamespace
-    from dapwis.nominal import deck_count
-    flow = SimpleNamespace(jobs=8, config={"grid": {"chunks": 2}})
-    assert deck_count(flow, 2, 200) == 4
-    assert deck_count(flow, 2, 24) == 3
-    assert deck_count(flow, 16, 200) == 2
-    flow.jobs = 2
-    assert deck_count(flow, 1, 200) == 2
+@pytest.mark.parametrize("workers", [1, 2, 8])
+def test_deck_split_runs_every_point_once(workers):
+    from dapwis.simulate import deck_split
+    sizes = [37, 1, 0, 64, 5]
+    split = deck_split(sizes, workers)
+    for size, parts in zip(sizes, split):
+        assert sorted(k for part in parts for k in part) == list(range(size))
+        assert all(parts)
+    decks = sum(len(parts) for parts in split)
+    assert len(split[0]) >= 1 and decks >= len([size for size in sizes if size])
+    assert decks <= 3 * workers + len(sizes)
 
 
-def test_points_per_deck():
-    from dapwis.nominal import points_per_deck
-    assert points_per_deck(800, 2) == 100
-    assert points_per_deck(801, 2) == 101
-    assert points_per_deck(100, 8) == 16
-    assert points_per_deck(0, 8) == 16
+def test_deck_split_follows_the_workers():
+    from dapwis.simulate import deck_split
+    assert [len(parts) for parts in deck_split([64, 64], 8)] == [12, 12]
+    assert [len(parts) for parts in deck_split([64, 64], 2)] == [3, 3]
+    assert [len(parts) for parts in deck_split([64, 64], 1)] == [2, 2]
+    assert [len(parts) for parts in deck_split([7, 7], 8, per_worker=1)] == [4, 4]
+
+
+def test_deck_split_refuses_a_negative_size():
+    from dapwis.simulate import deck_split
+    with pytest.raises(SimulationError):
+        deck_split([4, -1], 2)

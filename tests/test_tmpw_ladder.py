@@ -180,3 +180,13 @@ def test_negative_tmpw_matches_triangle_ladder(slow_bisection, build):
     assert crossed == [False] * first + [True] * (len(rows) - first), rows
     print(f"\nladder: first passing peak {rows[first][0]:.4f} V, signed width {signed_width(rows[first][0]):.2f} ps")
     assert signed_width(rows[first - 1][0]) - 0.5 <= tmpw <= signed_width(rows[first][0]) + 0.5
+
+
+# NARROW BRACKET
+
+def test_narrow_bracket_agrees_on_the_kit_cell(buffer_tmpw):
+    # Centred 7 ps above the full bracket's tmpw, so both ends of the narrow bracket are tried.
+    flow, info, _, _, tmpw = buffer_tmpw
+    settings = {**BUFFER_POINT, "expected": tmpw["high"] + 7.0}
+    narrow = pulse.measure(flow, info, ARC, "high", [settings], "pulse", "narrow")[0]
+    assert narrow == pytest.approx(tmpw["high"], abs=pulse.FINAL_BRACKET_PS)

@@ -48,7 +48,7 @@ def test_deck_covers_section(flow):
 
 
 def test_deck_covers_bisection_counts(flow):
-    fewer = dataclasses.replace(flow, config={**flow.config, "pulse": {**flow.config["pulse"], "halvings": 1}})
+    fewer = dataclasses.replace(flow, config={**flow.config, "pulse": {**flow.config["pulse"], "moves": 1}})
     assert deck(fewer) != deck(flow)
 
 

@@ -11,11 +11,16 @@ set noaskquit
 * A trailing zero keeps a one-point list a vector, which ngspice can index.
 compose ramps values {{ramps}} 0
 compose loads values {{loads}} 0
+compose lowers values {{lowers}} 0
 compose uppers values {{uppers}} 0
+compose fulls values {{fulls}} 0
+compose narrows values {{narrows}} 0
+compose halvings values {{halvings}} 0
+compose full_halvings values {{full_halvings}} 0
 compose settles values {{settles}} 0
 compose steps values {{steps}} 0
 let npoint = {{count}}
-let trials = 2 + {{doublings}} + {{halvings}}
+let trials = {{trials}}
 let t0 = {{start}}
 let p = 0
 while p lt npoint
@@ -26,13 +31,23 @@ while p lt npoint
   let tretry = 0.85 * tstep
   alter cload $&load
 
-  * Phase 0 tries the flat input (w = -r), 1 the upper end, 2 bisects; 3 ends the point.
+  * Phase 0 tries the lower end, 1 the upper end, 2 bisects; 3 ends the point.
   * Status 0 measured, 1 flat input passes, 2 upper end never passes, 3 output never returns,
   * 4 transient stopped early.
+  * A narrow bracket around an expected tmpw slides by its own width while an end lies on the wrong
+  * side, at most {{moves}} times, and then falls back to the full bracket from the flat input. The
+  * full bracket doubles its upper end instead. Each bracket halves a count fixed before the run.
   let phase = 0
   let status = 0
-  let lo = -ramp
+  let flat = -ramp
+  let narrow = narrows[p]
+  let lo = lowers[p]
   let hi = uppers[p]
+  let span = hi - lo
+  let halving_count = halvings[p]
+  let moved = 0
+  let known = 0
+  let fell = 0
   let doubled = 0
   let halved = 0
   let k = 0
@@ -60,6 +75,7 @@ while p lt npoint
       let complete = $reached_text gt tstop * 0.9999
 
       * NEXT BRACKET
+      let fallback = 0
       if complete eq 0
         let status = 4
         let phase = 3
@@ -71,23 +87,53 @@ while p lt npoint
       if phase lt 3
         if phase eq 0
           if passed
-            let status = 1
-            let phase = 3
+            if narrow and (lo gt flat)
+              if moved lt {{moves}}
+                let hi = lo
+                let known = 1
+                let lo = lo - span
+                if lo lt flat
+                  let lo = flat
+                end
+                let moved = moved + 1
+              else
+                let fallback = 1
+              end
+            else
+              let status = 1
+              let phase = 3
+            end
           else
-            let phase = 1
+            * An upper end that passed as the lower end before the move is not tried again.
+            if known
+              let phase = 2
+            else
+              let phase = 1
+            end
           end
         else
           if phase eq 1
             if passed
               let phase = 2
             else
-              if doubled lt {{doublings}}
-                let lo = hi
-                let hi = 2 * hi
-                let doubled = doubled + 1
+              if narrow
+                if moved lt {{moves}}
+                  let lo = hi
+                  let hi = hi + span
+                  let moved = moved + 1
+                else
+                  let fallback = 1
+                end
               else
-                let status = 2
-                let phase = 3
+                if doubled lt {{doublings}}
+                  let lo = hi
+                  let hi = 2 * hi
+                  let doubled = doubled + 1
+                  let halving_count = full_halvings[{{stride}} * p + doubled]
+                else
+                  let status = 2
+                  let phase = 3
+                end
               end
             end
           else
@@ -97,16 +143,27 @@ while p lt npoint
               let lo = w
             end
             let halved = halved + 1
-            if halved ge {{halvings}}
+            if halved ge halving_count
               let phase = 3
             end
           end
         end
       end
+
+      * FULL BRACKET AFTER THE MOVES
+      if fallback
+        let narrow = 0
+        let known = 0
+        let fell = 1
+        let lo = flat
+        let hi = fulls[p]
+        let halving_count = full_halvings[{{stride}} * p]
+        let phase = 0
+      end
     end
     let k = k + 1
   end
-  echo DAPWIS tmpw $&p $&status $&hi $&lo $&doubled $&halved
+  echo DAPWIS tmpw $&p $&status $&hi $&lo $&doubled $&halved $&moved $&fell
   let p = p + 1
 end
 quit
