@@ -363,6 +363,10 @@ def candidate_points(slews, loads):
     return grid + [(s, l) for s in middle(slews) for l in loads] + [(s, l) for s in slews for l in middle(loads)]
 
 
+def expecting(point, expected_ps):
+    return point if expected_ps is None else {**point, "expected": expected_ps}
+
+
 def settings_at(flow, nominal_points, name, slew, load):
     get = lambda table: nominal_points.get(name, table, slew, load)
     return point_settings(flow, slew, load, max(get("cell_rise"), get("cell_fall")),
@@ -408,8 +412,10 @@ def run(flow, cells):
         waiting = [t for t in tables if t["new"]]
         if not waiting:
             break
-        requests = [(t["arc"], t["polarity"], [settings_at(flow, nominal_points, t["name"], s, l) for s, l in t["new"]],
-                     t["info"]) for t in waiting]
+        # Later rounds bisect around the current fit.
+        requests = [(t["arc"], t["polarity"], [expecting(settings_at(flow, nominal_points, t["name"], s, l),
+                                                         t.get("predicted", {}).get((s, l)))
+                                               for s, l in t["new"]], t["info"]) for t in waiting]
         for t, tmpw in zip(waiting, measure_many(flow, None, requests, "pulse", f"train{round_number}")):
             t["points"] += [{"slew": s, "load": l, "tmpw": value / 1e3, "round": round_number}
                             for (s, l), value in zip(t["new"], tmpw)]
@@ -422,23 +428,27 @@ def run(flow, cells):
             jobs.append((t["x"], [s for s, _ in t["candidates"]], chosen, [p["tmpw"] for p in t["points"]],
                          spec["heldout_error_pct"], spec["heldout_error_ps"], settings["added_per_round"],
                          settings["added_spread"]))
-        for t, added in zip(waiting, run_jobs(design_job, jobs, flow.jobs, f"pulse design {round_number + 1}")):
+        for t, (added, predicted) in zip(waiting, run_jobs(design_job, jobs, flow.jobs,
+                                                           f"pulse design {round_number + 1}")):
             t["new"] = [t["candidates"][k] for k in added]
+            t["predicted"] = {point: value * 1e3 for point, value in zip(t["candidates"], predicted)}
 
     train = {}
     for t in tables:
         entry = train.setdefault(t["cell"], {"cell": t["cell"], "tmpw": {}, "output_width": {}})
         entry["tmpw"].setdefault(t["arc"]["name"], {})[t["polarity"]] = sorted(
             t["points"], key=lambda p: (p["slew"], p["load"]))
-    for cell, arc_name, polarity, record in output_width_training(flow, cells):
+    fits = {(t["cell"], t["arc"]["name"], t["polarity"]): t.get("predicted", {}) for t in tables}
+    for cell, arc_name, polarity, record in output_width_training(flow, cells, fits):
         train[cell]["output_width"].setdefault(arc_name, {})[polarity] = record
     for cell, entry in train.items():
         write_json(flow.corner_dir(cell) / "pulse_train.json", entry)
 
 
-def output_width_training(flow, cells):
-    # tmpw is bisected at every slew and load of the table, and the output width measured at the
-    # design's widths above it, in the side state that tmpw kept.
+def output_width_training(flow, cells, fits):
+    # tmpw is bisected at every slew and load of the table, around the tmpw table's last fit where
+    # there is one, and the output width measured at the design's widths above it, in the side
+    # state that tmpw kept.
     tables = []
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
@@ -449,8 +459,11 @@ def output_width_training(flow, cells):
         design = width_design(len(WIDTH_SLEWS), len(nominal["index_2"]), len(above))
         for arc in arcs:
             for polarity in POLARITIES:
+                fit = fits.get((cell, arc["name"], polarity), {})
+                points = [expecting(point, fit.get((point["slew"], point["load"])))
+                          for point in nldm_points(flow, nominal, arc, indices)]
                 tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "above": above,
-                               "design": design, "points": nldm_points(flow, nominal, arc, indices),
+                               "design": design, "points": points,
                                "slews": [nominal["index_1"][i] for i in WIDTH_SLEWS], "loads": nominal["index_2"]})
     tmpw, kept = measure_many(flow, None, [(t["arc"], t["polarity"], t["points"], t["info"]) for t in tables],
                               "pulse", "width_tmpw", kept=True)

@@ -210,10 +210,11 @@ def added_points(score, rows, design, count, threshold):
 
 def next_points(x, rows, design, measured, percent, picoseconds, count, threshold):
     # x holds the covariates of every candidate point and design the candidates measured so far.
+    # Returns the candidates to add and the current fit at every candidate.
     model, _, folds = choose(x[design], np.array(measured), percent, picoseconds, with_folds=True)
     predicted = model.predict(x)
     bound = np.maximum(percent / 100 * np.abs(predicted), picoseconds / 1e3)
-    return added_points(spread(folds, x) / bound, rows, design, count, threshold)
+    return added_points(spread(folds, x) / bound, rows, design, count, threshold), predicted.tolist()
 
 
 def fit_table(grid, design, measured, percent, picoseconds):
