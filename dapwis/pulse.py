@@ -1,11 +1,13 @@
 import numpy as np
 
 from . import decks
+from .design import POLARITIES, WIDTH_SLEWS, candidate_points, levels, training_design, width_axis, width_design
 from .flow import read_json, read_spec, write_json
 from .nominal import START_PS
+from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import check_errors, place, records, run_deck, run_jobs
+from .surrogate import lead_edge, next_points, point_covariate
 
-POLARITIES = ("high", "low")
 STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3: "output never returns",
           4: "transient stopped early"}
 TRIAL_FIELDS = ["p", "phase", "width", "margin", "width_out", "vend"]
@@ -17,57 +19,6 @@ RETURN_BAND = 0.1
 
 class PulseError(RuntimeError):
     pass
-
-
-# TRAINING DESIGN
-
-def training_design(rows, columns):
-    # Each slew gets one light-load point (columns 0 to 3) and one heavy-load point (columns
-    # 4 to 7), two staircases that use every column twice and hold the four corners.
-    if rows != 8 or columns != 8:
-        raise ValueError(f"training design is laid out for an 8 by 8 grid, not {rows} by {columns}")
-    light = [0, 1, 2, 3, 1, 2, 3, 0]
-    heavy = [7, 4, 5, 6, 4, 5, 6, 7]
-    return sorted([(i, light[i]) for i in range(rows)] + [(i, heavy[i]) for i in range(rows)])
-
-
-# Slew indices of the output width tables, and their axis of the input width above tmpw: from
-# WIDTH_FIRST_NS to twice the cell's largest delay, geometric.
-WIDTH_SLEWS = (0, 2, 5, 7)
-WIDTH_POINTS = 8
-WIDTH_FIRST_NS = 0.005
-
-
-def width_design(slews, loads, widths):
-    # For each slew, every load gets one width from the lower half of the axis, where the knee
-    # is, and one from the upper half. The pattern turns by one width from slew to slew, and
-    # every width and load index appears exactly twice at each slew.
-    if loads != 8 or widths != 8:
-        raise ValueError(f"output width design is laid out for 8 loads and 8 widths, not {loads} and {widths}")
-    light = [0, 1, 2, 3, 1, 2, 3, 0]
-    heavy = [7, 4, 5, 6, 4, 5, 6, 7]
-    design = []
-    for a in range(slews):
-        for j in range(loads):
-            design += [(a, j, (light[j] + a) % 4), (a, j, 4 + (heavy[j] - 4 + a) % 4)]
-    return sorted(design)
-
-
-def width_axis(nominal):
-    largest = max(float(np.max(tables[name])) for tables in nominal["timing"].values()
-                  for name in ("cell_rise", "cell_fall"))
-    return np.geomspace(WIDTH_FIRST_NS, 2.0 * largest, WIDTH_POINTS).tolist()
-
-
-# LEVELS
-
-def levels(flow, arc, polarity):
-    vdd = flow.header.vdd
-    input_rest = 0.0 if polarity == "high" else vdd
-    inverting = arc["sense"] == "negative_unate"
-    output_rest = (vdd - input_rest) if inverting else input_rest
-    output_pulse = "high" if output_rest == 0.0 else "low"
-    return input_rest, output_rest, output_pulse
 
 
 # BISECTION DECK
@@ -297,17 +248,7 @@ def nldm_points(flow, nominal, arc, indices):
 # STAGE
 
 def design_job(job):
-    from .surrogate import next_points
     return next_points(*job)
-
-
-def candidate_points(slews, loads):
-    # Where sequential design may add a training point: the base grid, and the geometric
-    # midpoints of its intervals along every grid line, which are the points that refinement
-    # checks first. Training points off the base grid join the table's own axes.
-    middle = lambda values: [float(np.sqrt(a * b)) for a, b in zip(values, values[1:])]
-    grid = [(s, l) for s in slews for l in loads]
-    return grid + [(s, l) for s in middle(slews) for l in loads] + [(s, l) for s in slews for l in middle(loads)]
 
 
 def settings_at(flow, nominal_points, name, slew, load):
@@ -319,9 +260,6 @@ def settings_at(flow, nominal_points, name, slew, load):
 def run(flow, cells):
     # All cells share one pool of decks. After the initial design, each round fits every table,
     # adds the candidate points where the leave-one-out fits disagree most, and measures them.
-    from .refine import NominalPoints, NominalSet, covariate_points
-    from .surrogate import lead_edge, point_covariate
-
     settings = flow.config["pulse"]
     spec = read_spec()["pulse"]
     tables, members, base_loads = [], {}, {}

@@ -3,9 +3,10 @@ import dataclasses
 import numpy as np
 
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
+from .design import POLARITIES, training_design
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
-from .pulse import POLARITIES, bisection_job, bisection_run, interpret, measure_many, nldm_points, training_design, widest
+from .pulse import bisection_job, bisection_run, interpret, measure_many, nldm_points, widest
 from .simulate import PROGRESS, place, run_jobs
 from .surrogate import covariates, fit_table, lead_edge
 

@@ -1,8 +1,8 @@
 import numpy as np
 from scipy.optimize import least_squares
 
+from .design import POLARITIES, WIDTH_SLEWS, levels, width_design
 from .flow import read_json, read_spec, write_json
-from .pulse import POLARITIES, WIDTH_SLEWS, levels, width_design
 from .refine import NominalPoints, NominalSet, TableRefinement, covariate_points, refine
 from .simulate import run_jobs
 

@@ -1,6 +1,7 @@
 import pytest
 
 from dapwis import pulse
+from dapwis.design import POLARITIES
 from kit_cells import BUFFER_ARC, kit_cell
 
 # dlygate4sd3_1 at a 10 ps slew and 5 fF, where both the ladder and the output width tests check
@@ -14,7 +15,7 @@ def buffer_tmpw(tmp_path_factory):
     build = tmp_path_factory.mktemp("buffer")
     flow, info, path = kit_cell(build, BUFFER_CELL)
     tmpw = {}
-    for polarity in pulse.POLARITIES:
+    for polarity in POLARITIES:
         tmpw[polarity] = pulse.measure(flow, info, BUFFER_ARC, polarity, [BUFFER_POINT], "pulse", "buffer")[0]
         print(f"\nbisection tmpw {polarity} pulse: {tmpw[polarity]:.2f} ps")
     return flow, info, path, build, tmpw

@@ -6,6 +6,7 @@ import pytest
 
 from conftest import BUFFER_POINT as POINT
 from dapwis import decks, pulse
+from dapwis.design import POLARITIES, width_axis, width_design
 from kit_cells import BUFFER_ARC as ARC
 
 FULL = "sky130_fd_sc_hd__dlygate4sd3_1"
@@ -17,7 +18,7 @@ ABOVE_PS = [8.0, 120.0]
 # TRAINING DESIGN
 
 def test_width_design_quarter_with_every_index_twice():
-    design = pulse.width_design(4, 8, 8)
+    design = width_design(4, 8, 8)
     assert len(design) == 64 and len(set(design)) == 64
     for a in range(4):
         mine = [(j, k) for s, j, k in design if s == a]
@@ -28,20 +29,20 @@ def test_width_design_quarter_with_every_index_twice():
 
 
 def test_width_design_turns_from_slew_to_slew():
-    design = pulse.width_design(4, 8, 8)
+    design = width_design(4, 8, 8)
     pairs = [{(j, k) for s, j, k in design if s == a} for a in range(4)]
     assert all(pairs[a] != pairs[b] for a in range(4) for b in range(a + 1, 4))
 
 
 def test_width_design_other_grid():
     with pytest.raises(ValueError, match="8 loads and 8 widths"):
-        pulse.width_design(4, 8, 9)
+        width_design(4, 8, 9)
 
 
 def test_width_axis_from_largest_delay():
     nominal = {"timing": {"A_X": {"cell_rise": [[0.1, 0.4]], "cell_fall": [[0.2, 0.7]]},
                           "B_X": {"cell_rise": [[0.1, 1.1]], "cell_fall": [[0.2, 0.3]]}}}
-    axis = pulse.width_axis(nominal)
+    axis = width_axis(nominal)
     assert len(axis) == 8
     assert axis[0] == pytest.approx(0.005) and axis[-1] == pytest.approx(2.2)
     assert axis[1] / axis[0] == pytest.approx(axis[7] / axis[6])
@@ -96,7 +97,7 @@ def test_output_widths_missing_or_twice():
 def measured(buffer_tmpw):
     flow, info, path, build, tmpw = buffer_tmpw
     widths = {}
-    for polarity in pulse.POLARITIES:
+    for polarity in POLARITIES:
         trial = dict(POINT, widths=[tmpw[polarity] + above for above in ABOVE_PS])
         widths[polarity] = pulse.measure_widths(flow, [(ARC, polarity, [trial], info, [0])], "pulse", "width")[0][0]
         print(f"\n{polarity} pulse: tmpw {tmpw[polarity]:.2f} ps, output widths {widths[polarity]}")
@@ -130,7 +131,7 @@ def crossings(data):
     return [time[k] - voltage[k] * (time[k + 1] - time[k]) / (voltage[k + 1] - voltage[k]) for k in found]
 
 
-@pytest.mark.parametrize("polarity", pulse.POLARITIES)
+@pytest.mark.parametrize("polarity", POLARITIES)
 @pytest.mark.parametrize("index", [0, 1])
 def test_output_width_on_a_saved_waveform(measured, polarity, index):
     flow, netlist, build, tmpw, widths = measured
@@ -194,7 +195,7 @@ def test_width_points_hold_out_the_design():
     from dapwis.verify import check_heldout, check_off_grid, verify_points
     slews, loads = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.0005, 0.1, 8))
     above = list(np.geomspace(0.005, 2.0, 8))
-    design = pulse.width_design(4, 8, 8)
+    design = width_design(4, 8, 8)
     points = verify_points(slews, loads, 0, design, above)
     grid = [p for p in points if p[0] == "grid"]
     assert len(grid) == 256 - 64
@@ -235,7 +236,7 @@ def stub_table():
 def test_compression_fit_with_a_knee():
     from dapwis import surrogate
     x, width_out = stub_table()
-    design = pulse.width_design(4, 8, 8)
+    design = width_design(4, 8, 8)
     table, name, scores = surrogate.width_job((x, design, [width_out[p] for p in design], 5.0, 2.0))
     held = np.ones(width_out.shape, bool)
     for point in design:
@@ -259,7 +260,7 @@ def test_closed_form_leave_one_out_equals_refits():
     from sklearn.gaussian_process import GaussianProcessRegressor
     from dapwis import surrogate
     x, width_out = stub_table()
-    design = pulse.width_design(4, 8, 8)[::2]
+    design = width_design(4, 8, 8)[::2]
     picked = np.array([x[p] for p in design])
     measured = np.array([width_out[p] for p in design])
     model = surrogate.WidthModel("leading transition").fit(picked, measured)
@@ -283,7 +284,7 @@ def test_long_pulse_width_not_positive_fails():
 # TRAINING RECORDS
 
 def record():
-    design = pulse.width_design(4, 8, 8)
+    design = width_design(4, 8, 8)
     return {"output_width": {"A_X_pos": {"high": {
         "index_1": [0.01, 0.03, 0.3, 1.5], "index_2": list(range(8)), "index_3": list(range(8)),
         "tmpw": [[0.1] * 8] * 4,
@@ -323,7 +324,7 @@ def test_kept_state_is_the_widest_in_both_orders():
 def test_width_model_with_least_error_chosen_in_both_orders(monkeypatch, kinds):
     from dapwis import surrogate
     x, width_out = stub_table()
-    design = pulse.width_design(4, 8, 8)
+    design = width_design(4, 8, 8)
     picked = np.array([x[p] for p in design])
     measured = np.array([width_out[p] for p in design])
     errors = {"both transitions": 0.03, "leading transition": 0.01}

@@ -2,7 +2,8 @@ from collections import Counter
 
 import pytest
 
-from dapwis.pulse import PulseError, interpret, training_design
+from dapwis.design import training_design
+from dapwis.pulse import PulseError, interpret
 
 POINT = {"slew": 0.0613, "load": 0.00452, "upper": 180.0, "settle": 900.0, "transition": 40.0}
 TRIALS = [

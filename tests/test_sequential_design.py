@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dapwis.pulse import candidate_points
+from dapwis.design import candidate_points
 from dapwis.surrogate import FitError, Knee, added_points, rounds_within, spread, training_records
 
 

@@ -75,6 +75,7 @@ def test_chosen_setting_at_one_point(tmp_path):
     import dataclasses
 
     from dapwis import nominal, pulse
+    from dapwis.design import POLARITIES
     from kit_cells import BUFFER_ARC as arc, kit_cell
 
     flow, info, _ = kit_cell(tmp_path, "dlymetal6s4s_1")
@@ -84,7 +85,7 @@ def test_chosen_setting_at_one_point(tmp_path):
         timing = nominal.measure_points(trial, info, [(arc, [(0.01, 0.0005)])], 0.141, name, "step")[0]
         point = pulse.point_settings(trial, 0.01, 0.0005, max(timing["cell_rise"][0], timing["cell_fall"][0]),
                                      max(timing["rise_transition"][0], timing["fall_transition"][0]))
-        tmpw = [pulse.measure(trial, info, arc, polarity, [point], name, "step")[0] for polarity in pulse.POLARITIES]
+        tmpw = [pulse.measure(trial, info, arc, polarity, [point], name, "step")[0] for polarity in POLARITIES]
         results[name] = (timing, tmpw)
     (timing, tmpw), (base_timing, base_tmpw) = results["chosen"], results["reference"]
     for name in base_timing:

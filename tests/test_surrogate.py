@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dapwis.pulse import training_design
+from dapwis.design import training_design
 from dapwis.surrogate import CANDIDATES, Knee, fit_table
 
 RAMPS = np.geomspace(0.01, 1.5, 8) / 0.6

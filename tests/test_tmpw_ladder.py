@@ -5,6 +5,7 @@ import pytest
 
 from conftest import BUFFER_POINT
 from dapwis import pulse
+from dapwis.design import POLARITIES
 from kit_cells import BUFFER_ARC as ARC, kit_cell
 
 FULL = "sky130_fd_sc_hd__dlygate4sd3_1"
@@ -95,7 +96,7 @@ def ladder(netlist, bisection, build):
 
 # COMPARISON
 
-@pytest.mark.parametrize("polarity", pulse.POLARITIES)
+@pytest.mark.parametrize("polarity", POLARITIES)
 def test_ladder_matches_bisection(bisection, ladder, polarity):
     rows = ladder[polarity]
     crossed = [passed for _, passed, _ in rows]

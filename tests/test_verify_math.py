@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dapwis.pulse import training_design
+from dapwis.design import training_design
 from dapwis.verify import VerifyError, axis_value, histogram, interpolate, verify_points, within
 
 SLEWS = [0.01, 0.1, 1.0]
