@@ -56,18 +56,20 @@ def command_run(args):
 
 
 def command_verify(args):
-    from . import verify
+    from .verify.limits import verify_limits
+    from .verify.map import verify_map
+    from .verify.pulse import verify_pulse
     flow = Flow.open(args.config, args.build, args.jobs, args.set)
     cells = cell_list(flow, args)
     if args.check == "pulse":
         limit = flow.config["verify"][f"heldout_{args.set}"]
         if args.arc:
             cells = [args.arc.split("/")[0]]
-        ok, lines = verify.verify_pulse(flow, cells, limit, args.arc, whole=args.set == "library")
+        ok, lines = verify_pulse(flow, cells, limit, args.arc, whole=args.set == "library")
     elif args.check == "limits":
-        ok, lines = verify.verify_limits(flow, cells)
+        ok, lines = verify_limits(flow, cells)
     elif args.check == "map":
-        ok, lines = verify.verify_map(flow)
+        ok, lines = verify_map(flow)
     else:
         raise ValueError(f"unknown check {args.check}")
     print("\n".join(lines))

@@ -9,8 +9,8 @@ from liberty.parser import parse_liberty
 from dapwis.flow import Flow
 from dapwis.kit import header_from_group, read_header
 from dapwis.liberty import build_library, quoted as verify_text
-from dapwis import verify
-from dapwis.verify import VerifyError, library_arcs, read_library
+from dapwis.verify.pulse import Judge, check_heldout, training_points, verify_points, verify_pulse
+from dapwis.verify.readback import VerifyError, check_coverage, library_arcs, read_library
 
 
 # SMALL CELL
@@ -225,21 +225,21 @@ def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LE
     pending.write_text("".join(f"pulse:{key}   left out for a test; misses: 0.1 ns, 0.001 pF, "
                                + ("0.005 ns above tmpw, " if "width" in key else "") + "250.000 against 300.000 ps\n"
                                for key in rows))
-    monkeypatch.setattr(verify, "PENDING", str(pending))
+    monkeypatch.setattr("dapwis.verify.pulse.PENDING", str(pending))
 
     # The listed misses measure again exactly as listed, with no ngspice on the stub cell.
     def listed_rows(judge, arc, tables, polarity, table, where, points):
         return [{"kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": 250.0, "ngspice_ps": 300.0,
                  "step_ps": 0.05, **({"above_ns": rest[0]} if rest else {})} for kind, slew, load, *rest in points]
-    monkeypatch.setattr(verify.Judge, "rows", listed_rows)
-    monkeypatch.setattr(verify.Judge, "width_rows", listed_rows)
+    monkeypatch.setattr(Judge, "rows", listed_rows)
+    monkeypatch.setattr(Judge, "width_rows", listed_rows)
     return flow
 
 
 def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
     # Every table left out with its row leaves no point to compare, which is no pass.
     flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
-    ok, lines = verify.verify_pulse(flow, ["buf_1"], 0)
+    ok, lines = verify_pulse(flow, ["buf_1"], 0)
     assert not ok
     assert sum("left out; 1 listed misses measured again" in line for line in lines) == 4
     assert "0 points in 0 tables, 4 tables left out" in lines[-2]
@@ -249,29 +249,29 @@ def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
 def test_left_out_table_without_row_fails(flow, tmp_path, monkeypatch):
     flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:1])
     with pytest.raises(VerifyError, match="no row"):
-        verify.verify_pulse(flow, ["buf_1"], 0)
+        verify_pulse(flow, ["buf_1"], 0)
 
 
 def test_left_out_table_still_written_fails(flow, tmp_path, monkeypatch):
     flow = verify_setup(flow, tmp_path, monkeypatch, [], LEFT_OUT)
     with pytest.raises(VerifyError, match="stands in the Liberty"):
-        verify.verify_pulse(flow, ["buf_1"], 0)
+        verify_pulse(flow, ["buf_1"], 0)
 
 
 def test_training_point_judged_as_heldout_fails(flow, tmp_path, monkeypatch):
     # The fit trained on (0, 1), which the verify grid would otherwise hold out.
     flow = verify_setup(flow, tmp_path, monkeypatch, [], [], left_out=[])
     axes = ([0.01, 1.5], [0.0005, 0.05])
-    assert verify.verify_points(*axes, 0, [(0, 0)])[0][1:] == (0.0, 1.0)
+    assert verify_points(*axes, 0, [(0, 0)])[0][1:] == (0.0, 1.0)
     with pytest.raises(VerifyError, match=r"held-out point \(0, 1\) is a training point"):
-        verify.check_heldout(verify.verify_points(*axes, 0, [(0, 0)]), [(0, 0), (0, 1)], "buf_1 tmpw_high")
+        check_heldout(verify_points(*axes, 0, [(0, 0)]), [(0, 0), (0, 1)], "buf_1 tmpw_high")
     fit = flow.corner_dir("buf_1") / "pulse_tables.json"
     data = json.loads(fit.read_text())
     data["design"] = {"A_X_pos": {"high": [[0, 0], [0, 1]]}}
     fit.write_text(json.dumps(data))
-    assert verify.training_points(flow, "buf_1", "A_X_pos", "high") == [(0, 0), (0, 1)]
+    assert training_points(flow, "buf_1", "A_X_pos", "high") == [(0, 0), (0, 1)]
     with pytest.raises(VerifyError, match="no training design"):
-        verify.training_points(flow, "buf_1", "A_X_pos", "low")
+        training_points(flow, "buf_1", "A_X_pos", "low")
 
 
 # ARCS THAT THE FUNCTION IMPLIES
@@ -298,21 +298,21 @@ def nand2_liberty(arcs):
 
 def test_every_implied_arc_present():
     found, implied = library_arcs(parse_liberty(nand2_liberty(["A", "B"])), "sky130_fd_sc_hd__nand2_1", "nand2_1")
-    verify.check_coverage("nand2_1", implied, found, [], [])
+    check_coverage("nand2_1", implied, found, [], [])
 
 
 def test_missing_arc_fails():
     found, implied = library_arcs(parse_liberty(nand2_liberty(["A"])), "sky130_fd_sc_hd__nand2_1", "nand2_1")
     with pytest.raises(VerifyError, match="nand2_1/B/Y/negative_unate: the function implies this arc"):
-        verify.check_coverage("nand2_1", implied, found, [], [])
+        check_coverage("nand2_1", implied, found, [], [])
 
 
 def test_missing_arc_left_out_needs_row():
     found, implied = library_arcs(parse_liberty(nand2_liberty(["A"])), "sky130_fd_sc_hd__nand2_1", "nand2_1")
     key = "nand2_1/B/Y/negative_unate"
     with pytest.raises(VerifyError, match="no row"):
-        verify.check_coverage("nand2_1", implied, found, [key], [])
-    verify.check_coverage("nand2_1", implied, found, [key], [f"dapwis:arcs:{key}   left out for a test"])
+        check_coverage("nand2_1", implied, found, [key], [])
+    check_coverage("nand2_1", implied, found, [key], [f"dapwis:arcs:{key}   left out for a test"])
 
 
 def test_cell_set_without_a_delay_table_list_fails(flow):

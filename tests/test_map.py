@@ -5,7 +5,8 @@ import pytest
 from liberty.parser import parse_liberty
 
 from dapwis.flow import Flow
-from dapwis.verify import VerifyError, check_mapping, mapped_cells, verify_map
+from dapwis.verify.map import check_mapping, mapped_cells, verify_map
+from dapwis.verify.readback import VerifyError
 
 ROOT = Path(__file__).resolve().parents[1]
 STAT = (ROOT / "tests" / "cases" / "map_stat.txt").read_text()

@@ -1,7 +1,8 @@
 import pytest
 from liberty.parser import parse_liberty
 
-from dapwis.verify import VerifyError, max_capacitance_rows
+from dapwis.verify.limits import max_capacitance_rows
+from dapwis.verify.readback import VerifyError
 
 CELL = "sky130_fd_sc_hd__buf_1"
 

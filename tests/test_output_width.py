@@ -178,12 +178,13 @@ def by_hand(x, y, z):
 
 @pytest.mark.parametrize("point", [(0.03, 0.004, 0.02), (0.9, 0.05, 1.2), (0.05, 0.07, 0.3)])
 def test_trilinear_off_grid(point):
-    from dapwis.verify import interpolate_3
+    from dapwis.verify.interpolation import interpolate_3
     assert interpolate_3(AXIS_1, AXIS_2, AXIS_3, VALUES, *point) == pytest.approx(by_hand(*point))
 
 
 def test_trilinear_on_grid_and_outside():
-    from dapwis.verify import VerifyError, interpolate_3
+    from dapwis.verify.interpolation import interpolate_3
+    from dapwis.verify.readback import VerifyError
     assert interpolate_3(AXIS_1, AXIS_2, AXIS_3, VALUES, 0.1, 0.1, 2.0) == pytest.approx(VALUES[1, 2, 3])
     with pytest.raises(VerifyError, match="outside"):
         interpolate_3(AXIS_1, AXIS_2, AXIS_3, VALUES, 0.1, 0.01, 2.5)
@@ -192,7 +193,7 @@ def test_trilinear_on_grid_and_outside():
 # HELD-OUT AND OFF-GRID POINTS
 
 def test_width_points_hold_out_the_design():
-    from dapwis.verify import check_heldout, check_off_grid, verify_points
+    from dapwis.verify.pulse import check_heldout, check_off_grid, verify_points
     slews, loads = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.0005, 0.1, 8))
     above = list(np.geomspace(0.005, 2.0, 8))
     design = width_design(4, 8, 8)
@@ -207,7 +208,8 @@ def test_width_points_hold_out_the_design():
 
 
 def test_width_point_next_to_an_index_fails():
-    from dapwis.verify import VerifyError, check_off_grid
+    from dapwis.verify.pulse import check_off_grid
+    from dapwis.verify.readback import VerifyError
     above = [0.005, 0.0126, 0.05, 0.5]
     with pytest.raises(VerifyError, match="off-grid width"):
         check_off_grid([("off", 0.5, 0.5, 0.99)], [[0.01, 0.1], [0.001, 0.01], above], "table")
@@ -249,7 +251,7 @@ def test_compression_fit_with_a_knee():
 
 
 def test_point_just_past_the_bound_fails():
-    from dapwis.verify import within
+    from dapwis.verify.pulse import within
     # 5% of 200 ps is 10 ps; below 40 ps the 2 ps floor holds.
     assert within(210.0, 200.0, 5.0, 2.0) and not within(210.01, 200.0, 5.0, 2.0)
     assert within(32.0, 30.0, 5.0, 2.0) and not within(32.01, 30.0, 5.0, 2.0)

@@ -1,6 +1,7 @@
 import pytest
 
-from dapwis.verify import VerifyError, review_points, row_misses, stale
+from dapwis.verify.pulse import review_points, row_misses, stale
+from dapwis.verify.readback import VerifyError
 
 KEY = "dlymetal6s4s_1/A/X/positive_unate/tmpw_low"
 ROW = (f"pulse:{KEY}   left out; 2 of 70 held-out points beyond 5% or 2 ps; "

@@ -6,7 +6,8 @@ from dapwis.nominal import (NominalError, edges_to_tables, max_load_from, slowes
 from dapwis.pulse import PulseError, widest
 from dapwis.simulate import SimulationError, place
 from dapwis.surrogate import FitError, check_training_fraction
-from dapwis.verify import VerifyError, worst_row
+from dapwis.verify.pulse import worst_row
+from dapwis.verify.readback import VerifyError
 
 
 # WORST VERIFY POINT

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from dapwis.refine import TableRefinement, midpoint, refine
-from dapwis.verify import VerifyError, axis_value, check_off_grid, interpolate, off_grid_points
+from dapwis.verify.interpolation import axis_value, interpolate
+from dapwis.verify.pulse import check_off_grid, off_grid_points
+from dapwis.verify.readback import VerifyError
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.004, 0.016]

@@ -3,7 +3,8 @@ import dataclasses
 import pytest
 
 from dapwis.flow import Flow
-from dapwis.verify import Cache, point_deck_text
+from dapwis.verify.cache import Cache
+from dapwis.verify.pulse import point_deck_text
 
 POINT = {"slew": 0.01, "load": 0.0005, "upper": 800.0, "settle": 1300.0, "transition": 20.0}
 INFO = {"cell": "buf_1", "name": "sky130_fd_sc_hd__buf_1", "ports": ["A", "VGND", "VNB", "VPB", "VPWR", "X"],

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from dapwis.design import training_design
-from dapwis.verify import VerifyError, axis_value, histogram, interpolate, verify_points, within
+from dapwis.verify.interpolation import axis_value, interpolate
+from dapwis.verify.pulse import histogram, verify_points, within
+from dapwis.verify.readback import VerifyError
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.05]

@@ -1,20 +1,16 @@
-import hashlib
-import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
-from .cells import derive_arcs
-from .flow import file_hash, read_json, read_spec, read_toml, write_json
-from .liberty import arc_key
-from .pulse import POLARITIES, bisection_job, measure_many, measure_widths, point_settings, width_job
+from ..design import POLARITIES
+from ..flow import file_hash, read_json, read_spec, read_toml, write_json
+from ..liberty import arc_key
+from ..pulse import bisection_job, measure_many, measure_widths, point_settings, width_job
+from .cache import Cache, key_text
+from .interpolation import axis_value, interpolate, interpolate_3, interval
+from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library
 
-PENDING = "signoff/pending"
 REVIEW_POINTS = "tests/cases/review_points.toml"
 
 # Off-grid points: (interval on the slew axis, fraction, interval on the load axis, fraction).
@@ -30,145 +26,7 @@ OFF_GRID_WIDTH = [("middle", 0.3, "middle", 0.7, "middle", 0.3), ("middle", 0.7,
 OFF_GRID_CLEARANCE = 0.01
 
 
-class VerifyError(RuntimeError):
-    pass
-
-
-# LIBERTY READ-BACK
-
-def text(value):
-    return str(getattr(value, "value", value)).strip('"')
-
-
-def numbers(value):
-    if isinstance(value, list):
-        return [x for item in value for x in numbers(item)]
-    return [float(x) for x in text(value).replace(",", " ").split()]
-
-
-def read_table(group):
-    # A table with index_3 comes back as three axes and an array of their shape.
-    try:
-        axes = [numbers(group.get_attribute(f"index_{k}")) for k in (1, 2)]
-        if group.get_attribute("index_3") is not None:
-            axes.append(numbers(group.get_attribute("index_3")))
-        rows = group.get_attribute("values")
-        values = np.array([numbers(row) for row in rows], dtype=float)
-    except (TypeError, ValueError, AttributeError) as error:
-        raise VerifyError(f"table {group.group_name} does not parse: {error}") from error
-    shape = tuple(len(axis) for axis in axes)
-    expected = (shape[0], shape[1]) if len(shape) == 2 else (shape[0] * shape[1], shape[2])
-    if values.shape != expected:
-        raise VerifyError(f"table {group.group_name} has shape {values.shape}, axes {' by '.join(map(str, shape))}")
-    return (*[np.array(axis) for axis in axes], values.reshape(shape))
-
-
-def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise VerifyError(f"Liberty {path} not found")
-    try:
-        return parse_liberty(path.read_text())
-    except Exception as error:
-        raise VerifyError(f"Liberty {path} does not parse: {error}") from error
-
-
-def library_arcs(library, full_name, cell):
-    # Every timing group of one cell, with its tables, matched to the arc that its function gives.
-    groups = [g for g in library.get_groups("cell") if text(g.args[0]) == full_name]
-    if len(groups) != 1:
-        raise VerifyError(f"cell {full_name} not in the Liberty")
-    group = groups[0]
-    inputs = [text(p.args[0]) for p in group.get_groups("pin") if text(p.get_attribute("direction")) == "input"]
-    found, implied = [], []
-    for pin in group.get_groups("pin"):
-        if text(pin.get_attribute("direction")) != "output":
-            continue
-        function = pin.get_attribute("function")
-        if function is None:
-            raise VerifyError(f"{full_name} pin {text(pin.args[0])} has no function")
-        arcs = derive_arcs(cell, inputs, text(pin.args[0]), text(function))
-        implied += arcs
-        for timing in pin.get_groups("timing"):
-            related = text(timing.get_attribute("related_pin"))
-            sense = text(timing.get_attribute("timing_sense"))
-            when = text(timing.get_attribute("when", ""))
-            matches = [a for a in arcs if a.related_pin == related and a.sense == sense and a.when == when]
-            if len(matches) != 1:
-                raise VerifyError(f"{full_name}: timing group {related} {sense} {when!r} matches no arc of the function")
-            tables = {}
-            for sub in timing.groups:
-                tables[sub.group_name] = read_table(sub)
-            found.append((matches[0], tables))
-    return found, implied
-
-
-def check_coverage(cell, implied, found, excluded_arcs, pending_rows):
-    # Every arc that the function implies has a timing group, or is left out with a pending row.
-    have = {arc_key(cell, a.related_pin, a.pin, a.sense) for a, _ in found}
-    for arc in implied:
-        key = arc_key(cell, arc.related_pin, arc.pin, arc.sense)
-        if key in have:
-            continue
-        if key not in excluded_arcs:
-            raise VerifyError(f"{key}: the function implies this arc, but the Liberty has no timing group for it")
-        if not listed(key, pending_rows):
-            raise VerifyError(f"{key} is left out but has no row in {PENDING}")
-
-
-def listed(key, pending_rows):
-    return any(row.split()[0].endswith(key) for row in pending_rows if row.split())
-
-
-# INTERPOLATION
-
-def interpolate(index_1, index_2, values, x, y):
-    # Bilinear on the linear axes, as an STA tool reads the table; no extrapolation.
-    index_1, index_2 = np.asarray(index_1), np.asarray(index_2)
-    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
-        raise VerifyError(f"point ({x}, {y}) lies outside the table")
-    i = min(max(np.searchsorted(index_1, x) - 1, 0), len(index_1) - 2)
-    j = min(max(np.searchsorted(index_2, y) - 1, 0), len(index_2) - 2)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
-
-
-def interpolate_3(index_1, index_2, index_3, values, x, y, z):
-    # Trilinear: bilinear on the two index_3 planes around z, then linear between them.
-    index_3 = np.asarray(index_3)
-    if not index_3[0] <= z <= index_3[-1]:
-        raise VerifyError(f"width {z} lies outside the table")
-    k = min(max(np.searchsorted(index_3, z) - 1, 0), len(index_3) - 2)
-    w = (z - index_3[k]) / (index_3[k + 1] - index_3[k])
-    values = np.asarray(values)
-    low = interpolate(index_1, index_2, values[:, :, k], x, y)
-    high = interpolate(index_1, index_2, values[:, :, k + 1], x, y)
-    return (1 - w) * low + w * high
-
-
-def axis_value(axis, position):
-    # Geometric position between grid points, since the axes are geometric.
-    low = int(np.floor(position))
-    if low == position:
-        return float(axis[low])
-    fraction = position - low
-    return float(axis[low] * (axis[low + 1] / axis[low]) ** fraction)
-
-
-def interval(axis, where):
-    # The interval that holds the geometric middle or first quarter of the axis, or the first or
-    # last one.
-    axis = np.asarray(axis, dtype=float)
-    if where == "last":
-        return len(axis) - 2
-    if where == "first":
-        return 0
-    share = {"middle": 0.5, "quarter": 0.25}[where]
-    value = axis[0] * (axis[-1] / axis[0]) ** share
-    return int(min(max(np.searchsorted(axis, value) - 1, 0), len(axis) - 2))
-
+# OFF-GRID AND HELD-OUT POINTS
 
 def off_grid_points(index_1, index_2):
     return [("off", interval(index_1, a) + u, interval(index_2, b) + v) for a, u, b, v in OFF_GRID]
@@ -253,36 +111,7 @@ def worst_row(rows):
     return best
 
 
-# RESULT CACHE
-
-class Cache:
-    def __init__(self, folder):
-        self.folder = Path(folder)
-
-    def key(self, netlist_text, deck_text, seed, point, models_hash=""):
-        digest = hashlib.sha256()
-        for part in (netlist_text, deck_text, models_hash, str(seed), json.dumps(point, sort_keys=True)):
-            digest.update(part.encode())
-            digest.update(b"\0")
-        return digest.hexdigest()
-
-    def get(self, key):
-        path = self.folder / key[:2] / f"{key}.json"
-        return json.loads(path.read_text()) if path.is_file() else None
-
-    def put(self, key, record):
-        path = self.folder / key[:2] / f"{key}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(record, sort_keys=True))
-
-
-def key_text(flow, info, text_):
-    # A deck with the paths of the models and the netlist replaced by names. A fault copy lives
-    # in another folder, and its results must still be found when its netlist and decks are
-    # unchanged.
-    text_ = text_.replace(str(flow.kit.models_path), "MODELS")
-    return text_.replace(str(flow.netlist_path(info["cell"]).resolve()), "NETLIST")
-
+# CACHE KEYS
 
 def point_deck_text(flow, info, arc, polarity, point):
     # The single-point decks that would measure this point, one per side state.
@@ -646,114 +475,3 @@ def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pen
                  f"{percent:g}% or {picoseconds:g} ps")
     lines.append("verify pulse: " + ("FAIL" if failed else "PASS"))
     return not failed, lines, report
-
-
-# MAXIMUM LOAD BY A SECOND ROUTE
-
-MAX_TRANSITION_TOLERANCE = 0.02
-
-
-def max_capacitance_rows(library, full_names, max_transition):
-    # The written transition at the smallest slew and the written maximum load, read back, must
-    # give the header's maximum transition: that is how the maximum load was defined.
-    rows = []
-    for full_name in full_names:
-        groups = [g for g in library.get_groups("cell") if text(g.args[0]) == full_name]
-        if len(groups) != 1:
-            raise VerifyError(f"cell {full_name} not in the Liberty")
-        for pin in groups[0].get_groups("pin"):
-            if text(pin.get_attribute("direction")) != "output":
-                continue
-            limit = pin.get_attribute("max_capacitance")
-            if limit is None:
-                raise VerifyError(f"{full_name} pin {text(pin.args[0])} has no max_capacitance")
-            limit = float(limit)
-            slowest = None
-            for timing in pin.get_groups("timing"):
-                for name in ("rise_transition", "fall_transition"):
-                    groups_found = timing.get_groups(name)
-                    if len(groups_found) != 1:
-                        raise VerifyError(f"{full_name}: {name} missing from a timing group")
-                    index_1, index_2, values = read_table(groups_found[0])
-                    value = interpolate(index_1, index_2, values, index_1[0], limit)
-                    slowest = value if slowest is None else max(slowest, value)
-            if slowest is None:
-                raise VerifyError(f"{full_name} pin {text(pin.args[0])} has no timing group")
-            rows.append({"cell": full_name, "pin": text(pin.args[0]), "max_capacitance": limit,
-                         "transition": slowest, "error": slowest / max_transition - 1,
-                         "pass": abs(slowest / max_transition - 1) <= MAX_TRANSITION_TOLERANCE})
-    return rows
-
-
-def verify_limits(flow, cells):
-    library = read_library(flow.liberty_path())
-    excluded = set(flow.config.get("exclude", {}).get("cells", []))
-    names = [flow.kit.full_name(cell) for cell in cells if cell not in excluded]
-    if not names:
-        return False, ["verify limits: no cell to check  FAIL"]
-    target = flow.header.numbers["default_max_transition"]
-    rows = max_capacitance_rows(library, names, target)
-    lines = [f"{r['cell']} {r['pin']}: max_capacitance {r['max_capacitance'] * 1e3:.2f} fF gives a transition of "
-             f"{r['transition']:.4f} ns at the smallest slew, {100 * r['error']:+.2f}% from {target:g} ns"
-             + ("" if r["pass"] else "  FAIL") for r in rows]
-    ok = all(r["pass"] for r in rows)
-    lines.append("verify limits: " + ("PASS" if ok else "FAIL"))
-    return ok, lines
-
-
-# YOSYS MAPPING
-
-MAP_SCRIPT = "synth/map.tcl"
-STAT_TOTAL = re.compile(r"^\s+(\d+)\s+cells\s*$")
-STAT_CELL = re.compile(r"^\s+(\d+)\s+(?:[\d.]+\s+)?(\S+)\s*$")
-
-
-def mapped_cells(stat_text):
-    # Cell types and counts from the lines that follow the cell total of Yosys's stat report.
-    cells, total, inside = {}, None, False
-    for line in stat_text.splitlines():
-        match = STAT_TOTAL.match(line)
-        if match:
-            total, inside = int(match.group(1)), True
-            continue
-        match = STAT_CELL.match(line) if inside else None
-        if match is None:
-            inside = False
-            continue
-        cells[match.group(2)] = cells.get(match.group(2), 0) + int(match.group(1))
-    if total is None:
-        raise VerifyError("the Yosys report has no cell total")
-    if sum(cells.values()) != total:
-        raise VerifyError(f"the Yosys report lists {sum(cells.values())} cells against a total of {total}")
-    return cells
-
-
-def check_mapping(cells, prefix):
-    if not cells:
-        raise VerifyError("the Yosys report lists no cell")
-    foreign = sorted(name for name in cells if not name.startswith(prefix))
-    if foreign:
-        raise VerifyError(f"Yosys left cells unmapped to the library: {', '.join(foreign)}")
-    return cells
-
-
-def verify_map(flow, liberty=None, script=MAP_SCRIPT):
-    liberty = Path(liberty or flow.liberty_path())
-    if not liberty.is_file():
-        raise VerifyError(f"Liberty {liberty} not found")
-    if shutil.which("yosys") is None:
-        raise VerifyError("yosys not found on PATH")
-    output = flow.verify_dir() / "map_stat.txt"
-    output.parent.mkdir(parents=True, exist_ok=True)
-    output.unlink(missing_ok=True)
-    run = subprocess.run(["yosys", "-q", "-c", script], capture_output=True, text=True,
-                         env={**os.environ, "LIBERTY": str(liberty.resolve()), "OUTPUT": str(output.resolve())})
-    log = (run.stdout + run.stderr).strip()
-    if run.returncode != 0:
-        return False, [line for line in log.splitlines() if "ERROR" in line or "failed" in line or "cannot" in line]\
-            + [f"verify map: Yosys exited with {run.returncode}", "verify map: FAIL"]
-    if not output.is_file():
-        raise VerifyError(f"Yosys wrote no report {output}")
-    cells = check_mapping(mapped_cells(output.read_text()), f"{flow.kit.library}__")
-    lines = [f"  {count:3d} {name}" for name, count in sorted(cells.items())]
-    return True, ["verify map: the design mapped onto these library cells:"] + lines + ["verify map: PASS"]
