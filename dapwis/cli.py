@@ -87,6 +87,8 @@ def command_study(args):
         print("\n".join(study.step(flow, args.cells or flow.config["cells"]["ci"])))
     elif args.study == "surrogate":
         print("\n".join(study.surrogate(flow, args.cells, read_spec()["pulse"])))
+    elif args.study == "cost":
+        print("\n".join(study.cost(flow, args.cells or flow.config["cells"]["ci"])))
     return 0
 
 
@@ -124,7 +126,7 @@ def main(argv=None):
     check.set_defaults(handler=command_verify)
 
     study = sub.add_parser("study", help="design studies on cells outside the library")
-    study.add_argument("study", choices=["grid", "surrogate", "step"])
+    study.add_argument("study", choices=["grid", "surrogate", "step", "cost"])
     study.add_argument("cells", nargs="*")
     study.set_defaults(handler=command_study)
 

@@ -174,7 +174,7 @@ def measure_many(flow, info, requests, stage, tag, steps=False, kept=False, coun
     for (r, s, state), parts in zip(groups, split):
         arc, polarity, points, owner = requests[r]
         for d, part in enumerate(parts):
-            name = f"{tag}_{arc['name']}_{polarity}_{s}_{d}"
+            name = f"{tag}_{arc['name']}_{polarity}_{s}_{d}_{r}"
             jobs.append(bisection_job(flow, owner, arc, state, polarity, [points[k] for k in part], name, stage))
             owners.append((r, s, part))
     outputs, times = run_jobs(bisection_run, jobs, flow.jobs, f"{stage} {tag}", with_times=True)
@@ -275,7 +275,7 @@ def measure_widths(flow, requests, stage, tag):
         arc, polarity, points, owner, _ = requests[r]
         for d, indices in enumerate(parts):
             part = [mine[k] for k in indices]
-            name = f"{tag}_{arc['name']}_{polarity}_{s}_{d}"
+            name = f"{tag}_{arc['name']}_{polarity}_{s}_{d}_{r}"
             jobs.append(width_job(flow, owner, arc, state, polarity, [points[i] for i in part], name, stage))
             owners.append((r, part))
     outputs = run_jobs(width_run, jobs, flow.jobs, f"{stage} {tag}")

@@ -1,14 +1,20 @@
 import dataclasses
+import re
+from pathlib import Path
 
 import numpy as np
 
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
 from .design import POLARITIES, training_design
+from .liberty import arc_key
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
 from .pulse import bisection_job, bisection_run, interpret, measure_many, nldm_points, widest
-from .simulate import PROGRESS, place, run_jobs
+from .simulate import place, run_jobs
 from .surrogate import covariates, fit_table, lead_edge
+from .verify.interpolation import interpolate
+from .verify.pulse import point_at, review_points, table_points, training_points
+from .verify.readback import library_arcs, read_library
 
 
 # FULL PULSE GRIDS OF DESIGN CELLS
@@ -204,4 +210,96 @@ def step(flow, cells):
         lines.append(f"| {name} | {entry['pulse_step_ps']:.2f} | {entry['tmpw_ps']:.3f} | {entry['nominal_step_ps']:.2f} | "
                      f"{entry['timing_pct']:.3f}% | {entry['seconds']:.0f} |")
     lines.append(f"study step: pulse decks {choose_step(summary, 'pulse')}, nominal decks {choose_step(summary, 'nominal')}")
+    return lines
+
+
+# BRACKET COST
+
+def cost_points(flow, cells):
+    # The CI verify points of every tmpw table in the written library, with the table's value at
+    # each point in ps.
+    library = read_library(flow.liberty_path())
+    reviews = review_points()
+    limit = flow.config["verify"]["heldout_ci"]
+    tables = []
+    for cell in flow.pulse_cells(cells):
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        found, _ = library_arcs(library, info["name"], cell)
+        for arc, groups in found:
+            for polarity in POLARITIES:
+                group = f"tmpw_{polarity}"
+                if group not in groups:
+                    continue
+                where = f"{arc_key(cell, arc.related_pin, arc.pin, arc.sense)}/{group}"
+                index_1, index_2, values = groups[group]
+                design = training_points(flow, cell, arc.name, polarity)
+                points = table_points(index_1, index_2, limit, design, reviews.get(where, []), where)
+                tables.append({"where": where, "cell": cell, "info": info, "arc": arc, "polarity": polarity,
+                               "grid": values.size,
+                               "points": [point_at(flow, groups, slew, load) for _, slew, load in points],
+                               "expected": [interpolate(index_1, index_2, values, slew, load) * 1e3
+                                            for _, slew, load in points]})
+    if not tables:
+        raise ValueError("study cost: the library holds no tmpw table of these cells")
+    return tables
+
+
+def build_seconds(records, cell, arc_name, polarity):
+    # ngspice seconds that one tmpw table took to build: its training decks in every design round,
+    # and half of its arc's refinement nominal decks, which the two polarities share.
+    train = re.compile(rf"^train\d+_{re.escape(arc_name)}_{polarity}_")
+    seconds = 0.0
+    for record in records:
+        folder = Path(record["folder"])
+        if folder.parent.name != cell:
+            continue
+        if record["label"].startswith("pulse train") and train.match(folder.name):
+            seconds += record["seconds"]
+        elif record["label"] == "refine nominal" and folder.name.startswith(f"nominal_{arc_name}_"):
+            seconds += record["seconds"] / len(POLARITIES)
+    return seconds
+
+
+def run_records(flow, stages=("pulse", "fit")):
+    records = []
+    for stage in stages:
+        path = flow.build / "runs" / "records" / f"{stage}.json"
+        if not path.is_file():
+            raise ValueError(f"study cost: no run record {path}; run the {stage} stage first")
+        records += read_json(path, stage)["decks"]
+    return records
+
+
+def cost(flow, cells):
+    # Each table's CI verify points bisected with the full bracket and with the bracket around
+    # the written table, in one pool, and the build cost of each table against measuring its
+    # final grid directly at the full bracket's cost per point.
+    tables = cost_points(flow, cells)
+    records = run_records(flow)
+    full = [(t["arc"].to_dict(), t["polarity"], t["points"], t["info"]) for t in tables]
+    narrow = [(t["arc"].to_dict(), t["polarity"], [{**p, "expected": e} for p, e in zip(t["points"], t["expected"])],
+               t["info"]) for t in tables]
+    tmpw, transients, seconds = measure_many(flow, None, full + narrow, "study", "cost", counts=True)
+    count = len(tables)
+    lines = [f"{'table':48} {'points':>6} {'transients a point':>19} {'seconds a point':>16} {'largest':>8}",
+             f"{'':48} {'':>6} {'full':>9} {'narrow':>9} {'full':>7} {'narrow':>8} {'diff ps':>8}"]
+    all_narrow, worst = [], 0.0
+    for k, t in enumerate(tables):
+        difference = float(np.max(np.abs(np.array(tmpw[k]) - np.array(tmpw[count + k]))))
+        worst = max(worst, difference)
+        all_narrow += transients[count + k]
+        t["full_seconds"] = float(np.mean(seconds[k]))
+        lines.append(f"{t['where']:48} {len(t['points']):6d} {np.mean(transients[k]):9.1f} "
+                     f"{np.mean(transients[count + k]):9.1f} {np.mean(seconds[k]):7.2f} "
+                     f"{np.mean(seconds[count + k]):8.2f} {difference:8.3f}")
+    lines.append(f"narrow bracket: {np.mean(all_narrow):.1f} transients a point on average over {len(all_narrow)} "
+                 f"points; largest tmpw difference from the full bracket {worst:.3f} ps")
+    lines += ["", f"{'table':48} {'build s':>8} {'grid':>5} {'direct s':>9} {'build / direct':>15}"]
+    for t in tables:
+        built = build_seconds(records, t["cell"], t["arc"].name, t["polarity"])
+        direct = t["grid"] * t["full_seconds"]
+        lines.append(f"{t['where']:48} {built:8.0f} {t['grid']:5d} {direct:9.0f} {built / direct:15.2f}")
+    lines.append("build s: ngspice seconds of the table's training decks and half of its arc's refinement nominal "
+                 "decks, from the run records; direct s: every point of the final grid at the full bracket's "
+                 "seconds a point")
     return lines

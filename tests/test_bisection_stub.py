@@ -267,3 +267,12 @@ def test_transients_are_counted(flow):
                                                    "pulse", "counted", counts=True)
     assert transients == [[10]]
     assert seconds[0][0] > 0
+
+
+def test_requests_of_one_arc_run_apart(flow):
+    # Two requests of the same arc and polarity, as the cost study makes, get decks of their own.
+    write_stub(flow)
+    full, narrow = pulse.measure_many(flow, INFO, [(arc(), "high", [point(100.0)]),
+                                                   (arc(), "high", [point(100.0, expected=TMPW_PS)])],
+                                      "pulse", "twice")
+    assert narrow[0] == pytest.approx(full[0], abs=pulse.FINAL_BRACKET_PS)

@@ -57,6 +57,8 @@ def test_deck_covers_point(flow):
     assert deck(flow, load=0.00051) != deck(flow)
     assert deck(flow, upper=801.0) != deck(flow)
     assert deck(flow, settle=1400.0) != deck(flow)
+    assert deck(flow, expected=250.0) != deck(flow)
+    assert deck(flow, expected=250.0) != deck(flow, expected=251.0)
     assert point_deck_text(flow, INFO, ARC, "low", POINT) != deck(flow)
 
 

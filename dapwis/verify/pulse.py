@@ -6,7 +6,7 @@ import numpy as np
 from ..design import POLARITIES
 from ..flow import file_hash, read_json, read_spec, read_toml, write_json
 from ..liberty import arc_key
-from ..pulse import bisection_job, measure_many, measure_widths, point_settings, width_job
+from ..pulse import bisection_job, expecting, measure_many, measure_widths, point_settings, width_job
 from .cache import Cache, key_text
 from .interpolation import axis_value, interpolate, interpolate_3, interval
 from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library
@@ -215,6 +215,13 @@ def fit_table(flow, cell, arc_name, group):
     return (*axes, values)
 
 
+def point_at(flow, tables, slew, load):
+    # A bisection point's settings from the written delay and transition tables.
+    delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
+    transition = max(interpolate(*tables[n], slew, load) for n in ("rise_transition", "fall_transition"))
+    return point_settings(flow, slew, load, delay, transition)
+
+
 class Batch:
     # Points that no cached result covers, gathered over every table so that one pool of decks
     # measures them all.
@@ -263,14 +270,14 @@ class Judge:
         self.flow, self.info, self.cache, self.batch = flow, info, cache, batch
         self.models_hash, self.percent, self.picoseconds = models_hash, percent, picoseconds
         self.netlist_text = flow.netlist_path(info["cell"]).read_text()
+        self.fits = {}
 
-    def tmpw_record(self, arc, tables, polarity, slew, load, where, need_state=False):
-        # tmpw measured at this point, or None while collecting; the kept side state is needed
-        # for an output width, and a record made before states were kept lacks it.
+    def tmpw_record(self, arc, tables, polarity, slew, load, where, expected_ps, need_state=False):
+        # tmpw measured at this point, bisected around the expected value, or None while
+        # collecting; the kept side state is needed for an output width, and a record made before
+        # states were kept lacks it.
         arc_dict = arc.to_dict()
-        delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
-        transition = max(interpolate(*tables[n], slew, load) for n in ("rise_transition", "fall_transition"))
-        point = point_settings(self.flow, slew, load, delay, transition)
+        point = expecting(point_at(self.flow, tables, slew, load), expected_ps)
         key = self.cache.key(self.netlist_text, point_deck_text(self.flow, self.info, arc_dict, polarity, point),
                              0, {"arc": arc_dict["name"], "polarity": polarity}, self.models_hash)
         record = self.cache.get(key)
@@ -284,13 +291,22 @@ class Judge:
             return None, point
         return record, point
 
+    def expected_tmpw(self, arc, tables, polarity, slew, load):
+        # The tmpw table of the polarity in ps, from the Liberty or, for a left-out table, the fit.
+        group = f"tmpw_{polarity}"
+        if group not in tables:
+            if (arc.name, group) not in self.fits:
+                self.fits[(arc.name, group)] = fit_table(self.flow, self.info["cell"], arc.name, group)
+            return interpolate(*self.fits[(arc.name, group)], slew, load) * 1e3
+        return interpolate(*tables[group], slew, load) * 1e3
+
     def rows(self, arc, tables, polarity, table, where, points):
         # points are (kind, slew_ns, load_pf)
         index_1, index_2, values = table
         rows = []
         for kind, slew, load in points:
             table_ps = interpolate(index_1, index_2, values, slew, load) * 1e3
-            record, _ = self.tmpw_record(arc, tables, polarity, slew, load, where)
+            record, _ = self.tmpw_record(arc, tables, polarity, slew, load, where, table_ps)
             if record is None:
                 record = {"tmpw_ps": table_ps, "step_ps": 1.0}
             rows.append(self.row(arc, f"tmpw_{polarity}", where, kind, slew, load, table_ps, record["tmpw_ps"],
@@ -306,7 +322,8 @@ class Judge:
         for kind, slew, load, above in points:
             table_ps = interpolate_3(*table, slew, load, above) * 1e3
             measured_ps, step_ps = None, 1.0
-            record, point = self.tmpw_record(arc, tables, polarity, slew, load, where, need_state=True)
+            record, point = self.tmpw_record(arc, tables, polarity, slew, load, where,
+                                             self.expected_tmpw(arc, tables, polarity, slew, load), need_state=True)
             if record is not None:
                 state, step_ps = int(record["state"]), record["step_ps"]
                 trial = {**point, "widths": [record["tmpw_ps"] + above * 1e3]}

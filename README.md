@@ -17,7 +17,7 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the sk
 
 ## Flow
 
-Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`. The ngspice stages run the decks of all cells in one pool, print how many decks are done on one updating line, and print each deck's time with `--verbose`.
+Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`. The ngspice stages run the decks of all cells in one pool, print how many decks are done on one updating line, and print each deck's time with `--verbose`. Each deck loads the models once, which takes about 6.6 s, so a stage runs about three decks a worker, shared out among its arcs, polarities and side states by their number of points (one deck a worker for the output width trials, which are single transients). Every stage writes the folder and time of each of its decks to `build/runs/records/STAGE.json`.
 
 | stage | writes | ngspice |
 |---|---|---|
@@ -56,7 +56,9 @@ signoff's rebuilt check compares the committed CI sample with the Liberty that C
 - The input is an ideal ramp whose 0 to 100% time r is the table slew over 0.6, and the load is an ideal capacitor.
 - The slew axis has 8 points from 10 ps to 1.5 ns. The load axis has 8 points from 0.5 fF to the cell's maximum load, the load at which the output transition reaches 1.5 ns with a 10 ps input.
 - An input pulse has its width w between its 50% crossings. A pulse narrower than the ramp is a triangle with the same slopes, which peaks at (1 + w/r)/2 of the swing. The same triangle continues below zero width, and at w = -r the input stays flat.
-- tmpw is found by bisection on the signed width. The lower end is the flat input, which must filter, and a point where it does not stops with its values printed. The upper end is twice the arc delay plus the ramp, doubled at most three times, and 16 halvings follow. tmpw is the upper end of the final bracket.
+- tmpw is found by bisection on the signed width, and tmpw is the upper end of the final bracket. Every bracket is halved a fixed number of times, computed from its width before the deck runs, so that the final bracket is at most 0.2 ps wide.
+- Where the flow already expects a value t, the bracket is t ± max(0.1 |t|, 10 ps), never below the flat input. This holds in verify (the written table, or the fit of a left-out table), in the later rounds of sequential design (the current fit) and for the tmpw points of the output width tables (the tmpw table's last fit). Both ends are simulated first. A lower end that passes becomes the upper end, and the lower end moves down by the bracket's width. An upper end that filters becomes the lower end, and the upper end moves up by the same width. After three moves the point is bisected again from the full bracket, so a table that is far off is measured and reported as a miss.
+- The full bracket serves the first training points and the fallback. Its lower end is the flat input, which must filter, and a point where it does not stops with its values printed. Its upper end is twice the arc delay plus the ramp, doubled at most three times.
 - Where an arc has several side states, each is simulated. The delay tables keep the slowest state at each point, and the tmpw tables keep the state that needs the widest pulse, since a pulse narrower than that can be lost in some state. The surrogate takes the switching level of the state that holds the pulse beyond it for the shortest time, the highest level for a high pulse and the lowest for a low one. The maximum load is the least over all arcs and states.
 - Every deck loads `libs.tech/combined/sky130.lib.spice` once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread. The pulse decks limit the time step to 2 ps, and the nominal decks to a twentieth of the shorter of the ramp and the expected transition, held between 1 and 3 ps. `doc/step_study.md` gives the study that chose both.
 
@@ -82,6 +84,8 @@ Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, th
 - Liberty has no variable for a pulse width in a timing table. The template names the third axis `input_noise_width`, the variable of the noise tables, and each group's `width_axis` attribute and the header's `pulse_width_lookup` attribute, both declared with `define()`, say that it holds the width above tmpw and how to look the table up.
 
 ## Checks
+
+The checks are the package `dapwis/verify/`, one module per check (`pulse`, `limits`, `map`) over a shared read-back of the written Liberty (`readback`), its interpolation and the result cache.
 
 `dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. An output width table is judged the same way at its held-out points and at six off-grid points, which fall in the first, middle and last intervals of the width axis. At each point verify bisects tmpw at that slew and load and then measures the output width of a pulse that much wider than tmpw, in the side state that tmpw kept. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
 
@@ -125,7 +129,7 @@ xor2_1 is not in the CI sample. A run with it, as delay tables and function only
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study step` compares deck step settings against a 1 ps reference.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
 
 ## Results
 
