@@ -17,6 +17,10 @@ RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved", "moved", 
 WIDTH_FIELDS = ["p", "k", "width", "margin", "width_out", "vend", "reached", "stop"]
 # The output has returned when it lies within this share of the supply of its resting level.
 RETURN_BAND = 0.1
+# Least points a deck: a bisection takes about a dozen transients, a width trial one, against
+# the 6.6 s that a deck takes to load the models.
+BISECTION_LEAST = 4
+WIDTH_LEAST = 16
 
 
 class PulseError(RuntimeError):
@@ -169,7 +173,7 @@ def measure_many(flow, info, requests, stage, tag, steps=False, kept=False, coun
     # each point took over all its states and its share of the decks' seconds, by transients.
     requests = [request if len(request) == 4 else (*request, info) for request in requests]
     groups = [(r, s, state) for r, (arc, _, _, _) in enumerate(requests) for s, state in enumerate(arc["states"])]
-    split = deck_split([len(requests[r][2]) for r, _, _ in groups], flow.jobs)
+    split = deck_split([len(requests[r][2]) for r, _, _ in groups], flow.jobs, least=BISECTION_LEAST)
     jobs, owners = [], []
     for (r, s, state), parts in zip(groups, split):
         arc, polarity, points, owner = requests[r]
@@ -269,7 +273,7 @@ def measure_widths(flow, requests, stage, tag):
     # is enough to keep the pool balanced.
     groups = [(r, s, state, [k for k, kept in enumerate(requests[r][4]) if kept == s])
               for r, (arc, _, _, _, _) in enumerate(requests) for s, state in enumerate(arc["states"])]
-    split = deck_split([len(mine) for _, _, _, mine in groups], flow.jobs, per_worker=1)
+    split = deck_split([len(mine) for _, _, _, mine in groups], flow.jobs, per_worker=1, least=WIDTH_LEAST)
     jobs, owners = [], []
     for (r, s, state, mine), parts in zip(groups, split):
         arc, polarity, points, owner, _ = requests[r]

@@ -92,14 +92,15 @@ def check_errors(output, folder=""):
 DECKS_PER_WORKER = 3
 
 
-def deck_split(sizes, workers, per_worker=DECKS_PER_WORKER):
+def deck_split(sizes, workers, per_worker=DECKS_PER_WORKER, least=1):
     # Each group (one arc, polarity and side state) needs decks of its own. The pool gets about
-    # per_worker decks a worker, shared out by group size, at least one a group. Returns, for each
-    # group, the point indices of each of its decks.
+    # per_worker decks a worker, shared out by group size, at least one a group, and no more
+    # decks than keep least points in each. Returns, for each group, the point indices of each
+    # of its decks.
     if any(size < 0 for size in sizes):
         raise SimulationError(f"negative group size in {list(sizes)}")
     total = sum(sizes)
-    wanted = per_worker * max(int(workers), 1)
+    wanted = min(per_worker * max(int(workers), 1), max(1, total // max(int(least), 1)))
     split = []
     for size in sizes:
         count = min(size, max(1, round(wanted * size / total))) if size else 0

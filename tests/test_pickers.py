@@ -212,6 +212,14 @@ def test_deck_split_follows_the_workers():
     assert [len(parts) for parts in deck_split([7, 7], 8, per_worker=1)] == [4, 4]
 
 
+def test_deck_split_keeps_the_least_points():
+    from dapwis.simulate import deck_split
+    assert [len(parts) for parts in deck_split([100, 20], 8, least=16)] == [6, 1]
+    assert [len(parts) for parts in deck_split([5, 3], 8, least=16)] == [1, 1]
+    assert [len(parts) for parts in deck_split([32, 32], 8, least=16)] == [2, 2]
+    assert [len(parts) for parts in deck_split([32, 31], 8, least=16)] == [2, 1]
+
+
 def test_deck_split_refuses_a_negative_size():
     from dapwis.simulate import deck_split
     with pytest.raises(SimulationError):
