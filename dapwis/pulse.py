@@ -57,7 +57,8 @@ def deck_values(flow, info, arc, state, polarity, points, title):
 # BRACKET
 
 # Where a tmpw is expected, the bracket spans it by this share of its size, and at least by
-# NARROW_LEAST_PS, on each side. Every bracket halves down to FINAL_BRACKET_PS.
+# NARROW_LEAST_PS, on each side. Every bracket halves down to FINAL_BRACKET_PS, a tenth of the
+# 2 ps floor of the accuracy bound.
 NARROW_SHARE = 0.1
 NARROW_LEAST_PS = 10.0
 FINAL_BRACKET_PS = 0.2

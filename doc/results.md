@@ -4,7 +4,9 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## The library of nine cells
 
-`make library JOBS=6`, run whole once under `taskset -c 2-7` after the output width tables were added, took 16 minutes and 43 seconds and wrote a Liberty equal to the committed one. Its verify pulse measured nothing new, since `build/verify/` held every point from the runs below. Before that, `python -m dapwis --jobs 8 run --set library` built all nine cells of the library set. The pulse and fit stages of the three delay cells were then run again with the surrogate of the latest round (`python -m dapwis --jobs 8 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2`, then `run --set library --stages liberty`). `python -m dapwis --jobs 8 verify pulse --set library`, `verify limits` and `verify map` checked the result, which is the committed `liberty/dapwis__tt_025C_1v80.lib`. `signoff run signoff/dapwis-library.toml` on that file gave SIGNOFF PASS.
+The committed library comes from the build that followed the narrow tmpw bracket (commit "Keep a least number of points in each deck, so that small pools do not pay the model load for one or two points"). `python -m dapwis --jobs 6 run --set library`, under `taskset -c 2-7` while a two-core CI run used the other two processors, built all nine cells in 13 minutes and 39 seconds. `python -m dapwis --jobs 6 verify pulse --set library` then simulated 2181 points in 9 minutes and 51 seconds. It failed only on the rows of the eight left-out tables, whose listed points had moved by more than one bisection step, since the training values and so the fitted tables had changed with the bracket. Their rows in `signoff/pending` were rewritten from the rows that it printed, and a second run passed, as did `verify limits` and `verify map`. `python -m dapwis run --set ci --stages liberty` on the same build wrote the CI sample `liberty/ci/dapwis__tt_025C_1v80.lib`. It equals byte for byte the Liberty that the two-core CI run of the same commit built from a fresh clone with two jobs.
+
+The table below is from the earlier build of this library, before the narrow bracket. It has not been repeated for the committed file, which CI signs off on every landing with `signoff/dapwis-library.toml`.
 
 | check | result |
 |---|---|
@@ -20,18 +22,20 @@ The library carries delay and transition tables for all 14 timing groups of the 
 
 ## tmpw tables
 
-The pulse tables of the three delay cells come from that second run of the pulse and fit stages. `verify pulse --set library` judges every table on its whole held-out set, which is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
+The pulse tables of the three delay cells come from the library build with the narrow bracket above. `verify pulse --set library` judges every table on its whole held-out set, which is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
 
 | cell | table | final axes | training points | model | points beyond the bound | worst point | in the library |
 |---|---|---|---|---|---|---|---|
 | dlygate4sd3_1 | tmpw_high | 11 by 14 | 27 | relative bent knee 4/0/3/2 | 0 of 135 | 218.8 against 225.8 ps at 0.18 ns, 5.6 fF (0.62 of the bound) | yes |
-| dlygate4sd3_1 | tmpw_low | 11 by 11 | 28 | relative bent knee 4/0/3/2 | 1 of 101 | 246.3 against 231.9 ps at the review point, 20.2 ps and 41.3 fF (1.25 of the bound) | no |
-| dlymetal6s4s_1 | tmpw_high | 15 by 16 | 32 | knee 4/0/3/2 | 8 of 215 | 49.9 against 53.8 ps at 1.5 ns, 42 fF (1.44 of the bound) | no |
-| dlymetal6s4s_1 | tmpw_low | 9 by 12 | 20 | relative bent knee 4/0/3/2 | 0 of 95 | 481.7 against 496.1 ps at 0.36 ns, 94 fF (0.58 of the bound) | yes |
-| clkdlybuf4s50_2 | tmpw_high | 10 by 13 | 24 | relative bent knee 4/0/3/2 | 0 of 113 | 270.8 against 264.5 ps at 0.36 ns, 0.5 fF (0.48 of the bound) | yes |
+| dlygate4sd3_1 | tmpw_low | 12 by 11 | 30 | relative bent knee 4/0/3/2 | 1 of 110 | 246.7 against 231.9 ps at the review point, 20.2 ps and 41.3 fF (1.28 of the bound) | no |
+| dlymetal6s4s_1 | tmpw_high | 16 by 16 | 32 | relative knee 4/0/3/1 | 18 of 231 | 44.1 against 40.7 ps at 20 ps, 5.6 fF (1.69 of the bound) | no |
+| dlymetal6s4s_1 | tmpw_low | 9 by 12 | 20 | relative bent knee 4/0/3/2 | 0 of 95 | 481.8 against 496.3 ps at 0.36 ns, 94 fF (0.58 of the bound) | yes |
+| clkdlybuf4s50_2 | tmpw_high | 10 by 13 | 24 | relative bent knee 4/0/3/2 | 0 of 113 | 270.9 against 264.6 ps at 0.36 ns, 0.5 fF (0.48 of the bound) | yes |
 | clkdlybuf4s50_2 | tmpw_low | 12 by 13 | 32 | relative bent knee 4/1/2/1 | 0 of 131 | 250.7 against 241.9 ps at 0.18 ns, 46 fF (0.73 of the bound) | yes |
 
 The two tables that miss are left out of the written library, and each stands in `signoff/pending` with the points that missed and their table and ngspice values. CI measures those points again on every run.
+
+The narrow bracket left the same four tables in the library and the same two out. The training points of the first round now use the full bracket with a computed halving count, which ends at most 0.2 ps wide instead of after 16 halvings, and the later rounds use the bracket around the current fit. The training values therefore moved by up to 0.2 ps, and sequential design placed some of its points elsewhere. dlymetal6s4s_1 `tmpw_high` now misses at 18 of 231 points, against 8 of 215 before. Its misses lie at 5.6 to 8.4 fF for the three fastest slews, in the knee between 28 and 52 fF for slews of 86 ps to 0.73 ns, and at 13 to 19 fF for the two slowest slews. dlygate4sd3_1 `tmpw_low` still misses only at its review point.
 
 Two changes to the surrogate brought dlygate4sd3_1 `tmpw_high` and both tables of clkdlybuf4s50_2 into the library, and cut the misses of the other two tables of the first two cells from 25 to 9. Both counts are those of `verify pulse --set library`, as its rows in `signoff/pending` stood before this round and after it.
 
@@ -44,16 +48,18 @@ Refinement reached the cap of 8 added points on the load axis of dlymetal6s4s_1 
 
 ## Output pulse width tables
 
-`python -m dapwis --jobs 2 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2` built the output width tables of the three delay cells, and `python -m dapwis --jobs 2 verify pulse --set library` judged each one on its 192 held-out grid points and 6 off-grid points. The bound is the tmpw tables' bound, 5% or 2 ps. No output width table meets it, so all six are left out of the library, and each stands in `signoff/pending` with the points that missed.
+`python -m dapwis --jobs 2 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2` first built the output width tables of the three delay cells, and `python -m dapwis --jobs 2 verify pulse --set library` judged each one on its 192 held-out grid points and 6 off-grid points. The bound is the tmpw tables' bound, 5% or 2 ps. No output width table meets it, so all six are left out of the library, and each stands in `signoff/pending` with the points that missed.
 
 | cell | table | model | points beyond the bound | worst point |
 |---|---|---|---|---|
-| dlygate4sd3_1 | pulse_width_out_high | width process, both transitions | 17 of 198 | 71.3 against 60.3 ps at 42 ps, 28 fF, 5 ps above tmpw (3.64 of the bound) |
-| dlygate4sd3_1 | pulse_width_out_low | width process, both transitions | 63 of 198 | 177.6 against 143.2 ps at 42 ps, 63 fF, 31 ps above tmpw (4.81 of the bound) |
-| dlymetal6s4s_1 | pulse_width_out_high | width process, trailing transition | 40 of 198 | 43.9 against 35.3 ps at 42 ps, 13 fF, 5 ps above tmpw (4.26 of the bound) |
-| dlymetal6s4s_1 | pulse_width_out_low | width process, both transitions | 33 of 198 | 115.8 against 143.0 ps at 0.55 ns, 9.9 fF, 9.3 ps above tmpw, off the grid (3.81 of the bound) |
-| clkdlybuf4s50_2 | pulse_width_out_high | width process, trailing transition | 16 of 198 | 91.2 against 77.6 ps at 42 ps, 46 fF, 5 ps above tmpw (3.51 of the bound) |
-| clkdlybuf4s50_2 | pulse_width_out_low | width process, both transitions | 20 of 198 | 86.8 against 72.1 ps at 42 ps, 46 fF, 5 ps above tmpw (4.07 of the bound) |
+| dlygate4sd3_1 | pulse_width_out_high | width process, both transitions | 16 of 198 | 72.0 against 60.3 ps at 42 ps, 28 fF, 5 ps above tmpw (3.86 of the bound) |
+| dlygate4sd3_1 | pulse_width_out_low | width process, both transitions | 64 of 198 | 177.9 against 143.4 ps at 42 ps, 63 fF, 31 ps above tmpw (4.81 of the bound) |
+| dlymetal6s4s_1 | pulse_width_out_high | width process, trailing transition | 40 of 198 | 44.0 against 35.7 ps at 42 ps, 13 fF, 5 ps above tmpw (4.19 of the bound) |
+| dlymetal6s4s_1 | pulse_width_out_low | width process, both transitions | 32 of 198 | 115.8 against 143.1 ps at 0.55 ns, 9.9 fF, 9.3 ps above tmpw, off the grid (3.81 of the bound) |
+| clkdlybuf4s50_2 | pulse_width_out_high | width process, trailing transition | 16 of 198 | 91.4 against 77.7 ps at 42 ps, 46 fF, 5 ps above tmpw (3.53 of the bound) |
+| clkdlybuf4s50_2 | pulse_width_out_low | width process, both transitions | 20 of 198 | 87.4 against 72.8 ps at 42 ps, 46 fF, 5 ps above tmpw (4.03 of the bound) |
+
+These figures are from the library build with the narrow bracket. The paragraph below counts the misses of the first build of these tables, whose worst points differed from these by less than 1 ps.
 
 Of the 189 misses, 102 lie at the first two widths above tmpw, 5 ps and about 12 ps, where the output width changes fastest. 12 lie at off-grid slews, which fall between the table's slews of 10 ps, 42 ps, 358 ps and 1.5 ns, since the slew axis holds only 4 of the 8 slews. The axes of these tables are not refined yet.
 
