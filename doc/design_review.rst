@@ -302,13 +302,18 @@ to issue 21, which enters it here with the run that covers it.
        decks. The target before Monte Carlo joins CI is 30 minutes on two
        cores, xor2_1 joins the CI sample only once it fits, and the fault
        table says what each fault rebuilds.
-     - Being built in issue 18. It brings the tmpw bracket around an
-       expected value, ``dapwis study cost``, a number of decks per stage
-       that follows the number of workers, and the two-core CI time measured
-       from a fresh clone, which the README will give. The doubled-length
-       fault already rebuilds only the netlist, arcs and nominal stages of
-       dlygate4sd3_1 and the Liberty (``make cell-delays``). xor2_1 stays out
-       of the CI sample with its reason in ``signoff/pending``.
+     - Partly. The tmpw bracket around an expected value and decks that
+       follow the number of workers are built, with the cases of
+       ``tests/test_bisection_stub.py``, ``tests/test_tmpw_ladder.py`` and
+       ``tests/test_pickers.py``. ``dapwis study cost`` measured 10.8
+       transients a point against 15.8 for the full bracket, every tmpw
+       within 0.15 ps of it (``doc/cost_study.md``). CI took 1892 s on two
+       cores from a fresh clone, against 2301 s before, which is still 92 s
+       above the 30 minutes wanted before Monte Carlo joins. The README
+       gives the stage times. The doubled-length fault rebuilds only the
+       netlist, arcs and nominal stages of dlygate4sd3_1 and the Liberty
+       (``make cell-delays``). xor2_1 stays out of the CI sample with its
+       reason in ``signoff/pending``.
    * - DR-17, the width axis cannot follow the clip onto the long-pulse line
      - Medium
      - dlygate4sd3_1's width axis has points at 377 and 785 ps. Low pulses at
