@@ -324,7 +324,7 @@ def run(flow, cells):
     # adds the candidate points where the leave-one-out fits disagree most, and measures them.
     settings = flow.config["pulse"]
     spec = read_spec()["pulse"]
-    tables, members, base_loads = [], {}, {}
+    tables, members, bases = [], {}, {}
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
@@ -334,18 +334,18 @@ def run(flow, cells):
         design = [(slews[i], loads[j]) for i, j in training_design(len(slews), len(loads))]
         for arc in arcs:
             name = (cell, arc["name"])
-            base_loads[name] = loads[0]
+            bases[name] = (slews[0], loads[0])
             for polarity in POLARITIES:
                 lead = lead_edge(flow, arc, polarity)
                 threshold = nominal["threshold"][arc["name"]][polarity]
                 tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "name": name,
                                "candidates": candidate_points(slews, loads), "new": list(design), "points": [],
-                               "covariate": point_covariate(flow, name, polarity, threshold, lead, loads[0])})
+                               "covariate": point_covariate(flow, name, polarity, threshold, lead, bases[name])})
     nominal_points = NominalSet(members)
     if settings["added_rounds"] > 0:
         wanted = {}
         for t in tables:
-            wanted.setdefault(t["name"], set()).update(covariate_points(t["candidates"], base_loads[t["name"]]))
+            wanted.setdefault(t["name"], set()).update(covariate_points(t["candidates"], bases[t["name"]]))
         nominal_points.fetch(wanted)
         for t in tables:
             t["x"] = np.array([t["covariate"](nominal_points, s, l) for s, l in t["candidates"]])

@@ -159,9 +159,11 @@ class TableRefinement:
                 "capped": sorted(self.capped.values())}
 
 
-def covariate_points(points, base_load):
-    # The covariates at (s, l) need the delay at (s, l) and at the smallest load of the row.
-    return list(points) + [(s, base_load) for s, _ in points]
+def covariate_points(points, base):
+    # The covariates at (s, l) need the nominal values at (s, l), at the smallest load of the
+    # row and at the fastest slew of the column; base is the (fastest slew, smallest load).
+    base_slew, base_load = base
+    return list(points) + [(s, base_load) for s, _ in points] + [(base_slew, l) for _, l in points]
 
 
 class NominalSet:
@@ -194,14 +196,15 @@ class NominalSet:
         return self.members[cell].get(arc_name, table, slew, load)
 
 
-def refine(nominal_points, tables, base_loads):
+def refine(nominal_points, tables, bases):
     # tables: (name, TableRefinement), where name is what nominal_points knows the arc by, and
-    # base_loads gives each name its smallest load. Rounds run until every table is settled.
+    # bases gives each name its fastest slew and smallest load. Rounds run until every table is
+    # settled.
     # Each round fetches, in one pool, the values at the points just added and at the
     # midpoints that the next round checks.
     wanted = {}
     for name, t in tables:
-        wanted.setdefault(name, set()).update(covariate_points(t.candidates(), base_loads[name]))
+        wanted.setdefault(name, set()).update(covariate_points(t.candidates(), bases[name]))
     simulated = nominal_points.fetch(wanted)
     while True:
         active = [(name, t) for name, t in tables if not t.settled]
@@ -212,7 +215,7 @@ def refine(nominal_points, tables, base_loads):
             points = t.split(t.misses(nominal_points))
             fills.append((name, t, points))
             if not t.settled:
-                wanted.setdefault(name, set()).update(covariate_points(points + t.candidates(), base_loads[name]))
+                wanted.setdefault(name, set()).update(covariate_points(points + t.candidates(), bases[name]))
         simulated += nominal_points.fetch(wanted)
         for name, t, points in fills:
             t.fill(nominal_points, points)

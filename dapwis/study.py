@@ -62,8 +62,9 @@ def surrogate(flow, cells, spec):
             for polarity in POLARITIES:
                 measured = np.array(data["tmpw"][arc["name"]][polarity])
                 lead = lead_edge(flow, arc, polarity)
+                timing = nominal["timing"][arc["name"]]
                 grid = covariates(flow, polarity, nominal["threshold"][arc["name"]][polarity], slews,
-                                  nominal["timing"][arc["name"]][f"cell_{lead}"])
+                                  timing[f"cell_{lead}"], timing[f"{lead}_transition"])
                 table, model, _ = fit_table(grid, design, [measured[i, j] for i, j in design], percent, picoseconds)
                 bound = np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
                 ratio = np.abs(table - measured) / bound

@@ -17,17 +17,20 @@ class FitError(RuntimeError):
 
 # COVARIATES FROM NLDM
 
-def covariates(flow, polarity, threshold, slews, delay_lead):
+def covariates(flow, polarity, threshold, slews, delay_lead, transition_lead):
     # Per point: the ramp time r, the delay that the load adds to the output edge that leads the
-    # pulse, and the shift (1 - 2 f) r, signed by the pulse polarity, between the 50% width and
-    # the time that the pulse spends beyond the cell's DC switching level f.
+    # pulse, the shift (1 - 2 f) r, signed by the pulse polarity, between the 50% width and the
+    # time that the pulse spends beyond the cell's DC switching level f, the delay of the leading
+    # edge itself, and the leading edge's output transition at the fastest slew and the same load.
     delay_lead = np.asarray(delay_lead, dtype=float)
+    transition_lead = np.asarray(transition_lead, dtype=float)
     ramps = np.array([flow.header.ramp_time(s) for s in slews])
     ramp = np.repeat(ramps[:, None], delay_lead.shape[1], axis=1)
     sign = 1.0 if polarity == "high" else -1.0
     shift = sign * (1.0 - 2.0 * threshold / flow.header.vdd) * ramp
     added = delay_lead - delay_lead[:, :1]
-    return np.stack([ramp, added, shift], axis=-1)
+    fastest = np.repeat(transition_lead[:1, :], delay_lead.shape[0], axis=0)
+    return np.stack([ramp, added, shift, delay_lead, fastest], axis=-1)
 
 
 def lead_edge(flow, arc, polarity):
@@ -36,6 +39,27 @@ def lead_edge(flow, arc, polarity):
 
 
 # CANDIDATE MODELS
+
+def best_fit(name, residuals, starts):
+    # Least squares from each start; the parameters of the lowest finite cost.
+    best = None
+    with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
+        for first in starts:
+            if not np.all(np.isfinite(first)):
+                continue
+            try:
+                q = least_squares(residuals, first, method="trf", max_nfev=2000).x
+            except ValueError:
+                # The exponentials can overflow on the way, which least_squares reports as
+                # non-finite residuals; that start is dropped and the others stand.
+                continue
+            cost = float(np.sum(residuals(q) ** 2))
+            if np.isfinite(cost) and (best is None or cost < best[0]):
+                best = (cost, q)
+    if best is None:
+        raise FitError(f"{name}: no start gave a finite fit")
+    return best[1]
+
 
 class Knee:
     # tau, the time the pulse must spend beyond the switching level, joins a light-load line
@@ -87,24 +111,7 @@ class Knee:
         def residuals(q):
             return (self.tau(q, x) - tau) / scale
 
-        starts = [start] if start is not None else self.starts(tau)
-        best = None
-        with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
-            for first in starts:
-                if not np.all(np.isfinite(first)):
-                    continue
-                try:
-                    q = least_squares(residuals, first, method="trf", max_nfev=2000).x
-                except ValueError:
-                    # The exponentials can overflow on the way, which least_squares reports as
-                    # non-finite residuals; that start is dropped and the others stand.
-                    continue
-                cost = float(np.sum(residuals(q) ** 2))
-                if np.isfinite(cost) and (best is None or cost < best[0]):
-                    best = (cost, q)
-        if best is None:
-            raise FitError(f"{self.name}: no start gave a finite fit")
-        self.parameters = best[1]
+        self.parameters = best_fit(self.name, residuals, [start] if start is not None else self.starts(tau))
         return self
 
     def starts(self, tau):
@@ -404,14 +411,18 @@ def fit_job(job):
     return model.predict(grid.reshape(-1, grid.shape[-1])).reshape(grid.shape[:2]), model, scores
 
 
-def point_covariate(flow, name, polarity, threshold, lead, base_load):
+def point_covariate(flow, name, polarity, threshold, lead, base):
+    # base is the table's (fastest slew, smallest load); covariate_points names the nominal
+    # points that a covariate at (slew, load) reads.
     sign = 1.0 if polarity == "high" else -1.0
+    base_slew, base_load = base
 
     def covariate(nominal_points, slew, load):
         ramp = flow.header.ramp_time(slew)
-        added = (nominal_points.get(name, f"cell_{lead}", slew, load)
-                 - nominal_points.get(name, f"cell_{lead}", slew, base_load))
-        return [ramp, added, sign * (1.0 - 2.0 * threshold / flow.header.vdd) * ramp]
+        delay = nominal_points.get(name, f"cell_{lead}", slew, load)
+        added = delay - nominal_points.get(name, f"cell_{lead}", slew, base_load)
+        transition = nominal_points.get(name, f"{lead}_transition", base_slew, load)
+        return [ramp, added, sign * (1.0 - 2.0 * threshold / flow.header.vdd) * ramp, delay, transition]
 
     return covariate
 
@@ -453,7 +464,7 @@ def run(flow, cells):
     percent, picoseconds, fraction = spec["heldout_error_pct"], spec["heldout_error_ps"], spec["training_fraction_max"]
 
     # TABLES
-    tables, members, base_loads = [], {}, {}
+    tables, members, bases = [], {}, {}
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
@@ -463,7 +474,8 @@ def run(flow, cells):
         members[cell] = NominalPoints(flow, info, arcs, nominal)
         for arc in arcs:
             name = (cell, arc["name"])
-            base_loads[name] = loads[0]
+            bases[name] = (slews[0], loads[0])
+            timing = nominal["timing"][arc["name"]]
             for polarity in POLARITIES:
                 points = training_records(train, arc["name"], polarity, f"{cell} {arc['name']} {polarity}")
                 lead = lead_edge(flow, arc, polarity)
@@ -471,8 +483,9 @@ def run(flow, cells):
                 tables.append({
                     "cell": cell, "arc": arc, "polarity": polarity, "name": name, "points": points,
                     "last": max(p["round"] for p in points), "slews": slews, "loads": loads,
-                    "grid": covariates(flow, polarity, threshold, slews, nominal["timing"][arc["name"]][f"cell_{lead}"]),
-                    "covariate": point_covariate(flow, name, polarity, threshold, lead, loads[0])})
+                    "grid": covariates(flow, polarity, threshold, slews, timing[f"cell_{lead}"],
+                                       timing[f"{lead}_transition"]),
+                    "covariate": point_covariate(flow, name, polarity, threshold, lead, bases[name])})
 
     # FIT AND REFINED AXES
     nominal_points = NominalSet(members)
@@ -485,7 +498,7 @@ def run(flow, cells):
             t["measured"] = [p["tmpw"] for p in used]
         wanted = {}
         for t in waiting:
-            wanted.setdefault(t["name"], set()).update(covariate_points(t["design"], base_loads[t["name"]]))
+            wanted.setdefault(t["name"], set()).update(covariate_points(t["design"], bases[t["name"]]))
         simulated += nominal_points.fetch(wanted)
         for t in waiting:
             x = [t["covariate"](nominal_points, s, l) for s, l in t["design"]]
@@ -502,12 +515,12 @@ def run(flow, cells):
             refinements.append((t["name"], refinement))
         wanted = {}
         for (name, refinement) in refinements:
-            wanted.setdefault(name, set()).update(covariate_points(extended[refinement.name], base_loads[name]))
+            wanted.setdefault(name, set()).update(covariate_points(extended[refinement.name], bases[name]))
         simulated += nominal_points.fetch(wanted)
         for t, (_, refinement) in zip(waiting, refinements):
             refinement.fill(nominal_points, extended[refinement.name])
             refinement.hold(t["design"], t["measured"])
-        simulated += refine(nominal_points, refinements, base_loads)
+        simulated += refine(nominal_points, refinements, bases)
 
         again = []
         for t, (_, refinement) in zip(waiting, refinements):

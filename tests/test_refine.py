@@ -69,7 +69,7 @@ def test_slew_interval_gains_point():
 def test_refinement_fills_added_points_from_the_surrogate():
     middle = midpoint(LOADS[0], LOADS[1])
     refinement = table(bump(middle, 0.004))
-    refine(NoNominal(), [("arc", refinement)], {"arc": LOADS[0]})
+    refine(NoNominal(), [("arc", refinement)], {"arc": (SLEWS[0], LOADS[0])})
     final = refinement.table()
     assert final["index_2"] == pytest.approx([LOADS[0], middle, LOADS[1], LOADS[2]])
     assert np.asarray(final["values"])[:, 1] == pytest.approx([0.104] * 3)
@@ -81,7 +81,7 @@ def test_cap_stops_a_step_and_names_it():
     # A step between two load points can never be met by linear interpolation.
     step = 0.0055
     refinement = table(lambda s, l: 0.1 + (0.01 if l > step else 0.0), cap=3)
-    refine(NoNominal(), [("arc", refinement)], {"arc": LOADS[0]})
+    refine(NoNominal(), [("arc", refinement)], {"arc": (SLEWS[0], LOADS[0])})
     final = refinement.table()
     assert final["added_loads"] == 3
     assert len(final["index_2"]) == 6
