@@ -139,15 +139,66 @@ class Knee:
             return self.tau(self.parameters, x) - x[:, 2]
 
 
+class SingleStage:
+    # tmpw follows the delay of the output edge that leads the pulse, plus an offset e and a share
+    # of the ramp. The share blends from the quasi-static h_L at slow ramps and light loads to h_H
+    # where the output only integrates the pulse's charge, along G(z) = 1 - exp(-e^z) in
+    # ln(T / r), T being the leading output transition at the fastest slew and the same load.
+    # The centre c is a constant and the width exp(w0 + w1 u) smooth in slew. h_L r is held at
+    # minus half the shift, so e, h_H, c, w0 and w1 are fitted.
+
+    name = "single stage"
+
+    @staticmethod
+    def blend(centre, width, tilt, x):
+        ramp = x[:, 0]
+        z = (np.log(x[:, 4] / ramp) - centre) / np.exp(width + tilt * np.log(ramp / RAMP_REFERENCE))
+        return -np.expm1(-np.exp(z))
+
+    def tmpw(self, q, x):
+        offset, high, centre, width, tilt = q
+        ramp, shift = x[:, 0], x[:, 2]
+        return x[:, 3] + offset - shift / 2 + (high * ramp + shift / 2) * self.blend(centre, width, tilt, x)
+
+    def fit(self, x, tmpw, start=None):
+        scale = np.maximum(0.05 * np.abs(tmpw), 0.002)
+
+        def residuals(q):
+            return (self.tmpw(q, x) - tmpw) / scale
+
+        starts = [start] if start is not None else self.starts(x, tmpw, scale)
+        self.parameters = best_fit(self.name, residuals, starts)
+        return self
+
+    def starts(self, x, tmpw, scale):
+        # e and h_H enter linearly, so each start of c and w0 takes them from a weighted linear fit.
+        ramp, shift = x[:, 0], x[:, 2]
+        out = []
+        for centre in (-1.0, 1.0):
+            for width in (-0.5, 0.5):
+                with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
+                    blend = self.blend(centre, width, 0.0, x)
+                    target = (tmpw - x[:, 3] + shift / 2 * (1.0 - blend)) / scale
+                    basis = np.stack([np.ones_like(ramp), ramp * blend], axis=1) / scale[:, None]
+                offset, high = (np.linalg.lstsq(basis, target, rcond=None)[0]
+                                if np.all(np.isfinite(basis)) and np.all(np.isfinite(target)) else (0.0, 0.0))
+                out.append(np.array([offset, high, centre, width, 0.0]))
+        return out
+
+    def predict(self, x):
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
+            return self.tmpw(self.parameters, x)
+
+
 # Sizes of ln a, ln s, c and ln w, whether w is relative to a, and whether ln a is bent.
-CANDIDATES = [((4, 0, 2, 1), True, False), ((4, 0, 3, 1), True, False), ((4, 1, 2, 1), True, False),
-              ((4, 2, 3, 1), False, False), ((4, 0, 3, 2), False, False),
-              ((4, 0, 2, 1), True, True), ((4, 0, 3, 1), True, True), ((4, 1, 2, 1), True, True),
-              ((4, 0, 3, 2), True, True)]
+KNEES = [((4, 0, 2, 1), True, False), ((4, 0, 3, 1), True, False), ((4, 1, 2, 1), True, False),
+         ((4, 2, 3, 1), False, False), ((4, 0, 3, 2), False, False),
+         ((4, 0, 2, 1), True, True), ((4, 0, 3, 1), True, True), ((4, 1, 2, 1), True, True),
+         ((4, 0, 3, 2), True, True)]
 
 
 def candidates():
-    return [Knee(sizes, relative, bent) for sizes, relative, bent in CANDIDATES]
+    return [Knee(sizes, relative, bent) for sizes, relative, bent in KNEES] + [SingleStage()]
 
 
 # MODEL CHOICE

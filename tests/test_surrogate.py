@@ -3,9 +3,11 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+import dapwis.surrogate as surrogate
 from dapwis.design import training_design
 from dapwis.refine import covariate_points, key
-from dapwis.surrogate import Knee, candidates, covariates, fit_table, point_covariate
+from dapwis.surrogate import (FitError, Knee, SingleStage, bound_ratio, candidates, choose, covariates, fit_table,
+                              point_covariate)
 
 RAMPS = np.geomspace(0.01, 1.5, 8) / 0.6
 ADDED = np.array([0.0, 0.005, 0.017, 0.041, 0.094, 0.21, 0.47, 1.05])
@@ -58,6 +60,103 @@ def test_knee_reads_three_columns():
     x = stub_grid().reshape(-1, 5)
     model.parameters = np.array([np.log(0.05), 0, 0, 0, 0, 0, np.log(0.1)])
     assert model.predict(x) == pytest.approx(model.predict(x[:, :3]))
+
+
+# SINGLE-STAGE FORM
+
+LOADS = np.geomspace(0.0005, 0.2, 8)
+SWITCHING_SHARE = 0.44
+# e, h_H, c, w0 and w1
+KNOWN = np.array([0.01, 0.35, 0.3, 0.2, 0.1])
+
+
+def stage_grid():
+    # An inverter's high pulse in ns: the leading edge falls sooner as the ramp slows, since the
+    # input crosses its switching level before its midpoint.
+    ramp = np.repeat(RAMPS[:, None], 8, axis=1)
+    load = np.repeat(LOADS[None, :], 8, axis=0)
+    delay = 0.012 + 3.0 * load + 0.03 * ramp
+    transition = np.repeat((0.01 + 7.0 * LOADS)[None, :], 8, axis=0)
+    shift = (1 - 2 * SWITCHING_SHARE) * ramp
+    return np.stack([ramp, delay - delay[:, :1], shift, delay, transition], axis=-1)
+
+
+def stage_tmpw(grid):
+    model = SingleStage()
+    model.parameters = KNOWN
+    return model.predict(grid.reshape(-1, 5)).reshape(grid.shape[:2])
+
+
+def test_quasi_static_share_of_a_high_pulse():
+    # With G = 0 the share of the ramp is h_L = f - 0.5 for a high pulse.
+    x = stage_grid().reshape(-1, 5)
+    model = SingleStage()
+    far = x.copy()
+    far[:, 4] = 1e-30
+    model.parameters = KNOWN
+    expected = far[:, 3] + KNOWN[0] + (SWITCHING_SHARE - 0.5) * far[:, 0]
+    assert model.predict(far) == pytest.approx(expected, abs=1e-9)
+
+
+def test_single_stage_on_its_own_table(monkeypatch):
+    monkeypatch.setattr(surrogate, "candidates", lambda: [SingleStage()])
+    grid = stage_grid()
+    truth = stage_tmpw(grid)
+    design = training_design(8, 8)
+    assert truth[7, 0] < 0 and (7, 0) in design
+    assert truth[7, 1] < 0 < truth[7, 2] and (7, 1) not in design
+    table, model, _ = fit_table(grid, design, [truth[i, j] for i, j in design], 5.0, 2.0)
+    assert table[7, 0] == truth[7, 0]
+    assert model.predict(grid[7, :1])[0] == pytest.approx(truth[7, 0], abs=1e-4)
+    assert np.array_equal(np.sign(table[7]), np.sign(truth[7]))
+    held = np.ones((8, 8), bool)
+    for i, j in design:
+        held[i, j] = False
+    assert np.all(bound_ratio(table[held], truth[held], 5.0, 2.0) <= 1)
+
+
+def test_non_finite_data_fails():
+    x = stage_grid().reshape(-1, 5)[:16]
+    tmpw = np.full(16, 0.1)
+    tmpw[3] = np.nan
+    with pytest.raises(FitError, match="no start gave a finite fit"):
+        SingleStage().fit(x, tmpw)
+    with pytest.raises(FitError, match="no start gave a finite fit"):
+        Knee((4, 0, 2, 1), True).fit(x, tmpw)
+
+
+# BOUND AND CHOICE
+
+def test_bound_edges():
+    # 5% of 100 ps is 5 ps; 2 ps governs below 40 ps, and the bound holds for negative values.
+    measured = np.array([0.1, 0.1, 0.01, 0.01, -0.1, -0.1])
+    predicted = np.array([0.10501, 0.10499, 0.01201, 0.01199, -0.10501, -0.10499])
+    ratio = bound_ratio(predicted, measured, 5.0, 2.0)
+    assert list(ratio > 1) == [True, False, True, False, True, False]
+    assert ratio[0] == pytest.approx(1.002)
+
+
+class Offset:
+    # Predicts the first covariate plus a fixed error, whatever it is fitted to.
+
+    def __init__(self, error):
+        self.error, self.name = error, f"offset {error * 1e3:g} ps"
+
+    def fit(self, x, y, start=None):
+        self.parameters = np.array([self.error])
+        return self
+
+    def predict(self, x):
+        return x[:, 0] + self.error
+
+
+@pytest.mark.parametrize("errors", [(0.001, 0.003), (0.003, 0.001)])
+def test_choice_takes_the_smaller_leave_one_out_error(monkeypatch, errors):
+    monkeypatch.setattr(surrogate, "candidates", lambda: [Offset(error) for error in errors])
+    x = np.stack([np.linspace(0.1, 0.4, 16)] * 5, axis=1)
+    model, scores = choose(x, x[:, 0], 5.0, 2.0)
+    assert model.name == "offset 1 ps"
+    assert [s["model"] for s in scores] == ["offset 1 ps", "offset 3 ps"]
 
 
 # COVARIATES
