@@ -492,6 +492,8 @@ def training_records(train, arc_name, polarity, where):
     for point in points:
         if not isinstance(point, dict) or set(point) != fields:
             raise FitError(f"{where}: training point {point!r} does not hold exactly {sorted(fields)}")
+        if not all(isinstance(point[name], (int, float)) and np.isfinite(point[name]) for name in fields):
+            raise FitError(f"{where}: training point {point!r} holds a value that is not a finite number")
     if not points:
         raise FitError(f"{where}: the pulse results hold no training points")
     return points

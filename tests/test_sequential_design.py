@@ -130,3 +130,7 @@ def test_training_records_read_and_refused():
     old_format = {"tmpw": {"A_X_pos": {"high": [{"i": 0, "j": 0, "tmpw": 0.24}]}}}
     with pytest.raises(FitError, match="does not hold exactly"):
         training_records(old_format, "A_X_pos", "high", "arc")
+    for garbled in ("0.24", float("nan"), None):
+        with pytest.raises(FitError, match="nand2_1 B_Y_neg high: .*not a finite number"):
+            training_records({"tmpw": {"A_X_pos": {"high": [{**good, "tmpw": garbled}]}}}, "A_X_pos", "high",
+                             "nand2_1 B_Y_neg high")

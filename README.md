@@ -34,10 +34,10 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 |---|---|---|
 | CI (`make test`) | dlygate4sd3_1, dlymetal6s4s_1 | delay, transition, tmpw and output width |
 | | inv_1, buf_1, nand2_1 | delay and transition, and function |
-| library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2 | delay, transition, tmpw and output width |
-| | a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay and transition, and function |
+| library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2, inv_1, buf_1, nand2_1 | delay, transition, tmpw and output width |
+| | a21oi_2, mux2i_1, xor2_1 | delay and transition, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The pulse tables of the logic and support cells are not in the library yet, all six output width tables miss their bound and are left out, and `signoff/pending` says so. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 11 of the 14 tmpw tables of the delay and support cells. The pulse tables of the logic cells are not built yet, all fourteen output width tables miss their bound and are left out, and `signoff/pending` says so. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ### Committed Liberty
 
@@ -68,7 +68,7 @@ tmpw is a signed width, held in the tables as negative setup and hold values are
 
 ## Surrogate
 
-The surrogate is first trained on 16 of the 64 base grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. The model is chosen among the nine by leave-one-out error on the training points alone. The tables hold the measured values at the training points and the predictions elsewhere.
+The surrogate is first trained on 16 of the 64 base grid points of each table. Each slew index and each load index appears exactly twice, and the four corners are among them. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. A tenth candidate, the single-stage form, serves arcs whose pulsed input drives the output stage directly. It writes tmpw as the leading edge's delay from the nominal tables plus an offset and a share of the ramp. The share blends from the quasi-static f − 0.5 (0.5 − f for a low pulse) to a fitted share along ln(T / r), T being the leading output transition at the fastest slew and the same load, since at heavy loads the output only integrates the pulse's charge. The model is chosen among the ten by leave-one-out error on the training points alone, table by table. The tables hold the measured values at the training points and the predictions elsewhere.
 
 Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point and at the midpoints of its intervals along every grid line, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. A training point off the base grid joins the table's own axes. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
 

@@ -4,19 +4,21 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## The library of nine cells
 
-The committed library comes from the build that followed the narrow tmpw bracket (commit "Keep a least number of points in each deck, so that small pools do not pay the model load for one or two points"). `python -m dapwis --jobs 6 run --set library`, under `taskset -c 2-7` while a two-core CI run used the other two processors, built all nine cells in 13 minutes and 39 seconds. `python -m dapwis --jobs 6 verify pulse --set library` then simulated 2181 points in 9 minutes and 51 seconds. It failed only on the rows of the eight left-out tables, whose listed points had moved by more than one bisection step, since the training values and so the fitted tables had changed with the bracket. Their rows in `signoff/pending` were rewritten from the rows that it printed, and a second run passed, as did `verify limits` and `verify map`. `python -m dapwis run --set ci --stages liberty` on the same build wrote the CI sample `liberty/ci/dapwis__tt_025C_1v80.lib`. It equals byte for byte the Liberty that the two-core CI run of the same commit built from a fresh clone with two jobs.
+The committed library comes from the build that followed the single-stage form, with the support cells taken out of the library set's delay-tables-only list (commit "Merge branch 'single-stage'", with the changes to `flow.toml` of the next commit). `python -m dapwis --jobs 8 run --set library` built all nine cells in 23 minutes on 8 cores. `python -m dapwis --jobs 8 verify pulse --set library` then simulated the 2798 points that its cache lacked, in 5 minutes. It failed on buf_1 `tmpw_high` and on the eight output width tables of the support cells, which were then left out, each with its row in `signoff/pending`. The next run failed on one stale row, an off-grid point of nand2_1 A `pulse_width_out_high` at 6.6 ps above tmpw. The row lists the point with six digits, and measured at that rounded point the output width came out 0.63 ps from the whole-set run, against a bisection step of 0.11 ps. The row now holds the value measured at the point as it is written, and a third run passed, as did `verify limits`, `verify map` and `signoff run signoff/dapwis-library.toml` (SIGNOFF PASS). The delay cells chose the same models as in the build before and their tables came out identical, so `liberty/ci/dapwis__tt_025C_1v80.lib`, written again by `dapwis run --set ci --stages liberty`, did not change.
 
-The table below is from the earlier build of this library, before the narrow bracket. It has not been repeated for the committed file, which CI signs off on every landing with `signoff/dapwis-library.toml`.
+The build before it followed the narrow tmpw bracket (commit "Keep a least number of points in each deck, so that small pools do not pay the model load for one or two points"). `python -m dapwis --jobs 6 run --set library`, under `taskset -c 2-7` while a two-core CI run used the other two processors, built all nine cells in 13 minutes and 39 seconds. `python -m dapwis --jobs 6 verify pulse --set library` then simulated 2181 points in 9 minutes and 51 seconds. It failed only on the rows of the eight left-out tables, whose listed points had moved by more than one bisection step, since the training values and so the fitted tables had changed with the bracket. Their rows in `signoff/pending` were rewritten from the rows that it printed, and a second run passed. The CI sample written from that build equals byte for byte the Liberty that the two-core CI run of the same flow built from a fresh clone with two jobs.
+
+These are the checks of the committed library, run on the build with the single-stage form.
 
 | check | result |
 |---|---|
 | signoff liberty (OpenSTA and Yosys read it, pins, area, senses) | 31 of 31 items |
 | signoff logic (function against the transistors) | 9 of 9 cells |
-| signoff arcs, delay and slew on and between grid points, 5% or 2 ps | 144 of 144 gated items; 15 capacitance items compared within a factor of 1.35 |
+| signoff arcs, delay and slew on and between grid points at 5% or 2 ps, and pin capacitance within a factor of 1.35 | 159 of 159 items |
 | signoff reference, median error against the kit's tt tables | 10.7% (bound 25%) |
-| `dapwis verify limits` | every maximum load within 0.09% of the 1.5 ns that defines it |
-| `dapwis verify map` | the design maps onto inv_1, nand2_1 and the two delay cells |
-| `dapwis verify pulse --set library` | the four tmpw tables in the library pass all 474 of their held-out points; the eight left-out tables' listed misses all still hold |
+| `dapwis verify limits` | every maximum load gives the 1.5 ns that defines it within 0.09% |
+| `dapwis verify map` | PASS, the design maps onto inv_1, nand2_1 and the two delay cells |
+| `dapwis verify pulse --set library` | the 11 tmpw tables in the library pass all 1335 of their held-out points; the 17 left-out tables' listed misses all still hold |
 
 The library carries delay and transition tables for all 14 timing groups of the six cells of the brief and the 4 of the support cells, with the side states and `when` conditions of the "Cells and arcs" table of the architecture. B1 of a21oi_2 keeps the slowest of three states, and the S arcs of mux2i_1 and both arcs of xor2_1 are written as a positive and a negative unate group. Of the tmpw tables, only the three delay cells' are built so far.
 
@@ -65,16 +67,52 @@ Of the 189 misses, 102 lie at the first two widths above tmpw, 5 ps and about 12
 
 The form was chosen on dlygate4sd2_1 and dlymetal6s2s_1, which are not in the library. An exploratory script, which is not kept, measured their output widths at all 32 slews and loads of the table and at 15 widths above tmpw, the table's 8 and the geometric midpoints between them. At light loads F = out / (w + c) is a curve in ln x of the same shape at every slew. At heavy loads the output width grows about three times as fast as the input width before it meets the long-pulse line, because the leading output edge is faster than the trailing one, and the output width just above tmpw hardly depends on the load at fast slews. Three parametric forms of F in ln x, with a knee place that depended on the slew and the output transitions, missed a third of the held-out points of dlygate4sd2_1 by up to 8 times the bound. The Gaussian process of the fit stage, trained on the 64 design points, missed 11 and 29 of the 192 held-out grid points of dlygate4sd2_1 (high and low pulse, worst 2.3 and 2.4 of the bound) and 44 and 55 of dlymetal6s2s_1 (worst 4.1 and 3.6). In the same script, feature sets with the tmpw itself, with the gain of the output stage or with a fixed exponential knee as a baseline did no better, and neither did ln out in place of ln F, a soft minimum of an unsaturated curve and the long-pulse line, or separate fits to the two halves of the width axis.
 
-## tmpw tables of the logic and support cells
+## tmpw tables of the support cells
 
-`python -m dapwis --jobs 8 run --set library --stages pulse,fit a21oi_2 mux2i_1 xor2_1 inv_1 buf_1 nand2_1`, with those cells taken out of the library's delay-tables-only list, ran the pulse and fit stages on all 30 of their tmpw tables in 84 minutes on 8 cores. Leave-one-out chose the knee 4/2/3/1 form for 24 of the 30 tables. Refinement simulated 10191 nominal points and reached its cap of 8 added points on both axes of 22 tables, which then hold 224 held-out points each. In a later round, a copy of the project with the delay-tables-only list of the library set emptied wrote those tables into its Liberty, and `python -m dapwis --jobs 6 verify pulse --set library` measured their whole held-out sets, 5899 points with the off-grid and review points, in 103 minutes on 6 cores. Only 3 of the 30 tables meet the bound, buf_1 `tmpw_low`, mux2i_1 S positive unate `tmpw_low` and xor2_1 A positive unate `tmpw_low`.
+These figures are from the library build with the single-stage form. Each table is judged on its whole held-out set.
+
+| cell | table | final axes | training points | model | points beyond the bound | worst point | in the library |
+|---|---|---|---|---|---|---|---|
+| inv_1 | tmpw_high | 13 by 16 | 18 | single stage | 0 of 197 | 60.9 against 63.1 ps at 42 ps, 8.4 fF (0.69 of the bound) | yes |
+| inv_1 | tmpw_low | 9 by 10 | 20 | single stage | 0 of 77 | 1305.8 against 1282.1 ps at 1.5 ns, 28 fF (0.37 of the bound) | yes |
+| buf_1 | tmpw_high | 16 by 16 | 32 | knee 4/2/3/1 | 34 of 231 | 104.2 against 91.3 ps at 1.5 ns, 20 fF (2.82 of the bound) | no |
+| buf_1 | tmpw_low | 11 by 10 | 26 | knee 4/2/3/1 | 0 of 91 | 92.6 against 88.8 ps at 42 ps, 11 fF (0.84 of the bound) | yes |
+| nand2_1 | A tmpw_high | 13 by 14 | 20 | single stage | 0 of 169 | 660.2 against 637.5 ps at 1.5 ns, 28 fF (0.71 of the bound) | yes |
+| nand2_1 | A tmpw_low | 9 by 9 | 20 | single stage | 0 of 68 | 1306.7 against 1282.2 ps at 1.5 ns, 28 fF (0.38 of the bound) | yes |
+| nand2_1 | B tmpw_high | 13 by 15 | 20 | single stage | 0 of 182 | 35.8 against 34.4 ps at 10 ps, 3.8 fF (0.70 of the bound) | yes |
+| nand2_1 | B tmpw_low | 10 by 9 | 20 | single stage | 0 of 77 | 55.0 against 57.5 ps at 42 ps, 0.5 fF (0.87 of the bound) | yes |
+
+Leave-one-out chose the single-stage form for every table of inv_1 and nand2_1, and a knee form for buf_1, whose pulse passes two stages. buf_1 `tmpw_high` misses at 34 points, most of them at the slow slews. The eight output width tables of the support cells miss at 30 to 53 of their 198 points each and are left out with their rows.
+
+The form of the single-stage candidate was chosen at the third review on the full grids of nand2_1 and inv_1, so the figures of those two cells are not independent of it. We made no change to the form or the design after these held-out points had been measured.
+
+## tmpw tables of the logic cells
+
+An earlier round measured the tmpw tables of the logic and support cells with the knee forms alone. `python -m dapwis --jobs 8 run --set library --stages pulse,fit a21oi_2 mux2i_1 xor2_1 inv_1 buf_1 nand2_1`, with those cells taken out of the library's delay-tables-only list, ran the pulse and fit stages on all 30 of their tmpw tables in 84 minutes on 8 cores. Refinement simulated 10191 nominal points and reached its cap of 8 added points on both axes of 22 tables. A copy of the project with the delay-tables-only list of the library set emptied then wrote those tables into its Liberty, and `python -m dapwis --jobs 6 verify pulse --set library` measured their whole held-out sets, 5899 points with the off-grid and review points, in 103 minutes on 6 cores.
 
 | cells | tables | tables that miss | points beyond the bound | worst |
 |---|---|---|---|---|
 | a21oi_2, mux2i_1, xor2_1 | 22 | 20 | 730 of 4191 | 3.28 of the bound, xor2_1 B positive unate `tmpw_high` |
 | inv_1, buf_1, nand2_1 | 8 | 7 | 655 of 1708 | 4.58 of the bound, nand2_1 B `tmpw_high` |
 
-None of these tables is in the library, since their cells have no output width tables yet either. The rows `brief:pulse:support_cell_tables` and `brief:pulse:logic_cell_tables` of `signoff/pending` stand for them. The delay-cell forms do not follow these tables, as the capped refinement suggested.
+The logic cells have not been built with the single-stage form yet, and the row `brief:pulse:logic_cell_tables` of `signoff/pending` stands for them.
+
+## The single-stage form
+
+The single-stage form of the architecture joined the nine knee forms as a tenth candidate, and leave-one-out chooses among all ten, table by table. It writes tmpw as the leading edge's delay plus an offset and a share of the ramp that blends from the quasi-static share to a fitted one along ln(T / r), T being the leading output transition at the fastest slew and the same load.
+
+The form itself was chosen at the third review on the full grids of nand2_1 and inv_1, which are library cells, so the review's figures are not independent of them. Before any library cell was built with it, we checked it on two kit cells outside the library. `python -m dapwis --jobs 4 study grid inv_2 nand2_2` measured all 64 grid points of their six tmpw tables, and `python -m dapwis study surrogate inv_2 nand2_2` fitted each table on the 16-point design, once with the nine knee forms alone and once with the single-stage form added, on commit "Add the single-stage form as a tmpw candidate beside the knee forms".
+
+| table | knee forms: misses of 48 | worst | with the single-stage form: misses of 48 | worst | chosen |
+|---|---|---|---|---|---|
+| inv_2 A `tmpw_high` | 34 | 5.07 | 1 | 1.10 | single stage |
+| inv_2 A `tmpw_low` | 31 | 2.93 | 0 | 0.45 | single stage |
+| nand2_2 A `tmpw_high` | 28 | 7.70 | 0 | 0.84 | single stage |
+| nand2_2 A `tmpw_low` | 25 | 4.26 | 0 | 0.51 | single stage |
+| nand2_2 B `tmpw_high` | 20 | 4.15 | 1 | 1.00 | single stage |
+| nand2_2 B `tmpw_low` | 18 | 3.86 | 0 | 0.76 | single stage |
+
+The worst figures are in units of the bound. The two points that still miss lie on high-pulse tables at slow slews and light loads, where tmpw is near zero or negative (inv_2 at 1.5 ns and 7.6 fF, −14.6 against −12.4 ps, and nand2_2 B at 0.73 ns and 0.5 fF, −17.7 against −15.7 ps). The 20-point design of the architecture, which adds one load at each of the four slowest slews on a base grid of at least 80 points, is not built. The library's tables use sequential design on top of the 16 points instead.
 
 ## How the surrogate form was chosen
 
