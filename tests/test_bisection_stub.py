@@ -183,6 +183,8 @@ def test_narrow_bracket_settings():
     assert (low, high) == (-1.0, 5.0)
     (low, high, narrow, halvings), full = pulse.bracket(point(100.0), 1.0, 3)
     assert (low, high, narrow, halvings) == (-1.0, 100.0, 0, 9)
+    # An expected value whose whole bracket lies below the flat input takes the full bracket.
+    assert pulse.bracket(point(100.0, expected=-50.0), 1.0, 3)[0] == (-1.0, 100.0, 0, 9)
     assert full == [9, 9, 10, 11]
 
 
