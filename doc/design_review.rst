@@ -35,7 +35,7 @@ will build it. Issue numbers refer to the project's issue list.
        ``make library`` builds every cell.
      - Partly. The CI sample is dlygate4sd3_1 and dlymetal6s4s_1 with every
        table built so far, and inv_1, buf_1 and nand2_1 with delay tables and
-       function only. xor2_1 and the Monte Carlo wait for issues 3 and 4. The
+       function only. xor2_1 waits for issue 19 and the Monte Carlo for issue 21. The
        CI wall time is printed by ``.ci/run``, and the README gives the
        stage times of one run on two cores.
    * - DR-2, the sigma gate would pass or fail on the draw
@@ -49,7 +49,7 @@ will build it. Issue numbers refer to the project's issue list.
        The library tables use copies 1 to 100 of the same runs, and their
        difference from the 200-sample reference is printed with its bootstrap
        spread as a figure, not a gate.
-     - Not built yet (issue 4, LVF).
+     - Not built yet (issues 21 and 22, LVF).
    * - DR-3, the pulse surrogate missed the tmpw bend
      - High
      - For dlygate4sd3_1 A to X with a high pulse at 10 ps, tmpw is 239, 242,
@@ -79,7 +79,11 @@ will build it. Issue numbers refer to the project's issue list.
        missed by 10% to 14%.
      - The table is fitted as compression, the output width less the input
        width, against the width above tmpw on a log axis.
-     - Not built yet (issue 3, output pulse width tables).
+     - Partly. The output width tables are fitted as compression against
+       the log of the width above tmpw, and ``tests/test_output_width.py``
+       checks the fit on a stub. All fourteen tables built so far miss the
+       bound and are left out, each with its points in ``signoff/pending``.
+       Refining their axes waits for issue 20.
    * - DR-5, fault copies repeated the verify simulations
      - High
      - The fault "variance in place of sigma" rebuilds only the Liberty, but
@@ -105,7 +109,7 @@ will build it. Issue numbers refer to the project's issue list.
      - Delay sigma is modelled as sigma² = a² + (b · (d − d0))², with d the
        nominal delay and d0 its value at the smallest load. On the same data
        this comes within 2% and 6%.
-     - Not built yet (issue 4).
+     - Not built yet (issue 21).
    * - DR-7, the chain pair was not unequal, so a reversed comparator could
        not fail
      - High
@@ -119,7 +123,7 @@ will build it. Issue numbers refer to the project's issue list.
        expected verdict for each order and polarity is kept in
        ``tests/cases/`` with its deciding values, and ``dapwis verify chain``
        fails on a different verdict.
-     - Not built yet (issue 5, chain check).
+     - Not built yet (issue 23, chain check).
    * - DR-8, slow-slew tmpw could not be bracketed under mismatch
      - High
      - For dlygate4sd3_1 with a high pulse at 1.5 ns and 0.5 fF, tmpw over 40
@@ -135,7 +139,7 @@ will build it. Issue numbers refer to the project's issue list.
        that input propagates stops with its values printed
        (``tests/test_bisection_stub.py``). A pulse that peaks below 50% and
        still propagates gives a negative tmpw, which the tables keep. The
-       Monte Carlo part waits for issue 4.
+       Monte Carlo part waits for issue 21.
    * - DR-9, a cell left out for a miss broke unrelated gates and faults
      - High
      - If dlygate4sd3_1 missed its tmpw sigma bound and were left out, the
@@ -164,7 +168,7 @@ will build it. Issue numbers refer to the project's issue list.
        propagation.
      - Each copy's bracket runs from the flat input to the nominal upper end,
        twice the delay plus r, widened by count as U to L + 2(U - L).
-     - Not built yet. The rule belongs to the Monte Carlo deck of issue 4,
+     - Not built yet. The rule belongs to the Monte Carlo deck of issue 21,
        which brackets every copy at once. The nominal pulse deck keeps its
        own rule, since its upper end is always positive.
    * - DR-11, a positive surrogate form cannot hold a signed table
