@@ -311,8 +311,8 @@ to issue 21, which enters it here with the run that covers it.
        ``tests/test_bisection_stub.py``, ``tests/test_tmpw_ladder.py`` and
        ``tests/test_pickers.py``. ``dapwis study cost`` measured 10.8
        transients a point against 15.8 for the full bracket, every tmpw
-       within 0.15 ps of it (``doc/cost_study.md``). CI took 1892 s on two
-       cores from a fresh clone, against 2301 s before, which is still 92 s
+       within 0.15 ps of it (``doc/cost_study.md``). CI took 1877 s on two
+       cores from a fresh clone, against 2301 s before, which is still 77 s
        above the 30 minutes wanted before Monte Carlo joins. The README
        gives the stage times. The doubled-length fault rebuilds only the
        netlist, arcs and nominal stages of dlygate4sd3_1 and the Liberty
