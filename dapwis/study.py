@@ -9,7 +9,7 @@ from .design import POLARITIES, training_design
 from .liberty import arc_key
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
-from .pulse import bisection_job, bisection_run, interpret, measure_many, nldm_points, widest
+from .pulse import bisection_job, bisection_run, expecting, interpret, measure_many, nldm_points, widest
 from .simulate import place, run_jobs
 from .surrogate import covariates, fit_table, lead_edge
 from .verify.interpolation import interpolate
@@ -258,6 +258,8 @@ def build_seconds(records, cell, arc_name, polarity):
             seconds += record["seconds"]
         elif record["label"] == "refine nominal" and folder.name.startswith(f"nominal_{arc_name}_"):
             seconds += record["seconds"] / len(POLARITIES)
+    if seconds <= 0:
+        raise ValueError(f"study cost: the run records hold no training deck of {cell} {arc_name} {polarity}")
     return seconds
 
 
@@ -278,7 +280,7 @@ def cost(flow, cells):
     tables = cost_points(flow, cells)
     records = run_records(flow)
     full = [(t["arc"].to_dict(), t["polarity"], t["points"], t["info"]) for t in tables]
-    narrow = [(t["arc"].to_dict(), t["polarity"], [{**p, "expected": e} for p, e in zip(t["points"], t["expected"])],
+    narrow = [(t["arc"].to_dict(), t["polarity"], [expecting(p, e) for p, e in zip(t["points"], t["expected"])],
                t["info"]) for t in tables]
     tmpw, transients, seconds = measure_many(flow, None, full + narrow, "study", "cost", counts=True)
     count = len(tables)

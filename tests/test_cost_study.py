@@ -25,7 +25,8 @@ def test_build_seconds_of_each_polarity():
     assert build_seconds(RECORDS, "dlygate4sd3_1", "A_X_pos", "high") == pytest.approx(17.0)
     assert build_seconds(RECORDS, "dlygate4sd3_1", "A_X_pos", "low") == pytest.approx(10.0)
     assert build_seconds(RECORDS, "dlymetal6s4s_1", "A_X_pos", "high") == pytest.approx(130.0)
-    assert build_seconds(RECORDS, "dlygate4sd3_1", "B_X_pos", "high") == 0.0
+    with pytest.raises(ValueError, match="no training deck of dlygate4sd3_1 B_X_pos high"):
+        build_seconds(RECORDS, "dlygate4sd3_1", "B_X_pos", "high")
 
 
 def test_missing_run_record_fails(tmp_path):
