@@ -1,5 +1,7 @@
 import numpy as np
 
+from .flow import geometric
+
 POLARITIES = ("high", "low")
 
 
@@ -13,6 +15,49 @@ def training_design(rows, columns):
     light = [0, 1, 2, 3, 1, 2, 3, 0]
     heavy = [7, 4, 5, 6, 4, 5, 6, 7]
     return sorted([(i, light[i]) for i in range(rows)] + [(i, heavy[i]) for i in range(rows)])
+
+
+def twenty_point_design(rows, columns):
+    # Each slew gets one light load (columns 0 to 4) and one heavy load (columns 4 to 8), which
+    # uses every column twice and holds the four corners, and the two slowest slews one more
+    # load in the middle of the axis, where a high pulse's tmpw crosses zero at slow slews.
+    if rows != 9 or columns != 9:
+        raise ValueError(f"20-point design is laid out for a 9 by 9 grid, not {rows} by {columns}")
+    light = [0, 1, 2, 3, 4, 1, 2, 3, 0]
+    heavy = [8, 4, 5, 6, 7, 5, 6, 7, 8]
+    middle = [(6, 4), (8, 4)]
+    return sorted([(i, light[i]) for i in range(rows)] + [(i, heavy[i]) for i in range(rows)] + middle)
+
+
+class DesignError(ValueError):
+    pass
+
+
+def check_base(design, rows, columns, limit, where):
+    # The first training points are held to the base grid, which is chosen before any fit. Points
+    # that refinement adds later come from that same fit and never count here.
+    if len(design) > limit * rows * columns:
+        raise DesignError(f"{where}: {len(design)} training points exceed {limit:g} of the {rows} by {columns} "
+                          f"base grid")
+
+
+def family(cell):
+    return cell.rsplit("_", 1)[0]
+
+
+def base_grid(settings, cell, slews, loads, limit):
+    # The pulse table's base axes and first training points as indices. A cell of a family in
+    # twenty_point gets a base grid of its own over the same ranges as its delay tables.
+    dense = settings["twenty_point"]
+    if family(cell) in dense["families"]:
+        slews = geometric(slews[0], slews[-1], dense["slews"])
+        loads = geometric(loads[0], loads[-1], dense["loads"])
+        design = twenty_point_design(len(slews), len(loads))
+    else:
+        slews, loads = list(slews), list(loads)
+        design = training_design(len(slews), len(loads))
+    check_base(design, len(slews), len(loads), limit, cell)
+    return slews, loads, design
 
 
 def candidate_points(slews, loads):

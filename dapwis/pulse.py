@@ -3,12 +3,12 @@ import math
 import numpy as np
 
 from . import decks
-from .design import POLARITIES, WIDTH_SLEWS, candidate_points, levels, training_design, width_axis, width_design
+from .design import POLARITIES, WIDTH_SLEWS, base_grid, candidate_points, levels, width_axis, width_design
 from .flow import read_json, read_spec, write_json
 from .nominal import START_PS
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import check_errors, deck_split, place, records, run_deck, run_jobs
-from .surrogate import lead_edge, next_points, point_covariate
+from .surrogate import judged_folds, lead_edge, next_points, point_covariate
 
 STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3: "output never returns",
           4: "transient stopped early"}
@@ -324,17 +324,19 @@ def run(flow, cells):
     # adds the candidate points where the leave-one-out fits disagree most, and measures them.
     settings = flow.config["pulse"]
     spec = read_spec()["pulse"]
-    tables, members, bases = [], {}, {}
+    tables, members, bases, slews_of, loads_of = [], {}, {}, {}, {}
     for cell in cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         members[cell] = NominalPoints(flow, info, arcs, nominal)
-        slews, loads = nominal["index_1"], nominal["index_2"]
-        design = [(slews[i], loads[j]) for i, j in training_design(len(slews), len(loads))]
+        slews, loads, indices = base_grid(settings, cell, nominal["index_1"], nominal["index_2"],
+                                          spec["training_fraction_max"])
+        design = [(slews[i], loads[j]) for i, j in indices]
         for arc in arcs:
             name = (cell, arc["name"])
             bases[name] = (slews[0], loads[0])
+            slews_of[name], loads_of[name] = slews, loads
             for polarity in POLARITIES:
                 lead = lead_edge(flow, arc, polarity)
                 threshold = nominal["threshold"][arc["name"]][polarity]
@@ -342,11 +344,12 @@ def run(flow, cells):
                                "candidates": candidate_points(slews, loads), "new": list(design), "points": [],
                                "covariate": point_covariate(flow, name, polarity, threshold, lead, bases[name])})
     nominal_points = NominalSet(members)
+    wanted = {}
+    for t in tables:
+        places = t["candidates"] if settings["added_rounds"] > 0 else t["new"]
+        wanted.setdefault(t["name"], set()).update(covariate_points(places, bases[t["name"]]))
+    nominal_points.fetch(wanted)
     if settings["added_rounds"] > 0:
-        wanted = {}
-        for t in tables:
-            wanted.setdefault(t["name"], set()).update(covariate_points(t["candidates"], bases[t["name"]]))
-        nominal_points.fetch(wanted)
         for t in tables:
             t["x"] = np.array([t["covariate"](nominal_points, s, l) for s, l in t["candidates"]])
             t["index"] = {point: k for k, point in enumerate(t["candidates"])}
@@ -370,7 +373,9 @@ def run(flow, cells):
             chosen = [t["index"][(p["slew"], p["load"])] for p in t["points"]]
             jobs.append((t["x"], [s for s, _ in t["candidates"]], chosen, [p["tmpw"] for p in t["points"]],
                          spec["heldout_error_pct"], spec["heldout_error_ps"], settings["added_per_round"],
-                         settings["added_spread"]))
+                         settings["added_spread"],
+                         judged_folds([(p["slew"], p["load"]) for p in t["points"]], slews_of[t["name"]],
+                                      loads_of[t["name"]])))
         for t, (added, predicted) in zip(waiting, run_jobs(design_job, jobs, flow.jobs,
                                                            f"pulse design {round_number + 1}")):
             t["new"] = [t["candidates"][k] for k in added]

@@ -5,13 +5,15 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
-from .design import POLARITIES, training_design
+from .design import POLARITIES, base_grid
 from .liberty import arc_key
-from .flow import read_json, write_json
+from .flow import read_json, read_spec, write_json
 from .nominal import edges_to_tables
-from .pulse import bisection_job, bisection_run, expecting, interpret, measure_many, nldm_points, widest
+from .pulse import (bisection_job, bisection_run, expecting, interpret, measure_many, nldm_points, settings_at,
+                    widest)
+from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
-from .surrogate import covariates, fit_table, lead_edge
+from .surrogate import fit_table, lead_edge, point_covariate
 from .verify.interpolation import interpolate
 from .verify.pulse import point_at, review_points, table_points, training_points
 from .verify.readback import library_arcs, read_library
@@ -19,22 +21,33 @@ from .verify.readback import library_arcs, read_library
 
 # FULL PULSE GRIDS OF DESIGN CELLS
 
+def base_tables(flow, cell, fraction):
+    # The cell's pulse tables on their base grids, with the nominal values that their covariates
+    # and bisection settings read.
+    info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+    arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+    nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+    slews, loads, design = base_grid(flow.config["pulse"], cell, nominal["index_1"], nominal["index_2"], fraction)
+    members = NominalPoints(flow, info, arcs, nominal)
+    grid = [(s, l) for s in slews for l in loads]
+    NominalSet({cell: members}).fetch({(cell, arc["name"]): covariate_points(grid, (slews[0], loads[0]))
+                                      for arc in arcs})
+    return info, arcs, nominal, members, slews, loads, design
+
+
 def grid(flow, cells):
-    # Every grid point of every tmpw table, measured directly. The surrogate's form is worked
-    # out on cells outside the library with these grids, so the library's held-out points
+    # Every point of every tmpw table's base grid, measured directly. The surrogate's form is
+    # worked out on cells outside the library with these grids, so the library's held-out points
     # play no part in choosing it.
+    fraction = read_spec()["pulse"]["training_fraction_max"]
     written = []
     for cell in cells:
         netlist_stage.run(flow, cell)
         arcs_stage.run(flow, cell)
         if not (flow.corner_dir(cell) / "nominal.json").is_file():
             nominal_stage.run(flow, [cell])
-        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
-        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
-        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-        slews, loads = nominal["index_1"], nominal["index_2"]
-        everything = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-        requests = [(arc, polarity, nldm_points(flow, nominal, arc, everything))
+        info, arcs, _, members, slews, loads, _ = base_tables(flow, cell, fraction)
+        requests = [(arc, polarity, [settings_at(flow, members, arc["name"], s, l) for s in slews for l in loads])
                     for arc in arcs for polarity in POLARITIES]
         tmpw = {}
         for (arc, polarity, _), values in zip(requests, measure_many(flow, info, requests, "study", "grid")):
@@ -48,23 +61,22 @@ def grid(flow, cells):
 # SURROGATE ON THE FULL GRIDS
 
 def surrogate(flow, cells, spec):
-    # Fits each table on the training design, exactly as the fit stage does, and compares the
-    # table with every measured grid point that the fit did not train on.
+    # Fits each table on the first training design of its base grid, as the fit stage does before
+    # sequential design, and compares the table with every measured point that the fit did not
+    # train on.
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
     lines, total = [], 0
     for cell in cells:
         data = read_json(flow.build / "study" / "grid" / f"{cell}.json", "study grid")
-        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
-        slews, loads = nominal["index_1"], nominal["index_2"]
-        design = training_design(len(slews), len(loads))
+        _, arcs, nominal, members, slews, loads, design = base_tables(flow, cell, spec["training_fraction_max"])
+        if data["index_1"] != slews or data["index_2"] != loads:
+            raise ValueError(f"{cell}: the study grid was measured on other axes than the cell's base grid")
         for arc in arcs:
             for polarity in POLARITIES:
                 measured = np.array(data["tmpw"][arc["name"]][polarity])
-                lead = lead_edge(flow, arc, polarity)
-                timing = nominal["timing"][arc["name"]]
-                grid = covariates(flow, polarity, nominal["threshold"][arc["name"]][polarity], slews,
-                                  timing[f"cell_{lead}"], timing[f"{lead}_transition"])
+                covariate = point_covariate(flow, arc["name"], polarity, nominal["threshold"][arc["name"]][polarity],
+                                            lead_edge(flow, arc, polarity), (slews[0], loads[0]))
+                grid = np.array([[covariate(members, s, l) for l in loads] for s in slews])
                 table, model, _ = fit_table(grid, design, [measured[i, j] for i, j in design], percent, picoseconds)
                 bound = np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
                 ratio = np.abs(table - measured) / bound

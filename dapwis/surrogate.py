@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from .design import POLARITIES, WIDTH_SLEWS, levels, width_design
+from .design import POLARITIES, WIDTH_SLEWS, base_grid, levels, width_design
 from .flow import read_json, read_spec, write_json
 from .refine import NominalPoints, NominalSet, TableRefinement, covariate_points, refine
 from .simulate import run_jobs
@@ -15,23 +15,7 @@ class FitError(RuntimeError):
     pass
 
 
-# COVARIATES FROM NLDM
-
-def covariates(flow, polarity, threshold, slews, delay_lead, transition_lead):
-    # Per point: the ramp time r, the delay that the load adds to the output edge that leads the
-    # pulse, the shift (1 - 2 f) r, signed by the pulse polarity, between the 50% width and the
-    # time that the pulse spends beyond the cell's DC switching level f, the delay of the leading
-    # edge itself, and the leading edge's output transition at the fastest slew and the same load.
-    delay_lead = np.asarray(delay_lead, dtype=float)
-    transition_lead = np.asarray(transition_lead, dtype=float)
-    ramps = np.array([flow.header.ramp_time(s) for s in slews])
-    ramp = np.repeat(ramps[:, None], delay_lead.shape[1], axis=1)
-    sign = 1.0 if polarity == "high" else -1.0
-    shift = sign * (1.0 - 2.0 * threshold / flow.header.vdd) * ramp
-    added = delay_lead - delay_lead[:, :1]
-    fastest = np.repeat(transition_lead[:1, :], delay_lead.shape[0], axis=0)
-    return np.stack([ramp, added, shift, delay_lead, fastest], axis=-1)
-
+# COVARIATES
 
 def lead_edge(flow, arc, polarity):
     _, _, output_pulse = levels(flow, arc, polarity)
@@ -141,13 +125,19 @@ class Knee:
 
 class SingleStage:
     # tmpw follows the delay of the output edge that leads the pulse, plus an offset e and a share
-    # of the ramp. The share blends from the quasi-static h_L at slow ramps and light loads to h_H
-    # where the output only integrates the pulse's charge, along G(z) = 1 - exp(-e^z) in
-    # ln(T / r), T being the leading output transition at the fastest slew and the same load.
-    # The centre c is a constant and the width exp(w0 + w1 u) smooth in slew. h_L r is held at
-    # minus half the shift, so e, h_H, c, w0 and w1 are fitted.
+    # of the ramp. The share blends from h_L at slow ramps and light loads to h_H where the output
+    # only integrates the pulse's charge, along G(z) = 1 - exp(-e^z) in ln(T / r), T being the
+    # leading output transition at the fastest slew and the same load. The centre c is a constant
+    # and the width exp(w0 + w1 u) smooth in slew. h_L r is held at minus half the shift, the
+    # quasi-static share, so e, h_H, c, w0 and w1 are fitted.
+    #
+    # A free low share fits h_L as well. Where the pulsed input's pFET sits between the rail and
+    # a middle node of a stack, tmpw - d_lead falls with load at fast slews, and h_L then lies
+    # below the quasi-static share.
 
-    name = "single stage"
+    def __init__(self, free_low=False):
+        self.free_low = free_low
+        self.name = "single stage" + (" free low" if free_low else "")
 
     @staticmethod
     def blend(centre, width, tilt, x):
@@ -156,9 +146,10 @@ class SingleStage:
         return -np.expm1(-np.exp(z))
 
     def tmpw(self, q, x):
-        offset, high, centre, width, tilt = q
+        offset, high, centre, width, tilt = q[:5]
         ramp, shift = x[:, 0], x[:, 2]
-        return x[:, 3] + offset - shift / 2 + (high * ramp + shift / 2) * self.blend(centre, width, tilt, x)
+        low = -shift / 2 + (q[5] * ramp if self.free_low else 0.0)
+        return x[:, 3] + offset + low + (high * ramp - low) * self.blend(centre, width, tilt, x)
 
     def fit(self, x, tmpw, start=None):
         scale = np.maximum(0.05 * np.abs(tmpw), 0.002)
@@ -171,7 +162,8 @@ class SingleStage:
         return self
 
     def starts(self, x, tmpw, scale):
-        # e and h_H enter linearly, so each start of c and w0 takes them from a weighted linear fit.
+        # e, h_H and the low share's lift enter linearly, so each start of c and w0 takes them
+        # from a weighted linear fit.
         ramp, shift = x[:, 0], x[:, 2]
         out = []
         for centre in (-1.0, 1.0):
@@ -179,10 +171,11 @@ class SingleStage:
                 with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
                     blend = self.blend(centre, width, 0.0, x)
                     target = (tmpw - x[:, 3] + shift / 2 * (1.0 - blend)) / scale
-                    basis = np.stack([np.ones_like(ramp), ramp * blend], axis=1) / scale[:, None]
-                offset, high = (np.linalg.lstsq(basis, target, rcond=None)[0]
-                                if np.all(np.isfinite(basis)) and np.all(np.isfinite(target)) else (0.0, 0.0))
-                out.append(np.array([offset, high, centre, width, 0.0]))
+                    columns = [np.ones_like(ramp), ramp * blend] + ([ramp * (1.0 - blend)] if self.free_low else [])
+                    basis = np.stack(columns, axis=1) / scale[:, None]
+                linear = (np.linalg.lstsq(basis, target, rcond=None)[0]
+                          if np.all(np.isfinite(basis)) and np.all(np.isfinite(target)) else np.zeros(len(columns)))
+                out.append(np.array([linear[0], linear[1], centre, width, 0.0] + list(linear[2:])))
         return out
 
     def predict(self, x):
@@ -198,7 +191,7 @@ KNEES = [((4, 0, 2, 1), True, False), ((4, 0, 3, 1), True, False), ((4, 1, 2, 1)
 
 
 def candidates():
-    return [Knee(sizes, relative, bent) for sizes, relative, bent in KNEES] + [SingleStage()]
+    return [Knee(sizes, relative, bent) for sizes, relative, bent in KNEES] + [SingleStage(), SingleStage(True)]
 
 
 # MODEL CHOICE
@@ -220,9 +213,21 @@ def leave_one_out(model_factory, x, y, percent, picoseconds, start=None):
     return np.array(ratios), folds
 
 
-def choose(x, y, percent, picoseconds, with_folds=False):
-    # Chosen by the root mean square of leave-one-out errors, in units of the bound. A
-    # candidate that finds no finite fit scores infinity.
+def judged_folds(points, slews, loads):
+    # The folds that the choice scores: every training point but the table's four corners. The
+    # table holds the measured value at each corner, so it never extrapolates beyond one, and a
+    # fold that leaves a corner out tests only that extrapolation. On the study grids of a21oi_1
+    # and xnor2_1 the slow light-load corner's fold alone decided several choices.
+    ends = lambda values: (min(values), max(values))
+    return np.array([not (s in ends(slews) and l in ends(loads)) for s, l in points])
+
+
+def choose(x, y, percent, picoseconds, with_folds=False, judged=None):
+    # Chosen by the root mean square of the judged folds' leave-one-out errors, in units of the
+    # bound; all folds when judged is None. A candidate that finds no finite fit scores infinity.
+    judged = np.ones(len(y), bool) if judged is None else np.asarray(judged, bool)
+    if judged.shape != (len(y),) or not judged.any():
+        raise FitError(f"no fold of the {len(y)} training points is judged")
     scored, fitted = [], []
     for index, prototype in enumerate(candidates()):
         factory = lambda index=index: candidates()[index]
@@ -231,6 +236,7 @@ def choose(x, y, percent, picoseconds, with_folds=False):
             ratios, folds = leave_one_out(factory, x, y, percent, picoseconds, whole.parameters)
         except FitError:
             whole, ratios, folds = None, np.array([np.inf]), None
+        ratios = ratios[judged] if len(ratios) == len(y) else ratios
         scored.append((float(np.sqrt(np.mean(ratios ** 2))), float(ratios.max()), index, prototype.name))
         fitted.append((whole, folds))
     scored.sort()
@@ -266,10 +272,10 @@ def added_points(score, rows, design, count, threshold):
     return sorted(k for _, k in offers[:count])
 
 
-def next_points(x, rows, design, measured, percent, picoseconds, count, threshold):
+def next_points(x, rows, design, measured, percent, picoseconds, count, threshold, judged=None):
     # x holds the covariates of every candidate point and design the candidates measured so far.
     # Returns the candidates to add and the current fit at every candidate.
-    model, _, folds = choose(x[design], np.array(measured), percent, picoseconds, with_folds=True)
+    model, _, folds = choose(x[design], np.array(measured), percent, picoseconds, with_folds=True, judged=judged)
     predicted = model.predict(x)
     bound = np.maximum(percent / 100 * np.abs(predicted), picoseconds / 1e3)
     return added_points(spread(folds, x) / bound, rows, design, count, threshold), predicted.tolist()
@@ -280,7 +286,8 @@ def fit_table(grid, design, measured, percent, picoseconds):
     # values at the training points and the predictions elsewhere.
     x = np.array([grid[i, j] for i, j in design])
     y = np.array(measured)
-    model, scores = choose(x, y, percent, picoseconds)
+    rows, columns = grid.shape[:2]
+    model, scores = choose(x, y, percent, picoseconds, judged=judged_folds(design, range(rows), range(columns)))
     shape = grid.shape[:2]
     table = model.predict(grid.reshape(-1, grid.shape[-1])).reshape(shape)
     for (i, j), value in zip(design, y):
@@ -456,8 +463,8 @@ def check_training_fraction(count, grid_size, limit, where):
 
 
 def fit_job(job):
-    x, measured, grid, percent, picoseconds = job
-    model, scores = choose(np.asarray(x), np.asarray(measured), percent, picoseconds)
+    x, measured, grid, percent, picoseconds, judged = job
+    model, scores = choose(np.asarray(x), np.asarray(measured), percent, picoseconds, judged=judged)
     grid = np.asarray(grid)
     return model.predict(grid.reshape(-1, grid.shape[-1])).reshape(grid.shape[:2]), model, scores
 
@@ -499,9 +506,11 @@ def training_records(train, arc_name, polarity, where):
     return points
 
 
-def rounds_within(rounds, grid_size, limit, where):
-    # rounds holds the design round of each training point. Returns the last round whose points,
-    # with those of the rounds before it, stay within the limit of the table's grid.
+def rounds_within(rounds, base_size, grid_size, limit, where):
+    # rounds holds the design round of each training point. The first round is held to the base
+    # grid alone, and refinement cannot lend it points. Returns the last round whose points, with
+    # those of the rounds before it, stay within the limit of the table's refined grid.
+    check_training_fraction(sum(1 for r in rounds if r == 0), base_size, limit, where)
     for last in sorted(set(rounds), reverse=True):
         if sum(1 for r in rounds if r <= last) <= limit * grid_size:
             return last
@@ -523,12 +532,11 @@ def run(flow, cells):
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         train = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse")
-        slews, loads = nominal["index_1"], nominal["index_2"]
+        slews, loads, _ = base_grid(flow.config["pulse"], cell, nominal["index_1"], nominal["index_2"], fraction)
         members[cell] = NominalPoints(flow, info, arcs, nominal)
         for arc in arcs:
             name = (cell, arc["name"])
             bases[name] = (slews[0], loads[0])
-            timing = nominal["timing"][arc["name"]]
             for polarity in POLARITIES:
                 points = training_records(train, arc["name"], polarity, f"{cell} {arc['name']} {polarity}")
                 lead = lead_edge(flow, arc, polarity)
@@ -536,13 +544,20 @@ def run(flow, cells):
                 tables.append({
                     "cell": cell, "arc": arc, "polarity": polarity, "name": name, "points": points,
                     "last": max(p["round"] for p in points), "slews": slews, "loads": loads,
-                    "grid": covariates(flow, polarity, threshold, slews, timing[f"cell_{lead}"],
-                                       timing[f"{lead}_transition"]),
                     "covariate": point_covariate(flow, name, polarity, threshold, lead, bases[name])})
 
-    # FIT AND REFINED AXES
+    # COVARIATES ON THE BASE GRIDS
     nominal_points = NominalSet(members)
-    waiting, simulated = list(tables), 0
+    wanted = {}
+    for t in tables:
+        grid = [(s, l) for s in t["slews"] for l in t["loads"]]
+        wanted.setdefault(t["name"], set()).update(covariate_points(grid, bases[t["name"]]))
+    simulated = nominal_points.fetch(wanted)
+    for t in tables:
+        t["grid"] = np.array([[t["covariate"](nominal_points, s, l) for l in t["loads"]] for s in t["slews"]])
+
+    # FIT AND REFINED AXES
+    waiting = list(tables)
     while waiting:
         jobs = []
         for t in waiting:
@@ -555,7 +570,8 @@ def run(flow, cells):
         simulated += nominal_points.fetch(wanted)
         for t in waiting:
             x = [t["covariate"](nominal_points, s, l) for s, l in t["design"]]
-            jobs.append((x, t["measured"], t["grid"], percent, picoseconds))
+            jobs.append((x, t["measured"], t["grid"], percent, picoseconds,
+                         judged_folds(t["design"], t["slews"], t["loads"])))
 
         # Training points off the base grid join the axes first, so that the table holds them.
         refinements, extended = [], {}
@@ -581,7 +597,7 @@ def run(flow, cells):
             size = len(t["final"]["index_1"]) * len(t["final"]["index_2"])
             where = f"{t['cell']} {t['arc']['name']} tmpw_{t['polarity']}"
             last = rounds_within([p["round"] for p in t["points"] if p["round"] <= t["last"]],
-                                 size, fraction, where)
+                                 len(t["slews"]) * len(t["loads"]), size, fraction, where)
             if last < t["last"]:
                 print(f"fit: {where}: {len(t['design'])} training points exceed {fraction:g} of the {size} "
                       f"points of the refined table; fitted again without design round {t['last']}", flush=True)

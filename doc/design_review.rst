@@ -350,7 +350,14 @@ to issue 21, which enters it here with the run that covers it.
        with at least 80 points, for example 9 by 9, chosen before any fit.
        Forms are worked out on kit cells outside the library, and the
        study's figures are stated as not independent.
-     - Not built yet (issue 19, tmpw tables of the logic and support cells).
+     - Yes. The single- and two-stage cells' tmpw tables start from a 9 by 9
+       base grid of their own and train on 20 points (``base_grid`` in
+       ``dapwis/design.py``). The fit stage holds the first design to the base
+       grid alone (``rounds_within`` in ``dapwis/surrogate.py``), and
+       ``test_twenty_points_refused_on_79_taken_on_80`` and
+       ``test_refinement_does_not_lend_the_first_round_points`` in
+       ``tests/test_pulse_design.py`` test both. ``doc/results.md`` names the
+       cells that chose the forms.
    * - DR-19, a width axis cut at 20 ps above tmpw had no sound reason
      - Medium
      - The plan started the width axis at 20 ps, because a 2 ps error in tmpw

@@ -1,9 +1,11 @@
 from collections import Counter
 
+import numpy as np
 import pytest
 
-from dapwis.design import training_design
+from dapwis.design import DesignError, base_grid, check_base, training_design, twenty_point_design
 from dapwis.pulse import PulseError, interpret
+from dapwis.surrogate import FitError, rounds_within
 
 POINT = {"slew": 0.0613, "load": 0.00452, "upper": 180.0, "settle": 900.0, "transition": 40.0}
 TRIALS = [
@@ -33,6 +35,65 @@ def test_training_design():
 def test_training_design_bad_grid(rows, columns):
     with pytest.raises(ValueError):
         training_design(rows, columns)
+
+
+def test_twenty_point_design():
+    design = twenty_point_design(9, 9)
+    assert len(design) == len(set(design)) == 20
+    assert min(Counter(i for i, _ in design).values()) == 2
+    assert min(Counter(j for _, j in design).values()) == 2
+    assert set(Counter(i for i, _ in design)) == set(range(9))
+    assert {(0, 0), (0, 8), (8, 0), (8, 8)} <= set(design)
+    assert Counter(i for i, _ in design)[8] == Counter(i for i, _ in design)[6] == 3
+
+
+@pytest.mark.parametrize("rows, columns", [(8, 8), (9, 10)])
+def test_twenty_point_design_bad_grid(rows, columns):
+    with pytest.raises(ValueError):
+        twenty_point_design(rows, columns)
+
+
+# BASE GRID
+
+def test_twenty_points_refused_on_79_taken_on_80():
+    design = twenty_point_design(9, 9)
+    with pytest.raises(DesignError, match="79"):
+        check_base(design, 79, 1, 0.25, "nokit_1")
+    check_base(design, 10, 8, 0.25, "nokit_1")
+
+
+def test_refinement_does_not_lend_the_first_round_points():
+    # 20 first-round points and 10 later ones on a base grid of 79 or 80 points, refined to 200.
+    rounds = [0] * 20 + [1] * 10
+    with pytest.raises(FitError, match="79"):
+        rounds_within(rounds, 79, 200, 0.25, "arc")
+    assert rounds_within(rounds, 80, 200, 0.25, "arc") == 1
+    assert rounds_within(rounds, 80, 119, 0.25, "arc") == 0
+
+
+SETTINGS = {"twenty_point": {"families": ["nand2"], "slews": 9, "loads": 9}}
+SLEWS = list(np.geomspace(0.01, 1.5, 8))
+LOADS = list(np.geomspace(0.0005, 0.14, 8))
+
+
+def test_base_grid_of_a_twenty_point_family():
+    slews, loads, design = base_grid(SETTINGS, "nand2_4", SLEWS, LOADS, 0.25)
+    assert (len(slews), len(loads)) == (9, 9)
+    assert (slews[0], slews[-1], loads[0], loads[-1]) == (SLEWS[0], SLEWS[-1], LOADS[0], LOADS[-1])
+    assert np.allclose(np.diff(np.log(slews)), np.log(slews[1] / slews[0]))
+    assert design == twenty_point_design(9, 9)
+
+
+def test_base_grid_of_another_family():
+    slews, loads, design = base_grid(SETTINGS, "nokit_1", SLEWS, LOADS, 0.25)
+    assert (slews, loads) == (SLEWS, LOADS)
+    assert design == training_design(8, 8)
+
+
+def test_base_grid_too_small_for_twenty_points():
+    settings = {"twenty_point": {"families": ["nand2"], "slews": 9, "loads": 8}}
+    with pytest.raises(ValueError):
+        base_grid(settings, "nand2_1", SLEWS, LOADS, 0.25)
 
 
 # DECK RESULTS

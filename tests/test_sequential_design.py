@@ -73,16 +73,17 @@ def test_bent_level_follows_a_power_of_the_ramp():
 
 
 def test_rounds_within_keeps_rounds_that_fit():
-    # 16 points of round 0, 4 of round 1 and 4 of round 2 on a table of 81 points (20.25 allowed).
+    # 16 points of round 0 on a base grid of 64, 4 of round 1 and 4 of round 2 on a refined table
+    # of 81 points (20.25 allowed).
     rounds = [0] * 16 + [1] * 4 + [2] * 4
-    assert rounds_within(rounds, 81, 0.25, "arc") == 1
-    assert rounds_within(rounds, 96, 0.25, "arc") == 2
-    assert rounds_within(rounds, 95, 0.25, "arc") == 1
+    assert rounds_within(rounds, 64, 81, 0.25, "arc") == 1
+    assert rounds_within(rounds, 64, 96, 0.25, "arc") == 2
+    assert rounds_within(rounds, 64, 95, 0.25, "arc") == 1
 
 
 def test_rounds_within_fails_when_the_first_round_is_too_many():
     with pytest.raises(FitError, match="16 training points exceed 0.25 of the 63"):
-        rounds_within([0] * 16, 63, 0.25, "arc")
+        rounds_within([0] * 16, 63, 63, 0.25, "arc")
 
 
 def test_candidates_are_the_grid_and_its_midpoints():

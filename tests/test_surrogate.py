@@ -6,7 +6,7 @@ import pytest
 import dapwis.surrogate as surrogate
 from dapwis.design import training_design
 from dapwis.refine import covariate_points, key
-from dapwis.surrogate import (FitError, Knee, SingleStage, bound_ratio, candidates, choose, covariates, fit_table,
+from dapwis.surrogate import (FitError, Knee, SingleStage, bound_ratio, candidates, choose, fit_table, judged_folds,
                               point_covariate)
 
 RAMPS = np.geomspace(0.01, 1.5, 8) / 0.6
@@ -115,12 +115,34 @@ def test_single_stage_on_its_own_table(monkeypatch):
     assert np.all(bound_ratio(table[held], truth[held], 5.0, 2.0) <= 1)
 
 
+def test_free_low_share_below_the_quasi_static_one(monkeypatch):
+    # A stacked pFET's table: the low share lies 0.15 of the ramp below the quasi-static one.
+    truth_model = SingleStage(free_low=True)
+    truth_model.parameters = np.append(KNOWN, -0.15)
+    grid = stage_grid()
+    truth = truth_model.predict(grid.reshape(-1, 5)).reshape(8, 8)
+    design = training_design(8, 8)
+    held = np.ones((8, 8), bool)
+    for i, j in design:
+        held[i, j] = False
+    monkeypatch.setattr(surrogate, "candidates", lambda: [SingleStage(free_low=True)])
+    table, model, _ = fit_table(grid, design, [truth[i, j] for i, j in design], 5.0, 2.0)
+    assert model.name == "single stage free low"
+    assert model.parameters[5] == pytest.approx(-0.15, abs=0.02)
+    assert np.all(bound_ratio(table[held], truth[held], 5.0, 2.0) <= 1)
+    monkeypatch.setattr(surrogate, "candidates", lambda: [SingleStage()])
+    table, _, _ = fit_table(grid, design, [truth[i, j] for i, j in design], 5.0, 2.0)
+    assert np.max(bound_ratio(table[held], truth[held], 5.0, 2.0)) > 1
+
+
 def test_non_finite_data_fails():
     x = stage_grid().reshape(-1, 5)[:16]
     tmpw = np.full(16, 0.1)
     tmpw[3] = np.nan
     with pytest.raises(FitError, match="no start gave a finite fit"):
         SingleStage().fit(x, tmpw)
+    with pytest.raises(FitError, match="no start gave a finite fit"):
+        SingleStage(free_low=True).fit(x, tmpw)
     with pytest.raises(FitError, match="no start gave a finite fit"):
         Knee((4, 0, 2, 1), True).fit(x, tmpw)
 
@@ -159,6 +181,47 @@ def test_choice_takes_the_smaller_leave_one_out_error(monkeypatch, errors):
     assert [s["model"] for s in scores] == ["offset 1 ps", "offset 3 ps"]
 
 
+class CornerMiss:
+    # Exact everywhere but at the point whose first covariate is 0.4, where it is off by 50 ps.
+
+    def __init__(self, name, error):
+        self.name, self.error = name, error
+
+    def fit(self, x, y, start=None):
+        self.parameters = np.array([self.error])
+        return self
+
+    def predict(self, x):
+        return x[:, 0] + np.where(np.isclose(x[:, 0], 0.4), 0.05, self.error)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_choice_leaves_out_the_corner_fold(monkeypatch, order):
+    # One candidate misses only at the corner by 50 ps, the other everywhere by 1.5 ps. Scored on
+    # all folds the steady one wins; with the corner fold left out the other one does.
+    pair = [CornerMiss("corner miss", 0.0), Offset(0.0015)]
+    monkeypatch.setattr(surrogate, "candidates", lambda: [pair[k] for k in order])
+    x = np.stack([np.linspace(0.1, 0.4, 16)] * 5, axis=1)
+    assert choose(x, x[:, 0], 5.0, 2.0)[0].name == "offset 1.5 ps"
+    judged = np.arange(16) != 15
+    model, scores = choose(x, x[:, 0], 5.0, 2.0, judged=judged)
+    assert model.name == "corner miss"
+    assert scores[0]["loo_worst_bound"] == 0.0
+
+
+def test_judged_folds_are_all_but_the_corners():
+    points = [(0.01, 0.001), (0.01, 0.1), (1.5, 0.001), (1.5, 0.1), (0.1, 0.001), (0.01, 0.01), (0.1, 0.01)]
+    judged = judged_folds(points, [0.01, 0.1, 1.5], [0.001, 0.01, 0.1])
+    assert judged.tolist() == [False, False, False, False, True, True, True]
+
+
+@pytest.mark.parametrize("judged", [np.zeros(16, bool), np.ones(15, bool)])
+def test_choice_without_a_judged_fold_fails(judged):
+    x = np.stack([np.linspace(0.1, 0.4, 16)] * 5, axis=1)
+    with pytest.raises(FitError, match="judged"):
+        choose(x, x[:, 0], 5.0, 2.0, judged=judged)
+
+
 # COVARIATES
 
 class StubHeader:
@@ -183,13 +246,13 @@ class Known:
 def test_grid_covariates_take_the_fastest_slew_transition():
     flow = SimpleNamespace(header=StubHeader())
     slews, loads = [0.01, 0.1, 1.0], [0.001, 0.01]
-    delay = [[0.02 + s + 3 * l for l in loads] for s in slews]
-    transition = [[0.01 + s + 7 * l for l in loads] for s in slews]
-    x = covariates(flow, "low", 0.8, slews, delay, transition)
+    covariate = point_covariate(flow, "A_Y_neg", "low", 0.8, "fall", (slews[0], loads[0]))
+    nominal = Known([(s, l) for s in slews for l in loads])
+    x = np.array([[covariate(nominal, s, l) for l in loads] for s in slews])
     assert x.shape == (3, 2, 5)
-    assert x[2, 1, 3] == pytest.approx(delay[2][1])
-    assert x[2, 1, 4] == pytest.approx(transition[0][1])
-    assert x[2, 1, 1] == pytest.approx(delay[2][1] - delay[2][0])
+    assert x[2, 1, 3] == pytest.approx(0.02 + 1.0 + 3 * 0.01)
+    assert x[2, 1, 4] == pytest.approx(0.01 + 0.01 + 7 * 0.01)
+    assert x[2, 1, 1] == pytest.approx(3 * (0.01 - 0.001))
     assert x[2, 1, 2] == pytest.approx(-(1 - 1.6 / 1.8) * 1.0 / 0.6)
 
 
