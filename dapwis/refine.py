@@ -101,7 +101,11 @@ class TableRefinement:
     def misses(self, nominal):
         # Intervals where linear interpolation along the grid line misses the surrogate at the
         # midpoint by more than half of the bound, with the worst ratio of each.
+        # Both ends are read from the surrogate too, not from the table. A training point holds
+        # its measured value, and where that lies off the surrogate every later midpoint would be
+        # drawn toward it until the axis reached its cap.
         found = {}
+        own = dict(zip(self.values, self.predict(nominal, list(self.values))))
         lines = [("slew", self.slews, [(lambda m, l=l: (m, l)) for l in self.loads])]
         lines.append(("load", self.loads, [(lambda m, s=s: (s, m)) for s in self.slews]))
         for axis, values, places in lines:
@@ -109,7 +113,7 @@ class TableRefinement:
                 mid = midpoint(a, b)
                 truth = self.predict(nominal, [place(mid) for place in places])
                 for place, value in zip(places, truth):
-                    table = linear(a, b, self.values[place(a)], self.values[place(b)], mid)
+                    table = linear(a, b, own[place(a)], own[place(b)], mid)
                     ratio = abs(table - value) / (0.5 * max(self.percent / 100 * abs(value), self.picoseconds))
                     if ratio > 1:
                         found[(axis, a, b)] = max(found.get((axis, a, b), 0.0), ratio)

@@ -58,6 +58,17 @@ def test_interval_just_inside_half_bound_gains_none():
     assert refinement.misses(None) == {}
 
 
+def test_training_value_off_the_surrogate_gains_none():
+    # The table holds 10 ps above the surrogate at one training point, four times the bound.
+    refinement = table(lambda s, l: 0.1)
+    refinement.hold([(SLEWS[1], LOADS[1])], [0.11])
+    assert refinement.misses(None) == {}
+    refine(NoNominal(), [("arc", refinement)], {"arc": (SLEWS[0], LOADS[0])})
+    final = refinement.table()
+    assert final["index_1"] == SLEWS and final["index_2"] == LOADS
+    assert final["values"][1][1] == pytest.approx(0.11)
+
+
 def test_slew_interval_gains_point():
     middle = midpoint(SLEWS[1], SLEWS[2])
     refinement = table(lambda s, l: 0.1 + (0.003 if abs(s / middle - 1) < 1e-9 else 0.0))
