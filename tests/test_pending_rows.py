@@ -1,6 +1,8 @@
+import numpy as np
 import pytest
 
-from dapwis.verify.pulse import review_points, row_misses, stale
+from dapwis.verify.interpolation import interpolate_3
+from dapwis.verify.pulse import on_axes, review_points, row_misses, stale
 from dapwis.verify.readback import VerifyError
 
 KEY = "dlymetal6s4s_1/A/X/positive_unate/tmpw_low"
@@ -107,3 +109,26 @@ def test_review_points_missing(tmp_path):
     (tmp_path / "empty.toml").write_text("")
     with pytest.raises(VerifyError, match="no review point"):
         review_points(tmp_path / "empty.toml")
+
+
+# LISTED POINTS ON THE TABLE'S AXES
+
+def test_listed_point_at_the_axis_end_is_the_axis_end():
+    # The width axis ends at 3.4975799999999997, which a row writes as 3.49758.
+    axes = ([0.01, 1.5], [0.0005, 0.14079], [0.005, 3.4975799999999997])
+    values = np.arange(8.0).reshape(2, 2, 2)
+    point = on_axes((1.5, 0.14079, 3.49758), axes)
+    assert point == (1.5, 0.14079, 3.4975799999999997)
+    assert interpolate_3(*axes, values, *point) == pytest.approx(7.0)
+
+
+def test_listed_point_past_six_digits_stays_outside():
+    axes = ([0.01, 1.5], [0.0005, 0.14079], [0.005, 3.4975799999999997])
+    point = on_axes((1.5, 0.14079, 3.4976), axes)
+    assert point[2] == 3.4976
+    with pytest.raises(VerifyError, match="outside the table"):
+        interpolate_3(*axes, np.arange(8.0).reshape(2, 2, 2), *point)
+
+
+def test_listed_point_between_index_values_is_kept():
+    assert on_axes((0.12247, 0.00839), ([0.01, 0.1, 1.5], [0.0005, 0.14079])) == (0.12247, 0.00839)

@@ -24,6 +24,7 @@ OFF_GRID_WIDTH = [("middle", 0.3, "middle", 0.7, "middle", 0.3), ("middle", 0.7,
                   ("last", 0.7, "last", 0.3, "last", 0.7), ("last", 0.3, "middle", 0.7, "first", 0.7),
                   ("middle", 0.3, "last", 0.7, "quarter", 0.7), ("first", 0.7, "quarter", 0.3, "middle", 0.7)]
 OFF_GRID_CLEARANCE = 0.01
+ROW_DIGITS = 5e-6
 
 
 # OFF-GRID AND HELD-OUT POINTS
@@ -166,6 +167,17 @@ def row_misses(key, pending_rows, where):
         except ValueError:
             raise VerifyError(f"{where}: the row of {key} has a garbled point {entry.strip()!r}") from None
     return misses
+
+
+def on_axes(point, axes):
+    # A row gives its points to six digits. A coordinate within half a unit of the sixth digit of
+    # an index value is taken as that index value, so that a point at the end of an axis is not
+    # read as lying outside it, and a grid point is measured where the whole-set run measured it.
+    snapped = []
+    for value, axis in zip(point, axes):
+        nearest = min(axis, key=lambda x: abs(value / x - 1.0))
+        snapped.append(float(nearest) if abs(value / nearest - 1.0) <= ROW_DIGITS else value)
+    return tuple(snapped)
 
 
 def point_text(point):
@@ -438,7 +450,9 @@ def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pen
                         skipped += 1
                         table = fit_table(flow, cell, arc.name, group)
                         misses = row_misses(where, pending, pending_path)
-                        rows = rows_of(arc, tables, polarity, table, where, [("listed", *miss[0]) for miss in misses])
+                        axes = table[:3] if width else table[:2]
+                        rows = rows_of(arc, tables, polarity, table, where,
+                                       [("listed", *on_axes(miss[0], axes)) for miss in misses])
                         for miss, row in zip(misses, rows):
                             reason = stale(miss, row, percent, picoseconds)
                             if reason:

@@ -24,7 +24,7 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | netlist | `build/netlists/CELL.spice` (the kit subcircuit, unchanged) and `CELL.json` (pins, area from the kit LEF) | no |
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
 | nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
-| pulse | `pulse_train.json`: tmpw by bisection at 16 training points per table and the points that sequential design adds, and output widths at 64 training points per output width table | yes |
+| pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and output widths at 64 training points per output width table | yes |
 | fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes, and the output width tables | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
@@ -34,10 +34,9 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 |---|---|---|
 | CI (`make test`) | dlygate4sd3_1, dlymetal6s4s_1 | delay, transition, tmpw and output width |
 | | inv_1, buf_1, nand2_1 | delay and transition, and function |
-| library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2, inv_1, buf_1, nand2_1 | delay, transition, tmpw and output width |
-| | a21oi_2, mux2i_1, xor2_1 | delay and transition, and function |
+| library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2, a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay, transition, tmpw and output width, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 11 of the 14 tmpw tables of the delay and support cells. The pulse tables of the logic cells are not built yet, all fourteen output width tables miss their bound and are left out, and `signoff/pending` says so. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 23 of the 36 tmpw tables of the nine cells. The other 13 and all 36 output width tables miss their bound and are left out, and `signoff/pending` says so. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ### Committed Liberty
 
@@ -96,7 +95,7 @@ The checks are the package `dapwis/verify/`, one module per check (`pulse`, `lim
 - when an arc that a cell's function implies has no timing group and no listed exclusion,
 - when a left-out table's row in `signoff/pending` has gone stale.
 
-A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound or its error has moved by more than one bisection step. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand, which decides whether the table goes back in.
+A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound or its error has moved by more than one bisection step. A row gives its points to six digits, so a coordinate within half a unit of the sixth digit of an index value is read as that index value, and a point at the end of an axis is not taken for one outside it. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand, which decides whether the table goes back in.
 
 Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point. A second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
 

@@ -4,11 +4,11 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## The library of nine cells
 
-The committed library comes from the build that followed the single-stage form, with the support cells taken out of the library set's delay-tables-only list (commit "Merge branch 'single-stage'", with the changes to `flow.toml` of the next commit). `python -m dapwis --jobs 8 run --set library` built all nine cells in 23 minutes on 8 cores. `python -m dapwis --jobs 8 verify pulse --set library` then simulated the 2798 points that its cache lacked, in 5 minutes. It failed on buf_1 `tmpw_high` and on the eight output width tables of the support cells, which were then left out, each with its row in `signoff/pending`. The next run failed on one stale row, an off-grid point of nand2_1 A `pulse_width_out_high` at 6.6 ps above tmpw. The row lists the point with six digits, and measured at that rounded point the output width came out 0.63 ps from the whole-set run, against a bisection step of 0.11 ps. The row now holds the value measured at the point as it is written, and a third run passed, as did `verify limits`, `verify map` and `signoff run signoff/dapwis-library.toml` (SIGNOFF PASS). The delay cells chose the same models as in the build before and their tables came out identical, so `liberty/ci/dapwis__tt_025C_1v80.lib`, written again by `dapwis run --set ci --stages liberty`, did not change.
+The committed library is the first build with the pulse tables of all nine cells, on the 20-point design and the eleven candidates (commit "Judge each refinement interval on the surrogate's own values at its ends, so that a training point off the surrogate no longer draws every added point toward itself"). `python -m dapwis --jobs 8 run --set library` on the commit before it built all stages in 58 minutes on 8 cores (nominal 205 s, pulse 2163 s, fit 918 s), while a `study grid` ran beside it at the lowest priority. The first `verify pulse --set library` on that build stopped before it simulated a point. An off-grid point of a21oi_2 A1 `tmpw_high` lay within 0.33% of a load of the table, because refinement had put six of its eight added loads within 1.1% of one base load. The cause was a training point whose measured value lay off the surrogate, and refinement now reads both ends of an interval from the surrogate (README, Surrogate). `run --set library --stages fit,liberty` then took 316 s, and only 2 intervals in all reached the cap of 8 added points, against 37 before.
 
-The build before it followed the narrow tmpw bracket (commit "Keep a least number of points in each deck, so that small pools do not pay the model load for one or two points"). `python -m dapwis --jobs 6 run --set library`, under `taskset -c 2-7` while a two-core CI run used the other two processors, built all nine cells in 13 minutes and 39 seconds. `python -m dapwis --jobs 6 verify pulse --set library` then simulated 2181 points in 9 minutes and 51 seconds. It failed only on the rows of the eight left-out tables, whose listed points had moved by more than one bisection step, since the training values and so the fitted tables had changed with the bracket. Their rows in `signoff/pending` were rewritten from the rows that it printed, and a second run passed. The CI sample written from that build equals byte for byte the Liberty that the two-core CI run of the same flow built from a fresh clone with two jobs.
+`python -m dapwis --jobs 8 verify pulse --set library` on that build simulated 13562 points in 40 minutes on 8 cores. It failed on 10 tmpw tables and all 22 output width tables of the logic cells, and on the rows of the 17 tables that were already left out, whose listed points had moved with the new fits. Those 32 tables were then left out, and all 49 rows in `signoff/pending` were written again from the whole held-out sets that the run printed.
 
-These are the checks of the committed library, run on the build with the single-stage form.
+A second run of `verify pulse --set library` passed. These are the checks of the committed library from that build, with `signoff run signoff/dapwis-library.toml` giving SIGNOFF PASS.
 
 | check | result |
 |---|---|
@@ -17,29 +17,29 @@ These are the checks of the committed library, run on the build with the single-
 | signoff arcs, delay and slew on and between grid points at 5% or 2 ps, and pin capacitance within a factor of 1.35 | 159 of 159 items |
 | signoff reference, median error against the kit's tt tables | 10.7% (bound 25%) |
 | `dapwis verify limits` | every maximum load gives the 1.5 ns that defines it within 0.09% |
-| `dapwis verify map` | PASS, the design maps onto inv_1, nand2_1 and the two delay cells |
-| `dapwis verify pulse --set library` | the 11 tmpw tables in the library pass all 1335 of their held-out points; the 17 left-out tables' listed misses all still hold |
+| `dapwis verify map` | PASS, the design maps onto a21oi_2, mux2i_1, two xor2_1, inv_1 and the two delay cells |
+| `dapwis verify pulse --set library` | the 23 tmpw tables in the library pass all 2433 of their held-out points; the listed misses of the 49 left-out tables all still hold |
 
-The library carries delay and transition tables for all 14 timing groups of the six cells of the brief and the 4 of the support cells, with the side states and `when` conditions of the "Cells and arcs" table of the architecture. B1 of a21oi_2 keeps the slowest of three states, and the S arcs of mux2i_1 and both arcs of xor2_1 are written as a positive and a negative unate group. Of the tmpw tables, only the three delay cells' are built so far.
+The library carries delay and transition tables for all 14 timing groups of the six cells of the brief and the 4 of the support cells, with the side states and `when` conditions of the "Cells and arcs" table of the architecture. B1 of a21oi_2 keeps the slowest of three states, and the S arcs of mux2i_1 and both arcs of xor2_1 are written as a positive and a negative unate group. Every cell of the library set carries its tmpw and output width tables, except those that miss their bound (sections below).
 
 ## tmpw tables
 
-The pulse tables of the three delay cells come from the library build with the narrow bracket above. `verify pulse --set library` judges every table on its whole held-out set, which is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
+The pulse tables of the three delay cells come from the library build above. `verify pulse --set library` judges every table on its whole held-out set, which is every point of the table's final axes that the fit did not train on, the added points among them, with seven off-grid points and the review points. The bound is 5% or 2 ps, whichever is larger.
 
 | cell | table | final axes | training points | model | points beyond the bound | worst point | in the library |
 |---|---|---|---|---|---|---|---|
-| dlygate4sd3_1 | tmpw_high | 11 by 14 | 27 | relative bent knee 4/0/3/2 | 0 of 135 | 218.8 against 225.8 ps at 0.18 ns, 5.6 fF (0.62 of the bound) | yes |
+| dlygate4sd3_1 | tmpw_high | 12 by 14 | 29 | knee 4/0/3/2 | 0 of 147 | 180.0 against 188.7 ps at 1.0 ns, 13 fF (0.92 of the bound) | yes |
 | dlygate4sd3_1 | tmpw_low | 12 by 11 | 30 | relative bent knee 4/0/3/2 | 1 of 110 | 246.7 against 231.9 ps at the review point, 20.2 ps and 41.3 fF (1.28 of the bound) | no |
-| dlymetal6s4s_1 | tmpw_high | 16 by 16 | 32 | relative knee 4/0/3/1 | 18 of 231 | 44.1 against 40.7 ps at 20 ps, 5.6 fF (1.69 of the bound) | no |
-| dlymetal6s4s_1 | tmpw_low | 9 by 12 | 20 | relative bent knee 4/0/3/2 | 0 of 95 | 481.8 against 496.3 ps at 0.36 ns, 94 fF (0.58 of the bound) | yes |
+| dlymetal6s4s_1 | tmpw_high | 14 by 16 | 32 | relative knee 4/0/3/1 | 14 of 199 | 44.2 against 40.7 ps at 20 ps, 5.6 fF (1.77 of the bound) | no |
+| dlymetal6s4s_1 | tmpw_low | 10 by 11 | 24 | relative bent knee 4/0/3/2 | 0 of 93 | 788.6 against 771.5 ps at 1.5 ns, 63 fF (0.44 of the bound) | yes |
 | clkdlybuf4s50_2 | tmpw_high | 10 by 13 | 24 | relative bent knee 4/0/3/2 | 0 of 113 | 270.9 against 264.6 ps at 0.36 ns, 0.5 fF (0.48 of the bound) | yes |
 | clkdlybuf4s50_2 | tmpw_low | 12 by 13 | 32 | relative bent knee 4/1/2/1 | 0 of 131 | 250.7 against 241.9 ps at 0.18 ns, 46 fF (0.73 of the bound) | yes |
 
 The two tables that miss are left out of the written library, and each stands in `signoff/pending` with the points that missed and their table and ngspice values. CI measures those points again on every run.
 
-The narrow bracket left the same four tables in the library and the same two out. The training points of the first round now use the full bracket with a computed halving count, which ends at most 0.2 ps wide instead of after 16 halvings, and the later rounds use the bracket around the current fit. The training values therefore moved by up to 0.2 ps, and sequential design placed some of its points elsewhere. dlymetal6s4s_1 `tmpw_high` now misses at 18 of 231 points, against 8 of 215 before. Its misses lie at 5.6 to 8.4 fF for the three fastest slews, in the knee between 28 and 52 fF for slews of 86 ps to 0.73 ns, and at 13 to 19 fF for the two slowest slews. dlygate4sd3_1 `tmpw_low` still misses only at its review point.
+The delay cells keep the 16-point design on their 8 by 8 grid, but the eleven candidates, the corner folds and the refinement change apply to them too. The same four tables stayed in the library and the same two out, and neither left-out table chose a single-stage form. Without the corner folds, leave-one-out chose the knee 4/0/3/2 form for dlygate4sd3_1 `tmpw_high` in place of the relative bent knee, and the table still meets the bound at all of its points. dlymetal6s4s_1 `tmpw_high` misses at 14 of 199 points, against 18 of 231 in the build before. Its misses lie at 5.6 to 8.4 fF for the three fastest slews, in the knee between 28 and 52 fF for slews of 0.25 to 0.73 ns, and at 13 to 63 fF for the slowest slews. dlygate4sd3_1 `tmpw_low` still misses only at its review point.
 
-Two changes to the surrogate brought dlygate4sd3_1 `tmpw_high` and both tables of clkdlybuf4s50_2 into the library, and cut the misses of the other two tables of the first two cells from 25 to 9. Both counts are those of `verify pulse --set library`, as its rows in `signoff/pending` stood before this round and after it.
+In an earlier round, two changes to the surrogate brought dlygate4sd3_1 `tmpw_high` and both tables of clkdlybuf4s50_2 into the library, and cut the misses of the other two tables of the first two cells from 25 to 9. Both counts are those of `verify pulse --set library`, as its rows in `signoff/pending` stood before that round and after it.
 
 - A bent light-load level. The light-load τ of these cells is flat up to a ramp of about 0.1 ns and then grows as about the 0.4th power of the ramp. A cubic in ln r cannot follow that bend. In an exploratory script, which is not kept, the knee 4/2/3/1 form fitted to all 64 grid measurements of dlygate4sd3_1 `tmpw_low` in `build/verify/` left errors of alternating sign of about 5% from row to row (worst 0.92 of the bound), and the same form with the bent level fitted them to 0.43 of the bound. Four bent candidates joined the five earlier ones, and leave-one-out still chooses among all nine.
 - Sequential design. After the initial 16 points, up to four rounds each add one point in up to four slew rows, where the jackknife spread of the leave-one-out fits is at least 0.3 of the bound. The candidates are the base grid and the midpoints of its intervals along every grid line, which are the points that refinement checks first, and a training point off the base grid joins the table's axes. The fit stage keeps only the rounds whose points stay within a quarter of the refined table, and fits again without the last round where they do not.
@@ -50,52 +50,79 @@ Refinement reached the cap of 8 added points on the load axis of dlymetal6s4s_1 
 
 ## Output pulse width tables
 
-`python -m dapwis --jobs 2 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2` first built the output width tables of the three delay cells, and `python -m dapwis --jobs 2 verify pulse --set library` judged each one on its 192 held-out grid points and 6 off-grid points. The bound is the tmpw tables' bound, 5% or 2 ps. No output width table meets it, so all six are left out of the library, and each stands in `signoff/pending` with the points that missed.
+`python -m dapwis --jobs 2 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2` first built the output width tables of the three delay cells, and `python -m dapwis --jobs 2 verify pulse --set library` judged each one on its 192 held-out grid points and 6 off-grid points. The bound is the tmpw tables' bound, 5% or 2 ps. No output width table meets it, so all are left out of the library, and each stands in `signoff/pending` with the points that missed. The figures below are from the library build above.
 
 | cell | table | model | points beyond the bound | worst point |
 |---|---|---|---|---|
-| dlygate4sd3_1 | pulse_width_out_high | width process, both transitions | 16 of 198 | 72.0 against 60.3 ps at 42 ps, 28 fF, 5 ps above tmpw (3.86 of the bound) |
-| dlygate4sd3_1 | pulse_width_out_low | width process, both transitions | 64 of 198 | 177.9 against 143.4 ps at 42 ps, 63 fF, 31 ps above tmpw (4.81 of the bound) |
-| dlymetal6s4s_1 | pulse_width_out_high | width process, trailing transition | 40 of 198 | 44.0 against 35.7 ps at 42 ps, 13 fF, 5 ps above tmpw (4.19 of the bound) |
-| dlymetal6s4s_1 | pulse_width_out_low | width process, both transitions | 32 of 198 | 115.8 against 143.1 ps at 0.55 ns, 9.9 fF, 9.3 ps above tmpw, off the grid (3.81 of the bound) |
+| dlygate4sd3_1 | pulse_width_out_high | width process, leading transition | 16 of 198 | 71.4 against 60.3 ps at 42 ps, 28 fF, 5 ps above tmpw (3.68 of the bound) |
+| dlygate4sd3_1 | pulse_width_out_low | width process, both transitions | 62 of 198 | 177.6 against 143.4 ps at 42 ps, 63 fF, 31 ps above tmpw (4.77 of the bound) |
+| dlymetal6s4s_1 | pulse_width_out_high | width process, trailing transition | 40 of 198 | 44.1 against 35.4 ps at 42 ps, 13 fF, 5 ps above tmpw (4.33 of the bound) |
+| dlymetal6s4s_1 | pulse_width_out_low | width process, both transitions | 32 of 198 | 115.7 against 142.9 ps at 0.55 ns, 9.9 fF, 9.3 ps above tmpw, off the grid (3.82 of the bound) |
 | clkdlybuf4s50_2 | pulse_width_out_high | width process, trailing transition | 16 of 198 | 91.4 against 77.7 ps at 42 ps, 46 fF, 5 ps above tmpw (3.53 of the bound) |
 | clkdlybuf4s50_2 | pulse_width_out_low | width process, both transitions | 20 of 198 | 87.4 against 72.8 ps at 42 ps, 46 fF, 5 ps above tmpw (4.03 of the bound) |
 
-These figures are from the library build with the narrow bracket. The paragraph below counts the misses of the first build of these tables, whose worst points differed from these by less than 1 ps.
+The logic and support cells' output width tables were built for the first time in the same build, on the same model and design. All of them miss as well.
+
+| cell | tables | points beyond the bound | worst |
+|---|---|---|---|
+| a21oi_2 | 6 | 181 of 1188 | 10.43 of the bound, A1 `pulse_width_out_high`, 296.0 against 194.6 ps at 1.5 ns, 141 fF, 5 ps above tmpw |
+| mux2i_1 | 8 | 252 of 1584 | 5.28, A1 `pulse_width_out_low` |
+| xor2_1 | 8 | 270 of 1584 | 10.85, B positive unate `pulse_width_out_high`, 94.0 against 60.9 ps at 1.5 ns, 70 fF, 5 ps above tmpw |
+| inv_1 | 2 | 83 of 396 | 4.72, `pulse_width_out_high` |
+| buf_1 | 2 | 86 of 396 | 5.21, `pulse_width_out_high` |
+| nand2_1 | 4 | 156 of 792 | 6.05, B `pulse_width_out_low` |
+
+The worst points of a21oi_2 and xor2_1 lie at the slowest slew and the heaviest load, 5 ps above tmpw, where the output width grows fastest with the input width.
+
+The paragraph below counts the misses of the first build of the delay cells' tables, whose worst points differed from those above by up to 1 ps.
 
 Of the 189 misses, 102 lie at the first two widths above tmpw, 5 ps and about 12 ps, where the output width changes fastest. 12 lie at off-grid slews, which fall between the table's slews of 10 ps, 42 ps, 358 ps and 1.5 ns, since the slew axis holds only 4 of the 8 slews. The axes of these tables are not refined yet.
 
 The form was chosen on dlygate4sd2_1 and dlymetal6s2s_1, which are not in the library. An exploratory script, which is not kept, measured their output widths at all 32 slews and loads of the table and at 15 widths above tmpw, the table's 8 and the geometric midpoints between them. At light loads F = out / (w + c) is a curve in ln x of the same shape at every slew. At heavy loads the output width grows about three times as fast as the input width before it meets the long-pulse line, because the leading output edge is faster than the trailing one, and the output width just above tmpw hardly depends on the load at fast slews. Three parametric forms of F in ln x, with a knee place that depended on the slew and the output transitions, missed a third of the held-out points of dlygate4sd2_1 by up to 8 times the bound. The Gaussian process of the fit stage, trained on the 64 design points, missed 11 and 29 of the 192 held-out grid points of dlygate4sd2_1 (high and low pulse, worst 2.3 and 2.4 of the bound) and 44 and 55 of dlymetal6s2s_1 (worst 4.1 and 3.6). In the same script, feature sets with the tmpw itself, with the gain of the output stage or with a fixed exponential knee as a baseline did no better, and neither did ln out in place of ln F, a soft minimum of an unsaturated curve and the long-pulse line, or separate fits to the two halves of the width axis.
 
-## tmpw tables of the support cells
+## tmpw tables of the logic and support cells
 
-These figures are from the library build with the single-stage form. Each table is judged on its whole held-out set.
+The 30 tmpw tables of the logic and support cells come from the library build above, on the 9 by 9 base grid and the 20-point design, and `verify pulse --set library` judged each on its whole held-out set.
 
 | cell | table | final axes | training points | model | points beyond the bound | worst point | in the library |
 |---|---|---|---|---|---|---|---|
-| inv_1 | tmpw_high | 13 by 16 | 18 | single stage | 0 of 197 | 60.9 against 63.1 ps at 42 ps, 8.4 fF (0.69 of the bound) | yes |
-| inv_1 | tmpw_low | 9 by 10 | 20 | single stage | 0 of 77 | 1305.8 against 1282.1 ps at 1.5 ns, 28 fF (0.37 of the bound) | yes |
-| buf_1 | tmpw_high | 16 by 16 | 32 | knee 4/2/3/1 | 34 of 231 | 104.2 against 91.3 ps at 1.5 ns, 20 fF (2.82 of the bound) | no |
-| buf_1 | tmpw_low | 11 by 10 | 26 | knee 4/2/3/1 | 0 of 91 | 92.6 against 88.8 ps at 42 ps, 11 fF (0.84 of the bound) | yes |
-| nand2_1 | A tmpw_high | 13 by 14 | 20 | single stage | 0 of 169 | 660.2 against 637.5 ps at 1.5 ns, 28 fF (0.71 of the bound) | yes |
-| nand2_1 | A tmpw_low | 9 by 9 | 20 | single stage | 0 of 68 | 1306.7 against 1282.2 ps at 1.5 ns, 28 fF (0.38 of the bound) | yes |
-| nand2_1 | B tmpw_high | 13 by 15 | 20 | single stage | 0 of 182 | 35.8 against 34.4 ps at 10 ps, 3.8 fF (0.70 of the bound) | yes |
-| nand2_1 | B tmpw_low | 10 by 9 | 20 | single stage | 0 of 77 | 55.0 against 57.5 ps at 42 ps, 0.5 fF (0.87 of the bound) | yes |
+| a21oi_2 | A1 negative unate `tmpw_high` | 13 by 11 | 28 | single stage free low | 8 of 122 | 41.3 against 38.7 ps at 10 ps, 5.9 fF (1.33 of the bound) | no |
+| a21oi_2 | A1 negative unate `tmpw_low` | 10 by 10 | 24 | single stage | 0 of 83 | 86.2 against 84.2 ps at 35 ps, 4.1 fF (0.48 of the bound) | yes |
+| a21oi_2 | A2 negative unate `tmpw_high` | 13 by 10 | 28 | single stage free low | 8 of 109 | 35.4 against 38.1 ps at 35 ps, 0.5 fF (1.33 of the bound) | no |
+| a21oi_2 | A2 negative unate `tmpw_low` | 11 by 11 | 25 | single stage free low | 0 of 103 | 94.4 against 96.9 ps at 65 ps, 0.5 fF (0.52 of the bound) | yes |
+| a21oi_2 | B1 negative unate `tmpw_high` | 13 by 14 | 21 | single stage | 0 of 168 | 19.2 against 20.4 ps at 1.3 ns, 7.5 fF, off the grid (0.63 of the bound) | yes |
+| a21oi_2 | B1 negative unate `tmpw_low` | 11 by 10 | 24 | single stage free low | 0 of 93 | 89.0 against 93.2 ps at 65 ps, 0.5 fF (0.91 of the bound) | yes |
+| mux2i_1 | A0 negative unate `tmpw_high` | 13 by 10 | 28 | single stage free low | 4 of 109 | 40.9 against 43.5 ps at 35 ps, 0.5 fF (1.22 of the bound) | no |
+| mux2i_1 | A0 negative unate `tmpw_low` | 10 by 10 | 22 | single stage free low | 0 of 85 | 99.2 against 102.5 ps at 65 ps, 0.5 fF (0.64 of the bound) | yes |
+| mux2i_1 | A1 negative unate `tmpw_high` | 13 by 10 | 28 | single stage free low | 4 of 109 | 40.9 against 43.6 ps at 35 ps, 0.5 fF (1.22 of the bound) | no |
+| mux2i_1 | A1 negative unate `tmpw_low` | 10 by 10 | 22 | single stage free low | 0 of 85 | 99.0 against 102.5 ps at 65 ps, 0.5 fF (0.67 of the bound) | yes |
+| mux2i_1 | S positive unate `tmpw_high` | 12 by 14 | 36 | knee 4/2/3/1 | 5 of 139 | 59.2 against 56.1 ps at 65 ps, 0.5 fF (1.11 of the bound) | no |
+| mux2i_1 | S positive unate `tmpw_low` | 12 by 11 | 28 | knee 4/2/3/1 | 0 of 111 | 91.0 against 88.0 ps at 48 ps, 5.9 fF (0.67 of the bound) | yes |
+| mux2i_1 | S negative unate `tmpw_high` | 13 by 10 | 28 | single stage free low | 6 of 109 | 37.8 against 40.3 ps at 35 ps, 0.5 fF (1.24 of the bound) | no |
+| mux2i_1 | S negative unate `tmpw_low` | 11 by 11 | 25 | single stage free low | 0 of 103 | 100.4 against 102.6 ps at 65 ps, 0.5 fF (0.43 of the bound) | yes |
+| xor2_1 | A positive unate `tmpw_high` | 13 by 17 | 36 | knee 4/2/3/1 | 6 of 192 | 118.4 against 106.4 ps at 1.5 ns, 15 fF (2.26 of the bound) | no |
+| xor2_1 | A positive unate `tmpw_low` | 9 by 9 | 20 | knee 4/2/3/1 | 0 of 68 | 371.7 against 383.8 ps at 0.23 ns, 70 fF (0.63 of the bound) | yes |
+| xor2_1 | A negative unate `tmpw_high` | 13 by 10 | 28 | single stage free low | 7 of 109 | 37.0 against 39.7 ps at 35 ps, 0.5 fF (1.33 of the bound) | no |
+| xor2_1 | A negative unate `tmpw_low` | 11 by 11 | 25 | single stage free low | 0 of 103 | 99.2 against 101.4 ps at 65 ps, 0.5 fF (0.43 of the bound) | yes |
+| xor2_1 | B positive unate `tmpw_high` | 15 by 17 | 36 | knee 4/2/3/1 | 20 of 226 | 203.4 against 252.9 ps at 1.5 ns, 28 fF (3.91 of the bound) | no |
+| xor2_1 | B positive unate `tmpw_low` | 13 by 11 | 32 | knee 4/2/3/1 | 0 of 118 | 367.6 against 382.1 ps at 0.23 ns, 70 fF (0.76 of the bound) | yes |
+| xor2_1 | B negative unate `tmpw_high` | 13 by 11 | 28 | single stage free low | 6 of 122 | 39.4 against 41.9 ps at 35 ps, 0.5 fF (1.19 of the bound) | no |
+| xor2_1 | B negative unate `tmpw_low` | 10 by 10 | 24 | single stage | 0 of 83 | 105.4 against 103.2 ps at 35 ps, 3.2 fF (0.41 of the bound) | yes |
+| inv_1 | A negative unate `tmpw_high` | 12 by 15 | 23 | single stage | 0 of 164 | 91.2 against 95.1 ps at 79 ps, 11 fF, off the grid (0.82 of the bound) | yes |
+| inv_1 | A negative unate `tmpw_low` | 9 by 9 | 20 | single stage | 0 of 68 | 1411.0 against 1389.5 ps at 1.5 ns, 35 fF (0.31 of the bound) | yes |
+| buf_1 | A positive unate `tmpw_high` | 16 by 17 | 36 | knee 4/2/3/1 | 14 of 243 | 134.7 against 121.4 ps at 1.5 ns, 25 fF (2.18 of the bound) | no |
+| buf_1 | A positive unate `tmpw_low` | 10 by 10 | 24 | knee 4/2/3/1 | 0 of 83 | 117.9 against 113.7 ps at 65 ps, 15 fF (0.75 of the bound) | yes |
+| nand2_1 | A negative unate `tmpw_high` | 12 by 13 | 25 | single stage free low | 0 of 138 | -4.3 against -2.8 ps at 1.4 ns, 2.3 fF, off the grid (0.78 of the bound) | yes |
+| nand2_1 | A negative unate `tmpw_low` | 9 by 9 | 20 | single stage | 0 of 68 | 1410.8 against 1389.0 ps at 1.5 ns, 34 fF (0.31 of the bound) | yes |
+| nand2_1 | B negative unate `tmpw_high` | 13 by 13 | 26 | single stage free low | 0 of 150 | 10.1 against 11.4 ps at 1.4 ns, 2.3 fF, off the grid (0.63 of the bound) | yes |
+| nand2_1 | B negative unate `tmpw_low` | 10 by 9 | 22 | single stage | 0 of 75 | 49.7 against 51.8 ps at 35 ps, 0.5 fF (0.84 of the bound) | yes |
 
-Leave-one-out chose the single-stage form for every table of inv_1 and nand2_1, and a knee form for buf_1, whose pulse passes two stages. buf_1 `tmpw_high` misses at 34 points, most of them at the slow slews. The eight output width tables of the support cells miss at 30 to 53 of their 198 points each and are left out with their rows.
+19 of the 30 tables meet the bound and are in the library. With the knee forms alone 3 of them met it, and 1385 of 5899 points missed, and with the single-stage form the support cells had 7 of their 8 in the library. Every low-pulse table passes. The 11 that miss are the high-pulse tables of all arcs but B1 of a21oi_2 and the arcs of inv_1 and nand2_1, and each stands in `signoff/pending` with its points.
 
-The form of the single-stage candidate was chosen at the third review on the full grids of nand2_1 and inv_1, so the figures of those two cells are not independent of it. We made no change to the form or the design after these held-out points had been measured.
+- On the negative-unate arcs of a21oi_2, mux2i_1 and xor2_1, leave-one-out chose the single-stage form with the free low share, and the misses are few and small (4 to 8 points a table, worst 1.19 to 1.33 of the bound). They lie at light loads at slews of 35 and 65 ps, where the table is 2.3 to 3.1 ps below ngspice at a tmpw of 38 to 56 ps, and at slews of 10 and 14 ps and loads of 2.3 to 8.4 fF, where it is 2.0 to 2.8 ps above.
+- The positive-unate arcs, those of xor2_1 and the S arc of mux2i_1, chose a knee form, as the two-stage paths of the architecture do. mux2i_1 S misses at 5 points (worst 1.11) and xor2_1 A at 6 (worst 2.26). xor2_1 B misses at 20 points, worst 3.91 of the bound at 1.5 ns and 28 fF, which is the shape that no form followed on xnor2_1 in the study below. buf_1 `tmpw_high` misses at 14 points at slews of 0.43 ns and above, against 34 in the round before.
 
-## tmpw tables of the logic cells
-
-An earlier round measured the tmpw tables of the logic and support cells with the knee forms alone. `python -m dapwis --jobs 8 run --set library --stages pulse,fit a21oi_2 mux2i_1 xor2_1 inv_1 buf_1 nand2_1`, with those cells taken out of the library's delay-tables-only list, ran the pulse and fit stages on all 30 of their tmpw tables in 84 minutes on 8 cores. Refinement simulated 10191 nominal points and reached its cap of 8 added points on both axes of 22 tables. A copy of the project with the delay-tables-only list of the library set emptied then wrote those tables into its Liberty, and `python -m dapwis --jobs 6 verify pulse --set library` measured their whole held-out sets, 5899 points with the off-grid and review points, in 103 minutes on 6 cores.
-
-| cells | tables | tables that miss | points beyond the bound | worst |
-|---|---|---|---|---|
-| a21oi_2, mux2i_1, xor2_1 | 22 | 20 | 730 of 4191 | 3.28 of the bound, xor2_1 B positive unate `tmpw_high` |
-| inv_1, buf_1, nand2_1 | 8 | 7 | 655 of 1708 | 4.58 of the bound, nand2_1 B `tmpw_high` |
-
-The logic cells have not been built with the single-stage form yet, and the row `brief:pulse:logic_cell_tables` of `signoff/pending` stands for them.
+Leave-one-out chose a single-stage form for every table of inv_1 and nand2_1, and a knee form for buf_1, whose pulse passes two stages. The two sections below say which cells chose the forms and what had been seen of the library cells before.
 
 ## The single-stage form
 
@@ -112,7 +139,29 @@ The form itself was chosen at the third review on the full grids of nand2_1 and 
 | nand2_2 B `tmpw_high` | 20 | 4.15 | 1 | 1.00 | single stage |
 | nand2_2 B `tmpw_low` | 18 | 3.86 | 0 | 0.76 | single stage |
 
-The worst figures are in units of the bound. The two points that still miss lie on high-pulse tables at slow slews and light loads, where tmpw is near zero or negative (inv_2 at 1.5 ns and 7.6 fF, −14.6 against −12.4 ps, and nand2_2 B at 0.73 ns and 0.5 fF, −17.7 against −15.7 ps). The 20-point design of the architecture, which adds one load at each of the four slowest slews on a base grid of at least 80 points, is not built. The library's tables use sequential design on top of the 16 points instead.
+The worst figures are in units of the bound. The two points that still miss lie on high-pulse tables at slow slews and light loads, where tmpw is near zero or negative (inv_2 at 1.5 ns and 7.6 fF, −14.6 against −12.4 ps, and nand2_2 B at 0.73 ns and 0.5 fF, −17.7 against −15.7 ps). These figures are from the 8 by 8 grid and the 16-point design, before the 20-point design below.
+
+## The 20-point design, the free low share and the corner folds
+
+The single- and two-stage cells' tmpw tables now start from a 9 by 9 base grid of their own and train on 20 points, and sequential design works on top of them as before. Two changes to the choice were worked out on a21oi_1 and xnor2_1, kit cells outside the library. `python -m dapwis --jobs 8 study grid a21oi_1 xnor2_1` measured all 81 base grid points of their 14 tmpw tables in 17 minutes on 8 cores, and `python -m dapwis study surrogate a21oi_1 xnor2_1` fitted each table on its 20 points and compared it with the other 61.
+
+- A second single-stage form fits the low share h_L instead of holding it at the quasi-static share. The high pulse on a21oi_1 A1 and A2 and on xnor2_1 A negative unate, where the pulsed input's pFET sits between the rail and a middle node, missed at 8 to 13 points with the forms before.
+- The free low share fitted those tables better, but leave-one-out did not choose it. In every such table one fold decided the choice, the one that leaves out the slow light-load corner, where tmpw is about −35 ps. Without that point the fit must extrapolate in both axes, and the free low share then missed it by 22.7 and 26.6 of the bound on a21oi_1 A1 and A2, against 5.3 and 8.3 for the held share. The table holds the measured value at each corner, so it never makes that extrapolation. The choice now scores every fold but the four corners'.
+
+| table | chosen before | misses of 61 | worst | chosen now | misses of 61 | worst |
+|---|---|---|---|---|---|---|
+| a21oi_1 A1 `tmpw_high` | single stage | 8 | 1.53 | single stage free low | 2 | 1.56 |
+| a21oi_1 A2 `tmpw_high` | knee 4/2/3/1 | 11 | 3.37 | single stage free low | 4 | 1.26 |
+| xnor2_1 A negative unate `tmpw_high` | knee 4/2/3/1 | 13 | 3.49 | single stage free low | 3 | 1.19 |
+| xnor2_1 B negative unate `tmpw_high` | single stage | 1 | 1.31 | single stage free low | 1 | 1.09 |
+| xnor2_1 B negative unate `tmpw_low` | single stage | 1 | 1.09 | single stage free low | 1 | 1.06 |
+| xnor2_1 A positive unate `tmpw_high` | knee 4/2/3/1 | 6 | 4.37 | knee 4/2/3/1 | 6 | 4.37 |
+| xnor2_1 A positive unate `tmpw_low` | knee 4/2/3/1 | 1 | 1.04 | knee 4/2/3/1 | 1 | 1.04 |
+| xnor2_1 B positive unate `tmpw_high` | knee 4/2/3/1 | 9 | 3.03 | knee 4/2/3/1 | 9 | 3.03 |
+
+The other six tables (a21oi_1 A1 and A2 `tmpw_low` and both B1 tables, and xnor2_1 A negative unate and B positive unate `tmpw_low`) met the bound under both choices. Over all 14 tables the misses fell from 50 to 27 of 854 points. The "before" column is the output of `study surrogate` with the free low share among the candidates and every fold scored. The "now" column is its output on the commit that left the corner folds out of the choice, run again on a fresh `study grid` of the same two cells, and it also gave 27 misses in all. The figures of both fold choices were first compared in an exploratory script, which is not kept. The positive-unate arcs of xnor2_1 pass through the internal NAND node, and no form here follows their high pulse at slow slews and heavy loads (236.0 against 193.7 ps at 1.5 ns and 38 fF on A).
+
+The 9 by 9 base grid, the 20-point layout, the free low share and the corner folds were all chosen before any library cell was built with them. The held-out points of the delay and support cells had been measured before with the earlier forms and designs (sections above), and those of the logic cells once with the knee forms alone, so none of the library's figures is wholly independent of what we knew of them.
 
 ## How the surrogate form was chosen
 
