@@ -4,7 +4,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## The library of nine cells
 
-The committed library is the first build with the pulse tables of all nine cells, on the 20-point design and the eleven candidates (commit "Judge each refinement interval on the surrogate's own values at its ends, so that a training point off the surrogate no longer draws every added point toward itself"). `python -m dapwis --jobs 8 run --set library` on the commit before it built all stages in 58 minutes on 8 cores (nominal 205 s, pulse 2163 s, fit 918 s), while a `study grid` ran beside it at the lowest priority. The first `verify pulse --set library` on that build stopped before it simulated a point. An off-grid point of a21oi_2 A1 `tmpw_high` lay within 0.33% of a load of the table, because refinement had put six of its eight added loads within 1.1% of one base load. The cause was a training point whose measured value lay off the surrogate, and refinement now reads both ends of an interval from the surrogate (README, Surrogate). `run --set library --stages fit,liberty` then took 316 s, and only 2 intervals in all reached the cap of 8 added points, against 37 before.
+The committed library is the first build with the pulse tables of all nine cells, on the 20-point design and the eleven candidates (commit "Judge each refinement interval on the surrogate's own values at its ends, so that a training point off the surrogate no longer draws every added point toward itself"). `python -m dapwis --jobs 8 run --set library` on the commit before it built all stages in 58 minutes on 8 cores (nominal 205 s, pulse 2163 s, fit 918 s), while a `study grid` ran beside it at the lowest priority. The first `verify pulse --set library` on that build stopped before it simulated a point. An off-grid point of a21oi_2 A1 `tmpw_high` lay within 0.33% of a load of the table, because refinement had put six of its eight added loads within 1.1% of one base load. The cause was a training point whose measured value lay off the surrogate, and refinement now reads both ends of an interval from the surrogate (README, Surrogate). That change was made after the build's fit and before any of its held-out points had been measured. `run --set library --stages fit,liberty` then took 316 s, and only 2 intervals in all reached the cap of 8 added points, against 37 before.
 
 `python -m dapwis --jobs 8 verify pulse --set library` on that build simulated 13562 points in 40 minutes on 8 cores. It failed on 10 tmpw tables and all 22 output width tables of the logic cells, and on the rows of the 17 tables that were already left out, whose listed points had moved with the new fits. Those 32 tables were then left out, and all 49 rows in `signoff/pending` were written again from the whole held-out sets that the run printed.
 
@@ -37,7 +37,7 @@ The pulse tables of the three delay cells come from the library build above. `ve
 
 The two tables that miss are left out of the written library, and each stands in `signoff/pending` with the points that missed and their table and ngspice values. CI measures those points again on every run.
 
-The delay cells keep the 16-point design on their 8 by 8 grid, but the eleven candidates, the corner folds and the refinement change apply to them too. The same four tables stayed in the library and the same two out, and neither left-out table chose a single-stage form. Without the corner folds, leave-one-out chose the knee 4/0/3/2 form for dlygate4sd3_1 `tmpw_high` in place of the relative bent knee, and the table still meets the bound at all of its points. dlymetal6s4s_1 `tmpw_high` misses at 14 of 199 points, against 18 of 231 in the build before. Its misses lie at 5.6 to 8.4 fF for the three fastest slews, in the knee between 28 and 52 fF for slews of 0.25 to 0.73 ns, and at 13 to 63 fF for the slowest slews. dlygate4sd3_1 `tmpw_low` still misses only at its review point.
+The delay cells keep the 16-point design on their 8 by 8 grid, but the eleven candidates, the corner folds and the refinement change apply to them too. The same four tables stayed in the library and the same two out, and neither left-out table chose a single-stage form. With the corner folds left out of the score, leave-one-out chose the knee 4/0/3/2 form for dlygate4sd3_1 `tmpw_high` in place of the relative bent knee, and the table still meets the bound at all of its points. dlymetal6s4s_1 `tmpw_high` misses at 14 of 199 points, against 18 of 231 in the build before. Its misses lie at 5.6 to 8.4 fF for the three fastest slews, in the knee between 28 and 52 fF for slews of 0.25 to 0.73 ns, and at 13 to 63 fF for the three slowest slews. dlygate4sd3_1 `tmpw_low` still misses only at its review point.
 
 In an earlier round, two changes to the surrogate brought dlygate4sd3_1 `tmpw_high` and both tables of clkdlybuf4s50_2 into the library, and cut the misses of the other two tables of the first two cells from 25 to 9. Both counts are those of `verify pulse --set library`, as its rows in `signoff/pending` stood before that round and after it.
 
