@@ -29,25 +29,14 @@ def twenty_point_design(rows, columns):
     return sorted([(i, light[i]) for i in range(rows)] + [(i, heavy[i]) for i in range(rows)] + middle)
 
 
-class DesignError(ValueError):
-    pass
-
-
-def check_base(design, rows, columns, limit, where):
-    # The first training points are held to the base grid, which is chosen before any fit. Points
-    # that refinement adds later come from that same fit and never count here.
-    if len(design) > limit * rows * columns:
-        raise DesignError(f"{where}: {len(design)} training points exceed {limit:g} of the {rows} by {columns} "
-                          f"base grid")
-
-
 def family(cell):
     return cell.rsplit("_", 1)[0]
 
 
-def base_grid(settings, cell, slews, loads, limit):
+def base_grid(settings, cell, slews, loads):
     # The pulse table's base axes and first training points as indices. A cell of a family in
-    # twenty_point gets a base grid of its own over the same ranges as its delay tables.
+    # twenty_point gets a base grid of its own over the same ranges as its delay tables. The fit
+    # stage holds the first training points to this grid (rounds_within).
     dense = settings["twenty_point"]
     if family(cell) in dense["families"]:
         slews = geometric(slews[0], slews[-1], dense["slews"])
@@ -56,7 +45,6 @@ def base_grid(settings, cell, slews, loads, limit):
     else:
         slews, loads = list(slews), list(loads)
         design = training_design(len(slews), len(loads))
-    check_base(design, len(slews), len(loads), limit, cell)
     return slews, loads, design
 
 

@@ -330,8 +330,7 @@ def run(flow, cells):
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         members[cell] = NominalPoints(flow, info, arcs, nominal)
-        slews, loads, indices = base_grid(settings, cell, nominal["index_1"], nominal["index_2"],
-                                          spec["training_fraction_max"])
+        slews, loads, indices = base_grid(settings, cell, nominal["index_1"], nominal["index_2"])
         design = [(slews[i], loads[j]) for i, j in indices]
         for arc in arcs:
             name = (cell, arc["name"])

@@ -7,7 +7,7 @@ import numpy as np
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
 from .design import POLARITIES, base_grid
 from .liberty import arc_key
-from .flow import read_json, read_spec, write_json
+from .flow import read_json, write_json
 from .nominal import edges_to_tables
 from .pulse import (bisection_job, bisection_run, expecting, interpret, measure_many, nldm_points, settings_at,
                     widest)
@@ -21,13 +21,13 @@ from .verify.readback import library_arcs, read_library
 
 # FULL PULSE GRIDS OF DESIGN CELLS
 
-def base_tables(flow, cell, fraction):
+def base_tables(flow, cell):
     # The cell's pulse tables on their base grids, with the nominal values that their covariates
     # and bisection settings read.
     info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
     arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
     nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-    slews, loads, design = base_grid(flow.config["pulse"], cell, nominal["index_1"], nominal["index_2"], fraction)
+    slews, loads, design = base_grid(flow.config["pulse"], cell, nominal["index_1"], nominal["index_2"])
     members = NominalPoints(flow, info, arcs, nominal)
     grid = [(s, l) for s in slews for l in loads]
     NominalSet({cell: members}).fetch({(cell, arc["name"]): covariate_points(grid, (slews[0], loads[0]))
@@ -39,14 +39,13 @@ def grid(flow, cells):
     # Every point of every tmpw table's base grid, measured directly. The surrogate's form is
     # worked out on cells outside the library with these grids, so the library's held-out points
     # play no part in choosing it.
-    fraction = read_spec()["pulse"]["training_fraction_max"]
     written = []
     for cell in cells:
         netlist_stage.run(flow, cell)
         arcs_stage.run(flow, cell)
         if not (flow.corner_dir(cell) / "nominal.json").is_file():
             nominal_stage.run(flow, [cell])
-        info, arcs, _, members, slews, loads, _ = base_tables(flow, cell, fraction)
+        info, arcs, _, members, slews, loads, _ = base_tables(flow, cell)
         requests = [(arc, polarity, [settings_at(flow, members, arc["name"], s, l) for s in slews for l in loads])
                     for arc in arcs for polarity in POLARITIES]
         tmpw = {}
@@ -68,7 +67,7 @@ def surrogate(flow, cells, spec):
     lines, total = [], 0
     for cell in cells:
         data = read_json(flow.build / "study" / "grid" / f"{cell}.json", "study grid")
-        _, arcs, nominal, members, slews, loads, design = base_tables(flow, cell, spec["training_fraction_max"])
+        _, arcs, nominal, members, slews, loads, design = base_tables(flow, cell)
         if data["index_1"] != slews or data["index_2"] != loads:
             raise ValueError(f"{cell}: the study grid was measured on other axes than the cell's base grid")
         for arc in arcs:

@@ -218,8 +218,8 @@ def judged_folds(points, slews, loads):
     # table holds the measured value at each corner, so it never extrapolates beyond one, and a
     # fold that leaves a corner out tests only that extrapolation. On the study grids of a21oi_1
     # and xnor2_1 the slow light-load corner's fold alone decided several choices.
-    ends = lambda values: (min(values), max(values))
-    return np.array([not (s in ends(slews) and l in ends(loads)) for s, l in points])
+    slew_ends, load_ends = (min(slews), max(slews)), (min(loads), max(loads))
+    return np.array([not (s in slew_ends and l in load_ends) for s, l in points])
 
 
 def choose(x, y, percent, picoseconds, with_folds=False, judged=None):
@@ -532,7 +532,7 @@ def run(flow, cells):
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         train = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse")
-        slews, loads, _ = base_grid(flow.config["pulse"], cell, nominal["index_1"], nominal["index_2"], fraction)
+        slews, loads, _ = base_grid(flow.config["pulse"], cell, nominal["index_1"], nominal["index_2"])
         members[cell] = NominalPoints(flow, info, arcs, nominal)
         for arc in arcs:
             name = (cell, arc["name"])

@@ -3,9 +3,9 @@ from collections import Counter
 import numpy as np
 import pytest
 
-from dapwis.design import DesignError, base_grid, check_base, training_design, twenty_point_design
+from dapwis.design import base_grid, training_design, twenty_point_design
 from dapwis.pulse import PulseError, interpret
-from dapwis.surrogate import FitError, rounds_within
+from dapwis.surrogate import FitError, check_training_fraction, rounds_within
 
 POINT = {"slew": 0.0613, "load": 0.00452, "upper": 180.0, "settle": 900.0, "transition": 40.0}
 TRIALS = [
@@ -31,10 +31,11 @@ def test_training_design():
     assert {(0, 0), (0, 7), (7, 0), (7, 7)} <= set(design)
 
 
-@pytest.mark.parametrize("rows, columns", [(7, 7), (8, 6)])
-def test_training_design_bad_grid(rows, columns):
+@pytest.mark.parametrize("design, rows, columns", [(training_design, 7, 7), (training_design, 8, 6),
+                                                   (twenty_point_design, 8, 8), (twenty_point_design, 9, 10)])
+def test_design_bad_grid(design, rows, columns):
     with pytest.raises(ValueError):
-        training_design(rows, columns)
+        design(rows, columns)
 
 
 def test_twenty_point_design():
@@ -47,19 +48,13 @@ def test_twenty_point_design():
     assert Counter(i for i, _ in design)[8] == Counter(i for i, _ in design)[6] == 3
 
 
-@pytest.mark.parametrize("rows, columns", [(8, 8), (9, 10)])
-def test_twenty_point_design_bad_grid(rows, columns):
-    with pytest.raises(ValueError):
-        twenty_point_design(rows, columns)
-
-
 # BASE GRID
 
 def test_twenty_points_refused_on_79_taken_on_80():
-    design = twenty_point_design(9, 9)
-    with pytest.raises(DesignError, match="79"):
-        check_base(design, 79, 1, 0.25, "nokit_1")
-    check_base(design, 10, 8, 0.25, "nokit_1")
+    count = len(twenty_point_design(9, 9))
+    with pytest.raises(FitError, match="79"):
+        check_training_fraction(count, 79, 0.25, "nokit_1")
+    check_training_fraction(count, 80, 0.25, "nokit_1")
 
 
 def test_refinement_does_not_lend_the_first_round_points():
@@ -77,7 +72,7 @@ LOADS = list(np.geomspace(0.0005, 0.14, 8))
 
 
 def test_base_grid_of_a_twenty_point_family():
-    slews, loads, design = base_grid(SETTINGS, "nand2_4", SLEWS, LOADS, 0.25)
+    slews, loads, design = base_grid(SETTINGS, "nand2_4", SLEWS, LOADS)
     assert (len(slews), len(loads)) == (9, 9)
     assert (slews[0], slews[-1], loads[0], loads[-1]) == (SLEWS[0], SLEWS[-1], LOADS[0], LOADS[-1])
     assert np.allclose(np.diff(np.log(slews)), np.log(slews[1] / slews[0]))
@@ -85,7 +80,7 @@ def test_base_grid_of_a_twenty_point_family():
 
 
 def test_base_grid_of_another_family():
-    slews, loads, design = base_grid(SETTINGS, "nokit_1", SLEWS, LOADS, 0.25)
+    slews, loads, design = base_grid(SETTINGS, "nokit_1", SLEWS, LOADS)
     assert (slews, loads) == (SLEWS, LOADS)
     assert design == training_design(8, 8)
 
@@ -93,7 +88,7 @@ def test_base_grid_of_another_family():
 def test_base_grid_too_small_for_twenty_points():
     settings = {"twenty_point": {"families": ["nand2"], "slews": 9, "loads": 8}}
     with pytest.raises(ValueError):
-        base_grid(settings, "nand2_1", SLEWS, LOADS, 0.25)
+        base_grid(settings, "nand2_1", SLEWS, LOADS)
 
 
 # DECK RESULTS
