@@ -71,7 +71,7 @@ Each pulse table starts from a base grid, on which the surrogate is first traine
 
 Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point and at the midpoints of its intervals along every grid line, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. A training point off the base grid joins the table's own axes. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
 
-After the fit, each table's axes are refined. The surrogate is evaluated at the geometric midpoint of every interval, on every grid line of the other axis, with delays from nominal decks run at those points. Where linear interpolation between the surrogate's values at the interval's ends misses it by more than half of the bound, the midpoint joins that table's axis. The ends are read from the surrogate even at a training point, whose table value is the measured one. A training point that lies off the surrogate would otherwise draw every later midpoint toward itself. In the first library build with the 20-point design, a21oi_2 A1 `tmpw_high` spent six of its eight added loads within 1.1% of one base load in this way, and verify refused the off-grid point that then fell in one of those intervals. This repeats until no interval needs a point, or an axis has gained 8 points, in which case the fit names the interval that still needs one. Each pulse table writes its own `index_1` and `index_2`.
+After the fit, each table's axes are refined. The surrogate is evaluated at the geometric midpoint of every interval, on every grid line of the other axis, with delays from nominal decks run at those points. Where linear interpolation between the surrogate's values at the interval's ends misses it by more than half of the bound, the midpoint joins that table's axis. The ends are read from the surrogate even at a training point, whose table value is the measured one. A training point that lies off the surrogate would otherwise draw every later midpoint toward itself. In the build of `python -m dapwis --jobs 8 run --set library` on commit 760ab5a, a21oi_2 A1 `tmpw_high` spent six of its eight added loads within 1.1% of one base load in this way, and verify refused the off-grid point that then fell in one of those intervals. This repeats until no interval needs a point, or an axis has gained 8 points, in which case the fit names the interval that still needs one. Each pulse table writes its own `index_1` and `index_2`.
 
 ### Output pulse width
 
