@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs, liberty, netlist, nominal, pulse, surrogate
+from . import arcs, fit, liberty, netlist, nominal, pulse
 from .flow import Flow, read_spec, write_json
 from .kit import KitError
 from .simulate import PROGRESS
@@ -13,7 +13,8 @@ STAGES = {
     "arcs": arcs.run,
     "nominal": nominal.run,
     "pulse": pulse.run,
-    "fit": surrogate.run,
+    "width": pulse.run_widths,
+    "fit": fit.run,
     "liberty": liberty.run,
 }
 
@@ -87,6 +88,11 @@ def command_study(args):
         print("\n".join(study.step(flow, args.cells or flow.config["cells"]["ci"])))
     elif args.study == "surrogate":
         print("\n".join(study.surrogate(flow, args.cells, read_spec()["pulse"])))
+    elif args.study == "width":
+        if not args.again:
+            for path in study.width_grid(flow, args.cells):
+                print(f"study width: wrote {path}")
+        print("\n".join(study.width_forms(flow, args.cells, read_spec()["pulse"])))
     elif args.study == "cost":
         print("\n".join(study.cost(flow, args.cells or flow.config["cells"]["ci"])))
     return 0
@@ -126,7 +132,8 @@ def main(argv=None):
     check.set_defaults(handler=command_verify)
 
     study = sub.add_parser("study", help="design studies on cells outside the library")
-    study.add_argument("study", choices=["grid", "surrogate", "step", "cost"])
+    study.add_argument("study", choices=["grid", "surrogate", "step", "cost", "width"])
+    study.add_argument("--again", action="store_true", help="width: fit the stored grids again without measuring")
     study.add_argument("cells", nargs="*")
     study.set_defaults(handler=command_study)
 

@@ -65,17 +65,14 @@ WIDTH_FIRST_NS = 0.005
 
 
 def width_design(slews, loads, widths):
-    # For each slew, every load gets one width from the lower half of the axis, where the knee
-    # is, and one from the upper half. The pattern turns by one width from slew to slew, and
-    # every width and load index appears exactly twice at each slew.
+    # Every slew and load gets the smallest width, where the knee is. Light loads (0 to 3) get one
+    # more width from 1 to 4 and heavy loads one from 3 to 6, where the knee spreads further up the
+    # axis. The extra width turns by one from slew to slew, so each load sees four different ones.
+    # The largest width needs no point, since the fit takes it from the long-pulse line.
     if loads != 8 or widths != 8:
         raise ValueError(f"output width design is laid out for 8 loads and 8 widths, not {loads} and {widths}")
-    light = [0, 1, 2, 3, 1, 2, 3, 0]
-    heavy = [7, 4, 5, 6, 4, 5, 6, 7]
-    design = []
-    for a in range(slews):
-        for j in range(loads):
-            design += [(a, j, (light[j] + a) % 4), (a, j, 4 + (heavy[j] - 4 + a) % 4)]
+    design = [(a, j, 0) for a in range(slews) for j in range(loads)]
+    design += [(a, j, (1 if j < 4 else 3) + (j + a) % 4) for a in range(slews) for j in range(loads)]
     return sorted(design)
 
 

@@ -16,7 +16,10 @@ TMPW_SIGN = ("tmpw is a signed width. A negative tmpw means that a pulse peaking
 WIDTH_LOOKUP = ("pulse_width_out_high and pulse_width_out_low give the output pulse width for an input pulse of "
                 "that polarity whose width w exceeds tmpw. Look them up at the input slew, the load and w - tmpw, "
                 "with tmpw from the tmpw table of the same timing group at that slew and load. The output pulse is "
-                "of the same polarity on a positive unate arc and of the other polarity on a negative unate arc.")
+                "of the same polarity on a positive unate arc and of the other polarity on a negative unate arc. "
+                "The tables are exact about the width above the tmpw that ngspice bisects. Just above tmpw the "
+                "output width grows as the square root of w - tmpw, by 3 to 25 ps per ps of input at 5 ps above "
+                "tmpw on the delay cells, so a tmpw 2 ps off moves the output width there by 5 to 54 ps.")
 WIDTH_AXIS = "index_3 is the input pulse width above tmpw, not the input pulse width"
 
 
@@ -119,9 +122,12 @@ def pulse_tables(arc_tables, template, width_template, key, left_out):
         data = arc_tables[group]
         groups.append(table(group, template, [s * TIME_SCALE for s in data["index_1"]], data["index_2"],
                             data["values"], TIME_SCALE))
-    for group in WIDTH_GROUPS.values():
+    for polarity, group in WIDTH_GROUPS.items():
         if f"{key}/{group}" in left_out:
             continue
+        if f"{key}/{PULSE_GROUPS[polarity]}" in left_out:
+            raise ValueError(f"{key}/{group} would be written without {PULSE_GROUPS[polarity]}, which a reader needs "
+                             f"to look it up; leave it out as well")
         data = arc_tables[group]
         groups.append(table_3(group, width_template, [s * TIME_SCALE for s in data["index_1"]], data["index_2"],
                               [w * TIME_SCALE for w in data["index_3"]], data["values"], TIME_SCALE))

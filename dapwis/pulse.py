@@ -380,19 +380,25 @@ def run(flow, cells):
             t["new"] = [t["candidates"][k] for k in added]
             t["predicted"] = {point: value * 1e3 for point, value in zip(t["candidates"], predicted)}
 
+    # The width stage bisects tmpw at the output width tables' points around the last fit.
     train = {}
     for t in tables:
-        entry = train.setdefault(t["cell"], {"cell": t["cell"], "tmpw": {}, "output_width": {}})
+        entry = train.setdefault(t["cell"], {"cell": t["cell"], "tmpw": {}, "expected": {}})
         entry["tmpw"].setdefault(t["arc"]["name"], {})[t["polarity"]] = sorted(
             t["points"], key=lambda p: (p["slew"], p["load"]))
-    fits = {(t["cell"], t["arc"]["name"], t["polarity"]): t.get("predicted", {}) for t in tables}
-    for cell, arc_name, polarity, record in output_width_training(flow, cells, fits):
-        train[cell]["output_width"].setdefault(arc_name, {})[polarity] = record
+        entry["expected"].setdefault(t["arc"]["name"], {})[t["polarity"]] = [
+            [s, l, value] for (s, l), value in sorted(t.get("predicted", {}).items())]
     for cell, entry in train.items():
         write_json(flow.corner_dir(cell) / "pulse_train.json", entry)
 
 
-def output_width_training(flow, cells, fits):
+run.whole_library = True
+run.pulse_tables = True
+
+
+# OUTPUT WIDTH STAGE
+
+def run_widths(flow, cells):
     # tmpw is bisected at every slew and load of the table, around the tmpw table's last fit where
     # there is one, and the output width measured at the design's widths above it, in the side
     # state that tmpw kept.
@@ -401,12 +407,13 @@ def output_width_training(flow, cells, fits):
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        expected = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse").get("expected", {})
         above = width_axis(nominal)
         indices = [(i, j) for i in WIDTH_SLEWS for j in range(len(nominal["index_2"]))]
         design = width_design(len(WIDTH_SLEWS), len(nominal["index_2"]), len(above))
         for arc in arcs:
             for polarity in POLARITIES:
-                fit = fits.get((cell, arc["name"], polarity), {})
+                fit = {(s, l): value for s, l, value in expected.get(arc["name"], {}).get(polarity, [])}
                 points = [expecting(point, fit.get((point["slew"], point["load"])))
                           for point in nldm_points(flow, nominal, arc, indices)]
                 tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "above": above,
@@ -422,6 +429,7 @@ def output_width_training(flow, cells, fits):
         for a, j, k in t["design"]:
             trials[a * columns + j]["widths"].append(values[a * columns + j] + 1e3 * t["above"][k])
         requests.append((t["arc"], t["polarity"], trials, t["info"], states))
+    train = {cell: {"cell": cell, "output_width": {}} for cell in cells}
     for t, widths in zip(tables, measure_widths(flow, requests, "pulse", "width")):
         columns = len(t["loads"])
         order = {}
@@ -429,10 +437,12 @@ def output_width_training(flow, cells, fits):
             order.setdefault(a * columns + j, []).append(k)
         points = [{"slew_index": n // columns, "load_index": n % columns, "width_index": k, "width_out": value / 1e3}
                   for n, values in enumerate(widths) for k, value in zip(order[n], values)]
-        yield t["cell"], t["arc"]["name"], t["polarity"], {
+        train[t["cell"]]["output_width"].setdefault(t["arc"]["name"], {})[t["polarity"]] = {
             "index_1": t["slews"], "index_2": t["loads"], "index_3": t["above"], "tmpw": t["tmpw"].tolist(),
             "points": sorted(points, key=lambda p: (p["slew_index"], p["load_index"], p["width_index"]))}
+    for cell, entry in train.items():
+        write_json(flow.corner_dir(cell) / "width_train.json", entry)
 
 
-run.whole_library = True
-run.pulse_tables = True
+run_widths.whole_library = True
+run_widths.pulse_tables = True

@@ -5,16 +5,17 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
-from .design import POLARITIES, base_grid
+from .design import POLARITIES, WIDTH_SLEWS, base_grid, width_axis, width_design
 from .liberty import arc_key
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
-from .pulse import (bisection_job, bisection_run, expecting, interpret, measure_many, nldm_points, settings_at,
-                    widest)
+from .pulse import (bisection_job, bisection_run, expecting, interpret, measure_many, measure_widths, nldm_points,
+                    settings_at, widest)
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
-from .surrogate import fit_table, lead_edge, point_covariate
+from .surrogate import bound_ratio, fit_table, lead_edge, point_covariate
 from .verify.interpolation import interpolate
+from .width import CANDIDATES, WidthFit
 from .verify.pulse import point_at, review_points, table_points, training_points
 from .verify.readback import library_arcs, read_library
 
@@ -90,6 +91,83 @@ def surrogate(flow, cells, spec):
                              f"{slews[worst[0]]:.4g} ns, load {loads[worst[1]]:.4g} pF "
                              f"({table[worst] * 1e3:.1f} against {measured[worst] * 1e3:.1f} ps)")
     lines.append(f"study surrogate: {total} misses")
+    return lines
+
+
+# OUTPUT WIDTH FORMS
+
+def width_grid(flow, cells):
+    # tmpw at every base site of each output width table and the output width at every width of
+    # its axis, measured directly, so that the forms are compared on cells outside the library.
+    written = []
+    for cell in cells:
+        netlist_stage.run(flow, cell)
+        arcs_stage.run(flow, cell)
+        if not (flow.corner_dir(cell) / "nominal.json").is_file():
+            nominal_stage.run(flow, [cell])
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        above = width_axis(nominal)
+        sites = [(i, j) for i in WIDTH_SLEWS for j in range(len(nominal["index_2"]))]
+        requests = [(arc, polarity, nldm_points(flow, nominal, arc, sites)) for arc in arcs for polarity in POLARITIES]
+        tmpw, kept = measure_many(flow, info, requests, "study", "width_tmpw", kept=True)
+        trials = [(arc, polarity, [dict(point, widths=[value + 1e3 * w for w in above])
+                                   for point, value in zip(points, values)], info, states)
+                  for (arc, polarity, points), values, states in zip(requests, tmpw, kept)]
+        data = {"cell": cell, "index_1": [nominal["index_1"][i] for i in WIDTH_SLEWS], "index_2": nominal["index_2"],
+                "index_3": above, "tables": {}}
+        for (arc, polarity, _), values, widths in zip(requests, tmpw, measure_widths(flow, trials, "study", "width")):
+            shape = (len(WIDTH_SLEWS), len(nominal["index_2"]))
+            data["tables"].setdefault(arc["name"], {})[polarity] = {
+                "tmpw": (np.array(values).reshape(shape) / 1e3).tolist(),
+                "width_out": (np.array(widths).reshape(*shape, len(above)) / 1e3).tolist()}
+        path = flow.build / "study" / "width" / f"{cell}.json"
+        write_json(path, data)
+        written.append(path)
+    return written
+
+
+def width_forms(flow, cells, spec):
+    # Each candidate alone, and the choice by leave-one-out, fitted to the design's points of the
+    # full grids and judged on every other point of the base grid.
+    percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
+    lines = []
+    for cell in cells:
+        data = read_json(flow.build / "study" / "width" / f"{cell}.json", "study width")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        for arc in arcs:
+            timing = {name: np.asarray(values) for name, values in nominal["timing"][arc["name"]].items()}
+            for polarity in POLARITIES:
+                table = data["tables"][arc["name"]][polarity]
+                lead = lead_edge(flow, arc, polarity)
+                trail = "fall" if lead == "rise" else "rise"
+                columns = np.array([[[flow.header.ramp_time(nominal["index_1"][i]), timing[f"{lead}_transition"][i, j],
+                                      timing[f"{trail}_transition"][i, j], table["tmpw"][a][j],
+                                      timing[f"cell_{trail}"][i, j] - timing[f"cell_{lead}"][i, j]]
+                                     for j in range(len(data["index_2"]))] for a, i in enumerate(WIDTH_SLEWS)])
+                measured = np.array(table["width_out"])
+                design = width_design(*measured.shape)
+                picked = [measured[point] for point in design]
+                held = np.ones(measured.shape, bool)
+                for point in design:
+                    held[point] = False
+                where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
+                fits = [WidthFit(columns, data["index_3"], design, picked, percent, picoseconds, [candidate])
+                        for candidate in CANDIDATES]
+                chosen = min(fits, key=lambda fit: fit.scores[0]["loo_rms_bound"])
+                for fit in fits:
+                    rows = np.repeat(np.concatenate([fit.sites], axis=0), measured.shape[2], axis=0)
+                    above = np.tile(np.asarray(data["index_3"]), len(fit.sites))
+                    predicted = fit.predict(rows, above).reshape(measured.shape)
+                    ratio = bound_ratio(predicted[held], measured[held], percent, picoseconds)
+                    misses = held.copy()
+                    misses[held] = ratio > 1
+                    lines.append(f"{where}: {fit.candidate.name}{' (chosen)' if fit is chosen else ''}: leave-one-out "
+                                 f"{fit.scores[0]['loo_rms_bound']:.2f} of the bound; {int((ratio > 1).sum())} of "
+                                 f"{held.sum()} held-out points miss, worst {ratio.max():.2f}, misses by width index "
+                                 f"{np.bincount(np.nonzero(misses)[2], minlength=measured.shape[2]).tolist()}")
     return lines
 
 

@@ -1,8 +1,8 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from .design import POLARITIES, WIDTH_SLEWS, base_grid, levels, width_design
-from .flow import read_json, read_spec, write_json
+from .design import POLARITIES, base_grid, levels
+from .flow import read_json
 from .refine import NominalPoints, NominalSet, TableRefinement, covariate_points, refine
 from .simulate import run_jobs
 
@@ -295,166 +295,6 @@ def fit_table(grid, design, measured, percent, picoseconds):
     return table, model, scores
 
 
-# OUTPUT WIDTH
-
-def width_covariates(flow, arc, polarity, nominal, record):
-    # Per point of the output width table: the ramp, the output transitions of the edges that lead
-    # and trail the output pulse, the width above tmpw, the measured tmpw, and the long-pulse
-    # compression c, the trailing edge's delay less the leading edge's. All times in ns.
-    lead = lead_edge(flow, arc, polarity)
-    trail = "fall" if lead == "rise" else "rise"
-    timing = {name: np.asarray(values, dtype=float) for name, values in nominal["timing"][arc["name"]].items()}
-    rows = []
-    for a, i in enumerate(WIDTH_SLEWS):
-        for j in range(len(record["index_2"])):
-            for above in record["index_3"]:
-                rows.append([flow.header.ramp_time(nominal["index_1"][i]), timing[f"{lead}_transition"][i, j],
-                             timing[f"{trail}_transition"][i, j], above, record["tmpw"][a][j],
-                             timing[f"cell_{trail}"][i, j] - timing[f"cell_{lead}"][i, j]])
-    return np.array(rows).reshape(len(WIDTH_SLEWS), len(record["index_2"]), len(record["index_3"]), 6)
-
-
-def long_pulse_width(x):
-    # w + c, the output width that a long pulse of the same input width w = tmpw + above would give.
-    return x[..., 4] + x[..., 3] + x[..., 5]
-
-
-class WidthModel:
-    # The output width is written as F (w + c), w + c being the long-pulse output width, and ln F
-    # is a Gaussian process on ln r, the log of the width above tmpw, ln (w + c) and the log of
-    # one or both output transitions. F rises from near 0 at the knee to 1 once the pulse is long,
-    # and it is the compression's approach to its long-pulse value on a log width axis.
-
-    KINDS = {"both transitions": (1, 2), "leading transition": (1,), "trailing transition": (2,)}
-
-    def __init__(self, kind):
-        self.kind, self.name = kind, f"width process, {kind}"
-
-    def features(self, x):
-        x = np.asarray(x, dtype=float)
-        columns = [np.log(x[:, 0] / RAMP_REFERENCE)] + [np.log(x[:, k]) for k in self.KINDS[self.kind]]
-        columns += [np.log(x[:, 3]), np.log(self.base(x))]
-        return np.stack(columns, axis=1)
-
-    @staticmethod
-    def base(x):
-        width = long_pulse_width(x)
-        if np.any(width <= 0):
-            raise FitError("the long-pulse output width w + c is not positive at a point of the table")
-        return width
-
-    def fit(self, x, width_out):
-        import warnings
-        from sklearn.exceptions import ConvergenceWarning
-        from sklearn.gaussian_process import GaussianProcessRegressor
-        from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
-        features = self.features(x)
-        target = np.log(np.asarray(width_out, dtype=float) / self.base(x))
-        kernel = (ConstantKernel(1.0, (1e-3, 1e3)) * RBF(np.ones(features.shape[1]), (1e-2, 1e3))
-                  + WhiteKernel(1e-4, (1e-8, 1e-1)))
-        self.mean, self.scale = float(np.mean(target)), float(np.std(target)) or 1.0
-        self.target = (target - self.mean) / self.scale
-        # Fixed restarts and seed: the same training points give the same table every run. A length
-        # scale at its upper bound only means that the feature barely matters, so that warning is
-        # not shown.
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", ConvergenceWarning)
-            self.process = GaussianProcessRegressor(kernel, n_restarts_optimizer=2, random_state=0).fit(
-                features, self.target)
-        self.x = np.asarray(x, dtype=float)
-        return self
-
-    def predict(self, x):
-        return np.exp(self.process.predict(self.features(x)) * self.scale + self.mean) * self.base(x)
-
-    def leave_one_out(self):
-        # Closed form for a Gaussian process with its kernel held: the left-out mean at point i is
-        # y_i - [K^-1 y]_i / [K^-1]_ii, in the scaled target that the process was fitted to.
-        features = self.features(self.x)
-        inverse = np.linalg.inv(self.process.kernel_(features) + self.process.alpha * np.eye(len(features)))
-        left_out = self.target - (inverse @ self.target) / np.diag(inverse)
-        return np.exp(left_out * self.scale + self.mean) * self.base(self.x)
-
-
-def choose_width_model(x, width_out, percent, picoseconds):
-    # Chosen by the root mean square of the leave-one-out errors in units of the bound.
-    width_out = np.asarray(width_out, dtype=float)
-    scored = []
-    for kind in WidthModel.KINDS:
-        model = WidthModel(kind).fit(x, width_out)
-        ratios = bound_ratio(model.leave_one_out(), width_out, percent, picoseconds)
-        ratios = np.where(np.isfinite(ratios), ratios, np.inf)
-        scored.append((float(np.sqrt(np.mean(ratios ** 2))), float(ratios.max()), model))
-    scored.sort(key=lambda entry: entry[0])
-    if not np.isfinite(scored[0][0]):
-        raise FitError(f"no output width model fits the {len(width_out)} training points")
-    scores = [{"model": m.name, "loo_rms_bound": rms, "loo_worst_bound": worst} for rms, worst, m in scored]
-    return scored[0][2], scores
-
-
-def width_records(train, arc_name, polarity, where):
-    try:
-        record = train["output_width"][arc_name][polarity]
-        points = record["points"]
-        shape = (len(record["index_1"]), len(record["index_2"]), len(record["index_3"]))
-        tmpw = np.asarray(record["tmpw"], dtype=float)
-    except (KeyError, TypeError, ValueError):
-        raise FitError(f"{where}: the pulse results hold no output width training points") from None
-    if tmpw.shape != shape[:2] or not points:
-        raise FitError(f"{where}: output width training record does not match its axes")
-    fields = {"slew_index", "load_index", "width_index", "width_out"}
-    for point in points:
-        if not isinstance(point, dict) or set(point) != fields:
-            raise FitError(f"{where}: output width point {point!r} does not hold exactly {sorted(fields)}")
-    design = sorted((p["slew_index"], p["load_index"], p["width_index"]) for p in points)
-    if design != width_design(*shape):
-        raise FitError(f"{where}: output width training points are not the design's")
-    return record, shape
-
-
-def width_job(job):
-    from threadpoolctl import threadpool_limits
-    x, design, measured, percent, picoseconds = job
-    x = np.asarray(x)
-    flat = x.reshape(-1, x.shape[-1])
-    picked = np.array([x[a, j, k] for a, j, k in design])
-    # One BLAS thread, so that the optimiser takes the same path on a machine of any size and
-    # a left-out table's listed errors stay put.
-    with threadpool_limits(1):
-        model, scores = choose_width_model(picked, measured, percent, picoseconds)
-        table = model.predict(flat).reshape(x.shape[:3])
-    for (a, j, k), value in zip(design, measured):
-        table[a, j, k] = value
-    return table, model.name, scores
-
-
-def fit_widths(flow, cells, percent, picoseconds, fraction):
-    tables, jobs = [], []
-    for cell in cells:
-        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
-        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
-        train = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse")
-        for arc in arcs:
-            for polarity in POLARITIES:
-                where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
-                record, shape = width_records(train, arc["name"], polarity, where)
-                check_training_fraction(len(record["points"]), int(np.prod(shape)), fraction, where)
-                design = [(p["slew_index"], p["load_index"], p["width_index"]) for p in record["points"]]
-                x = width_covariates(flow, arc, polarity, nominal, record)
-                tables.append((cell, arc["name"], polarity, record, design))
-                jobs.append((x, design, [p["width_out"] for p in record["points"]], percent, picoseconds))
-    results = {}
-    for (cell, arc_name, polarity, record, design), (table, name, scores) in zip(
-            tables, run_jobs(width_job, jobs, flow.jobs, "fit width")):
-        entry = results.setdefault(cell, {"tables": {}, "models": {}, "design": {}})
-        entry["tables"].setdefault(arc_name, {})[f"pulse_width_out_{polarity}"] = {
-            "index_1": record["index_1"], "index_2": record["index_2"], "index_3": record["index_3"],
-            "values": table.tolist()}
-        entry["models"].setdefault(arc_name, {})[polarity] = {"model": name, "scores": scores}
-        entry["design"].setdefault(arc_name, {})[polarity] = [list(point) for point in design]
-    return results
-
-
 # STAGE
 
 def check_training_fraction(count, grid_size, limit, where):
@@ -518,12 +358,11 @@ def rounds_within(rounds, base_size, grid_size, limit, where):
     raise FitError(f"{where}: no training points")
 
 
-def run(flow, cells):
+def fit_tmpw(flow, cells, percent, picoseconds, fraction):
     # All cells' fits share one pool, and their refinements one pool of nominal decks a round.
     # A table whose training points exceed a quarter of its refined grid drops its last design
     # round and is fitted and refined again, since the added axis points depend on the fit.
-    spec = read_spec()["pulse"]
-    percent, picoseconds, fraction = spec["heldout_error_pct"], spec["heldout_error_ps"], spec["training_fraction_max"]
+    # Returns the results per cell, the tables with their models, and the nominal points.
 
     # TABLES
     tables, members, bases = [], {}, {}
@@ -606,13 +445,7 @@ def run(flow, cells):
         waiting = again
     print(f"fit: {simulated} nominal points simulated for refinement", flush=True)
 
-    results = {cell: {"cell": cell, "tables": {}, "models": {}, "design": {}, "width_models": {}, "width_design": {}}
-               for cell in cells}
-    for cell, entry in fit_widths(flow, cells, percent, picoseconds, fraction).items():
-        for arc_name, groups in entry["tables"].items():
-            results[cell]["tables"].setdefault(arc_name, {}).update(groups)
-        results[cell]["width_models"] = entry["models"]
-        results[cell]["width_design"] = entry["design"]
+    results = {cell: {"cell": cell, "tables": {}, "models": {}, "design": {}} for cell in cells}
     for t in tables:
         final, name = t["final"], t["arc"]["name"]
         check_training_fraction(len(t["design"]), len(final["index_1"]) * len(final["index_2"]), fraction,
@@ -624,9 +457,4 @@ def run(flow, cells):
         entry["design"].setdefault(name, {})[t["polarity"]] = final_design(t["design"], final)
         for line in final["capped"]:
             print(f"fit: {line}", flush=True)
-    for cell, entry in results.items():
-        write_json(flow.corner_dir(cell) / "pulse_tables.json", entry)
-
-
-run.whole_library = True
-run.pulse_tables = True
+    return results, tables, nominal_points, bases

@@ -374,15 +374,16 @@ to issue 21, which enters it here with the run that covers it.
        report says that its least compression is the least over the
        tabulated widths.
      - Partly. The width axis starts at 5 ps (``WIDTH_FIRST_NS`` in
-       ``dapwis/pulse.py``), which ``test_width_axis_from_largest_delay`` in
+       ``dapwis/design.py``), which ``test_width_axis_from_largest_delay`` in
        ``tests/test_output_width.py`` checks, and ``dapwis verify pulse``
        measures the output width at the tmpw that it bisects plus the width
        above it. The header's ``pulse_width_lookup`` attribute gives the
-       lookup at w − tmpw. ``test_width_lookup_stated`` in
-       ``tests/test_liberty_writer.py`` finds that text in the library that
-       the writer builds, but does not check the attribute's name. The
-       sensitivity in the attribute waits for issue 20, the chain check's
-       interval for issue 23 and the least compression for issue 24.
+       lookup at w − tmpw and the sensitivity, 3 to 25 ps of output per ps of
+       input at 5 ps above tmpw and 5 to 54 ps for a tmpw 2 ps off.
+       ``test_width_lookup_stated`` in ``tests/test_liberty_writer.py`` finds
+       both in the library that the writer builds, but does not check the
+       attribute's name. The chain check's interval waits for issue 23 and
+       the least compression for issue 24.
 
 Findings of our own builds
 --------------------------

@@ -84,9 +84,15 @@ def test_delay_tables_only_cell(flow):
 
 
 def test_left_out_table_keeps_arc(flow):
-    library = build_library(flow, ["buf_1"], {"pulse_tables": ["buf_1/A/X/positive_unate/tmpw_low"]})
+    library = build_library(flow, ["buf_1"], {"pulse_tables": ["buf_1/A/X/positive_unate/tmpw_low",
+                                                               "buf_1/A/X/positive_unate/pulse_width_out_low"]})
     assert "tmpw_low" not in groups(library, "buf_1")["positive_unate"]
     assert "tmpw_high" in groups(library, "buf_1")["positive_unate"]
+
+
+def test_width_table_without_its_tmpw_table_refused(flow):
+    with pytest.raises(ValueError, match="pulse_width_out_low would be written without tmpw_low"):
+        build_library(flow, ["buf_1"], {"pulse_tables": ["buf_1/A/X/positive_unate/tmpw_low"]})
 
 
 def test_left_out_arc_keeps_cell(flow):
@@ -189,6 +195,7 @@ def test_width_lookup_stated(flow):
     assert "define (width_axis, pulse_width_out_low, string);" in text
     assert "variable_3 : input_noise_width;" in text
     assert "w - tmpw" in text and "above tmpw" in text
+    assert "3 to 25 ps per ps of input at 5 ps above tmpw" in text and "moves the output width there by 5 to 54 ps" in text
 
 
 def test_width_table_with_wrong_row_count(flow):

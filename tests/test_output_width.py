@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from conftest import BUFFER_POINT as POINT
-from dapwis import decks, pulse
+from dapwis import decks, pulse, surrogate, width
 from dapwis.design import POLARITIES, width_axis, width_design
 from kit_cells import BUFFER_ARC as ARC
 
@@ -17,21 +17,23 @@ ABOVE_PS = [8.0, 120.0]
 
 # TRAINING DESIGN
 
-def test_width_design_quarter_with_every_index_twice():
+def test_width_design_smallest_width_everywhere_and_load_aware():
     design = width_design(4, 8, 8)
     assert len(design) == 64 and len(set(design)) == 64
     for a in range(4):
-        mine = [(j, k) for s, j, k in design if s == a]
-        assert len(mine) == 16
-        assert all(sum(1 for j, _ in mine if j == load) == 2 for load in range(8))
-        assert all(sum(1 for _, k in mine if k == width) == 2 for width in range(8))
-        assert all(sorted(k < 4 for j2, k in mine if j2 == load) == [False, True] for load in range(8))
+        for j in range(8):
+            mine = sorted(k for s, load, k in design if (s, load) == (a, j))
+            assert mine[0] == 0 and len(mine) == 2
+            assert 1 <= mine[1] <= 4 if j < 4 else 3 <= mine[1] <= 6
+    assert all(k != 7 for _, _, k in design)
 
 
 def test_width_design_turns_from_slew_to_slew():
     design = width_design(4, 8, 8)
-    pairs = [{(j, k) for s, j, k in design if s == a} for a in range(4)]
-    assert all(pairs[a] != pairs[b] for a in range(4) for b in range(a + 1, 4))
+    extra = {(a, j): k for a, j, k in design if k}
+    for j in range(8):
+        assert len({extra[(a, j)] for a in range(4)}) == 4
+    assert all(extra[(0, j)] != extra[(3, j)] for j in range(8))
 
 
 def test_width_design_other_grid():
@@ -149,6 +151,25 @@ def test_output_width_on_a_saved_waveform(measured, polarity, index):
     assert widths[polarity][index] == pytest.approx(by_hand, abs=1.5)
 
 
+def test_long_pulse_output_width_is_u_plus_t(buffer_tmpw):
+    # Far above tmpw the output width lies on u + T, T being tmpw plus the trailing edge's delay
+    # less the leading edge's, here from a nominal deck at the same point. The two edges' delays
+    # differ by more than the tolerance, so a swapped edge would show.
+    from dapwis import nominal
+    flow, info, _, _, tmpw = buffer_tmpw
+    delays = nominal.measure_points(flow, info, [(ARC, [(POINT["slew"], POINT["load"])])], 0.15, "pulse",
+                                    "anchor")[0]
+    above = 1500.0
+    for polarity, lead, trail in (("high", "rise", "fall"), ("low", "fall", "rise")):
+        shift = (delays[f"cell_{trail}"][0] - delays[f"cell_{lead}"][0]) * 1e3
+        trial = dict(POINT, widths=[tmpw[polarity] + above])
+        found = pulse.measure_widths(flow, [(ARC, polarity, [trial], info, [0])], "pulse", f"anchor_{polarity}")
+        print(f"\n{polarity} pulse: shift {shift:.2f} ps, output width {found[0][0][0]:.2f} ps, "
+              f"u + T {above + tmpw[polarity] + shift:.2f} ps")
+        assert abs(shift) > 1.0
+        assert found[0][0][0] == pytest.approx(above + tmpw[polarity] + shift, abs=0.5)
+
+
 def test_polarities_and_widths_differ(measured):
     _, _, _, _, widths = measured
     assert abs(widths["high"][1] - widths["low"][1]) > 5.0
@@ -203,7 +224,10 @@ def test_width_points_hold_out_the_design():
     check_heldout(points, design, "table")
     check_off_grid(points, [slews, loads, above], "table")
     off = [p for p in points if p[0] == "off"]
-    assert len(off) == 6 and any(p[3] < 1 for p in off) and any(p[3] > 6 for p in off)
+    assert len(off) == 6
+    for axis, count in zip((1, 2, 3), (4, 8, 8)):
+        for low, high in ((0, 1), (count // 2 - 1, count // 2 + 1), (count - 2, count - 1)):
+            assert sum(low < p[axis] < high for p in off) >= 2
     assert len([p for p in verify_points(slews, loads, 16, design, above) if p[0] == "grid"]) == 16
 
 
@@ -217,37 +241,54 @@ def test_width_point_next_to_an_index_fails():
 
 # COMPRESSION FIT
 
+SLEWS, LOADS, WIDTHS = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.001, 0.1, 8)), list(np.geomspace(0.005, 2.0, 8))
+
+
+def site_columns(slew, load):
+    # Ramp, leading and trailing transitions, tmpw and the shift in ns, smooth in slew and load.
+    ramp = slew / 0.6
+    lead = 0.01 + 5.0 * load
+    return [ramp, lead, 2.0 * lead, 0.05 + load + 0.02 * np.log(ramp / 0.0167), 2.0 * load]
+
+
+def true_width(columns, above):
+    # A square-root start that meets the long-pulse line u + T, over a width that grows with the
+    # leading transition, so that at heavy loads the knee spreads up the axis as measured.
+    columns = np.asarray(columns)
+    scale = 0.001 + 0.4 * columns[..., 1]
+    return (above + columns[..., 3] + columns[..., 4]) * (1.0 - np.exp(-np.sqrt(above / scale)))
+
+
 def stub_table():
-    # A knee in the width above tmpw whose place moves with load and slew, on the covariates that
-    # the fit stage passes: ramp, leading and trailing transitions, width above tmpw, tmpw, c.
-    ramps = np.array([0.0167, 0.05, 0.5, 2.5])
-    loads = np.geomspace(1, 100, 8)
-    above = np.geomspace(0.005, 2.0, 8)
-    x = np.zeros((4, 8, 8, 6))
-    for a, ramp in enumerate(ramps):
-        for j, load in enumerate(loads):
-            lead, trail = 0.01 * load, 0.02 * load
-            tmpw = 0.05 + 0.01 * load + 0.02 * np.log(ramp / 0.0167)
-            x[a, j, :] = [ramp, lead, trail, 0, tmpw, 0.01 * load]
-            x[a, j, :, 3] = above
-    knee = 0.01 + 0.5 * x[..., 1]
-    width_out = (x[..., 4] + x[..., 3] + x[..., 5]) * (1 - np.exp(-(x[..., 3] / knee) ** 0.8))
-    return x, width_out
+    sites = np.array([[site_columns(s, l) for l in LOADS] for s in SLEWS])
+    width_out = true_width(sites[:, :, None, :], np.array(WIDTHS))
+    return sites, width_out
+
+
+def stub_fit(candidates=None):
+    sites, width_out = stub_table()
+    design = width_design(4, 8, 8)
+    return width.WidthFit(sites, WIDTHS, design, [width_out[p] for p in design], 5.0, 2.0, candidates), width_out
 
 
 def test_compression_fit_with_a_knee():
-    from dapwis import surrogate
-    x, width_out = stub_table()
-    design = width_design(4, 8, 8)
-    table, name, scores = surrogate.width_job((x, design, [width_out[p] for p in design], 5.0, 2.0))
+    fit, width_out = stub_fit()
     held = np.ones(width_out.shape, bool)
-    for point in design:
+    for point in width_design(4, 8, 8):
         held[point] = False
-        assert table[point] == width_out[point]
-    ratio = surrogate.bound_ratio(table[held], width_out[held], 5.0, 2.0)
-    print(f"\n{name}: worst held-out {ratio.max():.2f} of the bound, {(ratio > 1).sum()} beyond")
+    rows = np.repeat(fit.sites, 8, axis=0)
+    predicted = fit.predict(rows, np.tile(WIDTHS, 32)).reshape(width_out.shape)
+    ratio = surrogate.bound_ratio(predicted[held], width_out[held], 5.0, 2.0)
+    print(f"\n{fit.candidate.name}: worst held-out {ratio.max():.2f} of the bound, {(ratio > 1).sum()} beyond")
     assert (ratio > 1).sum() <= 0.05 * held.sum()
-    assert len(scores) == len(surrogate.WidthModel.KINDS)
+    assert len(fit.scores) == len(width.CANDIDATES)
+
+
+def test_long_pulse_anchor_holds_the_largest_width():
+    fit, width_out = stub_fit()
+    rows = fit.sites
+    assert fit.predict(rows, np.full(len(rows), WIDTHS[-1])) == pytest.approx(
+        WIDTHS[-1] + rows[:, 3] + rows[:, 4], rel=2e-3)
 
 
 def test_point_just_past_the_bound_fails():
@@ -260,27 +301,120 @@ def test_point_just_past_the_bound_fails():
 
 def test_closed_form_leave_one_out_equals_refits():
     from sklearn.gaussian_process import GaussianProcessRegressor
-    from dapwis import surrogate
-    x, width_out = stub_table()
-    design = width_design(4, 8, 8)[::2]
-    picked = np.array([x[p] for p in design])
-    measured = np.array([width_out[p] for p in design])
-    model = surrogate.WidthModel("leading transition").fit(picked, measured)
-    fast = model.leave_one_out()
-    for k in (0, 7, 31):
-        keep = np.arange(len(design)) != k
-        process = GaussianProcessRegressor(model.process.kernel_, optimizer=None).fit(
-            model.features(picked[keep]), model.target[keep])
-        slow = np.exp(process.predict(model.features(picked[k: k + 1]))[0] * model.scale + model.mean)
-        assert fast[k] == pytest.approx(slow * model.base(picked[k: k + 1])[0], rel=1e-6)
+    fit, _ = stub_fit(width.CANDIDATES[:1])
+    candidate, model = fit.candidate, fit.model
+    fast = fit.leave_one_out(candidate, model)
+    knee_rows = set(fit.first_rows)
+    for n in (1, 7, 31):
+        assert n not in knee_rows
+        keep = np.arange(len(fit.rows)) != n
+        features = candidate.features(fit.sites[fit.rows], fit.above, fit.first)
+        process = GaussianProcessRegressor(model.process.kernel_, optimizer=None).fit(features[keep],
+                                                                                       model.target[keep])
+        slow = np.exp(process.predict(features[n: n + 1])[0] * model.scale + model.mean)
+        assert fast[n] == pytest.approx(slow * (fit.above[n] + fit.sites[fit.rows[n], 3] + fit.sites[fit.rows[n], 4]),
+                                        rel=1e-6)
+
+
+def test_knee_fold_takes_the_knee_without_its_point():
+    # Leaving out a point at the smallest width must also leave its knee out; were it kept, the
+    # fold would be handed the left-out value and score about zero.
+    from sklearn.gaussian_process import GaussianProcessRegressor
+    fit, _ = stub_fit(width.CANDIDATES[:1])
+    candidate, model = fit.candidate, fit.model
+    n = fit.first_rows[5]
+    site = fit.rows[n]
+    features = width.site_features(fit.sites, fit.first)
+    keep = np.arange(len(fit.sites)) != site
+    knee_process = GaussianProcessRegressor(fit.knee_model.process.kernel_, optimizer=None).fit(
+        features[keep], fit.knee_model.target[keep])
+    knee = knee_process.predict(features[site: site + 1])[0] * fit.knee_model.scale + fit.knee_model.mean
+    sites = fit.sites[fit.rows].copy()
+    sites[fit.rows == site, width.KNEE] = knee
+    rows = candidate.features(sites, fit.above, fit.first)
+    keep = np.arange(len(fit.rows)) != n
+    process = GaussianProcessRegressor(model.process.kernel_, optimizer=None).fit(rows[keep], model.target[keep])
+    slow = np.exp(process.predict(rows[n: n + 1])[0] * model.scale + model.mean)
+    slow *= fit.above[n] + fit.sites[site, 3] + fit.sites[site, 4]
+    assert fit.leave_one_out(candidate, model)[n] == pytest.approx(slow, rel=1e-6)
+    assert knee != pytest.approx(fit.sites[site, width.KNEE], abs=1e-6)
 
 
 def test_long_pulse_width_not_positive_fails():
-    from dapwis import surrogate
-    x, width_out = stub_table()
-    x[0, 0, 0, 5] = -1.0
+    sites, width_out = stub_table()
+    sites[0, 0, 4] = -1.0
+    design = width_design(4, 8, 8)
     with pytest.raises(surrogate.FitError, match="not positive"):
-        surrogate.WidthModel("both transitions").fit(x.reshape(-1, 6), width_out.reshape(-1))
+        width.WidthFit(sites, WIDTHS, design, [width_out[p] for p in design], 5.0, 2.0)
+
+
+# REFINEMENT ON THREE AXES
+
+class StubSites:
+    def wanted(self, points):
+        return set()
+
+    def rows(self, nominal_points, points):
+        return np.array([[s, l, 0.0, 0.0, 0.0, 0.0] for s, l in points])
+
+
+class StubNominal:
+    def fetch(self, wanted):
+        return 0
+
+
+class StubFit:
+    # Reads the slew and load from the stub rows.
+    def __init__(self, shape):
+        self.shape = shape
+
+    def predict(self, rows, above):
+        return self.shape(rows[:, 0], rows[:, 1], np.asarray(above))
+
+
+def refined(shape, cap=width.REFINE_CAP, measured=()):
+    refinement = width.WidthRefinement("table", StubFit(shape), StubSites(), (SLEWS, LOADS, WIDTHS), measured,
+                                       5.0, 2.0, cap)
+    width.refine_widths(StubNominal(), [("arc", refinement)])
+    return refinement
+
+
+def test_refinement_leaves_a_linear_table_alone():
+    refinement = refined(lambda s, l, w: 0.2 + 0.3 * s + 2.0 * l + w)
+    assert refinement.added == [0, 0, 0] and refinement.settled
+
+
+def bend(s, l, w):
+    # A smooth clip onto a line of slope 1 near 0.3 ns, as low pulses at heavy loads have.
+    return 0.05 + 0.05 * np.logaddexp(0.0, (w - 0.3) / 0.05)
+
+
+def test_refinement_follows_a_bend_on_the_width_axis():
+    refinement = refined(bend)
+    assert refinement.added[0] == 0 and refinement.added[1] == 0 and refinement.added[2] > 0
+    assert all(0.15 < w < 0.85 for w in set(refinement.axes[2]) - set(WIDTHS))
+    assert not refinement.misses(StubNominal()) and not refinement.capped
+
+
+def test_refinement_on_slew_and_load():
+    refinement = refined(lambda s, l, w: 0.05 + w + (s / 1.5) ** 2 + (l / 0.1) ** 2)
+    assert refinement.added[0] > 0 and refinement.added[1] > 0 and refinement.added[2] == 0
+
+
+def test_refinement_stops_at_the_cap_and_says_so():
+    refinement = refined(lambda s, l, w: 0.01 + w ** 2, cap=1)
+    assert refinement.added == [0, 0, 1]
+    assert refinement.capped and "width interval" in refinement.capped[0]
+
+
+def test_refined_table_keeps_measured_points_on_the_final_axes():
+    point = (SLEWS[2], LOADS[3], WIDTHS[0])
+    refinement = refined(bend, measured={point: 0.123})
+    table, design = refinement.table(StubNominal())
+    index = (table["index_1"].index(point[0]), table["index_2"].index(point[1]), table["index_3"].index(point[2]))
+    assert design == [list(index)]
+    assert np.array(table["values"])[index] == 0.123
+    assert len(table["index_3"]) > len(WIDTHS)
 
 
 # TRAINING RECORDS
@@ -288,29 +422,49 @@ def test_long_pulse_width_not_positive_fails():
 def record():
     design = width_design(4, 8, 8)
     return {"output_width": {"A_X_pos": {"high": {
-        "index_1": [0.01, 0.03, 0.3, 1.5], "index_2": list(range(8)), "index_3": list(range(8)),
-        "tmpw": [[0.1] * 8] * 4,
+        "index_1": SLEWS, "index_2": LOADS, "index_3": WIDTHS, "tmpw": [[0.1] * 8] * 4,
         "points": [{"slew_index": a, "load_index": j, "width_index": k, "width_out": 0.2} for a, j, k in design]}}}}
 
 
 def test_width_records_read():
-    from dapwis import surrogate
-    data, shape = surrogate.width_records(record(), "A_X_pos", "high", "table")
-    assert shape == (4, 8, 8) and len(data["points"]) == 64
+    data, design = width.width_records(record(), "A_X_pos", "high", 0.25, "table")
+    assert len(design) == 64 and design[0] == (0, 0, 0)
+
+
+def test_width_records_take_another_design_within_the_quarter():
+    data = record()
+    points = data["output_width"]["A_X_pos"]["high"]["points"]
+    for point in points:
+        if point["width_index"]:
+            point["width_index"] = 7 - point["width_index"]
+    assert len(width.width_records(data, "A_X_pos", "high", 0.25, "table")[1]) == 64
+
+
+def test_width_records_one_point_over_the_quarter_refused():
+    data = record()
+    points = data["output_width"]["A_X_pos"]["high"]["points"]
+    taken = {(p["slew_index"], p["load_index"], p["width_index"]) for p in points}
+    extra = next((0, 0, k) for k in range(8) if (0, 0, k) not in taken)
+    points.append({"slew_index": extra[0], "load_index": extra[1], "width_index": extra[2], "width_out": 0.3})
+    with pytest.raises(surrogate.FitError, match="table: 65 training points exceed 0.25 of the 256"):
+        width.width_records(data, "A_X_pos", "high", 0.25, "table")
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda r: r["output_width"]["A_X_pos"].pop("high"), "no output width training points"),
-    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"].pop(), "not the design's"),
-    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][0].pop("width_out"), "does not hold exactly"),
-    (lambda r: r["output_width"]["A_X_pos"]["high"].update(tmpw=[[0.1] * 8] * 3), "does not match its axes"),
+    (lambda r: r["output_width"]["A_X_pos"].pop("high"), "table: the width results hold no output width"),
+    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"].pop(0), "table: base site .* smallest width"),
+    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][0].pop("width_out"), "table: .* does not hold exactly"),
+    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][3].update(width_out="wide"), "table: .* holds no width"),
+    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][3].update(width_index=8), "table: .* off the axes"),
+    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"].append(
+        dict(r["output_width"]["A_X_pos"]["high"]["points"][0])), "table: .* listed twice"),
+    (lambda r: r["output_width"]["A_X_pos"]["high"].update(tmpw=[[0.1] * 8] * 3), "table: .* does not match its axes"),
 ])
 def test_width_records_refuse_damage(damage, message):
-    from dapwis import surrogate
     data = record()
     damage(data)
     with pytest.raises(surrogate.FitError, match=message):
-        surrogate.width_records(data, "A_X_pos", "high", "table")
+        width.width_records(data, "A_X_pos", "high", 0.25, "table")
 
 
 # PICKS
@@ -322,16 +476,11 @@ def test_kept_state_is_the_widest_in_both_orders():
         pulse.kept_states([[100.0, float("nan")]], "arc")
 
 
-@pytest.mark.parametrize("kinds", [("both transitions", "leading transition"), ("leading transition", "both transitions")])
-def test_width_model_with_least_error_chosen_in_both_orders(monkeypatch, kinds):
-    from dapwis import surrogate
-    x, width_out = stub_table()
-    design = width_design(4, 8, 8)
-    picked = np.array([x[p] for p in design])
-    measured = np.array([width_out[p] for p in design])
-    errors = {"both transitions": 0.03, "leading transition": 0.01}
-    monkeypatch.setattr(surrogate.WidthModel, "KINDS", {kind: surrogate.WidthModel.KINDS[kind] for kind in kinds})
-    monkeypatch.setattr(surrogate.WidthModel, "leave_one_out", lambda self: measured * (1 + errors[self.kind]))
-    model, scores = surrogate.choose_width_model(picked, measured, 5.0, 2.0)
-    assert model.kind == "leading transition"
-    assert [s["model"] for s in scores] == ["width process, leading transition", "width process, both transitions"]
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_width_model_with_least_error_chosen_in_both_orders(monkeypatch, order):
+    errors = {width.CANDIDATES[0].name: 0.03, width.CANDIDATES[1].name: 0.01}
+    monkeypatch.setattr(width.WidthFit, "leave_one_out",
+                        lambda self, candidate, model: self.measured * (1 + errors[candidate.name]))
+    fit, _ = stub_fit([width.CANDIDATES[k] for k in order])
+    assert fit.candidate is width.CANDIDATES[1]
+    assert [s["model"] for s in fit.scores] == [width.CANDIDATES[1].name, width.CANDIDATES[0].name]

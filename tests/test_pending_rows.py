@@ -31,6 +31,13 @@ def test_row_without_points():
         row_misses(KEY, [f"pulse:{KEY}   left out; worst 1.61 of the bound"], "pending")
 
 
+def test_width_row_without_points_only_beside_its_left_out_tmpw_table():
+    row = f"pulse:{WIDTH_KEY}   left out with tmpw_high, which misses; no miss of its own"
+    assert row_misses(WIDTH_KEY, [row], "pending", own=False) == []
+    with pytest.raises(VerifyError, match="lists no missing point"):
+        row_misses(WIDTH_KEY, [row], "pending")
+
+
 def test_row_garbled_point():
     with pytest.raises(VerifyError, match="garbled point"):
         row_misses(KEY, [f"pulse:{KEY}   misses: 0.733 ns, 0.141 pF, 679.9 against ps"], "pending")

@@ -18,11 +18,12 @@ REVIEW_POINTS = "tests/cases/review_points.toml"
 OFF_GRID = [("middle", 0.3, "middle", 0.7), ("middle", 0.7, "middle", 0.3), ("last", 0.7, "last", 0.3),
             ("last", 0.3, "middle", 0.7), ("middle", 0.3, "last", 0.7), ("quarter", 0.7, "last", 0.3),
             ("last", 0.7, "quarter", 0.3)]
-# The output width tables add the interval and fraction on the axis of the width above tmpw.
-# Its first interval holds the knee.
-OFF_GRID_WIDTH = [("middle", 0.3, "middle", 0.7, "middle", 0.3), ("middle", 0.7, "middle", 0.3, "first", 0.3),
-                  ("last", 0.7, "last", 0.3, "last", 0.7), ("last", 0.3, "middle", 0.7, "first", 0.7),
-                  ("middle", 0.3, "last", 0.7, "quarter", 0.7), ("first", 0.7, "quarter", 0.3, "middle", 0.7)]
+# The output width tables add the interval and fraction on the axis of the width above tmpw. Each
+# axis has two points in its first, a middle and its last interval; the first width interval
+# holds the knee.
+OFF_GRID_WIDTH = [("first", 0.3, "middle", 0.7, "last", 0.7), ("middle", 0.7, "first", 0.3, "middle", 0.3),
+                  ("last", 0.7, "last", 0.3, "first", 0.3), ("middle", 0.3, "middle", 0.7, "first", 0.7),
+                  ("first", 0.7, "last", 0.7, "middle", 0.7), ("last", 0.3, "first", 0.7, "last", 0.3)]
 OFF_GRID_CLEARANCE = 0.01
 ROW_DIGITS = 5e-6
 
@@ -143,13 +144,16 @@ def review_points(path=REVIEW_POINTS):
     return points
 
 
-def row_misses(key, pending_rows, where):
+def row_misses(key, pending_rows, where, own=True):
     # The points that a left-out table's row lists as missing, each as its point (slew and load,
-    # and for an output width table the width above tmpw) and the table and ngspice values.
+    # and for an output width table the width above tmpw) and the table and ngspice values. A
+    # table left out only with its tmpw table (own false) may have a row without misses.
     rows = [row for row in pending_rows if row.split() and row.split()[0].endswith(key)]
     if len(rows) != 1:
         raise VerifyError(f"{key} is left out but has {len(rows)} rows in {where}, not one")
     if "misses:" not in rows[0]:
+        if not own:
+            return []
         raise VerifyError(f"{where}: the row of {key} lists no missing point")
     misses = []
     for entry in rows[0].split("misses:", 1)[1].split(";"):
@@ -449,7 +453,8 @@ def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pen
                             raise VerifyError(f"{where} is left out but has no row in {pending_path}")
                         skipped += 1
                         table = fit_table(flow, cell, arc.name, group)
-                        misses = row_misses(where, pending, pending_path)
+                        own = not (width and f"{timing_key}/tmpw_{polarity}" in left_out)
+                        misses = row_misses(where, pending, pending_path, own)
                         axes = table[:3] if width else table[:2]
                         rows = rows_of(arc, tables, polarity, table, where,
                                        [("listed", *on_axes(miss[0], axes)) for miss in misses])

@@ -24,8 +24,9 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | netlist | `build/netlists/CELL.spice` (the kit subcircuit, unchanged) and `CELL.json` (pins, area from the kit LEF) | no |
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
 | nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
-| pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and output widths at 64 training points per output width table | yes |
-| fit | `pulse_tables.json`: the tmpw tables from the surrogate, on their own refined axes, and the output width tables | for added points only |
+| pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and the last fit at the base grid points | yes |
+| width | `width_train.json`: tmpw by bisection at the 32 slews and loads of each output width table, and output widths at its 64 training points | yes |
+| fit | `pulse_tables.json`: the tmpw and output width tables from their surrogates, on their own refined axes | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
 The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. The cell sets are these.
@@ -75,18 +76,20 @@ After the fit, each table's axes are refined. The surrogate is evaluated at the 
 
 ### Output pulse width
 
-Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, the output pulse width for an input pulse of each polarity. Their axes are the slew (indices 0, 2, 5 and 7 of the slew axis), the load, and the input width above tmpw, 8 points geometric from 5 ps to twice the cell's largest delay. The output pulse has the input's polarity on a positive unate arc and the other one on a negative unate arc.
+Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, the output pulse width for an input pulse of each polarity. Their base axes are the slew (indices 0, 2, 5 and 7 of the slew axis), the load, and the input width above tmpw, u, 8 points geometric from 5 ps to twice the cell's largest delay. The output pulse has the input's polarity on a positive unate arc and the other one on a negative unate arc.
 
-- The pulse stage bisects tmpw at all 32 slews and loads of the table, in the same deck as the tmpw tables, and then drives input widths of tmpw plus the width above it through a second deck, `width.sp`, that shares the pulse source with the first. The output width is the time between the two 50% crossings of the output. A width trial that is filtered, that does not return to rest or whose transient stops early stops the point with its values.
-- The training design takes 16 points at each slew, 64 of 256. Every load gets one width from the lower half of the width axis, where the knee is, and one from the upper half, so every width and load index appears exactly twice. The pattern turns by one width from one slew to the next.
-- The fit writes the output width as F (w + c), where w + c is the output width of a long pulse, the input width plus the trailing output edge's delay less the leading one's from the nominal tables. F rises from near zero just above tmpw to 1 for a long pulse, and ln F is a Gaussian process on ln r, the log of the width above tmpw, ln (w + c) and the log of one or both output transitions. Three such candidates are chosen among by their closed-form leave-one-out error on the training points. The tables hold the measured values at the training points.
-- Liberty has no variable for a pulse width in a timing table. The template names the third axis `input_noise_width`, the variable of the noise tables, and each group's `width_axis` attribute and the header's `pulse_width_lookup` attribute, both declared with `define()`, say that it holds the width above tmpw and how to look the table up.
+- The width stage bisects tmpw at all 32 slews and loads of the table, around the pulse stage's last fit where it has one there, and then drives input widths of tmpw plus u through a second deck, `width.sp`, that shares the pulse source with the first. The output width is the time between the two 50% crossings of the output. A width trial that is filtered, that does not return to rest or whose transient stops early stops the point with its values.
+- The training design puts the smallest width, 5 ps, at every slew and load of the base grid. Loads 0 to 3 get one more width from indices 1 to 4 and loads 4 to 7 one from indices 3 to 6, since at heavy loads the knee spreads further up the axis. The extra width turns by one index from slew to slew, so each load sees four different ones. That is 64 of the 256 base points. The fit takes any design that holds the smallest width at every slew and load and stays within a quarter of the base grid.
+- For long pulses the output width is u + T, where T is tmpw plus the trailing output edge's delay less the leading one's, from the nominal tables. The fit writes the output width as F (u + T), and the largest width of every slew and load enters the fit as F = 1, with no simulation. ln F is a Gaussian process with a Matern 3/2 kernel on ln u, ln r, the logs of both output transitions and ln (5 ps + T), and in the knee process also on ln(−ln F) at 5 ps, which is measured at every base slew and load. The process has a prior mean of 0 in ln F, so that away from the training points it returns to the long-pulse line. The model is chosen between the knee process and the process without the knee by leave-one-out on the training points. A fold that leaves out a point at 5 ps also takes its site's knee from a second process fitted to the other sites' knees, which gives the knee at slews and loads off the base grid as well.
+- All three axes are then refined as the tmpw tables' axes are, the width axis included, with the nominal stage's delays and transitions at every added slew and load and tmpw there from the tmpw table's model. An axis gains at most 8 points.
+- The tables hold the measured values at the training points. A width table is written only with the tmpw table of the same polarity, since a reader looks it up at w − tmpw.
+- Liberty has no variable for a pulse width in a timing table. The template names the third axis `input_noise_width`, the variable of the noise tables, and each group's `width_axis` attribute and the header's `pulse_width_lookup` attribute, both declared with `define()`, say that it holds the width above tmpw and how to look the table up. `pulse_width_lookup` also gives the reader's sensitivity just above tmpw, where the output width grows as the square root of u.
 
 ## Checks
 
 The checks are the package `dapwis/verify/`, one module per check (`pulse`, `limits`, `map`) over a shared read-back of the written Liberty (`readback`), its interpolation and the result cache.
 
-`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. An output width table is judged the same way at its held-out points and at six off-grid points, which fall in the first, middle and last intervals of the width axis. At each point verify bisects tmpw at that slew and load and then measures the output width of a pulse that much wider than tmpw, in the side state that tmpw kept. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
+`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. An output width table is judged the same way at its held-out points and at six off-grid points, two in the first, two in a middle and two in the last interval of each of its three axes. At each point verify bisects tmpw at that slew and load and then measures the output width of a pulse that much wider than tmpw, in the side state that tmpw kept. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
 
 - when a point misses the bound,
 - when it compared no point at all,
@@ -127,7 +130,7 @@ xor2_1 is not in the CI sample. A run with it, as delay tables and function only
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, and reports for each candidate of the width fit its leave-one-out score and its misses at the points outside the training design. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
 
 ## Results
 
