@@ -237,7 +237,8 @@ def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LE
     # The listed misses measure again exactly as listed, with no ngspice on the stub cell.
     def listed_rows(judge, arc, tables, polarity, table, where, points):
         return [{"kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": 250.0, "ngspice_ps": 300.0,
-                 "step_ps": 0.05, **({"above_ns": rest[0]} if rest else {})} for kind, slew, load, *rest in points]
+                 "step_ps": 0.05, "error_ps": -50.0, "of_bound": 50.0 / 15.0, "pass": False,
+                 **({"above_ns": rest[0]} if rest else {})} for kind, slew, load, *rest in points]
     monkeypatch.setattr(Judge, "rows", listed_rows)
     monkeypatch.setattr(Judge, "width_rows", listed_rows)
     return flow
@@ -251,6 +252,52 @@ def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
     assert sum("left out; 1 listed misses measured again" in line for line in lines) == 4
     assert "0 points in 0 tables, 4 tables left out" in lines[-2]
     assert lines[-1] == "verify pulse: FAIL"
+
+
+def test_width_table_left_out_with_its_tmpw_table_is_not_measured_whole(flow, tmp_path, monkeypatch):
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:2])
+    with open(tmp_path / "pending", "a") as pending:
+        for key in LEFT_OUT[2:]:
+            pending.write(f"pulse:{key}   left out with its tmpw table, which misses\n")
+    ok, lines = verify_pulse(flow, ["buf_1"], 0, whole=True)
+    assert sum("whole held-out set: not measured; left out with tmpw_" in line for line in lines) == 2
+    assert sum(line.startswith("  whole held-out set: buf_1") for line in lines) == 2
+
+
+def test_width_row_without_misses_refused_beside_a_tmpw_table_in_the_library(flow, tmp_path, monkeypatch):
+    left_out = [LEFT_OUT[0], LEFT_OUT[2], LEFT_OUT[3]]
+    flow = verify_setup(flow, tmp_path, monkeypatch, left_out, left_out[:2], left_out=left_out)
+    with open(tmp_path / "pending", "a") as pending:
+        pending.write(f"pulse:{LEFT_OUT[3]}   left out with its tmpw table, which misses\n")
+    with pytest.raises(VerifyError, match="pulse_width_out_low lists no missing point"):
+        verify_pulse(flow, ["buf_1"], 0)
+
+
+def test_left_out_width_table_measured_whole_only_after_its_base_axes_pass(flow, tmp_path, monkeypatch):
+    # The high table passes on its base axes and is measured whole; the low table misses there and
+    # its added slew is never measured.
+    left_out = LEFT_OUT[2:]
+    flow = verify_setup(flow, tmp_path, monkeypatch, left_out, left_out, left_out=left_out)
+    base = {**WIDTH_AXES, "index_1": [0.01, 1.5]}
+    (flow.corner_dir("buf_1") / "width_train.json").write_text(json.dumps(
+        {"output_width": {"A_X_pos": {"high": base, "low": base}}}))
+    judged = {"high": [], "low": []}
+
+    def width_rows(judge, arc, tables, polarity, table, where, points):
+        if len(points) > 1:
+            judged[polarity].append(frozenset(slew for kind, slew, _, _ in points if kind == "grid"))
+        return [{"kind": kind, "slew_ns": slew, "load_pf": load, "above_ns": above, "table_ps": 250.0,
+                 "ngspice_ps": 250.0 if polarity == "high" else 300.0, "step_ps": 0.05, "measured": True,
+                 "error_ps": 0.0, "of_bound": 0.0 if polarity == "high" else 50.0 / 15.0, "pass": polarity == "high"}
+                for kind, slew, load, above in points]
+    monkeypatch.setattr(Judge, "width_rows", width_rows)
+    ok, lines = verify_pulse(flow, ["buf_1"], 0, whole=True)
+    assert set(judged["high"]) == {frozenset({0.01, 1.5}), frozenset({0.01, 0.1, 1.5})}
+    assert set(judged["low"]) == {frozenset({0.01, 1.5})}
+    assert any(line.startswith("  whole held-out set: buf_1/A/X/positive_unate/pulse_width_out_high")
+               for line in lines)
+    assert any(line.startswith("  held-out set on the base axes and off the grid (8 added points not measured): "
+                               "buf_1/A/X/positive_unate/pulse_width_out_low") for line in lines)
 
 
 def test_left_out_table_without_row_fails(flow, tmp_path, monkeypatch):

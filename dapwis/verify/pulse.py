@@ -25,6 +25,7 @@ OFF_GRID_WIDTH = [("first", 0.3, "middle", 0.7, "last", 0.7), ("middle", 0.7, "f
                   ("last", 0.7, "last", 0.3, "first", 0.3), ("middle", 0.3, "middle", 0.7, "first", 0.7),
                   ("first", 0.7, "last", 0.7, "middle", 0.7), ("last", 0.3, "first", 0.7, "last", 0.3)]
 OFF_GRID_CLEARANCE = 0.01
+COLLECT_PASSES = 4
 ROW_DIGITS = 5e-6
 
 
@@ -231,6 +232,18 @@ def fit_table(flow, cell, arc_name, group):
     return (*axes, values)
 
 
+def base_points(flow, cell, arc_name, polarity, points):
+    # The grid points on the output width table's base axes, which the width stage recorded, and
+    # every point off the grid.
+    train = read_json(flow.corner_dir(cell) / "width_train.json", "width")
+    try:
+        record = train["output_width"][arc_name][polarity]
+        base = [set(float(v) for v in record[f"index_{k}"]) for k in (1, 2, 3)]
+    except (KeyError, TypeError, ValueError) as error:
+        raise VerifyError(f"{cell} {arc_name} pulse_width_out_{polarity}: the width results hold no base axes") from error
+    return [point for point in points if point[0] != "grid" or all(v in axis for v, axis in zip(point[1:], base))]
+
+
 def point_at(flow, tables, slew, load):
     # A bisection point's settings from the written delay and transition tables.
     delay = max(interpolate(*tables[n], slew, load) for n in ("cell_rise", "cell_fall"))
@@ -323,10 +336,11 @@ class Judge:
         for kind, slew, load in points:
             table_ps = interpolate(index_1, index_2, values, slew, load) * 1e3
             record, _ = self.tmpw_record(arc, tables, polarity, slew, load, where, table_ps)
+            measured = record is not None
             if record is None:
                 record = {"tmpw_ps": table_ps, "step_ps": 1.0}
-            rows.append(self.row(arc, f"tmpw_{polarity}", where, kind, slew, load, table_ps, record["tmpw_ps"],
-                                 record["step_ps"]))
+            rows.append({**self.row(arc, f"tmpw_{polarity}", where, kind, slew, load, table_ps, record["tmpw_ps"],
+                                    record["step_ps"]), "measured": measured})
         return rows
 
     def width_rows(self, arc, tables, polarity, table, where, points):
@@ -356,11 +370,12 @@ class Judge:
                 else:
                     raise VerifyError(f"{where}: no measured output width at {slew:.6g} ns, {load:.6g} pF, "
                                       f"{above * 1e3:.2f} ps above tmpw")
+            measured = measured_ps is not None
             if measured_ps is None:
                 measured_ps = table_ps
             # A width trial inherits the bisection step of the tmpw that places it.
             rows.append({**self.row(arc, where.rsplit("/", 1)[1], where, kind, slew, load, table_ps, measured_ps,
-                                    step_ps), "above_ns": above})
+                                    step_ps), "above_ns": above, "measured": measured})
         return rows
 
     def row(self, arc, table_name, where, kind, slew, load, table_ps, measured_ps, step_ps):
@@ -405,11 +420,15 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
     batch = Batch(flow, cache)
     settings = (flow, cells, only_arc, library, exclude, left_out, pending, pending_path, reviews, limit, whole,
                 percent, picoseconds)
-    # An output width trial starts from a measured tmpw, so collecting runs twice.
+    # An output width trial starts from a measured tmpw, and a left-out width table's whole set
+    # follows from its base axes' results, so collecting runs until it finds nothing new.
     simulated = 0
-    for _ in range(2):
+    for _ in range(COLLECT_PASSES):
         judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds, batch))
-        simulated += batch.run()
+        found = batch.run()
+        simulated += found
+        if not found:
+            break
     ok, lines, report = judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds))
     write_json(flow.verify_dir() / "pulse.json", {"bound_pct": percent, "bound_ps": picoseconds, "points": report})
     lines[-2] = lines[-2].replace("SIMULATED", str(simulated))
@@ -470,12 +489,28 @@ def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pen
                         for row in rows_of(arc, tables, polarity, table, where, others):
                             lines.append(f"  review point, not listed: {miss_text(row)}, "
                                          f"{'within' if row['pass'] else 'beyond'} the bound")
-                        if whole:
-                            rows = rows_of(arc, tables, polarity, table, where,
-                                           table_points(table[0], table[1], 0, design, reviews.get(where, []), where,
-                                                        table[2] if width else None))
+                        # A width table left out with its tmpw table cannot go back in alone, so its
+                        # whole held-out set is not measured.
+                        if whole and not own:
+                            lines.append(f"  whole held-out set: not measured; left out with tmpw_{polarity}")
+                        elif whole:
+                            # A width table is first judged on the held-out points of its base axes
+                            # and its off-grid points. Any miss there keeps it out, and only a table
+                            # with none is measured on the points that refinement added.
+                            chosen = table_points(table[0], table[1], 0, design, reviews.get(where, []), where,
+                                                  table[2] if width else None)
+                            first = base_points(flow, cell, arc.name, polarity, chosen) if width else chosen
+                            rows = rows_of(arc, tables, polarity, table, where, first)
                             bad = [r for r in rows if not r["pass"]]
-                            lines.append("  whole held-out set: " + summary(where, rows))
+                            scope = "whole held-out set"
+                            if len(first) < len(chosen):
+                                if not bad and all(r["measured"] for r in rows):
+                                    rows = rows_of(arc, tables, polarity, table, where, chosen)
+                                    bad = [r for r in rows if not r["pass"]]
+                                else:
+                                    scope = (f"held-out set on the base axes and off the grid ({len(chosen) - len(first)}"
+                                             f" added points not measured)")
+                            lines.append(f"  {scope}: " + summary(where, rows))
                             lines.append("  row: " + (f"misses: {'; '.join(miss_text(r) for r in bad)}" if bad else
                                                       "no miss; the table can go back into the library"))
                         continue
