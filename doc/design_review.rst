@@ -329,13 +329,19 @@ to issue 21, which enters it here with the run that covers it.
      - All three axes of an output width table are refined, the width axis
        included. Its off-grid points lie on all three axes, in the first, a
        middle and the last interval of each.
-     - Not built yet. Issue 20, on the output width tables, will refine all
-       three axes and run ``dapwis verify pulse`` on them. The off-grid
-       points of ``dapwis verify pulse`` already lie on the width axis in its
-       first, a middle and the last interval. Today the six output width
-       tables are left out of the library and listed in ``signoff/pending``
-       with their missing points, and the refinement of their axes is listed
-       there too.
+     - Partly. The fit stage refines all three axes of every output width
+       table (``WidthRefinement`` in ``dapwis/width.py``), which the
+       ``test_refinement_*`` cases of ``tests/test_output_width.py`` check on
+       stub surfaces, one of them with a clip onto a line of slope 1. The six
+       off-grid points of ``dapwis verify pulse`` lie two each in the first,
+       a middle and the last interval of each of the three axes, which
+       ``test_width_points_hold_out_the_design`` checks. In the library build
+       of commit 2a334de the tables grew to 9 to 12 slews, 9 to 16 loads and
+       11 to 14 widths, and 162 intervals reached the cap of 8 added points.
+       No output width table met the bound on its base axes and off-grid
+       points, so none was measured on its added points, and all stay out of
+       the library with their rows in ``signoff/pending``
+       (``doc/results.md``).
    * - DR-18, permission for the 20-point design came from the fit's own
        refinement
      - Medium
@@ -430,10 +436,17 @@ apart from the review's findings.
        meets the long-pulse line, and just above tmpw it hardly depends on
        the load at fast slews. No form that we tried with one knee place
        followed that.
-     - Not fixed. All six tables are left out of the library, each with its
-       missing points in ``signoff/pending``. Refining their axes, the slew
-       axis first, is listed there too.
-     - ``dapwis verify pulse``, which measures the rows of the six tables
-       again, CI those of the two CI cells. ``tests/test_output_width.py``
-       checks the design, the deck against a saved waveform, the fit on a
-       stub with a knee and the closed-form leave-one-out.
+     - Partly. The design now puts 5 ps at every slew and load and spreads
+       a second width by load, the largest width enters as F = 1 from the
+       long-pulse line, and the knee process takes ln(−ln F) at 5 ps as a
+       feature (README, Output pulse width). On three kit cells outside the
+       library the chosen models missed 120 of 1152 held-out points. In the
+       library the delay cells' tables missed 59 against 84 points of the
+       same base axes and the logic cells' tables more than before, and all
+       36 tables stay out of the library, each with its missing points in
+       ``signoff/pending``.
+     - ``dapwis verify pulse``, which measures the rows of the left-out
+       tables again, CI those of the two CI cells. ``tests/test_output_width.py``
+       checks the design, the deck against a saved waveform, the long-pulse
+       line against a second simulation, the fit on a stub with a knee and
+       the closed-form leave-one-out, a knee fold included.

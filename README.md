@@ -98,7 +98,7 @@ The checks are the package `dapwis/verify/`, one module per check (`pulse`, `lim
 - when an arc that a cell's function implies has no timing group and no listed exclusion,
 - when a left-out table's row in `signoff/pending` has gone stale.
 
-A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound or its error has moved by more than one bisection step. A row gives its points to six digits, so a coordinate within half a unit of the sixth digit of an index value is read as that index value, and a point at the end of an axis is not taken for one outside it. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand, which decides whether the table goes back in.
+A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound or its error has moved by more than one bisection step. A row gives its points to six digits, so a coordinate within half a unit of the sixth digit of an index value is read as that index value, and a point at the end of an axis is not taken for one outside it. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand, which decides whether the table goes back in. A left-out output width table is first judged on the held-out points of its base axes and its off-grid points, and only a table with no miss there is measured on the points that refinement added, about 1000 to 2300 a table. A width table left out with its tmpw table cannot go back in alone and is not judged on its own, and its row lists the points of its earlier row that still miss.
 
 Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point. A second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
 

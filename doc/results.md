@@ -4,6 +4,8 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## The library of nine cells
 
+The committed library was last written from the build of commit 2a334de (Output pulse width tables, The library build), with `signoff run signoff/dapwis-library.toml` giving SIGNOFF PASS on it. The pulse stage and the tmpw fit did not change in that commit, and its tmpw and delay tables differ from those of the build below only in the seventh digit. Its header's `pulse_width_lookup` now states the reader's sensitivity near tmpw. The rest of this section describes the build below.
+
 The committed library is the first build with the pulse tables of all nine cells, on the 20-point design and the eleven candidates (commit "Judge each refinement interval on the surrogate's own values at its ends, so that a training point off the surrogate no longer draws every added point toward itself"). `python -m dapwis --jobs 8 run --set library` on the commit before it built all stages in 58 minutes on 8 cores (nominal 205 s, pulse 2163 s, fit 918 s), while a `study grid` ran beside it at the lowest priority. The first `verify pulse --set library` on that build stopped before it simulated a point. An off-grid point of a21oi_2 A1 `tmpw_high` lay within 0.33% of a load of the table, because refinement had put six of its eight added loads within 1.1% of one base load. The cause was a training point whose measured value lay off the surrogate, and refinement now reads both ends of an interval from the surrogate (README, Surrogate). That change was made after the build's fit and before any of its held-out points had been measured. `run --set library --stages fit,liberty` then took 316 s, and only 2 intervals in all reached the cap of 8 added points, against 37 before.
 
 `python -m dapwis --jobs 8 verify pulse --set library` on that build simulated 13562 points in 40 minutes on 8 cores. It failed on 10 tmpw tables and all 22 output width tables of the logic cells, and on the rows of the 17 tables that were already left out, whose listed points had moved with the new fits. Those 32 tables were then left out, and all 49 rows in `signoff/pending` were written again from the whole held-out sets that the run printed.
@@ -50,35 +52,60 @@ Refinement reached the cap of 8 added points on the load axis of dlymetal6s4s_1 
 
 ## Output pulse width tables
 
-`python -m dapwis --jobs 2 run --set library --stages pulse,fit dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2` first built the output width tables of the three delay cells, and `python -m dapwis --jobs 2 verify pulse --set library` judged each one on its 192 held-out grid points and 6 off-grid points. The bound is the tmpw tables' bound, 5% or 2 ps. No output width table meets it, so all are left out of the library, and each stands in `signoff/pending` with the points that missed. The figures below are from the library build above.
+The output width tables were built again on the load-aware design, with the long-pulse anchor, the two Gaussian process candidates and refinement of all three axes (README, Output pulse width). The section first gives the study on kit cells outside the library that chose the candidates, and then the library build.
 
-| cell | table | model | points beyond the bound | worst point |
+### Forms worked out on cells outside the library
+
+`python -m dapwis --jobs 2 --build build-study study width dlygate4sd2_1 dlymetal6s2s_1 clkdlybuf4s25_1` measured tmpw at the 32 base slews and loads of each cell's two tables and the output width at all 8 widths of each, 256 points a table, on the code of commit 2a334de. `study --again width` on that commit then fitted each candidate alone to the 64 design points with the anchor, and judged it on the other 192 points of the base grid. The library's output width tables had not been measured with these forms when the candidates were fixed. Their misses on the earlier model and design, in the previous section of this file's history and in `signoff/pending`, had been seen.
+
+| cell | table | chosen by leave-one-out | knee process, misses of 192 (worst) | width process, misses of 192 (worst) |
 |---|---|---|---|---|
-| dlygate4sd3_1 | pulse_width_out_high | width process, leading transition | 16 of 198 | 71.4 against 60.3 ps at 42 ps, 28 fF, 5 ps above tmpw (3.68 of the bound) |
-| dlygate4sd3_1 | pulse_width_out_low | width process, both transitions | 62 of 198 | 177.6 against 143.4 ps at 42 ps, 63 fF, 31 ps above tmpw (4.77 of the bound) |
-| dlymetal6s4s_1 | pulse_width_out_high | width process, trailing transition | 40 of 198 | 44.1 against 35.4 ps at 42 ps, 13 fF, 5 ps above tmpw (4.33 of the bound) |
-| dlymetal6s4s_1 | pulse_width_out_low | width process, both transitions | 32 of 198 | 115.7 against 142.9 ps at 0.55 ns, 9.9 fF, 9.3 ps above tmpw, off the grid (3.82 of the bound) |
-| clkdlybuf4s50_2 | pulse_width_out_high | width process, trailing transition | 16 of 198 | 91.4 against 77.7 ps at 42 ps, 46 fF, 5 ps above tmpw (3.53 of the bound) |
-| clkdlybuf4s50_2 | pulse_width_out_low | width process, both transitions | 20 of 198 | 87.4 against 72.8 ps at 42 ps, 46 fF, 5 ps above tmpw (4.03 of the bound) |
+| dlygate4sd2_1 | pulse_width_out_high | knee process | 13 (4.13) | 12 (1.84) |
+| dlygate4sd2_1 | pulse_width_out_low | knee process | 13 (2.79) | 56 (6.42) |
+| dlymetal6s2s_1 | pulse_width_out_high | width process | 16 (2.22) | 18 (2.31) |
+| dlymetal6s2s_1 | pulse_width_out_low | width process | 37 (4.36) | 53 (7.76) |
+| clkdlybuf4s25_1 | pulse_width_out_high | knee process | 13 (4.23) | 17 (3.17) |
+| clkdlybuf4s25_1 | pulse_width_out_low | knee process | 10 (2.68) | 53 (4.59) |
 
-The logic and support cells' output width tables were built for the first time in the same build, on the same model and design. All of them miss as well.
+The chosen models miss 120 of the 1152 held-out points. On dlygate4sd2_1 and dlymetal6s2s_1 the earlier model on the earlier design missed 139 of 768 (11, 29, 44 and 55), and the chosen models now miss 97. Most misses lie at widths 1 to 3, about 12 to 70 ps above tmpw, and at the loads where the output stage takes over from the inner stages. Leave-one-out chose the width process for both tables of dlymetal6s2s_1, although the knee process missed fewer points there. Its folds at 5 ps take the knee from the other sites, which at the slow slews is the weakest part of the fit.
 
-| cell | tables | points beyond the bound | worst |
-|---|---|---|---|
-| a21oi_2 | 6 | 181 of 1188 | 10.43 of the bound, A1 `pulse_width_out_high`, 296.0 against 194.6 ps at 1.5 ns, 141 fF, 5 ps above tmpw |
-| mux2i_1 | 8 | 252 of 1584 | 5.28, A1 `pulse_width_out_low` |
-| xor2_1 | 8 | 270 of 1584 | 10.85, B positive unate `pulse_width_out_high`, 94.0 against 60.9 ps at 1.5 ns, 70 fF, 5 ps above tmpw |
-| inv_1 | 2 | 83 of 396 | 4.72, `pulse_width_out_high` |
-| buf_1 | 2 | 86 of 396 | 5.21, `pulse_width_out_high` |
-| nand2_1 | 4 | 156 of 792 | 6.05, B `pulse_width_out_low` |
+An exploratory script, which is not kept, compared other forms on the same data before the candidates were fixed. On dlygate4sd2_1 the knee process with a squared exponential kernel missed 45 and 63 points (high and low pulse), because its length scale in ln u came out at 0.55, shorter than the axis step of 0.88, and between the last trained width and the anchor it returned to the mean of the training points, F of about 0.5. A Matern 5/2 kernel missed 18 and 21, and a Matern 1/2 kernel 28 and 44. F in place of ln F missed 24 and 29, and ln F over ln F at 5 ps, as a target, 14 and 59. On both study cells, standardised features and leaving out the trailing transition changed the counts by at most 2. The width above tmpw over 5 ps + T in place of the width itself did better only on the low table of dlymetal6s2s_1 (35 against 37), and leaving out T did worse (35 against 13 on the low table of dlygate4sd2_1, 29 against 16 on the high table of dlymetal6s2s_1). The knee process with Matern 3/2 and the prior mean of 0 was kept, with the same process without the knee as the second candidate.
 
-The worst points of a21oi_2 and xor2_1 lie at the slowest slew and the heaviest load, 5 ps above tmpw, where the output width grows fastest with the input width.
+### The library build
 
-The paragraph below counts the misses of the first build of the delay cells' tables, whose worst points differed from those above by up to 1 ps.
+`python -m dapwis --jobs 7 run --set library --stages pulse,width` on the tree of commit 2a334de (the pulse stage unchanged from the build above, the width stage split from it) took 4309 s and 1033 s on 8 cores, while the form study and the unit tests ran beside it. `run --set library --stages fit,liberty` on 2a334de took 2425 s. The output width tables grew from 4 by 8 by 8 points to between 9 by 9 by 13 and 12 by 16 by 13, 1053 to 2520 points a table, and 162 intervals of the 36 tables reached the cap of 8 added points, most of them on the load axis of the high-pulse tables of the positive unate arcs. Refinement simulated 5375 nominal points for the tmpw tables and 7053 for the output width tables.
 
-Of the 189 misses, 102 lie at the first two widths above tmpw, 5 ps and about 12 ps, where the output width changes fastest. 12 lie at off-grid slews, which fall between the table's slews of 10 ps, 42 ps, 358 ps and 1.5 ns, since the slew axis holds only 4 of the 8 slews. The axes of these tables are not refined yet.
+`python -m dapwis --jobs 8 verify pulse --set library` on commit bb54201 simulated 10883 points in 52 minutes on 8 cores. It judged each left-out output width table first on the 192 held-out points of its base axes and its 6 off-grid points (README, Checks). Every one of the 23 output width tables whose tmpw table is in the library missed there, so none went back in, and none was measured on the 797 to 2240 points that refinement added. The 13 output width tables whose tmpw table is left out were not judged on their own. The points of their earlier rows were measured again, and the rows now list those that still miss.
 
-The form was chosen on dlygate4sd2_1 and dlymetal6s2s_1, which are not in the library. An exploratory script, which is not kept, measured their output widths at all 32 slews and loads of the table and at 15 widths above tmpw, the table's 8 and the geometric midpoints between them. At light loads F = out / (w + c) is a curve in ln x of the same shape at every slew. At heavy loads the output width grows about three times as fast as the input width before it meets the long-pulse line, because the leading output edge is faster than the trailing one, and the output width just above tmpw hardly depends on the load at fast slews. Three parametric forms of F in ln x, with a knee place that depended on the slew and the output transitions, missed a third of the held-out points of dlygate4sd2_1 by up to 8 times the bound. The Gaussian process of the fit stage, trained on the 64 design points, missed 11 and 29 of the 192 held-out grid points of dlygate4sd2_1 (high and low pulse, worst 2.3 and 2.4 of the bound) and 44 and 55 of dlymetal6s2s_1 (worst 4.1 and 3.6). In the same script, feature sets with the tmpw itself, with the gain of the output stage or with a fixed exponential knee as a baseline did no better, and neither did ln out in place of ln F, a soft minimum of an unsaturated curve and the long-pulse line, or separate fits to the two halves of the width axis.
+| cell | table | model | final axes | points beyond the bound | worst point | in library |
+|---|---|---|---|---|---|---|
+| dlygate4sd3_1 | A/X pos pulse_width_out_high | width process | 12 by 16 by 11 | 2 of 198 | 348.4 against 324.6 ps at 1.5 ns, 12.6 fF, 12.5 ps above tmpw (1.46 of the bound) | no |
+| dlymetal6s4s_1 | A/X pos pulse_width_out_low | knee process | 12 by 16 by 13 | 26 of 198 | 160.0 against 193.7 ps at 358 ps, 12.6 fF, 29.2 ps above tmpw (3.48 of the bound) | no |
+| clkdlybuf4s50_2 | A/X pos pulse_width_out_high | width process | 12 by 16 by 11 | 8 of 198 | 373.2 against 343.9 ps at 1.5 ns, 18.8 fF, 12.6 ps above tmpw (1.70 of the bound) | no |
+| clkdlybuf4s50_2 | A/X pos pulse_width_out_low | knee process | 12 by 16 by 13 | 23 of 198 | 380.7 against 447.1 ps at 1.5 ns, 115 fF, 79.7 ps above tmpw (2.97 of the bound) | no |
+| a21oi_2 | A1/Y neg pulse_width_out_low | knee process | 12 by 13 by 12 | 28 of 198 | 89.0 against 113.0 ps at 10 ps, 62.9 fF, 82.8 ps above tmpw (4.25 of the bound) | no |
+| a21oi_2 | A2/Y neg pulse_width_out_low | knee process | 11 by 12 by 13 | 28 of 198 | 92.8 against 114.1 ps at 10 ps, 62.9 fF, 82.8 ps above tmpw (3.73 of the bound) | no |
+| a21oi_2 | B1/Y neg pulse_width_out_high | width process | 12 by 12 by 13 | 41 of 198 | 331.9 against 426.7 ps at 10 ps, 62.9 fF, 82.8 ps above tmpw (4.45 of the bound) | no |
+| a21oi_2 | B1/Y neg pulse_width_out_low | knee process | 12 by 14 by 13 | 23 of 198 | 77.0 against 102.0 ps at 10 ps, 62.9 fF, 82.8 ps above tmpw (4.90 of the bound) | no |
+| mux2i_1 | A0/Y neg pulse_width_out_low | knee process | 12 by 9 by 12 | 33 of 198 | 89.9 against 112.8 ps at 10 ps, 69.7 fF, 82.7 ps above tmpw (4.07 of the bound) | no |
+| mux2i_1 | A1/Y neg pulse_width_out_low | knee process | 12 by 10 by 13 | 33 of 198 | 89.7 against 113.0 ps at 10 ps, 69.7 fF, 82.7 ps above tmpw (4.12 of the bound) | no |
+| mux2i_1 | S/Y pos pulse_width_out_low | width process | 11 by 12 by 14 | 64 of 198 | 373.2 against 237.7 ps at 1.5 ns, 69.7 fF, 32.5 ps above tmpw (11.41 of the bound) | no |
+| mux2i_1 | S/Y neg pulse_width_out_low | knee process | 11 by 10 by 12 | 31 of 198 | 93.8 against 114.0 ps at 10 ps, 69.7 fF, 82.7 ps above tmpw (3.54 of the bound) | no |
+| xor2_1 | A/X pos pulse_width_out_low | width process | 9 by 9 by 13 | 47 of 198 | 380.3 against 251.6 ps at 358 ps, 70.4 fF, 32.2 ps above tmpw (10.23 of the bound) | no |
+| xor2_1 | A/X neg pulse_width_out_low | knee process | 11 by 10 by 12 | 30 of 198 | 93.6 against 113.2 ps at 10 ps, 34.7 fF, 81.9 ps above tmpw (3.46 of the bound) | no |
+| xor2_1 | B/X pos pulse_width_out_low | knee process | 11 by 12 by 13 | 40 of 198 | 137.7 against 169.4 ps at 10 ps, 17.1 fF, 32.2 ps above tmpw (3.74 of the bound) | no |
+| xor2_1 | B/X neg pulse_width_out_low | knee process | 12 by 10 by 12 | 32 of 198 | 89.5 against 111.9 ps at 10 ps, 34.7 fF, 81.9 ps above tmpw (4.01 of the bound) | no |
+| inv_1 | A/Y neg pulse_width_out_high | knee process | 11 by 11 by 14 | 34 of 198 | 204.0 against 275.7 ps at 10 ps, 63.5 fF, 83.1 ps above tmpw (5.21 of the bound) | no |
+| inv_1 | A/Y neg pulse_width_out_low | knee process | 12 by 12 by 14 | 31 of 198 | 89.6 against 121.5 ps at 10 ps, 63.5 fF, 83.1 ps above tmpw (5.26 of the bound) | no |
+| buf_1 | A/X pos pulse_width_out_low | width process | 11 by 13 by 14 | 64 of 198 | 513.2 against 368.2 ps at 1.5 ns, 113 fF, 68.9 ps above tmpw (7.88 of the bound) | no |
+| nand2_1 | A/Y neg pulse_width_out_high | knee process | 12 by 12 by 14 | 42 of 198 | 164.1 against 205.8 ps at 10 ps, 63.1 fF, 83.2 ps above tmpw (4.05 of the bound) | no |
+| nand2_1 | A/Y neg pulse_width_out_low | knee process | 12 by 13 by 14 | 39 of 198 | 111.1 against 143.6 ps at 10 ps, 63.1 fF, 83.2 ps above tmpw (4.53 of the bound) | no |
+| nand2_1 | B/Y neg pulse_width_out_high | knee process | 11 by 11 by 14 | 38 of 198 | 470.3 against 587.2 ps at 1.5 ns, 141 fF, 32.6 ps above tmpw (3.98 of the bound) | no |
+| nand2_1 | B/Y neg pulse_width_out_low | knee process | 11 by 14 by 14 | 37 of 198 | 116.5 against 146.4 ps at 10 ps, 63.1 fF, 83.2 ps above tmpw (4.09 of the bound) | no |
+
+Against the earlier model and design on the same 192 base points (the 6 off-grid points moved with the new axes), the 23 tables missed 774 points in all, against 713 before. The tables of the three delay cells missed 59 against 84, and dlygate4sd3_1 `pulse_width_out_high` came closest to the bound with 2 misses, both at the slowest slew 12.5 ps above tmpw. The logic and support cells did worse on the whole: xor2_1 149 against 111, mux2i_1 161 against 122, a21oi_2 120 against 105, buf_1 64 against 52, nand2_1 156 against 156 and inv_1 65 against 83. Their worst points lie at the fastest slew, near 63 fF and about 83 ps above tmpw, where the low pulse's W − u turns from its steep part onto the long-pulse line, and on the positive unate low pulses of mux2i_1 S and xor2_1 A, which pass through an inner node (11.4 and 10.2 times the bound).
+
+A second `verify pulse --set library` on the same build, with the rows rewritten from the first, passed with 58 points simulated. The tmpw tables in the library passed all 2433 of their held-out points in both runs, as in the build above.
 
 ## tmpw tables of the logic and support cells
 
