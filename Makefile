@@ -54,7 +54,7 @@ liberty: install
 	$(DAPWIS) run --set ci --stages liberty
 
 cell: install
-	$(DAPWIS) --jobs $(JOBS) run --stages netlist,arcs,nominal,pulse,fit $(CELL)
+	$(DAPWIS) --jobs $(JOBS) run --stages netlist,arcs,nominal,pulse,width,fit $(CELL)
 	$(DAPWIS) run --set ci --stages liberty
 
 # The delay and transition tables of one cell, and the Liberty again; its pulse tables stay as built.

@@ -158,7 +158,7 @@ def width_forms(flow, cells, spec):
                         for candidate in CANDIDATES]
                 chosen = min(fits, key=lambda fit: fit.scores[0]["loo_rms_bound"])
                 for fit in fits:
-                    rows = np.repeat(np.concatenate([fit.sites], axis=0), measured.shape[2], axis=0)
+                    rows = np.repeat(fit.sites, measured.shape[2], axis=0)
                     above = np.tile(np.asarray(data["index_3"]), len(fit.sites))
                     predicted = fit.predict(rows, above).reshape(measured.shape)
                     ratio = bound_ratio(predicted[held], measured[held], percent, picoseconds)

@@ -114,7 +114,6 @@ class WidthFit:
 
     def __init__(self, sites, axis, design, measured, percent, picoseconds, candidates=None):
         self.axis, self.first = np.asarray(axis, dtype=float), float(axis[0])
-        self.percent, self.picoseconds = percent, picoseconds
         shape = sites.shape[:2]
         flat = np.asarray(sites, dtype=float).reshape(-1, KNEE)
         self.design, self.measured = [tuple(point) for point in design], np.asarray(measured, dtype=float)
@@ -132,8 +131,7 @@ class WidthFit:
         site_of = lambda a, j: a * shape[1] + j
         self.rows = np.array([site_of(a, j) for a, j, _ in self.design] + list(range(len(flat))))
         self.above = np.array([self.axis[k] for _, _, k in self.design] + [self.axis[-1]] * len(flat))
-        anchored = np.ones(len(flat))
-        width_out = np.concatenate([self.measured, anchored * long_width(self.sites, self.axis[-1])])
+        width_out = np.concatenate([self.measured, long_width(self.sites, self.axis[-1])])
         self.target = np.log(width_out / long_width(self.sites[self.rows], self.above))
         self.first_rows = [n for n, (_, _, k) in enumerate(self.design) if k == 0]
 
@@ -170,9 +168,8 @@ class WidthFit:
         return np.exp(target) * long_width(self.sites[self.rows[:count]], self.above[:count])
 
     def knees(self, sites):
-        # The knee of each site, measured at the base sites and from the knee model elsewhere.
-        sites = np.asarray(sites, dtype=float)
-        return self.knee_model.predict(site_features(sites, self.first))
+        # The knee model's value at each site. Sites keeps the measured knee at the base sites.
+        return self.knee_model.predict(site_features(np.asarray(sites, dtype=float), self.first))
 
     def predict(self, sites, above):
         # sites with all six columns, one row per point.
