@@ -24,7 +24,7 @@ Each stage reads what the stage before it left in `build/` and can be run alone,
 | netlist | `build/netlists/CELL.spice` (the kit subcircuit, unchanged) and `CELL.json` (pins, area from the kit LEF) | no |
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
 | nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
-| pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and the last fit at the base grid points | yes |
+| pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and the last fit at every point that sequential design may add | yes |
 | width | `width_train.json`: tmpw by bisection at the 32 slews and loads of each output width table, and output widths at its 64 training points | yes |
 | fit | `pulse_tables.json`: the tmpw and output width tables from their surrogates, on their own refined axes | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
