@@ -67,7 +67,7 @@ The output width tables were built again on the load-aware design, with the long
 | clkdlybuf4s25_1 | pulse_width_out_high | knee process | 13 (4.23) | 17 (3.17) |
 | clkdlybuf4s25_1 | pulse_width_out_low | knee process | 10 (2.68) | 53 (4.59) |
 
-The chosen models miss 120 of the 1152 held-out points. On dlygate4sd2_1 and dlymetal6s2s_1 the earlier model on the earlier design missed 139 of 768 (11, 29, 44 and 55), and the chosen models now miss 97. Most misses lie at widths 1 to 3, about 12 to 70 ps above tmpw, and at the loads where the output stage takes over from the inner stages. Leave-one-out chose the width process for both tables of dlymetal6s2s_1, although the knee process missed fewer points there. Its folds at 5 ps take the knee from the other sites, which at the slow slews is the weakest part of the fit.
+The chosen models miss 120 of the 1152 held-out points. On dlygate4sd2_1 and dlymetal6s2s_1 the earlier model on the earlier design had missed 139 of its own 768 held-out points (11, 29, 44 and 55), measured by an exploratory script of the build that first chose that model, which is not kept. The chosen models now miss 97 there. Most misses lie at widths 1 to 3, about 12 to 70 ps above tmpw, and at the loads where the output stage takes over from the inner stages. Leave-one-out chose the width process for both tables of dlymetal6s2s_1, although the knee process missed fewer points there. Its folds at 5 ps take the knee from the other sites, which at the slow slews is the weakest part of the fit.
 
 An exploratory script, which is not kept, compared other forms on the same data before the candidates were fixed. On dlygate4sd2_1 the knee process with a squared exponential kernel missed 45 and 63 points (high and low pulse), because its length scale in ln u came out at 0.55, shorter than the axis step of 0.88, and between the last trained width and the anchor it returned to the mean of the training points, F of about 0.5. A Matern 5/2 kernel missed 18 and 21, and a Matern 1/2 kernel 28 and 44. F in place of ln F missed 24 and 29, and ln F over ln F at 5 ps, as a target, 14 and 59. On both study cells, standardised features and leaving out the trailing transition changed the counts by at most 2. The width above tmpw over 5 ps + T in place of the width itself did better only on the low table of dlymetal6s2s_1 (35 against 37), and leaving out T did worse (35 against 13 on the low table of dlygate4sd2_1, 29 against 16 on the high table of dlymetal6s2s_1). The knee process with Matern 3/2 and the prior mean of 0 was kept, with the same process without the knee as the second candidate.
 
