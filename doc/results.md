@@ -103,6 +103,24 @@ An exploratory script, which is not kept, compared other forms on the same data 
 | nand2_1 | B/Y neg pulse_width_out_high | knee process | 11 by 11 by 14 | 38 of 198 | 470.3 against 587.2 ps at 1.5 ns, 141 fF, 32.6 ps above tmpw (3.98 of the bound) | no |
 | nand2_1 | B/Y neg pulse_width_out_low | knee process | 11 by 14 by 14 | 37 of 198 | 116.5 against 146.4 ps at 10 ps, 63.1 fF, 83.2 ps above tmpw (4.09 of the bound) | no |
 
+The 13 output width tables whose tmpw table is left out were measured only at the points of their earlier rows, in the same run. Of those points, the ones below still miss, and they are the rows' misses now.
+
+| cell | table | earlier row's points that still miss | worst of them |
+|---|---|---|---|
+| dlygate4sd3_1 | A/X pos pulse_width_out_low | 21 of 62 | 164.4 against 140.0 ps at 10 ps, 63.4 fF, 31.1 ps above tmpw (3.49 of the bound) |
+| dlymetal6s4s_1 | A/X pos pulse_width_out_high | 8 of 40 | 140.4 against 176.3 ps at 358 ps, 12.6 fF, 29.2 ps above tmpw (4.08 of the bound) |
+| buf_1 | A/X pos pulse_width_out_high | 5 of 34 | 63.3 against 56.5 ps at 10 ps, 113 fF, 28.7 ps above tmpw (2.42 of the bound) |
+| a21oi_2 | A1/Y neg pulse_width_out_high | 11 of 40 | 518.9 against 644.2 ps at 10 ps, 62.9 fF, 211 ps above tmpw (3.89 of the bound) |
+| a21oi_2 | A2/Y neg pulse_width_out_high | 13 of 36 | 529.3 against 649.4 ps at 10 ps, 62.9 fF, 211 ps above tmpw (3.70 of the bound) |
+| mux2i_1 | A0/Y neg pulse_width_out_high | 8 of 36 | 579.4 against 652.6 ps at 10 ps, 34.4 fF, 211 ps above tmpw (2.24 of the bound) |
+| mux2i_1 | A1/Y neg pulse_width_out_high | 10 of 37 | 116.3 against 131.9 ps at 10 ps, 69.7 fF, 32.5 ps above tmpw (2.36 of the bound) |
+| mux2i_1 | S/Y pos pulse_width_out_high | 8 of 23 | 35.8 against 29.8 ps at 188 ps, 5.13 fF, 6.62 ps above tmpw (2.97 of the bound) |
+| mux2i_1 | S/Y neg pulse_width_out_high | 8 of 34 | 575.0 against 667.2 ps at 10 ps, 34.4 fF, 211 ps above tmpw (2.76 of the bound) |
+| xor2_1 | A/X pos pulse_width_out_high | 9 of 36 | 100.5 against 113.5 ps at 551 ps, 6.83 fF, 9.6 ps above tmpw (2.30 of the bound) |
+| xor2_1 | A/X neg pulse_width_out_high | 9 of 34 | 570.0 against 663.9 ps at 10 ps, 34.7 fF, 208 ps above tmpw (2.83 of the bound) |
+| xor2_1 | B/X pos pulse_width_out_high | 9 of 44 | 94.9 against 106.7 ps at 551 ps, 6.83 fF, 9.6 ps above tmpw (2.21 of the bound) |
+| xor2_1 | B/X neg pulse_width_out_high | 11 of 45 | 565.3 against 659.5 ps at 10 ps, 34.7 fF, 208 ps above tmpw (2.86 of the bound) |
+
 Against the earlier model and design on the same 192 base points (the 6 off-grid points moved with the new axes), the 23 tables missed 774 points in all, against 713 before. The tables of the three delay cells missed 59 against 84, and dlygate4sd3_1 `pulse_width_out_high` came closest to the bound with 2 misses, both at the slowest slew 12.5 ps above tmpw. The logic and support cells did worse on the whole: xor2_1 149 against 111, mux2i_1 161 against 122, a21oi_2 120 against 105, buf_1 64 against 52, nand2_1 156 against 156 and inv_1 65 against 83. Their worst points lie at the fastest slew, near 63 fF and about 83 ps above tmpw, where the low pulse's W − u turns from its steep part onto the long-pulse line, and on the positive unate low pulses of mux2i_1 S and xor2_1 A, which pass through an inner node (11.4 and 10.2 times the bound).
 
 A second `verify pulse --set library` on the same build, with the rows rewritten from the first, passed with 58 points simulated. The tmpw tables in the library passed all 2433 of their held-out points in both runs, as in the build above.
