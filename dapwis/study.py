@@ -15,7 +15,7 @@ from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
 from .surrogate import bound_ratio, fit_table, lead_edge, point_covariate
 from .verify.interpolation import interpolate
-from .width import CANDIDATES, WidthFit
+from .width import CANDIDATES, WidthFit, base_columns
 from .verify.pulse import point_at, review_points, table_points, training_points
 from .verify.readback import library_arcs, read_library
 
@@ -36,16 +36,21 @@ def base_tables(flow, cell):
     return info, arcs, nominal, members, slews, loads, design
 
 
+def prepare(flow, cell):
+    # Netlist, arcs and, unless built already, the nominal tables of a study cell.
+    netlist_stage.run(flow, cell)
+    arcs_stage.run(flow, cell)
+    if not (flow.corner_dir(cell) / "nominal.json").is_file():
+        nominal_stage.run(flow, [cell])
+
+
 def grid(flow, cells):
     # Every point of every tmpw table's base grid, measured directly. The surrogate's form is
     # worked out on cells outside the library with these grids, so the library's held-out points
     # play no part in choosing it.
     written = []
     for cell in cells:
-        netlist_stage.run(flow, cell)
-        arcs_stage.run(flow, cell)
-        if not (flow.corner_dir(cell) / "nominal.json").is_file():
-            nominal_stage.run(flow, [cell])
+        prepare(flow, cell)
         info, arcs, _, members, slews, loads, _ = base_tables(flow, cell)
         requests = [(arc, polarity, [settings_at(flow, members, arc["name"], s, l) for s in slews for l in loads])
                     for arc in arcs for polarity in POLARITIES]
@@ -101,10 +106,7 @@ def width_grid(flow, cells):
     # its axis, measured directly, so that the forms are compared on cells outside the library.
     written = []
     for cell in cells:
-        netlist_stage.run(flow, cell)
-        arcs_stage.run(flow, cell)
-        if not (flow.corner_dir(cell) / "nominal.json").is_file():
-            nominal_stage.run(flow, [cell])
+        prepare(flow, cell)
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
@@ -138,22 +140,16 @@ def width_forms(flow, cells, spec):
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         for arc in arcs:
-            timing = {name: np.asarray(values) for name, values in nominal["timing"][arc["name"]].items()}
             for polarity in POLARITIES:
                 table = data["tables"][arc["name"]][polarity]
-                lead = lead_edge(flow, arc, polarity)
-                trail = "fall" if lead == "rise" else "rise"
-                columns = np.array([[[flow.header.ramp_time(nominal["index_1"][i]), timing[f"{lead}_transition"][i, j],
-                                      timing[f"{trail}_transition"][i, j], table["tmpw"][a][j],
-                                      timing[f"cell_{trail}"][i, j] - timing[f"cell_{lead}"][i, j]]
-                                     for j in range(len(data["index_2"]))] for a, i in enumerate(WIDTH_SLEWS)])
+                where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
+                columns = base_columns(flow, arc, polarity, nominal, {**data, "tmpw": table["tmpw"]}, where)
                 measured = np.array(table["width_out"])
                 design = width_design(*measured.shape)
                 picked = [measured[point] for point in design]
                 held = np.ones(measured.shape, bool)
                 for point in design:
                     held[point] = False
-                where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
                 fits = [WidthFit(columns, data["index_3"], design, picked, percent, picoseconds, [candidate])
                         for candidate in CANDIDATES]
                 chosen = min(fits, key=lambda fit: fit.scores[0]["loo_rms_bound"])

@@ -2,7 +2,7 @@ import warnings
 
 import numpy as np
 
-from .design import POLARITIES
+from .design import POLARITIES, WIDTH_SLEWS
 from .flow import read_json
 from .refine import covariate_points, linear, midpoint
 from .simulate import run_jobs
@@ -356,39 +356,42 @@ def fit_job(job):
         return WidthFit(*job)
 
 
+def base_columns(flow, arc, polarity, nominal, record, where):
+    # The five columns of every base site but the knee, from the nominal tables, since the base
+    # slews and loads are points of the nominal grid.
+    if (list(record["index_1"]) != [nominal["index_1"][i] for i in WIDTH_SLEWS]
+            or list(record["index_2"]) != list(nominal["index_2"])):
+        raise FitError(f"{where}: the output width record's slews and loads are not those of the nominal grid")
+    lead = lead_edge(flow, arc, polarity)
+    trail = "fall" if lead == "rise" else "rise"
+    timing = {name: np.asarray(values, dtype=float) for name, values in nominal["timing"][arc["name"]].items()}
+    return np.array([[[flow.header.ramp_time(nominal["index_1"][i]), timing[f"{lead}_transition"][i, j],
+                       timing[f"{trail}_transition"][i, j], record["tmpw"][a][j],
+                       timing[f"cell_{trail}"][i, j] - timing[f"cell_{lead}"][i, j]]
+                      for j in range(len(nominal["index_2"]))] for a, i in enumerate(WIDTH_SLEWS)])
+
+
 def fit_widths(flow, cells, nominal_points, tmpw_models, percent, picoseconds, fraction):
     # tmpw_models maps (cell, arc name, polarity) to the tmpw table's model, covariate and base
     # site. Returns per cell the tables, models and designs of the output width tables, and the
     # nominal points simulated for their refinement.
-    tables, jobs, wanted = [], [], {}
+    tables, jobs = [], []
     for cell in cells:
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         train = read_json(flow.corner_dir(cell) / "width_train.json", "width")
         for arc in arcs:
-            name = (cell, arc["name"])
             for polarity in POLARITIES:
                 where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
                 record, design = width_records(train, arc["name"], polarity, fraction, where)
-                sites = [(s, l) for s in record["index_1"] for l in record["index_2"]]
-                wanted.setdefault(name, set()).update(sites)
-                tables.append({"cell": cell, "arc": arc, "polarity": polarity, "name": name, "where": where,
-                               "record": record, "design": design, "sites": sites})
-    simulated = nominal_points.fetch(wanted)
-
-    for t in tables:
-        record = t["record"]
-        lead = lead_edge(flow, t["arc"], t["polarity"])
-        trail = "fall" if lead == "rise" else "rise"
-        get = lambda table, s, l: nominal_points.get(t["name"], table, s, l)
-        columns = [[flow.header.ramp_time(s), get(f"{lead}_transition", s, l), get(f"{trail}_transition", s, l),
-                    record["tmpw"][a][j], get(f"cell_{trail}", s, l) - get(f"cell_{lead}", s, l)]
-                   for a, s in enumerate(record["index_1"]) for j, l in enumerate(record["index_2"])]
-        t["lead"] = lead
-        t["columns"] = np.array(columns).reshape(len(record["index_1"]), len(record["index_2"]), KNEE)
-        measured = {(a, j, k): p["width_out"] for p in record["points"]
-                    for a, j, k in [(p["slew_index"], p["load_index"], p["width_index"])]}
-        t["measured"] = [measured[point] for point in t["design"]]
-        jobs.append((t["columns"], record["index_3"], t["design"], t["measured"], percent, picoseconds))
+                measured = {(p["slew_index"], p["load_index"], p["width_index"]): p["width_out"]
+                            for p in record["points"]}
+                t = {"cell": cell, "arc": arc, "polarity": polarity, "name": (cell, arc["name"]), "where": where,
+                     "record": record, "design": design, "lead": lead_edge(flow, arc, polarity),
+                     "columns": base_columns(flow, arc, polarity, nominal, record, where),
+                     "measured": [measured[point] for point in design]}
+                tables.append(t)
+                jobs.append((t["columns"], record["index_3"], design, t["measured"], percent, picoseconds))
 
     refinements = []
     for t, fit in zip(tables, run_jobs(fit_job, jobs, flow.jobs, "fit width")):
@@ -403,7 +406,7 @@ def fit_widths(flow, cells, nominal_points, tmpw_models, percent, picoseconds, f
                     for (a, j, k), value in zip(t["design"], t["measured"])}
         axes = (record["index_1"], record["index_2"], record["index_3"])
         refinements.append((t["name"], WidthRefinement(t["where"], fit, sites, axes, measured, percent, picoseconds)))
-    simulated += refine_widths(nominal_points, refinements)
+    simulated = refine_widths(nominal_points, refinements)
 
     results = {}
     for t, (_, refinement) in zip(tables, refinements):

@@ -484,3 +484,21 @@ def test_width_model_with_least_error_chosen_in_both_orders(monkeypatch, order):
     fit, _ = stub_fit([width.CANDIDATES[k] for k in order])
     assert fit.candidate is width.CANDIDATES[1]
     assert [s["model"] for s in fit.scores] == [width.CANDIDATES[1].name, width.CANDIDATES[0].name]
+
+
+def test_base_columns_from_the_nominal_tables_and_a_foreign_grid_refused():
+    from dapwis.flow import Flow
+    flow = Flow.open()
+    slews, loads = list(np.geomspace(0.01, 1.5, 8)), list(np.geomspace(0.0005, 0.1, 8))
+    grid = lambda offset: (np.add.outer(np.arange(8), np.arange(8)) * 0.01 + offset).tolist()
+    nominal = {"index_1": slews, "index_2": loads, "timing": {"A_X_pos": {
+        "cell_rise": grid(0.1), "cell_fall": grid(0.13), "rise_transition": grid(0.02), "fall_transition": grid(0.05)}}}
+    arc = {"name": "A_X_pos", "sense": "positive_unate"}
+    record = {"index_1": [slews[i] for i in (0, 2, 5, 7)], "index_2": loads, "tmpw": [[0.2] * 8] * 4}
+    columns = width.base_columns(flow, arc, "high", nominal, record, "table")
+    # A high pulse on a positive unate arc leads with the rising edge; its shift is fall less rise.
+    assert columns.shape == (4, 8, 5)
+    assert columns[1, 3].tolist() == pytest.approx([flow.header.ramp_time(slews[2]), 0.07, 0.10, 0.2, 0.03])
+    assert width.base_columns(flow, arc, "low", nominal, record, "table")[1, 3, 4] == pytest.approx(-0.03)
+    with pytest.raises(surrogate.FitError, match="table: .* not those of the nominal grid"):
+        width.base_columns(flow, arc, "high", nominal, {**record, "index_1": slews[:4]}, "table")
