@@ -272,6 +272,11 @@ def measure_widths(flow, requests, stage, tag):
     # each point. Returns the output widths in ps for each request, point and input width.
     # A width trial is one transient, against a dozen for a bisection, so one deck a worker
     # is enough to keep the pool balanced.
+    for arc, polarity, _, owner, states in requests:
+        for state in states:
+            if not (isinstance(state, (int, np.integer)) and 0 <= state < len(arc["states"])):
+                raise PulseError(f"{owner['cell']} {arc['name']} {polarity}: kept side state {state!r} is not one "
+                                 f"of the arc's {len(arc['states'])} states")
     groups = [(r, s, state, [k for k, kept in enumerate(requests[r][4]) if kept == s])
               for r, (arc, _, _, _, _) in enumerate(requests) for s, state in enumerate(arc["states"])]
     split = deck_split([len(mine) for _, _, _, mine in groups], flow.jobs, per_worker=1, least=WIDTH_LEAST)

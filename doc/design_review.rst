@@ -8,7 +8,7 @@ project today. The findings DR-1 to DR-19 and their failing cases are those of
 to DR-9 were raised before any design work began and DR-10 to DR-14 after the
 first build, and the first table holds them. The two cases of the second review
 and the findings DR-15 to DR-19 of the third review follow in sections of their
-own, and the last section holds two findings of our own builds. For each
+own, then two findings of our own builds and five of the verify audit. For each
 finding the table gives its severity, the case that failed with its numbers,
 the fix we adopted, and what covers the finding in the project today. Where
 nothing covers a finding yet, the last column says so and names the issue that
@@ -450,3 +450,53 @@ apart from the review's findings.
        checks the design, the deck against a saved waveform, the long-pulse
        line against a second simulation, the fit on a stub with a knee and
        the closed-form leave-one-out, a knee fold included.
+
+Findings of the verify audit
+----------------------------
+
+An audit of ``dapwis/verify/`` at review ran the real ``judge_tables`` with a
+stub in place of the ngspice measurements and called ``stale`` directly. It
+found five ways for a row of ``signoff/pending``, a review point or a committed
+Liberty to stand with no run behind it. The rows of the time agreed with both
+Liberty files, so none of the five had happened. Each test below fails on the
+code before the repair and passes after it, except the libraries' test, which
+is new.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 36 34
+
+   * - Case
+     - Severity
+     - Fix
+     - Test
+   * - A row for a table that stands in the library
+     - High
+     - Verify fails on a ``pulse:`` row whose table stands in the Liberty,
+       and on one whose key is not left out in ``flow.toml``.
+     - ``test_row_for_a_table_in_the_liberty_fails`` and
+       ``test_row_for_no_left_out_table_fails`` in
+       ``tests/test_liberty_writer.py``
+   * - A whole-set run that disagrees with the row
+     - High
+     - With ``--set library`` verify fails when the run's misses differ from
+       the row's to six digits, when the row's count of misses or points or
+       its scope differs, and when the table has no miss left.
+     - ``test_whole_set_misses_held_to_the_row`` and the whole-set tests of
+       ``tests/test_pending_rows.py``
+   * - Both values of a listed miss moved together
+     - Medium
+     - A listed miss is also stale when its table value moved by more than
+       the row's rounding, or its ngspice value by more than one bisection
+       step.
+     - The stale-row tests of ``tests/test_pending_rows.py``, a step of
+       0.04 ps passed by 0.041 ps among them
+   * - A review point with an unknown key
+     - Medium
+     - Verify fails on a review key whose cell is not configured, and on one
+       that names no pulse table of a cell in the set.
+     - ``test_review_point_with_an_unknown_key_fails``
+   * - Two committed libraries that drift apart
+     - High
+     - A unit test compares every table of the cells that both files hold.
+     - ``tests/test_committed_libraries.py``

@@ -9,7 +9,10 @@ from liberty.parser import parse_liberty
 from dapwis.flow import Flow
 from dapwis.kit import header_from_group, read_header
 from dapwis.liberty import build_library, quoted as verify_text
-from dapwis.verify.pulse import Judge, check_heldout, training_points, verify_points, verify_pulse
+from dapwis.cells import Arc
+from dapwis.verify.cache import Cache
+from dapwis.verify.pulse import (Batch, Judge, base_points, check_heldout, training_points, verify_points,
+                                  verify_pulse)
 from dapwis.verify.readback import VerifyError, check_coverage, library_arcs, read_library
 
 
@@ -310,6 +313,117 @@ def test_left_out_table_still_written_fails(flow, tmp_path, monkeypatch):
     flow = verify_setup(flow, tmp_path, monkeypatch, [], LEFT_OUT)
     with pytest.raises(VerifyError, match="stands in the Liberty"):
         verify_pulse(flow, ["buf_1"], 0)
+
+
+def test_row_for_a_table_in_the_liberty_fails(flow, tmp_path, monkeypatch):
+    # tmpw_high is no longer left out and stands in the Liberty, but its row stayed.
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT[1:], LEFT_OUT, left_out=LEFT_OUT[1:])
+    with pytest.raises(VerifyError, match="row pulse:buf_1/A/X/positive_unate/tmpw_high is for a table that stands"):
+        verify_pulse(flow, ["buf_1"], 0)
+
+
+def test_row_for_no_left_out_table_fails(flow, tmp_path, monkeypatch):
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT + ["buf_1/A/X/positive_unate/tmpw_hihg"])
+    with pytest.raises(VerifyError, match="row pulse:buf_1/A/X/positive_unate/tmpw_hihg names no table left out"):
+        verify_pulse(flow, ["buf_1"], 0)
+
+
+def test_whole_set_misses_held_to_the_row(flow, tmp_path, monkeypatch):
+    # The run misses at one held-out grid point, which the row does not list, and no longer at
+    # the listed point, which lies off the whole set.
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:2])
+    with open(tmp_path / "pending", "a") as pending:
+        for key in LEFT_OUT[2:]:
+            pending.write(f"pulse:{key}   left out with its tmpw table, which misses\n")
+
+    def rows(judge, arc, tables, polarity, table, where, points):
+        found = []
+        for kind, slew, load, *rest in points:
+            missed = kind == "listed" or (slew, load) == (0.01, 0.05)
+            found.append({"kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": 250.0,
+                          "ngspice_ps": 300.0 if missed else 250.0, "step_ps": 0.05, "measured": True,
+                          "error_ps": -50.0 if missed else 0.0, "of_bound": 50.0 / 15.0 if missed else 0.0,
+                          "pass": not missed})
+        return found
+    monkeypatch.setattr(Judge, "rows", rows)
+    ok, lines = verify_pulse(flow, ["buf_1"], 0, whole=True)
+    assert not ok
+    key = "buf_1/A/X/positive_unate/tmpw_high"
+    assert f"{key}: the run misses at 0.01 ns, 0.05 pF, which the row does not list  STALE ROW" in lines
+    assert f"{key}: the row lists a miss at 0.1 ns, 0.001 pF, which the run no longer finds  STALE ROW" in lines
+    assert f"{key}: the row gives no count of its misses  STALE ROW" in lines
+
+
+def test_run_that_needs_a_fifth_collecting_pass_fails(flow, tmp_path, monkeypatch):
+    # Every pass finds a point that the last one did not, as if each result led to another.
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT[2:], LEFT_OUT[2:], left_out=LEFT_OUT[2:])
+    runs = []
+
+    def rows(judge, arc, tables, polarity, table, where, points):
+        if judge.batch is not None:
+            judge.batch.add(judge.info, arc.to_dict(), polarity, {}, f"{where} {len(runs)}", {})
+        return [{"kind": kind, "slew_ns": slew, "load_pf": load, "table_ps": 250.0, "ngspice_ps": 250.0,
+                 "step_ps": 0.05, "measured": True, "error_ps": 0.0, "of_bound": 0.0, "pass": True}
+                for kind, slew, load in points]
+
+    def run(batch):
+        runs.append(batch.pending())
+        batch.wanted, batch.widths = {}, {}
+        return runs[-1]
+    monkeypatch.setattr(Judge, "rows", rows)
+    monkeypatch.setattr(Batch, "run", run)
+    with pytest.raises(VerifyError, match="2 points are still unmeasured after 4 collecting passes"):
+        verify_pulse(flow, ["buf_1"], 0)
+    assert runs == [2, 2, 2, 2]
+
+
+@pytest.mark.parametrize("key, message", [("buf_1/A/X/positive_unate/tmpw_hihg", "names no pulse table of buf_1"),
+                                          ("nocell_1/A/X/positive_unate/tmpw_high", "names no configured cell")])
+def test_review_point_with_an_unknown_key_fails(flow, tmp_path, monkeypatch, key, message):
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
+    review = tmp_path / "review.toml"
+    review.write_text(f'[[point]]\ntable = "{key}"\nslew_ns = 0.1\nload_pf = 0.001\n')
+    with pytest.raises(VerifyError, match=message):
+        verify_pulse(flow, ["buf_1"], 0, review_path=review)
+
+
+def test_review_point_of_a_cell_outside_the_set_passes_the_key_check(flow, tmp_path, monkeypatch):
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
+    review = tmp_path / "review.toml"
+    review.write_text('[[point]]\ntable = "dlygate4sd3_1/A/X/positive_unate/tmpw_hihg"\nslew_ns = 0.1\nload_pf = 0.001\n')
+    ok, lines = verify_pulse(flow, ["buf_1"], 0, review_path=review)
+    assert lines[-1] == "verify pulse: FAIL" and "0 points in 0 tables, 4 tables left out" in lines[-2]
+
+
+def test_cached_tmpw_without_its_state_on_a_two_state_arc_measured_again(flow, tmp_path):
+    library = build_library(flow, ["buf_1"])
+    flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    (found_arc, tables), = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0]
+    info = json.loads(flow.netlist_path("buf_1").with_suffix(".json").read_text())
+    cache = Cache(tmp_path / "cache")
+    for states, measured_again in (([{}], False), ([{"B": 0}, {"B": 1}], True)):
+        arc = Arc("buf_1", "A", "X", "positive_unate", states, "")
+        batch = Batch(flow, cache)
+        judge = Judge(flow, info, cache, "", 5.0, 2.0, batch)
+        assert judge.tmpw_record(arc, tables, "high", 0.1, 0.01, "buf_1 tmpw_high", 200.0, need_state=True)[0] is None
+        (key,) = list(batch.wanted.values())[0][3]
+        cache.put(key, {"tmpw_ps": 201.0, "step_ps": 0.05})
+        batch = judge.batch = Batch(flow, cache)
+        record, _ = judge.tmpw_record(arc, tables, "high", 0.1, 0.01, "buf_1 tmpw_high", 200.0, need_state=True)
+        assert (record is None) == measured_again and batch.pending() == int(measured_again)
+        if not measured_again:
+            assert record == {"tmpw_ps": 201.0, "step_ps": 0.05, "state": 0}
+
+
+@pytest.mark.parametrize("text, message", [(None, "width_train.json missing"), ("{ x", "Expecting property name"),
+                                           ('{"output_width": {"A_X_pos": {"high": {"index_1": "fast"}}}}',
+                                            "hold no base axes")])
+def test_base_points_without_width_results_fail(flow, text, message):
+    path = flow.corner_dir("buf_1") / "width_train.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(VerifyError, match=f"buf_1 A_X_pos pulse_width_out_high: .*{message}"):
+        base_points(flow, "buf_1", "A_X_pos", "high", [("grid", 0.01, 0.0005, 0.005)])
 
 
 def test_training_point_judged_as_heldout_fails(flow, tmp_path, monkeypatch):

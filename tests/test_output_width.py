@@ -106,6 +106,14 @@ def measured(buffer_tmpw):
     return flow, path, build, tmpw, widths
 
 
+@pytest.mark.parametrize("state", [1, -1, None])
+def test_kept_state_outside_the_arc_fails(state):
+    info = {"cell": "dlygate4sd3_1"}
+    with pytest.raises(pulse.PulseError, match=f"dlygate4sd3_1 A_X_pos high: kept side state {state!r} is not one "
+                                               "of the arc's 1 states"):
+        pulse.measure_widths(None, [(ARC, "high", [dict(POINT, widths=[300.0])], info, [state])], "pulse", "width")
+
+
 def waveform_deck(flow, netlist, polarity, width, data):
     # A PULSE source and a saved output waveform; the 50% width of PULSE(v1 v2 td r r pw) is pw + r.
     rest, active = ("0", "1.8") if polarity == "high" else ("1.8", "0")

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from dapwis.verify.interpolation import interpolate_3
-from dapwis.verify.pulse import on_axes, review_points, row_misses, stale
-from dapwis.verify.readback import VerifyError
+from dapwis.verify.pulse import on_axes, review_points, row_disagreements, row_misses, stale
+from dapwis.verify.readback import VerifyError, listed
 
 KEY = "dlymetal6s4s_1/A/X/positive_unate/tmpw_low"
 ROW = (f"pulse:{KEY}   left out; 2 of 70 held-out points beyond 5% or 2 ps; "
@@ -41,6 +41,14 @@ def test_width_row_without_points_only_beside_its_left_out_tmpw_table():
 def test_row_garbled_point():
     with pytest.raises(VerifyError, match="garbled point"):
         row_misses(KEY, [f"pulse:{KEY}   misses: 0.733 ns, 0.141 pF, 679.9 against ps"], "pending")
+
+
+def test_row_of_another_cell_whose_key_ends_with_this_one():
+    other = f"pulse:clk{KEY}   left out; misses: 0.1 ns, 0.001 pF, 1.000 against 9.000 ps"
+    assert not listed(KEY, [other])
+    with pytest.raises(VerifyError, match="0 rows"):
+        row_misses(KEY, [other], "pending")
+    assert listed(KEY, [other, ROW]) and len(row_misses(KEY, [other, ROW], "pending")) == 2
 
 
 def test_row_twice():
@@ -93,6 +101,74 @@ def test_row_error_moved_two_steps():
 
 def test_row_error_moved_just_one_step():
     assert stale(LISTED, measured(679.93, 739.559), 5, 2) == ""
+
+
+def test_row_error_moved_just_past_one_step():
+    assert "moved by 0.041 ps" in stale(LISTED, measured(679.93, 739.561), 5, 2)
+
+
+def test_row_with_both_values_shifted_equally():
+    # The error is unchanged, but the row no longer holds either value.
+    assert "table value moved by 5.0000 ps" in stale(LISTED, measured(684.93, 744.52), 5, 2)
+
+
+def test_row_table_value_within_and_past_its_rounding():
+    assert stale(LISTED, measured(679.9304, 739.5204), 5, 2) == ""
+    assert "table value moved by 0.0006 ps" in stale(LISTED, measured(679.9306, 739.5206), 5, 2)
+
+
+def test_row_ngspice_value_moved_past_one_step():
+    # Both values moved up, the table within its rounding, so the error moved less than a step.
+    assert stale(LISTED, measured(679.9304, 739.5599), 5, 2) == ""
+    assert "ngspice value moved by 0.040 ps" in stale(LISTED, measured(679.9304, 739.5603), 5, 2)
+
+
+# WHOLE-SET RUN AGAINST THE ROW
+
+def bad_row(slew, load, table_ps=250.0, ngspice_ps=300.0):
+    return {"slew_ns": slew, "load_pf": load, "table_ps": table_ps, "ngspice_ps": ngspice_ps, "pass": False}
+
+
+WHOLE_ROW = f"pulse:{KEY}   left out; 2 of 70 points beyond 5% or 2 ps; misses: 0.73303 ns, 0.141117 pF, " \
+            "679.930 against 739.520 ps; 1.5 ns, 0.0005 pF, -2.100 against -5.200 ps"
+
+
+def whole_run(bad, total=70):
+    return [*bad, *[{"pass": True}] * (total - len(bad))], bad
+
+
+def test_whole_set_run_agrees_with_the_row():
+    rows, bad = whole_run([bad_row(0.73303, 0.141117), bad_row(1.5, 0.0005)])
+    assert row_disagreements(WHOLE_ROW, row_misses(KEY, [WHOLE_ROW], "pending"), rows, bad, False) == []
+
+
+def test_whole_set_run_finds_a_miss_off_the_row_and_loses_one():
+    rows, bad = whole_run([bad_row(0.73303, 0.141117), bad_row(1.25422, 0.0005)])
+    problems = row_disagreements(WHOLE_ROW, row_misses(KEY, [WHOLE_ROW], "pending"), rows, bad, False)
+    assert problems == ["the run misses at 1.25422 ns, 0.0005 pF, which the row does not list",
+                        "the row lists a miss at 1.5 ns, 0.0005 pF, which the run no longer finds"]
+
+
+def test_whole_set_run_with_other_counts():
+    # One more miss than the row lists, then one point fewer in the set.
+    rows, bad = whole_run([bad_row(0.73303, 0.141117), bad_row(1.5, 0.0005), bad_row(0.01, 0.0005)])
+    problems = row_disagreements(WHOLE_ROW, row_misses(KEY, [WHOLE_ROW], "pending"), rows, bad, False)
+    assert "the row gives 2 of 70 points beyond the bound, the run 3 of 70" in problems
+    rows, bad = whole_run([bad_row(0.73303, 0.141117), bad_row(1.5, 0.0005)], total=69)
+    assert row_disagreements(WHOLE_ROW, row_misses(KEY, [WHOLE_ROW], "pending"), rows, bad, False) == [
+        "the row gives 2 of 70 points beyond the bound, the run 2 of 69"]
+
+
+def test_whole_set_run_without_a_miss_puts_the_table_back():
+    rows, bad = whole_run([])
+    assert row_disagreements(WHOLE_ROW, row_misses(KEY, [WHOLE_ROW], "pending"), rows, bad, False) == [
+        "no miss in the whole-set run, so the table goes back into the library"]
+
+
+def test_whole_set_run_on_another_scope():
+    rows, bad = whole_run([bad_row(0.73303, 0.141117), bad_row(1.5, 0.0005)])
+    problems = row_disagreements(WHOLE_ROW, row_misses(KEY, [WHOLE_ROW], "pending"), rows, bad, True)
+    assert problems == ["the row's scope is the whole set, the run's the base axes"]
 
 
 # REVIEW POINTS

@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,7 @@ from ..liberty import arc_key
 from ..pulse import bisection_job, expecting, measure_many, measure_widths, point_settings, width_job
 from .cache import Cache, key_text
 from .interpolation import axis_value, interpolate, interpolate_3, interval
-from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library
+from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library, row_key
 
 REVIEW_POINTS = "tests/cases/review_points.toml"
 
@@ -27,6 +28,8 @@ OFF_GRID_WIDTH = [("first", 0.3, "middle", 0.7, "last", 0.7), ("middle", 0.7, "f
 OFF_GRID_CLEARANCE = 0.01
 COLLECT_PASSES = 4
 ROW_DIGITS = 5e-6
+# A row gives its values to three decimals in ps; the last term absorbs the float of the half unit.
+ROW_ROUNDING_PS = 5e-4 + 1e-9
 
 
 # OFF-GRID AND HELD-OUT POINTS
@@ -149,7 +152,7 @@ def row_misses(key, pending_rows, where, own=True):
     # The points that a left-out table's row lists as missing, each as its point (slew and load,
     # and for an output width table the width above tmpw) and the table and ngspice values. A
     # table left out only with its tmpw table (own false) may have a row without misses.
-    rows = [row for row in pending_rows if row.split() and row.split()[0].endswith(key)]
+    rows = [row for row in pending_rows if row.split() and row_key(row) == key]
     if len(rows) != 1:
         raise VerifyError(f"{key} is left out but has {len(rows)} rows in {where}, not one")
     if "misses:" not in rows[0]:
@@ -196,15 +199,54 @@ def miss_text(row):
 
 
 def stale(listed_miss, row, percent, picoseconds):
-    # A listed miss is stale when it now meets the bound, or its error moved by more than one
-    # bisection step. Returns the reason, or an empty string while the row holds.
+    # A listed miss is stale when it now meets the bound, when its error moved by more than one
+    # bisection step, or when either value moved by more than the row can hold: the table value
+    # by more than the row's rounding, the ngspice value by more than one step. Returns the
+    # reason, or an empty string while the row holds.
     _, table_ps, ngspice_ps = listed_miss
     if within(row["table_ps"], row["ngspice_ps"], percent, picoseconds):
         return "now meets the bound"
     moved = abs((row["table_ps"] - row["ngspice_ps"]) - (table_ps - ngspice_ps))
     if moved > row["step_ps"]:
         return f"error moved by {moved:.3f} ps, more than one bisection step ({row['step_ps']:.3f} ps)"
+    moved = abs(row["table_ps"] - table_ps)
+    if moved > ROW_ROUNDING_PS:
+        return f"table value moved by {moved:.4f} ps, more than the row's rounding"
+    moved = abs(row["ngspice_ps"] - ngspice_ps)
+    if moved > row["step_ps"]:
+        return f"ngspice value moved by {moved:.3f} ps, more than one bisection step ({row['step_ps']:.3f} ps)"
     return ""
+
+
+ROW_COUNT = re.compile(r"left out; (\d+) of (\d+) points beyond")
+BASE_SCOPE = "on the base axes and off the grid"
+
+
+def row_text(key, pending_rows):
+    return next(row for row in pending_rows if row.split() and row_key(row) == key)
+
+
+def row_disagreements(text_, misses, rows, bad, base_only):
+    # A whole-set run finds exactly the row's misses, to six digits, and the row's counts and
+    # scope; a table with no miss goes back into the library.
+    if not bad:
+        return ["no miss in the whole-set run, so the table goes back into the library"]
+    problems = []
+    listed_points = {point_text(miss[0]) for miss in misses}
+    found = {point_text((r["slew_ns"], r["load_pf"]) + ((r["above_ns"],) if "above_ns" in r else ())) for r in bad}
+    for point in sorted(found - listed_points):
+        problems.append(f"the run misses at {point}, which the row does not list")
+    for point in sorted(listed_points - found):
+        problems.append(f"the row lists a miss at {point}, which the run no longer finds")
+    count = ROW_COUNT.search(text_)
+    if count is None:
+        problems.append("the row gives no count of its misses")
+    elif (int(count[1]), int(count[2])) != (len(bad), len(rows)):
+        problems.append(f"the row gives {count[1]} of {count[2]} points beyond the bound, the run {len(bad)} of {len(rows)}")
+    if (BASE_SCOPE in text_) != base_only:
+        problems.append("the row's scope is " + ("the base axes" if BASE_SCOPE in text_ else "the whole set")
+                        + ", the run's " + ("the base axes" if base_only else "the whole set"))
+    return problems
 
 
 # PULSE CHECK
@@ -235,12 +277,16 @@ def fit_table(flow, cell, arc_name, group):
 def base_points(flow, cell, arc_name, polarity, points):
     # The grid points on the output width table's base axes, which the width stage recorded, and
     # every point off the grid.
-    train = read_json(flow.corner_dir(cell) / "width_train.json", "width")
+    where = f"{cell} {arc_name} pulse_width_out_{polarity}"
+    try:
+        train = read_json(flow.corner_dir(cell) / "width_train.json", "width")
+    except (OSError, ValueError) as error:
+        raise VerifyError(f"{where}: {error}") from error
     try:
         record = train["output_width"][arc_name][polarity]
         base = [set(float(v) for v in record[f"index_{k}"]) for k in (1, 2, 3)]
     except (KeyError, TypeError, ValueError) as error:
-        raise VerifyError(f"{cell} {arc_name} pulse_width_out_{polarity}: the width results hold no base axes") from error
+        raise VerifyError(f"{where}: the width results hold no base axes") from error
     return [point for point in points if point[0] != "grid" or all(v in axis for v, axis in zip(point[1:], base))]
 
 
@@ -266,6 +312,9 @@ class Batch:
     def add_width(self, info, arc_dict, polarity, state, point, key, meta):
         group = self.widths.setdefault((info["cell"], arc_dict["name"], polarity), (info, arc_dict, polarity, {}))
         group[3].setdefault(key, (point, state, meta))
+
+    def pending(self):
+        return sum(len(group[3]) for group in (*self.wanted.values(), *self.widths.values()))
 
     def run(self):
         count = 0
@@ -405,54 +454,87 @@ def summary(where, rows):
             + f" ({worst['kind']}); {len(rows)} points" + (f", {misses} beyond the bound" if misses else ""))
 
 
+@dataclass
+class Settings:
+    flow: object
+    cells: list
+    only_arc: object
+    library: object
+    exclude: dict
+    left_out: list
+    pending: list
+    pending_path: str
+    reviews: dict
+    limit: int
+    whole: bool
+    percent: float
+    picoseconds: float
+
+
+@dataclass
+class Tally:
+    report: list = field(default_factory=list)
+    lines: list = field(default_factory=list)
+    failed: bool = False
+    compared: int = 0
+    skipped: int = 0
+
+
 def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.toml", pending_path=None,
                  review_path=None, whole=False):
     pending_path = pending_path or PENDING
     spec = read_spec(spec_path)["pulse"]
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
-    library = read_library(flow.liberty_path())
     cache = Cache(flow.verify_dir() / "pulse")
     exclude = flow.config.get("exclude", {})
-    left_out = exclude.get("pulse_tables", [])
-    pending = Path(pending_path).read_text().splitlines() if Path(pending_path).is_file() else []
-    reviews = review_points(review_path or REVIEW_POINTS)
+    settings = Settings(flow, cells, only_arc, read_library(flow.liberty_path()), exclude,
+                        exclude.get("pulse_tables", []),
+                        Path(pending_path).read_text().splitlines() if Path(pending_path).is_file() else [],
+                        pending_path, review_points(review_path or REVIEW_POINTS), limit, whole, percent, picoseconds)
     models_hash = file_hash(flow.kit.models_path)
     batch = Batch(flow, cache)
-    settings = (flow, cells, only_arc, library, exclude, left_out, pending, pending_path, reviews, limit, whole,
-                percent, picoseconds)
+
     # An output width trial starts from a measured tmpw, and a left-out width table's whole set
-    # follows from its base axes' results, so collecting runs until it finds nothing new.
+    # follows from its base axes' results, so collecting runs until it finds nothing new. A run
+    # that would still find points after the last pass fails rather than judge on placeholders.
     simulated = 0
-    for _ in range(COLLECT_PASSES):
-        judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds, batch))
+    for number in range(COLLECT_PASSES + 1):
+        judge_tables(settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds, batch))
+        if number == COLLECT_PASSES and batch.pending():
+            raise VerifyError(f"{batch.pending()} points are still unmeasured after {COLLECT_PASSES} collecting passes")
         found = batch.run()
         simulated += found
         if not found:
             break
-    ok, lines, report = judge_tables(*settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds))
+    ok, lines, report = judge_tables(settings, lambda info: Judge(flow, info, cache, models_hash, percent, picoseconds))
     write_json(flow.verify_dir() / "pulse.json", {"bound_pct": percent, "bound_ps": picoseconds, "points": report})
     lines[-2] = lines[-2].replace("SIMULATED", str(simulated))
     return ok, lines
 
 
-def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pending_path, reviews, limit, whole,
-                 percent, picoseconds, make_judge):
-    report, failed, lines, compared, skipped = [], False, [], 0, 0
-    for cell in cells:
+def judge_tables(settings, make_judge):
+    tally = Tally()
+    flow = settings.flow
+    known, in_library = set(), set()
+    for cell in settings.cells:
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         judge = make_judge(info)
-        found, implied = library_arcs(library, info["name"], cell)
-        check_coverage(cell, implied, found, exclude.get("arcs", []), pending)
+        found, implied = library_arcs(settings.library, info["name"], cell)
+        check_coverage(cell, implied, found, settings.exclude.get("arcs", []), settings.pending)
         cell_errors, groups_seen = [], 0
         for arc, tables in found:
-            if only_arc and only_arc != f"{cell}/{arc.related_pin}/{arc.pin}":
+            timing_key = arc_key(cell, arc.related_pin, arc.pin, arc.sense)
+            pulse = bool(flow.pulse_cells([cell]))
+            if pulse:
+                known |= {f"{timing_key}/{group}{polarity}" for group in ("tmpw_", "pulse_width_out_")
+                          for polarity in POLARITIES}
+            if settings.only_arc and settings.only_arc != f"{cell}/{arc.related_pin}/{arc.pin}":
                 continue
             groups_seen += 1
             for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 if name not in tables:
                     raise VerifyError(f"{cell} {arc.name}: {name} missing from the Liberty")
-            timing_key = arc_key(cell, arc.related_pin, arc.pin, arc.sense)
-            if not flow.pulse_cells([cell]):
+            if not pulse:
                 stray = [name for name in tables if name.startswith(("tmpw_", "pulse_width_out_"))]
                 if stray:
                     raise VerifyError(f"{timing_key}: {stray[0]} written for a cell with delay tables only")
@@ -460,89 +542,140 @@ def judge_tables(flow, cells, only_arc, library, exclude, left_out, pending, pen
             for polarity in POLARITIES:
                 for group in (f"tmpw_{polarity}", f"pulse_width_out_{polarity}"):
                     where = f"{timing_key}/{group}"
-                    width = group.startswith("pulse_width_out")
-                    rows_of = judge.width_rows if width else judge.rows
-                    design = training_points(flow, cell, arc.name, polarity, width)
-
-                    # LEFT-OUT TABLES
-                    if where in left_out:
-                        if group in tables:
-                            raise VerifyError(f"{where} is to be left out but stands in the Liberty")
-                        if not listed(where, pending):
-                            raise VerifyError(f"{where} is left out but has no row in {pending_path}")
-                        skipped += 1
-                        table = fit_table(flow, cell, arc.name, group)
-                        own = not (width and f"{timing_key}/tmpw_{polarity}" in left_out)
-                        misses = row_misses(where, pending, pending_path, own)
-                        axes = table[:3] if width else table[:2]
-                        rows = rows_of(arc, tables, polarity, table, where,
-                                       [("listed", *on_axes(miss[0], axes)) for miss in misses])
-                        for miss, row in zip(misses, rows):
-                            reason = stale(miss, row, percent, picoseconds)
-                            if reason:
-                                failed = True
-                                lines.append(f"{where}: listed miss at {point_text(miss[0])} {reason}: "
-                                             f"{miss_text(row)}  STALE ROW")
-                        lines.append(f"{where}: left out; {len(rows)} listed misses measured again")
-                        listed_points = {miss[0] for miss in misses}
-                        others = [("review", *point) for point in reviews.get(where, []) if point not in listed_points]
-                        for row in rows_of(arc, tables, polarity, table, where, others):
-                            lines.append(f"  review point, not listed: {miss_text(row)}, "
-                                         f"{'within' if row['pass'] else 'beyond'} the bound")
-                        # A width table left out with its tmpw table cannot go back in alone, so its
-                        # whole held-out set is not measured.
-                        if whole and not own:
-                            lines.append(f"  whole held-out set: not measured; left out with tmpw_{polarity}")
-                        elif whole:
-                            # A width table is first judged on the held-out points of its base axes
-                            # and its off-grid points. Any miss there keeps it out, and only a table
-                            # with none is measured on the points that refinement added.
-                            chosen = table_points(table[0], table[1], 0, design, reviews.get(where, []), where,
-                                                  table[2] if width else None)
-                            first = base_points(flow, cell, arc.name, polarity, chosen) if width else chosen
-                            rows = rows_of(arc, tables, polarity, table, where, first)
-                            bad = [r for r in rows if not r["pass"]]
-                            scope = "whole held-out set"
-                            if len(first) < len(chosen):
-                                if not bad and all(r["measured"] for r in rows):
-                                    rows = rows_of(arc, tables, polarity, table, where, chosen)
-                                    bad = [r for r in rows if not r["pass"]]
-                                else:
-                                    scope = (f"held-out set on the base axes and off the grid ({len(chosen) - len(first)}"
-                                             f" added points not measured)")
-                            lines.append(f"  {scope}: " + summary(where, rows))
-                            lines.append("  row: " + (f"misses: {'; '.join(miss_text(r) for r in bad)}" if bad else
-                                                      "no miss; the table can go back into the library"))
-                        continue
-
-                    # TABLES IN THE LIBRARY
-                    if group not in tables:
-                        raise VerifyError(f"{cell} {arc.name}: {group} missing from the Liberty")
-                    table = tables[group]
-                    if len(table) != (4 if width else 3):
-                        raise VerifyError(f"{where}: table has {len(table) - 1} axes, not {3 if width else 2}")
-                    rows = rows_of(arc, tables, polarity, table, where,
-                                   table_points(table[0], table[1], limit, design, reviews.get(where, []), where,
-                                                table[2] if width else None))
-                    for row in rows:
-                        cell_errors.append((row["error_ps"], row["ngspice_ps"], not row["pass"]))
-                    report += rows
-                    compared += 1
-                    failed |= any(not r["pass"] for r in rows)
-                    lines.append(summary(where, rows) + ("  FAIL" if any(not r["pass"] for r in rows) else ""))
-                    for row in rows:
-                        if not row["pass"]:
-                            lines.append(f"  miss ({row['kind']}): {miss_text(row)}")
+                    if where in settings.left_out:
+                        judge_left_out(settings, tally, judge, arc, tables, polarity, group, where)
+                    else:
+                        in_library.add(where)
+                        cell_errors += judge_in_library(settings, tally, judge, arc, tables, polarity, group, where)
         if not groups_seen:
-            raise VerifyError(f"{cell}: no timing group to check" + (f" for {only_arc}" if only_arc else ""))
+            raise VerifyError(f"{cell}: no timing group to check"
+                              + (f" for {settings.only_arc}" if settings.only_arc else ""))
         if cell_errors:
-            lines.append(f"{cell} pulse table error histogram:")
-            lines += histogram(cell_errors, percent, picoseconds)
+            tally.lines.append(f"{cell} pulse table error histogram:")
+            tally.lines += histogram(cell_errors, settings.percent, settings.picoseconds)
+    check_rows(settings, in_library)
+    check_review_keys(settings, known)
+
+    lines, report = tally.lines, tally.report
     if not report:
-        failed = True
+        tally.failed = True
         lines.append("verify pulse: no point was compared, so nothing is verified")
-    lines.append(f"verify pulse: {len(report)} points in {compared} tables, {skipped} tables left out, "
+    lines.append(f"verify pulse: {len(report)} points in {tally.compared} tables, {tally.skipped} tables left out, "
                  f"SIMULATED points simulated now, {sum(not r['pass'] for r in report)} beyond "
-                 f"{percent:g}% or {picoseconds:g} ps")
-    lines.append("verify pulse: " + ("FAIL" if failed else "PASS"))
-    return not failed, lines, report
+                 f"{settings.percent:g}% or {settings.picoseconds:g} ps")
+    lines.append("verify pulse: " + ("FAIL" if tally.failed else "PASS"))
+    return not tally.failed, lines, report
+
+
+def check_rows(settings, in_library):
+    # Every pulse row names a table that the configuration leaves out.
+    for row in settings.pending:
+        fields = row.split()
+        if not fields or not fields[0].startswith("pulse:"):
+            continue
+        key = fields[0].split(":", 1)[1]
+        if key in in_library:
+            raise VerifyError(f"{settings.pending_path}: row {fields[0]} is for a table that stands in the Liberty")
+        if key not in settings.left_out:
+            raise VerifyError(f"{settings.pending_path}: row {fields[0]} names no table left out of the library")
+
+
+def check_review_keys(settings, known):
+    # A review point is judged under its exact key, so a misspelt one would drop out unseen.
+    configured = {cell for group in settings.flow.config["cells"].values() if isinstance(group, list)
+                  for cell in group}
+    for key in settings.reviews:
+        cell = key.split("/", 1)[0]
+        if cell not in configured:
+            raise VerifyError(f"review point {key} names no configured cell")
+        if cell in settings.cells and key not in known:
+            raise VerifyError(f"review point {key} names no pulse table of {cell}")
+
+
+def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
+    # A left-out table is judged on the fit results at the misses that its row lists, and in a
+    # whole-set run on its whole held-out set, which must find exactly those misses.
+    flow, left_out, pending = settings.flow, settings.left_out, settings.pending
+    cell, timing_key = judge.info["cell"], where.rsplit("/", 1)[0]
+    width = group.startswith("pulse_width_out")
+    rows_of = judge.width_rows if width else judge.rows
+    if group in tables:
+        raise VerifyError(f"{where} is to be left out but stands in the Liberty")
+    if not listed(where, pending):
+        raise VerifyError(f"{where} is left out but has no row in {settings.pending_path}")
+    tally.skipped += 1
+    table = fit_table(flow, cell, arc.name, group)
+    own = not (width and f"{timing_key}/tmpw_{polarity}" in left_out)
+    misses = row_misses(where, pending, settings.pending_path, own)
+    axes = table[:3] if width else table[:2]
+
+    # Listed misses
+    rows = rows_of(arc, tables, polarity, table, where, [("listed", *on_axes(miss[0], axes)) for miss in misses])
+    for miss, row in zip(misses, rows):
+        reason = stale(miss, row, settings.percent, settings.picoseconds)
+        if reason:
+            tally.failed = True
+            tally.lines.append(f"{where}: listed miss at {point_text(miss[0])} {reason}: {miss_text(row)}  STALE ROW")
+    tally.lines.append(f"{where}: left out; {len(rows)} listed misses measured again")
+    listed_points = {miss[0] for miss in misses}
+    others = [("review", *point) for point in settings.reviews.get(where, []) if point not in listed_points]
+    for row in rows_of(arc, tables, polarity, table, where, others):
+        tally.lines.append(f"  review point, not listed: {miss_text(row)}, "
+                           f"{'within' if row['pass'] else 'beyond'} the bound")
+    if not settings.whole:
+        return
+
+    # A width table left out with its tmpw table cannot go back in alone, so its whole held-out
+    # set is not measured.
+    if not own:
+        tally.lines.append(f"  whole held-out set: not measured; left out with tmpw_{polarity}")
+        return
+
+    # A width table is first judged on the held-out points of its base axes and its off-grid
+    # points. Any miss there keeps it out, and only a table with none is measured on the points
+    # that refinement added.
+    design = training_points(flow, cell, arc.name, polarity, width)
+    chosen = table_points(table[0], table[1], 0, design, settings.reviews.get(where, []), where,
+                          table[2] if width else None)
+    first = base_points(flow, cell, arc.name, polarity, chosen) if width else chosen
+    rows = rows_of(arc, tables, polarity, table, where, first)
+    bad = [r for r in rows if not r["pass"]]
+    base_only = False
+    if len(first) < len(chosen):
+        if not bad and all(r["measured"] for r in rows):
+            rows = rows_of(arc, tables, polarity, table, where, chosen)
+            bad = [r for r in rows if not r["pass"]]
+        else:
+            base_only = True
+    scope = (f"held-out set on the base axes and off the grid ({len(chosen) - len(first)} added points not measured)"
+             if base_only else "whole held-out set")
+    tally.lines.append(f"  {scope}: " + summary(where, rows))
+    tally.lines.append("  row: " + (f"misses: {'; '.join(miss_text(r) for r in bad)}" if bad else
+                                    "no miss; the table can go back into the library"))
+    for problem in row_disagreements(row_text(where, pending), misses, rows, bad, base_only):
+        tally.failed = True
+        tally.lines.append(f"{where}: {problem}  STALE ROW")
+
+
+def judge_in_library(settings, tally, judge, arc, tables, polarity, group, where):
+    # A table in the library is judged on its held-out points, off-grid points and review points.
+    width = group.startswith("pulse_width_out")
+    rows_of = judge.width_rows if width else judge.rows
+    if group not in tables:
+        raise VerifyError(f"{judge.info['cell']} {arc.name}: {group} missing from the Liberty")
+    table = tables[group]
+    if len(table) != (4 if width else 3):
+        raise VerifyError(f"{where}: table has {len(table) - 1} axes, not {3 if width else 2}")
+    design = training_points(settings.flow, judge.info["cell"], arc.name, polarity, width)
+    rows = rows_of(arc, tables, polarity, table, where,
+                   table_points(table[0], table[1], settings.limit, design, settings.reviews.get(where, []), where,
+                                table[2] if width else None))
+    tally.report += rows
+    tally.compared += 1
+    missed = any(not r["pass"] for r in rows)
+    tally.failed |= missed
+    tally.lines.append(summary(where, rows) + ("  FAIL" if missed else ""))
+    for row in rows:
+        if not row["pass"]:
+            tally.lines.append(f"  miss ({row['kind']}): {miss_text(row)}")
+    return [(row["error_ps"], row["ngspice_ps"], not row["pass"]) for row in rows]

@@ -95,5 +95,10 @@ def check_coverage(cell, implied, found, excluded_arcs, pending_rows):
             raise VerifyError(f"{key} is left out but has no row in {PENDING}")
 
 
+def row_key(row):
+    # A row's key less its prefix, matched whole.
+    return row.split()[0].rsplit(":", 1)[-1]
+
+
 def listed(key, pending_rows):
-    return any(row.split()[0].endswith(key) for row in pending_rows if row.split())
+    return any(row_key(row) == key for row in pending_rows if row.split())

@@ -48,7 +48,7 @@ Two generated libraries are committed, and the first line of each names the comm
 | `liberty/dapwis__tt_025C_1v80.lib` | library | `make library` | `signoff/dapwis-library.toml` |
 | `liberty/ci/dapwis__tt_025C_1v80.lib` | CI | `make ci-liberty`, the build of `make test` followed by a copy of its Liberty | `signoff/dapwis.toml`, as `[[rebuilt]]` |
 
-signoff's rebuilt check compares the committed CI sample with the Liberty that CI has just built, and fails when a figure differs by more than 1% or 0.5 ps. A change to the flow that moves a table must therefore rewrite both files and commit them with the change.
+signoff's rebuilt check compares the committed CI sample with the Liberty that CI has just built, and fails when a figure differs by more than 1% or 0.5 ps. A change to the flow that moves a table must therefore rewrite both files and commit them with the change. `tests/test_committed_libraries.py` holds the two files to each other: every delay, transition and pulse table of a cell that both hold must be equal, and a pulse table may stand in one file only where the other set builds its cell with delay tables only.
 
 ## Measurements
 
@@ -96,9 +96,12 @@ The checks are the package `dapwis/verify/`, one module per check (`pulse`, `lim
 - when a held-out point is a training point that the fit recorded,
 - when an off-grid point lies within 1% of an index value of its table,
 - when an arc that a cell's function implies has no timing group and no listed exclusion,
-- when a left-out table's row in `signoff/pending` has gone stale.
+- when a left-out table's row in `signoff/pending` has gone stale,
+- when a `pulse:` row names a table that stands in the Liberty or is not left out by `flow.toml`,
+- when a review point names no configured cell, or no pulse table of a cell in the set,
+- when points are still unmeasured after four collecting passes.
 
-A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound or its error has moved by more than one bisection step. A row gives its points to six digits, so a coordinate within half a unit of the sixth digit of an index value is read as that index value, and a point at the end of an axis is not taken for one outside it. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand, which decides whether the table goes back in. A left-out output width table is first judged on the held-out points of its base axes and its off-grid points, and only a table with no miss there is measured on the points that refinement added, about 1000 to 2300 a table. A width table left out with its tmpw table cannot go back in alone and is not judged on its own, and its row lists the points of its earlier row that still miss.
+A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound, when its error or its ngspice value has moved by more than one bisection step, or when its table value has moved by more than the row's rounding to three decimals. A row gives its points to six digits, so a coordinate within half a unit of the sixth digit of an index value is read as that index value, and a point at the end of an axis is not taken for one outside it. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand. It fails when that run finds other misses than the row lists, to six digits, another count of misses or points, or no miss at all, in which case the table goes back in. A left-out output width table is first judged on the held-out points of its base axes and its off-grid points, and only a table with no miss there is measured on the points that refinement added. The width tables of the library build of issue 20 held 1053 to 2520 points each. A width table left out with its tmpw table cannot go back in alone and is not judged on its own, and its row lists the points of its earlier row that still miss.
 
 Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point. A second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
 
