@@ -80,7 +80,7 @@ def command_verify(args):
 
 def command_study(args):
     from . import study
-    flow = Flow.open(args.config, args.build, args.jobs)
+    flow = study.study_flow(Flow.open(args.config, args.build, args.jobs))
     if args.study == "grid":
         for path in study.grid(flow, args.cells):
             print(f"study grid: wrote {path}")

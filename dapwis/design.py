@@ -60,20 +60,56 @@ def candidate_points(slews, loads):
 # Slew indices of the output width tables, and their axis of the input width above tmpw: from
 # WIDTH_FIRST_NS to twice the cell's largest delay, geometric.
 WIDTH_SLEWS = (0, 2, 5, 7)
-WIDTH_POINTS = 8
+WIDTH_POINTS = 15
 WIDTH_FIRST_NS = 0.005
+WIDTH_TRAINING = 120
+
+# Widths above the smallest, as indices of the 15-point axis, by the loads they serve. Delay cells
+# take one set for the two fast slews and another for the two slow ones; the single- and
+# two-stage cells take one of two designs at every slew, chosen by dapwis study width.
+DELAY_WIDTHS = {"fast": [(range(0, 4), (2, 5)), (range(4, 8), (3, 7))],
+                "slow": [(range(0, 4), (2, 4, 7)), (range(4, 8), (2, 5, 8, 11))]}
+SINGLE_STAGE_WIDTHS = {
+    "narrow": [(range(0, 2), (2, 4)), (range(2, 4), (2, 4, 7)), (range(4, 8), (2, 5, 8))],
+    "wide": [(range(0, 4), (2, 5)), (range(4, 6), (2, 6, 10)), (range(6, 8), (2, 5, 8, 11))]}
+WIDTH_DESIGNS = ("delay", *SINGLE_STAGE_WIDTHS)
 
 
-def width_design(slews, loads, widths):
-    # Every slew and load gets the smallest width, where the knee is. Light loads (0 to 3) get one
-    # more width from 1 to 4 and heavy loads one from 3 to 6, where the knee spreads further up the
-    # axis. The extra width turns by one from slew to slew, so each load sees four different ones.
-    # The largest width needs no point, since the fit takes it from the long-pulse line.
-    if loads != 8 or widths != 8:
-        raise ValueError(f"output width design is laid out for 8 loads and 8 widths, not {loads} and {widths}")
-    design = [(a, j, 0) for a in range(slews) for j in range(loads)]
-    design += [(a, j, (1 if j < 4 else 3) + (j + a) % 4) for a in range(slews) for j in range(loads)]
+def width_design(kind, slews=4, loads=8, widths=WIDTH_POINTS):
+    # Every slew and load gets the smallest width, where the knee is, and its family's widths
+    # above it, each turned up by one index where slew index plus load index is odd, so that
+    # neighbouring sites see different widths. The largest width never needs a point, since the
+    # fit takes the long-pulse line beyond it.
+    if (slews, loads, widths) != (len(WIDTH_SLEWS), 8, WIDTH_POINTS):
+        raise ValueError(f"output width design is laid out for {len(WIDTH_SLEWS)} slews, 8 loads and "
+                         f"{WIDTH_POINTS} widths, not {slews}, {loads} and {widths}")
+    if kind not in WIDTH_DESIGNS:
+        raise ValueError(f"no output width design {kind!r}; the designs are {', '.join(WIDTH_DESIGNS)}")
+    design = []
+    for a in range(slews):
+        if kind == "delay":
+            rule = DELAY_WIDTHS["fast" if a < 2 else "slow"]
+        else:
+            rule = SINGLE_STAGE_WIDTHS[kind]
+        for j in range(loads):
+            above = next(indices for members, indices in rule if j in members)
+            design += [(a, j, 0)] + [(a, j, k + (a + j) % 2) for k in above]
     return sorted(design)
+
+
+def single_stage(settings, cell):
+    return family(cell) in settings["twenty_point"]["families"]
+
+
+def width_design_kind(settings, cell):
+    # The delay cells' design, or the single-stage design that the configuration names.
+    if not single_stage(settings, cell):
+        return "delay"
+    kind = settings["width_design"]
+    if kind not in SINGLE_STAGE_WIDTHS:
+        raise ValueError(f"flow configuration: [pulse] width_design {kind!r} is not one of "
+                         f"{', '.join(SINGLE_STAGE_WIDTHS)}")
+    return kind
 
 
 def width_axis(nominal):

@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 from . import decks
-from .design import POLARITIES, WIDTH_SLEWS, base_grid, candidate_points, levels, width_axis, width_design
+from .design import (POLARITIES, WIDTH_SLEWS, base_grid, candidate_points, levels, width_axis, width_design,
+                     width_design_kind)
 from .flow import read_json, read_spec, write_json
 from .nominal import START_PS
 from .refine import NominalPoints, NominalSet, covariate_points
@@ -11,7 +12,7 @@ from .simulate import check_errors, deck_split, place, records, run_deck, run_jo
 from .surrogate import judged_folds, lead_edge, next_points, point_covariate
 
 STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3: "output never returns",
-          4: "transient stopped early"}
+          4: "transient stopped early", 5: "final bracket off the lattice"}
 TRIAL_FIELDS = ["p", "phase", "width", "margin", "width_out", "vend"]
 RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved", "moved", "fell"]
 WIDTH_FIELDS = ["p", "k", "width", "margin", "width_out", "vend", "reached", "stop"]
@@ -57,11 +58,16 @@ def deck_values(flow, info, arc, state, polarity, points, title):
 # BRACKET
 
 # Where a tmpw is expected, the bracket spans it by this share of its size, and at least by
-# NARROW_LEAST_PS, on each side. Every bracket halves down to FINAL_BRACKET_PS, a tenth of the
-# 2 ps floor of the accuracy bound.
+# NARROW_LEAST_PS, on each side. Every bracket halves down to one cell of a lattice of its final
+# width, FINAL_BRACKET_PS for the tmpw tables, a tenth of the 2 ps floor of the accuracy bound.
+# A point may ask for a finer final width, as the tmpw that places an output width point does.
 NARROW_SHARE = 0.1
 NARROW_LEAST_PS = 10.0
 FINAL_BRACKET_PS = 0.2
+WIDTH_BRACKET_PS = 0.025
+# A ratio within this share of a whole number counts as that number, so that the last bit of a
+# sum on the lattice neither adds a halving nor drops a bracket's lower end by a cell.
+ROUNDING = 1e-9
 
 
 def halving_count(width_ps, final_ps=FINAL_BRACKET_PS):
@@ -69,24 +75,34 @@ def halving_count(width_ps, final_ps=FINAL_BRACKET_PS):
     if not (math.isfinite(width_ps) and width_ps > 0):
         raise PulseError(f"bracket width {width_ps} ps cannot be halved")
     count = 0
-    while width_ps / 2 ** count > final_ps:
+    while width_ps / 2 ** count > final_ps * (1 + ROUNDING):
         count += 1
     return max(count, 1)
 
 
+def lattice_bracket(low_ps, high_ps, final_ps):
+    # The bracket (lower, upper, halvings) from the lattice end at or below low_ps, of width
+    # final_ps 2^n with the fewest halvings n that reach high_ps.
+    lower = math.floor(low_ps / final_ps + ROUNDING) * final_ps
+    count = halving_count(high_ps - lower, final_ps)
+    return lower, lower + final_ps * 2 ** count, count
+
+
 def bracket(point, ramp_ps, doublings):
-    # The starting bracket of a point in ps as (lower, upper, narrow, halvings), and the halving
-    # counts of the full bracket after 0 to doublings doublings of its upper end. The full bracket
-    # runs from the flat input to the upper end; a doubling keeps the half it moved into.
-    upper = point["upper"]
-    full = [halving_count(upper + ramp_ps)] + [halving_count(upper * 2 ** (d - 1)) for d in range(1, doublings + 1)]
+    # The starting bracket of a point in ps as (lower, upper, narrow, halvings), and the full
+    # bracket as (lower, upper, halvings after 0 to doublings doublings). The full bracket starts
+    # at or below the flat input and reaches the point's upper end. A doubling keeps the half it
+    # moved into and doubles the span, which adds one halving.
+    final = point.get("final", FINAL_BRACKET_PS)
+    lower, upper, count = lattice_bracket(-ramp_ps, point["upper"], final)
+    full = (lower, upper, [count + d for d in range(doublings + 1)])
     expected = point.get("expected")
     if expected is not None:
         margin = max(NARROW_SHARE * abs(expected), NARROW_LEAST_PS)
-        lower, higher = max(expected - margin, -ramp_ps), expected + margin
-        if higher > lower:
-            return (lower, higher, 1, halving_count(higher - lower)), full
-    return (-ramp_ps, upper, 0, full[0]), full
+        if expected + margin > -ramp_ps:
+            low, high, halvings = lattice_bracket(expected - margin, expected + margin, final)
+            return (low, high, 1, halvings), full
+    return (lower, upper, 0, count), full
 
 
 def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse"):
@@ -94,7 +110,8 @@ def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse")
     doublings, moves = pulse["doublings"], pulse["moves"]
     values = deck_values(flow, info, arc, state, polarity, points, "pulse")
     starts, fulls = zip(*[bracket(p, flow.header.ramp_time(p["slew"]) * 1e3, doublings) for p in points])
-    trials = max(2 + moves + start[3] + 2 + doublings + max(full) for start, full in zip(starts, fulls))
+    finals = [p.get("final", FINAL_BRACKET_PS) for p in points]
+    trials = max(2 + moves + start[3] + 2 + doublings + max(full[2]) for start, full in zip(starts, fulls))
     values.update({
         "doublings": doublings,
         "moves": moves,
@@ -102,8 +119,10 @@ def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse")
         "uppers": decks.numbers([start[1] for start in starts]),
         "narrows": decks.numbers([start[2] for start in starts]),
         "halvings": decks.numbers([start[3] for start in starts]),
-        "fulls": decks.numbers([p["upper"] for p in points]),
-        "full_halvings": decks.numbers([count for full in fulls for count in full]),
+        "full_lowers": decks.numbers([full[0] for full in fulls]),
+        "full_uppers": decks.numbers([full[1] for full in fulls]),
+        "full_halvings": decks.numbers([count for full in fulls for count in full[2]]),
+        "finals": decks.numbers(finals),
         "stride": doublings + 1,
         "trials": trials,
     })
@@ -111,6 +130,7 @@ def bisection_job(flow, info, arc, state, polarity, points, name, stage="pulse")
         "folder": str(flow.run_dir(stage, info["cell"], name)),
         "text": decks.render("pulse", values),
         "count": len(points),
+        "finals": finals,
     }
 
 
@@ -119,6 +139,15 @@ def bisection_run(job):
     check_errors(output, job["folder"])
     trials = records(output, "trial", TRIAL_FIELDS, job["folder"])
     results = records(output, "tmpw", RESULT_FIELDS, job["folder"])
+
+    # ngspice echoes six digits, too few for a 0.025 ps lattice from 1 ns up, so the ends of a
+    # measured final bracket are put back on their lattice.
+    for result in results:
+        p = int(result["p"])
+        if int(result["status"]) == 0 and 0 <= p < len(job["finals"]):
+            final = job["finals"][p]
+            result["upper"] = round(result["upper"] / final) * final
+            result["lower"] = round(result["lower"] / final) * final
     return {"trials": trials, "results": results}
 
 
@@ -403,6 +432,12 @@ run.pulse_tables = True
 
 # OUTPUT WIDTH STAGE
 
+def width_site(point):
+    # A width point's tmpw, bisected to the finer final bracket, since just above tmpw the output
+    # width moves by up to 25 ps per ps of placement.
+    return {**point, "final": WIDTH_BRACKET_PS}
+
+
 def run_widths(flow, cells):
     # tmpw is bisected at every slew and load of the table, around the tmpw table's last fit where
     # there is one, and the output width measured at the design's widths above it, in the side
@@ -415,14 +450,15 @@ def run_widths(flow, cells):
         expected = read_json(flow.corner_dir(cell) / "pulse_train.json", "pulse").get("expected", {})
         above = width_axis(nominal)
         indices = [(i, j) for i in WIDTH_SLEWS for j in range(len(nominal["index_2"]))]
-        design = width_design(len(WIDTH_SLEWS), len(nominal["index_2"]), len(above))
+        kind = width_design_kind(flow.config["pulse"], cell)
+        design = width_design(kind, len(WIDTH_SLEWS), len(nominal["index_2"]), len(above))
         for arc in arcs:
             for polarity in POLARITIES:
                 fit = {(s, l): value for s, l, value in expected.get(arc["name"], {}).get(polarity, [])}
-                points = [expecting(point, fit.get((point["slew"], point["load"])))
+                points = [expecting(width_site(point), fit.get((point["slew"], point["load"])))
                           for point in nldm_points(flow, nominal, arc, indices)]
                 tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "above": above,
-                               "design": design, "points": points,
+                               "kind": kind, "design": design, "points": points,
                                "slews": [nominal["index_1"][i] for i in WIDTH_SLEWS], "loads": nominal["index_2"]})
     tmpw, kept = measure_many(flow, None, [(t["arc"], t["polarity"], t["points"], t["info"]) for t in tables],
                               "pulse", "width_tmpw", kept=True)
@@ -443,7 +479,8 @@ def run_widths(flow, cells):
         points = [{"slew_index": n // columns, "load_index": n % columns, "width_index": k, "width_out": value / 1e3}
                   for n, values in enumerate(widths) for k, value in zip(order[n], values)]
         train[t["cell"]]["output_width"].setdefault(t["arc"]["name"], {})[t["polarity"]] = {
-            "index_1": t["slews"], "index_2": t["loads"], "index_3": t["above"], "tmpw": t["tmpw"].tolist(),
+            "index_1": t["slews"], "index_2": t["loads"], "index_3": t["above"], "design": t["kind"],
+            "tmpw": t["tmpw"].tolist(),
             "points": sorted(points, key=lambda p: (p["slew_index"], p["load_index"], p["width_index"]))}
     for cell, entry in train.items():
         write_json(flow.corner_dir(cell) / "width_train.json", entry)

@@ -5,19 +5,31 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
-from .design import POLARITIES, WIDTH_SLEWS, base_grid, width_axis, width_design
+from .design import (POLARITIES, SINGLE_STAGE_WIDTHS, WIDTH_SLEWS, base_grid, single_stage, width_axis,
+                     width_design)
 from .liberty import arc_key
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
 from .pulse import (bisection_job, bisection_run, expecting, interpret, measure_many, measure_widths, nldm_points,
-                    settings_at, widest)
+                    settings_at, widest, width_site)
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
-from .surrogate import bound_ratio, fit_table, lead_edge, point_covariate
+from .surrogate import (FitError, bound_ratio, candidates, fit_table, lead_edge, point_covariate,
+                        shared_offset_candidates)
 from .verify.interpolation import interpolate
 from .width import CANDIDATES, WidthFit, base_columns
 from .verify.pulse import point_at, review_points, table_points, training_points
 from .verify.readback import library_arcs, read_library
+
+
+# STUDY CONFIGURATION
+
+def study_flow(flow):
+    # The flow with the study cells' single- and two-stage families added to the library's.
+    pulse_settings = flow.config["pulse"]
+    families = pulse_settings["twenty_point"]["families"] + flow.config["study"]["twenty_point_families"]
+    pulse_settings = {**pulse_settings, "twenty_point": {**pulse_settings["twenty_point"], "families": families}}
+    return dataclasses.replace(flow, config={**flow.config, "pulse": pulse_settings})
 
 
 # FULL PULSE GRIDS OF DESIGN CELLS
@@ -68,9 +80,10 @@ def grid(flow, cells):
 def surrogate(flow, cells, spec):
     # Fits each table on the first training design of its base grid, as the fit stage does before
     # sequential design, and compares the table with every measured point that the fit did not
-    # train on.
+    # train on, once with every candidate and once with those that share one offset.
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
-    lines, total = [], 0
+    sets = [("all candidates", candidates), ("shared offset only", shared_offset_candidates)]
+    lines, totals = [], {name: [0, 0, 0.0] for name, _ in sets}
     for cell in cells:
         data = read_json(flow.build / "study" / "grid" / f"{cell}.json", "study grid")
         _, arcs, nominal, members, slews, loads, design = base_tables(flow, cell)
@@ -82,28 +95,36 @@ def surrogate(flow, cells, spec):
                 covariate = point_covariate(flow, arc["name"], polarity, nominal["threshold"][arc["name"]][polarity],
                                             lead_edge(flow, arc, polarity), (slews[0], loads[0]))
                 grid = np.array([[covariate(members, s, l) for l in loads] for s in slews])
-                table, model, _ = fit_table(grid, design, [measured[i, j] for i, j in design], percent, picoseconds)
-                bound = np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
-                ratio = np.abs(table - measured) / bound
                 held = np.ones(measured.shape, bool)
                 for i, j in design:
                     held[i, j] = False
-                misses = int(np.sum(ratio[held] > 1))
-                total += misses
-                worst = np.unravel_index(np.argmax(np.where(held, ratio, -1)), ratio.shape)
-                lines.append(f"{cell} {arc['name']} tmpw_{polarity}: {model.name}, {misses} of {int(held.sum())} "
-                             f"held-out points beyond the bound, worst {ratio[worst]:.2f} of the bound at slew "
-                             f"{slews[worst[0]]:.4g} ns, load {loads[worst[1]]:.4g} pF "
-                             f"({table[worst] * 1e3:.1f} against {measured[worst] * 1e3:.1f} ps)")
-    lines.append(f"study surrogate: {total} misses")
+                bound = np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
+                for name, forms in sets:
+                    table, model, _ = fit_table(grid, design, [measured[i, j] for i, j in design], percent,
+                                                picoseconds, forms)
+                    ratio = np.abs(table - measured) / bound
+                    misses = int(np.sum(ratio[held] > 1))
+                    worst = np.unravel_index(np.argmax(np.where(held, ratio, -1)), ratio.shape)
+                    total = totals[name]
+                    total[0] += misses
+                    total[1] += int(held.sum())
+                    total[2] = max(total[2], float(ratio[worst]))
+                    lines.append(f"{cell} {arc['name']} tmpw_{polarity} ({name}): {model.name}, {misses} of "
+                                 f"{int(held.sum())} held-out points beyond the bound, worst {ratio[worst]:.2f} of the "
+                                 f"bound at slew {slews[worst[0]]:.4g} ns, load {loads[worst[1]]:.4g} pF "
+                                 f"({table[worst] * 1e3:.1f} against {measured[worst] * 1e3:.1f} ps)")
+    for name, (misses, points, worst) in totals.items():
+        lines.append(f"study surrogate ({name}): {misses} of {points} held-out points beyond the bound, "
+                     f"worst {worst:.2f} of the bound")
     return lines
 
 
 # OUTPUT WIDTH FORMS
 
 def width_grid(flow, cells):
-    # tmpw at every base site of each output width table and the output width at every width of
-    # its axis, measured directly, so that the forms are compared on cells outside the library.
+    # tmpw at every base site of each output width table, bisected as the width stage bisects it,
+    # and the output width at every width of its axis in the side state that tmpw kept, measured
+    # directly, so that the designs and forms are compared on cells outside the library.
     written = []
     for cell in cells:
         prepare(flow, cell)
@@ -112,7 +133,8 @@ def width_grid(flow, cells):
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         above = width_axis(nominal)
         sites = [(i, j) for i in WIDTH_SLEWS for j in range(len(nominal["index_2"]))]
-        requests = [(arc, polarity, nldm_points(flow, nominal, arc, sites)) for arc in arcs for polarity in POLARITIES]
+        requests = [(arc, polarity, [width_site(point) for point in nldm_points(flow, nominal, arc, sites)])
+                    for arc in arcs for polarity in POLARITIES]
         tmpw, kept = measure_many(flow, info, requests, "study", "width_tmpw", kept=True)
         trials = [(arc, polarity, [dict(point, widths=[value + 1e3 * w for w in above])
                                    for point, value in zip(points, values)], info, states)
@@ -130,41 +152,86 @@ def width_grid(flow, cells):
     return written
 
 
+def study_designs(flow, cell):
+    # The delay cells' design, or both single-stage designs, which the study chooses between.
+    return list(SINGLE_STAGE_WIDTHS) if single_stage(flow.config["pulse"], cell) else ["delay"]
+
+
+def width_table(flow, cell, data, arc, polarity, nominal):
+    where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
+    try:
+        table = data["tables"][arc["name"]][polarity]
+        measured = np.array(table["width_out"], dtype=float)
+        tmpw = table["tmpw"]
+    except (KeyError, TypeError, ValueError) as error:
+        raise FitError(f"{where}: the study's width grid holds no table") from error
+    if measured.shape != (len(data["index_1"]), len(data["index_2"]), len(data["index_3"])) or \
+            not np.all(np.isfinite(measured)) or not np.all(measured > 0):
+        raise FitError(f"{where}: the study's width grid does not match its axes or holds a value that is no width")
+    return where, base_columns(flow, arc, polarity, nominal, {**data, "tmpw": tmpw}, where), measured
+
+
 def width_forms(flow, cells, spec):
-    # Each candidate alone, and the choice by leave-one-out, fitted to the design's points of the
-    # full grids and judged on every other point of the base grid.
+    # Each design with the model that the fit stage chooses, fitted to the design's points of the
+    # full grids and judged on every other point of the base grid. Each variant alone is shown
+    # beside it.
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
-    lines = []
+    lines, totals = [], {}
     for cell in cells:
         data = read_json(flow.build / "study" / "width" / f"{cell}.json", "study width")
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
         for arc in arcs:
             for polarity in POLARITIES:
-                table = data["tables"][arc["name"]][polarity]
-                where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
-                columns = base_columns(flow, arc, polarity, nominal, {**data, "tmpw": table["tmpw"]}, where)
-                measured = np.array(table["width_out"])
-                design = width_design(*measured.shape)
-                picked = [measured[point] for point in design]
-                held = np.ones(measured.shape, bool)
-                for point in design:
-                    held[point] = False
-                fits = [WidthFit(columns, data["index_3"], design, picked, percent, picoseconds, [candidate])
-                        for candidate in CANDIDATES]
-                chosen = min(fits, key=lambda fit: fit.scores[0]["loo_rms_bound"])
-                for fit in fits:
-                    rows = np.repeat(fit.sites, measured.shape[2], axis=0)
-                    above = np.tile(np.asarray(data["index_3"]), len(fit.sites))
-                    predicted = fit.predict(rows, above).reshape(measured.shape)
-                    ratio = bound_ratio(predicted[held], measured[held], percent, picoseconds)
-                    misses = held.copy()
-                    misses[held] = ratio > 1
-                    lines.append(f"{where}: {fit.candidate.name}{' (chosen)' if fit is chosen else ''}: leave-one-out "
-                                 f"{fit.scores[0]['loo_rms_bound']:.2f} of the bound; {int((ratio > 1).sum())} of "
-                                 f"{held.sum()} held-out points miss, worst {ratio.max():.2f}, misses by width index "
-                                 f"{np.bincount(np.nonzero(misses)[2], minlength=measured.shape[2]).tolist()}")
+                where, columns, measured = width_table(flow, cell, data, arc, polarity, nominal)
+                for kind in study_designs(flow, cell):
+                    design = width_design(kind, *measured.shape)
+                    picked = [measured[point] for point in design]
+                    held = np.ones(measured.shape, bool)
+                    for point in design:
+                        held[point] = False
+                    fits = [WidthFit(columns, data["index_3"], design, picked, percent, picoseconds, [candidate])
+                            for candidate in CANDIDATES]
+                    chosen = min(fits, key=lambda fit: fit.scores[0]["loo_rms_bound"])
+                    for fit in fits:
+                        rows = np.repeat(fit.sites, measured.shape[2], axis=0)
+                        above = np.tile(np.asarray(data["index_3"]), len(fit.sites))
+                        predicted = fit.predict(rows, above).reshape(measured.shape)
+                        ratio = bound_ratio(predicted[held], measured[held], percent, picoseconds)
+                        misses = held.copy()
+                        misses[held] = ratio > 1
+                        if fit is chosen:
+                            total = totals.setdefault(("delay" if kind == "delay" else "single", kind),
+                                                      {"misses": 0, "points": 0, "worst": 0.0, "tables": 0,
+                                                       "clean": 0})
+                            total["misses"] += int((ratio > 1).sum())
+                            total["points"] += int(held.sum())
+                            total["worst"] = max(total["worst"], float(ratio.max()))
+                            total["tables"] += 1
+                            total["clean"] += int(not (ratio > 1).any())
+                        lines.append(f"{where}: {kind} design, {fit.candidate.name}{' (chosen)' if fit is chosen else ''}: "
+                                     f"leave-one-out {fit.scores[0]['loo_rms_bound']:.2f} of the bound; "
+                                     f"{int((ratio > 1).sum())} of {held.sum()} held-out points miss, worst "
+                                     f"{ratio.max():.2f}, misses by width index "
+                                     f"{np.bincount(np.nonzero(misses)[2], minlength=measured.shape[2]).tolist()}")
+    lines.append("")
+    for (group, kind), total in sorted(totals.items()):
+        lines.append(f"study width: {kind} design on the {'single- and two-stage' if group == 'single' else 'delay'} "
+                     f"cells: {total['misses']} of {total['points']} held-out points miss, worst {total['worst']:.2f} "
+                     f"of the bound, {total['clean']} of {total['tables']} tables without a miss")
+    single = {kind: total for (group, kind), total in totals.items() if group == "single"}
+    if single:
+        lines.append(f"study width: single-stage design chosen: {choose_design(single)}")
     return lines
+
+
+def choose_design(totals):
+    # Fewest misses, then the lower worst point; a tie on both is refused rather than broken by order.
+    ranked = sorted(totals.items(), key=lambda item: (item[1]["misses"], item[1]["worst"]))
+    if len(ranked) > 1 and (ranked[0][1]["misses"], ranked[0][1]["worst"]) == (ranked[1][1]["misses"],
+                                                                              ranked[1][1]["worst"]):
+        raise ValueError(f"study width: designs {ranked[0][0]} and {ranked[1][0]} tie on misses and worst point")
+    return ranked[0][0]
 
 
 # TRANSIENT STEP

@@ -134,10 +134,14 @@ class SingleStage:
     # A free low share fits h_L as well. Where the pulsed input's pFET sits between the rail and
     # a middle node of a stack, tmpw - d_lead falls with load at fast slews, and h_L then lies
     # below the quasi-static share.
+    #
+    # A light offset e_L gives the light-load level an offset of its own. On a stack that level
+    # lies above the heavy-load line at fast ramps and below it at slow ones, and with one shared
+    # offset their difference (h_L - h_H) r (1 - G) cannot change sign.
 
-    def __init__(self, free_low=False):
-        self.free_low = free_low
-        self.name = "single stage" + (" free low" if free_low else "")
+    def __init__(self, free_low=False, light_offset=False):
+        self.free_low, self.light_offset = free_low, light_offset
+        self.name = "single stage" + (" free low" if free_low else "") + (" light offset" if light_offset else "")
 
     @staticmethod
     def blend(centre, width, tilt, x):
@@ -147,8 +151,10 @@ class SingleStage:
 
     def tmpw(self, q, x):
         offset, high, centre, width, tilt = q[:5]
+        extra = iter(q[5:])
         ramp, shift = x[:, 0], x[:, 2]
-        low = -shift / 2 + (q[5] * ramp if self.free_low else 0.0)
+        low = -shift / 2 + (next(extra) * ramp if self.free_low else 0.0)
+        low = low + (next(extra) if self.light_offset else 0.0)
         return x[:, 3] + offset + low + (high * ramp - low) * self.blend(centre, width, tilt, x)
 
     def fit(self, x, tmpw, start=None):
@@ -162,8 +168,8 @@ class SingleStage:
         return self
 
     def starts(self, x, tmpw, scale):
-        # e, h_H and the low share's lift enter linearly, so each start of c and w0 takes them
-        # from a weighted linear fit.
+        # e, h_H, the low share's lift and the light offset enter linearly, so each start of c and
+        # w0 takes them from a weighted linear fit.
         ramp, shift = x[:, 0], x[:, 2]
         out = []
         for centre in (-1.0, 1.0):
@@ -171,7 +177,8 @@ class SingleStage:
                 with np.errstate(over="ignore", invalid="ignore", divide="ignore", under="ignore"):
                     blend = self.blend(centre, width, 0.0, x)
                     target = (tmpw - x[:, 3] + shift / 2 * (1.0 - blend)) / scale
-                    columns = [np.ones_like(ramp), ramp * blend] + ([ramp * (1.0 - blend)] if self.free_low else [])
+                    columns = ([np.ones_like(ramp), ramp * blend] + ([ramp * (1.0 - blend)] if self.free_low else [])
+                               + ([1.0 - blend] if self.light_offset else []))
                     basis = np.stack(columns, axis=1) / scale[:, None]
                 linear = (np.linalg.lstsq(basis, target, rcond=None)[0]
                           if np.all(np.isfinite(basis)) and np.all(np.isfinite(target)) else np.zeros(len(columns)))
@@ -191,7 +198,13 @@ KNEES = [((4, 0, 2, 1), True, False), ((4, 0, 3, 1), True, False), ((4, 1, 2, 1)
 
 
 def candidates():
-    return [Knee(sizes, relative, bent) for sizes, relative, bent in KNEES] + [SingleStage(), SingleStage(True)]
+    return ([Knee(sizes, relative, bent) for sizes, relative, bent in KNEES]
+            + [SingleStage(free, light) for light in (False, True) for free in (False, True)])
+
+
+def shared_offset_candidates():
+    # The candidates before the light offset, which the surrogate study compares with.
+    return [model for model in candidates() if not getattr(model, "light_offset", False)]
 
 
 # MODEL CHOICE
@@ -222,15 +235,17 @@ def judged_folds(points, slews, loads):
     return np.array([not (s in slew_ends and l in load_ends) for s, l in points])
 
 
-def choose(x, y, percent, picoseconds, with_folds=False, judged=None):
+def choose(x, y, percent, picoseconds, with_folds=False, judged=None, forms=None):
     # Chosen by the root mean square of the judged folds' leave-one-out errors, in units of the
     # bound; all folds when judged is None. A candidate that finds no finite fit scores infinity.
+    # forms gives fresh candidates, all of them unless a study asks for fewer.
+    forms = forms or candidates
     judged = np.ones(len(y), bool) if judged is None else np.asarray(judged, bool)
     if judged.shape != (len(y),) or not judged.any():
         raise FitError(f"no fold of the {len(y)} training points is judged")
     scored, fitted = [], []
-    for index, prototype in enumerate(candidates()):
-        factory = lambda index=index: candidates()[index]
+    for index, prototype in enumerate(forms()):
+        factory = lambda index=index: forms()[index]
         try:
             whole = prototype.fit(x, y)
             ratios, folds = leave_one_out(factory, x, y, percent, picoseconds, whole.parameters)
@@ -281,13 +296,14 @@ def next_points(x, rows, design, measured, percent, picoseconds, count, threshol
     return added_points(spread(folds, x) / bound, rows, design, count, threshold), predicted.tolist()
 
 
-def fit_table(grid, design, measured, percent, picoseconds):
+def fit_table(grid, design, measured, percent, picoseconds, forms=None):
     # grid holds the covariates at every point of the table; the table keeps the measured
     # values at the training points and the predictions elsewhere.
     x = np.array([grid[i, j] for i, j in design])
     y = np.array(measured)
     rows, columns = grid.shape[:2]
-    model, scores = choose(x, y, percent, picoseconds, judged=judged_folds(design, range(rows), range(columns)))
+    model, scores = choose(x, y, percent, picoseconds, judged=judged_folds(design, range(rows), range(columns)),
+                           forms=forms)
     shape = grid.shape[:2]
     table = model.predict(grid.reshape(-1, grid.shape[-1])).reshape(shape)
     for (i, j), value in zip(design, y):

@@ -88,21 +88,30 @@ def site_features(sites, first):
 
 
 class Candidate:
-    # ln F, F being the output width over u + T, as a process on ln u and the site's features. The
-    # knee candidates add ln(-ln F) at the smallest width, so that the knee's scale at each site
-    # comes from its own measured point and the process shares only the shape. The kernel is a
-    # Matern 3/2. On the study cells it followed the knee better than Matern 5/2 and than the squared
-    # exponential, whose length scale in ln u came out shorter than the axis step.
+    # ln F, F being the output width over u + T, as a Matern 3/2 process on the width features, the
+    # site's features and the knee, ln(-ln F) at the smallest width, so that the knee's scale at
+    # each site comes from its own measured point and the process shares only the shape. The
+    # width enters as ln u, as ln u with ln(u / (t_lead + T)), or as the latter alone; the ratio
+    # measures the width against the time that the output needs to rise and settle.
 
-    def __init__(self, name, knee, smoothness):
-        self.name, self.knee, self.smoothness = name, knee, smoothness
+    def __init__(self, name, width_features):
+        self.name, self.width_features = name, width_features
+        self.smoothness = 1.5
 
     def features(self, sites, above, first):
-        columns = [np.log(above)[:, None], site_features(sites, first)]
-        return np.concatenate(columns + ([sites[:, KNEE:KNEE + 1]] if self.knee else []), axis=1)
+        log_above = np.log(above)
+        ratio = log_above - np.log(sites[:, LEAD] + sites[:, TMPW] + sites[:, SHIFT])
+        columns = {"ln u": log_above, "ln u over settling": ratio}
+        width = np.stack([columns[name] for name in self.width_features], axis=1)
+        return np.concatenate([width, site_features(sites, first), sites[:, KNEE:KNEE + 1]], axis=1)
 
 
-CANDIDATES = [Candidate("knee process", True, 1.5), Candidate("width process", False, 1.5)]
+CANDIDATES = [Candidate("knee process on ln u", ["ln u"]),
+              Candidate("knee process on ln u and the settling ratio", ["ln u", "ln u over settling"]),
+              Candidate("knee process on the settling ratio", ["ln u over settling"])]
+# The long-pulse line enters the fit at this multiple of the largest width, beyond the axis, so
+# that the largest width stays an ordinary held-out point.
+ANCHOR_SCALE = 1.5
 
 
 # ONE TABLE
@@ -110,7 +119,7 @@ CANDIDATES = [Candidate("knee process", True, 1.5), Candidate("width process", F
 class WidthFit:
     # sites holds the base sites' columns but the knee, shape (slews, loads, 5); design the
     # (slew, load, width) indices of the measured points and measured their output widths in ns.
-    # The largest width of every base site enters as F = 1, from the long-pulse line.
+    # Every base site enters as F = 1 at the anchor, from the long-pulse line.
 
     def __init__(self, sites, axis, design, measured, percent, picoseconds, candidates=None):
         self.axis, self.first = np.asarray(axis, dtype=float), float(axis[0])
@@ -130,8 +139,9 @@ class WidthFit:
         # TRAINING ROWS
         site_of = lambda a, j: a * shape[1] + j
         self.rows = np.array([site_of(a, j) for a, j, _ in self.design] + list(range(len(flat))))
-        self.above = np.array([self.axis[k] for _, _, k in self.design] + [self.axis[-1]] * len(flat))
-        width_out = np.concatenate([self.measured, long_width(self.sites, self.axis[-1])])
+        self.anchor = ANCHOR_SCALE * self.axis[-1]
+        self.above = np.array([self.axis[k] for _, _, k in self.design] + [self.anchor] * len(flat))
+        width_out = np.concatenate([self.measured, long_width(self.sites, self.anchor)])
         self.target = np.log(width_out / long_width(self.sites[self.rows], self.above))
         self.first_rows = [n for n, (_, _, k) in enumerate(self.design) if k == 0]
 
@@ -151,20 +161,19 @@ class WidthFit:
         self.scores = [{"model": c.name, "loo_rms_bound": rms, "loo_worst_bound": worst} for rms, worst, c, _ in scored]
 
     def leave_one_out(self, candidate, model):
-        # Output widths at the measured points, each from a fit without it. A knee candidate that
-        # leaves out a point at the smallest width also takes that site's knee from the knee
-        # model's fit without it, on every row of the site, since the knee is that point's value.
+        # Output widths at the measured points, each from a fit without it. Leaving out a point at
+        # the smallest width also takes that site's knee from the knee model's fit without it, on
+        # every row of the site, since the knee is that point's value.
         count = len(self.measured)
         target = model.leave_one_out()[:count]
-        if candidate.knee:
-            knees = self.knee_model.leave_one_out()
-            for n in self.first_rows:
-                site = self.rows[n]
-                sites = self.sites[self.rows].copy()
-                sites[self.rows == site, KNEE] = knees[site]
-                keep = np.arange(len(self.rows)) != n
-                features = candidate.features(sites, self.above, self.first)
-                target[n] = model.held(features[keep], self.target[keep], features[n: n + 1])[0]
+        knees = self.knee_model.leave_one_out()
+        for n in self.first_rows:
+            site = self.rows[n]
+            sites = self.sites[self.rows].copy()
+            sites[self.rows == site, KNEE] = knees[site]
+            keep = np.arange(len(self.rows)) != n
+            features = candidate.features(sites, self.above, self.first)
+            target[n] = model.held(features[keep], self.target[keep], features[n: n + 1])[0]
         return np.exp(target) * long_width(self.sites[self.rows[:count]], self.above[:count])
 
     def knees(self, sites):

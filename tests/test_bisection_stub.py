@@ -96,13 +96,15 @@ def test_high_pulse(flow):
 
 
 def test_one_doubling(flow):
-    # An upper end just below tmpw filters once, and the doubled end brackets it.
+    # An upper end of 40 ps takes the bracket from -1 ps to 50.2 ps, below tmpw. It filters once,
+    # and the doubled span of 102.4 ps from there brackets tmpw.
     write_stub(flow)
-    settings = point(TMPW_PS - 0.5)
+    settings = point(40.0)
     job, output, result = run_point(flow, "high", settings, "doubling")
     assert int(result["status"]) == 0
     assert int(result["doubled"]) == 1
-    assert upper_widths(output) == pytest.approx([TMPW_PS - 0.5, 2 * TMPW_PS - 1.0], abs=0.01)
+    assert upper_widths(output) == pytest.approx([50.2, 152.6], abs=0.01)
+    assert result["upper"] - result["lower"] == pytest.approx(pulse.FINAL_BRACKET_PS, abs=1e-9)
     assert pulse.interpret(result, output["trials"], settings, job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
 
 
@@ -116,14 +118,15 @@ def test_upper_end_just_above(flow):
 
 def test_upper_end_never_passes(flow):
     write_stub(flow)
-    settings = point(5.0)
+    # The bracket from -1 ps reaches 2.2 ps, and each doubling adds twice the span before it.
+    settings = point(2.0)
     job, output, result = run_point(flow, "high", settings, "never")
     assert int(result["status"]) == 2
     assert int(result["doubled"]) == 3
-    assert upper_widths(output) == pytest.approx([5.0, 10.0, 20.0, 40.0])
+    assert upper_widths(output) == pytest.approx([2.2, 8.6, 21.4, 47.0])
     with pytest.raises(pulse.PulseError) as caught:
         pulse.interpret(result, output["trials"], settings, job["folder"])
-    for width in ("w=10.0 ps", "w=20.0 ps", "w=40.0 ps"):
+    for width in ("w=8.6 ps", "w=21.4 ps", "w=47.0 ps"):
         assert width in str(caught.value)
 
 
@@ -175,27 +178,30 @@ def test_halving_count_refuses_an_empty_bracket(width):
 
 
 def test_narrow_bracket_settings():
-    # m = max(0.1 |t|, 10 ps) each side; the lower end stops at the flat input, here -1 ps.
+    # m = max(0.1 |t|, 10 ps) each side, widened upward to 0.2 ps times a power of two. The lower
+    # end may lie below the flat input, here -1 ps.
     (low, high, narrow, halvings), full = pulse.bracket(point(100.0, expected=250.0), 1.0, 3)
-    assert (low, high, narrow) == (225.0, 275.0, 1)
+    assert (low, high, narrow) == pytest.approx((225.0, 276.2, 1))
     assert halvings == 8
     (low, high, _, _), _ = pulse.bracket(point(100.0, expected=-5.0), 1.0, 3)
-    assert (low, high) == (-1.0, 5.0)
+    assert (low, high) == pytest.approx((-15.0, 10.6))
     (low, high, narrow, halvings), full = pulse.bracket(point(100.0), 1.0, 3)
-    assert (low, high, narrow, halvings) == (-1.0, 100.0, 0, 9)
+    assert (low, high, narrow, halvings) == pytest.approx((-1.0, 101.4, 0, 9))
     # An expected value whose whole bracket lies below the flat input takes the full bracket.
-    assert pulse.bracket(point(100.0, expected=-50.0), 1.0, 3)[0] == (-1.0, 100.0, 0, 9)
-    assert full == [9, 9, 10, 11]
+    assert pulse.bracket(point(100.0, expected=-50.0), 1.0, 3)[0] == pytest.approx((-1.0, 101.4, 0, 9))
+    assert full[:2] == pytest.approx((-1.0, 101.4))
+    assert full[2] == [9, 10, 11, 12]
 
 
 def test_expected_value_below(flow):
-    # Expected 25 ps below tmpw: both ends filter, and the upper end moves up by the bracket's width.
+    # Expected 25 ps below tmpw: both ends of the bracket from 34.2 to 59.8 ps filter, and the upper
+    # end moves up by the bracket's width.
     write_stub(flow)
     settings = point(100.0, expected=TMPW_PS - 25.0)
     job, output, result = run_point(flow, "high", settings, "below")
     assert (int(result["status"]), int(result["moved"]), int(result["fell"])) == (0, 1, 0)
-    assert end_widths(output) == pytest.approx([TMPW_PS - 35.0, TMPW_PS - 15.0, TMPW_PS + 5.0], abs=0.01)
-    assert result["upper"] - result["lower"] <= pulse.FINAL_BRACKET_PS
+    assert end_widths(output) == pytest.approx([34.2, 59.8, 85.4], abs=0.01)
+    assert result["upper"] - result["lower"] == pytest.approx(pulse.FINAL_BRACKET_PS, abs=1e-9)
     assert pulse.interpret(result, output["trials"], settings, job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
 
 
@@ -206,19 +212,21 @@ def test_expected_value_above(flow):
     settings = point(100.0, expected=TMPW_PS + 25.0)
     job, output, result = run_point(flow, "high", settings, "above_expected")
     assert (int(result["status"]), int(result["moved"]), int(result["fell"])) == (0, 1, 0)
-    assert end_widths(output) == pytest.approx([TMPW_PS + 15.0, TMPW_PS - 5.0], abs=0.01)
+    assert end_widths(output) == pytest.approx([84.2, 58.6], abs=0.01)
     assert pulse.interpret(result, output["trials"], settings, job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
 
 
 def test_far_expected_value_falls_back_to_the_full_bracket(flow):
-    # Three moves of a 53.9 ps bracket from 269 ps leave it above tmpw, so the point is bisected
-    # again from the flat input, as a listed miss far from its table value would be.
+    # Three moves of the 51.2 ps bracket from 229.4 ps leave its lower end at 75.8 ps, above tmpw,
+    # so the point is bisected again from the full bracket, as a listed miss far from its table
+    # value would be.
     write_stub(flow)
-    far, full = point(100.0, expected=TMPW_PS + 200.0), point(100.0)
+    far, full = point(100.0, expected=255.0), point(100.0)
     narrow_tmpw, full_tmpw = pulse.measure(flow, INFO, arc(), "high", [far, full], "pulse", "far")
     job, output, result = run_point(flow, "high", far, "far_detail")
     assert (int(result["moved"]), int(result["fell"])) == (3, 1)
-    assert narrow_tmpw == pytest.approx(full_tmpw, abs=pulse.FINAL_BRACKET_PS)
+    assert end_widths(output)[:4] == pytest.approx([229.4, 178.2, 127.0, 75.8], abs=0.01)
+    assert narrow_tmpw == pytest.approx(full_tmpw, abs=1e-9)
     assert full_tmpw == pytest.approx(TMPW_PS, abs=0.5)
 
 
@@ -226,29 +234,128 @@ def test_narrow_and_full_bracket_agree(flow):
     write_stub(flow)
     narrow_tmpw, full_tmpw = pulse.measure(flow, INFO, arc(), "high", [point(100.0, expected=TMPW_PS + 4.0),
                                                                        point(100.0)], "pulse", "agree")
-    assert narrow_tmpw == pytest.approx(full_tmpw, abs=pulse.FINAL_BRACKET_PS)
+    assert narrow_tmpw == pytest.approx(full_tmpw, abs=1e-9)
 
 
-def test_lower_end_stops_at_the_flat_input(flow):
-    # Expected -5 ps with a 1 ps ramp puts the lower end at -15 ps, below the flat input at -1 ps.
+# A 1.1 ps ramp puts the full bracket's lower end at -1.2 ps. Expected -5 ps with a 1 ps ramp puts
+# the lower end at -15 ps. Expected 80 ps moves the passing lower end from 70 ps down by 25.6 ps
+# three times, to -6.8 ps.
+FLAT_CASES = {
+    "full": (point(100.0, slew=0.00066), -1.2, 0),
+    "narrow": (point(100.0, expected=-5.0), -15.0, 0),
+    "moved": (point(100.0, expected=80.0), -6.8, 3),
+}
+
+
+@pytest.mark.parametrize("case", FLAT_CASES)
+def test_lower_end_below_the_flat_input_is_the_flat_input(flow, case):
+    # The stub pulses by itself, so the lower end passes wherever it lies, and one at or below
+    # the flat input ends the point.
+    settings, lowest, moves = FLAT_CASES[case]
     write_stub(flow, glitch=True)
-    settings = point(100.0, expected=-5.0)
-    job, output, result = run_point(flow, "high", settings, "flat_narrow")
-    assert output["trials"][0]["width"] == pytest.approx(-1.0)
-    assert int(result["status"]) == 1
-    with pytest.raises(pulse.PulseError, match="flat input passes"):
+    job, output, result = run_point(flow, "high", settings, f"flat_{case}")
+    ramp = flow.header.ramp_time(settings["slew"]) * 1e3
+    widths = end_widths(output)
+    assert widths[-1] == pytest.approx(lowest, abs=1e-6)
+    assert widths[-1] <= -ramp
+    for width in widths:
+        assert width / pulse.FINAL_BRACKET_PS == pytest.approx(round(width / pulse.FINAL_BRACKET_PS), abs=1e-6)
+    assert (int(result["status"]), int(result["moved"]), int(result["fell"])) == (1, moves, 0)
+    with pytest.raises(pulse.PulseError, match="flat input passes") as caught:
         pulse.interpret(result, output["trials"], settings, job["folder"])
+    assert f"w={lowest:.1f} ps" in str(caught.value)
 
 
 def test_flat_input_passing_after_the_moves_fails(flow):
-    # The lower end passes at 70, 50, 30 and 10 ps, and the full bracket's flat input passes too.
+    # The lower end passes at 90, 64.4, 38.8 and 13.2 ps, and the full bracket's flat input passes
+    # too.
     write_stub(flow, glitch=True)
-    settings = point(100.0, expected=80.0)
+    settings = point(100.0, expected=100.0)
     job, output, result = run_point(flow, "high", settings, "flat_after_moves")
     assert (int(result["status"]), int(result["moved"]), int(result["fell"])) == (1, 3, 1)
     assert end_widths(output)[-1] == pytest.approx(-1.0)
     with pytest.raises(pulse.PulseError, match="flat input passes"):
         pulse.interpret(result, output["trials"], settings, job["folder"])
+
+
+# LATTICE
+
+def on_lattice(value, final):
+    return value / final == pytest.approx(round(value / final), abs=1e-9)
+
+
+def check_lattice(lower, upper, halvings, low, high, final):
+    assert on_lattice(lower, final) and on_lattice(upper, final)
+    assert lower <= low < lower + final
+    assert upper - lower == pytest.approx(final * 2 ** halvings, rel=1e-12)
+    assert upper >= high
+    assert halvings == 1 or lower + final * 2 ** (halvings - 1) < high
+
+
+@pytest.mark.parametrize("final", [pulse.FINAL_BRACKET_PS, pulse.WIDTH_BRACKET_PS])
+@pytest.mark.parametrize("expected", [None, -5.0, TMPW_PS, 250.0])
+def test_bracket_on_the_lattice(final, expected):
+    settings = {**point(100.0, expected=expected), "final": final}
+    (lower, upper, narrow, halvings), full = pulse.bracket(settings, 1.0, 3)
+    check_lattice(*full[:2], full[2][0], -1.0, 100.0, final)
+    assert full[2] == [full[2][0] + d for d in range(4)]
+    if expected is None:
+        assert (lower, upper, narrow, halvings) == (*full[:2], 0, full[2][0])
+    else:
+        margin = max(pulse.NARROW_SHARE * abs(expected), pulse.NARROW_LEAST_PS)
+        assert narrow == 1
+        check_lattice(lower, upper, halvings, expected - margin, expected + margin, final)
+
+
+def test_bracket_just_past_a_power_of_two():
+    # Expected 128 ps spans 115.2 to 140.8 ps, 0.2 ps times 2^7 or 0.025 ps times 2^10. At 128.1 ps
+    # the bracket must reach 140.91 ps, just past, and takes one more halving.
+    assert pulse.bracket(point(100.0, expected=128.0), 1.0, 3)[0] == pytest.approx((115.2, 140.8, 1, 7))
+    assert pulse.bracket(point(100.0, expected=128.1), 1.0, 3)[0] == pytest.approx((115.2, 166.4, 1, 8))
+    fine = {**point(100.0, expected=128.0), "final": pulse.WIDTH_BRACKET_PS}
+    assert pulse.bracket(fine, 1.0, 3)[0] == pytest.approx((115.2, 140.8, 1, 10))
+    assert pulse.bracket({**fine, "expected": 128.1}, 1.0, 3)[0] == pytest.approx((115.275, 166.475, 1, 11))
+
+    # The full bracket from -1 ps to an upper end of 24.6 ps is 0.2 ps times 2^7.
+    lower, upper, halvings = pulse.bracket(point(24.6), 1.0, 3)[1]
+    assert (lower, upper, halvings) == (pytest.approx(-1.0), pytest.approx(24.6), [7, 8, 9, 10])
+    lower, upper, halvings = pulse.bracket(point(24.61), 1.0, 3)[1]
+    assert (lower, upper, halvings) == (pytest.approx(-1.0), pytest.approx(50.2), [8, 9, 10, 11])
+
+
+@pytest.mark.parametrize("offsets", [(-4.0, 6.0), (6.0, -4.0)])
+def test_brackets_around_one_tmpw_end_in_one_cell(flow, offsets):
+    # Narrow brackets from 55.2 and 65.2 ps, and the full bracket from -1 ps, in one deck.
+    write_stub(flow)
+    points = [point(100.0, expected=TMPW_PS + offset) for offset in offsets] + [point(100.0)]
+    job = pulse.bisection_job(flow, INFO, arc(), {}, "high", points, f"one_cell_{offsets[0]:g}")
+    results = pulse.bisection_run(job)["results"]
+    assert [(int(r["p"]), int(r["status"]), int(r["moved"])) for r in results] == [(0, 0, 0), (1, 0, 0), (2, 0, 0)]
+    first = results[0]
+    for result in results[1:]:
+        assert (result["lower"], result["upper"]) == pytest.approx((first["lower"], first["upper"]), abs=1e-9)
+    assert first["upper"] - first["lower"] == pytest.approx(pulse.FINAL_BRACKET_PS, abs=1e-9)
+    assert on_lattice(first["lower"], pulse.FINAL_BRACKET_PS)
+    assert first["upper"] == pytest.approx(TMPW_PS, abs=0.5)
+
+
+def test_finer_final_bracket(flow):
+    write_stub(flow)
+    coarse = point(100.0, expected=TMPW_PS)
+    fine = {**coarse, "final": pulse.WIDTH_BRACKET_PS}
+    coarse_job, _, coarse_result = run_point(flow, "high", coarse, "coarse")
+    fine_job, output, fine_result = run_point(flow, "high", fine, "fine")
+    assert int(fine_result["status"]) == 0
+    assert fine_result["upper"] - fine_result["lower"] == pytest.approx(pulse.WIDTH_BRACKET_PS, abs=1e-9)
+    assert on_lattice(fine_result["lower"], pulse.WIDTH_BRACKET_PS)
+    assert on_lattice(fine_result["upper"], pulse.WIDTH_BRACKET_PS)
+
+    # Eight fine cells make one coarse cell, so the fine cell lies inside the coarse one.
+    assert coarse_result["lower"] - 1e-9 <= fine_result["lower"] < fine_result["upper"] <= coarse_result["upper"] + 1e-9
+    assert pulse.interpret(fine_result, output["trials"], fine, fine_job["folder"]) == pytest.approx(TMPW_PS, abs=0.5)
+
+    assert fine_job["text"] != coarse_job["text"]
+    assert "compose finals values 0.025 0" in fine_job["text"]
 
 
 # BROKEN DECK
@@ -260,6 +367,22 @@ def test_garbled_deck(flow):
     assert count > 0
     with pytest.raises(SimulationError, match=re.escape(job["folder"])):
         pulse.bisection_run(job)
+
+
+def test_final_bracket_off_the_lattice(flow):
+    # One halving short of the bracket's count leaves two cells.
+    write_stub(flow)
+    settings = point(100.0, expected=TMPW_PS)
+    job = pulse.bisection_job(flow, INFO, arc(), {}, "high", [settings], "off_lattice")
+    job["text"], count = re.subn(r"^compose halvings values 7 0$", "compose halvings values 6 0", job["text"],
+                                 flags=re.MULTILINE)
+    assert count == 1
+    output = pulse.bisection_run(job)
+    result = output["results"][0]
+    assert int(result["status"]) == 5
+    assert result["upper"] - result["lower"] == pytest.approx(2 * pulse.FINAL_BRACKET_PS, abs=1e-6)
+    with pytest.raises(pulse.PulseError, match="final bracket off the lattice"):
+        pulse.interpret(result, output["trials"], settings, job["folder"])
 
 
 def test_transients_are_counted(flow):
@@ -277,4 +400,4 @@ def test_requests_of_one_arc_run_apart(flow):
     full, narrow = pulse.measure_many(flow, INFO, [(arc(), "high", [point(100.0)]),
                                                    (arc(), "high", [point(100.0, expected=TMPW_PS)])],
                                       "pulse", "twice")
-    assert narrow[0] == pytest.approx(full[0], abs=pulse.FINAL_BRACKET_PS)
+    assert narrow[0] == pytest.approx(full[0], abs=1e-9)

@@ -405,11 +405,11 @@ def test_cached_tmpw_without_its_state_on_a_two_state_arc_measured_again(flow, t
         arc = Arc("buf_1", "A", "X", "positive_unate", states, "")
         batch = Batch(flow, cache)
         judge = Judge(flow, info, cache, "", 5.0, 2.0, batch)
-        assert judge.tmpw_record(arc, tables, "high", 0.1, 0.01, "buf_1 tmpw_high", 200.0, need_state=True)[0] is None
+        assert judge.tmpw_record(arc, tables, "high", 0.1, 0.01, "buf_1 tmpw_high", 200.0, width=True)[0] is None
         (key,) = list(batch.wanted.values())[0][3]
         cache.put(key, {"tmpw_ps": 201.0, "step_ps": 0.05})
         batch = judge.batch = Batch(flow, cache)
-        record, _ = judge.tmpw_record(arc, tables, "high", 0.1, 0.01, "buf_1 tmpw_high", 200.0, need_state=True)
+        record, _ = judge.tmpw_record(arc, tables, "high", 0.1, 0.01, "buf_1 tmpw_high", 200.0, width=True)
         assert (record is None) == measured_again and batch.pending() == int(measured_again)
         if not measured_again:
             assert record == {"tmpw_ps": 201.0, "step_ps": 0.05, "state": 0}

@@ -17,37 +17,54 @@ ABOVE_PS = [8.0, 120.0]
 
 # TRAINING DESIGN
 
-def test_width_design_smallest_width_everywhere_and_load_aware():
-    design = width_design(4, 8, 8)
-    assert len(design) == 64 and len(set(design)) == 64
+FAMILY_WIDTHS = {
+    "delay": lambda a, j: ((2, 5) if j < 4 else (3, 7)) if a < 2 else ((2, 4, 7) if j < 4 else (2, 5, 8, 11)),
+    "narrow": lambda a, j: (2, 4) if j < 2 else (2, 4, 7) if j < 4 else (2, 5, 8),
+    "wide": lambda a, j: (2, 5) if j < 4 else (2, 6, 10) if j < 6 else (2, 5, 8, 11)}
+
+
+@pytest.mark.parametrize("kind", ["delay", "narrow", "wide"])
+def test_width_design_of_each_family(kind):
+    design = width_design(kind)
+    assert len(design) == 120 == 480 // 4 and len(set(design)) == 120
     for a in range(4):
         for j in range(8):
             mine = sorted(k for s, load, k in design if (s, load) == (a, j))
-            assert mine[0] == 0 and len(mine) == 2
-            assert 1 <= mine[1] <= 4 if j < 4 else 3 <= mine[1] <= 6
-    assert all(k != 7 for _, _, k in design)
+            assert mine == [0] + [k + (a + j) % 2 for k in FAMILY_WIDTHS[kind](a, j)]
+    assert all(k < 14 for _, _, k in design)
 
 
-def test_width_design_turns_from_slew_to_slew():
-    design = width_design(4, 8, 8)
-    extra = {(a, j): k for a, j, k in design if k}
-    for j in range(8):
-        assert len({extra[(a, j)] for a in range(4)}) == 4
-    assert all(extra[(0, j)] != extra[(3, j)] for j in range(8))
+def test_width_design_turns_up_where_slew_and_load_indices_sum_odd():
+    design = set(width_design("delay"))
+    assert {(0, 0, 2), (0, 0, 5), (0, 1, 3), (0, 1, 6), (1, 0, 3), (3, 7, 2), (3, 7, 11), (3, 6, 12)} <= design
+    assert (0, 1, 2) not in design and (3, 7, 12) not in design
 
 
-def test_width_design_other_grid():
-    with pytest.raises(ValueError, match="8 loads and 8 widths"):
-        width_design(4, 8, 9)
+def test_width_design_other_grid_or_kind():
+    with pytest.raises(ValueError, match="8 loads and 15 widths"):
+        width_design("delay", 4, 8, 8)
+    with pytest.raises(ValueError, match="no output width design 'single'"):
+        width_design("single")
+
+
+def test_width_design_kind_by_family():
+    from dapwis.design import width_design_kind
+    settings = {"twenty_point": {"families": ["nand2"]}, "width_design": "wide"}
+    assert width_design_kind(settings, "dlygate4sd3_1") == "delay"
+    assert width_design_kind(settings, "nand2_1") == "wide"
+    with pytest.raises(ValueError, match="width_design 'delay' is not one of narrow, wide"):
+        width_design_kind({**settings, "width_design": "delay"}, "nand2_1")
 
 
 def test_width_axis_from_largest_delay():
     nominal = {"timing": {"A_X": {"cell_rise": [[0.1, 0.4]], "cell_fall": [[0.2, 0.7]]},
                           "B_X": {"cell_rise": [[0.1, 1.1]], "cell_fall": [[0.2, 0.3]]}}}
     axis = width_axis(nominal)
-    assert len(axis) == 8
+    assert len(axis) == 15
     assert axis[0] == pytest.approx(0.005) and axis[-1] == pytest.approx(2.2)
-    assert axis[1] / axis[0] == pytest.approx(axis[7] / axis[6])
+    # The 8 points of the first axis and their geometric midpoints.
+    first = np.geomspace(0.005, 2.2, 8)
+    assert axis[::2] == pytest.approx(first) and axis[1::2] == pytest.approx(np.sqrt(first[1:] * first[:-1]))
 
 
 # NEGATIVE NUMBERS IN A DECK
@@ -224,16 +241,16 @@ def test_trilinear_on_grid_and_outside():
 def test_width_points_hold_out_the_design():
     from dapwis.verify.pulse import check_heldout, check_off_grid, verify_points
     slews, loads = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.0005, 0.1, 8))
-    above = list(np.geomspace(0.005, 2.0, 8))
-    design = width_design(4, 8, 8)
+    above = list(np.geomspace(0.005, 2.0, 15))
+    design = width_design("delay")
     points = verify_points(slews, loads, 0, design, above)
     grid = [p for p in points if p[0] == "grid"]
-    assert len(grid) == 256 - 64
+    assert len(grid) == 480 - 120
     check_heldout(points, design, "table")
     check_off_grid(points, [slews, loads, above], "table")
     off = [p for p in points if p[0] == "off"]
     assert len(off) == 6
-    for axis, count in zip((1, 2, 3), (4, 8, 8)):
+    for axis, count in zip((1, 2, 3), (4, 8, 15)):
         for low, high in ((0, 1), (count // 2 - 1, count // 2 + 1), (count - 2, count - 1)):
             assert sum(low < p[axis] < high for p in off) >= 2
     assert len([p for p in verify_points(slews, loads, 16, design, above) if p[0] == "grid"]) == 16
@@ -249,7 +266,7 @@ def test_width_point_next_to_an_index_fails():
 
 # COMPRESSION FIT
 
-SLEWS, LOADS, WIDTHS = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.001, 0.1, 8)), list(np.geomspace(0.005, 2.0, 8))
+SLEWS, LOADS, WIDTHS = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.001, 0.1, 8)), list(np.geomspace(0.005, 2.0, 15))
 
 
 def site_columns(slew, load):
@@ -275,16 +292,16 @@ def stub_table():
 
 def stub_fit(candidates=None):
     sites, width_out = stub_table()
-    design = width_design(4, 8, 8)
+    design = width_design("delay")
     return width.WidthFit(sites, WIDTHS, design, [width_out[p] for p in design], 5.0, 2.0, candidates), width_out
 
 
 def test_compression_fit_with_a_knee():
     fit, width_out = stub_fit()
     held = np.ones(width_out.shape, bool)
-    for point in width_design(4, 8, 8):
+    for point in width_design("delay"):
         held[point] = False
-    rows = np.repeat(fit.sites, 8, axis=0)
+    rows = np.repeat(fit.sites, 15, axis=0)
     predicted = fit.predict(rows, np.tile(WIDTHS, 32)).reshape(width_out.shape)
     ratio = surrogate.bound_ratio(predicted[held], width_out[held], 5.0, 2.0)
     print(f"\n{fit.candidate.name}: worst held-out {ratio.max():.2f} of the bound, {(ratio > 1).sum()} beyond")
@@ -292,11 +309,29 @@ def test_compression_fit_with_a_knee():
     assert len(fit.scores) == len(width.CANDIDATES)
 
 
-def test_long_pulse_anchor_holds_the_largest_width():
+def test_long_pulse_anchor_beyond_the_axis():
     fit, width_out = stub_fit()
     rows = fit.sites
-    assert fit.predict(rows, np.full(len(rows), WIDTHS[-1])) == pytest.approx(
-        WIDTHS[-1] + rows[:, 3] + rows[:, 4], rel=2e-3)
+    assert fit.anchor == pytest.approx(1.5 * WIDTHS[-1]) and fit.anchor not in WIDTHS
+    assert np.all(fit.above[len(fit.measured):] == fit.anchor)
+    assert not set(fit.above[len(fit.measured):]) & set(WIDTHS)
+    assert fit.predict(rows, np.full(len(rows), fit.anchor)) == pytest.approx(
+        fit.anchor + rows[:, 3] + rows[:, 4], rel=2e-3)
+
+
+def test_knee_process_at_a_measured_site_left_out_of_its_fit():
+    # The knee off the base sites comes from the knee process; at a base site that it was not
+    # fitted to it must give the output width at the smallest width within the bound.
+    from dapwis.verify.pulse import within
+    fit, width_out = stub_fit(width.CANDIDATES[:1])
+    features = width.site_features(fit.sites, fit.first)
+    for site in (9, 18, 27):
+        keep = np.arange(len(fit.sites)) != site
+        process = width.Scaled(features[keep], fit.base_knee[keep])
+        knee = process.predict(features[site: site + 1])[0]
+        long = WIDTHS[0] + fit.sites[site, 3] + fit.sites[site, 4]
+        a, j = divmod(site, 8)
+        assert within(1e3 * long * np.exp(-np.exp(knee)), 1e3 * width_out[a, j, 0], 5.0, 2.0)
 
 
 def test_point_just_past_the_bound_fails():
@@ -351,7 +386,7 @@ def test_knee_fold_takes_the_knee_without_its_point():
 def test_long_pulse_width_not_positive_fails():
     sites, width_out = stub_table()
     sites[0, 0, 4] = -1.0
-    design = width_design(4, 8, 8)
+    design = width_design("delay")
     with pytest.raises(surrogate.FitError, match="not positive"):
         width.WidthFit(sites, WIDTHS, design, [width_out[p] for p in design], 5.0, 2.0)
 
@@ -428,15 +463,15 @@ def test_refined_table_keeps_measured_points_on_the_final_axes():
 # TRAINING RECORDS
 
 def record():
-    design = width_design(4, 8, 8)
+    design = width_design("delay")
     return {"output_width": {"A_X_pos": {"high": {
-        "index_1": SLEWS, "index_2": LOADS, "index_3": WIDTHS, "tmpw": [[0.1] * 8] * 4,
+        "index_1": SLEWS, "index_2": LOADS, "index_3": WIDTHS, "tmpw": [[0.1] * 8] * 4, "design": "delay",
         "points": [{"slew_index": a, "load_index": j, "width_index": k, "width_out": 0.2} for a, j, k in design]}}}}
 
 
 def test_width_records_read():
     data, design = width.width_records(record(), "A_X_pos", "high", 0.25, "table")
-    assert len(design) == 64 and design[0] == (0, 0, 0)
+    assert len(design) == 120 and design[0] == (0, 0, 0)
 
 
 def test_width_records_take_another_design_within_the_quarter():
@@ -444,17 +479,17 @@ def test_width_records_take_another_design_within_the_quarter():
     points = data["output_width"]["A_X_pos"]["high"]["points"]
     for point in points:
         if point["width_index"]:
-            point["width_index"] = 7 - point["width_index"]
-    assert len(width.width_records(data, "A_X_pos", "high", 0.25, "table")[1]) == 64
+            point["width_index"] = 14 - point["width_index"]
+    assert len(width.width_records(data, "A_X_pos", "high", 0.25, "table")[1]) == 120
 
 
 def test_width_records_one_point_over_the_quarter_refused():
     data = record()
     points = data["output_width"]["A_X_pos"]["high"]["points"]
     taken = {(p["slew_index"], p["load_index"], p["width_index"]) for p in points}
-    extra = next((0, 0, k) for k in range(8) if (0, 0, k) not in taken)
+    extra = next((0, 0, k) for k in range(15) if (0, 0, k) not in taken)
     points.append({"slew_index": extra[0], "load_index": extra[1], "width_index": extra[2], "width_out": 0.3})
-    with pytest.raises(surrogate.FitError, match="table: 65 training points exceed 0.25 of the 256"):
+    with pytest.raises(surrogate.FitError, match="table: 121 training points exceed 0.25 of the 480"):
         width.width_records(data, "A_X_pos", "high", 0.25, "table")
 
 
@@ -463,7 +498,7 @@ def test_width_records_one_point_over_the_quarter_refused():
     (lambda r: r["output_width"]["A_X_pos"]["high"]["points"].pop(0), "table: base site .* smallest width"),
     (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][0].pop("width_out"), "table: .* does not hold exactly"),
     (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][3].update(width_out="wide"), "table: .* holds no width"),
-    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][3].update(width_index=8), "table: .* off the axes"),
+    (lambda r: r["output_width"]["A_X_pos"]["high"]["points"][3].update(width_index=15), "table: .* off the axes"),
     (lambda r: r["output_width"]["A_X_pos"]["high"]["points"].append(
         dict(r["output_width"]["A_X_pos"]["high"]["points"][0])), "table: .* listed twice"),
     (lambda r: r["output_width"]["A_X_pos"]["high"].update(tmpw=[[0.1] * 8] * 3), "table: .* does not match its axes"),
@@ -484,14 +519,24 @@ def test_kept_state_is_the_widest_in_both_orders():
         pulse.kept_states([[100.0, float("nan")]], "arc")
 
 
-@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_width_model_with_least_error_chosen_in_both_orders(monkeypatch, order):
-    errors = {width.CANDIDATES[0].name: 0.03, width.CANDIDATES[1].name: 0.01}
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_width_model_with_least_error_chosen_in_any_order(monkeypatch, order):
+    errors = {width.CANDIDATES[0].name: 0.03, width.CANDIDATES[1].name: 0.01, width.CANDIDATES[2].name: 0.02}
     monkeypatch.setattr(width.WidthFit, "leave_one_out",
                         lambda self, candidate, model: self.measured * (1 + errors[candidate.name]))
     fit, _ = stub_fit([width.CANDIDATES[k] for k in order])
     assert fit.candidate is width.CANDIDATES[1]
-    assert [s["model"] for s in fit.scores] == [width.CANDIDATES[1].name, width.CANDIDATES[0].name]
+    assert [s["model"] for s in fit.scores] == [width.CANDIDATES[k].name for k in (1, 2, 0)]
+
+
+def test_width_variants_read_their_own_features():
+    sites = np.array([[0.1, 0.02, 0.03, 0.2, 0.05, -1.0]])
+    features = [candidate.features(sites, np.array([0.01]), 0.005)[0] for candidate in width.CANDIDATES]
+    ratio = np.log(0.01 / (0.02 + 0.2 + 0.05))
+    assert features[0][0] == pytest.approx(np.log(0.01)) and len(features[0]) == 6
+    assert features[1][:2] == pytest.approx([np.log(0.01), ratio]) and len(features[1]) == 7
+    assert features[2][0] == pytest.approx(ratio) and len(features[2]) == 6
+    assert all(f[-1] == -1.0 for f in features)
 
 
 def test_base_columns_from_the_nominal_tables_and_a_foreign_grid_refused():

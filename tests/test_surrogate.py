@@ -135,6 +135,97 @@ def test_free_low_share_below_the_quasi_static_one(monkeypatch):
     assert np.max(bound_ratio(table[held], truth[held], 5.0, 2.0)) > 1
 
 
+# LIGHT-LOAD OFFSET
+
+def stack_grid(polarity):
+    grid = stage_grid()
+    if polarity == "low":
+        grid[..., 2] = -grid[..., 2]
+    return grid
+
+
+def stack_truth(polarity, free_low=False, light=0.012):
+    # A stack's table: with a light offset of 12 ps the light-load level lies above the heavy-load
+    # line at the fastest ramp and below it at the slowest, which one shared offset cannot follow.
+    model = SingleStage(free_low=free_low, light_offset=True)
+    model.parameters = np.array([*KNOWN, *([-0.1] if free_low else []), light])
+    grid = stack_grid(polarity)
+    return grid, model.predict(grid.reshape(-1, 5)).reshape(8, 8)
+
+
+def held_ratios(table, truth, design):
+    held = np.ones((8, 8), bool)
+    for i, j in design:
+        held[i, j] = False
+    return bound_ratio(table[held], truth[held], 5.0, 2.0)
+
+
+@pytest.mark.parametrize("polarity", ["high", "low"])
+@pytest.mark.parametrize("free_low", [False, True])
+def test_light_offset_follows_a_crossing_light_level(monkeypatch, polarity, free_low):
+    grid, truth = stack_truth(polarity, free_low)
+    light, heavy = truth[:, 0] - grid[:, 0, 3], truth[:, 7] - grid[:, 7, 3]
+    assert light[0] > heavy[0] and light[7] < heavy[7]
+    design = training_design(8, 8)
+    measured = [truth[i, j] for i, j in design]
+    monkeypatch.setattr(surrogate, "candidates", lambda: [SingleStage(free_low, light_offset=True)])
+    table, model, _ = fit_table(grid, design, measured, 5.0, 2.0)
+    assert model.parameters[-1] == pytest.approx(0.012, abs=5e-4)
+    assert np.max(held_ratios(table, truth, design)) <= 1
+    monkeypatch.setattr(surrogate, "candidates", lambda: [SingleStage(free_low)])
+    table, _, _ = fit_table(grid, design, measured, 5.0, 2.0)
+    assert np.max(held_ratios(table, truth, design)) > 1
+
+
+def test_light_offset_point_just_past_the_bound():
+    # The fitted table against measurements moved to 1.01 and 0.99 of the bound at two held-out
+    # points: only the first misses.
+    grid, truth = stack_truth("high")
+    design = training_design(8, 8)
+    model = SingleStage(light_offset=True).fit(np.array([grid[i, j] for i, j in design]),
+                                               np.array([truth[i, j] for i, j in design]))
+    table = model.predict(grid.reshape(-1, 5)).reshape(8, 8)
+    measured = table.copy()
+    for point, share in (((3, 4), 1.01), ((5, 0), 0.99)):
+        # A table above the measurement by share times max(5% of it, 2 ps).
+        measured[point] = min(table[point] / (1 + 0.05 * share), table[point] - 0.002 * share)
+    ratios = held_ratios(table, measured, design)
+    assert (ratios > 1).sum() == 1 and bound_ratio(table[3, 4], measured[3, 4], 5.0, 2.0) > 1
+
+
+def test_quasi_static_share_of_a_low_pulse_is_positive():
+    # With G = 0 and no light offset a low pulse's share of the ramp is 0.5 - f, above zero.
+    x = stack_grid("low").reshape(-1, 5)
+    x[:, 4] = 1e-30
+    for model in (SingleStage(light_offset=True), SingleStage(free_low=True, light_offset=True)):
+        model.parameters = np.array([*KNOWN, *([0.0] if model.free_low else []), 0.0])
+        expected = x[:, 3] + KNOWN[0] + (0.5 - SWITCHING_SHARE) * x[:, 0]
+        assert model.predict(x) == pytest.approx(expected, abs=1e-9)
+        assert np.all(model.predict(x) - x[:, 3] - KNOWN[0] > 0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_light_offset_chosen_over_the_shared_offset_in_both_orders(monkeypatch, order):
+    grid, truth = stack_truth("high")
+    forms = [SingleStage(), SingleStage(light_offset=True)]
+    monkeypatch.setattr(surrogate, "candidates", lambda: [forms[k] for k in order])
+    design = training_design(8, 8)
+    x = np.array([grid[i, j] for i, j in design])
+    model, scores = choose(x, np.array([truth[i, j] for i, j in design]), 5.0, 2.0)
+    assert model.name == "single stage light offset"
+    assert scores[0]["model"] == "single stage light offset"
+
+
+def test_light_offset_keeps_a_negative_tmpw():
+    grid, truth = stack_truth("high", light=-0.01)
+    assert truth[7, 0] < 0 and truth[7, 1] < 0
+    design = training_design(8, 8)
+    assert (7, 1) not in design
+    model = SingleStage(light_offset=True).fit(np.array([grid[i, j] for i, j in design]),
+                                               np.array([truth[i, j] for i, j in design]))
+    assert model.predict(grid[7, :2])[1] < 0
+
+
 def test_non_finite_data_fails():
     x = stage_grid().reshape(-1, 5)[:16]
     tmpw = np.full(16, 0.1)
@@ -143,6 +234,9 @@ def test_non_finite_data_fails():
         SingleStage().fit(x, tmpw)
     with pytest.raises(FitError, match="no start gave a finite fit"):
         SingleStage(free_low=True).fit(x, tmpw)
+    for free_low in (False, True):
+        with pytest.raises(FitError, match="single stage.* light offset: no start gave a finite fit"):
+            SingleStage(free_low, light_offset=True).fit(x, tmpw)
     with pytest.raises(FitError, match="no start gave a finite fit"):
         Knee((4, 0, 2, 1), True).fit(x, tmpw)
 

@@ -13,10 +13,12 @@ compose ramps values {{ramps}} 0
 compose loads values {{loads}} 0
 compose lowers values {{lowers}} 0
 compose uppers values {{uppers}} 0
-compose fulls values {{fulls}} 0
+compose full_lowers values {{full_lowers}} 0
+compose full_uppers values {{full_uppers}} 0
 compose narrows values {{narrows}} 0
 compose halvings values {{halvings}} 0
 compose full_halvings values {{full_halvings}} 0
+compose finals values {{finals}} 0
 compose settles values {{settles}} 0
 compose steps values {{steps}} 0
 let npoint = {{count}}
@@ -33,14 +35,19 @@ while p lt npoint
 
   * Phase 0 tries the lower end, 1 the upper end, 2 bisects; 3 ends the point.
   * Status 0 measured, 1 flat input passes, 2 upper end never passes, 3 output never returns,
-  * 4 transient stopped early.
+  * 4 transient stopped early, 5 final bracket off the lattice.
+  * Every bracket has its ends on a lattice of the point's final width and spans a power of two
+  * cells, so each midpoint is on the lattice and the last halving leaves one cell. An end at or
+  * below the flat input is simulated as the flat input.
   * A narrow bracket around an expected tmpw slides by its own width while an end lies on the wrong
-  * side, at most {{moves}} times, and then falls back to the full bracket from the flat input. The
-  * full bracket doubles its upper end instead. Each bracket halves a count fixed before the run.
+  * side, at most {{moves}} times, and then falls back to the full bracket. The full bracket keeps
+  * the half it moved into and doubles its span instead. Each bracket halves a count fixed before
+  * the run.
   let phase = 0
   let status = 0
   let flat = -ramp
   let narrow = narrows[p]
+  let final = finals[p]
   let lo = lowers[p]
   let hi = uppers[p]
   let span = hi - lo
@@ -92,9 +99,6 @@ while p lt npoint
                 let hi = lo
                 let known = 1
                 let lo = lo - span
-                if lo lt flat
-                  let lo = flat
-                end
                 let moved = moved + 1
               else
                 let fallback = 1
@@ -127,7 +131,8 @@ while p lt npoint
               else
                 if doubled lt {{doublings}}
                   let lo = hi
-                  let hi = 2 * hi
+                  let span = 2 * span
+                  let hi = lo + span
                   let doubled = doubled + 1
                   let halving_count = full_halvings[{{stride}} * p + doubled]
                 else
@@ -155,13 +160,22 @@ while p lt npoint
         let narrow = 0
         let known = 0
         let fell = 1
-        let lo = flat
-        let hi = fulls[p]
+        let lo = full_lowers[p]
+        let hi = full_uppers[p]
+        let span = hi - lo
         let halving_count = full_halvings[{{stride}} * p]
         let phase = 0
       end
     end
     let k = k + 1
+  end
+
+  * A measured point must end in one lattice cell, to a rounding error. This also fails a point
+  * that ran out of trials.
+  if status eq 0
+    if abs(hi - lo - final) gt 0.001 * final
+      let status = 5
+    end
   end
   echo DAPWIS tmpw $&p $&status $&hi $&lo $&doubled $&halved $&moved $&fell
   let p = p + 1

@@ -7,7 +7,8 @@ import numpy as np
 from ..design import POLARITIES
 from ..flow import file_hash, read_json, read_spec, read_toml, write_json
 from ..liberty import arc_key
-from ..pulse import bisection_job, expecting, measure_many, measure_widths, point_settings, width_job
+from ..pulse import (FINAL_BRACKET_PS, bisection_job, expecting, measure_many, measure_widths, point_settings,
+                     width_job, width_site)
 from .cache import Cache, key_text
 from .interpolation import axis_value, interpolate, interpolate_3, interval
 from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library, row_key
@@ -350,18 +351,20 @@ class Judge:
         self.netlist_text = flow.netlist_path(info["cell"]).read_text()
         self.fits = {}
 
-    def tmpw_record(self, arc, tables, polarity, slew, load, where, expected_ps, need_state=False):
+    def tmpw_record(self, arc, tables, polarity, slew, load, where, expected_ps, width=False):
         # tmpw measured at this point, bisected around the expected value, or None while
-        # collecting; the kept side state is needed for an output width, and a record made before
-        # states were kept lacks it.
+        # collecting. An output width point takes a tmpw bisected to the finer final bracket and
+        # needs the kept side state, which a record made before states were kept lacks.
         arc_dict = arc.to_dict()
-        point = expecting(point_at(self.flow, tables, slew, load), expected_ps)
+        point = point_at(self.flow, tables, slew, load)
+        point = expecting(width_site(point) if width else point, expected_ps)
         key = self.cache.key(self.netlist_text, point_deck_text(self.flow, self.info, arc_dict, polarity, point),
-                             0, {"arc": arc_dict["name"], "polarity": polarity}, self.models_hash)
+                             0, {"arc": arc_dict["name"], "polarity": polarity,
+                                 "final_ps": point.get("final", FINAL_BRACKET_PS)}, self.models_hash)
         record = self.cache.get(key)
         if record is not None and "state" not in record and len(arc_dict["states"]) == 1:
             record = {**record, "state": 0}
-        if record is None or (need_state and "state" not in record):
+        if record is None or (width and "state" not in record):
             if self.batch is None:
                 raise VerifyError(f"{where}: no measured tmpw at {slew:.6g} ns, {load:.6g} pF")
             self.batch.add(self.info, arc_dict, polarity, point, key,
@@ -402,7 +405,7 @@ class Judge:
             table_ps = interpolate_3(*table, slew, load, above) * 1e3
             measured_ps, step_ps = None, 1.0
             record, point = self.tmpw_record(arc, tables, polarity, slew, load, where,
-                                             self.expected_tmpw(arc, tables, polarity, slew, load), need_state=True)
+                                             self.expected_tmpw(arc, tables, polarity, slew, load), width=True)
             if record is not None:
                 state, step_ps = int(record["state"]), record["step_ps"]
                 trial = {**point, "widths": [record["tmpw_ps"] + above * 1e3]}

@@ -56,8 +56,8 @@ signoff's rebuilt check compares the committed CI sample with the Liberty that C
 - The input is an ideal ramp whose 0 to 100% time r is the table slew over 0.6, and the load is an ideal capacitor.
 - The slew axis has 8 points from 10 ps to 1.5 ns. The load axis has 8 points from 0.5 fF to the cell's maximum load, the load at which the output transition reaches 1.5 ns with a 10 ps input.
 - An input pulse has its width w between its 50% crossings. A pulse narrower than the ramp is a triangle with the same slopes, which peaks at (1 + w/r)/2 of the swing. The same triangle continues below zero width, and at w = -r the input stays flat.
-- tmpw is found by bisection on the signed width, and tmpw is the upper end of the final bracket. Every bracket is halved a fixed number of times, computed from its width before the deck runs, so that the final bracket is at most 0.2 ps wide.
-- Where the flow already expects a value t, the bracket is t ± max(0.1 |t|, 10 ps), never below the flat input. This holds in verify (the written table, or the fit of a left-out table), in the later rounds of sequential design (the current fit) and for the tmpw points of the output width tables (the last fit of the tmpw table's sequential design). Both ends are simulated first. A lower end that passes becomes the upper end, and the lower end moves down by the bracket's width. An upper end that filters becomes the lower end, and the upper end moves up by the same width. After three moves the point is bisected again from the full bracket, so a table that is far off is measured and reported as a miss.
+- tmpw is found by bisection on the signed width, and tmpw is the upper end of the final bracket. The ends of every bracket lie on a lattice of multiples of its final width δ, and every bracket is δ times a power of two wide. Every midpoint is then on the lattice, the final bracket is one lattice cell, and two bisections of one point from different starting brackets end in the same cell. δ is 0.2 ps for the tmpw tables and 0.025 ps for the tmpw that places an output width point. Every bracket is halved a fixed number of times, computed from its width before the deck runs, and a point whose final bracket is not one cell stops with its values printed.
+- Where the flow already expects a value t, the bracket spans t ± m with m = max(0.1 |t|, 10 ps). Its lower end is the lattice end at or below t − m, and its upper end is the first one at or above t + m that keeps the width a power of two times δ. The lower end may lie below the flat input and is then simulated as the flat input, so a lower end there that passes stops the point as the flat input would. This holds in verify (the written table, or the fit of a left-out table), in the later rounds of sequential design (the current fit) and for the tmpw points of the output width tables (the last fit of the tmpw table's sequential design). Both ends are simulated first. A lower end that passes becomes the upper end, and the lower end moves down by the bracket's width. An upper end that filters becomes the lower end, and the upper end moves up by the same width. A move keeps both ends on the lattice. After three moves the point is bisected again from the full bracket, so a table that is far off is measured and reported as a miss.
 - The full bracket serves the first training points and the fallback. Its lower end is the flat input, which must filter, and a point where it does not stops with its values printed. Its upper end is twice the arc delay plus the ramp, doubled at most three times.
 - Where an arc has several side states, each is simulated. The delay tables keep the slowest state at each point, and the tmpw tables keep the state that needs the widest pulse, since a pulse narrower than that can be lost in some state. The surrogate takes the switching level of the state that holds the pulse beyond it for the shortest time, the highest level for a high pulse and the lowest for a low one. The maximum load is the least over all arcs and states.
 - Every deck loads `libs.tech/combined/sky130.lib.spice` once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread. The pulse decks limit the time step to 2 ps, and the nominal decks to a twentieth of the shorter of the ramp and the expected transition, held between 1 and 3 ps. `doc/step_study.md` gives the study that chose both.
