@@ -125,6 +125,10 @@ Against the earlier model and design on the same 192 base points (the 6 off-grid
 
 A second `verify pulse --set library` on the same build, with the rows rewritten from the first, passed with 58 points simulated. The tmpw tables in the library passed all 2433 of their held-out points in both runs, as in the build above.
 
+### The 15-point width axis on cells outside the library
+
+The output width tables move to a 15-point width axis, 120 training points a table by family, three knee-process variants and width points placed by a tmpw bisected to 0.025 ps (README, Output pulse width). The single- and two-stage cells take one of two designs, which `dapwis study width` chooses on nor2_2, nand3_1 and inv_4 by this rule, written down before the study ran: the design with fewer held-out misses over the three cells' tables, and of equal counts the one with the lower worst point. The delay cells' design is judged on clkdlybuf4s25_2 and clkdlybuf4s18_2. None of these five cells had been measured by the project before, and no held-out width point of a library cell has been measured with the new method.
+
 ## tmpw tables of the logic and support cells
 
 The 30 tmpw tables of the logic and support cells come from the library build above, on the 9 by 9 base grid and the 20-point design, and `verify pulse --set library` judged each on its whole held-out set.
