@@ -500,3 +500,53 @@ is new.
      - High
      - A unit test compares every table of the cells that both files hold.
      - ``tests/test_committed_libraries.py``
+
+Findings of the fourth review
+-----------------------------
+
+The fourth review read the changes to the plan that the output width study at
+review had brought: a 15-point width axis, 120 training points a table by
+family, the knee process alone, and tmpw at the width sites bisected to
+0.025 ps. Its findings are in the section Fourth review of *Design review of
+the Dapwis plan*, and the failing cases below give the review's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-21, the knee feature has no value between measured sites
+     - High
+     - Refinement evaluates the surrogate between measured loads, where the
+       knee ln(−ln F) at 5 ps was interpolated linearly and hid the bend that
+       refinement looks for. Measuring it there would cost more than the base
+       grid.
+     - The knee at a site off the base grid comes from a knee process over
+       the site's own features, fitted to the measured sites.
+     - ``test_knee_process_at_a_measured_site_left_out_of_its_fit`` in
+       ``tests/test_output_width.py`` fits the knee process without one base
+       site and checks the output width that its knee gives there at 5 ps
+       against the bound, at three sites of a stub table. Verify's off-grid
+       width points judge the tables at sites that no fit measured.
+   * - DR-22, the long-pulse anchor sat on a held-out grid point
+     - Medium
+     - F = 1 entered the fit at the largest width, itself a grid point judged
+       as held out, so 32 held-out points a table tested the anchor.
+     - The anchor lies at 1.5 times the largest width, beyond the axis.
+     - ``test_long_pulse_anchor_beyond_the_axis`` checks that no anchor lies
+       on the width axis and that the fit returns u + T there. The held-out
+       points at the largest width are judged like any other.
+   * - DR-23, a 0.2 ps tmpw could place a width point
+     - Medium
+     - A width point placed from a cached tmpw of a tmpw table's point can
+       move W at 5 ps by up to 0.60 of the bound.
+     - A width point takes only a tmpw bisected to 0.025 ps, and the
+       precision is part of the deck and of verify's cache key.
+     - ``test_tmpw_of_a_table_point_never_places_a_width_point`` in
+       ``tests/test_liberty_writer.py``, and ``test_finer_final_bracket`` in
+       ``tests/test_bisection_stub.py``, which finds the finer deck text
+       different from the 0.2 ps one.

@@ -415,6 +415,26 @@ def test_cached_tmpw_without_its_state_on_a_two_state_arc_measured_again(flow, t
             assert record == {"tmpw_ps": 201.0, "step_ps": 0.05, "state": 0}
 
 
+def test_tmpw_of_a_table_point_never_places_a_width_point(flow, tmp_path):
+    # A tmpw bisected to 0.2 ps at this slew and load is cached; the output width point there
+    # asks for its own 0.025 ps bisection.
+    library = build_library(flow, ["buf_1"])
+    flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    (found_arc, tables), = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0]
+    info = json.loads(flow.netlist_path("buf_1").with_suffix(".json").read_text())
+    cache = Cache(tmp_path / "cache")
+    judge = Judge(flow, info, cache, "", 5.0, 2.0, Batch(flow, cache))
+    assert judge.tmpw_record(found_arc, tables, "high", 0.1, 0.01, "table", 200.0)[0] is None
+    (key, (point, _)), = list(judge.batch.wanted.values())[0][3].items()
+    assert "final" not in point
+    cache.put(key, {"tmpw_ps": 201.0, "step_ps": 0.2, "state": 0})
+    assert judge.tmpw_record(found_arc, tables, "high", 0.1, 0.01, "table", 200.0)[0]["tmpw_ps"] == 201.0
+    judge.batch = Batch(flow, cache)
+    assert judge.tmpw_record(found_arc, tables, "high", 0.1, 0.01, "table", 200.0, width=True)[0] is None
+    (width_key, (width_point, _)), = list(judge.batch.wanted.values())[0][3].items()
+    assert width_key != key and width_point["final"] == 0.025
+
+
 @pytest.mark.parametrize("text, message", [(None, "width_train.json missing"), ("{ x", "Expecting property name"),
                                            ('{"output_width": {"A_X_pos": {"high": {"index_1": "fast"}}}}',
                                             "hold no base axes")])

@@ -555,3 +555,15 @@ def test_base_columns_from_the_nominal_tables_and_a_foreign_grid_refused():
     assert width.base_columns(flow, arc, "low", nominal, record, "table")[1, 3, 4] == pytest.approx(-0.03)
     with pytest.raises(surrogate.FitError, match="table: .* not those of the nominal grid"):
         width.base_columns(flow, arc, "high", nominal, {**record, "index_1": slews[:4]}, "table")
+
+
+@pytest.mark.parametrize("order", [("narrow", "wide"), ("wide", "narrow")])
+def test_single_stage_design_by_fewest_misses_then_worst_point(order):
+    from dapwis.study import choose_design
+    totals = {"narrow": {"misses": 15, "worst": 1.2}, "wide": {"misses": 14, "worst": 1.9}}
+    assert choose_design({kind: totals[kind] for kind in order}) == "wide"
+    totals["wide"]["misses"] = 15
+    assert choose_design({kind: totals[kind] for kind in order}) == "narrow"
+    totals["wide"]["worst"] = 1.2
+    with pytest.raises(ValueError, match="tie on misses and worst point"):
+        choose_design({kind: totals[kind] for kind in order})

@@ -58,7 +58,7 @@ signoff's rebuilt check compares the committed CI sample with the Liberty that C
 - An input pulse has its width w between its 50% crossings. A pulse narrower than the ramp is a triangle with the same slopes, which peaks at (1 + w/r)/2 of the swing. The same triangle continues below zero width, and at w = -r the input stays flat.
 - tmpw is found by bisection on the signed width, and tmpw is the upper end of the final bracket. The ends of every bracket lie on a lattice of multiples of its final width δ, and every bracket is δ times a power of two wide. Every midpoint is then on the lattice, the final bracket is one lattice cell, and two bisections of one point from different starting brackets end in the same cell. δ is 0.2 ps for the tmpw tables and 0.025 ps for the tmpw that places an output width point. Every bracket is halved a fixed number of times, computed from its width before the deck runs, and a point whose final bracket is not one cell stops with its values printed.
 - Where the flow already expects a value t, the bracket spans t ± m with m = max(0.1 |t|, 10 ps). Its lower end is the lattice end at or below t − m, and its upper end is the first one at or above t + m that keeps the width a power of two times δ. The lower end may lie below the flat input and is then simulated as the flat input, so a lower end there that passes stops the point as the flat input would. This holds in verify (the written table, or the fit of a left-out table), in the later rounds of sequential design (the current fit) and for the tmpw points of the output width tables (the last fit of the tmpw table's sequential design). Both ends are simulated first. A lower end that passes becomes the upper end, and the lower end moves down by the bracket's width. An upper end that filters becomes the lower end, and the upper end moves up by the same width. A move keeps both ends on the lattice. After three moves the point is bisected again from the full bracket, so a table that is far off is measured and reported as a miss.
-- The full bracket serves the first training points and the fallback. Its lower end is the flat input, which must filter, and a point where it does not stops with its values printed. Its upper end is twice the arc delay plus the ramp, doubled at most three times.
+- The full bracket serves the first training points and the fallback. Its lower end is the lattice end at or below the flat input, which must filter, and a point where it does not stops with its values printed. Its upper end is the first lattice end at or above twice the arc delay plus the ramp. While that end filters, the bracket moves up to start there with twice the span, at most three times.
 - Where an arc has several side states, each is simulated. The delay tables keep the slowest state at each point, and the tmpw tables keep the state that needs the widest pulse, since a pulse narrower than that can be lost in some state. The surrogate takes the switching level of the state that holds the pulse beyond it for the shortest time, the highest level for a high pulse and the lowest for a low one. The maximum load is the least over all arcs and states.
 - Every deck loads `libs.tech/combined/sky130.lib.spice` once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread. The pulse decks limit the time step to 2 ps, and the nominal decks to a twentieth of the shorter of the ramp and the expected transition, held between 1 and 3 ps. `doc/step_study.md` gives the study that chose both.
 
@@ -68,7 +68,7 @@ tmpw is a signed width, held in the tables as negative setup and hold values are
 
 ## Surrogate
 
-Each pulse table starts from a base grid, on which the surrogate is first trained. The delay cells' tables take the 8 by 8 grid of their delay tables and train on 16 of its 64 points, on which each slew index and each load index appears exactly twice, with the four corners among them. The single- and two-stage cells (the families in `[pulse.twenty_point]` of `flow.toml`) train on 20 points, which is more than a quarter of 64, so their tables get a base grid of their own, 9 slews by 9 loads geometric over the same ranges, chosen before any fit. On it every slew gets one light and one heavy load, every load index appears twice, and the two slowest slews get one more load in the middle of the axis. The fit stage refuses a first design that exceeds a quarter of its base grid, whatever refinement adds later. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. Two more candidates, the single-stage forms, serve arcs whose pulsed input drives the output stage directly. It writes tmpw as the leading edge's delay from the nominal tables plus an offset and a share of the ramp. The share blends from the quasi-static f − 0.5 (0.5 − f for a low pulse) to a fitted share along ln(T / r), T being the leading output transition at the fastest slew and the same load, since at heavy loads the output only integrates the pulse's charge. The second single-stage form also fits the share at slow ramps and light loads, which may then lie below the quasi-static one, as it does where the pulsed input's pFET sits between the rail and a middle node of a stack. The model is chosen among the eleven by leave-one-out error on the training points alone, table by table. The score leaves out the folds of the table's four corners. They are always training points, so the table never extrapolates beyond them, and a fold that drops one tests only that extrapolation. The tables hold the measured values at the training points and the predictions elsewhere.
+Each pulse table starts from a base grid, on which the surrogate is first trained. The delay cells' tables take the 8 by 8 grid of their delay tables and train on 16 of its 64 points, on which each slew index and each load index appears exactly twice, with the four corners among them. The single- and two-stage cells (the families in `[pulse.twenty_point]` of `flow.toml`) train on 20 points, which is more than a quarter of 64, so their tables get a base grid of their own, 9 slews by 9 loads geometric over the same ranges, chosen before any fit. On it every slew gets one light and one heavy load, every load index appears twice, and the two slowest slews get one more load in the middle of the axis. The fit stage refuses a first design that exceeds a quarter of its base grid, whatever refinement adds later. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. Two more candidates, the single-stage forms, serve arcs whose pulsed input drives the output stage directly. It writes tmpw as the leading edge's delay from the nominal tables plus an offset and a share of the ramp. The share blends from the quasi-static f − 0.5 (0.5 − f for a low pulse) to a fitted share along ln(T / r), T being the leading output transition at the fastest slew and the same load, since at heavy loads the output only integrates the pulse's charge. The second single-stage form also fits the share at slow ramps and light loads, which may then lie below the quasi-static one, as it does where the pulsed input's pFET sits between the rail and a middle node of a stack. Two more single-stage forms give the light-load level an offset of its own, e_L. On a transistor stack the light-load level lies above the heavy-load line at fast ramps and below it at slow ones, and with one offset shared by both the difference between them keeps its sign. The light-load level is then −s/2 + e_L, s being the signed shift (1 − 2f) r of a high pulse or −(1 − 2f) r of a low one, so that it starts from the quasi-static share of each polarity, and the second of the two also fits the share as above. The model is chosen among the thirteen by leave-one-out error on the training points alone, table by table. The score leaves out the folds of the table's four corners. They are always training points, so the table never extrapolates beyond them, and a fold that drops one tests only that extrapolation. The tables hold the measured values at the training points and the predictions elsewhere.
 
 Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point and at the midpoints of its intervals along every grid line, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. A training point off the base grid joins the table's own axes. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
 
@@ -76,11 +76,20 @@ After the fit, each table's axes are refined. The surrogate is evaluated at the 
 
 ### Output pulse width
 
-Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, the output pulse width for an input pulse of each polarity. Their base axes are the slew (indices 0, 2, 5 and 7 of the slew axis), the load, and the input width above tmpw, u, 8 points geometric from 5 ps to twice the cell's largest delay. The output pulse has the input's polarity on a positive unate arc and the other one on a negative unate arc.
+Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, the output pulse width for an input pulse of each polarity. Their base axes are the slew (indices 0, 2, 5 and 7 of the slew axis), the load, and the input width above tmpw, u, 15 points geometric from 5 ps to twice the cell's largest delay, which are the 8 points of the first axis and their geometric midpoints. The output pulse has the input's polarity on a positive unate arc and the other one on a negative unate arc.
 
-- The width stage bisects tmpw at all 32 slews and loads of the table, around the pulse stage's last fit where it has one there, and then drives input widths of tmpw plus u through a second deck, `width.sp`, that shares the pulse source with the first. The output width is the time between the two 50% crossings of the output. A width trial that is filtered, that does not return to rest or whose transient stops early stops the point with its values.
-- The training design puts the smallest width, 5 ps, at every slew and load of the base grid. Loads 0 to 3 get one more width from indices 1 to 4 and loads 4 to 7 one from indices 3 to 6, since at heavy loads the knee spreads further up the axis. The extra width turns by one index from slew to slew, so each load sees four different ones. That is 64 of the 256 base points. The fit takes any design that holds the smallest width at every slew and load and stays within a quarter of the base grid.
-- For long pulses the output width is u + T, where T is tmpw plus the trailing output edge's delay less the leading one's, from the nominal tables. The fit writes the output width as F (u + T), and the largest width of every slew and load enters the fit as F = 1, with no simulation. ln F is a Gaussian process with a Matern 3/2 kernel on ln u, ln r, the logs of both output transitions and ln (5 ps + T), and in the knee process also on ln(−ln F) at 5 ps, which is measured at every base slew and load. The process has a prior mean of 0 in ln F, so that away from the training points it returns to the long-pulse line. The model is chosen between the knee process and the process without the knee by leave-one-out on the training points. A fold that leaves out a point at 5 ps also takes its site's knee from a second process fitted to the other sites' knees, which gives the knee at slews and loads off the base grid as well.
+- The width stage bisects tmpw at all 32 slews and loads of the table, around the pulse stage's last fit where it has one there, to a final bracket of 0.025 ps. Just above tmpw the output width moves by up to 25 ps per ps of input, so the 0.2 ps of the tmpw tables would move a point at 5 ps by up to 0.6 of the bound. It then drives input widths of tmpw plus u through a second deck, `width.sp`, that shares the pulse source with the first, in the side state that tmpw kept. The output width is the time between the two 50% crossings of the output. A width trial that is filtered, that does not return to rest or whose transient stops early stops the point with its values.
+- The training design puts the smallest width, 5 ps, at every slew and load of the base grid, and more widths by family, as indices of the 15-point axis. The widths below are turned up by one index where the slew index plus the load index is odd, so that neighbouring sites see different widths, and the largest width never takes a point. Each design holds 120 of the 480 base points, and the fit takes any design that holds the smallest width at every slew and load and stays within a quarter of the base grid.
+
+| family | slews | loads 0 and 1 | loads 2 and 3 | loads 4 and 5 | loads 6 and 7 |
+|---|---|---|---|---|---|
+| delay cells | the two fast ones | 2, 5 | 2, 5 | 3, 7 | 3, 7 |
+| delay cells | the two slow ones | 2, 4, 7 | 2, 4, 7 | 2, 5, 8, 11 | 2, 5, 8, 11 |
+| single- and two-stage, design `narrow` | all | 2, 4 | 2, 4, 7 | 2, 5, 8 | 2, 5, 8 |
+| single- and two-stage, design `wide` | all | 2, 5 | 2, 5 | 2, 6, 10 | 2, 5, 8, 11 |
+
+- `[pulse] width_design` in `flow.toml` names the single-stage design, which `dapwis study width` chose on cells outside the library (`doc/results.md`).
+- For long pulses the output width is u + T, where T is tmpw plus the trailing output edge's delay less the leading one's, from the nominal tables. The fit writes the output width as F (u + T), and every slew and load of the base grid enters the fit as F = 1 at 1.5 times the largest width, beyond the axis and with no simulation, so that the largest width stays an ordinary held-out point. ln F is a Gaussian process with a Matern 3/2 kernel and a prior mean of 0, so that away from the training points it returns to the long-pulse line. Its features are ln r, the logs of both output transitions, ln (5 ps + T), the knee ln(−ln F) at 5 ps, which is measured at every base slew and load, and the width in one of three variants: ln u, ln u with ln(u / (t_lead + T)), or ln(u / (t_lead + T)) alone, t_lead being the leading output transition. The variant is chosen by leave-one-out on the training points. A fold that leaves out a point at 5 ps also takes its site's knee from a second process fitted to the other sites' knees, which gives the knee at slews and loads off the base grid as well.
 - All three axes are then refined as the tmpw tables' axes are, the width axis included, with the nominal stage's delays and transitions at every added slew and load and tmpw there from the tmpw table's model. An axis gains at most 8 points.
 - The tables hold the measured values at the training points. A width table is written only with the tmpw table of the same polarity, since a reader looks it up at w − tmpw.
 - Liberty has no variable for a pulse width in a timing table. The template names the third axis `input_noise_width`, the variable of the noise tables, and each group's `width_axis` attribute and the header's `pulse_width_lookup` attribute, both declared with `define()`, say that it holds the width above tmpw and how to look the table up. `pulse_width_lookup` also gives the reader's sensitivity just above tmpw, where the output width grows as the square root of u.
@@ -133,7 +142,7 @@ xor2_1 is not in the CI sample. A run with it, as delay tables and function only
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, and reports for each candidate of the width fit its leave-one-out score and its misses at the points outside the training design. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
 
 ## Results
 

@@ -21,7 +21,7 @@ These are the figures of `python -m dapwis --jobs 4 study cost` under `taskset -
 | dlygate4sd3_1 `tmpw_high` | 24 | 16.1 | 10.8 | 5.17 | 3.60 | 0.141 ps |
 | dlymetal6s4s_1 `tmpw_low` | 23 | 15.5 | 10.8 | 5.19 | 4.52 | 0.150 ps |
 
-Every point lies within 0.15 ps of the full bracket, inside the 0.2 ps that both final brackets allow. The narrow bracket takes 10.8 transients a point on average over the 47 points, against 15.8 for the full one. No point needed a move and none fell back to the full bracket, so the count is two ends and the halvings. The halving count follows the bracket's width: 8 halvings for a tmpw near 250 ps, 9 near 480 ps and 10 near 850 ps, and the points averaged 8.8. At least 10 transients a point is therefore what the rule gives at the 250 ps of a typical fast-slew point, and the slow-slew points with larger tmpw raise the average. The seconds a point fall by less than the transients, by 13% to 30%, since every deck pays about 6.6 s to load the models and the narrow decks hold fewer transients to share it.
+Every point lies within 0.15 ps of the full bracket, inside the 0.2 ps that both final brackets allow. The narrow bracket takes 10.8 transients a point on average over the 47 points, against 15.8 for the full one. No point needed a move and none fell back to the full bracket, so the count is two ends and the halvings. The halving count follows the bracket's width: 8 halvings for a tmpw near 250 ps, 9 near 480 ps and 10 near 850 ps, and the points averaged 8.8. Those counts are from the bracket of that run. Brackets now lie on a lattice of their final width and span a power of two cells, which can add one halving to a point, and the study has not been run again since. At least 10 transients a point is therefore what the rule gives at the 250 ps of a typical fast-slew point, and the slow-slew points with larger tmpw raise the average. The seconds a point fall by less than the transients, by 13% to 30%, since every deck pays about 6.6 s to load the models and the narrow decks hold fewer transients to share it.
 
 A second run, `python -m dapwis --jobs 6 study cost dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2` on the library build of the same flow, gave 11.0 transients a point on average over the 93 points of the four tmpw tables in the library, and a largest difference of 0.150 ps.
 

@@ -129,6 +129,32 @@ A second `verify pulse --set library` on the same build, with the rows rewritten
 
 The output width tables move to a 15-point width axis, 120 training points a table by family, three knee-process variants and width points placed by a tmpw bisected to 0.025 ps (README, Output pulse width). The single- and two-stage cells take one of two designs, which `dapwis study width` chooses on nor2_2, nand3_1 and inv_4 by this rule, written down before the study ran: the design with fewer held-out misses over the three cells' tables, and of equal counts the one with the lower worst point. The delay cells' design is judged on clkdlybuf4s25_2 and clkdlybuf4s18_2. None of these five cells had been measured by the project before, and no held-out width point of a library cell has been measured with the new method.
 
+`python -m dapwis --jobs 4 --build build-study study width clkdlybuf4s25_2 clkdlybuf4s18_2 nor2_2 nand3_1 inv_4` on commit 17a0826, with the rule above committed first, measured tmpw at the 32 base slews and loads of each table to 0.025 ps and the output width at all 15 widths, 480 points a table. The study then fitted each table with its family's design, both single-stage designs for nor2_2, nand3_1 and inv_4, and judged the variant that leave-one-out chose on the other 360 points of the base grid.
+
+| cell | table | design | variant chosen | misses of 360 | worst |
+|---|---|---|---|---|---|
+| clkdlybuf4s25_2 | A/X pos pulse_width_out_high | delay | ln u | 6 | 1.10 |
+| clkdlybuf4s25_2 | A/X pos pulse_width_out_low | delay | settling ratio | 0 | 0.74 |
+| clkdlybuf4s18_2 | A/X pos pulse_width_out_high | delay | ln u and settling ratio | 0 | 0.80 |
+| clkdlybuf4s18_2 | A/X pos pulse_width_out_low | delay | settling ratio | 0 | 0.78 |
+
+| cell | table | misses of 360 (worst), design `narrow` | misses of 360 (worst), design `wide` |
+|---|---|---|---|
+| nor2_2 | A/Y neg pulse_width_out_high | 0 (0.91) | 0 (0.80) |
+| nor2_2 | A/Y neg pulse_width_out_low | 0 (0.81) | 0 (0.86) |
+| nor2_2 | B/Y neg pulse_width_out_high | 0 (0.87) | 0 (0.90) |
+| nor2_2 | B/Y neg pulse_width_out_low | 0 (0.85) | 0 (0.55) |
+| nand3_1 | A/Y neg pulse_width_out_high | 7 (1.30) | 0 (0.81) |
+| nand3_1 | A/Y neg pulse_width_out_low | 8 (1.55) | 2 (1.02) |
+| nand3_1 | B/Y neg pulse_width_out_high | 11 (1.29) | 11 (1.43) |
+| nand3_1 | B/Y neg pulse_width_out_low | 8 (1.51) | 1 (1.00) |
+| nand3_1 | C/Y neg pulse_width_out_high | 10 (1.23) | 33 (1.71) |
+| nand3_1 | C/Y neg pulse_width_out_low | 10 (1.51) | 3 (1.04) |
+| inv_4 | A/Y neg pulse_width_out_high | 1 (1.06) | 0 (0.74) |
+| inv_4 | A/Y neg pulse_width_out_low | 0 (0.88) | 0 (0.61) |
+
+On the single- and two-stage cells the design `narrow` missed 55 of 4320 held-out points (worst 1.55, 5 of 12 tables clean) and the design `wide` 50 (worst 1.71, 7 of 12 tables clean), so the rule chose `wide`, which `[pulse] width_design` in `flow.toml` now names. Leave-one-out chose ln u with the settling ratio on every single-stage table. The delay cells' design missed 6 of 1440 points, all on the high table of clkdlybuf4s25_2 at widths 9 and 10, where leave-one-out chose ln u and the other two variants had no miss (worst 0.69 and 0.61). The single-stage misses all lie at widths 9 to 13 and all but one on nand3_1, whose C input's high-pulse table misses 33 times with the chosen design. The variants and designs came from the review's study on other cells, and none of them was changed after these figures.
+
 ## tmpw tables of the logic and support cells
 
 The 30 tmpw tables of the logic and support cells come from the library build above, on the 9 by 9 base grid and the 20-point design, and `verify pulse --set library` judged each on its whole held-out set.
