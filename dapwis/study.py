@@ -77,13 +77,23 @@ def grid(flow, cells):
 
 # SURROGATE ON THE FULL GRIDS
 
+FORM_SETS = {"all candidates": candidates, "shared offset only": shared_offset_candidates}
+
+
+def surrogate_job(job):
+    grid, design, measured, percent, picoseconds, forms = job
+    from threadpoolctl import threadpool_limits
+    with threadpool_limits(1):
+        table, model, _ = fit_table(grid, design, measured, percent, picoseconds, FORM_SETS[forms])
+    return table, model.name
+
+
 def surrogate(flow, cells, spec):
     # Fits each table on the first training design of its base grid, as the fit stage does before
     # sequential design, and compares the table with every measured point that the fit did not
     # train on, once with every candidate and once with those that share one offset.
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
-    sets = [("all candidates", candidates), ("shared offset only", shared_offset_candidates)]
-    lines, totals = [], {name: [0, 0, 0.0] for name, _ in sets}
+    tables, jobs = [], []
     for cell in cells:
         data = read_json(flow.build / "study" / "grid" / f"{cell}.json", "study grid")
         _, arcs, nominal, members, slews, loads, design = base_tables(flow, cell)
@@ -95,26 +105,27 @@ def surrogate(flow, cells, spec):
                 covariate = point_covariate(flow, arc["name"], polarity, nominal["threshold"][arc["name"]][polarity],
                                             lead_edge(flow, arc, polarity), (slews[0], loads[0]))
                 grid = np.array([[covariate(members, s, l) for l in loads] for s in slews])
-                held = np.ones(measured.shape, bool)
-                for i, j in design:
-                    held[i, j] = False
-                bound = np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
-                for name, forms in sets:
-                    table, model, _ = fit_table(grid, design, [measured[i, j] for i, j in design], percent,
-                                                picoseconds, forms)
-                    ratio = np.abs(table - measured) / bound
-                    misses = int(np.sum(ratio[held] > 1))
-                    worst = np.unravel_index(np.argmax(np.where(held, ratio, -1)), ratio.shape)
-                    total = totals[name]
-                    total[0] += misses
-                    total[1] += int(held.sum())
-                    total[2] = max(total[2], float(ratio[worst]))
-                    lines.append(f"{cell} {arc['name']} tmpw_{polarity} ({name}): {model.name}, {misses} of "
-                                 f"{int(held.sum())} held-out points beyond the bound, worst {ratio[worst]:.2f} of the "
-                                 f"bound at slew {slews[worst[0]]:.4g} ns, load {loads[worst[1]]:.4g} pF "
-                                 f"({table[worst] * 1e3:.1f} against {measured[worst] * 1e3:.1f} ps)")
-    for name, (misses, points, worst) in totals.items():
-        lines.append(f"study surrogate ({name}): {misses} of {points} held-out points beyond the bound, "
+                for forms in FORM_SETS:
+                    tables.append((cell, arc["name"], polarity, forms, measured, slews, loads, design))
+                    jobs.append((grid, design, [measured[i, j] for i, j in design], percent, picoseconds, forms))
+    lines, totals = [], {forms: [0, 0, 0.0] for forms in FORM_SETS}
+    for (cell, arc_name, polarity, forms, measured, slews, loads, design), (table, model) in zip(
+            tables, run_jobs(surrogate_job, jobs, flow.jobs, "study surrogate")):
+        held = np.ones(measured.shape, bool)
+        for i, j in design:
+            held[i, j] = False
+        ratio = np.abs(table - measured) / np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
+        misses = int(np.sum(ratio[held] > 1))
+        worst = np.unravel_index(np.argmax(np.where(held, ratio, -1)), ratio.shape)
+        total = totals[forms]
+        total[0] += misses
+        total[1] += int(held.sum())
+        total[2] = max(total[2], float(ratio[worst]))
+        lines.append(f"{cell} {arc_name} tmpw_{polarity} ({forms}): {model}, {misses} of {int(held.sum())} held-out "
+                     f"points beyond the bound, worst {ratio[worst]:.2f} of the bound at slew {slews[worst[0]]:.4g} ns, "
+                     f"load {loads[worst[1]]:.4g} pF ({table[worst] * 1e3:.1f} against {measured[worst] * 1e3:.1f} ps)")
+    for forms, (misses, points, worst) in totals.items():
+        lines.append(f"study surrogate ({forms}): {misses} of {points} held-out points beyond the bound, "
                      f"worst {worst:.2f} of the bound")
     return lines
 

@@ -91,12 +91,12 @@ class Candidate:
     # ln F, F being the output width over u + T, as a Matern 3/2 process on the width features, the
     # site's features and the knee, ln(-ln F) at the smallest width, so that the knee's scale at
     # each site comes from its own measured point and the process shares only the shape. The
-    # width enters as ln u, as ln u with ln(u / (t_lead + T)), or as the latter alone; the ratio
+    # width enters as ln u, as ln u with ln(u / (t_lead + T)), or as the latter alone. The ratio
     # measures the width against the time that the output needs to rise and settle.
+    smoothness = 1.5
 
     def __init__(self, name, width_features):
         self.name, self.width_features = name, width_features
-        self.smoothness = 1.5
 
     def features(self, sites, above, first):
         log_above = np.log(above)

@@ -550,3 +550,62 @@ the Dapwis plan*, and the failing cases below give the review's figures.
        ``tests/test_liberty_writer.py``, and ``test_finer_final_bracket`` in
        ``tests/test_bisection_stub.py``, which finds the finer deck text
        different from the 0.2 ps one.
+   * - DR-25, a width row goes stale when only the placement moves
+     - Low
+     - A change that moves only the centre of a site's tmpw bracket moves
+       the placement by up to 0.025 ps and W at 5 ps by up to 0.63 ps, so a
+       row whose table did not change goes stale.
+     - Every bracket lies on a lattice of its final width and spans a power
+       of two cells, so bisections of one point from different brackets end
+       in the same final bracket.
+     - ``test_brackets_around_one_tmpw_end_in_one_cell`` in
+       ``tests/test_bisection_stub.py`` bisects one tmpw from two narrow
+       brackets, in both orders, and from the full bracket, and finds one
+       final bracket. The CI run of commit 2525312, before the lattice, found
+       the table values of the two CI cells' left-out width tables moved by
+       up to 0.126 ps from the library build that wrote their rows, which the
+       stale-row rule of the verify audit then refused.
+   * - DR-26, the width design was chosen on the cells that judged it
+     - High
+     - The family split, the settling-ratio feature and both single-stage
+       designs were chosen after seeing all four of the review's study cells.
+     - ``dapwis study width`` chooses the single-stage design on cells
+       outside the library that the review did not use, by a rule written
+       down before the run, and states its figures before any library cell's
+       held-out width points are measured.
+     - Partly. The study on clkdlybuf4s25_2, clkdlybuf4s18_2, nor2_2,
+       nand3_1 and inv_4 chose the design ``wide`` by the rule, with 50 of
+       4320 single-stage points missing, and the delay cells' design missed
+       6 of 1440 (``doc/results.md``). No library width table has yet been
+       judged on its whole held-out set with the new method, which the
+       library issue does.
+   * - DR-28, the light-load offset as written had one sign for both
+       polarities
+     - Medium
+     - L = −(1 − 2f) r / 2 + e_L for both pulses puts a low pulse at 1.5 ns
+       about 150 ps below its quasi-static share of +150 ps.
+     - L = −s / 2 + e_L with s the signed shift of the single-stage forms.
+     - ``test_quasi_static_share_of_a_low_pulse_is_positive`` in
+       ``tests/test_surrogate.py`` checks both light-offset forms on a low
+       pulse with no offset and no blend, and
+       ``test_light_offset_follows_a_crossing_light_level`` fits both forms
+       to a high and a low pulse whose light-load level crosses the
+       heavy-load line.
+   * - DR-29, refinement could chase a training residual to the axis cap
+     - Medium
+     - A training value 2.4 ps off the surrogate made each adjacent midpoint
+       look 1.2 ps off, so refinement halved the same interval to the cap.
+     - Refinement reads both ends of an interval from the surrogate, even at
+       a training point.
+     - Yes. ``test_training_value_off_the_surrogate_gains_none`` in
+       ``tests/test_refine.py``.
+   * - DR-30, the 20-point layout on 9 by 9 was not stated
+     - Low
+     - "Every index exactly twice" takes 18 points on 9 indices, and one more
+       at each of the 4 slowest slews would make 22 of 81.
+     - Every slew gets one light and one heavy load, every load index
+       appears twice, and the two slowest slews get one more load in the
+       middle of the axis, 20 of 81. The README says so.
+     - Yes. ``test_twenty_point_design`` and
+       ``test_twenty_points_refused_on_79_taken_on_80`` in
+       ``tests/test_pulse_design.py``.

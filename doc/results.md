@@ -199,6 +199,39 @@ The 30 tmpw tables of the logic and support cells come from the library build ab
 
 Leave-one-out chose a single-stage form for every table of inv_1 and nand2_1, and a knee form for buf_1, whose pulse passes two stages. The two sections below say which cells chose the forms and what had been seen of the library cells before.
 
+## The light-load offset on cells outside the library
+
+Two single-stage candidates give the light-load level an offset of its own (README, Surrogate). They were judged first on nor3_1, o22ai_1 and a22oi_1, kit cells outside the library that played no part in the term, with their families on the 9 by 9 base grid and the 20-point design through `[study]` of `flow.toml`. `python -m dapwis --build build-study study grid nor3_1 o22ai_1 a22oi_1` measured all 81 points of each of their 22 tmpw tables on commit 17a0826 (a22oi_1 again after a restart of its run, with the same code), and `study surrogate` on the same cells fitted each table to its 20 design points, once with all thirteen candidates and once with the eleven that share one offset. No held-out point of a library cell had been measured with the new candidates when these figures were written down.
+
+| cell | table | all thirteen: chosen, misses of 61 (worst) | eleven with a shared offset: chosen, misses of 61 (worst) |
+|---|---|---|---|
+| nor3_1 | A/Y tmpw_high | single stage free low light offset, 2 (1.55) | knee 4/2/3/1, 5 (1.97) |
+| nor3_1 | A/Y tmpw_low | single stage free low light offset, 0 (0.89) | single stage, 0 (0.60) |
+| nor3_1 | B/Y tmpw_high | single stage light offset, 0 (0.63) | single stage, 5 (1.39) |
+| nor3_1 | B/Y tmpw_low | single stage, 0 (0.53) | single stage, 0 (0.53) |
+| nor3_1 | C/Y tmpw_high | single stage free low light offset, 1 (1.10) | single stage free low, 1 (1.05) |
+| nor3_1 | C/Y tmpw_low | single stage light offset, 0 (0.74) | single stage, 0 (0.97) |
+| o22ai_1 | A1/Y tmpw_high | single stage free low light offset, 0 (0.49) | single stage free low, 3 (1.32) |
+| o22ai_1 | A1/Y tmpw_low | single stage light offset, 0 (0.20) | single stage, 0 (0.28) |
+| o22ai_1 | A2/Y tmpw_high | single stage free low light offset, 0 (0.81) | single stage free low, 3 (1.20) |
+| o22ai_1 | A2/Y tmpw_low | single stage free low, 0 (0.44) | single stage free low, 0 (0.44) |
+| o22ai_1 | B1/Y tmpw_high | single stage free low light offset, 0 (0.59) | single stage, 5 (1.48) |
+| o22ai_1 | B1/Y tmpw_low | single stage light offset, 0 (0.51) | single stage, 0 (0.58) |
+| o22ai_1 | B2/Y tmpw_high | single stage light offset, 2 (1.15) | single stage free low, 3 (1.45) |
+| o22ai_1 | B2/Y tmpw_low | single stage free low light offset, 0 (0.37) | single stage, 0 (0.97) |
+| a22oi_1 | A1/Y tmpw_high | single stage light offset, 0 (0.53) | single stage, 1 (1.06) |
+| a22oi_1 | A1/Y tmpw_low | single stage light offset, 0 (0.31) | single stage, 0 (0.45) |
+| a22oi_1 | A2/Y tmpw_high | single stage free low light offset, 0 (0.44) | single stage, 1 (1.15) |
+| a22oi_1 | A2/Y tmpw_low | single stage light offset, 0 (0.30) | single stage, 0 (0.49) |
+| a22oi_1 | B1/Y tmpw_high | single stage, 0 (0.99) | single stage, 0 (0.99) |
+| a22oi_1 | B1/Y tmpw_low | single stage free low light offset, 0 (0.54) | single stage free low, 0 (0.84) |
+| a22oi_1 | B2/Y tmpw_high | single stage, 0 (0.56) | single stage, 0 (0.56) |
+| a22oi_1 | B2/Y tmpw_low | single stage free low light offset, 0 (0.42) | single stage free low, 0 (0.69) |
+
+With all thirteen candidates the tables missed 5 of 1342 held-out points (worst 1.55 of the bound, nor3_1 A high pulse at 0.80 ns and 0.5 fF), against 27 (worst 1.97) with the eleven. Every miss with the thirteen is on a high pulse, at the lightest load or at 47 fF. Leave-one-out chose a light-offset form for 15 of the 22 tables.
+
+The delay cells' choices did not move. In the CI build of commit 094bd90 dlygate4sd3_1 kept the knee 4/0/3/2 for `tmpw_high` and the relative bent knee 4/0/3/2 for `tmpw_low`, and dlymetal6s4s_1 the relative knee 4/0/3/1 and the relative bent knee 4/0/3/2, as in the build before the light offset, and the library build of the same commit gave clkdlybuf4s50_2 its earlier two forms. The CI sample still changes, since every bisection now ends on a lattice of its final width.
+
 ## The single-stage form
 
 The single-stage form of the architecture joined the nine knee forms as a tenth candidate, and leave-one-out chooses among all ten, table by table. It writes tmpw as the leading edge's delay plus an offset and a share of the ramp that blends from the quasi-static share to a fitted one along ln(T / r), T being the leading output transition at the fastest slew and the same load.
