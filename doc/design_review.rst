@@ -579,6 +579,22 @@ the Dapwis plan*, and the failing cases below give the review's figures.
        6 of 1440 (``doc/results.md``). No library width table has yet been
        judged on its whole held-out set with the new method, which the
        library issue does.
+   * - DR-27, the single-stage forms cannot follow a stack's light-load
+       level
+     - Medium
+     - On a stack the light-load level of tmpw − d_lead lies above the
+       heavy-load line at fast ramps and below it at slow ones, and the
+       single-stage forms share one offset. The eleven candidates missed 19
+       of 854 held-out points on nor2_1, nor2_2 and o21ai_1 at review.
+     - Two more single-stage candidates give the light-load level an offset
+       of its own, judged first on cells that played no part in the term.
+     - Partly. ``dapwis study surrogate`` on nor3_1, o22ai_1 and a22oi_1
+       missed 5 of 1342 held-out points with the thirteen candidates, worst
+       1.55 of the bound, against 27 with the eleven (``doc/results.md``).
+       ``test_light_offset_follows_a_crossing_light_level`` and the other
+       light-offset cases of ``tests/test_surrogate.py`` fit the forms on
+       stub tables. The library's stacked-arc tables are judged on their
+       whole held-out sets by the library issue.
    * - DR-28, the light-load offset as written had one sign for both
        polarities
      - Medium

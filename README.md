@@ -37,7 +37,7 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 | | inv_1, buf_1, nand2_1 | delay and transition, and function |
 | library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2, a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay, transition, tmpw and output width, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 23 of the 36 tmpw tables of the nine cells. The other 13 and all 36 output width tables miss their bound and are left out, and `signoff/pending` says so. The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 23 of the 36 tmpw tables of the nine cells. The other 13 and all 36 output width tables are left out, and `signoff/pending` says so. The committed library was last written from a build on the bisection lattice, the 15-point width axis and the light-offset forms. Of that build only the two CI cells' pulse tables have been judged on their whole held-out sets, and the rows of the other cells' left-out tables still give the misses of the build before it, as each row says (`doc/results.md`, The library build on the 15-point width axis). The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ### Committed Liberty
 

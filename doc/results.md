@@ -155,6 +155,16 @@ The output width tables move to a 15-point width axis, 120 training points a tab
 
 On the single- and two-stage cells the design `narrow` missed 55 of 4320 held-out points (worst 1.55, 5 of 12 tables clean) and the design `wide` 50 (worst 1.71, 7 of 12 tables clean), so the rule chose `wide`, which `[pulse] width_design` in `flow.toml` now names. Leave-one-out chose ln u with the settling ratio on every single-stage table. The delay cells' design missed 6 of 1440 points, all on the high table of clkdlybuf4s25_2 at widths 9 and 10, where leave-one-out chose ln u and the other two variants had no miss (worst 0.69 and 0.61). The single-stage misses all lie at widths 9 to 13 and all but one on nand3_1, whose C input's high-pulse table misses 33 times with the chosen design. The variants and designs came from the review's study on other cells, and none of them was changed after these figures.
 
+### The library build on the 15-point width axis
+
+`python -m dapwis --jobs 8 run --set library` with the code of commit 094bd90 (the stages run from 17a0826 on, whose pulse and width code is the same) took 538 s for the nominal stage and 2343 s for the pulse stage, 292 s and 872 s for the width stage of the delay cells and of the others, and 2263 s for the fit stage, on 8 cores with the studies above beside it. The output width tables grew to between 9 by 11 by 15 and 12 by 16 by 15 points, and only a21oi_2 B1 `pulse_width_out_high` gained widths (19). Refinement simulated 5447 nominal points for the tmpw tables and 6541 for the output width tables, and 207 intervals of the width tables reached the cap of 8 added points, most of them on the load axis. A CI build beside it, `--build build-ci run --set ci`, gave tables equal to the library build's for every cell that both hold.
+
+`python -m dapwis --jobs 8 verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` then judged the two CI cells on their whole held-out sets, simulating 6468 points. The tmpw tables in the library passed (dlygate4sd3_1 `tmpw_high` 147 points, worst 0.93 of the bound, and dlymetal6s4s_1 `tmpw_low` 93 points, worst 0.45). The two left-out tmpw tables still miss at the same points as before, with values moved by the lattice: dlygate4sd3_1 `tmpw_low` at its review point only (1 of 101, 246.4 against 232.0 ps) and dlymetal6s4s_1 `tmpw_high` at the same 14 of 199 points.
+
+Both output width tables whose tmpw table is in the library missed. dlygate4sd3_1 `pulse_width_out_high` met the bound on its base axes and off-grid points and missed at 189 of its 2766 held-out points (worst 3.43 of the bound, 214.9 against 259.4 ps at 1.05 ns, 0.5 fF and 7.9 ps above tmpw), all of them at slews or loads that refinement added. dlymetal6s4s_1 `pulse_width_out_low` missed at 547 of 2766 (worst 4.38, at 1.05 ns and 94 fF), 2 of them on its base axes and off-grid points. Both were left out with their rows from a second run, which also measured the misses again from the fit results instead of the Liberty's printed values, and a third run passed with no point simulated. The CI sample therefore holds no output width table. The misses lie where the table's sites are not measured: the study cells were judged on their base grids, where these two tables pass, while at a site that refinement adds the surrogate reads tmpw from the tmpw table's model and the knee from the knee process, and the errors there reach 3 to 4 times the bound at slow slews and heavy loads.
+
+The other seven cells' pulse tables in this library have not been judged on their whole held-out sets. Their left-out tables keep the rows of the build of commit bb54201, and the library issue judges them all with `make library`.
+
 ## tmpw tables of the logic and support cells
 
 The 30 tmpw tables of the logic and support cells come from the library build above, on the 9 by 9 base grid and the 20-point design, and `verify pulse --set library` judged each on its whole held-out set.
