@@ -395,12 +395,17 @@ def test_review_point_of_a_cell_outside_the_set_passes_the_key_check(flow, tmp_p
     assert lines[-1] == "verify pulse: FAIL" and "0 points in 0 tables, 4 tables left out" in lines[-2]
 
 
-def test_cached_tmpw_without_its_state_on_a_two_state_arc_measured_again(flow, tmp_path):
+def judge_parts(flow, tmp_path):
+    # The stub cell's arc and tables from a written library, its netlist information and a cache.
     library = build_library(flow, ["buf_1"])
     flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
     (found_arc, tables), = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0]
     info = json.loads(flow.netlist_path("buf_1").with_suffix(".json").read_text())
-    cache = Cache(tmp_path / "cache")
+    return found_arc, tables, info, Cache(tmp_path / "cache")
+
+
+def test_cached_tmpw_without_its_state_on_a_two_state_arc_measured_again(flow, tmp_path):
+    _, tables, info, cache = judge_parts(flow, tmp_path)
     for states, measured_again in (([{}], False), ([{"B": 0}, {"B": 1}], True)):
         arc = Arc("buf_1", "A", "X", "positive_unate", states, "")
         batch = Batch(flow, cache)
@@ -418,11 +423,7 @@ def test_cached_tmpw_without_its_state_on_a_two_state_arc_measured_again(flow, t
 def test_tmpw_of_a_table_point_never_places_a_width_point(flow, tmp_path):
     # A tmpw bisected to 0.2 ps at this slew and load is cached; the output width point there
     # asks for its own 0.025 ps bisection.
-    library = build_library(flow, ["buf_1"])
-    flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
-    (found_arc, tables), = library_arcs(library, "sky130_fd_sc_hd__buf_1", "buf_1")[0]
-    info = json.loads(flow.netlist_path("buf_1").with_suffix(".json").read_text())
-    cache = Cache(tmp_path / "cache")
+    found_arc, tables, info, cache = judge_parts(flow, tmp_path)
     judge = Judge(flow, info, cache, "", 5.0, 2.0, Batch(flow, cache))
     assert judge.tmpw_record(found_arc, tables, "high", 0.1, 0.01, "table", 200.0)[0] is None
     (key, (point, _)), = list(judge.batch.wanted.values())[0][3].items()
