@@ -10,8 +10,8 @@ from .design import (POLARITIES, SINGLE_STAGE_WIDTHS, WIDTH_SLEWS, base_grid, si
 from .liberty import arc_key
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
-from .pulse import (bisection_job, bisection_run, expecting, interpret, measure_many, measure_widths, nldm_points,
-                    settings_at, widest, width_site)
+from .pulse import (ROUNDING, bisection_job, bisection_run, expecting, interpret, measure_many, measure_widths,
+                    nldm_points, settings_at, widest, width_site)
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
 from .surrogate import (FitError, bound_ratio, candidates, fit_table, lead_edge, point_covariate,
@@ -346,7 +346,9 @@ def compare_steps(rows, reference=STEP_REFERENCE, tmpw_ps=0.2, timing_pct=0.5):
     for entry in summary.values():
         entry["pulse_step_ps"] = float(np.mean(entry["pulse_steps"]))
         entry["nominal_step_ps"] = float(np.mean(entry["nominal_steps"]))
-        entry["keeps_pulse"] = entry["tmpw_ps"] <= tmpw_ps
+        # tmpw lies on the bisection lattice, so a change of one cell is the limit itself, less
+        # the float error of the difference.
+        entry["keeps_pulse"] = entry["tmpw_ps"] <= tmpw_ps * (1 + ROUNDING)
         entry["keeps_nominal"] = entry["timing_pct"] <= timing_pct
     return summary
 

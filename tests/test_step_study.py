@@ -22,6 +22,12 @@ def test_just_past_tmpw_limit_refused():
     assert choose_step(summary, "pulse") == 1.0
 
 
+def test_one_lattice_cell_is_within_the_tmpw_limit():
+    # Two lattice ends as a deck returned them, 0.2 ps and a float error apart.
+    summary = compare_steps([row(1.0, 106.4), row(5.0, 106.60000000000001)])
+    assert summary[5.0]["tmpw_ps"] > 0.2 and summary[5.0]["keeps_pulse"]
+
+
 def test_just_inside_tmpw_limit_taken():
     summary = compare_steps([row(1.0), row(5.0, 240.199)])
     assert summary[5.0]["keeps_pulse"]
@@ -90,4 +96,5 @@ def test_chosen_setting_at_one_point(tmp_path):
     (timing, tmpw), (base_timing, base_tmpw) = results["chosen"], results["reference"]
     for name in base_timing:
         assert timing[name][0] == pytest.approx(base_timing[name][0], rel=0.005), name
-    assert tmpw == pytest.approx(base_tmpw, abs=0.2)
+    # Both tmpw values lie on the 0.2 ps lattice, so the limit of 0.2 ps is one lattice cell.
+    assert all(abs(round((a - b) / pulse.FINAL_BRACKET_PS)) <= 1 for a, b in zip(tmpw, base_tmpw)), (tmpw, base_tmpw)

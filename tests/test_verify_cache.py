@@ -55,7 +55,8 @@ def test_deck_covers_bisection_counts(flow):
 
 def test_deck_covers_point(flow):
     assert deck(flow, load=0.00051) != deck(flow)
-    assert deck(flow, upper=801.0) != deck(flow)
+    # The full bracket's upper end is the first lattice end above the point's, so 900 ps moves it.
+    assert deck(flow, upper=900.0) != deck(flow)
     assert deck(flow, settle=1400.0) != deck(flow)
     assert deck(flow, expected=250.0) != deck(flow)
     assert deck(flow, expected=250.0) != deck(flow, expected=251.0)
