@@ -550,6 +550,18 @@ the Dapwis plan*, and the failing cases below give the review's figures.
        ``tests/test_liberty_writer.py``, and ``test_finer_final_bracket`` in
        ``tests/test_bisection_stub.py``, which finds the finer deck text
        different from the 0.2 ps one.
+   * - DR-24, the CI budget counted the first width design
+     - Medium
+     - Four CI width tables at about 550 transients each, with the extra
+       halvings in verify, bring CI before Monte Carlo to 1635 to 1762 s.
+     - CI is measured again from a fresh clone on two cores and kept within
+       30 minutes before Monte Carlo, with width refinement as its own line
+       of the README's stage table.
+     - Not met. CI took 2334 s on two cores from a fresh clone on commit
+       bb85a8e, green, with the stage times in the README (CI time on two
+       cores). Width refinement runs inside the fit stage and has its own
+       nominal-point count in that table, but no time of its own. The
+       overrun stands in ``signoff/pending`` as ``brief:ci:two_core_budget``.
    * - DR-25, a width row goes stale when only the placement moves
      - Low
      - A change that moves only the centre of a site's tmpw bracket moves

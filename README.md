@@ -124,19 +124,20 @@ Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist 
 
 ## CI time on two cores
 
-CI must end within 45 minutes on two cores. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit "Name the fit that the output width tables' tmpw points are bisected around". It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing. A build of two logic cells ran on four other processors for part of that time.
+CI must end within 45 minutes on two cores, and before Monte Carlo joins it should end within 30. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit bb85a8e. It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing. A second fresh-clone CI ran on the other six processors at the same time.
 
 | part | wall time on 2 cores |
 |---|---|
-| pytest (306 tests) | 159 s |
-| nominal, 5 cells | 228 s |
-| pulse, tmpw training with sequential design and output width training, 8 tables | 596 s |
-| fit and refinement (881 nominal points) | 296 s |
-| `dapwis verify pulse --set ci`, 303 points of tmpw bisection and output width trials | about 290 s |
-| signoff faults (three fault copies) | 246 s |
-| whole CI, with pip install, the other checks and both signoff runs | 1877 s |
+| pytest (404 tests) | 213 s |
+| nominal, 5 cells | 225 s |
+| pulse, tmpw training with sequential design, 4 tables | 566 s |
+| width, tmpw at 128 width sites to 0.025 ps and 480 width trials | 323 s |
+| fit, with the refinement of the tmpw tables (857 nominal points) and of the output width tables (692) | 557 s |
+| signoff faults (three fault copies) | 167 s |
+| pip install, `dapwis verify pulse --set ci` (301 points simulated), the other checks and both signoff runs | about 283 s |
+| whole CI | 2334 s |
 
-CI prints no time for verify. Its figure comes from a second run of `dapwis --jobs 2 verify pulse --set ci`, with the result cache moved aside, on the build of the two-core CI of commit "Rewrite both committed libraries and the rows of the left-out tables from a library build with the narrow bracket", which took 1892 s in all. The run before the narrow bracket took 2301 s. The bracket around an expected value cut the pulse stage from 865 s to about 600 s and verify from 433 s to 290 s, and decks that follow the number of workers cut refinement from 371 s to under 300 s. The single-stage form, a tenth candidate in every leave-one-out choice, did not add measurably. CI is still 77 s above the 30 minutes wanted before Monte Carlo joins. The pulse stage holds most of it. Its first training round still bisects from the full bracket, and the output width tables' 128 tmpw points take a third of its ngspice time.
+CI is 534 s above the 30 minutes wanted before Monte Carlo joins, and `signoff/pending` holds that figure. The run before, on commit "Name the fit that the output width tables' tmpw points are bisected around", took 1877 s, with 596 s for pulse and width training together and 296 s for the fit. The 15-point width design and the three width variants raised the width and fit stages most, and verify now also measures the 189 listed misses of dlygate4sd3_1 `pulse_width_out_high` again on every run.
 
 xor2_1 is not in the CI sample. A run with it, as delay tables and function only, on commit "Record the whole make library run and the other output width forms tried", took 520 s for the nominal stage instead of 240 s and was stopped there. With the other stages as above, CI would end about 2 minutes below the limit, and the pytest stage of those two runs alone differed by 65 s (155 and 220 s).
 
