@@ -558,7 +558,7 @@ the Dapwis plan*, and the failing cases below give the review's figures.
        30 minutes before Monte Carlo, with width refinement as its own line
        of the README's stage table.
      - Not met. CI took 2334 s on two cores from a fresh clone on commit
-       bb85a8e, green, with the stage times in the README (CI time on two
+       18b69d8, green, with the stage times in the README (CI time on two
        cores). Width refinement runs inside the fit stage and has its own
        nominal-point count in that table, but no time of its own. The
        overrun stands in ``signoff/pending`` as ``brief:ci:two_core_budget``.

@@ -124,7 +124,7 @@ Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist 
 
 ## CI time on two cores
 
-CI must end within 45 minutes on two cores, and before Monte Carlo joins it should end within 30. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit bb85a8e. It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing. A second fresh-clone CI ran on the other six processors at the same time.
+CI must end within 45 minutes on two cores, and before Monte Carlo joins it should end within 30. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit 18b69d8. It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing. A second fresh-clone CI ran on the other six processors at the same time.
 
 | part | wall time on 2 cores |
 |---|---|

@@ -157,7 +157,7 @@ On the single- and two-stage cells the design `narrow` missed 55 of 4320 held-ou
 
 ### The library build on the 15-point width axis
 
-`python -m dapwis --jobs 8 run --set library`, its stages run on the tree of commit 17a0826 and the width stage of the single-stage cells after the design choice of commit 094bd90, took 538 s for the nominal stage and 2343 s for the pulse stage, 292 s and 872 s for the width stage of the delay cells and of the others, and 2263 s for the fit stage, on 8 cores with the studies above beside it. The output width tables grew to between 9 by 11 by 15 and 12 by 16 by 15 points, and only a21oi_2 B1 `pulse_width_out_high` gained widths (19). Refinement simulated 5447 nominal points for the tmpw tables and 6541 for the output width tables, and 207 intervals of the width tables reached the cap of 8 added points, most of them on the load axis. A CI build beside it, `--build build-ci run --set ci`, gave tables equal to the library build's for every cell that both hold.
+`python -m dapwis --jobs 8 run --set library`, its stages run on the tree of commit 17a0826 and the width stage of the single-stage cells after the design choice of commit b8dd753, took 538 s for the nominal stage and 2343 s for the pulse stage, 292 s and 872 s for the width stage of the delay cells and of the others, and 2263 s for the fit stage, on 8 cores with the studies above beside it. The output width tables grew to between 9 by 11 by 15 and 12 by 16 by 15 points, and only a21oi_2 B1 `pulse_width_out_high` gained widths (19). Refinement simulated 5447 nominal points for the tmpw tables and 6541 for the output width tables, and 207 intervals of the width tables reached the cap of 8 added points, most of them on the load axis. A CI build beside it, `--build build-ci run --set ci`, gave tables equal to the library build's for every cell that both hold.
 
 `python -m dapwis --jobs 8 verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` then judged the two CI cells on their whole held-out sets, simulating 6468 points. The tmpw tables in the library passed (dlygate4sd3_1 `tmpw_high` 147 points, worst 0.93 of the bound, and dlymetal6s4s_1 `tmpw_low` 93 points, worst 0.45). The two left-out tmpw tables still miss at the same points as before, with values moved by the lattice: dlygate4sd3_1 `tmpw_low` at its review point only (1 of 101, 246.4 against 232.0 ps) and dlymetal6s4s_1 `tmpw_high` at the same 14 of 199 points.
 
