@@ -114,7 +114,7 @@ def surrogate(flow, cells, spec):
         held = np.ones(measured.shape, bool)
         for i, j in design:
             held[i, j] = False
-        ratio = np.abs(table - measured) / np.maximum(percent / 100 * np.abs(measured), picoseconds / 1e3)
+        ratio = bound_ratio(table, measured, percent, picoseconds)
         misses = int(np.sum(ratio[held] > 1))
         worst = np.unravel_index(np.argmax(np.where(held, ratio, -1)), ratio.shape)
         total = totals[forms]
