@@ -175,7 +175,7 @@ def width_table(flow, cell, data, arc, polarity, nominal):
         measured = np.array(table["width_out"], dtype=float)
         tmpw = table["tmpw"]
     except (KeyError, TypeError, ValueError) as error:
-        raise FitError(f"{where}: the study's width grid holds no table") from error
+        raise FitError(f"{where}: the study's width grid holds no table that parses") from error
     if measured.shape != (len(data["index_1"]), len(data["index_2"]), len(data["index_3"])) or \
             not np.all(np.isfinite(measured)) or not np.all(measured > 0):
         raise FitError(f"{where}: the study's width grid does not match its axes or holds a value that is no width")

@@ -567,3 +567,18 @@ def test_single_stage_design_by_fewest_misses_then_worst_point(order):
     totals["wide"]["worst"] = 1.2
     with pytest.raises(ValueError, match="tie on misses and worst point"):
         choose_design({kind: totals[kind] for kind in order})
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda d: d["tables"]["A_X_pos"].pop("high"), "holds no table"),
+    (lambda d: d["tables"]["A_X_pos"]["high"]["width_out"].pop(), "does not match its axes"),
+    (lambda d: d["tables"]["A_X_pos"]["high"]["width_out"][0][0].pop(), "holds no table"),
+    (lambda d: d["tables"]["A_X_pos"]["high"]["width_out"][1][2].__setitem__(3, -0.1), "holds a value that is no width"),
+])
+def test_study_width_grid_missing_or_garbled_fails(damage, message):
+    from dapwis.study import width_table
+    data = {"index_1": SLEWS, "index_2": LOADS, "index_3": WIDTHS, "tables": {"A_X_pos": {"high": {
+        "tmpw": [[0.1] * 8] * 4, "width_out": np.full((4, 8, 15), 0.2).tolist()}}}}
+    damage(data)
+    with pytest.raises(surrogate.FitError, match=f"cell A_X_pos pulse_width_out_high: .*{message}"):
+        width_table(None, "cell", data, {"name": "A_X_pos"}, "high", None)
