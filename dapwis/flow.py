@@ -10,6 +10,7 @@ import numpy as np
 from . import kit as kitmodule
 
 CORNER = "tt"
+WRITTEN_MODELS = {}
 
 
 def read_toml(path, what):
@@ -69,12 +70,21 @@ class Flow:
     def verify_dir(self):
         return self.build / "verify"
 
+    @property
+    def models_path(self):
+        # Written once a process for each kit and build, before any deck names it.
+        path = (self.build / "models" / f"{self.kit.section}.lib.spice").resolve()
+        key = (tuple(vars(self.kit).values()), path)
+        if key not in WRITTEN_MODELS:
+            WRITTEN_MODELS[key] = kitmodule.write_trimmed_models(self.kit, path)
+        return WRITTEN_MODELS[key]
+
     # SHARED DECK VALUES
 
     def deck_values(self, cell_info, title):
         return {
             "title": title,
-            "models": str(self.kit.models_path),
+            "models": str(self.models_path),
             "section": self.kit.section,
             "netlist": str(self.netlist_path(cell_info["cell"]).resolve()),
             "options": "reltol=1e-4 abstol=1e-13 vntol=1e-7 method=gear",

@@ -10,8 +10,8 @@ MAXLOAD_HIGH = 2e-12
 MAXLOAD_ITERATIONS = 14
 CAPACITANCE_SLEW_INDEX = 3
 CAPACITANCE_LOAD = 1e-15
-# Least points a nominal deck, since a point costs one short transient against the 6.6 s that a
-# deck takes to load the models.
+# Least points a nominal deck. A point costs one short transient, and the count was set against
+# the 6.6 s that a deck took to load the kit's whole model section.
 NOMINAL_LEAST = 16
 
 

@@ -18,8 +18,8 @@ RESULT_FIELDS = ["p", "status", "upper", "lower", "doubled", "halved", "moved", 
 WIDTH_FIELDS = ["p", "k", "width", "margin", "width_out", "vend", "reached", "stop"]
 # The output has returned when it lies within this share of the supply of its resting level.
 RETURN_BAND = 0.1
-# Least points a deck: a bisection takes about a dozen transients, a width trial one, against
-# the 6.6 s that a deck takes to load the models.
+# Least points a deck. A bisection takes about a dozen transients and a width trial one. The
+# counts were set against the 6.6 s that a deck took to load the kit's whole model section.
 BISECTION_LEAST = 4
 WIDTH_LEAST = 16
 

@@ -87,8 +87,8 @@ def check_errors(output, folder=""):
 
 # MANY DECKS
 
-# Decks a worker in a pool. Each deck loads the models once, which costs about as much as two
-# bisections, so a stage runs as few decks as keep the workers evenly busy.
+# Decks a worker in a pool. The count was set when each deck took 6.6 s to load the kit's whole
+# model section, about as much as two bisections. The trimmed models load in about 0.2 s.
 DECKS_PER_WORKER = 3
 
 

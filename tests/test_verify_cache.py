@@ -73,7 +73,7 @@ def test_deck_names_no_folder(tmp_path, flow):
     # A fault copy in another folder must find the same results.
     moved = dataclasses.replace(flow, build=tmp_path / "copy" / "build")
     assert deck(moved) == deck(flow)
-    assert str(flow.kit.models_path) not in deck(flow)
+    assert str(flow.models_path) not in deck(flow)
 
 
 # STORE

@@ -30,5 +30,5 @@ def key_text(flow, info, text_):
     # A deck with the paths of the models and the netlist replaced by names. A fault copy lives
     # in another folder, and its results must still be found when its netlist and decks are
     # unchanged.
-    text_ = text_.replace(str(flow.kit.models_path), "MODELS")
+    text_ = text_.replace(str(flow.models_path), "MODELS")
     return text_.replace(str(flow.netlist_path(info["cell"]).resolve()), "NETLIST")

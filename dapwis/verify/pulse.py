@@ -494,7 +494,7 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
                         exclude.get("pulse_tables", []),
                         Path(pending_path).read_text().splitlines() if Path(pending_path).is_file() else [],
                         pending_path, review_points(review_path or REVIEW_POINTS), limit, whole, percent, picoseconds)
-    models_hash = file_hash(flow.kit.models_path)
+    models_hash = file_hash(flow.models_path)
     batch = Batch(flow, cache)
 
     # An output width trial starts from a measured tmpw, and a left-out width table's whole set

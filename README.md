@@ -17,7 +17,9 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the sk
 
 ## Flow
 
-Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`. The ngspice stages run the decks of all cells in one pool, print how many decks are done on one updating line, and print each deck's time with `--verbose`. Each deck loads the models once, which takes about 6.6 s, so a stage runs about three decks a worker, shared out among its arcs, polarities and side states by their number of points (one deck a worker for the output width trials, which are single transients). Every stage writes the folder and time of each of its decks to `build/runs/records/STAGE.json`.
+Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`. The ngspice stages run the decks of all cells in one pool, print how many decks are done on one updating line, and print each deck's time with `--verbose`. A stage runs about three decks a worker, shared out among its arcs, polarities and side states by their number of points (one deck a worker for the output width trials, which are single transients). Every stage writes the folder and time of each of its decks to `build/runs/records/STAGE.json`.
+
+The decks do not load the kit's model section itself. The first stage writes `build/models/tt.lib.spice`, a copy of the section in which the FET model file (`fet_models` in `flow.toml`) is inlined and cut to the subcircuits that the kit's standard cells call, `nfet_01v8` and `pfet_01v8_hvt`, with every subcircuit that those name. The other model files keep their kit paths. A deck loads it in about 0.2 s instead of 6.6 s under load (3.5 s alone) for the whole section. The CI build of the trimmed models wrote every result file of the `tt` folder and the Liberty byte for byte as the fresh-clone CI of commit 2769830 had, and a unit test compares an inverter's delay through both. The decks that check a measurement by a second simulation (the tmpw ladder, the output width on a saved waveform and the small-signal capacitance) still load the kit's section.
 
 | stage | writes | ngspice |
 |---|---|---|
