@@ -3,7 +3,7 @@ import hashlib
 import numpy as np
 
 from . import decks
-from .flow import read_json, write_json
+from .flow import file_hash, read_json, write_json
 from .nominal import measure_points
 
 
@@ -24,7 +24,7 @@ def linear(x0, x1, y0, y1, x):
 def source_key(flow, cell):
     # Stored results hold only while the netlist, the deck, the models and the step are unchanged.
     digest = hashlib.sha256()
-    for part in (flow.netlist_path(cell).read_text(), decks.template_text("nominal"), str(flow.kit.models_path),
+    for part in (flow.netlist_path(cell).read_text(), decks.template_text("nominal"), file_hash(flow.models_path),
                  flow.kit.section, str(flow.config["deck"]["nominal_step"]), f"{flow.header.temperature:g}",
                  f"{flow.header.vdd:g}"):
         digest.update(part.encode())

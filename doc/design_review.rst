@@ -557,11 +557,13 @@ the Dapwis plan*, and the failing cases below give the review's figures.
      - CI is measured again from a fresh clone on two cores and kept within
        30 minutes before Monte Carlo, with width refinement as its own line
        of the README's stage table.
-     - Not met. CI took 2334 s on two cores from a fresh clone on commit
-       18b69d8, green, with the stage times in the README (CI time on two
-       cores). Width refinement runs inside the fit stage and has its own
-       nominal-point count in that table, but no time of its own. The
-       overrun stands in ``signoff/pending`` as ``brief:ci:two_core_budget``.
+     - Met. CI took 2334 s on two cores from a fresh clone on commit
+       18b69d8. The decks now load a copy of the kit's model section cut to
+       the FET subcircuits that the cells call, and CI on commit 350c5eb
+       took 1252 s on two cores, green, with the same result files. The
+       fit stage prints the time of the output width fits and their
+       refinement as a line of its own, and the README (CI time on two
+       cores) gives 162 s for it from a run of the fit stage alone.
    * - DR-25, a width row goes stale when only the placement moves
      - Low
      - A change that moves only the centre of a site's tmpw bracket moves
