@@ -272,19 +272,10 @@ def lef_area(path, full_name):
 # SPICE SUBCIRCUIT
 
 def subcircuit_text(path, full_name):
-    lines = Path(path).read_text().splitlines()
-    start = None
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == full_name:
-            start = index
-            break
-    if start is None:
-        raise KitError(f"{path}: subcircuit {full_name} not found")
-    for index in range(start, len(lines)):
-        if lines[index].strip().lower().startswith(".ends"):
-            return "\n".join(lines[start: index + 1]) + "\n"
-    raise KitError(f"{path}: subcircuit {full_name} has no .ends")
+    for name, lines in subcircuit_blocks(Path(path).read_text(), path):
+        if name == full_name.lower():
+            return "".join(lines).rstrip("\n") + "\n"
+    raise KitError(f"{path}: subcircuit {full_name} not found")
 
 
 def subcircuit_ports(text):
@@ -296,8 +287,11 @@ def subcircuit_ports(text):
 
 SUBCIRCUIT_START = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 SUBCIRCUIT_END = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
-INCLUDE = re.compile(r'^\s*\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE)
+INCLUDE = re.compile(r'^\s*\.include\s+("?)([^"\'\s]+)\1\s*$', re.IGNORECASE)
 WORD = re.compile(r"[A-Za-z0-9_]+")
+# A nested .lib or an include that INCLUDE does not read would keep a path relative to the kit's
+# folder, which the copy in the build folder cannot resolve.
+LOADING = re.compile(r"^\s*\.(include|inc|lib)\b", re.IGNORECASE)
 
 
 def subcircuit_blocks(text_, source):
@@ -355,10 +349,12 @@ def trimmed_models_text(kit):
            f".lib {kit.section}"]
     for line in section_lines(library, kit.section):
         include = INCLUDE.match(line)
+        if not include and LOADING.match(line):
+            raise KitError(f"{library}: section {kit.section} loads a file by a line that is not read: {line.strip()}")
         if not include:
             out.append(line)
             continue
-        path = Path(include.group(1))
+        path = Path(include.group(2))
         path = path if path.is_absolute() else (library.parent / path).resolve()
         if not path.is_file():
             raise KitError(f"{library}: included model file {path} not found")

@@ -145,11 +145,11 @@ xinner d g s b fet_inner
 """
 
 
-def stub_kit(tmp_path, fet_text=FET_TEXT, section="tt"):
+def stub_kit(tmp_path, fet_text=FET_TEXT, section="tt", extra=""):
     kit = dataclasses.replace(KIT, pdk_root=tmp_path, pdk="stub")
     kit.models_path.parent.mkdir(parents=True)
     kit.models_path.write_text(f".lib {section}\n.param corner_factor=1\n.include continuous/models_fet.spice\n"
-                               f".include parameters.spice\n.endl {section}\n")
+                               f".include parameters.spice\n{extra}.endl {section}\n")
     kit.fet_models_path.parent.mkdir(parents=True)
     kit.fet_models_path.write_text(fet_text)
     (kit.models_path.parent / "parameters.spice").write_text(".param p=1\n")
@@ -176,7 +176,7 @@ def test_trimmed_models_written_once(tmp_path):
     assert path.read_text() == trimmed_models_text(kit)
 
 
-def test_trimmed_models_trimmed_kit_gives_same_delay(tmp_path):
+def test_trimmed_models_same_inverter_delay(tmp_path):
     # The inverter's delay through the kit's whole section and through the trimmed one.
     trimmed = write_trimmed_models(KIT, tmp_path / "tt.lib.spice")
     delays = []
@@ -223,3 +223,13 @@ def test_trimmed_models_missing_include(tmp_path):
     (kit.models_path.parent / "parameters.spice").unlink()
     with pytest.raises(KitError, match="parameters.spice not found"):
         trimmed_models_text(kit)
+
+
+def test_trimmed_models_nested_library(tmp_path):
+    with pytest.raises(KitError, match="not read: .lib other.spice ff"):
+        trimmed_models_text(stub_kit(tmp_path, extra=".lib other.spice ff\n"))
+
+
+def test_trimmed_models_unread_include(tmp_path):
+    with pytest.raises(KitError, match="not read: .include 'parameters.spice'"):
+        trimmed_models_text(stub_kit(tmp_path, extra=".include 'parameters.spice'\n"))

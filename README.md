@@ -19,7 +19,7 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the sk
 
 Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`. The ngspice stages run the decks of all cells in one pool, print how many decks are done on one updating line, and print each deck's time with `--verbose`. A stage runs about three decks a worker, shared out among its arcs, polarities and side states by their number of points (one deck a worker for the output width trials, which are single transients). Every stage writes the folder and time of each of its decks to `build/runs/records/STAGE.json`.
 
-The decks do not load the kit's model section itself. The first stage writes `build/models/tt.lib.spice`, a copy of the section in which the FET model file (`fet_models` in `flow.toml`) is inlined and cut to the subcircuits that the kit's standard cells call, `nfet_01v8` and `pfet_01v8_hvt`, with every subcircuit that those name. The other model files keep their kit paths. A deck loads it in about 0.2 s instead of 6.6 s under load (3.5 s alone) for the whole section. The CI build of the trimmed models wrote every result file of the `tt` folder and the Liberty byte for byte as the fresh-clone CI of commit 2769830 had, and a unit test compares an inverter's delay through both. The decks that check a measurement by a second simulation (the tmpw ladder, the output width on a saved waveform and the small-signal capacitance) still load the kit's section.
+The decks do not load the kit's model section itself. The first stage that runs ngspice writes `build/models/tt.lib.spice`, a copy of the section in which the FET model file (`fet_models` in `flow.toml`) is inlined and cut to the subcircuits that the kit's standard cells call, `nfet_01v8` and `pfet_01v8_hvt`, with every subcircuit that those name. The other model files keep their kit paths. A one-inverter transient deck, timed with `time ngspice -b` on an idle machine, took 0.23 s with it and 3.5 s with the whole section, and the earlier README gave 6.6 s a deck for the whole section under load. `dapwis --jobs 8 run --set ci` on the code of commit 350c5eb wrote every result file of the `tt` folder and the Liberty byte for byte as the fresh-clone CI of commit 2769830 had, and `test_trimmed_models_same_inverter_delay` compares an inverter's delay through both. The decks that check a measurement by a second simulation (the tmpw ladder, the output width on a saved waveform and the small-signal capacitance) still load the kit's section.
 
 | stage | writes | ngspice |
 |---|---|---|
@@ -139,7 +139,7 @@ CI must end within 45 minutes on two cores, and before Monte Carlo joins it shou
 | pip install, `dapwis verify pulse --set ci` (301 points simulated), the other checks and both signoff runs | about 187 s |
 | whole CI | 1252 s |
 
-The fit stage of that run printed no split between its two refinements. The fit stage alone, run again on two cores on a copy of that CI build with no stored refinement points, printed 303 s for the tmpw fits and their refinement and 162 s for the output width fits and their refinement, 465 s in all. We have not found why that run took 170 s longer than the same stage inside CI. The stage now prints both times, as `fit tmpw` and `fit width`.
+The fit stage of that run printed no split between its two refinements. The fit stage alone, run again by `taskset -c 0,1 dapwis --build COPY --jobs 2 run --set ci --stages fit` on a copy of that CI build on commit 3a17349, whose refinement store no longer matched its key, printed 303 s for the tmpw fits and their refinement and 162 s for the output width fits and their refinement, 465 s in all. We have not found why that run took 170 s longer than the same stage inside CI. The stage now prints both times, as `fit tmpw` and `fit width`.
 
 The run before the trimmed models, on commit 18b69d8, took 2334 s, with pytest 213 s, nominal 225 s, pulse 566 s, width 323 s, fit 557 s and faults 167 s. The whole saving is the models' load in each deck, and the CI build of the trimmed models gave the same result files and Liberty byte for byte.
 
