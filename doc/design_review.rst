@@ -559,11 +559,11 @@ the Dapwis plan*, and the failing cases below give the review's figures.
        of the README's stage table.
      - Met. CI took 2334 s on two cores from a fresh clone on commit
        18b69d8. The decks now load a copy of the kit's model section cut to
-       the FET subcircuits that the cells call, and CI on commit 350c5eb
-       took 1252 s on two cores, green, with the same result files. The
-       fit stage prints the time of the output width fits and their
-       refinement as a line of its own, and the README (CI time on two
-       cores) gives 162 s for it from a run of the fit stage alone.
+       the FET subcircuits that the cells call, with the same result files,
+       and CI from a fresh clone on two cores took 1252 s on commit 350c5eb
+       and 1457 s on commit d6d22c3, both green. The fit stage prints the
+       time of the output width fits and their refinement, and the README
+       (CI time on two cores) gives it a line of its own, 121 s.
    * - DR-25, a width row goes stale when only the placement moves
      - Low
      - A change that moves only the centre of a site's tmpw bracket moves

@@ -126,22 +126,21 @@ Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist 
 
 ## CI time on two cores
 
-CI must end within 45 minutes on two cores, and before Monte Carlo joins it should end within 30. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit 350c5eb, the first with the trimmed models. It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing. A second fresh-clone CI ran on the other six processors at the same time and was green in 744 s.
+CI must end within 45 minutes on two cores, and before Monte Carlo joins it should end within 30. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit d6d22c3, with nothing else running. It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing.
 
 | part | wall time on 2 cores |
 |---|---|
-| pytest (417 tests) | 80 s |
-| nominal, 5 cells | 111 s |
-| pulse, tmpw training with sequential design, 4 tables | 309 s |
-| width, tmpw at 128 width sites to 0.025 ps and 480 width trials | 190 s |
-| fit, with the refinement of the tmpw tables (857 nominal points) and of the output width tables (692) | 295 s |
-| signoff faults (three fault copies) | 80 s |
-| pip install, `dapwis verify pulse --set ci` (301 points simulated), the other checks and both signoff runs | about 187 s |
-| whole CI | 1252 s |
+| pytest (419 tests) | 105 s |
+| nominal, 5 cells | 135 s |
+| pulse, tmpw training with sequential design, 4 tables | 362 s |
+| width, tmpw at 128 width sites to 0.025 ps and 480 width trials | 218 s |
+| fit of the tmpw tables, with their refinement (857 nominal points) | 219 s |
+| fit of the output width tables, with their refinement (692 nominal points) | 121 s |
+| signoff faults (three fault copies) | 83 s |
+| pip install, `dapwis verify pulse --set ci` (301 points simulated), the other checks and both signoff runs | about 215 s |
+| whole CI | 1457 s |
 
-The fit stage of that run printed no split between its two refinements. The fit stage alone, run again by `taskset -c 0,1 dapwis --build COPY --jobs 2 run --set ci --stages fit` on a copy of that CI build on commit 3a17349, whose refinement store no longer matched its key, printed 303 s for the tmpw fits and their refinement and 162 s for the output width fits and their refinement, 465 s in all. We have not found why that run took 170 s longer than the same stage inside CI. The stage now prints both times, as `fit tmpw` and `fit width`.
-
-The run before the trimmed models, on commit 18b69d8, took 2334 s, with pytest 213 s, nominal 225 s, pulse 566 s, width 323 s, fit 557 s and faults 167 s. The whole saving is the models' load in each deck, and the CI build of the trimmed models gave the same result files and Liberty byte for byte.
+The first run with the trimmed models, on commit 350c5eb, took 1252 s under `taskset -c 0,1` while a second fresh-clone CI ran on the other six processors. The run before the trimmed models, on commit 18b69d8, took 2334 s, with pytest 213 s, nominal 225 s, pulse 566 s, width 323 s, fit 557 s and faults 167 s. The whole saving is the models' load in each deck, and the CI build of the trimmed models gave the same result files and Liberty byte for byte.
 
 xor2_1 is not in the CI sample. A run with it, as delay tables and function only, on commit "Record the whole make library run and the other output width forms tried", took 520 s for the nominal stage instead of 240 s and was stopped there. With the other stages as above, CI would end about 2 minutes below the limit, and the pytest stage of those two runs alone differed by 65 s (155 and 220 s).
 
