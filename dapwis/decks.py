@@ -6,6 +6,11 @@ PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 INCLUDE = re.compile(r"^\{\{include (\w+)\}\}\n", re.MULTILINE)
 
 
+# ngspice 45 stops a compose line with more than 998 values ("compose: too many args") and runs
+# on without the vector. Every deck vector ends in a 0, so a vector holds at most 997 values.
+COMPOSE_MOST = 997
+
+
 class DeckError(ValueError):
     pass
 
@@ -31,6 +36,10 @@ def render(name, values):
 def numbers(values, scale=1.0):
     # A negative value goes in parentheses, since ngspice reads "compose v values 3 -2" as the
     # one value 3 - 2.
+    values = list(values)
+    if len(values) > COMPOSE_MOST:
+        raise DeckError(f"a deck vector of {len(values)} values is longer than ngspice's compose takes "
+                        f"({COMPOSE_MOST} and the closing 0)")
     return " ".join(f"({value * scale:.9g})" if value * scale < 0 else f"{value * scale:.9g}" for value in values)
 
 

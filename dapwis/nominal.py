@@ -180,7 +180,8 @@ def measure_points(flow, info, requests, max_load, stage, tag):
     # pool, and the slowest side state is kept, as on the grid.
     requests = [request if len(request) == 4 else (*request, info, max_load) for request in requests]
     groups = [(r, i, state) for r, (arc, _, _, _) in enumerate(requests) for i, state in enumerate(arc["states"])]
-    split = deck_split([len(requests[r][1]) for r, _, _ in groups], flow.jobs, least=NOMINAL_LEAST)
+    split = deck_split([len(requests[r][1]) for r, _, _ in groups], flow.jobs, least=NOMINAL_LEAST,
+                       most=decks.COMPOSE_MOST)
     jobs, owners = [], []
     for (r, i, state), parts in zip(groups, split):
         arc, points, owner, limit = requests[r]
@@ -286,7 +287,8 @@ def run(flow, cells):
     for case in cases:
         case["loads"] = flow.load_axis(case["max_load"])
         case["points"] = grid_points(slews, case["loads"])
-    split = deck_split([len(cases[c]["points"]) for c, _, _, _ in groups], flow.jobs, least=NOMINAL_LEAST)
+    split = deck_split([len(cases[c]["points"]) for c, _, _, _ in groups], flow.jobs, least=NOMINAL_LEAST,
+                       most=decks.COMPOSE_MOST)
     jobs, owners = [], []
     for (c, arc, i, state), parts in zip(groups, split):
         case = cases[c]

@@ -203,7 +203,8 @@ def measure_many(flow, info, requests, stage, tag, steps=False, kept=False, coun
     # each point took over all its states and its share of the decks' seconds, by transients.
     requests = [request if len(request) == 4 else (*request, info) for request in requests]
     groups = [(r, s, state) for r, (arc, _, _, _) in enumerate(requests) for s, state in enumerate(arc["states"])]
-    split = deck_split([len(requests[r][2]) for r, _, _ in groups], flow.jobs, least=BISECTION_LEAST)
+    most = decks.COMPOSE_MOST // (flow.config["pulse"]["doublings"] + 1)
+    split = deck_split([len(requests[r][2]) for r, _, _ in groups], flow.jobs, least=BISECTION_LEAST, most=most)
     jobs, owners = [], []
     for (r, s, state), parts in zip(groups, split):
         arc, polarity, points, owner = requests[r]
@@ -296,9 +297,10 @@ def output_widths(rows, points, output_rest, band, where):
     return out
 
 
-def measure_widths(flow, requests, stage, tag):
+def measure_widths(flow, requests, stage, tag, times=False):
     # Each request is (arc, polarity, points, info, states), states holding the side state of
-    # each point. Returns the output widths in ps for each request, point and input width.
+    # each point. Returns the output widths in ps for each request, point and input width, and
+    # with times each point's share of its deck's seconds, by width trials.
     # A width trial is one transient, against a dozen for a bisection, so one deck a worker
     # is enough to keep the pool balanced.
     for arc, polarity, _, owner, states in requests:
@@ -308,7 +310,9 @@ def measure_widths(flow, requests, stage, tag):
                                  f"of the arc's {len(arc['states'])} states")
     groups = [(r, s, state, [k for k, kept in enumerate(requests[r][4]) if kept == s])
               for r, (arc, _, _, _, _) in enumerate(requests) for s, state in enumerate(arc["states"])]
-    split = deck_split([len(mine) for _, _, _, mine in groups], flow.jobs, per_worker=1, least=WIDTH_LEAST)
+    widest_point = max((len(point["widths"]) for _, _, points, _, _ in requests for point in points), default=1)
+    split = deck_split([len(mine) for _, _, _, mine in groups], flow.jobs, per_worker=1, least=WIDTH_LEAST,
+                       most=decks.COMPOSE_MOST // max(widest_point, 1))
     jobs, owners = [], []
     for (r, s, state, mine), parts in zip(groups, split):
         arc, polarity, points, owner, _ = requests[r]
@@ -317,16 +321,18 @@ def measure_widths(flow, requests, stage, tag):
             name = f"{tag}_{arc['name']}_{polarity}_{s}_{d}_{r}"
             jobs.append(width_job(flow, owner, arc, state, polarity, [points[i] for i in part], name, stage))
             owners.append((r, part))
-    outputs = run_jobs(width_run, jobs, flow.jobs, f"{stage} {tag}")
+    outputs, elapsed = run_jobs(width_run, jobs, flow.jobs, f"{stage} {tag}", with_times=True)
     results = [[None] * len(points) for _, _, points, _, _ in requests]
-    for (r, part), job, rows in zip(owners, jobs, outputs):
+    seconds = [[0.0] * len(points) for _, _, points, _, _ in requests]
+    for (r, part), job, rows, deck_seconds in zip(owners, jobs, outputs, elapsed):
         arc, polarity, points, owner, _ = requests[r]
         _, output_rest, _ = levels(flow, arc, polarity)
         widths = output_widths(rows, [points[i] for i in part], output_rest, RETURN_BAND * flow.header.vdd,
                                job["folder"])
         for i, value in zip(part, widths):
             results[r][i] = value
-    return results
+            seconds[r][i] = deck_seconds * len(value) / len(rows)
+    return (results, seconds) if times else results
 
 
 def nldm_points(flow, nominal, arc, indices):

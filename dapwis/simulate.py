@@ -1,3 +1,4 @@
+import math
 import multiprocessing
 import os
 import re
@@ -92,11 +93,11 @@ def check_errors(output, folder=""):
 DECKS_PER_WORKER = 3
 
 
-def deck_split(sizes, workers, per_worker=DECKS_PER_WORKER, least=1):
+def deck_split(sizes, workers, per_worker=DECKS_PER_WORKER, least=1, most=None):
     # Each group (one arc, polarity and side state) needs decks of its own. The pool gets about
     # per_worker decks a worker, shared out by group size, at least one a group, and no more
-    # decks than keep least points in each. Returns, for each group, the point indices of each
-    # of its decks.
+    # decks than keep least points in each. A group gets more decks where one would hold more
+    # than most points. Returns, for each group, the point indices of each of its decks.
     if any(size < 0 for size in sizes):
         raise SimulationError(f"negative group size in {list(sizes)}")
     total = sum(sizes)
@@ -104,6 +105,8 @@ def deck_split(sizes, workers, per_worker=DECKS_PER_WORKER, least=1):
     split = []
     for size in sizes:
         count = min(size, max(1, round(wanted * size / total))) if size else 0
+        if most is not None and size:
+            count = max(count, math.ceil(size / max(int(most), 1)))
         split.append([[int(k) for k in part] for part in np.array_split(np.arange(size), count)] if count else [])
     return split
 

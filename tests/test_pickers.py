@@ -220,6 +220,17 @@ def test_deck_split_keeps_the_least_points():
     assert [len(parts) for parts in deck_split([32, 31], 8, least=16)] == [2, 1]
 
 
+def test_deck_split_keeps_the_most_points():
+    from dapwis.simulate import deck_split
+    split = deck_split([1470, 10], 1, per_worker=1, most=997)
+    assert [len(parts) for parts in split] == [2, 1]
+    assert max(len(part) for part in split[0]) <= 997
+    assert [len(parts) for parts in deck_split([997, 10], 1, per_worker=1, most=997)] == [1, 1]
+    assert [len(parts) for parts in deck_split([998, 10], 1, per_worker=1, most=997)] == [2, 1]
+    assert [len(parts) for parts in deck_split([64, 64], 8)] == [len(parts) for parts in
+                                                                 deck_split([64, 64], 8, most=997)]
+
+
 def test_deck_split_refuses_a_negative_size():
     from dapwis.simulate import deck_split
     with pytest.raises(SimulationError):

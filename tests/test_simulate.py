@@ -2,7 +2,8 @@ import os
 
 import pytest
 
-from dapwis.simulate import SimulationError, records, run_jobs
+from dapwis import decks
+from dapwis.simulate import SimulationError, records, run_deck, run_jobs
 
 FIELDS = ["p", "status", "upper"]
 
@@ -51,3 +52,28 @@ def test_serial_run_pinned_to_one_processor():
 def test_pool_workers_pinned_to_one_processor():
     masks = run_jobs(processors, [{}, {}, {}], 2)
     assert all(len(mask) == 1 for mask in masks)
+
+
+# COMPOSE LIMIT
+
+def compose_deck(count):
+    return "\n".join(["* compose limit", ".control",
+                      f"compose values_in values {decks.numbers(range(count))} 0",
+                      "let size = length(values_in)", "echo DAPWIS size $&size", ".endc", ".end", ""])
+
+
+def test_ngspice_takes_the_longest_deck_vector(tmp_path):
+    output = run_deck(tmp_path / "longest", compose_deck(decks.COMPOSE_MOST))
+    assert records(output, "size", ["size"]) == [{"size": decks.COMPOSE_MOST + 1}]
+
+
+def test_ngspice_refuses_one_value_more(tmp_path):
+    text = compose_deck(decks.COMPOSE_MOST).replace(" 0\n", f" {decks.COMPOSE_MOST} 0\n", 1)
+    output = run_deck(tmp_path / "longer", text)
+    assert "compose: too many args" in output
+
+
+def test_a_longer_deck_vector_fails():
+    assert len(decks.numbers(range(decks.COMPOSE_MOST)).split()) == decks.COMPOSE_MOST
+    with pytest.raises(decks.DeckError, match="998 values"):
+        decks.numbers(range(decks.COMPOSE_MOST + 1))
