@@ -176,7 +176,7 @@ class NominalSet:
     def __init__(self, members):
         self.members = members
 
-    def fetch(self, wanted):
+    def fetch(self, wanted, tag="nominal"):
         split = {}
         for (cell, name), points in wanted.items():
             split.setdefault(cell, {})[name] = points
@@ -188,7 +188,7 @@ class NominalSet:
         if not requests:
             return 0
         member = next(iter(self.members.values()))
-        results = measure_points(member.flow, None, requests, None, "refine", "nominal")
+        results = measure_points(member.flow, None, requests, None, "refine", tag)
         for cell in split:
             chosen = [(request, result) for request, result, owner in zip(requests, results, owners) if owner == cell]
             if chosen:

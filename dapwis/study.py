@@ -18,7 +18,7 @@ from .surrogate import (FitError, bound_ratio, candidates, fit_table, lead_edge,
                         shared_offset_candidates)
 from .verify.interpolation import interpolate
 from .width import CANDIDATES, WidthFit, base_columns
-from .verify.pulse import point_at, review_points, table_points, training_points
+from .verify.pulse import fit_table as fit_results_table, point_at, review_points, table_points, training_points
 from .verify.readback import library_arcs, read_library
 
 
@@ -428,26 +428,114 @@ def build_seconds(records, cell, arc_name, polarity):
     return seconds
 
 
+def width_cost_points(flow, cells):
+    # The CI verify points of every output width table in the fit results, at the bisection
+    # settings of the written delay and transition tables. A table left out of the library
+    # counts, since its cost does not depend on its accuracy.
+    library = read_library(flow.liberty_path())
+    reviews = review_points()
+    limit = flow.config["verify"]["heldout_ci"]
+    tables = []
+    for cell in flow.pulse_cells(cells):
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        found, _ = library_arcs(library, info["name"], cell)
+        for arc, groups in found:
+            for polarity in POLARITIES:
+                group = f"pulse_width_out_{polarity}"
+                where = f"{arc_key(cell, arc.related_pin, arc.pin, arc.sense)}/{group}"
+                index_1, index_2, index_3, _ = fit_results_table(flow, cell, arc.name, group)
+                design = training_points(flow, cell, arc.name, polarity, width=True)
+                points = table_points(index_1, index_2, limit, design, reviews.get(where, []), where, index_3)
+                sites = [width_site(point_at(flow, groups, slew, load)) for _, slew, load, _ in points]
+                tables.append({"where": where, "cell": cell, "info": info, "arc": arc, "polarity": polarity,
+                               "axes": (index_1.tolist(), index_2.tolist(), index_3.tolist()), "points": sites,
+                               "above": [above for *_, above in points]})
+    if not tables:
+        raise ValueError("study cost: the fit results hold no output width table of these cells")
+    return tables
+
+
+WIDTH_DECKS = {"pulse width_tmpw": "width_tmpw", "pulse width": "width"}
+WIDTH_REFINEMENT = "refine width_nominal"
+
+
+def width_build_seconds(records, cell, arc_name, polarity):
+    # ngspice seconds that one output width table took to build, as (width stage, refinement): its
+    # tmpw bisections and width trials in the width stage, and half of its arc's nominal decks of
+    # the output width refinement, which the two polarities share.
+    arc = re.escape(arc_name)
+    own = {label: re.compile(rf"^{tag}_{arc}_{polarity}_\d+_\d+_\d+$") for label, tag in WIDTH_DECKS.items()}
+    refinement = re.compile(rf"^width_nominal_{arc}_\d+_\d+_\d+$")
+    stage, refined = 0.0, 0.0
+    for record in records:
+        folder = Path(record["folder"])
+        if folder.parent.name != cell:
+            continue
+        if record["label"] in own and own[record["label"]].match(folder.name):
+            stage += record["seconds"]
+        elif record["label"] == WIDTH_REFINEMENT and refinement.match(folder.name):
+            refined += record["seconds"] / len(POLARITIES)
+    if stage <= 0:
+        raise ValueError(f"study cost: the run records hold no width stage deck of {cell} {arc_name} "
+                         f"pulse_width_out_{polarity}")
+    return stage, refined
+
+
+def width_direct_seconds(axes, site_seconds, trial_seconds):
+    # One bisection at every slew and load of the grid and one width trial at every point, each
+    # at the mean of the seconds measured at the table's verify points.
+    slews, loads, widths = (len(axis) for axis in axes)
+    return slews * loads * float(np.mean(site_seconds)) + slews * loads * widths * float(np.mean(trial_seconds))
+
+
+def check_width_refinement(records):
+    # A fit stage from before the width refinement had a label of its own wrote its decks as
+    # the tmpw refinement's, so both build costs would be wrong.
+    if not any(record["label"] == WIDTH_REFINEMENT for record in records):
+        raise ValueError(f"study cost: the run records hold no {WIDTH_REFINEMENT} deck, so they cannot tell the "
+                         f"output width refinement from the tmpw refinement; run the fit stage again")
+
+
 def run_records(flow, stages=("pulse", "fit")):
     records = []
     for stage in stages:
         path = flow.build / "runs" / "records" / f"{stage}.json"
         if not path.is_file():
             raise ValueError(f"study cost: no run record {path}; run the {stage} stage first")
-        records += read_json(path, stage)["decks"]
+        try:
+            decks = read_json(path, stage)["decks"]
+            good = isinstance(decks, list) and all(
+                isinstance(deck, dict) and isinstance(deck.get("label"), str) and isinstance(deck.get("folder"), str)
+                and isinstance(deck.get("seconds"), (int, float)) and np.isfinite(deck["seconds"])
+                and deck["seconds"] >= 0 for deck in decks)
+        except (KeyError, TypeError, ValueError):
+            good = False
+        if not good:
+            raise ValueError(f"study cost: run record {path} is garbled; every deck needs a label, a folder and "
+                             f"its seconds")
+        records += decks
     return records
 
 
 def cost(flow, cells):
-    # Each table's CI verify points bisected with the full bracket and with the bracket around
-    # the written table, in one pool, and the build cost of each table against measuring its
-    # final grid directly at the full bracket's cost per point.
+    # Each tmpw table's CI verify points bisected with the full bracket and with the bracket
+    # around the written table, and each output width table's bisected with the full bracket at
+    # the width stage's final bracket, all in one pool, then the width trials at the latter. The
+    # build cost of each table is set against measuring its final grid directly at the seconds
+    # a point of the full bracket and the width trials.
     tables = cost_points(flow, cells)
+    widths = width_cost_points(flow, cells)
     records = run_records(flow)
+    width_records = run_records(flow, ("width", "fit"))
+    check_width_refinement(width_records)
+    for t in widths:
+        t["build"] = width_build_seconds(width_records, t["cell"], t["arc"].name, t["polarity"])
     full = [(t["arc"].to_dict(), t["polarity"], t["points"], t["info"]) for t in tables]
     narrow = [(t["arc"].to_dict(), t["polarity"], [expecting(p, e) for p, e in zip(t["points"], t["expected"])],
                t["info"]) for t in tables]
-    tmpw, transients, seconds = measure_many(flow, None, full + narrow, "study", "cost", counts=True)
+    sites = [(t["arc"].to_dict(), t["polarity"], t["points"], t["info"]) for t in widths]
+    tmpw, kept, transients, seconds = measure_many(flow, None, full + narrow + sites, "study", "cost", kept=True,
+                                                   counts=True)
     count = len(tables)
     lines = [f"{'table':48} {'points':>6} {'transients a point':>19} {'seconds a point':>16} {'largest':>8}",
              f"{'':48} {'':>6} {'full':>9} {'narrow':>9} {'full':>7} {'narrow':>8} {'diff ps':>8}"]
@@ -470,4 +558,45 @@ def cost(flow, cells):
     lines.append("build s: ngspice seconds of the table's training decks and half of its arc's refinement nominal "
                  "decks, from the run records; direct s: every point of the final grid at the full bracket's "
                  "seconds a point")
+    return lines + width_cost(flow, widths, tmpw[2 * count:], kept[2 * count:], transients[2 * count:],
+                              seconds[2 * count:])
+
+
+def width_cost(flow, tables, tmpw, kept, transients, seconds):
+    # The width trials at each verify point, in the side state that its bisection kept, and the
+    # output width tables' part of the printout.
+    trials = []
+    for t, values, states in zip(tables, tmpw, kept):
+        points = [dict(point, widths=[value + 1e3 * above]) for point, value, above in zip(t["points"], values,
+                                                                                          t["above"])]
+        trials.append((t["arc"].to_dict(), t["polarity"], points, t["info"], states))
+    _, trial_seconds = measure_widths(flow, trials, "study", "cost_width", times=True)
+
+    # Measured seconds
+    lines = ["", f"{'table':56} {'points':>6} {'bisection transients':>21} {'bisection s':>12} {'trial s':>8}"]
+    for t, counted, site, trial in zip(tables, transients, seconds, trial_seconds):
+        lines.append(f"{t['where']:56} {len(t['points']):6d} {np.mean(counted):21.1f} {np.mean(site):12.2f} "
+                     f"{np.mean(trial):8.3f}")
+    lines.append("bisection transients and s: a point's full-bracket bisection at the width stage's final bracket, "
+                 "over all side states; trial s: a point's width trial in the kept side state")
+
+    # Build against direct
+    lines += ["", f"{'table':56} {'build s':>8} {'axes':>10} {'grid':>6} {'direct s':>9} {'build / direct':>15}"]
+    unrefined = []
+    for t, site, trial in zip(tables, seconds, trial_seconds):
+        stage, refined = t["build"]
+        if refined == 0:
+            unrefined.append(t["where"])
+        direct = width_direct_seconds(t["axes"], site, trial)
+        shape = "x".join(str(len(axis)) for axis in t["axes"])
+        points = int(np.prod([len(axis) for axis in t["axes"]]))
+        lines.append(f"{t['where']:56} {stage + refined:8.0f} {shape:>10} {points:6d} {direct:9.0f} "
+                     f"{(stage + refined) / direct:15.2f}")
+    lines.append("build s: ngspice seconds of the table's tmpw bisections and width trials in the width stage and half "
+                 "of its arc's nominal decks of the output width refinement, from the run records; direct s: a "
+                 "bisection at every slew and load of the final grid at the bisection s, and a width trial at every "
+                 "grid point at the trial s")
+    if unrefined:
+        lines.append(f"no nominal deck of the output width refinement in the fit records for {', '.join(unrefined)}; "
+                     f"their build s hold the width stage alone")
     return lines

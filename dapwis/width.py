@@ -313,7 +313,10 @@ def refine_widths(nominal_points, refinements):
         wanted = {}
         for name, r in active:
             wanted.setdefault(name, set()).update(r.sites.wanted(r.needs()))
-        simulated += nominal_points.fetch(wanted)
+        # These decks take a tag of their own, so that the run records tell them from the tmpw
+        # refinement's. The tag names only the deck folder and the record label; the decks and
+        # results are the same.
+        simulated += nominal_points.fetch(wanted, "width_nominal")
         for _, r in active:
             r.split(r.misses(nominal_points))
 

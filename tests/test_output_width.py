@@ -402,7 +402,7 @@ class StubSites:
 
 
 class StubNominal:
-    def fetch(self, wanted):
+    def fetch(self, wanted, tag):
         return 0
 
 

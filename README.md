@@ -146,7 +146,7 @@ xor2_1 is not in the CI sample. A run with it, as delay tables and function only
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, times a bisection and a width trial at the CI verify points of every output width table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
 
 ## Results
 
