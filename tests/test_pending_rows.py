@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dapwis.verify.interpolation import interpolate_3
-from dapwis.verify.pulse import on_axes, review_points, row_disagreements, row_misses, stale
+from dapwis.verify.pulse import on_axes, on_points, review_points, row_disagreements, row_misses, stale
 from dapwis.verify.readback import VerifyError, listed
 
 KEY = "dlymetal6s4s_1/A/X/positive_unate/tmpw_low"
@@ -215,3 +215,18 @@ def test_listed_point_past_six_digits_stays_outside():
 
 def test_listed_point_between_index_values_is_kept():
     assert on_axes((0.12247, 0.00839), ([0.01, 0.1, 1.5], [0.0005, 0.14079])) == (0.12247, 0.00839)
+
+
+def test_listed_off_grid_point_is_the_exact_off_grid_point():
+    # The row writes the off-grid slew 1.3654938... as 1.36549; the run measures it at the former.
+    axes = ([0.01, 1.0, 1.5], [0.0005, 0.04, 0.06])
+    known = [(1.3654938271604938, 0.045643209876543), (0.35, 0.05)]
+    assert on_points((1.36549, 0.0456432), known, axes) == known[0]
+    assert on_points((0.35, 0.05), known, axes) == known[1]
+
+
+def test_listed_point_past_six_digits_of_an_off_grid_point_is_kept():
+    axes = ([0.01, 1.0, 1.5], [0.0005, 0.04, 0.06])
+    known = [(1.3654938271604938, 0.045643209876543)]
+    assert on_points((1.36548, 0.0456432), known, axes) == (1.36548, 0.0456432)
+    assert on_points((1.5, 0.06), known, axes) == (1.5, 0.06)

@@ -189,6 +189,17 @@ def on_axes(point, axes):
     return tuple(snapped)
 
 
+def on_points(point, known, axes):
+    # A listed point that matches a point of the table's whole held-out set to the row's six
+    # digits is that point, so that an off-grid point, whose coordinates the row rounds, is
+    # measured where the whole-set run measured it. Any other point is snapped to the axes.
+    for candidate in known:
+        if len(candidate) == len(point) and all(abs(value - exact) <= ROW_DIGITS * abs(exact)
+                                                for value, exact in zip(point, candidate)):
+            return tuple(float(value) for value in candidate)
+    return on_axes(point, axes)
+
+
 def point_text(point):
     text_ = f"{point[0]:.6g} ns, {point[1]:.6g} pF"
     return text_ + (f", {point[2]:.6g} ns above tmpw" if len(point) == 3 else "")
@@ -611,9 +622,14 @@ def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
     own = not (width and f"{timing_key}/tmpw_{polarity}" in left_out)
     misses = row_misses(where, pending, settings.pending_path, own)
     axes = table[:3] if width else table[:2]
+    design = training_points(flow, cell, arc.name, polarity, width)
+    chosen = table_points(table[0], table[1], 0, design, settings.reviews.get(where, []), where,
+                          table[2] if width else None)
+    known = [point[1:] for point in chosen]
 
     # Listed misses
-    rows = rows_of(arc, tables, polarity, table, where, [("listed", *on_axes(miss[0], axes)) for miss in misses])
+    rows = rows_of(arc, tables, polarity, table, where,
+                   [("listed", *on_points(miss[0], known, axes)) for miss in misses])
     for miss, row in zip(misses, rows):
         reason = stale(miss, row, settings.percent, settings.picoseconds)
         if reason:
@@ -637,9 +653,6 @@ def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
     # A width table is first judged on the held-out points of its base axes and its off-grid
     # points. Any miss there keeps it out, and only a table with none is measured on the points
     # that refinement added.
-    design = training_points(flow, cell, arc.name, polarity, width)
-    chosen = table_points(table[0], table[1], 0, design, settings.reviews.get(where, []), where,
-                          table[2] if width else None)
     first = base_points(flow, cell, arc.name, polarity, chosen) if width else chosen
     rows = rows_of(arc, tables, polarity, table, where, first)
     bad = [r for r in rows if not r["pass"]]
