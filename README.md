@@ -39,7 +39,7 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 | | inv_1, buf_1, nand2_1 | delay and transition, and function |
 | library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2, a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay, transition, tmpw and output width, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 23 of the 36 tmpw tables of the nine cells. The other 13 and all 36 output width tables are left out, and `signoff/pending` says so. The committed library was last written from a build on the bisection lattice, the 15-point width axis and the light-offset forms. Of that build only the two CI cells' pulse tables have been judged on their whole held-out sets, and the rows of the other cells' left-out tables still give the misses of the build before it, as each row says (`doc/results.md`, The library build on the 15-point width axis). The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 30 of the 36 tmpw tables of the nine cells and 2 of their 36 output width tables. The other tables are left out, and `signoff/pending` lists each one with the points where it misses. These figures come from the whole held-out sets of the library build that `make library` made on commit 76a5765 (`doc/results.md`, The library on the light-offset forms). The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ### Committed Liberty
 
@@ -143,6 +143,22 @@ CI must end within 45 minutes on two cores, and before Monte Carlo joins it shou
 The first run with the trimmed models, on commit 350c5eb, took 1252 s under `taskset -c 0,1` while a second fresh-clone CI ran on the other six processors. The run before the trimmed models, on commit 18b69d8, took 2334 s, with pytest 213 s, nominal 225 s, pulse 566 s, width 323 s, fit 557 s and faults 167 s. The whole saving is the models' load in each deck, and the CI build of the trimmed models gave the same result files and Liberty byte for byte.
 
 xor2_1 is not in the CI sample. A run with it, as delay tables and function only, on commit "Record the whole make library run and the other output width forms tried", took 520 s for the nominal stage instead of 240 s and was stopped there. With the other stages as above, CI would end about 2 minutes below the limit, and the pytest stage of those two runs alone differed by 65 s (155 and 220 s).
+
+## Library build time
+
+`make library` from a fresh clone with an empty HOME, on all 8 processors of the machine, gave these times on commit 76a5765. Short unit test runs ran beside its build, and the cost study on two processors beside its verify.
+
+| part | wall time on 8 cores |
+|---|---|
+| nominal, 9 cells | 185 s |
+| pulse, tmpw training with sequential design, 36 tables | 2415 s |
+| width, tmpw at the width sites and the width trials, 36 tables | 927 s |
+| fit of the tmpw tables, with their refinement | 923 s |
+| fit of the output width tables, with their refinement | 548 s |
+| `dapwis verify pulse --set library`, until it stopped | about 3200 s |
+| whole command | 8258 s |
+
+That run stopped in verify. A deck of 1470 output width trials held a vector longer than ngspice's `compose` takes, and the verify decks are now split so that no vector holds more than 997 values (`dapwis/decks.py`). The verify run again on the same build, with the split, took 403 s from the points already stored in `build/verify/`. The rows of `signoff/pending` were then rewritten from that run, and the whole-set measurement of the seven output width tables whose tmpw table had gone back in took another 1655 s for 13939 points. A fresh run of the whole command would therefore spend about as long in verify as in the build. The command has not yet passed as one run from a fresh clone.
 
 ## Design studies
 

@@ -2,11 +2,100 @@
 
 These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. Each section names the command that made its figures. The numbers change when the flow changes.
 
-## The library of nine cells
+## The library on the light-offset forms
 
-The committed library was last written from the build of commit 2a334de (Output pulse width tables, The library build), with `signoff run signoff/dapwis-library.toml` giving SIGNOFF PASS on it. The pulse stage and the tmpw fit did not change in that commit, and its tmpw and delay tables differ from those of the build below only in the seventh digit. Its header's `pulse_width_lookup` now states the reader's sensitivity near tmpw. The rest of this section describes the build below.
+The committed library comes from `make library` on commit 76a5765 in a fresh clone with an empty HOME, on 8 processors. Its build equals the build of commits 17a0826 and b8dd753 described under The library build on the 15-point width axis: the Liberty it wrote was byte for byte the committed one. The stage times are in the README (Library build time). Its verify stopped on a deck vector longer than ngspice takes, and after the fix of commit ea57156 `python -m dapwis --jobs 8 verify pulse --set library` ran on the same build four more times, each after the rows and the left-out list had been rewritten from the run before.
 
-The committed library is the first build with the pulse tables of all nine cells, on the 20-point design and the eleven candidates (commit "Judge each refinement interval on the surrogate's own values at its ends, so that a training point off the surrogate no longer draws every added point toward itself"). `python -m dapwis --jobs 8 run --set library` on the commit before it built all stages in 58 minutes on 8 cores (nominal 205 s, pulse 2163 s, fit 918 s), while a `study grid` ran beside it at the lowest priority. The first `verify pulse --set library` on that build stopped before it simulated a point. An off-grid point of a21oi_2 A1 `tmpw_high` lay within 0.33% of a load of the table, because refinement had put six of its eight added loads within 1.1% of one base load. The cause was a training point whose measured value lay off the surrogate, and refinement now reads both ends of an interval from the surrogate (README, Surrogate). That change was made after the build's fit and before any of its held-out points had been measured. `run --set library --stages fit,liberty` then took 316 s, and only 2 intervals in all reached the cap of 8 added points, against 37 before.
+- The first of those runs judged every table. The 23 tmpw tables in the library passed at all 2503 of their points. Seven of the 13 left-out tmpw tables met the bound on their whole held-out sets and went back in, and so did two output width tables.
+- The second judged the seven output width tables whose tmpw table had gone back in, on their whole held-out sets (13939 points simulated in 1655 s). All seven missed.
+- The third judged them again as left-out tables, whose base axes come first, and the fourth passed with no row stale.
+
+The library now holds 30 of the 36 tmpw tables and 2 of the 36 output width tables. The table below gives every pulse table with the worst point of its last judgement. A table judged on its base axes missed there, so the points that refinement added were not measured. A width table left out with its tmpw table is not judged.
+
+| cell | arc | table | in the library | judged on | points beyond the bound | worst point |
+|---|---|---|---|---|---|---|
+| dlygate4sd3_1 | A positive unate | `tmpw_high` | yes | whole set | 0 of 147 | 180.0 against 188.8 ps at 1.05 ns, 12.6 fF (0.93 of the bound) |
+| dlygate4sd3_1 | A positive unate | `pulse_width_out_high` | no | whole set | 189 of 2766 | 214.9 against 259.4 ps at 1.05 ns, 0.5 fF, 7.897 ps above tmpw (3.43 of the bound) |
+| dlygate4sd3_1 | A positive unate | `tmpw_low` | no | whole set | 1 of 101 | 246.4 against 232.0 ps at 20.2 ps, 41.3 fF, review point (1.24 of the bound) |
+| dlygate4sd3_1 | A positive unate | `pulse_width_out_low` | no, out with `tmpw_low` | not judged | | |
+| dlymetal6s4s_1 | A positive unate | `tmpw_high` | no | whole set | 14 of 199 | 44.3 against 40.8 ps at 20.5 ps, 5.61 fF (1.71 of the bound) |
+| dlymetal6s4s_1 | A positive unate | `pulse_width_out_high` | no, out with `tmpw_high` | not judged | | |
+| dlymetal6s4s_1 | A positive unate | `tmpw_low` | yes | whole set | 0 of 93 | 788.8 against 771.6 ps at 1.5 ns, 63 fF (0.45 of the bound) |
+| dlymetal6s4s_1 | A positive unate | `pulse_width_out_low` | no | base axes | 2 of 366 | 41.0 against 46.4 ps at 1.35 ns, 123 fF, 5.708 ps above tmpw, off the grid (2.33 of the bound) |
+| clkdlybuf4s50_2 | A positive unate | `tmpw_high` | yes | whole set | 0 of 113 | 270.9 against 264.6 ps at 358 ps, 0.5 fF (0.48 of the bound) |
+| clkdlybuf4s50_2 | A positive unate | `pulse_width_out_high` | no | base axes | 1 of 366 | 72.6 against 68.2 ps at 1.35 ns, 207 fF, 5.743 ps above tmpw, off the grid (1.27 of the bound) |
+| clkdlybuf4s50_2 | A positive unate | `tmpw_low` | yes | whole set | 0 of 131 | 316.6 against 305.6 ps at 251 ps, 73.1 fF (0.72 of the bound) |
+| clkdlybuf4s50_2 | A positive unate | `pulse_width_out_low` | no | base axes | 1 of 366 | 47.5 against 57.2 ps at 1.35 ns, 243 fF, 5.743 ps above tmpw, off the grid (3.39 of the bound) |
+| a21oi_2 | A1 negative unate | `tmpw_high` | yes | whole set | 0 of 103 | 782.9 against 811.2 ps at 586 ps, 141 fF (0.70 of the bound) |
+| a21oi_2 | A1 negative unate | `pulse_width_out_high` | no | whole set | 10 of 1371 | 106.2 against 113.9 ps at 210 ps, 62.9 fF, 5 ps above tmpw (1.36 of the bound) |
+| a21oi_2 | A1 negative unate | `tmpw_low` | yes | whole set | 0 of 83 | 86.2 against 84.2 ps at 35 ps, 4.15 fF (0.48 of the bound) |
+| a21oi_2 | A1 negative unate | `pulse_width_out_low` | no | base axes | 1 of 366 | 1411.8 against 1491.6 ps at 358 ps, 0.5 fF, 1372 ps above tmpw (1.07 of the bound) |
+| a21oi_2 | A2 negative unate | `tmpw_high` | yes | whole set | 0 of 114 | 759.0 against 778.6 ps at 1.36 ns, 86 fF, off the grid (0.50 of the bound) |
+| a21oi_2 | A2 negative unate | `pulse_width_out_high` | no | whole set | 4 of 1536 | 113.8 against 107.7 ps at 122 ps, 141 fF, 7.983 ps above tmpw (1.14 of the bound) |
+| a21oi_2 | A2 negative unate | `tmpw_low` | yes | whole set | 0 of 101 | 102.5 against 101.0 ps at 35 ps, 4.15 fF (0.30 of the bound) |
+| a21oi_2 | A2 negative unate | `pulse_width_out_low` | yes | whole set | 0 of 1206 | 35.3 against 33.3 ps at 20.5 ps, 12.6 fF, 20.35 ps above tmpw (0.98 of the bound) |
+| a21oi_2 | B1 negative unate | `tmpw_high` | yes | whole set | 0 of 169 | 41.0 against 39.6 ps at 10 ps, 17 fF (0.68 of the bound) |
+| a21oi_2 | B1 negative unate | `pulse_width_out_high` | no | base axes | 23 of 366 | 70.4 against 63.6 ps at 1.5 ns, 0.5 fF, 12.75 ps above tmpw (2.13 of the bound) |
+| a21oi_2 | B1 negative unate | `tmpw_low` | yes | whole set | 0 of 76 | 1846.0 against 1807.0 ps at 802 ps, 141 fF (0.43 of the bound) |
+| a21oi_2 | B1 negative unate | `pulse_width_out_low` | no | base axes | 1 of 366 | 140.5 against 148.2 ps at 1.21 ns, 106 fF, 5.753 ps above tmpw, off the grid (1.03 of the bound) |
+| mux2i_1 | A0 negative unate | `tmpw_high` | yes | whole set | 0 of 108 | 64.1 against 66.2 ps at 1.36 ns, 2.07 fF, off the grid (0.62 of the bound) |
+| mux2i_1 | A0 negative unate | `pulse_width_out_high` | no | base axes | 1 of 366 | 73.3 against 77.3 ps at 84.1 ps, 6.8 fF, 6.937 ps above tmpw, off the grid (1.04 of the bound) |
+| mux2i_1 | A0 negative unate | `tmpw_low` | yes | whole set | 0 of 85 | 99.2 against 102.6 ps at 65.5 ps, 0.5 fF (0.66 of the bound) |
+| mux2i_1 | A0 negative unate | `pulse_width_out_low` | no | base axes | 3 of 366 | 602.7 against 558.4 ps at 1.5 ns, 0.5 fF, 336.4 ps above tmpw (1.58 of the bound) |
+| mux2i_1 | A1 negative unate | `tmpw_high` | yes | whole set | 0 of 108 | 64.1 against 66.2 ps at 1.36 ns, 2.07 fF, off the grid (0.63 of the bound) |
+| mux2i_1 | A1 negative unate | `pulse_width_out_high` | no | base axes | 1 of 366 | 73.1 against 77.3 ps at 84.1 ps, 6.8 fF, 6.937 ps above tmpw, off the grid (1.07 of the bound) |
+| mux2i_1 | A1 negative unate | `tmpw_low` | yes | whole set | 0 of 85 | 99.1 against 102.4 ps at 65.5 ps, 0.5 fF (0.65 of the bound) |
+| mux2i_1 | A1 negative unate | `pulse_width_out_low` | no | base axes | 3 of 366 | 603.1 against 558.5 ps at 1.5 ns, 0.5 fF, 336.4 ps above tmpw (1.60 of the bound) |
+| mux2i_1 | S positive unate | `tmpw_high` | no | whole set | 5 of 139 | 59.3 against 56.0 ps at 65.5 ps, 0.5 fF (1.17 of the bound) |
+| mux2i_1 | S positive unate | `pulse_width_out_high` | no, out with `tmpw_high` | not judged | | |
+| mux2i_1 | S positive unate | `tmpw_low` | yes | whole set | 0 of 110 | 91.1 against 88.0 ps at 47.9 ps, 5.9 fF (0.71 of the bound) |
+| mux2i_1 | S positive unate | `pulse_width_out_low` | no | base axes | 3 of 366 | 65.7 against 72.5 ps at 84.1 ps, 7.56 fF, 6.937 ps above tmpw, off the grid (1.89 of the bound) |
+| mux2i_1 | S negative unate | `tmpw_high` | yes | whole set | 0 of 92 | 70.4 against 72.2 ps at 1.36 ns, 2.07 fF, off the grid (0.50 of the bound) |
+| mux2i_1 | S negative unate | `pulse_width_out_high` | no | whole set | 1 of 1236 | 111.0 against 105.6 ps at 122 ps, 69.7 fF, 7.981 ps above tmpw (1.02 of the bound) |
+| mux2i_1 | S negative unate | `tmpw_low` | yes | whole set | 0 of 93 | 66.3 against 67.2 ps at 10 ps, 0.927 fF (0.28 of the bound) |
+| mux2i_1 | S negative unate | `pulse_width_out_low` | yes | whole set | 0 of 966 | 99.3 against 104.0 ps at 122 ps, 2.05 fF, 32.46 ps above tmpw (0.92 of the bound) |
+| xor2_1 | A positive unate | `tmpw_high` | no | whole set | 6 of 209 | 118.4 against 106.4 ps at 1.5 ns, 15 fF (2.25 of the bound) |
+| xor2_1 | A positive unate | `pulse_width_out_high` | no, out with `tmpw_high` | not judged | | |
+| xor2_1 | A positive unate | `tmpw_low` | yes | whole set | 0 of 68 | 371.5 against 383.8 ps at 229 ps, 70.4 fF (0.64 of the bound) |
+| xor2_1 | A positive unate | `pulse_width_out_low` | no | base axes | 5 of 366 | 64.0 against 71.3 ps at 84.1 ps, 6.83 fF, 6.928 ps above tmpw, off the grid (2.06 of the bound) |
+| xor2_1 | A negative unate | `tmpw_high` | yes | whole set | 0 of 102 | 68.0 against 69.8 ps at 1.36 ns, 2.07 fF, off the grid (0.53 of the bound) |
+| xor2_1 | A negative unate | `pulse_width_out_high` | no | whole set | 3 of 1386 | 113.5 against 107.9 ps at 122 ps, 70.4 fF, 7.968 ps above tmpw (1.05 of the bound) |
+| xor2_1 | A negative unate | `tmpw_low` | yes | whole set | 0 of 83 | 159.9 against 162.4 ps at 122 ps, 1.72 fF (0.31 of the bound) |
+| xor2_1 | A negative unate | `pulse_width_out_low` | no | whole set | 6 of 966 | 96.1 against 101.9 ps at 122 ps, 2.06 fF, 32.24 ps above tmpw (1.14 of the bound) |
+| xor2_1 | B positive unate | `tmpw_high` | no | whole set | 21 of 226 | 203.2 against 253.0 ps at 1.5 ns, 27.8 fF (3.94 of the bound) |
+| xor2_1 | B positive unate | `pulse_width_out_high` | no, out with `tmpw_high` | not judged | | |
+| xor2_1 | B positive unate | `tmpw_low` | yes | whole set | 0 of 131 | 371.9 against 382.2 ps at 229 ps, 70.4 fF (0.54 of the bound) |
+| xor2_1 | B positive unate | `pulse_width_out_low` | no | base axes | 6 of 366 | 65.1 against 77.3 ps at 84.1 ps, 5.33 fF, 6.928 ps above tmpw, off the grid (3.17 of the bound) |
+| xor2_1 | B negative unate | `tmpw_high` | yes | whole set | 0 of 110 | 54.0 against 56.0 ps at 1.36 ns, 2.07 fF, off the grid (0.70 of the bound) |
+| xor2_1 | B negative unate | `pulse_width_out_high` | no | whole set | 10 of 1371 | 107.6 against 115.3 ps at 210 ps, 34.7 fF, 5 ps above tmpw (1.33 of the bound) |
+| xor2_1 | B negative unate | `tmpw_low` | yes | whole set | 0 of 83 | 105.4 against 103.2 ps at 35 ps, 3.2 fF (0.42 of the bound) |
+| xor2_1 | B negative unate | `pulse_width_out_low` | no | base axes | 4 of 366 | 1380.2 against 1468.4 ps at 358 ps, 0.5 fF, 1341 ps above tmpw (1.20 of the bound) |
+| inv_1 | A negative unate | `tmpw_high` | yes | whole set | 0 of 164 | 91.2 against 95.0 ps at 79 ps, 10.8 fF, off the grid (0.80 of the bound) |
+| inv_1 | A negative unate | `pulse_width_out_high` | no | whole set | 31 of 1836 | 123.0 against 134.0 ps at 122 ps, 28.3 fF, 12.76 ps above tmpw (1.65 of the bound) |
+| inv_1 | A negative unate | `tmpw_low` | yes | whole set | 0 of 109 | 1846.3 against 1818.4 ps at 802 ps, 142 fF (0.31 of the bound) |
+| inv_1 | A negative unate | `pulse_width_out_low` | no | whole set | 7 of 2046 | 113.8 against 121.2 ps at 122 ps, 5.64 fF, 32.56 ps above tmpw (1.22 of the bound) |
+| buf_1 | A positive unate | `tmpw_high` | no | whole set | 24 of 209 | 113.4 against 96.6 ps at 1.5 ns, 20.8 fF (3.48 of the bound) |
+| buf_1 | A positive unate | `pulse_width_out_high` | no, out with `tmpw_high` | not judged | | |
+| buf_1 | A positive unate | `tmpw_low` | yes | whole set | 0 of 99 | 118.1 against 113.8 ps at 65.5 ps, 14.8 fF (0.75 of the bound) |
+| buf_1 | A positive unate | `pulse_width_out_low` | no | base axes | 1 of 366 | 59.2 against 66.2 ps at 84.1 ps, 9.86 fF, 6.79 ps above tmpw, off the grid (2.12 of the bound) |
+| nand2_1 | A negative unate | `tmpw_high` | yes | whole set | 0 of 139 | 32.6 against 30.8 ps at 65.5 ps, 0.5 fF (0.90 of the bound) |
+| nand2_1 | A negative unate | `pulse_width_out_high` | no | whole set | 59 of 2226 | 104.4 against 115.8 ps at 122 ps, 18.8 fF, 12.76 ps above tmpw (1.97 of the bound) |
+| nand2_1 | A negative unate | `tmpw_low` | yes | whole set | 0 of 109 | 1842.6 against 1813.6 ps at 802 ps, 141 fF (0.32 of the bound) |
+| nand2_1 | A negative unate | `pulse_width_out_low` | no | base axes | 1 of 366 | 55.2 against 58.3 ps at 84.1 ps, 9.88 fF, 6.941 ps above tmpw, off the grid (1.09 of the bound) |
+| nand2_1 | B negative unate | `tmpw_high` | yes | whole set | 0 of 150 | 10.1 against 11.4 ps at 1.36 ns, 2.28 fF, off the grid (0.67 of the bound) |
+| nand2_1 | B negative unate | `pulse_width_out_high` | no | base axes | 7 of 366 | 60.8 against 65.2 ps at 84.1 ps, 9.88 fF, 6.941 ps above tmpw, off the grid (1.35 of the bound) |
+| nand2_1 | B negative unate | `tmpw_low` | yes | whole set | 0 of 82 | 1783.4 against 1818.0 ps at 1.24 ns, 86.3 fF, off the grid (0.38 of the bound) |
+| nand2_1 | B negative unate | `pulse_width_out_low` | no | base axes | 1 of 366 | 169.9 against 181.6 ps at 1.21 ns, 80.4 fF, 5.755 ps above tmpw, off the grid (1.29 of the bound) |
+
+- Every low-pulse tmpw table passes, and so do the high-pulse tables of all negative-unate arcs. The six tmpw tables still out are the high-pulse tables of the positive-unate arcs of dlymetal6s4s_1, mux2i_1 S, xor2_1 A and B and buf_1, and dlygate4sd3_1 `tmpw_low` at its review point alone.
+- The light-offset forms brought back the seven negative-unate `tmpw_high` tables of a21oi_2, mux2i_1 and xor2_1, whose misses in the build of commit bb54201 lay at light loads at slews of 10 to 65 ps.
+- Of the 30 output width tables whose tmpw table is in, 2 meet the bound on their whole held-out sets. 18 miss on their base axes and off-grid points, 17 of them at 1 to 7 points, and 13 have their worst point off the grid at a slew of 84 ps, 1.21 ns or 1.35 ns and 5.7 to 6.9 ps above tmpw. The other 10 passed there and miss on the whole set at 1 to 189 points. Their worst points lie at slews of 122 and 210 ps and 5 to 13 ps above tmpw, just past the knee, except for dlygate4sd3_1 `pulse_width_out_high` at 1.05 ns and the two low-pulse tables at 32 ps above tmpw.
+
+## The library of nine cells on the 20-point design
+
+Before the build above, the committed library was written from the build of commit 2a334de (Output pulse width tables, The library build), with `signoff run signoff/dapwis-library.toml` giving SIGNOFF PASS on it. The pulse stage and the tmpw fit did not change in that commit, and its tmpw and delay tables differ from those of the build below only in the seventh digit. Its header's `pulse_width_lookup` now states the reader's sensitivity near tmpw. The rest of this section describes the build below.
+
+That library was the first build with the pulse tables of all nine cells, on the 20-point design and the eleven candidates (commit "Judge each refinement interval on the surrogate's own values at its ends, so that a training point off the surrogate no longer draws every added point toward itself"). `python -m dapwis --jobs 8 run --set library` on the commit before it built all stages in 58 minutes on 8 cores (nominal 205 s, pulse 2163 s, fit 918 s), while a `study grid` ran beside it at the lowest priority. The first `verify pulse --set library` on that build stopped before it simulated a point. An off-grid point of a21oi_2 A1 `tmpw_high` lay within 0.33% of a load of the table, because refinement had put six of its eight added loads within 1.1% of one base load. The cause was a training point whose measured value lay off the surrogate, and refinement now reads both ends of an interval from the surrogate (README, Surrogate). That change was made after the build's fit and before any of its held-out points had been measured. `run --set library --stages fit,liberty` then took 316 s, and only 2 intervals in all reached the cap of 8 added points, against 37 before.
 
 `python -m dapwis --jobs 8 verify pulse --set library` on that build simulated 13562 points in 40 minutes on 8 cores. It failed on 10 tmpw tables and all 22 output width tables of the logic cells, and on the rows of the 17 tables that were already left out, whose listed points had moved with the new fits. Those 32 tables were then left out, and all 49 rows in `signoff/pending` were written again from the whole held-out sets that the run printed.
 
@@ -163,7 +252,7 @@ On the single- and two-stage cells the design `narrow` missed 55 of 4320 held-ou
 
 Both output width tables whose tmpw table is in the library missed. dlygate4sd3_1 `pulse_width_out_high` met the bound on its base axes and off-grid points and missed at 189 of its 2766 held-out points (worst 3.43 of the bound, 214.9 against 259.4 ps at 1.05 ns, 0.5 fF and 7.9 ps above tmpw), all of them at slews or loads that refinement added. dlymetal6s4s_1 `pulse_width_out_low` missed at 547 of 2766 (worst 4.38, at 1.05 ns and 94 fF), 2 of them on its base axes and off-grid points. Both were left out with their rows from a second run, which also measured the misses again from the fit results instead of the Liberty's printed values, and a third run passed with no point simulated. The CI sample therefore holds no output width table. The misses lie where the table's sites are not measured: the study cells were judged on their base grids, where these two tables pass, while at a site that refinement adds the surrogate reads tmpw from the tmpw table's model and the knee from the knee process, and the errors there reach 3 to 4 times the bound at slow slews and heavy loads.
 
-The other seven cells' pulse tables in this library have not been judged on their whole held-out sets. Their left-out tables keep the rows of the build of commit bb54201, and the library issue judges them all with `make library`.
+The other seven cells' pulse tables of this build were judged on their whole held-out sets by `make library` on commit 76a5765 (The library on the light-offset forms).
 
 ## tmpw tables of the logic and support cells
 
