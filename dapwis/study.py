@@ -381,30 +381,36 @@ def step(flow, cells):
 
 # BRACKET COST
 
-def cost_points(flow, cells):
-    # The CI verify points of every tmpw table in the written library, with the table's value at
-    # each point in ps.
+def library_polarities(flow, cells):
+    # Every arc and polarity of these cells in the written library, with the arc's tables.
     library = read_library(flow.liberty_path())
-    reviews = review_points()
-    limit = flow.config["verify"]["heldout_ci"]
-    tables = []
     for cell in flow.pulse_cells(cells):
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         found, _ = library_arcs(library, info["name"], cell)
         for arc, groups in found:
             for polarity in POLARITIES:
-                group = f"tmpw_{polarity}"
-                if group not in groups:
-                    continue
-                where = f"{arc_key(cell, arc.related_pin, arc.pin, arc.sense)}/{group}"
-                index_1, index_2, values = groups[group]
-                design = training_points(flow, cell, arc.name, polarity)
-                points = table_points(index_1, index_2, limit, design, reviews.get(where, []), where)
-                tables.append({"where": where, "cell": cell, "info": info, "arc": arc, "polarity": polarity,
-                               "grid": values.size,
-                               "points": [point_at(flow, groups, slew, load) for _, slew, load in points],
-                               "expected": [interpolate(index_1, index_2, values, slew, load) * 1e3
-                                            for _, slew, load in points]})
+                yield cell, info, arc, groups, polarity, arc_key(cell, arc.related_pin, arc.pin, arc.sense)
+
+
+def cost_points(flow, cells):
+    # The CI verify points of every tmpw table in the written library, with the table's value at
+    # each point in ps.
+    reviews = review_points()
+    limit = flow.config["verify"]["heldout_ci"]
+    tables = []
+    for cell, info, arc, groups, polarity, timing_key in library_polarities(flow, cells):
+        group = f"tmpw_{polarity}"
+        if group not in groups:
+            continue
+        where = f"{timing_key}/{group}"
+        index_1, index_2, values = groups[group]
+        design = training_points(flow, cell, arc.name, polarity)
+        points = table_points(index_1, index_2, limit, design, reviews.get(where, []), where)
+        tables.append({"where": where, "cell": cell, "info": info, "arc": arc, "polarity": polarity,
+                       "grid": values.size,
+                       "points": [point_at(flow, groups, slew, load) for _, slew, load in points],
+                       "expected": [interpolate(index_1, index_2, values, slew, load) * 1e3
+                                    for _, slew, load in points]})
     if not tables:
         raise ValueError("study cost: the library holds no tmpw table of these cells")
     return tables
@@ -432,24 +438,19 @@ def width_cost_points(flow, cells):
     # The CI verify points of every output width table in the fit results, at the bisection
     # settings of the written delay and transition tables. A table left out of the library
     # counts, since its cost does not depend on its accuracy.
-    library = read_library(flow.liberty_path())
     reviews = review_points()
     limit = flow.config["verify"]["heldout_ci"]
     tables = []
-    for cell in flow.pulse_cells(cells):
-        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
-        found, _ = library_arcs(library, info["name"], cell)
-        for arc, groups in found:
-            for polarity in POLARITIES:
-                group = f"pulse_width_out_{polarity}"
-                where = f"{arc_key(cell, arc.related_pin, arc.pin, arc.sense)}/{group}"
-                index_1, index_2, index_3, _ = fit_results_table(flow, cell, arc.name, group)
-                design = training_points(flow, cell, arc.name, polarity, width=True)
-                points = table_points(index_1, index_2, limit, design, reviews.get(where, []), where, index_3)
-                sites = [width_site(point_at(flow, groups, slew, load)) for _, slew, load, _ in points]
-                tables.append({"where": where, "cell": cell, "info": info, "arc": arc, "polarity": polarity,
-                               "axes": (index_1.tolist(), index_2.tolist(), index_3.tolist()), "points": sites,
-                               "above": [above for *_, above in points]})
+    for cell, info, arc, groups, polarity, timing_key in library_polarities(flow, cells):
+        group = f"pulse_width_out_{polarity}"
+        where = f"{timing_key}/{group}"
+        index_1, index_2, index_3, _ = fit_results_table(flow, cell, arc.name, group)
+        design = training_points(flow, cell, arc.name, polarity, width=True)
+        points = table_points(index_1, index_2, limit, design, reviews.get(where, []), where, index_3)
+        sites = [width_site(point_at(flow, groups, slew, load)) for _, slew, load, _ in points]
+        tables.append({"where": where, "cell": cell, "info": info, "arc": arc, "polarity": polarity,
+                       "axes": (index_1.tolist(), index_2.tolist(), index_3.tolist()), "points": sites,
+                       "above": [above for *_, above in points]})
     if not tables:
         raise ValueError("study cost: the fit results hold no output width table of these cells")
     return tables

@@ -38,20 +38,16 @@ Python fitting time is in no figure of the study.
 
 ## Figures
 
-The figures below are from `nice -n 10 taskset -c 6,7 python -m dapwis --build BUILD --jobs 2 study cost dlygate4sd3_1 dlymetal6s4s_1 clkdlybuf4s50_2`. BUILD was a copy, without its deck folders, of the library build of commit 76a5765 made by `make library` in a fresh clone. The study ran on 2 processors beside that build's verify stage.
-
-That build's records were written before the width refinement's decks had a label of their own. Its fit stage printed that it simulated 5447 nominal points for the tmpw tables and 6541 for the output width tables' refinement, over the whole library. The tmpw tables' build seconds below therefore include their arcs' share of the width refinement, and the width tables' build seconds hold the width stage alone, as the study's last line says.
+The figures below are from `python -m dapwis --build build-cost --jobs 8 study cost dlygate4sd3_1 dlymetal6s4s_1`, run on a CI build that `python -m dapwis --build build-cost --jobs 7 run --set ci` had just made on the tree of commit 16df645, whose records give the width refinement's decks their own label. The build and the study shared the 8 processors with a fresh-clone `.ci/run` of that commit, so the seconds carry that load and are a guide, not a measurement of one deck alone. The transients a point do not depend on the load.
 
 ### Narrow against full bracket
 
 | table | points | transients a point, full | transients a point, narrow | seconds a point, full | seconds a point, narrow | largest difference |
 |---|---|---|---|---|---|---|
-| dlygate4sd3_1 `tmpw_high` | 24 | 16.0 | 10.8 | 5.68 | 4.15 | 0.000 ps |
-| dlymetal6s4s_1 `tmpw_low` | 23 | 15.5 | 10.8 | 6.24 | 5.15 | 0.000 ps |
-| clkdlybuf4s50_2 `tmpw_high` | 23 | 16.0 | 11.4 | 7.49 | 4.96 | 0.000 ps |
-| clkdlybuf4s50_2 `tmpw_low` | 23 | 15.9 | 11.0 | 6.51 | 5.08 | 0.000 ps |
+| dlygate4sd3_1 `tmpw_high` | 24 | 16.0 | 10.8 | 5.37 | 4.34 | 0.000 ps |
+| dlymetal6s4s_1 `tmpw_low` | 23 | 15.5 | 10.8 | 7.67 | 2.96 | 0.000 ps |
 
-The narrow bracket takes 11.0 transients a point on average over the 93 points, against 15.5 to 16.0 for the full one. Every point gave the same tmpw with both brackets, since both lie on one lattice of 0.2 ps cells and halve down to the same cell. The seconds a point fall by less than the transients a point.
+The narrow bracket takes 10.8 transients a point on average over the 47 points, against 15.5 to 16.0 for the full one. Every point gave the same tmpw with both brackets, since both lie on one lattice of 0.2 ps cells and halve down to the same cell.
 
 ### What the surrogate saves
 
@@ -59,33 +55,25 @@ A ratio of build over direct seconds below 1 means that building the table from 
 
 | table | build seconds | final grid points | direct seconds | build over direct |
 |---|---|---|---|---|
-| dlygate4sd3_1 `tmpw_high` | 287 | 168 | 953 | 0.30 |
-| dlymetal6s4s_1 `tmpw_low` | 300 | 110 | 687 | 0.44 |
-| clkdlybuf4s50_2 `tmpw_high` | 310 | 130 | 974 | 0.32 |
-| clkdlybuf4s50_2 `tmpw_low` | 323 | 156 | 1016 | 0.32 |
-
-A tmpw table costs about a third of its direct measurement, and dlymetal6s4s_1's `tmpw_low` with its smaller grid a little under a half. These build seconds include the width refinement's share, so the tmpw tables' own cost is lower.
+| dlygate4sd3_1 `tmpw_high` | 261 | 168 | 903 | 0.29 |
+| dlymetal6s4s_1 `tmpw_low` | 275 | 110 | 844 | 0.33 |
 
 The output width tables' verify points cost the following.
 
 | table | points | bisection transients a point | bisection seconds a point | trial seconds a point |
 |---|---|---|---|---|
-| dlygate4sd3_1 `pulse_width_out_high` | 22 | 19.1 | 7.22 | 0.491 |
-| dlygate4sd3_1 `pulse_width_out_low` | 22 | 19.1 | 7.86 | 0.532 |
-| dlymetal6s4s_1 `pulse_width_out_high` | 22 | 18.5 | 7.94 | 0.518 |
-| dlymetal6s4s_1 `pulse_width_out_low` | 22 | 18.5 | 8.72 | 0.486 |
-| clkdlybuf4s50_2 `pulse_width_out_high` | 22 | 18.8 | 7.10 | 0.535 |
-| clkdlybuf4s50_2 `pulse_width_out_low` | 22 | 19.0 | 8.43 | 0.388 |
+| dlygate4sd3_1 `pulse_width_out_high` | 22 | 19.1 | 4.42 | 0.841 |
+| dlygate4sd3_1 `pulse_width_out_low` | 22 | 19.1 | 5.74 | 0.630 |
+| dlymetal6s4s_1 `pulse_width_out_high` | 22 | 18.5 | 5.18 | 0.557 |
+| dlymetal6s4s_1 `pulse_width_out_low` | 22 | 18.5 | 4.90 | 0.547 |
 
 Every width table's final grid is 12 slews by 16 loads by 15 widths, 2880 points.
 
 | table | build seconds | final grid points | direct seconds | build over direct |
 |---|---|---|---|---|
-| dlygate4sd3_1 `pulse_width_out_high` | 151 | 2880 | 2801 | 0.05 |
-| dlygate4sd3_1 `pulse_width_out_low` | 169 | 2880 | 3041 | 0.06 |
-| dlymetal6s4s_1 `pulse_width_out_high` | 143 | 2880 | 3015 | 0.05 |
-| dlymetal6s4s_1 `pulse_width_out_low` | 166 | 2880 | 3074 | 0.05 |
-| clkdlybuf4s50_2 `pulse_width_out_high` | 167 | 2880 | 2905 | 0.06 |
-| clkdlybuf4s50_2 `pulse_width_out_low` | 189 | 2880 | 2736 | 0.07 |
+| dlygate4sd3_1 `pulse_width_out_high` | 391 | 2880 | 3272 | 0.12 |
+| dlygate4sd3_1 `pulse_width_out_low` | 418 | 2880 | 2918 | 0.14 |
+| dlymetal6s4s_1 `pulse_width_out_high` | 280 | 2880 | 2599 | 0.11 |
+| dlymetal6s4s_1 `pulse_width_out_low` | 344 | 2880 | 2518 | 0.14 |
 
-The width stage spends 5% to 7% of what measuring the final grids directly would cost. These figures leave out the width refinement's nominal decks, which this build's records count among the tmpw tables' decks. The run does not give their seconds apart, and a build with the new labels is needed to put them in.
+A tmpw table costs about a third of measuring its final grid, and an output width table about an eighth, refinement's nominal decks included. The width tables gain more because their grids are large and a width trial is one transient, while a direct grid still needs a bisection at each of its 192 slews and loads. The study has not been run on the library build with these labels, whose records were written before the width refinement had a label of its own.
