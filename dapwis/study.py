@@ -497,7 +497,7 @@ def check_width_refinement(records):
                          f"output width refinement from the tmpw refinement; run the fit stage again")
 
 
-def run_records(flow, stages=("pulse", "fit")):
+def run_records(flow, stages=("pulse", "width", "fit")):
     records = []
     for stage in stages:
         path = flow.build / "runs" / "records" / f"{stage}.json"
@@ -527,10 +527,9 @@ def cost(flow, cells):
     tables = cost_points(flow, cells)
     widths = width_cost_points(flow, cells)
     records = run_records(flow)
-    width_records = run_records(flow, ("width", "fit"))
-    check_width_refinement(width_records)
+    check_width_refinement(records)
     for t in widths:
-        t["build"] = width_build_seconds(width_records, t["cell"], t["arc"].name, t["polarity"])
+        t["build"] = width_build_seconds(records, t["cell"], t["arc"].name, t["polarity"])
     full = [(t["arc"].to_dict(), t["polarity"], t["points"], t["info"]) for t in tables]
     narrow = [(t["arc"].to_dict(), t["polarity"], [expecting(p, e) for p, e in zip(t["points"], t["expected"])],
                t["info"]) for t in tables]
