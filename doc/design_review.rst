@@ -8,7 +8,8 @@ project today. The findings DR-1 to DR-19 and their failing cases are those of
 to DR-9 were raised before any design work began and DR-10 to DR-14 after the
 first build, and the first table holds them. The two cases of the second review
 and the findings DR-15 to DR-19 of the third review follow in sections of their
-own, then two findings of our own builds and five of the verify audit. For each
+own, then two findings of our own builds, five of the verify audit, and the
+fourth and fifth reviews. For each
 finding the table gives its severity, the case that failed with its numbers,
 the fix we adopted, and what covers the finding in the project today. Where
 nothing covers a finding yet, the last column says so and names the issue that
@@ -639,3 +640,109 @@ the Dapwis plan*, and the failing cases below give the review's figures.
      - Yes. ``test_twenty_point_design`` and
        ``test_twenty_points_refused_on_79_taken_on_80`` in
        ``tests/test_pulse_design.py``.
+
+Findings of the fifth review
+----------------------------
+
+The fifth review brought two studies on kit cells, an audit of the checks and
+a reading of the changed plan, in the section with the same findings in
+*Design review of the Dapwis plan*. The failing cases below give the review's
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-31, the knee predicted between sites is the width table's main
+       error
+     - High
+     - Rebuilt at review and measured at every final site, nand2_1 and inv_1
+       A high pulse had no miss at the base sites and 46 of 620 and 23 of 490
+       at the sites that refinement added, where the knee process was off by
+       up to 10 ps of output width.
+     - The knee and width index 2 are measured at every final site, and the
+       width table's slew and load axes may gain 12 points.
+     - Not yet. Issue 43 builds it, with its study on fresh cells.
+   * - DR-32, a convex knee cannot follow a two-stage arc's slow high pulse
+     - High
+     - At 1.5 ns the first stage of buf_1 and xor2_1 B stops short of its
+       rail at tmpw, τ against D is S-shaped, and the knee forms missed 23
+       and 19 points, worst 3.48 and 3.94 of the bound.
+     - Concave-knee candidates with the light branch
+       a + s · d · ln(1 + D / d).
+     - Not yet. Issue 44 builds it, judged first on two-stage cells that
+       played no part.
+   * - DR-33, a width table left out with its tmpw table carries no measured
+       error
+     - Medium
+     - The rows of dlygate4sd3_1 ``pulse_width_out_low`` and dlymetal6s4s_1
+       ``pulse_width_out_high`` gave no run, count or point, and verify
+       accepted them without measuring anything.
+     - A whole-set run measures such a table like any other left-out width
+       table and its row gives that run's count. Every row is read whole on
+       every verify run.
+     - ``test_width_table_out_with_its_tmpw_table_measured_whole``,
+       ``test_width_table_out_with_its_tmpw_table_held_to_its_count``,
+       ``test_width_row_without_a_count_beside_its_left_out_tmpw_table_fails``
+       and ``test_garbled_row_fails_in_a_ci_run`` in
+       ``tests/test_liberty_writer.py``, and the row parsing tests in
+       ``tests/test_pending_rows.py``. The two CI rows were rewritten from
+       one whole-set run. The rows of buf_1, mux2i_1 S and xor2_1 A and B
+       ``pulse_width_out_high`` say that their whole sets have not been
+       measured, and issue 45 rewrites them.
+   * - DR-34, the README said the decks load the kit's section, and
+       ``tt_mm`` had no equivalence check
+     - Low
+     - The README said both that the decks do not load the kit's section and
+       that every deck loads it.
+     - The README says once what the decks load and why, and a five-copy
+       ``tt_mm`` deck compares the copy with the kit's section.
+     - ``test_trimmed_mismatch_models_same_draws`` in ``tests/test_kit.py``.
+       The five delays agree to the printed digits.
+   * - DR-35, measuring every added width site can break the CI budget
+     - High
+     - At 14 to 18 transients a site, CI's four width tables at 160 added
+       sites each add 16 to 31 minutes on two cores.
+     - CI builds only the width tables whose tmpw table is in its sample's
+       library, and an added site's bracket is centred on the tmpw of its
+       measured neighbours.
+     - Not yet. Issue 43, with the CI time in the README.
+   * - DR-36, refinement reads the knee from the process that DR-31 found
+       wrong
+     - Medium
+     - Between base slews 41.9 and 359 ps the knee process ran straight
+       where the cell bends, so refinement added no site.
+     - New sites are measured after each round, and a site whose measured
+       widths miss the bilinear reading of its neighbours by more than half
+       the bound splits both intervals beside it.
+     - Not yet. Issue 43.
+   * - DR-37, the quarter check could refuse lightly refined tables, or
+       never fire
+     - Medium
+     - Index 2 at every site gives 136 base points, more than a quarter of
+       480.
+     - The base sites keep their design, the added sites get indices 0 and
+       2, and each part is checked against its own grid.
+     - Not yet. Issue 43.
+   * - DR-38, the width axis lost its refinement
+     - Medium
+     - A heavy-load low pulse clipping onto the long-pulse line leaves linear
+       reading about 117 ps off between 528 and 841 ps.
+     - The width axis keeps the midpoint test, and off-grid width points lie
+       in every interval from index 4 up.
+     - Not yet. Issue 43.
+   * - DR-39, the decks load a trimmed copy, not the kit's file that the
+       stack names
+     - Medium
+     - The brief's stack has ngspice load
+       ``libs.tech/combined/sky130.lib.spice`` once per deck.
+     - No change. The copy holds the section's own lines and model cards and
+       is cut from the kit's file at every build. The README gives the
+       choice and its reason.
+     - ``test_trimmed_models_same_inverter_delay`` and
+       ``test_trimmed_mismatch_models_same_draws`` in ``tests/test_kit.py``.

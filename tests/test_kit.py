@@ -193,6 +193,28 @@ def test_trimmed_models_same_inverter_delay(tmp_path):
     assert 5e-12 < delays[0] < 30e-12
 
 
+def test_trimmed_mismatch_models_same_draws(tmp_path):
+    # Five inverters under mismatch with one seed, through the kit's tt_mm section and through
+    # the trimmed copy of it. The copies must differ from each other and agree between the two.
+    trimmed = write_trimmed_models(dataclasses.replace(KIT, section="tt_mm"), tmp_path / "tt_mm.lib.spice")
+    copies = range(1, 6)
+    delays = []
+    for models in (KIT.models_path, trimmed):
+        deck = tmp_path / "mismatch.sp"
+        deck.write_text("\n".join([
+            "* inverter delays under mismatch", ".option seed=42", f'.lib "{models}" tt_mm', f'.include "{SPICE}"',
+            ".option scale=1e-6", "vp vp 0 1.8", "va a 0 pulse(0 1.8 10p 50p 50p 500p 1n)",
+            *[f"x{k} a 0 0 vp vp y{k} sky130_fd_sc_hd__inv_1" for k in copies], ".control", "tran 1p 1n",
+            *[f"meas tran delay{k} trig v(a) val=0.9 rise=1 targ v(y{k}) val=0.9 fall=1" for k in copies],
+            "quit", ".endc", ".end", ""]))
+        out = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, check=True).stdout
+        printed = dict(re.findall(r"^delay(\d)\s*=\s*(\S+)", out, re.MULTILINE))
+        assert sorted(printed) == [str(k) for k in copies]
+        delays.append([printed[str(k)] for k in copies])
+    assert delays[0] == delays[1]
+    assert len(set(delays[0])) == len(copies)
+
+
 def test_trimmed_models_no_section(tmp_path):
     with pytest.raises(KitError, match="no single section tt"):
         trimmed_models_text(stub_kit(tmp_path, section="ff"))

@@ -224,6 +224,20 @@ LEFT_OUT = [f"buf_1/A/X/positive_unate/{group}" for group in ("tmpw_high", "tmpw
                                                                "pulse_width_out_low")]
 
 
+RUN = "(dapwis verify pulse --set library on a build of buf_1 at commit 3ded3d2)"
+
+
+def pending_row(key, left_out, count="1 of 1 points", misses=None):
+    # A row with one listed miss, out with its tmpw table where that table is left out too.
+    timing_key, group = key.rsplit("/", 1)
+    tmpw = f"tmpw_{group.rsplit('_', 1)[-1]}"
+    beside = group.startswith("pulse_width_out") and f"{timing_key}/{tmpw}" in left_out
+    if misses is None:
+        misses = "0.1 ns, 0.001 pF, " + ("0.005 ns above tmpw, " if "width" in key else "") + "250.000 against 300.000 ps"
+    return (f"pulse:{key}   left out" + (f" with its {tmpw} table, which misses" if beside else "")
+            + f"; {count} beyond 5% or 2 ps {RUN}" + (f"; misses: {misses}" if misses else ""))
+
+
 def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LEFT_OUT):
     config = {**flow.config, "exclude": {"pulse_tables": left_out}}
     flow = dataclasses.replace(flow, config=config)
@@ -232,9 +246,7 @@ def verify_setup(flow, tmp_path, monkeypatch, written_exclude, rows, left_out=LE
     path.write_text(str(build_library(flow, ["buf_1"], {"pulse_tables": written_exclude})))
     flow.netlist_path("buf_1").write_text(".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
     pending = tmp_path / "pending"
-    pending.write_text("".join(f"pulse:{key}   left out for a test; misses: 0.1 ns, 0.001 pF, "
-                               + ("0.005 ns above tmpw, " if "width" in key else "") + "250.000 against 300.000 ps\n"
-                               for key in rows))
+    pending.write_text("".join(pending_row(key, left_out) + "\n" for key in rows))
     monkeypatch.setattr("dapwis.verify.pulse.PENDING", str(pending))
 
     # The listed misses measure again exactly as listed, with no ngspice on the stub cell.
@@ -257,22 +269,99 @@ def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
     assert lines[-1] == "verify pulse: FAIL"
 
 
-def test_width_table_left_out_with_its_tmpw_table_is_not_measured_whole(flow, tmp_path, monkeypatch):
+def test_width_row_without_a_count_beside_its_left_out_tmpw_table_fails(flow, tmp_path, monkeypatch):
+    # Such rows were once accepted, and their tables never measured.
     flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:2])
     with open(tmp_path / "pending", "a") as pending:
         for key in LEFT_OUT[2:]:
             pending.write(f"pulse:{key}   left out with its tmpw table, which misses\n")
-    ok, lines = verify_pulse(flow, ["buf_1"], 0, whole=True)
-    assert sum("whole held-out set: not measured; left out with tmpw_" in line for line in lines) == 2
-    assert sum(line.startswith("  whole held-out set: buf_1") for line in lines) == 2
+    with pytest.raises(VerifyError, match="pulse_width_out_high does not begin with"):
+        verify_pulse(flow, ["buf_1"], 0)
 
 
-def test_width_row_without_misses_refused_beside_a_tmpw_table_in_the_library(flow, tmp_path, monkeypatch):
+def whole_width_run(flow, tmp_path, monkeypatch, missed, counts):
+    # Both width tables out with their tmpw tables, judged whole on stub results in which the
+    # points in missed are 50 ps off and the rest exact.
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:2])
+    (flow.corner_dir("buf_1") / "width_train.json").write_text(json.dumps(
+        {"output_width": {"A_X_pos": {"high": WIDTH_AXES, "low": WIDTH_AXES}}}))
+    with open(tmp_path / "pending", "a") as pending:
+        for key, (count, misses) in zip(LEFT_OUT[2:], counts):
+            pending.write(pending_row(key, LEFT_OUT, count, misses) + "\n")
+
+    def width_rows(judge, arc, tables, polarity, table, where, points):
+        found = []
+        for kind, slew, load, above in points:
+            off = (polarity, slew, load, above) in missed
+            found.append({"kind": kind, "slew_ns": slew, "load_pf": load, "above_ns": above, "table_ps": 250.0,
+                          "ngspice_ps": 300.0 if off else 250.0, "step_ps": 0.05, "measured": True,
+                          "error_ps": -50.0 if off else 0.0, "of_bound": 50.0 / 15.0 if off else 0.0, "pass": not off})
+        return found
+    monkeypatch.setattr(Judge, "width_rows", width_rows)
+    return verify_pulse(flow, ["buf_1"], 0, whole=True)
+
+
+# One miss of the high table. Every point of the 3 by 2 by 4 grid but the training point, and
+# the six off-grid points, make 29 a table.
+MISSED = {("high", 0.1, 0.0005, 0.05)}
+MISSED_TEXT = "0.1 ns, 0.0005 pF, 0.05 ns above tmpw, 250.000 against 300.000 ps"
+
+
+def test_width_table_out_with_its_tmpw_table_measured_whole(flow, tmp_path, monkeypatch):
+    # The high table's row lists its miss; the low table has none and stays out with its tmpw table.
+    ok, lines = whole_width_run(flow, tmp_path, monkeypatch, MISSED, [("1 of 29 points", MISSED_TEXT),
+                                                                       ("0 of 29 points", "")])
+    high, low = LEFT_OUT[2:]
+    assert any(line.startswith(f"  whole held-out set: {high}: worst -50.00 ps") and "1 beyond the bound" in line
+               for line in lines)
+    assert f"  row: misses: {MISSED_TEXT}" in lines
+    assert any(line.startswith(f"  whole held-out set: {low}: worst +0.00 ps") for line in lines)
+    assert "  row: no miss; stays out with tmpw_low" in lines
+    assert not any(line.startswith((high, low)) and "STALE ROW" in line for line in lines)
+
+
+def test_width_table_out_with_its_tmpw_table_held_to_its_count(flow, tmp_path, monkeypatch):
+    # The same run against rows that give no miss for the high table and one for the low table.
+    ok, lines = whole_width_run(flow, tmp_path, monkeypatch, MISSED, [("0 of 29 points", ""),
+                                                                       ("1 of 29 points", MISSED_TEXT)])
+    high, low = LEFT_OUT[2:]
+    assert not ok
+    assert (f"{high}: the run misses at 0.1 ns, 0.0005 pF, 0.05 ns above tmpw, which the row does not list"
+            "  STALE ROW") in lines
+    assert f"{high}: the row gives 0 of 29 points beyond the bound, the run 1 of 29  STALE ROW" in lines
+    assert f"{low}: the row gives 1 of 29 points beyond the bound, the run 0 of 29  STALE ROW" in lines
+
+
+def test_width_row_out_with_its_tmpw_table_refused_beside_a_tmpw_table_in_the_library(flow, tmp_path, monkeypatch):
     left_out = [LEFT_OUT[0], LEFT_OUT[2], LEFT_OUT[3]]
     flow = verify_setup(flow, tmp_path, monkeypatch, left_out, left_out[:2], left_out=left_out)
     with open(tmp_path / "pending", "a") as pending:
-        pending.write(f"pulse:{LEFT_OUT[3]}   left out with its tmpw table, which misses\n")
-    with pytest.raises(VerifyError, match="pulse_width_out_low lists no missing point"):
+        pending.write(pending_row(LEFT_OUT[3], LEFT_OUT, "0 of 29 points", "") + "\n")
+    with pytest.raises(VerifyError, match="pulse_width_out_low says that it is out with its tmpw_low table, which "
+                                          "stands in the library"):
+        verify_pulse(flow, ["buf_1"], 0)
+
+
+@pytest.mark.parametrize("count, misses, message", [
+    ("14 of 1x9 points", None, "gives no count that parses"),
+    ("1 of 1 points", "0.1 ns, 0.001 pF, 250.000 against 3OO.000 ps", "garbled point"),
+    ("", None, "gives no count that parses")])
+def test_garbled_row_fails_in_a_ci_run(flow, tmp_path, monkeypatch, count, misses, message):
+    # The garbled row is that of tmpw_low; a CI run judges no whole set and still reads it whole.
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:1] + LEFT_OUT[2:])
+    row = pending_row(LEFT_OUT[1], LEFT_OUT, count, misses)
+    with open(tmp_path / "pending", "a") as pending:
+        pending.write(row + "\n")
+    with pytest.raises(VerifyError, match=f"tmpw_low (has a )?{message}"):
+        verify_pulse(flow, ["buf_1"], 0)
+
+
+def test_garbled_row_of_a_cell_outside_the_run_fails(flow, tmp_path, monkeypatch):
+    other = "nand2_1/A/Y/negative_unate/tmpw_high"
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT, left_out=LEFT_OUT + [other])
+    with open(tmp_path / "pending", "a") as pending:
+        pending.write(pending_row(other, [], "14 of 1x9 points") + "\n")
+    with pytest.raises(VerifyError, match=f"{other} gives no count that parses"):
         verify_pulse(flow, ["buf_1"], 0)
 
 
@@ -331,10 +420,9 @@ def test_row_for_no_left_out_table_fails(flow, tmp_path, monkeypatch):
 def test_whole_set_misses_held_to_the_row(flow, tmp_path, monkeypatch):
     # The run misses at one held-out grid point, which the row does not list, and no longer at
     # the listed point, which lies off the whole set.
-    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:2])
-    with open(tmp_path / "pending", "a") as pending:
-        for key in LEFT_OUT[2:]:
-            pending.write(f"pulse:{key}   left out with its tmpw table, which misses\n")
+    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
+    (flow.corner_dir("buf_1") / "width_train.json").write_text(json.dumps(
+        {"output_width": {"A_X_pos": {"high": WIDTH_AXES, "low": WIDTH_AXES}}}))
 
     def rows(judge, arc, tables, polarity, table, where, points):
         found = []
@@ -351,7 +439,8 @@ def test_whole_set_misses_held_to_the_row(flow, tmp_path, monkeypatch):
     key = "buf_1/A/X/positive_unate/tmpw_high"
     assert f"{key}: the run misses at 0.01 ns, 0.05 pF, which the row does not list  STALE ROW" in lines
     assert f"{key}: the row lists a miss at 0.1 ns, 0.001 pF, which the run no longer finds  STALE ROW" in lines
-    assert f"{key}: the row gives no count of its misses  STALE ROW" in lines
+    assert any(line.startswith(f"{key}: the row gives 1 of 1 points beyond the bound, the run 1 of ")
+               and line.endswith("STALE ROW") for line in lines)
 
 
 def test_run_that_needs_a_fifth_collecting_pass_fails(flow, tmp_path, monkeypatch):

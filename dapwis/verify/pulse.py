@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,7 +10,8 @@ from ..pulse import (FINAL_BRACKET_PS, bisection_job, expecting, measure_many, m
                      width_job, width_site)
 from .cache import Cache, key_text
 from .interpolation import axis_value, interpolate, interpolate_3, interval
-from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library, row_key
+from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library
+from .rows import find_row, miss_text, on_points, parse_row, point_text, row_disagreements, stale, within
 
 REVIEW_POINTS = "tests/cases/review_points.toml"
 
@@ -28,9 +28,6 @@ OFF_GRID_WIDTH = [("first", 0.3, "middle", 0.7, "last", 0.7), ("middle", 0.7, "f
                   ("first", 0.7, "last", 0.7, "middle", 0.7), ("last", 0.3, "first", 0.7, "last", 0.3)]
 OFF_GRID_CLEARANCE = 0.01
 COLLECT_PASSES = 4
-ROW_DIGITS = 5e-6
-# A row gives its values to three decimals in ps; the last term absorbs the float of the half unit.
-ROW_ROUNDING_PS = 5e-4 + 1e-9
 
 
 # OFF-GRID AND HELD-OUT POINTS
@@ -82,10 +79,6 @@ def check_heldout(points, design, where):
 
 # ERROR BOUND
 
-def within(table, measured, percent, picoseconds):
-    return abs(table - measured) <= max(percent / 100.0 * abs(measured), picoseconds)
-
-
 def histogram(errors, percent, picoseconds):
     # Points where the percentage is the larger bound go in five percent bins, the others in five
     # bins of their error in ps; misses go in the last bin.
@@ -133,9 +126,6 @@ def width_deck_text(flow, info, arc, state, polarity, point):
 
 # REVIEW POINTS AND PENDING ROWS
 
-MISS = re.compile(r"^\s*(\S+) ns, (\S+) pF, (?:(\S+) ns above tmpw, )?(\S+) against (\S+) ps\s*$")
-
-
 def review_points(path=REVIEW_POINTS):
     data = read_toml(path, "review points")
     points = {}
@@ -147,118 +137,6 @@ def review_points(path=REVIEW_POINTS):
     if not points:
         raise VerifyError(f"{path}: no review point")
     return points
-
-
-def row_misses(key, pending_rows, where, own=True):
-    # The points that a left-out table's row lists as missing, each as its point (slew and load,
-    # and for an output width table the width above tmpw) and the table and ngspice values. A
-    # table left out only with its tmpw table (own false) may have a row without misses.
-    rows = [row for row in pending_rows if row.split() and row_key(row) == key]
-    if len(rows) != 1:
-        raise VerifyError(f"{key} is left out but has {len(rows)} rows in {where}, not one")
-    if "misses:" not in rows[0]:
-        if not own:
-            return []
-        raise VerifyError(f"{where}: the row of {key} lists no missing point")
-    misses = []
-    for entry in rows[0].split("misses:", 1)[1].split(";"):
-        match = MISS.match(entry)
-        if match is None:
-            raise VerifyError(f"{where}: the row of {key} has a garbled point {entry.strip()!r}")
-        slew, load, above, table_ps, ngspice_ps = match.groups()
-        width = key.rsplit("/", 1)[-1].startswith("pulse_width_out")
-        if width != (above is not None):
-            raise VerifyError(f"{where}: the row of {key} has a point {entry.strip()!r} "
-                              + ("without its width above tmpw" if width else "with a width above tmpw"))
-        try:
-            point = tuple(float(x) for x in (slew, load, above) if x is not None)
-            misses.append((point, float(table_ps), float(ngspice_ps)))
-        except ValueError:
-            raise VerifyError(f"{where}: the row of {key} has a garbled point {entry.strip()!r}") from None
-    return misses
-
-
-def on_axes(point, axes):
-    # A row gives its points to six digits. A coordinate within half a unit of the sixth digit of
-    # an index value is taken as that index value, so that a point at the end of an axis is not
-    # read as lying outside it, and a grid point is measured where the whole-set run measured it.
-    snapped = []
-    for value, axis in zip(point, axes):
-        nearest = min(axis, key=lambda x: abs(value / x - 1.0))
-        snapped.append(float(nearest) if abs(value / nearest - 1.0) <= ROW_DIGITS else value)
-    return tuple(snapped)
-
-
-def on_points(point, known, axes):
-    # A listed point that matches a point of the table's whole held-out set to the row's six
-    # digits is that point, so that an off-grid point, whose coordinates the row rounds, is
-    # measured where the whole-set run measured it. Any other point is snapped to the axes.
-    for candidate in known:
-        if len(candidate) == len(point) and all(abs(value - exact) <= ROW_DIGITS * abs(exact)
-                                                for value, exact in zip(point, candidate)):
-            return tuple(float(value) for value in candidate)
-    return on_axes(point, axes)
-
-
-def point_text(point):
-    text_ = f"{point[0]:.6g} ns, {point[1]:.6g} pF"
-    return text_ + (f", {point[2]:.6g} ns above tmpw" if len(point) == 3 else "")
-
-
-def miss_text(row):
-    point = (row["slew_ns"], row["load_pf"]) + ((row["above_ns"],) if "above_ns" in row else ())
-    return f"{point_text(point)}, {row['table_ps']:.3f} against {row['ngspice_ps']:.3f} ps"
-
-
-def stale(listed_miss, row, percent, picoseconds):
-    # A listed miss is stale when it now meets the bound, when its error moved by more than one
-    # bisection step, or when either value moved by more than the row can hold: the table value
-    # by more than the row's rounding, the ngspice value by more than one step. Returns the
-    # reason, or an empty string while the row holds.
-    _, table_ps, ngspice_ps = listed_miss
-    if within(row["table_ps"], row["ngspice_ps"], percent, picoseconds):
-        return "now meets the bound"
-    moved = abs((row["table_ps"] - row["ngspice_ps"]) - (table_ps - ngspice_ps))
-    if moved > row["step_ps"]:
-        return f"error moved by {moved:.3f} ps, more than one bisection step ({row['step_ps']:.3f} ps)"
-    moved = abs(row["table_ps"] - table_ps)
-    if moved > ROW_ROUNDING_PS:
-        return f"table value moved by {moved:.4f} ps, more than the row's rounding"
-    moved = abs(row["ngspice_ps"] - ngspice_ps)
-    if moved > row["step_ps"]:
-        return f"ngspice value moved by {moved:.3f} ps, more than one bisection step ({row['step_ps']:.3f} ps)"
-    return ""
-
-
-ROW_COUNT = re.compile(r"left out; (\d+) of (\d+) points beyond")
-BASE_SCOPE = "on the base axes and off the grid"
-
-
-def row_text(key, pending_rows):
-    return next(row for row in pending_rows if row.split() and row_key(row) == key)
-
-
-def row_disagreements(text_, misses, rows, bad, base_only):
-    # A whole-set run finds exactly the row's misses, to six digits, and the row's counts and
-    # scope; a table with no miss goes back into the library.
-    if not bad:
-        return ["no miss in the whole-set run, so the table goes back into the library"]
-    problems = []
-    listed_points = {point_text(miss[0]) for miss in misses}
-    found = {point_text((r["slew_ns"], r["load_pf"]) + ((r["above_ns"],) if "above_ns" in r else ())) for r in bad}
-    for point in sorted(found - listed_points):
-        problems.append(f"the run misses at {point}, which the row does not list")
-    for point in sorted(listed_points - found):
-        problems.append(f"the row lists a miss at {point}, which the run no longer finds")
-    count = ROW_COUNT.search(text_)
-    if count is None:
-        problems.append("the row gives no count of its misses")
-    elif (int(count[1]), int(count[2])) != (len(bad), len(rows)):
-        problems.append(f"the row gives {count[1]} of {count[2]} points beyond the bound, the run {len(bad)} of {len(rows)}")
-    if (BASE_SCOPE in text_) != base_only:
-        problems.append("the row's scope is " + ("the base axes" if BASE_SCOPE in text_ else "the whole set")
-                        + ", the run's " + ("the base axes" if base_only else "the whole set"))
-    return problems
 
 
 # PULSE CHECK
@@ -582,9 +460,10 @@ def judge_tables(settings, make_judge):
 
 
 def check_rows(settings, in_library):
-    # Every pulse row names a table that the configuration leaves out.
+    # Every pulse row names a table that the configuration leaves out, and parses whole. A width
+    # table says that it is out with its tmpw table exactly when that table is out too.
     for row in settings.pending:
-        fields = row.split()
+        fields = row.split(None, 1)
         if not fields or not fields[0].startswith("pulse:"):
             continue
         key = fields[0].split(":", 1)[1]
@@ -592,6 +471,21 @@ def check_rows(settings, in_library):
             raise VerifyError(f"{settings.pending_path}: row {fields[0]} is for a table that stands in the Liberty")
         if key not in settings.left_out:
             raise VerifyError(f"{settings.pending_path}: row {fields[0]} names no table left out of the library")
+        parsed = parse_row(key, fields[1].strip() if len(fields) > 1 else "", settings.pending_path,
+                           settings.percent, settings.picoseconds)
+        check_beside(settings, parsed)
+
+
+def check_beside(settings, row):
+    timing_key, group = row.key.rsplit("/", 1)
+    tmpw = f"tmpw_{group.rsplit('_', 1)[-1]}"
+    out = group.startswith("pulse_width_out") and f"{timing_key}/{tmpw}" in settings.left_out
+    if out and not row.beside:
+        raise VerifyError(f"{settings.pending_path}: the row of {row.key} does not say that it is out with its "
+                          f"{tmpw} table, which is left out")
+    if row.beside and not out:
+        raise VerifyError(f"{settings.pending_path}: the row of {row.key} says that it is out with its {tmpw} "
+                          "table, which stands in the library")
 
 
 def check_review_keys(settings, known):
@@ -609,8 +503,8 @@ def check_review_keys(settings, known):
 def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
     # A left-out table is judged on the fit results at the misses that its row lists, and in a
     # whole-set run on its whole held-out set, which must find exactly those misses.
-    flow, left_out, pending = settings.flow, settings.left_out, settings.pending
-    cell, timing_key = judge.info["cell"], where.rsplit("/", 1)[0]
+    flow, pending = settings.flow, settings.pending
+    cell = judge.info["cell"]
     width = group.startswith("pulse_width_out")
     rows_of = judge.width_rows if width else judge.rows
     if group in tables:
@@ -619,8 +513,8 @@ def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
         raise VerifyError(f"{where} is left out but has no row in {settings.pending_path}")
     tally.skipped += 1
     table = fit_table(flow, cell, arc.name, group)
-    own = not (width and f"{timing_key}/tmpw_{polarity}" in left_out)
-    misses = row_misses(where, pending, settings.pending_path, own)
+    row = find_row(where, pending, settings.pending_path, settings.percent, settings.picoseconds)
+    check_beside(settings, row)
     axes = table[:3] if width else table[:2]
     design = training_points(flow, cell, arc.name, polarity, width)
     chosen = table_points(table[0], table[1], 0, design, settings.reviews.get(where, []), where,
@@ -629,30 +523,26 @@ def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
 
     # Listed misses
     rows = rows_of(arc, tables, polarity, table, where,
-                   [("listed", *on_points(miss[0], known, axes)) for miss in misses])
-    for miss, row in zip(misses, rows):
-        reason = stale(miss, row, settings.percent, settings.picoseconds)
+                   [("listed", *on_points(miss[0], known, axes)) for miss in row.misses])
+    for miss, measured in zip(row.misses, rows):
+        reason = stale(miss, measured, settings.percent, settings.picoseconds)
         if reason:
             tally.failed = True
-            tally.lines.append(f"{where}: listed miss at {point_text(miss[0])} {reason}: {miss_text(row)}  STALE ROW")
+            tally.lines.append(f"{where}: listed miss at {point_text(miss[0])} {reason}: {miss_text(measured)}"
+                               "  STALE ROW")
     tally.lines.append(f"{where}: left out; {len(rows)} listed misses measured again")
-    listed_points = {miss[0] for miss in misses}
+    listed_points = {miss[0] for miss in row.misses}
     others = [("review", *point) for point in settings.reviews.get(where, []) if point not in listed_points]
-    for row in rows_of(arc, tables, polarity, table, where, others):
-        tally.lines.append(f"  review point, not listed: {miss_text(row)}, "
-                           f"{'within' if row['pass'] else 'beyond'} the bound")
+    for measured in rows_of(arc, tables, polarity, table, where, others):
+        tally.lines.append(f"  review point, not listed: {miss_text(measured)}, "
+                           f"{'within' if measured['pass'] else 'beyond'} the bound")
     if not settings.whole:
-        return
-
-    # A width table left out with its tmpw table cannot go back in alone, so its whole held-out
-    # set is not measured.
-    if not own:
-        tally.lines.append(f"  whole held-out set: not measured; left out with tmpw_{polarity}")
         return
 
     # A width table is first judged on the held-out points of its base axes and its off-grid
     # points. Any miss there keeps it out, and only a table with none is measured on the points
-    # that refinement added.
+    # that refinement added. A width table out with its tmpw table is measured the same way, each
+    # point at the tmpw bisected there, and stays out with its count whatever it finds.
     first = base_points(flow, cell, arc.name, polarity, chosen) if width else chosen
     rows = rows_of(arc, tables, polarity, table, where, first)
     bad = [r for r in rows if not r["pass"]]
@@ -666,9 +556,12 @@ def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
     scope = (f"held-out set on the base axes and off the grid ({len(chosen) - len(first)} added points not measured)"
              if base_only else "whole held-out set")
     tally.lines.append(f"  {scope}: " + summary(where, rows))
-    tally.lines.append("  row: " + (f"misses: {'; '.join(miss_text(r) for r in bad)}" if bad else
-                                    "no miss; the table can go back into the library"))
-    for problem in row_disagreements(row_text(where, pending), misses, rows, bad, base_only):
+    if bad:
+        tally.lines.append(f"  row: misses: {'; '.join(miss_text(r) for r in bad)}")
+    else:
+        tally.lines.append("  row: no miss; " + (f"stays out with {row.beside}" if row.beside else
+                                                 "the table can go back into the library"))
+    for problem in row_disagreements(row, rows, bad, base_only):
         tally.failed = True
         tally.lines.append(f"{where}: {problem}  STALE ROW")
 

@@ -19,7 +19,7 @@ The machine must provide ngspice, OpenSTA (`sta`), Yosys, Python 3.11 and the sk
 
 Each stage reads what the stage before it left in `build/` and can be run alone, for example `.venv/bin/python -m dapwis run --stages liberty`. The ngspice stages run the decks of all cells in one pool, print how many decks are done on one updating line, and print each deck's time with `--verbose`. A stage runs about three decks a worker, shared out among its arcs, polarities and side states by their number of points (one deck a worker for the output width trials, which are single transients). Every stage writes the folder and time of each of its decks to `build/runs/records/STAGE.json`.
 
-The decks do not load the kit's model section itself. The first stage that runs ngspice writes `build/models/tt.lib.spice`, a copy of the section in which the FET model file (`fet_models` in `flow.toml`) is inlined and cut to the subcircuits that the kit's standard cells call, `nfet_01v8` and `pfet_01v8_hvt`, with every subcircuit that those name. The other model files keep their kit paths. A one-inverter transient deck, timed with `time ngspice -b` on an idle machine, took 0.23 s with it and 3.5 s with the whole section, and the earlier README gave 6.6 s a deck for the whole section under load. `dapwis --jobs 8 run --set ci` on the code of commit 350c5eb wrote every result file of the `tt` folder and the Liberty byte for byte as the fresh-clone CI of commit 2769830 had, and `test_trimmed_models_same_inverter_delay` compares an inverter's delay through both. The decks that check a measurement by a second simulation (the tmpw ladder, the output width on a saved waveform and the small-signal capacitance) still load the kit's section.
+The decks load a copy of the kit's model section rather than `libs.tech/combined/sky130.lib.spice` itself. The first stage that runs ngspice writes `build/models/tt.lib.spice`, the section that `flow.toml` names, with its own `.param` lines, in which the FET model file (`fet_models` in `flow.toml`) is inlined and cut to the subcircuits that the kit's standard cells call, `nfet_01v8` and `pfet_01v8_hvt`, with every subcircuit that those name. The other model files keep their kit paths, and the copy is cut again from the kit's file at every build. We keep the copy because loading the whole section dominates a short deck. The inverter deck of `test_trimmed_models_same_inverter_delay`, run three times each with `/usr/bin/time ngspice -b` on 2026-12-23 with no other load on the machine, took 1.7 to 2.3 s through the kit's section and 0.11 to 0.13 s through the copy. `dapwis --jobs 8 run --set ci` on the code of commit 350c5eb wrote every result file of the `tt` folder and the Liberty byte for byte as the fresh-clone CI of commit 2769830 had. `test_trimmed_models_same_inverter_delay` compares an inverter's delay at `tt` through both, and `test_trimmed_mismatch_models_same_draws` compares the delays of five inverters under mismatch with one seed through the kit's `tt_mm` section and through its copy. They agree to the printed digits, so the Monte Carlo decks can load the copy of `tt_mm` as well. The decks that check a measurement by a second simulation (the tmpw ladder, the output width on a saved waveform and the small-signal capacitance) load the kit's section itself.
 
 | stage | writes | ngspice |
 |---|---|---|
@@ -27,7 +27,7 @@ The decks do not load the kit's model section itself. The first stage that runs 
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
 | nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
 | pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and the last fit at every point that sequential design may add | yes |
-| width | `width_train.json`: tmpw by bisection at the 32 slews and loads of each output width table, and output widths at its 64 training points | yes |
+| width | `width_train.json`: tmpw by bisection at the 32 slews and loads of each output width table, and output widths at its 120 training points | yes |
 | fit | `pulse_tables.json`: the tmpw and output width tables from their surrogates, on their own refined axes | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
@@ -62,7 +62,7 @@ signoff's rebuilt check compares the committed CI sample with the Liberty that C
 - Where the flow already expects a value t, the bracket spans t ± m with m = max(0.1 |t|, 10 ps). Its lower end is the lattice end at or below t − m, and its upper end is the first one at or above t + m that keeps the width a power of two times δ. The lower end may lie below the flat input and is then simulated as the flat input, so a lower end there that passes stops the point as the flat input would. This holds in verify (the written table, or the fit of a left-out table), in the later rounds of sequential design (the current fit) and for the tmpw points of the output width tables (the last fit of the tmpw table's sequential design). Both ends are simulated first. A lower end that passes becomes the upper end, and the lower end moves down by the bracket's width. An upper end that filters becomes the lower end, and the upper end moves up by the same width. A move keeps both ends on the lattice. After three moves the point is bisected again from the full bracket, so a table that is far off is measured and reported as a miss.
 - The full bracket serves the first training points and the fallback. Its lower end is the lattice end at or below the flat input, which must filter, and a point where it does not stops with its values printed. Its upper end is the first lattice end at or above twice the arc delay plus the ramp. While that end filters, the bracket moves up to start there with twice the span, at most three times.
 - Where an arc has several side states, each is simulated. The delay tables keep the slowest state at each point, and the tmpw tables keep the state that needs the widest pulse, since a pulse narrower than that can be lost in some state. The surrogate takes the switching level of the state that holds the pulse beyond it for the shortest time, the highest level for a high pulse and the lowest for a low one. The maximum load is the least over all arcs and states.
-- Every deck loads `libs.tech/combined/sky130.lib.spice` once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread. The pulse decks limit the time step to 2 ps, and the nominal decks to a twentieth of the shorter of the ramp and the expected transition, held between 1 and 3 ps. `doc/step_study.md` gives the study that chose both.
+- Every deck loads the models once and runs its points in a `.control` loop with a fixed count. ngspice runs with one thread. The pulse decks limit the time step to 2 ps, and the nominal decks to a twentieth of the shorter of the ramp and the expected transition, held between 1 and 3 ps. `doc/step_study.md` gives the study that chose both.
 
 ### Signed tmpw
 
@@ -112,7 +112,9 @@ The checks are the package `dapwis/verify/`, one module per check (`pulse`, `lim
 - when a review point names no configured cell, or no pulse table of a cell in the set,
 - when points are still unmeasured after four collecting passes.
 
-A table that misses is left out of the library and listed in `signoff/pending` with the points that missed and their table and ngspice values. Verify measures those points again on every run and fails when one of them now meets the bound, when its error or its ngspice value has moved by more than one bisection step, or when its table value has moved by more than the row's rounding to three decimals. A row gives its points to six digits, so a coordinate within half a unit of the sixth digit of an index value is read as that index value, and a point at the end of an axis is not taken for one outside it. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand. It fails when that run finds other misses than the row lists, to six digits, another count of misses or points, or no miss at all, in which case the table goes back in. A left-out output width table is first judged on the held-out points of its base axes and its off-grid points, and only a table with no miss there is measured on the points that refinement added. The width tables of the library build of issue 20 held 1053 to 2520 points each. A width table left out with its tmpw table cannot go back in alone and is not judged on its own, and its row lists the points of its earlier row that still miss.
+A table that misses is left out of the library and listed in `signoff/pending` with its count of misses, the run that measured it and the points that missed with their table and ngspice values. Every `pulse:` row is read whole on every run, in CI as well, and a row whose count, run, bound or points do not parse fails verify with the row named. Verify measures the listed points again on every run and fails when one of them now meets the bound, when its error or its ngspice value has moved by more than one bisection step, or when its table value has moved by more than the row's rounding to three decimals. A row gives its points to six digits, so a coordinate within half a unit of the sixth digit of an index value is read as that index value, and a point at the end of an axis is not taken for one outside it. With `--set library` it also measures a left-out table's whole held-out set and prints the row that should stand. It fails when that run finds other misses than the row lists, to six digits, another count of misses or points, or no miss at all, in which case the table goes back in. A left-out output width table is first judged on the held-out points of its base axes and its off-grid points, and only a table with no miss there is measured on the points that refinement added. The width tables of the library build of issue 20 held 1053 to 2520 points each.
+
+An output width table whose tmpw table is left out stays out with it, since a reader looks it up at w − tmpw, and its row begins "left out with its tmpw_high table, which misses" (or `tmpw_low`). It is measured as the other width tables are, each point at the tmpw that ngspice bisects there, and its row gives the count of that run, which may be 0. A row whose whole set has not been measured yet says so and lists the points of its earlier row, and a whole-set run then fails on it.
 
 Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point. A second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
 

@@ -10,16 +10,16 @@ The committed library comes from `make library` on commit 76a5765 in a fresh clo
 - The second judged the seven output width tables whose tmpw table had gone back in, on their whole held-out sets (13939 points simulated in 1655 s). All seven missed.
 - The third judged them again as left-out tables, whose base axes come first, and the fourth passed with no row stale.
 
-The library now holds 30 of the 36 tmpw tables and 2 of the 36 output width tables. The table below gives every pulse table with the worst point of its last judgement. A table judged on its base axes missed there, so the points that refinement added were not measured. A width table left out with its tmpw table is not judged.
+The library now holds 30 of the 36 tmpw tables and 2 of the 36 output width tables. The table below gives every pulse table with the worst point of its last judgement. A table judged on its base axes missed there, so the points that refinement added were not measured. The verify of that build did not judge a width table left out with its tmpw table. The two such tables of the CI cells were judged later, after verify began to measure them, by `dapwis --jobs 8 verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` on a build of those two cells alone with the library configuration, from commit 3ded3d2 (245 s to build and 209 s to verify on 8 processors). That run found every other row of the two cells unchanged. The Liberty of that build held the committed tables of the two cells but for one predicted entry of dlymetal6s4s_1 `tmpw_low`, 0.2034881 against 0.2034882 ns, so the fit of a two-cell build differs from that of the whole library in the seventh digit. We have not traced it. The four other width tables out with their tmpw tables have not been judged on their whole sets yet, and their rows say so.
 
 | cell | arc | table | in the library | judged on | points beyond the bound | worst point |
 |---|---|---|---|---|---|---|
 | dlygate4sd3_1 | A positive unate | `tmpw_high` | yes | whole set | 0 of 147 | 180.0 against 188.8 ps at 1.05 ns, 12.6 fF (0.93 of the bound) |
 | dlygate4sd3_1 | A positive unate | `pulse_width_out_high` | no | whole set | 189 of 2766 | 214.9 against 259.4 ps at 1.05 ns, 0.5 fF, 7.897 ps above tmpw (3.43 of the bound) |
 | dlygate4sd3_1 | A positive unate | `tmpw_low` | no | whole set | 1 of 101 | 246.4 against 232.0 ps at 20.2 ps, 41.3 fF, review point (1.24 of the bound) |
-| dlygate4sd3_1 | A positive unate | `pulse_width_out_low` | no, out with `tmpw_low` | not judged | | |
+| dlygate4sd3_1 | A positive unate | `pulse_width_out_low` | no, out with `tmpw_low` | base axes, two-cell build | 4 of 366 | 51.1 against 83.5 ps at 1.35 ns, 123 fF, 5.735 ps above tmpw, off the grid (7.76 of the bound) |
 | dlymetal6s4s_1 | A positive unate | `tmpw_high` | no | whole set | 14 of 199 | 44.3 against 40.8 ps at 20.5 ps, 5.61 fF (1.71 of the bound) |
-| dlymetal6s4s_1 | A positive unate | `pulse_width_out_high` | no, out with `tmpw_high` | not judged | | |
+| dlymetal6s4s_1 | A positive unate | `pulse_width_out_high` | no, out with `tmpw_high` | base axes, two-cell build | 1 of 366 | 37.6 against 35.2 ps at 1.35 ns, 123 fF, 5.708 ps above tmpw, off the grid (1.20 of the bound) |
 | dlymetal6s4s_1 | A positive unate | `tmpw_low` | yes | whole set | 0 of 93 | 788.8 against 771.6 ps at 1.5 ns, 63 fF (0.45 of the bound) |
 | dlymetal6s4s_1 | A positive unate | `pulse_width_out_low` | no | base axes | 2 of 366 | 41.0 against 46.4 ps at 1.35 ns, 123 fF, 5.708 ps above tmpw, off the grid (2.33 of the bound) |
 | clkdlybuf4s50_2 | A positive unate | `tmpw_high` | yes | whole set | 0 of 113 | 270.9 against 264.6 ps at 358 ps, 0.5 fF (0.48 of the bound) |
