@@ -42,7 +42,12 @@ def command_run(args):
     for name in names:
         if name not in STAGES:
             raise ValueError(f"unknown stage {name}; stages are {', '.join(STAGES)}")
-    cells = cell_list(flow, args)
+    run_stages(flow, names, cell_list(flow, args))
+    return 0
+
+
+def run_stages(flow, names, cells):
+    # Each stage with its run record and time.
     for name in names:
         stage = STAGES[name]
         started = time.time()
@@ -54,7 +59,6 @@ def command_run(args):
                 stage(flow, cell)
         write_json(flow.build / "runs" / "records" / f"{name}.json", {"stage": name, "decks": PROGRESS.take()})
         print(f"{name}: {time.time() - started:.1f} s", flush=True)
-    return 0
 
 
 def command_verify(args):
@@ -80,7 +84,10 @@ def command_verify(args):
 
 def command_study(args):
     from . import study
-    flow = study.study_flow(Flow.open(args.config, args.build, args.jobs))
+    if args.final and args.study != "width":
+        raise ValueError("--final belongs to the width study")
+    # The final grids are those of make library, which builds every output width table.
+    flow = study.study_flow(Flow.open(args.config, args.build, args.jobs, "library" if args.final else "ci"))
     if args.study == "grid":
         for path in study.grid(flow, args.cells):
             print(f"study grid: wrote {path}")
@@ -88,6 +95,13 @@ def command_study(args):
         print("\n".join(study.step(flow, args.cells or flow.config["cells"]["ci"])))
     elif args.study == "surrogate":
         print("\n".join(study.surrogate(flow, args.cells, read_spec()["pulse"])))
+    elif args.study == "width" and args.final:
+        if not args.cells:
+            raise ValueError("study width --final needs the cells to study")
+        if not args.again:
+            for path in study.width_final(flow, args.cells, read_spec()["pulse"]):
+                print(f"study width final: wrote {path}")
+        print("\n".join(study.width_final_judge(flow, args.cells, read_spec()["pulse"])))
     elif args.study == "width":
         if not args.again:
             for path in study.width_grid(flow, args.cells):
@@ -134,6 +148,9 @@ def main(argv=None):
     study = sub.add_parser("study", help="design studies on cells outside the library")
     study.add_argument("study", choices=["grid", "surrogate", "step", "cost", "width"])
     study.add_argument("--again", action="store_true", help="width: fit the stored grids again without measuring")
+    study.add_argument("--final", action="store_true",
+                       help="width: build the cells, measure every output width table's final grid and judge both "
+                            "refinement methods on it")
     study.add_argument("cells", nargs="*")
     study.set_defaults(handler=command_study)
 

@@ -127,3 +127,13 @@ def levels(flow, arc, polarity):
     output_rest = (vdd - input_rest) if inverting else input_rest
     output_pulse = "high" if output_rest == 0.0 else "low"
     return input_rest, output_rest, output_pulse
+
+
+def builds_width(flow, cell, arc, polarity):
+    # CI builds only the output width tables whose tmpw table its library holds, since a width
+    # table is written only beside it; make library builds every one and keeps its row.
+    from .liberty import arc_key
+    if flow.cell_set == "library":
+        return True
+    key = arc_key(cell, arc["related_pin"], arc["pin"], arc["sense"])
+    return f"{key}/tmpw_{polarity}" not in flow.config.get("exclude", {}).get("pulse_tables", [])

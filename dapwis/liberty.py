@@ -186,7 +186,8 @@ def cell_group(flow, cell, exclude):
     written = [t for p in group.get_groups("pin") for t in p.get_groups("timing")
                if any(t.get_groups(name) for name in WIDTH_GROUPS.values())]
     if written:
-        first = next(iter(pulse["tables"].values()))[WIDTH_GROUPS["high"]]
+        first = next(groups[name] for groups in pulse["tables"].values() for name in WIDTH_GROUPS.values()
+                     if name in groups)
         axes = ([s * TIME_SCALE for s in first["index_1"]], first["index_2"], [w * TIME_SCALE for w in first["index_3"]])
     return group, (template, index_1, index_2), axes
 

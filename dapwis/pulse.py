@@ -3,8 +3,8 @@ import math
 import numpy as np
 
 from . import decks
-from .design import (POLARITIES, WIDTH_SLEWS, base_grid, candidate_points, levels, width_axis, width_design,
-                     width_design_kind)
+from .design import (POLARITIES, WIDTH_SLEWS, base_grid, builds_width, candidate_points, levels, width_axis,
+                     width_design, width_design_kind)
 from .flow import read_json, read_spec, write_json
 from .nominal import START_PS
 from .refine import NominalPoints, NominalSet, covariate_points
@@ -335,6 +335,22 @@ def measure_widths(flow, requests, stage, tag, times=False):
     return (results, seconds) if times else results
 
 
+def measure_sites(flow, requests, stage, tag):
+    # Each request is (arc, polarity, info, points, above): bisection settings with their
+    # expected tmpw, and the widths above tmpw in ns. tmpw is bisected to the width bracket and
+    # the output width measured at each width above it in the side state that tmpw kept.
+    # Returns per request and point the tmpw and the output widths, in ns.
+    points = [[width_site(point) for point in request[3]] for request in requests]
+    tmpw, kept = measure_many(flow, None, [(arc, polarity, mine, info) for (arc, polarity, info, _, _), mine
+                                           in zip(requests, points)], stage, f"{tag}_tmpw", kept=True)
+    trials = [(arc, polarity, [dict(point, widths=[value + 1e3 * u for u in above])
+                               for point, value in zip(mine, values)], info, states)
+              for (arc, polarity, info, _, above), mine, values, states in zip(requests, points, tmpw, kept)]
+    widths = measure_widths(flow, trials, stage, tag)
+    return [[(value / 1e3, [w / 1e3 for w in out]) for value, out in zip(values, outs)]
+            for values, outs in zip(tmpw, widths)]
+
+
 def nldm_points(flow, nominal, arc, indices):
     timing = {k: np.array(v) for k, v in nominal["timing"][arc["name"]].items()}
     delay = np.maximum(timing["cell_rise"], timing["cell_fall"])
@@ -460,6 +476,8 @@ def run_widths(flow, cells):
         design = width_design(kind, len(WIDTH_SLEWS), len(nominal["index_2"]), len(above))
         for arc in arcs:
             for polarity in POLARITIES:
+                if not builds_width(flow, cell, arc, polarity):
+                    continue
                 fit = {(s, l): value for s, l, value in expected.get(arc["name"], {}).get(polarity, [])}
                 points = [expecting(width_site(point), fit.get((point["slew"], point["load"])))
                           for point in nldm_points(flow, nominal, arc, indices)]

@@ -1,12 +1,14 @@
 import dataclasses
+import json
 import re
 from pathlib import Path
 
 import numpy as np
 
 from . import arcs as arcs_stage, netlist as netlist_stage, nominal as nominal_stage
-from .design import (POLARITIES, SINGLE_STAGE_WIDTHS, WIDTH_SLEWS, base_grid, single_stage, width_axis,
-                     width_design)
+from .cli import run_stages
+from .design import (POLARITIES, SINGLE_STAGE_WIDTHS, WIDTH_SLEWS, base_grid, builds_width, single_stage,
+                     width_axis, width_design)
 from .liberty import arc_key
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
@@ -14,12 +16,12 @@ from .pulse import (ROUNDING, bisection_job, bisection_run, expecting, interpret
                     nldm_points, settings_at, widest, width_site)
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
-from .surrogate import (FitError, bound_ratio, candidates, fit_table, lead_edge, point_covariate,
+from .surrogate import (FitError, bound_ratio, candidates, fit_table, fit_tmpw, lead_edge, point_covariate,
                         shared_offset_candidates)
-from .verify.interpolation import interpolate
-from .width import CANDIDATES, WidthFit, base_columns
+from .verify.interpolation import interpolate, interpolate_3
+from .width import CANDIDATES, WidthFit, base_columns, fit_widths
 from .verify.pulse import fit_table as fit_results_table, point_at, review_points, table_points, training_points
-from .verify.readback import library_arcs, read_library
+from .verify.readback import VerifyError, library_arcs, read_library
 
 
 # STUDY CONFIGURATION
@@ -245,6 +247,260 @@ def choose_design(totals):
     return ranked[0][0]
 
 
+# OUTPUT WIDTH FINAL GRIDS
+
+FINAL_STAGES = ("netlist", "arcs", "nominal", "pulse", "width", "fit")
+FINAL_FAMILIES = {"delay": "delay", "single": "single- and two-stage"}
+METHODS = {"new": "new method", "today": "today's method"}
+
+
+def final_path(flow, cell):
+    return flow.build / "study" / "width_final" / f"{cell}.json"
+
+
+def today_path(flow, cell):
+    return flow.build / "study" / "width_final" / "today" / f"{cell}.json"
+
+
+def todays_tables(flow, cells, spec):
+    # The width tables of the method that reads tmpw and the knee at added sites from their
+    # models, fitted to the same width stage records as the fit stage's tables. pulse_tables.json
+    # is not written.
+    percent, picoseconds, fraction = spec["heldout_error_pct"], spec["heldout_error_ps"], spec["training_fraction_max"]
+    _, tables, nominal_points, bases = fit_tmpw(flow, cells, percent, picoseconds, fraction)
+    models = {(t["cell"], t["arc"]["name"], t["polarity"]): (t["model"], t["covariate"], bases[t["name"]])
+              for t in tables}
+    widths, _ = fit_widths(flow, cells, nominal_points, models, percent, picoseconds, fraction, measures_sites=False)
+    return {cell: {"cell": cell, "tables": widths.get(cell, {}).get("tables", {}),
+                   "width_design": widths.get(cell, {}).get("design", {})} for cell in cells}
+
+
+def study_file(path, what, remedy):
+    # A file that is missing or does not parse stops the study with its name.
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} not found; {remedy}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as error:
+        raise ValueError(f"{path} does not parse as {what}") from error
+
+
+def final_axes(entry):
+    axes = [np.asarray(entry[f"index_{n}"], dtype=float) for n in (1, 2, 3)]
+    if not all(a.ndim == 1 and len(a) > 1 and np.all(np.isfinite(a)) and np.all(np.diff(a) > 0) for a in axes):
+        raise ValueError("an axis is not a rising list of numbers")
+    return [a.tolist() for a in axes]
+
+
+def fit_width_table(path, data, arc_name, polarity, placed=False):
+    # One output width table of a fit results file, pulse_tables.json or today's tables, with its
+    # measured points and, with placed, the tmpw that each slew and load of its axes was placed at.
+    where = f"{path}: {arc_name} pulse_width_out_{polarity}"
+    try:
+        entry = data["tables"][arc_name][f"pulse_width_out_{polarity}"]
+        axes = final_axes(entry)
+        values = np.array(entry["values"], dtype=float)
+        design = [tuple(point) for point in data["width_design"][arc_name][polarity]]
+        added = int(entry.get("added_sites", 0))
+        sites = {(float(s), float(l)): float(tmpw) for s, l, tmpw in entry["placed"]} if placed else {}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{where}: no output width table that parses") from error
+    shape = tuple(len(axis) for axis in axes)
+    if values.shape != shape or not np.all(np.isfinite(values)):
+        raise ValueError(f"{where}: the values do not match the axes or hold a value that is no number")
+    if len(set(design)) != len(design) or not all(
+            len(point) == 3 and all(isinstance(i, int) and 0 <= i < n for i, n in zip(point, shape))
+            for point in design):
+        raise ValueError(f"{where}: a measured point lies off the axes or is listed twice")
+    if placed and (set(sites) != {(s, l) for s in axes[0] for l in axes[1]}
+                   or not all(np.isfinite(value) for value in sites.values())):
+        raise ValueError(f"{where}: the placed tmpw does not cover every slew and load of the axes")
+    return {"axes": axes, "values": values, "design": design, "added_sites": added, "placed": sites}
+
+
+def final_grid_table(path, data, arc_name, polarity, table):
+    # One measured final grid, in ns, which must lie on the fit's axes at the fit's placements.
+    where = f"{path}: {arc_name} pulse_width_out_{polarity}"
+    try:
+        entry = data["tables"][arc_name][polarity]
+        axes = final_axes(entry)
+        tmpw = np.array(entry["tmpw"], dtype=float)
+        measured = np.array(entry["width_out"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{where}: no measured grid that parses") from error
+    if measured.shape != tuple(len(axis) for axis in axes) or tmpw.shape != measured.shape[:2]:
+        raise ValueError(f"{where}: the measured grid does not match its axes")
+    if not (np.all(np.isfinite(measured)) and np.all(measured > 0)):
+        raise ValueError(f"{where}: the measured grid holds a value that is no width")
+    placed = [[table["placed"][(s, l)] for l in axes[1]] for s in axes[0]] if axes == table["axes"] else None
+    if placed is None or tmpw.tolist() != placed:
+        raise ValueError(f"{where}: the grid was measured on other axes or placements than the fit's table; "
+                         f"measure it again")
+    return measured
+
+
+def final_grid(flow, cells):
+    # Every point of every output width table's final grid, measured directly. Each slew and load
+    # is placed at the tmpw that the flow bisected there rather than bisected again: a bisection's
+    # brackets lie on a fixed lattice of WIDTH_BRACKET_PS, so a fresh one ends in the same cell.
+    # An arc with several side states is bisected again only to learn which state tmpw kept.
+    tables, members, wanted = [], {}, {}
+    for cell in flow.pulse_cells(cells):
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        path = flow.corner_dir(cell) / "pulse_tables.json"
+        fitted = study_file(path, "the fit results", "run the fit stage first")
+        members[cell] = NominalPoints(flow, info, arcs, nominal)
+        for arc in arcs:
+            for polarity in POLARITIES:
+                if not builds_width(flow, cell, arc, polarity):
+                    continue
+                table = fit_width_table(path, fitted, arc["name"], polarity, placed=True)
+                sites = [(s, l) for s in table["axes"][0] for l in table["axes"][1]]
+                tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "table": table,
+                               "sites": sites, "where": f"{cell} {arc['name']} pulse_width_out_{polarity}"})
+                wanted.setdefault((cell, arc["name"]), set()).update(sites)
+    nominal_points = NominalSet(members)
+    nominal_points.fetch(wanted, "width_final_nominal")
+    for t in tables:
+        name = (t["cell"], t["arc"]["name"])
+        t["points"] = [width_site(settings_at(flow, nominal_points, name, s, l)) for s, l in t["sites"]]
+        t["tmpw"] = [1e3 * t["table"]["placed"][site] for site in t["sites"]]
+        t["states"] = [0] * len(t["sites"])
+
+    # Kept side states
+    several = [t for t in tables if len(t["arc"]["states"]) > 1]
+    if several:
+        requests = [(t["arc"], t["polarity"], [expecting(point, tmpw) for point, tmpw in zip(t["points"], t["tmpw"])],
+                     t["info"]) for t in several]
+        tmpw, kept = measure_many(flow, None, requests, "study", "width_final_tmpw", kept=True)
+        for t, values, states in zip(several, tmpw, kept):
+            for (s, l), value, placed in zip(t["sites"], values, t["tmpw"]):
+                if abs(value - placed) / 1e3 > 1e-6:
+                    raise ValueError(f"{t['where']}: tmpw bisected again at slew {s:.6g} ns, load {l:.6g} pF is "
+                                     f"{value:.3f} ps, not the {placed:.3f} ps that the flow placed there")
+            t["states"] = states
+
+    # Width trials
+    trials = [(t["arc"], t["polarity"], [dict(point, widths=[tmpw + 1e3 * u for u in t["table"]["axes"][2]])
+                                         for point, tmpw in zip(t["points"], t["tmpw"])], t["info"], t["states"])
+              for t in tables]
+    data = {cell: {"cell": cell, "tables": {}} for cell in flow.pulse_cells(cells)}
+    for t, widths in zip(tables, measure_widths(flow, trials, "study", "width_final")):
+        slews, loads, above = t["table"]["axes"]
+        data[t["cell"]]["tables"].setdefault(t["arc"]["name"], {})[t["polarity"]] = {
+            "index_1": slews, "index_2": loads, "index_3": above,
+            "tmpw": [[t["table"]["placed"][(s, l)] for l in loads] for s in slews],
+            "width_out": (np.array(widths).reshape(len(slews), len(loads), len(above)) / 1e3).tolist()}
+    written = []
+    for cell, entry in data.items():
+        write_json(final_path(flow, cell), entry)
+        written.append(final_path(flow, cell))
+    return written
+
+
+def width_final(flow, cells, spec):
+    # The flow on the study cells, today's width tables beside the fit stage's, and the final grids.
+    run_stages(flow, FINAL_STAGES, cells)
+    chosen = flow.pulse_cells(cells)
+    for cell, entry in todays_tables(flow, chosen, spec).items():
+        write_json(today_path(flow, cell), entry)
+    return final_grid(flow, cells)
+
+
+def verdict(values, measured, places, percent, picoseconds):
+    ratio = bound_ratio(values, measured, percent, picoseconds)
+    worst = int(np.argmax(ratio))
+    return {"misses": int(np.sum(ratio > 1)), "ratio": float(ratio[worst]), "table": float(values[worst]),
+            "measured": float(measured[worst]), "place": places[worst]}
+
+
+def judge_table(where, measured, table, today, percent, picoseconds):
+    # Both methods at every point of the final grid that the new method did not measure. The new
+    # method's value is its table entry; today's is its own table read trilinearly there.
+    held = np.ones(measured.shape, bool)
+    for point in table["design"]:
+        held[point] = False
+    if not held.any():
+        raise ValueError(f"{where}: every point of the final grid is a measured point")
+    slews, loads, above = table["axes"]
+    places = [(slews[i], loads[j], above[k]) for i, j, k in zip(*np.nonzero(held))]
+    try:
+        old = np.array([interpolate_3(*today["axes"], today["values"], *place) for place in places])
+    except VerifyError as error:
+        raise ValueError(f"{where}: a point of the final grid lies outside today's axes ({error})") from error
+    truth = measured[held]
+    return {"points": len(places), "new": verdict(table["values"][held], truth, places, percent, picoseconds),
+            "today": verdict(old, truth, places, percent, picoseconds)}
+
+
+def worst_text(result):
+    slew, load, above = result["place"]
+    return (f"{result['misses']} misses, worst {result['ratio']:.2f} of the bound ({result['table'] * 1e3:.1f} ps in "
+            f"the table against {result['measured'] * 1e3:.1f} ps from ngspice at slew {slew:.4g} ns, load "
+            f"{load * 1e3:.4g} fF, u {above * 1e3:.4g} ps)")
+
+
+def axes_text(axes):
+    return "x".join(str(len(axis)) for axis in axes)
+
+
+def width_final_judge(flow, cells, spec):
+    # Both methods judged on the same points against the measured final grids, per table, per
+    # family and over all tables.
+    percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
+    remedy = "run dapwis study --final width on these cells first"
+    lines, totals = [], {}
+    for cell in flow.pulse_cells(cells):
+        grid_file, today_file = final_path(flow, cell), today_path(flow, cell)
+        fit_file = flow.corner_dir(cell) / "pulse_tables.json"
+        grid = study_file(grid_file, "the measured final grid", remedy)
+        today = study_file(today_file, "today's width tables", remedy)
+        fitted = study_file(fit_file, "the fit results", "run the fit stage first")
+        arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
+        family = "single" if single_stage(flow.config["pulse"], cell) else "delay"
+        for arc in arcs:
+            for polarity in POLARITIES:
+                if not builds_width(flow, cell, arc, polarity):
+                    continue
+                where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
+                table = fit_width_table(fit_file, fitted, arc["name"], polarity, placed=True)
+                measured = final_grid_table(grid_file, grid, arc["name"], polarity, table)
+                old = fit_width_table(today_file, today, arc["name"], polarity)
+                result = judge_table(where, measured, table, old, percent, picoseconds)
+                lines += [f"{where}: final axes {axes_text(table['axes'])}, {table['added_sites']} added sites, "
+                          f"{result['points']} points judged",
+                          f"{where}: {METHODS['new']}: {worst_text(result['new'])}",
+                          f"{where}: {METHODS['today']} on its {axes_text(old['axes'])} axes: "
+                          f"{worst_text(result['today'])}"]
+                for method in METHODS:
+                    for group in (family, "all"):
+                        total = totals.setdefault((method, group), {"misses": 0, "points": 0, "worst": 0.0,
+                                                                    "tables": 0, "clean": 0})
+                        total["misses"] += result[method]["misses"]
+                        total["points"] += result["points"]
+                        total["worst"] = max(total["worst"], result[method]["ratio"])
+                        total["tables"] += 1
+                        total["clean"] += int(result[method]["misses"] == 0)
+    if not totals:
+        raise ValueError("study width final: these cells build no output width table")
+    lines.append("")
+    for method, name in METHODS.items():
+        for group, family in FINAL_FAMILIES.items():
+            total = totals.get((method, group))
+            if total:
+                lines.append(f"study width final: {name} on the {family} cells: {total['misses']} of "
+                             f"{total['points']} points miss, worst {total['worst']:.2f} of the bound, "
+                             f"{total['clean']} of {total['tables']} tables without a miss")
+    for method, name in METHODS.items():
+        total = totals[(method, "all")]
+        lines.append(f"study width final: {name}: {total['misses']} of {total['points']} points miss over "
+                     f"{total['tables']} tables, worst {total['worst']:.2f} of the bound")
+    return lines
+
+
 # TRANSIENT STEP
 
 STEP_SETTINGS = [1.0, 1.5, 2.0, 3.0, 5.0, 10.0, "auto:40:3", "auto:20:3", "auto:20:5", "auto:10:20"]
@@ -442,6 +698,9 @@ def width_cost_points(flow, cells):
     limit = flow.config["verify"]["heldout_ci"]
     tables = []
     for cell, info, arc, groups, polarity, timing_key in library_polarities(flow, cells):
+        if not builds_width(flow, cell, {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.sense},
+                            polarity):
+            continue
         group = f"pulse_width_out_{polarity}"
         where = f"{timing_key}/{group}"
         index_1, index_2, index_3, _ = fit_results_table(flow, cell, arc.name, group)
@@ -456,14 +715,16 @@ def width_cost_points(flow, cells):
     return tables
 
 
-WIDTH_DECKS = {"pulse width_tmpw": "width_tmpw", "pulse width": "width"}
+WIDTH_DECKS = {"pulse width_tmpw": "width_tmpw", "pulse width": "width", "fit width_site_tmpw": "width_site_tmpw",
+               "fit width_site": "width_site"}
 WIDTH_REFINEMENT = "refine width_nominal"
 
 
 def width_build_seconds(records, cell, arc_name, polarity):
-    # ngspice seconds that one output width table took to build, as (width stage, refinement): its
-    # tmpw bisections and width trials in the width stage, and half of its arc's nominal decks of
-    # the output width refinement, which the two polarities share.
+    # ngspice seconds that one output width table took to build, as (measured sites, refinement):
+    # its tmpw bisections and width trials in the width stage and at the sites that refinement
+    # added, and half of its arc's nominal decks of the output width refinement, which the two
+    # polarities share.
     arc = re.escape(arc_name)
     own = {label: re.compile(rf"^{tag}_{arc}_{polarity}_\d+_\d+_\d+$") for label, tag in WIDTH_DECKS.items()}
     refinement = re.compile(rf"^width_nominal_{arc}_\d+_\d+_\d+$")
@@ -592,7 +853,8 @@ def width_cost(flow, tables, tmpw, kept, transients, seconds):
         points = int(np.prod([len(axis) for axis in t["axes"]]))
         lines.append(f"{t['where']:56} {stage + refined:8.0f} {shape:>10} {points:6d} {direct:9.0f} "
                      f"{(stage + refined) / direct:15.2f}")
-    lines.append("build s: ngspice seconds of the table's tmpw bisections and width trials in the width stage and half "
+    lines.append("build s: ngspice seconds of the table's tmpw bisections and width trials in the width stage and at "
+                 "the sites that refinement added, and half "
                  "of its arc's nominal decks of the output width refinement, from the run records; direct s: a "
                  "bisection at every slew and load of the final grid at the bisection s, and a width trial at every "
                  "grid point at the trial s")

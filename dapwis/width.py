@@ -2,8 +2,9 @@ import warnings
 
 import numpy as np
 
-from .design import POLARITIES, WIDTH_SLEWS
+from .design import POLARITIES, WIDTH_SLEWS, builds_width
 from .flow import read_json
+from .pulse import expecting, measure_sites, settings_at
 from .refine import covariate_points, linear, midpoint
 from .simulate import run_jobs
 from .surrogate import RAMP_REFERENCE, FitError, bound_ratio, check_training_fraction, lead_edge
@@ -14,7 +15,9 @@ from .surrogate import RAMP_REFERENCE, FitError, bound_ratio, check_training_fra
 RAMP, LEAD, TRAIL, TMPW, SHIFT, KNEE = range(6)
 # F at the smallest width is held inside this margin of 0 and 1, where ln(-ln F) is finite.
 KNEE_MARGIN = 1e-3
-REFINE_CAP = 8
+# Added points an axis may gain: the slew and load axes, whose sites are measured, and the width axis.
+SITE_CAP = 12
+WIDTH_CAP = 8
 
 
 # GAUSSIAN PROCESS
@@ -119,31 +122,58 @@ ANCHOR_SCALE = 1.5
 class WidthFit:
     # sites holds the base sites' columns but the knee, shape (slews, loads, 5); design the
     # (slew, load, width) indices of the measured points and measured their output widths in ns.
-    # Every base site enters as F = 1 at the anchor, from the long-pulse line.
+    # added holds the sites that refinement added, each as its five columns and its measured
+    # output widths by width index, the smallest width among them. Every site enters as F = 1 at
+    # the anchor, from the long-pulse line.
 
-    def __init__(self, sites, axis, design, measured, percent, picoseconds, candidates=None):
+    def __init__(self, sites, axis, design, measured, percent, picoseconds, candidates=None, added=(), score=True):
         self.axis, self.first = np.asarray(axis, dtype=float), float(axis[0])
         shape = sites.shape[:2]
-        flat = np.asarray(sites, dtype=float).reshape(-1, KNEE)
+        base = np.asarray(sites, dtype=float).reshape(-1, KNEE)
         self.design, self.measured = [tuple(point) for point in design], np.asarray(measured, dtype=float)
         smallest = {(a, j): w for (a, j, k), w in zip(self.design, self.measured) if k == 0}
         missing = [(a, j) for a in range(shape[0]) for j in range(shape[1]) if (a, j) not in smallest]
         if missing:
             raise FitError(f"base sites {missing[:4]} have no point at the smallest width")
         order = [smallest[(a, j)] for a in range(shape[0]) for j in range(shape[1])]
-        self.base_knee = knee_value(np.array(order), flat, self.first)
-        self.sites = np.concatenate([flat, self.base_knee[:, None]], axis=1)
+        self.base_knee = knee_value(np.array(order), base, self.first)
         self.shape = shape
-        self.knee_model = Scaled(site_features(self.sites, self.first), self.base_knee)
+
+        # ADDED SITES
+        site_of = lambda a, j: a * shape[1] + j
+        points = [(site_of(a, j), k) for a, j, k in self.design]
+        values = list(self.measured)
+        extra, extra_first = [], []
+        for number, (columns, widths) in enumerate(added, start=len(base)):
+            if 0 not in widths:
+                raise FitError(f"added site {number - len(base)} has no point at the smallest width")
+            extra.append(columns)
+            extra_first.append(widths[0])
+            for k, value in sorted(widths.items()):
+                points.append((number, k))
+                values.append(value)
+        flat = np.concatenate([base, np.asarray(extra, dtype=float).reshape(-1, KNEE)])
+        knees = np.concatenate([self.base_knee, knee_value(np.array(extra_first), flat[len(base):], self.first)])
+        self.sites = np.concatenate([flat, knees[:, None]], axis=1)
+        self.measured = np.asarray(values, dtype=float)
+        self.knee_model = Scaled(site_features(self.sites, self.first), knees)
 
         # TRAINING ROWS
-        site_of = lambda a, j: a * shape[1] + j
-        self.rows = np.array([site_of(a, j) for a, j, _ in self.design] + list(range(len(flat))))
+        self.rows = np.array([site for site, _ in points] + list(range(len(flat))))
         self.anchor = ANCHOR_SCALE * self.axis[-1]
-        self.above = np.array([self.axis[k] for _, _, k in self.design] + [self.anchor] * len(flat))
+        self.above = np.array([self.axis[k] for _, k in points] + [self.anchor] * len(flat))
         width_out = np.concatenate([self.measured, long_width(self.sites, self.anchor)])
         self.target = np.log(width_out / long_width(self.sites[self.rows], self.above))
-        self.first_rows = [n for n, (_, _, k) in enumerate(self.design) if k == 0]
+        self.first_rows = [n for n, (_, k) in enumerate(points) if k == 0]
+
+        # A refit with the added sites keeps the variant that leave-one-out chose on the base design,
+        # since scoring every fold again would cost more than the sites' ngspice runs.
+        if not score:
+            self.candidate = candidates[0]
+            self.model = Scaled(self.candidate.features(self.sites[self.rows], self.above, self.first), self.target,
+                                self.candidate.smoothness, 0.0)
+            self.scores = []
+            return
 
         # CHOICE BY LEAVE-ONE-OUT
         scored = []
@@ -189,57 +219,106 @@ class WidthFit:
 # SITES
 
 class Sites:
-    # The six columns at any slew and load of one table. Base sites hold the measured tmpw and
-    # knee; elsewhere tmpw comes from the tmpw table's model and the knee from the knee model.
-    # Delays and transitions always come from nominal decks at the site itself.
+    # The six columns at any slew and load of one table. Measured sites hold their bisected tmpw
+    # and measured knee; elsewhere tmpw comes from the tmpw table's model and the knee from the
+    # knee model. Delays and transitions always come from nominal decks at the site itself.
 
-    def __init__(self, flow, name, lead, base, fit, tmpw_model, tmpw_covariate, tmpw_base):
-        self.flow, self.name, self.fit = flow, name, fit
+    def __init__(self, flow, name, lead, fit, keys, tmpw_model, tmpw_covariate, tmpw_base):
+        self.flow, self.name = flow, name
         self.lead, self.trail = lead, "fall" if lead == "rise" else "rise"
-        self.base = base
         self.tmpw_model, self.tmpw_covariate, self.tmpw_base = tmpw_model, tmpw_covariate, tmpw_base
+        self.placement = None
+        self.update(fit, keys)
+
+    def update(self, fit, keys):
+        # keys name the fit's sites in its order: the base sites, then the added ones.
+        self.fit = fit
+        self.base = {key: list(row) for key, row in zip(keys, fit.sites)}
 
     def wanted(self, points):
         # The nominal points that the columns at these sites read.
+        if self.placement is not None:
+            return set(points)
         other = [point for point in points if point not in self.base]
         return set(points) | set(covariate_points(other, self.tmpw_base))
 
+    def columns(self, nominal_points, slew, load):
+        # The ramp, both transitions and the shift at a site; tmpw and the knee are left at zero.
+        get = lambda table: nominal_points.get(self.name, table, slew, load)
+        return [self.flow.header.ramp_time(slew), get(f"{self.lead}_transition"), get(f"{self.trail}_transition"),
+                0.0, get(f"cell_{self.trail}") - get(f"cell_{self.lead}"), 0.0]
+
     def rows(self, nominal_points, points):
-        get = lambda table, s, l: nominal_points.get(self.name, table, s, l)
         rows = np.zeros((len(points), 6))
         other = []
         for n, (s, l) in enumerate(points):
             if (s, l) in self.base:
                 rows[n] = self.base[(s, l)]
                 continue
-            rows[n, :TMPW] = [self.flow.header.ramp_time(s), get(f"{self.lead}_transition", s, l),
-                              get(f"{self.trail}_transition", s, l)]
-            rows[n, SHIFT] = get(f"cell_{self.trail}", s, l) - get(f"cell_{self.lead}", s, l)
+            rows[n] = self.columns(nominal_points, s, l)
             other.append(n)
         if other:
-            x = np.array([self.tmpw_covariate(nominal_points, *points[n]) for n in other])
-            rows[other, TMPW] = self.tmpw_model.predict(x)
+            if self.placement is not None:
+                rows[other, TMPW] = [self.placement(points[n]) for n in other]
+            else:
+                x = np.array([self.tmpw_covariate(nominal_points, *points[n]) for n in other])
+                rows[other, TMPW] = self.tmpw_model.predict(x)
             rows[other, KNEE] = self.fit.knees(rows[other])
         return rows
 
 
 # REFINEMENT ON THREE AXES
 
+def bracketing(axis, value):
+    # The neighbours of value on a sorted axis, or value twice when it lies on the axis.
+    if value in axis:
+        return value, value
+    upper = int(np.searchsorted(axis, value))
+    if upper == 0 or upper == len(axis):
+        raise FitError(f"site {value:.6g} lies outside its measured axis {axis[0]:.6g} to {axis[-1]:.6g}")
+    return axis[upper - 1], axis[upper]
+
+
+def bilinear(table, slews, loads, slew, load):
+    # Linear reading along both axes of a value known at every (slew, load) of the given axes.
+    (s0, s1), (l0, l1) = bracketing(slews, slew), bracketing(loads, load)
+    along = lambda s: table[(s, l0)] if l0 == l1 else linear(l0, l1, table[(s, l0)], table[(s, l1)], load)
+    return along(s0) if s0 == s1 else linear(s0, s1, along(s0), along(s1), slew)
+
+
 class WidthRefinement:
     # The output width table on its own axes. Each round checks the midpoint of every interval of
     # every axis along every grid line of the other two, as the tmpw tables do on theirs, and adds
     # the midpoints where linear reading of the surrogate misses it by more than half the bound.
+    # Every slew and load that a round adds is then measured: tmpw, and the output width at the
+    # probe widths, indices 0 and 2 of the base width axis. A new site whose measured widths miss
+    # the linear reading of its measured neighbours by more than half the bound splits the
+    # intervals beside it, since the surrogate between sites cannot be trusted to find that bend.
 
     AXES = ("slew", "load", "width")
 
-    def __init__(self, name, fit, sites, axes, measured, percent, picoseconds, cap=REFINE_CAP):
+    def __init__(self, name, fit, sites, axes, measured, placed, percent, picoseconds, caps=(SITE_CAP, SITE_CAP,
+                                                                                             WIDTH_CAP),
+                 measures_sites=True):
+        # measures_sites false gives the method before the knee was measured at added sites,
+        # which read tmpw and the knee there from their models; the width study compares it.
         self.name, self.fit, self.sites = name, fit, sites
+        self.measures_sites = measures_sites
         self.axes = [sorted(float(v) for v in axis) for axis in axes]
         self.measured = dict(measured)
-        self.percent, self.picoseconds, self.cap = percent, picoseconds / 1e3, cap
+        self.placed = dict(placed)
+        self.measured_axes = [list(self.axes[0]), list(self.axes[1])]
+        self.base_widths = list(self.axes[2])
+        self.probes = (self.axes[2][0], self.axes[2][2])
+        self.percent, self.picoseconds, self.caps = percent, picoseconds / 1e3, caps
         self.added = [0, 0, 0]
-        self.settled = False
-        self.capped = []
+        self.added_sites = []
+        self.settled, self.grew = False, False
+        self.capped = {}
+        # Between measured sites tmpw is read from their placements, not from the tmpw table's
+        # model, whose own error would look like a bend at every midpoint.
+        if measures_sites:
+            sites.placement = self.expected_tmpw
 
     def needs(self):
         slews, loads, _ = self.axes
@@ -275,20 +354,93 @@ class WidthRefinement:
                     found[(axis, a, b)] = ratio
         return found
 
+    def add(self, axis, intervals):
+        # intervals: (ratio, a, b), the worst first. Midpoints within the axis's cap go on it, and
+        # the others are kept as the intervals that still need a point.
+        worst = {}
+        for ratio, a, b in intervals:
+            worst[(a, b)] = max(worst.get((a, b), 0.0), ratio)
+        intervals = sorted(((ratio, a, b) for (a, b), ratio in worst.items()), reverse=True)
+        room = max(self.caps[axis] - self.added[axis], 0)
+        new = sorted({midpoint(a, b) for _, a, b in intervals[:room]} - set(self.axes[axis]))
+        for ratio, a, b in intervals[room:]:
+            self.capped[(axis, a, b)] = (f"{self.name}: {self.AXES[axis]} interval {a:.4g} to {b:.4g} still needs a "
+                                         f"point ({ratio / 2:.2f} of the bound) with the axis at its cap of "
+                                         f"{self.caps[axis]} added points")
+        self.added[axis] += len(new)
+        self.axes[axis] = sorted(self.axes[axis] + new)
+        return bool(new)
+
     def split(self, found):
-        grew = False
+        self.grew = False
         for axis in range(3):
             mine = sorted(((ratio, a, b) for (kind, a, b), ratio in found.items() if kind == axis), reverse=True)
-            room = max(self.cap - self.added[axis], 0)
-            new = [midpoint(a, b) for _, a, b in mine[:room]]
-            for ratio, a, b in mine[room:]:
-                self.capped.append(f"{self.name}: {self.AXES[axis]} interval {a:.4g} to {b:.4g} still needs a point "
-                                   f"({ratio / 2:.2f} of the bound at its midpoint) with the axis at its cap of "
-                                   f"{self.cap} added points")
-            self.added[axis] += len(new)
-            self.axes[axis] = sorted(self.axes[axis] + new)
-            grew |= bool(new)
-        self.settled = not grew
+            self.grew |= self.add(axis, mine)
+
+    def new_sites(self):
+        if not self.measures_sites:
+            return []
+        return [(s, l) for s in self.axes[0] for l in self.axes[1] if (s, l) not in self.placed]
+
+    def expected_tmpw(self, site):
+        # tmpw read from the measured placements of the neighbouring sites, in ns.
+        return bilinear(self.placed, *self.measured_axes, *site)
+
+    def take(self, nominal_points, found):
+        # found maps each new site to its tmpw in ns and its output widths in ns at the probe
+        # widths. Returns whether a new site's miss against its neighbours split an interval.
+        # The base design turns its widths up by one index at odd sites, so a base neighbour may
+        # lack a probe width; the table's value there stands in for it.
+        missing = [site for site in self.new_sites() if site not in found]
+        if missing:
+            raise FitError(f"{self.name}: new site {missing[0]} has no measurement")
+        for site, (tmpw, widths) in found.items():
+            if not (np.isfinite(tmpw) and len(widths) == len(self.probes)
+                    and all(np.isfinite(w) and w > 0 for w in widths)):
+                raise FitError(f"{self.name}: site {site} holds tmpw {tmpw} and {widths} at its probe widths")
+        known = []
+        for probe in self.probes:
+            sites = [site for site in self.placed if (*site, probe) not in self.measured]
+            table = {}
+            if sites:
+                rows = self.sites.rows(nominal_points, sites)
+                table = dict(zip(sites, self.fit.predict(rows, np.full(len(sites), probe))))
+            known.append({site: self.measured.get((*site, probe), table.get(site)) for site in self.placed})
+        misses = {0: [], 1: []}
+        for (s, l), (_, widths) in found.items():
+            worst = 0.0
+            for values, value in zip(known, widths):
+                reading = bilinear(values, *self.measured_axes, s, l)
+                bound = max(self.percent / 100 * abs(value), self.picoseconds)
+                worst = max(worst, abs(reading - value) / (0.5 * bound))
+            if worst <= 1:
+                continue
+            for axis, value in ((0, s), (1, l)):
+                if value in self.measured_axes[axis]:
+                    continue
+                axis_values = self.axes[axis]
+                k = axis_values.index(value)
+                misses[axis] += [(worst, axis_values[k - 1], value), (worst, value, axis_values[k + 1])]
+        for site, (tmpw, widths) in found.items():
+            self.placed[site] = tmpw
+            self.added_sites.append(site)
+            for probe, value in zip(self.probes, widths):
+                self.measured[(*site, probe)] = value
+        self.measured_axes = [list(self.axes[0]), list(self.axes[1])]
+        grew = False
+        for axis in (0, 1):
+            grew |= self.add(axis, sorted(misses[axis], reverse=True))
+        return grew
+
+    def added_columns(self, nominal_points):
+        # Each added site's five columns and its measured widths by width index, for the fit.
+        width_index = {value: k for k, value in enumerate(self.base_widths)}
+        out = []
+        for s, l in self.added_sites:
+            columns = self.sites.columns(nominal_points, s, l)[:KNEE]
+            columns[TMPW] = self.placed[(s, l)]
+            out.append((columns, {width_index[probe]: self.measured[(s, l, probe)] for probe in self.probes}))
+        return out
 
     def table(self, nominal_points):
         values = self.surface(nominal_points, *self.axes)
@@ -299,12 +451,17 @@ class WidthRefinement:
             values[point] = value
             design.append(list(point))
         return {"index_1": self.axes[0], "index_2": self.axes[1], "index_3": self.axes[2],
-                "values": values.tolist(), "added": list(self.added), "capped": self.capped}, sorted(design)
+                "values": values.tolist(), "added": list(self.added), "added_sites": len(self.added_sites),
+                "placed": [[s, l, tmpw] for (s, l), tmpw in sorted(self.placed.items())],
+                "capped": sorted(self.capped.values())}, sorted(design)
 
 
-def refine_widths(nominal_points, refinements):
+def refine_widths(nominal_points, refinements, measure, refit):
     # refinements: (name known to nominal_points, WidthRefinement). Each round fetches the sites
-    # that the next check reads in one pool. Returns the nominal points simulated.
+    # that the next check reads in one pool, splits, measures every new site of every table in
+    # one pool and fits the tables that gained sites again. measure takes (name, refinement,
+    # sites) for each table and returns, for each, a map of site to tmpw and probe widths; refit
+    # takes the refinements that gained sites. Returns the nominal points simulated.
     simulated = 0
     while True:
         active = [(name, r) for name, r in refinements if not r.settled]
@@ -319,6 +476,19 @@ def refine_widths(nominal_points, refinements):
         simulated += nominal_points.fetch(wanted, "width_nominal")
         for _, r in active:
             r.split(r.misses(nominal_points))
+        waiting = [(name, r, r.new_sites()) for name, r in active]
+        waiting = [entry for entry in waiting if entry[2]]
+        for _, r in active:
+            r.settled = not r.grew and not r.new_sites()
+        if not waiting:
+            continue
+        wanted = {}
+        for name, _, sites in waiting:
+            wanted.setdefault(name, set()).update(sites)
+        simulated += nominal_points.fetch(wanted, "width_nominal")
+        for (_, r, _), found in zip(waiting, measure(waiting)):
+            r.take(nominal_points, found)
+        refit([r for _, r, _ in waiting])
 
 
 # TRAINING RECORDS
@@ -383,23 +553,44 @@ def base_columns(flow, arc, polarity, nominal, record, where):
                       for j in range(len(nominal["index_2"]))] for a, i in enumerate(WIDTH_SLEWS)])
 
 
-def fit_widths(flow, cells, nominal_points, tmpw_models, percent, picoseconds, fraction):
+def check_quarters(base_count, base_size, added_counts, site_size, fraction, where):
+    # The base design holds at most the fraction of the base grid, and each added site at most
+    # the fraction of its widths, so that refinement never raises the share of measured points.
+    check_training_fraction(base_count, base_size, fraction, f"{where} base design")
+    for number, count in enumerate(added_counts):
+        if count > fraction * site_size:
+            raise FitError(f"{where}: added site {number} holds {count} measured points, more than {fraction:g} of "
+                           f"its {site_size} widths")
+
+
+def refit_job(job):
+    from threadpoolctl import threadpool_limits
+    *base, candidate, added = job
+    with threadpool_limits(1):
+        return WidthFit(*base, [candidate], added=added, score=False)
+
+
+def fit_widths(flow, cells, nominal_points, tmpw_models, percent, picoseconds, fraction, measures_sites=True):
     # tmpw_models maps (cell, arc name, polarity) to the tmpw table's model, covariate and base
     # site. Returns per cell the tables, models and designs of the output width tables, and the
-    # nominal points simulated for their refinement.
+    # nominal points simulated for their refinement. measures_sites false refines as the method
+    # before the knee was measured at added sites, with every axis capped at WIDTH_CAP.
     tables, jobs = [], []
     for cell in cells:
         arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs")["arcs"]
         nominal = read_json(flow.corner_dir(cell) / "nominal.json", "nominal")
+        info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
         train = read_json(flow.corner_dir(cell) / "width_train.json", "width")
         for arc in arcs:
             for polarity in POLARITIES:
+                if not builds_width(flow, cell, arc, polarity):
+                    continue
                 where = f"{cell} {arc['name']} pulse_width_out_{polarity}"
                 record, design = width_records(train, arc["name"], polarity, fraction, where)
                 measured = {(p["slew_index"], p["load_index"], p["width_index"]): p["width_out"]
                             for p in record["points"]}
-                t = {"cell": cell, "arc": arc, "polarity": polarity, "name": (cell, arc["name"]), "where": where,
-                     "record": record, "design": design, "lead": lead_edge(flow, arc, polarity),
+                t = {"cell": cell, "info": info, "arc": arc, "polarity": polarity, "name": (cell, arc["name"]),
+                     "where": where, "record": record, "design": design, "lead": lead_edge(flow, arc, polarity),
                      "columns": base_columns(flow, arc, polarity, nominal, record, where),
                      "measured": [measured[point] for point in design]}
                 tables.append(t)
@@ -408,23 +599,48 @@ def fit_widths(flow, cells, nominal_points, tmpw_models, percent, picoseconds, f
     refinements = []
     for t, fit in zip(tables, run_jobs(fit_job, jobs, flow.jobs, "fit width")):
         record = t["record"]
-        t["fit"] = fit
-        knees = fit.base_knee.reshape(fit.shape)
-        base = {(s, l): list(t["columns"][a, j]) + [knees[a, j]]
-                for a, s in enumerate(record["index_1"]) for j, l in enumerate(record["index_2"])}
+        t["fit"], t["job"] = fit, jobs[len(refinements)]
+        keys = [(s, l) for s in record["index_1"] for l in record["index_2"]]
         model, covariate, tmpw_base = tmpw_models[(t["cell"], t["arc"]["name"], t["polarity"])]
-        sites = Sites(flow, t["name"], t["lead"], base, fit, model, covariate, tmpw_base)
+        sites = Sites(flow, t["name"], t["lead"], fit, keys, model, covariate, tmpw_base)
         measured = {(record["index_1"][a], record["index_2"][j], record["index_3"][k]): value
                     for (a, j, k), value in zip(t["design"], t["measured"])}
+        placed = {(s, l): record["tmpw"][a][j] for a, s in enumerate(record["index_1"])
+                  for j, l in enumerate(record["index_2"])}
         axes = (record["index_1"], record["index_2"], record["index_3"])
-        refinements.append((t["name"], WidthRefinement(t["where"], fit, sites, axes, measured, percent, picoseconds)))
-    simulated = refine_widths(nominal_points, refinements)
+        caps = (SITE_CAP, SITE_CAP, WIDTH_CAP) if measures_sites else (WIDTH_CAP,) * 3
+        t["refinement"] = WidthRefinement(t["where"], fit, sites, axes, measured, placed, percent, picoseconds, caps,
+                                          measures_sites)
+        refinements.append((t["name"], t["refinement"]))
+    owner = {id(t["refinement"]): t for t in tables}
+
+    def measure(waiting):
+        requests = []
+        for name, r, new in waiting:
+            t = owner[id(r)]
+            points = [expecting(settings_at(flow, nominal_points, name, s, l), 1e3 * r.expected_tmpw((s, l)))
+                      for s, l in new]
+            requests.append((t["arc"], t["polarity"], t["info"], points, list(r.probes)))
+        return [dict(zip(new, values)) for (_, _, new), values in
+                zip(waiting, measure_sites(flow, requests, "fit", "width_site"))]
+
+    def refit(grown):
+        jobs = [owner[id(r)]["job"] + (owner[id(r)]["fit"].candidate, r.added_columns(nominal_points)) for r in grown]
+        for r, fit in zip(grown, run_jobs(refit_job, jobs, flow.jobs, "fit width again")):
+            keys = [(s, l) for s in owner[id(r)]["record"]["index_1"] for l in owner[id(r)]["record"]["index_2"]]
+            r.fit = fit
+            r.sites.update(fit, keys + r.added_sites)
+
+    simulated = refine_widths(nominal_points, refinements, measure, refit)
 
     results = {}
-    for t, (_, refinement) in zip(tables, refinements):
+    for t in tables:
+        refinement = t["refinement"]
         table, design = refinement.table(nominal_points)
-        size = len(table["index_1"]) * len(table["index_2"]) * len(table["index_3"])
-        check_training_fraction(len(design), size, fraction, t["where"])
+        record = t["record"]
+        check_quarters(len(t["design"]), len(record["index_1"]) * len(record["index_2"]) * len(record["index_3"]),
+                       [len(refinement.probes)] * len(refinement.added_sites), len(record["index_3"]), fraction,
+                       t["where"])
         entry = results.setdefault(t["cell"], {"tables": {}, "models": {}, "design": {}, "capped": []})
         entry["tables"].setdefault(t["arc"]["name"], {})[f"pulse_width_out_{t['polarity']}"] = table
         entry["models"].setdefault(t["arc"]["name"], {})[t["polarity"]] = {

@@ -54,6 +54,16 @@ def test_width_build_seconds_of_each_polarity():
     assert width_build_seconds(WIDTH_RECORDS, "dlymetal6s4s_1", "A_X_pos", "high") == pytest.approx((500.0, 60.0))
 
 
+def test_width_build_seconds_count_the_added_sites():
+    # The fit stage's site decks of the table count with its width stage decks; those of the other
+    # polarity do not.
+    sites = [record("fit width_site_tmpw", "fit/dlygate4sd3_1/width_site_tmpw_A_X_pos_high_0_1_0", 30.0),
+             record("fit width_site", "fit/dlygate4sd3_1/width_site_A_X_pos_high_0_0_0", 2.0),
+             record("fit width_site", "fit/dlygate4sd3_1/width_site_A_X_pos_low_0_0_1", 7.0)]
+    assert width_build_seconds(WIDTH_RECORDS + sites, "dlygate4sd3_1", "A_X_pos", "high") == pytest.approx((75.0, 6.0))
+    assert width_build_seconds(WIDTH_RECORDS + sites, "dlygate4sd3_1", "A_X_pos", "low") == pytest.approx((30.0, 6.0))
+
+
 def test_no_width_deck_fails_with_the_table_named():
     with pytest.raises(ValueError, match="no width stage deck of dlymetal6s4s_1 A_X_pos pulse_width_out_low"):
         width_build_seconds(WIDTH_RECORDS, "dlymetal6s4s_1", "A_X_pos", "low")

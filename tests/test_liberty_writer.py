@@ -61,7 +61,7 @@ def flow(tmp_path):
     opened = Flow.open()
     for cell in ("buf_1", "dlygate4sd3_1"):
         write_cell(tmp_path, cell)
-    config = {**opened.config, "cells": {**opened.config["cells"], "nldm_only": {"ci": []}}}
+    config = {**opened.config, "cells": {**opened.config["cells"], "nldm_only": {"ci": [], "library": []}}}
     return dataclasses.replace(opened, build=tmp_path, config=config)
 
 
@@ -264,7 +264,9 @@ def test_every_table_left_out_fails(flow, tmp_path, monkeypatch):
     flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT)
     ok, lines = verify_pulse(flow, ["buf_1"], 0)
     assert not ok
-    assert sum("left out; 1 listed misses measured again" in line for line in lines) == 4
+    assert sum("left out; 1 listed misses measured again" in line for line in lines) == 2
+    assert sum("not built in the ci set; make library measures its row's 1 listed misses" in line
+               for line in lines) == 2
     assert "0 points in 0 tables, 4 tables left out" in lines[-2]
     assert lines[-1] == "verify pulse: FAIL"
 
@@ -282,7 +284,7 @@ def test_width_row_without_a_count_beside_its_left_out_tmpw_table_fails(flow, tm
 def whole_width_run(flow, tmp_path, monkeypatch, missed, counts):
     # Both width tables out with their tmpw tables, judged whole on stub results in which the
     # points in missed are 50 ps off and the rest exact.
-    flow = verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:2])
+    flow = dataclasses.replace(verify_setup(flow, tmp_path, monkeypatch, LEFT_OUT, LEFT_OUT[:2]), cell_set="library")
     (flow.corner_dir("buf_1") / "width_train.json").write_text(json.dumps(
         {"output_width": {"A_X_pos": {"high": WIDTH_AXES, "low": WIDTH_AXES}}}))
     with open(tmp_path / "pending", "a") as pending:

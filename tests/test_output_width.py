@@ -249,10 +249,10 @@ def test_width_points_hold_out_the_design():
     check_heldout(points, design, "table")
     check_off_grid(points, [slews, loads, above], "table")
     off = [p for p in points if p[0] == "off"]
-    assert len(off) == 6
+    assert len(off) == 6 + 10
     for axis, count in zip((1, 2, 3), (4, 8, 15)):
         for low, high in ((0, 1), (count // 2 - 1, count // 2 + 1), (count - 2, count - 1)):
-            assert sum(low < p[axis] < high for p in off) >= 2
+            assert sum(low < p[axis] < high for p in off[:6]) >= 2
     assert len([p for p in verify_points(slews, loads, 16, design, above) if p[0] == "grid"]) == 16
 
 
@@ -262,6 +262,61 @@ def test_width_point_next_to_an_index_fails():
     above = [0.005, 0.0126, 0.05, 0.5]
     with pytest.raises(VerifyError, match="off-grid width"):
         check_off_grid([("off", 0.5, 0.5, 0.99)], [[0.01, 0.1], [0.001, 0.01], above], "table")
+
+
+WIDTH_SLEWS, WIDTH_LOADS = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.0005, 0.1, 8))
+
+
+def test_width_points_in_each_long_width_interval():
+    from dapwis.verify.interpolation import axis_value, interval
+    from dapwis.verify.pulse import OFF_GRID_WIDTH, check_off_grid, off_grid_points, off_grid_points_3
+    above = list(np.geomspace(0.005, 2.0, 15))
+    off = off_grid_points_3(WIDTH_SLEWS, WIDTH_LOADS, above)
+    check_off_grid(off, [WIDTH_SLEWS, WIDTH_LOADS, above], "table")
+    assert off[:6] == [("off", interval(WIDTH_SLEWS, a) + u, interval(WIDTH_LOADS, b) + v, interval(above, c) + w)
+                       for a, u, b, v, c, w in OFF_GRID_WIDTH]
+
+    # One point a width interval
+    added = off[6:]
+    assert [p[3] for p in added] == pytest.approx([k + (0.3 if k % 2 == 0 else 0.7) for k in range(4, 14)])
+    positions = off_grid_points(WIDTH_SLEWS, WIDTH_LOADS)
+    assert [p[1:3] for p in added] == [positions[n % 7][1:] for n in range(10)]
+
+    # Geometric fraction, by hand
+    assert axis_value(above, added[0][3]) == pytest.approx(0.005 * 400 ** (4.3 / 14))
+    assert axis_value(above, added[0][3]) == pytest.approx(0.0314901, rel=1e-6)
+    assert axis_value(above, added[1][3]) == pytest.approx(above[5] * (above[6] / above[5]) ** 0.7)
+
+
+@pytest.mark.parametrize("count, added", [(4, 0), (5, 0), (6, 1)])
+def test_short_width_axis_gets_no_long_width_point(count, added):
+    from dapwis.verify.pulse import check_off_grid, off_grid_points_3
+    above = list(np.geomspace(0.005, 2.0, count))
+    off = off_grid_points_3(WIDTH_SLEWS, WIDTH_LOADS, above)
+    assert len(off) == 6 + added
+    check_off_grid(off, [WIDTH_SLEWS, WIDTH_LOADS, above], "table")
+
+
+def test_long_width_points_follow_the_refined_axis():
+    from dapwis.verify.pulse import check_off_grid, off_grid_points_3
+    base = list(np.geomspace(0.005, 2.0, 15))
+    above = sorted(base + [np.sqrt(base[k] * base[k + 1]) for k in (2, 9, 12)])
+    off = off_grid_points_3(WIDTH_SLEWS, WIDTH_LOADS, above)
+    assert len(above) == 18 and len(off) == 6 + 13
+    assert [p[3] for p in off[6:]] == pytest.approx([k + (0.3 if k % 2 == 0 else 0.7) for k in range(4, 17)])
+    check_off_grid(off, [WIDTH_SLEWS, WIDTH_LOADS, above], "table")
+
+
+def test_long_width_point_in_a_short_interval_fails():
+    # Interval 10 is 2% long, so its point at 0.3 lies 0.6% above index 10.
+    from dapwis.verify.pulse import check_off_grid, off_grid_points_3
+    from dapwis.verify.readback import VerifyError
+    base = list(np.geomspace(0.005, 2.0, 15))
+    above = sorted(base + [1.02 * base[10]])
+    off = off_grid_points_3(WIDTH_SLEWS, WIDTH_LOADS, above)
+    check_off_grid(off[:6], [WIDTH_SLEWS, WIDTH_LOADS, above], "table")
+    with pytest.raises(VerifyError, match="off-grid width .* within 0.60%"):
+        check_off_grid(off, [WIDTH_SLEWS, WIDTH_LOADS, above], "table")
 
 
 # COMPRESSION FIT
@@ -383,81 +438,31 @@ def test_knee_fold_takes_the_knee_without_its_point():
     assert knee != pytest.approx(fit.sites[site, width.KNEE], abs=1e-6)
 
 
+def test_refit_with_an_added_site_holds_its_measured_knee():
+    sites, measured = stub_table()
+    design = width_design("delay")
+    base = width.WidthFit(sites, WIDTHS, design, [measured[p] for p in design], 5.0, 2.0, width.CANDIDATES[:1])
+    columns = site_columns(0.1, 0.02)
+    added = [(columns, {0: float(true_width(columns, WIDTHS[0])), 2: float(true_width(columns, WIDTHS[2]))})]
+    fit = width.WidthFit(sites, WIDTHS, design, [measured[p] for p in design], 5.0, 2.0, [base.candidate],
+                         added=added, score=False)
+    assert len(fit.sites) == len(SLEWS) * len(LOADS) + 1 and fit.scores == [] and fit.candidate is base.candidate
+    assert len(fit.measured) == len(design) + 2
+    knee = width.knee_value(np.array([added[0][1][0]]), np.array([columns]), WIDTHS[0])[0]
+    assert fit.sites[-1, width.KNEE] == pytest.approx(knee)
+    predicted = fit.predict(fit.sites[-1:], np.array([WIDTHS[0]]))[0]
+    assert predicted == pytest.approx(added[0][1][0], rel=0.01)
+    with pytest.raises(surrogate.FitError, match="no point at the smallest width"):
+        width.WidthFit(sites, WIDTHS, design, [measured[p] for p in design], 5.0, 2.0, [base.candidate],
+                       added=[(columns, {2: 0.1})], score=False)
+
+
 def test_long_pulse_width_not_positive_fails():
     sites, width_out = stub_table()
     sites[0, 0, 4] = -1.0
     design = width_design("delay")
     with pytest.raises(surrogate.FitError, match="not positive"):
         width.WidthFit(sites, WIDTHS, design, [width_out[p] for p in design], 5.0, 2.0)
-
-
-# REFINEMENT ON THREE AXES
-
-class StubSites:
-    def wanted(self, points):
-        return set()
-
-    def rows(self, nominal_points, points):
-        return np.array([[s, l, 0.0, 0.0, 0.0, 0.0] for s, l in points])
-
-
-class StubNominal:
-    def fetch(self, wanted, tag):
-        return 0
-
-
-class StubFit:
-    # Reads the slew and load from the stub rows.
-    def __init__(self, shape):
-        self.shape = shape
-
-    def predict(self, rows, above):
-        return self.shape(rows[:, 0], rows[:, 1], np.asarray(above))
-
-
-def refined(shape, cap=width.REFINE_CAP, measured=()):
-    refinement = width.WidthRefinement("table", StubFit(shape), StubSites(), (SLEWS, LOADS, WIDTHS), measured,
-                                       5.0, 2.0, cap)
-    width.refine_widths(StubNominal(), [("arc", refinement)])
-    return refinement
-
-
-def test_refinement_leaves_a_linear_table_alone():
-    refinement = refined(lambda s, l, w: 0.2 + 0.3 * s + 2.0 * l + w)
-    assert refinement.added == [0, 0, 0] and refinement.settled
-
-
-def bend(s, l, w):
-    # A smooth clip onto a line of slope 1 near 0.3 ns, as low pulses at heavy loads have.
-    return 0.05 + 0.05 * np.logaddexp(0.0, (w - 0.3) / 0.05)
-
-
-def test_refinement_follows_a_bend_on_the_width_axis():
-    refinement = refined(bend)
-    assert refinement.added[0] == 0 and refinement.added[1] == 0 and refinement.added[2] > 0
-    assert all(0.15 < w < 0.85 for w in set(refinement.axes[2]) - set(WIDTHS))
-    assert not refinement.misses(StubNominal()) and not refinement.capped
-
-
-def test_refinement_on_slew_and_load():
-    refinement = refined(lambda s, l, w: 0.05 + w + (s / 1.5) ** 2 + (l / 0.1) ** 2)
-    assert refinement.added[0] > 0 and refinement.added[1] > 0 and refinement.added[2] == 0
-
-
-def test_refinement_stops_at_the_cap_and_says_so():
-    refinement = refined(lambda s, l, w: 0.01 + w ** 2, cap=1)
-    assert refinement.added == [0, 0, 1]
-    assert refinement.capped and "width interval" in refinement.capped[0]
-
-
-def test_refined_table_keeps_measured_points_on_the_final_axes():
-    point = (SLEWS[2], LOADS[3], WIDTHS[0])
-    refinement = refined(bend, measured={point: 0.123})
-    table, design = refinement.table(StubNominal())
-    index = (table["index_1"].index(point[0]), table["index_2"].index(point[1]), table["index_3"].index(point[2]))
-    assert design == [list(index)]
-    assert np.array(table["values"])[index] == 0.123
-    assert len(table["index_3"]) > len(WIDTHS)
 
 
 # TRAINING RECORDS

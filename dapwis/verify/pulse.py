@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..design import POLARITIES
+from ..design import POLARITIES, builds_width
 from ..flow import file_hash, read_json, read_spec, read_toml, write_json
 from ..liberty import arc_key
 from ..pulse import (FINAL_BRACKET_PS, bisection_job, expecting, measure_many, measure_widths, point_settings,
@@ -26,6 +26,10 @@ OFF_GRID = [("middle", 0.3, "middle", 0.7), ("middle", 0.7, "middle", 0.3), ("la
 OFF_GRID_WIDTH = [("first", 0.3, "middle", 0.7, "last", 0.7), ("middle", 0.7, "first", 0.3, "middle", 0.3),
                   ("last", 0.7, "last", 0.3, "first", 0.3), ("middle", 0.3, "middle", 0.7, "first", 0.7),
                   ("first", 0.7, "last", 0.7, "middle", 0.7), ("last", 0.3, "first", 0.7, "last", 0.3)]
+# A low pulse at heavy load clips onto the long-pulse line between far-apart widths, so every
+# width interval from this one up also gets a point, at 0.3 of an even interval and 0.7 of an odd
+# one. Their slews and loads take the positions of OFF_GRID in turn.
+LONG_WIDTH_INTERVAL = 4
 OFF_GRID_CLEARANCE = 0.01
 COLLECT_PASSES = 4
 
@@ -37,8 +41,12 @@ def off_grid_points(index_1, index_2):
 
 
 def off_grid_points_3(index_1, index_2, index_3):
-    return [("off", interval(index_1, a) + u, interval(index_2, b) + v, interval(index_3, c) + w)
-            for a, u, b, v, c, w in OFF_GRID_WIDTH]
+    points = [("off", interval(index_1, a) + u, interval(index_2, b) + v, interval(index_3, c) + w)
+              for a, u, b, v, c, w in OFF_GRID_WIDTH]
+    for turn, k in enumerate(range(LONG_WIDTH_INTERVAL, len(index_3) - 1)):
+        a, u, b, v = OFF_GRID[turn % len(OFF_GRID)]
+        points.append(("off", interval(index_1, a) + u, interval(index_2, b) + v, k + (0.3 if k % 2 == 0 else 0.7)))
+    return points
 
 
 def verify_points(index_1, index_2, limit, design, index_3=None):
@@ -512,9 +520,14 @@ def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
     if not listed(where, pending):
         raise VerifyError(f"{where} is left out but has no row in {settings.pending_path}")
     tally.skipped += 1
-    table = fit_table(flow, cell, arc.name, group)
     row = find_row(where, pending, settings.pending_path, settings.percent, settings.picoseconds)
     check_beside(settings, row)
+    if width and not builds_width(flow, cell, {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.sense},
+                                  polarity):
+        tally.lines.append(f"{where}: left out with {row.beside} and not built in the {flow.cell_set} set; "
+                           f"make library measures its row's {row.bad} listed misses")
+        return
+    table = fit_table(flow, cell, arc.name, group)
     axes = table[:3] if width else table[:2]
     design = training_points(flow, cell, arc.name, polarity, width)
     chosen = table_points(table[0], table[1], 0, design, settings.reviews.get(where, []), where,

@@ -28,7 +28,7 @@ The decks load a copy of the kit's model section rather than `libs.tech/combined
 | nominal | `nominal.json`: delay and transition tables, pin capacitance, maximum load, DC switching level | yes |
 | pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and the last fit at every point that sequential design may add | yes |
 | width | `width_train.json`: tmpw by bisection at the 32 slews and loads of each output width table, and output widths at its 120 training points | yes |
-| fit | `pulse_tables.json`: the tmpw and output width tables from their surrogates, on their own refined axes | for added points only |
+| fit | `pulse_tables.json`: the tmpw and output width tables from their surrogates, on their own refined axes, and tmpw and two output widths at every slew and load that the width refinement adds | for added points only |
 | liberty | `build/lib/tt/dapwis__tt_025C_1v80.lib` | no |
 
 The configuration is `flow.toml`. It names the kit, the CI and library cell sets, the grid, the deck steps and the bisection counts, and it lists the cells, arcs and tables left out of the library. The cell sets are these.
@@ -92,7 +92,9 @@ Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, th
 
 - `[pulse] width_design` in `flow.toml` names the single-stage design, which `dapwis study width` chose on cells outside the library (`doc/results.md`).
 - For long pulses the output width is u + T, where T is tmpw plus the trailing output edge's delay less the leading one's, from the nominal tables. The fit writes the output width as F (u + T), and every slew and load of the base grid enters the fit as F = 1 at 1.5 times the largest width, beyond the axis and with no simulation, so that the largest width stays an ordinary held-out point. ln F is a Gaussian process with a Matern 3/2 kernel and a prior mean of 0, so that away from the training points it returns to the long-pulse line. Its features are ln r, the logs of both output transitions, ln (5 ps + T), the knee ln(−ln F) at 5 ps, which is measured at every base slew and load, and the width in one of three variants: ln u, ln u with ln(u / (t_lead + T)), or ln(u / (t_lead + T)) alone, t_lead being the leading output transition. The variant is chosen by leave-one-out on the training points. A fold that leaves out a point at 5 ps also takes its site's knee from a second process fitted to the other sites' knees, which gives the knee at slews and loads off the base grid as well.
-- All three axes are then refined as the tmpw tables' axes are, the width axis included, with the nominal stage's delays and transitions at every added slew and load and tmpw there from the tmpw table's model. An axis gains at most 8 points.
+- All three axes are then refined as the tmpw tables' axes are, the width axis included, with nominal decks' delays and transitions at every added slew and load. Refinement proposes midpoints from the surrogate, where the knee between measured sites comes from the knee process, and that process can be several times the split margin off. So the fit stage measures every slew and load site that a round adds before the next round. It bisects tmpw there to 0.025 ps with the bracket centred on the tmpw read linearly from the measured placements of the neighbouring sites, and measures the output width at the probe widths, indices 0 and 2 of the base width axis, in the side state that tmpw kept. A new site whose measured widths miss the linear reading of its measured neighbours by more than half the bound splits the intervals beside it. Then the table is fitted again with every measured site, its knee measured, and the rounds go on until no interval needs a point. Between measured sites the surrogate reads tmpw linearly from their placements rather than from the tmpw table's model, whose own error would look like a bend at every midpoint, and the refits keep the variant that leave-one-out chose on the base design. The slew and load axes gain at most 12 points each and the width axis at most 8, and the fit prints each interval that still needs a point at the cap. A site's tmpw enters only the width model's column T, never a tmpw table.
+- The measured points stay within a quarter in each part of the grid. The base design holds 120 of the 480 base points, and each added site holds 2 of its 15 widths, so the share cannot creep up however far refinement goes. The fit refuses a table that breaks either limit and prints the counts.
+- CI builds only the output width tables whose tmpw table is in its library, since a width table is written only beside it. `make library` builds the others and keeps their rows, and a CI verify prints that their listed misses are measured there.
 - The tables hold the measured values at the training points. A width table is written only with the tmpw table of the same polarity, since a reader looks it up at w − tmpw.
 - Liberty has no variable for a pulse width in a timing table. The template names the third axis `input_noise_width`, the variable of the noise tables, and each group's `width_axis` attribute and the header's `pulse_width_lookup` attribute, both declared with `define()`, say that it holds the width above tmpw and how to look the table up. `pulse_width_lookup` also gives the reader's sensitivity just above tmpw, where the output width grows as the square root of u.
 
@@ -100,7 +102,7 @@ Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, th
 
 The checks are the package `dapwis/verify/`, one module per check (`pulse`, `limits`, `map`) over a shared read-back of the written Liberty (`readback`), its interpolation and the result cache.
 
-`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. An output width table is judged the same way at its held-out points and at six off-grid points, two in the first, two in a middle and two in the last interval of each of its three axes. At each point verify bisects tmpw at that slew and load and then measures the output width of a pulse that much wider than tmpw, in the side state that tmpw kept. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
+`dapwis verify pulse` reads the written Liberty back and compares each tmpw table with direct ngspice bisection. It judges a table at its held-out grid points, at seven off-grid points at 0.3 and 0.7 of an interval of the table's final axes, and at the review points in `tests/cases/review_points.toml`. An output width table is judged the same way at its held-out points and at six off-grid points, two in the first, two in a middle and two in the last interval of each of its three axes. It also gets one off-grid point in every interval of its width axis that begins at index 4 or later, at 0.3 of an interval with an even index and 0.7 of one with an odd index. A low pulse at heavy load clips onto the long-pulse line there, and linear reading between far-apart widths can miss it. The slews and loads of these points take the seven off-grid positions of the tmpw tables in turn. A width axis of fewer than 6 points has only the six. At each point verify bisects tmpw at that slew and load and then measures the output width of a pulse that much wider than tmpw, in the side state that tmpw kept. CI takes a fixed, evenly spread subset of 16 held-out points a table, and `--set library` takes all of them. The bound is 5% or 2 ps, whichever is larger. Verify fails:
 
 - when a point misses the bound,
 - when it compared no point at all,
@@ -164,7 +166,7 @@ That run stopped in verify. A deck of 1470 output width trials held a vector lon
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, times a bisection and a width trial at the CI verify points of every output width table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study --final width CELL...` builds such cells with the flow's own stages, the width refinement that measures every added site included, measures the output width at every point of each width table's final grid, and judges the new method and the refinement before it at the points that the fit did not measure. `--again` judges the stored grids again without measuring. The options go before `width`. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, times a bisection and a width trial at the CI verify points of every output width table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
 
 ## Results
 

@@ -2,6 +2,20 @@
 
 These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. Each section names the command that made its figures. The numbers change when the flow changes.
 
+## Output width tables with the knee measured at every site
+
+The fit stage now measures tmpw and the output widths at width indices 0 and 2 at every slew and load that the width refinement adds, and splits the intervals beside a new site that misses the linear reading of its measured neighbours (README, Output pulse width).
+
+### The rule of the study on fresh cells
+
+We judge the method on five kit cells that played no part in choosing it. They are nand4_1, a31oi_1 and o21ai_0 of the single- and two-stage family, and clkdlybuf4s18_2 and clkdlybuf4s25_2 of the delay cells, which the earlier width study used on their base grids only. `dapwis study --final width CELL...` builds each cell with the flow's own stages, the width refinement included, and measures the output width at every point of each width table's final grid. The rule is the specification's bound at every point.
+
+- A table holds when every point of its final grid that the fit did not measure meets 5% or 2 ps, whichever is larger, against ngspice.
+- The method holds on a family when every table of its cells holds.
+- The refinement before this change, which read tmpw and the knee at the added sites from their models, is judged at the same points and reported beside it.
+
+This rule was committed before the study ran.
+
 ## The library on the light-offset forms
 
 The committed library comes from `make library` on commit 76a5765 in a fresh clone with an empty HOME, on 8 processors. Its build equals the build of commits 17a0826 and b8dd753 described under The library build on the 15-point width axis: the Liberty it wrote was byte for byte the committed one. The stage times are in the README (Library build time). Its verify stopped on a deck vector longer than ngspice takes, and after the fix of commit ea57156 `python -m dapwis --jobs 8 verify pulse --set library` ran on the same build four more times, each after the rows and the left-out list had been rewritten from the run before.
