@@ -5,7 +5,7 @@ DAPWIS := $(VENV)/bin/python -m dapwis
 JOBS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 LIB := build/lib/tt/dapwis__tt_025C_1v80.lib
 
-.PHONY: install library ci-liberty test unit ci-build verify liberty cell cell-delays verify-arc signoff clean
+.PHONY: install library library-cells ci-liberty test unit ci-build verify liberty cell cell-delays verify-arc signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -27,6 +27,11 @@ library: install
 ci-liberty: ci-build
 	mkdir -p liberty/ci
 	cp $(LIB) liberty/ci/dapwis__tt_025C_1v80.lib
+
+# Between library builds, the CI sample's pulse cells of a CI build replace theirs in the
+# committed library, which names them in its first line.
+library-cells: ci-build
+	$(DAPWIS) liberty-cells $(LIB) liberty/dapwis__tt_025C_1v80.lib
 
 # CI
 

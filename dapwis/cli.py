@@ -112,6 +112,19 @@ def command_study(args):
     return 0
 
 
+def command_cells(args):
+    # The CI sample's pulse cells of a CI build, put into the committed library between library
+    # builds; the other cells stay as the last library build wrote them.
+    flow = Flow.open(args.config, args.build, args.jobs, "ci")
+    cells = flow.pulse_cells(flow.config["cells"]["ci"])
+    target = Path(args.target)
+    note = (f"The cells {', '.join(cells)} were then replaced by those of make test (dapwis run --set ci) by make "
+            f"library-cells.")
+    target.write_text(liberty.replace_cells(target.read_text(), Path(args.source).read_text(), cells, note))
+    print(f"liberty-cells: {', '.join(cells)} from {args.source} into {target}")
+    return 0
+
+
 def command_pending(args):
     from . import pending
     rows = pending.check_rows(pending.read_rows(args.path))
@@ -157,6 +170,11 @@ def main(argv=None):
     summary = sub.add_parser("report", help="kit-table medians and the worst held-out pulse points")
     summary.add_argument("--signoff", default="dapwis-library", help="signoff run whose kit reference is read")
     summary.set_defaults(handler=command_report)
+
+    cells = sub.add_parser("liberty-cells", help="put the CI sample's pulse cells of a CI build into a library")
+    cells.add_argument("source")
+    cells.add_argument("target")
+    cells.set_defaults(handler=command_cells)
 
     rows = sub.add_parser("pending", help="print the pending list and refuse rows on accuracy gates")
     rows.add_argument("path", nargs="?", default="signoff/pending")

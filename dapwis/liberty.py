@@ -238,3 +238,44 @@ def run(flow, cells):
 
 
 run.whole_library = True
+
+
+# CELLS FROM ANOTHER BUILD
+
+def cell_blocks(text, where):
+    # The file's head, each cell's block (its templates and its cell group) by cell name, and
+    # the closing brace. A block starts at the cell's first template line.
+    lines = text.splitlines(keepends=True)
+    starts = [n for n, line in enumerate(lines) if line.startswith("  lu_table_template (dapwis_")]
+    if not starts or lines[-1].strip() != "}":
+        raise ValueError(f"{where}: no cell block or no closing brace")
+    blocks, order = {}, []
+    for first, last in zip(starts, starts[1:] + [len(lines) - 1]):
+        name = lines[first].split("dapwis_", 1)[1].split(")", 1)[0].removesuffix("_width")
+        if name in blocks and order[-1] != name:
+            raise ValueError(f"{where}: the templates of {name} are not next to its cell group")
+        if name not in blocks:
+            order.append(name)
+        blocks[name] = blocks.get(name, "") + "".join(lines[first:last])
+    for name in order:
+        if f'  cell ("' not in blocks[name] or f"__{name}\")" not in blocks[name]:
+            raise ValueError(f"{where}: the block of {name} holds no cell group of that name")
+    return "".join(lines[:starts[0]]), blocks, order, lines[-1]
+
+
+def replace_cells(target_text, source_text, cells, note):
+    # The target library with the blocks of the given cells taken from the source library, and
+    # its first line saying so.
+    head, blocks, order, closing = cell_blocks(target_text, "target")
+    source_head, source_blocks, _, _ = cell_blocks(source_text, "source")
+    if head.split("\n", 1)[1] != source_head.split("\n", 1)[1]:
+        raise ValueError("the two libraries' headers differ, so their cells cannot be mixed")
+    for cell in cells:
+        if cell not in blocks or cell not in source_blocks:
+            raise ValueError(f"{cell} is not a cell of both libraries")
+        blocks[cell] = source_blocks[cell]
+    first, rest = head.split("\n", 1)
+    if not first.endswith(" Do not edit. */"):
+        raise ValueError("the target library's first line is not a generator line")
+    first = first.removesuffix(" Do not edit. */") + f" {note} Do not edit. */"
+    return first + "\n" + rest + "".join(blocks[name] for name in order) + closing

@@ -462,11 +462,12 @@ def refine_widths(nominal_points, refinements, measure, refit):
     # one pool and fits the tables that gained sites again. measure takes (name, refinement,
     # sites) for each table and returns, for each, a map of site to tmpw and probe widths; refit
     # takes the refinements that gained sites. Returns the nominal points simulated.
-    simulated = 0
+    simulated, rounds = 0, 0
     while True:
         active = [(name, r) for name, r in refinements if not r.settled]
         if not active:
             return simulated
+        rounds += 1
         wanted = {}
         for name, r in active:
             wanted.setdefault(name, set()).update(r.sites.wanted(r.needs()))
@@ -482,6 +483,8 @@ def refine_widths(nominal_points, refinements, measure, refit):
             r.settled = not r.grew and not r.new_sites()
         if not waiting:
             continue
+        print(f"fit width: round {rounds} measures {sum(len(sites) for _, _, sites in waiting)} new sites of "
+              f"{len(waiting)} tables", flush=True)
         wanted = {}
         for name, _, sites in waiting:
             wanted.setdefault(name, set()).update(sites)

@@ -667,7 +667,10 @@ figures.
        up to 10 ps of output width.
      - The knee and width index 2 are measured at every final site, and the
        width table's slew and load axes may gain 12 points.
-     - Not yet. Issue 43 builds it, with its study on fresh cells.
+     - ``test_bend_in_slew_measured_at_every_added_site_until_none_is_needed``
+       in ``tests/test_width_refinement.py``, the whole-set runs of the CI
+       cells' width tables and the final-grid study on fresh cells in
+       ``doc/results.md``.
    * - DR-32, a convex knee cannot follow a two-stage arc's slow high pulse
      - High
      - At 1.5 ns the first stage of buf_1 and xor2_1 B stops short of its
@@ -711,7 +714,10 @@ figures.
      - CI builds only the width tables whose tmpw table is in its sample's
        library, and an added site's bracket is centred on the tmpw of its
        measured neighbours.
-     - Not yet. Issue 43, with the CI time in the README.
+     - ``test_ci_builds_no_width_table_beside_a_left_out_tmpw_table`` in
+       ``tests/test_width_refinement.py`` and
+       ``test_every_table_left_out_fails`` in
+       ``tests/test_liberty_writer.py``, and the CI time in the README.
    * - DR-36, refinement reads the knee from the process that DR-31 found
        wrong
      - Medium
@@ -720,7 +726,9 @@ figures.
      - New sites are measured after each round, and a site whose measured
        widths miss the bilinear reading of its neighbours by more than half
        the bound splits both intervals beside it.
-     - Not yet. Issue 43.
+     - ``test_new_site_off_its_neighbours_splits_both_intervals_beside_it``
+       in ``tests/test_width_refinement.py``, just over and just under half
+       the bound.
    * - DR-37, the quarter check could refuse lightly refined tables, or
        never fire
      - Medium
@@ -728,14 +736,19 @@ figures.
        480.
      - The base sites keep their design, the added sites get indices 0 and
        2, and each part is checked against its own grid.
-     - Not yet. Issue 43.
+     - ``test_quarters_without_an_added_site`` and
+       ``test_quarters_with_added_sites`` in
+       ``tests/test_width_refinement.py``, one point past each limit.
    * - DR-38, the width axis lost its refinement
      - Medium
      - A heavy-load low pulse clipping onto the long-pulse line leaves linear
        reading about 117 ps off between 528 and 841 ps.
      - The width axis keeps the midpoint test, and off-grid width points lie
        in every interval from index 4 up.
-     - Not yet. Issue 43.
+     - ``test_refinement_follows_a_bend_on_the_width_axis`` in
+       ``tests/test_width_refinement.py``, and
+       ``test_width_points_in_each_long_width_interval`` in
+       ``tests/test_output_width.py``.
    * - DR-39, the decks load a trimmed copy, not the kit's file that the
        stack names
      - Medium

@@ -73,3 +73,27 @@ def test_a_pulse_table_in_one_file_only(library_tables):
     _, problems = differences(fewer, library_tables, {"ci": [], "library": []})
     assert problems == [f"{' '.join(key)} stands in the ci file only"]
     assert differences(library_tables, fewer, {"ci": [cell], "library": []})[1] == []
+
+
+# CELLS FROM A CI BUILD
+
+def test_cells_of_a_ci_build_replace_theirs_and_no_other():
+    from dapwis.liberty import cell_blocks, replace_cells
+    library, ci = LIBRARY.read_text(), CI.read_text()
+    _, ci_blocks, _, _ = cell_blocks(ci, "ci")
+    changed = ci.replace('area : 10.0096;', 'area : 10.0097;', 1)
+    assert changed != ci
+    mixed = replace_cells(library, changed, ["dlygate4sd3_1"], "A note.")
+    _, blocks, order, _ = cell_blocks(mixed, "mixed")
+    _, old_blocks, old_order, _ = cell_blocks(library, "library")
+    assert order == old_order and "area : 10.0097;" in blocks["dlygate4sd3_1"]
+    assert all(blocks[cell] == old_blocks[cell] for cell in order if cell != "dlygate4sd3_1")
+    assert mixed.splitlines()[0].endswith(" A note. Do not edit. */")
+
+
+def test_cells_from_a_library_without_them_fail():
+    from dapwis.liberty import replace_cells
+    with pytest.raises(ValueError, match="xor2_1 is not a cell of both libraries"):
+        replace_cells(LIBRARY.read_text(), CI.read_text(), ["xor2_1"], "A note.")
+    with pytest.raises(ValueError, match="no cell block"):
+        replace_cells(LIBRARY.read_text(), "library () {\n}\n", ["dlygate4sd3_1"], "A note.")

@@ -47,10 +47,10 @@ Two generated libraries are committed, and the first line of each names the comm
 
 | file | cell set | rewritten by | signed off by |
 |---|---|---|---|
-| `liberty/dapwis__tt_025C_1v80.lib` | library | `make library` | `signoff/dapwis-library.toml` |
+| `liberty/dapwis__tt_025C_1v80.lib` | library | `make library`, or for the CI sample's pulse cells alone `make library-cells` | `signoff/dapwis-library.toml` |
 | `liberty/ci/dapwis__tt_025C_1v80.lib` | CI | `make ci-liberty`, the build of `make test` followed by a copy of its Liberty | `signoff/dapwis.toml`, as `[[rebuilt]]` |
 
-signoff's rebuilt check compares the committed CI sample with the Liberty that CI has just built, and fails when a figure differs by more than 1% or 0.5 ps. A change to the flow that moves a table must therefore rewrite both files and commit them with the change. `tests/test_committed_libraries.py` holds the two files to each other: every delay, transition and pulse table of a cell that both hold must be equal, and a pulse table may stand in one file only where the other set builds its cell with delay tables only.
+`make library-cells` builds the CI sample and puts the blocks of its pulse cells, dlygate4sd3_1 and dlymetal6s4s_1 with their templates, into the committed library in place of theirs, and the library's first line then says so. It serves a change that moves only those cells' tables between library builds. signoff's rebuilt check compares the committed CI sample with the Liberty that CI has just built, and fails when a figure differs by more than 1% or 0.5 ps. A change to the flow that moves a table must therefore rewrite both files and commit them with the change. `tests/test_committed_libraries.py` holds the two files to each other: every delay, transition and pulse table of a cell that both hold must be equal, and a pulse table may stand in one file only where the other set builds its cell with delay tables only.
 
 ## Measurements
 
@@ -92,7 +92,7 @@ Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, th
 
 - `[pulse] width_design` in `flow.toml` names the single-stage design, which `dapwis study width` chose on cells outside the library (`doc/results.md`).
 - For long pulses the output width is u + T, where T is tmpw plus the trailing output edge's delay less the leading one's, from the nominal tables. The fit writes the output width as F (u + T), and every slew and load of the base grid enters the fit as F = 1 at 1.5 times the largest width, beyond the axis and with no simulation, so that the largest width stays an ordinary held-out point. ln F is a Gaussian process with a Matern 3/2 kernel and a prior mean of 0, so that away from the training points it returns to the long-pulse line. Its features are ln r, the logs of both output transitions, ln (5 ps + T), the knee ln(−ln F) at 5 ps, which is measured at every base slew and load, and the width in one of three variants: ln u, ln u with ln(u / (t_lead + T)), or ln(u / (t_lead + T)) alone, t_lead being the leading output transition. The variant is chosen by leave-one-out on the training points. A fold that leaves out a point at 5 ps also takes its site's knee from a second process fitted to the other sites' knees, which gives the knee at slews and loads off the base grid as well.
-- All three axes are then refined as the tmpw tables' axes are, the width axis included, with nominal decks' delays and transitions at every added slew and load. Refinement proposes midpoints from the surrogate, where the knee between measured sites comes from the knee process, and that process can be several times the split margin off. So the fit stage measures every slew and load site that a round adds before the next round. It bisects tmpw there to 0.025 ps with the bracket centred on the tmpw read linearly from the measured placements of the neighbouring sites, and measures the output width at the probe widths, indices 0 and 2 of the base width axis, in the side state that tmpw kept. A new site whose measured widths miss the linear reading of its measured neighbours by more than half the bound splits the intervals beside it. Then the table is fitted again with every measured site, its knee measured, and the rounds go on until no interval needs a point. Between measured sites the surrogate reads tmpw linearly from their placements rather than from the tmpw table's model, whose own error would look like a bend at every midpoint, and the refits keep the variant that leave-one-out chose on the base design. The slew and load axes gain at most 12 points each and the width axis at most 8, and the fit prints each interval that still needs a point at the cap. A site's tmpw enters only the width model's column T, never a tmpw table.
+- All three axes are then refined as the tmpw tables' axes are, the width axis included, with nominal decks' delays and transitions at every added slew and load. Refinement proposes midpoints from the surrogate, where the knee between measured sites comes from the knee process, and that process can be several times the split margin off. So the fit stage measures every slew and load site that a round adds before the next round. It bisects tmpw there to 0.025 ps with the bracket centred on the tmpw read linearly from the measured placements of the neighbouring sites, and measures the output width at the probe widths, indices 0 and 2 of the base width axis, in the side state that tmpw kept. A new site whose measured widths miss the linear reading of its measured neighbours by more than half the bound splits the intervals beside it. Then the table is fitted again with every measured site, its knee measured, and the rounds go on until no interval needs a point. Between measured sites the surrogate reads tmpw linearly from their placements rather than from the tmpw table's model, whose own error would look like a bend at every midpoint, and the refits keep the variant that leave-one-out chose on the base design. The slew and load axes gain at most 12 points each and the width axis at most 8, and the fit prints each interval that still needs a point at the cap. In the CI build of commit 5def464 both of CI's width tables reached the cap on both axes with all 288 added sites measured, and 21 intervals of dlygate4sd3_1 `pulse_width_out_high` and 30 of dlymetal6s4s_1 `pulse_width_out_low` still needed a point. The width axes gained none. A site's tmpw enters only the width model's column T, never a tmpw table.
 - The measured points stay within a quarter in each part of the grid. The base design holds 120 of the 480 base points, and each added site holds 2 of its 15 widths, so the share cannot creep up however far refinement goes. The fit refuses a table that breaks either limit and prints the counts.
 - CI builds only the output width tables whose tmpw table is in its library, since a width table is written only beside it. `make library` builds the others and keeps their rows, and a CI verify prints that their listed misses are measured there.
 - The tables hold the measured values at the training points. A width table is written only with the tmpw table of the same polarity, since a reader looks it up at w − tmpw.

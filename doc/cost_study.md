@@ -18,11 +18,11 @@ The build seconds of a tmpw table are its training decks of every design round a
 
 ### Build cost of the output width tables
 
-The study takes the CI verify points of every output width table of the same cells, 16 held-out grid points and six off-grid points, as `dapwis verify pulse --set ci` chooses them for a table in the library. The table and its training design are read from the fit results, so a table left out of the Liberty counts as well, since its cost does not depend on its accuracy. Every point is bisected with the full bracket down to the width stage's final bracket of 0.025 ps, in all side states and in the same pool as the tmpw bisections. One output width trial then runs at the point's width above tmpw, in the side state that the bisection kept. A bisection's seconds are shared among its deck's points as for tmpw, and a trial's seconds are its deck's wall time shared among the deck's trials.
+The study takes the CI verify points of every output width table of the same cells, 16 held-out grid points and the off-grid points, six and one in every width interval from index 4 up, as `dapwis verify pulse --set ci` chooses them for a table in the library. The table and its training design are read from the fit results, so a table left out of the Liberty counts as well, since its cost does not depend on its accuracy. Every point is bisected with the full bracket down to the width stage's final bracket of 0.025 ps, in all side states and in the same pool as the tmpw bisections. One output width trial then runs at the point's width above tmpw, in the side state that the bisection kept. A bisection's seconds are shared among its deck's points as for tmpw, and a trial's seconds are its deck's wall time shared among the deck's trials.
 
 The direct cost of a width table is one bisection at every slew and load of its final grid and one width trial at every grid point. A grid of S slews, L loads and W widths costs S L times the mean bisection seconds plus S L W times the mean trial seconds, both means taken over the table's verify points.
 
-The build seconds of a width table are its tmpw bisections and width trials in the width stage and half of its arc's nominal decks of the output width refinement. The study tells the decks apart by the label and folder name in the run records.
+The build seconds of a width table are its tmpw bisections and width trials in the width stage and at the sites that its refinement added in the fit stage, and half of its arc's nominal decks of the output width refinement. The study tells the decks apart by the label and folder name in the run records.
 
 | record label | deck folder | counted for |
 |---|---|---|
@@ -31,6 +31,8 @@ The build seconds of a width table are its tmpw bisections and width trials in t
 | `pulse width_tmpw` | `width_tmpw_ARC_POLARITY_...` | the output width table |
 | `pulse width` | `width_ARC_POLARITY_...` | the output width table |
 | `refine width_nominal` | `width_nominal_ARC_...` | the arc's two output width tables, half each |
+| `fit width_site_tmpw` | `width_site_tmpw_ARC_POLARITY_...` | the output width table |
+| `fit width_site` | `width_site_ARC_POLARITY_...` | the output width table |
 
 Before the output width part was added to the study, the width refinement's nominal decks were labelled `refine nominal` like the tmpw refinement's. The decks and their results are unchanged, only the folder name and label differ. The study stops on the records of such a build, since it would count those decks in the tmpw tables' build seconds and none in the width tables'. On newer records it prints a line naming any width table whose arc has no width refinement deck.
 
@@ -77,3 +79,31 @@ Every width table's final grid is 12 slews by 16 loads by 15 widths, 2880 points
 | dlymetal6s4s_1 `pulse_width_out_low` | 344 | 2880 | 2518 | 0.14 |
 
 A tmpw table costs about a third of measuring its final grid, and an output width table about an eighth, refinement's nominal decks included. The width tables gain more because their grids are large and a width trial is one transient, while a direct grid still needs a bisection at each of its 192 slews and loads. The study has not been run on the library build with these labels, whose records were written before the width refinement had a label of its own.
+
+## Figures with the knee measured at every added site
+
+The figures below are from `python -m dapwis --jobs 4 study cost` on the CI build that `make ci-build JOBS=4` made on the tree of commit 5def464. CI now builds only the two width tables whose tmpw table is in its library. Two other runs shared the 8 processors during both the build and the study, a final-grid study with 4 workers and a two-cell build and verify with 4 workers, so every second here is longer than on an idle machine. Build and direct seconds were both taken under that load, at different moments, and the ratios are less certain than those above.
+
+| table | points | transients a point, full | transients a point, narrow | seconds a point, full | seconds a point, narrow | largest difference |
+|---|---|---|---|---|---|---|
+| dlygate4sd3_1 `tmpw_high` | 24 | 16.0 | 10.8 | 3.32 | 0.95 | 0.000 ps |
+| dlymetal6s4s_1 `tmpw_low` | 23 | 15.5 | 10.8 | 1.59 | 1.75 | 0.000 ps |
+
+| table | build seconds | final grid points | direct seconds | build over direct |
+|---|---|---|---|---|
+| dlygate4sd3_1 `tmpw_high` | 187 | 168 | 558 | 0.34 |
+| dlymetal6s4s_1 `tmpw_low` | 244 | 110 | 175 | 1.40 |
+
+| table | points | bisection transients a point | bisection seconds a point | trial seconds a point |
+|---|---|---|---|---|
+| dlygate4sd3_1 `pulse_width_out_high` | 32 | 19.2 | 1.83 | 0.216 |
+| dlymetal6s4s_1 `pulse_width_out_low` | 32 | 18.5 | 3.79 | 0.238 |
+
+Both width tables reached the cap of 12 added slews and 12 added loads, so their final grids are 16 slews by 20 loads by 15 widths, 4800 points, with 288 added sites measured.
+
+| table | build seconds | final grid points | direct seconds | build over direct |
+|---|---|---|---|---|
+| dlygate4sd3_1 `pulse_width_out_high` | 1252 | 4800 | 1619 | 0.77 |
+| dlymetal6s4s_1 `pulse_width_out_low` | 1052 | 4800 | 2356 | 0.45 |
+
+Measuring every added site raised a width table's cost from an eighth of its direct grid to a half or more, and most of it is the 288 sites' bisections. For dlymetal6s4s_1 the full bracket took fewer seconds a point than the narrow one although it needs more transients, so the load distorted that figure, and the `tmpw_low` ratio above 1 is not a measure of the method.

@@ -16,6 +16,34 @@ We judge the method on five kit cells that played no part in choosing it. They a
 
 This rule was committed before the study ran.
 
+### The study on fresh cells
+
+The delay cells were run with `python -m dapwis --jobs 4 --build build-study study --final width clkdlybuf4s18_2 clkdlybuf4s25_2` on commit 5def464, in a fresh clone, while other runs shared the processors. Every table reached the cap of 12 added slews and 12 added loads, with all 288 added sites measured and no point added to the width axis. Each table was judged at the 4104 points of its 16 by 20 by 15 final grid that the fit did not measure. The method before this change was judged at the same points, read from its own 12 by 16 by 15 tables.
+
+| cell | table | new method, misses | new method, worst point | before, misses | before, worst point |
+|---|---|---|---|---|---|
+| clkdlybuf4s18_2 | A `pulse_width_out_high` | 46 of 4104 | 142.3 against 131.2 ps at 733 ps, 73.1 fF, 46.1 ps above tmpw (1.69 of the bound) | 1141 | 215.0 against 44.9 ps at 10 ps, 181 fF, 7.8 ps above tmpw (75.9) |
+| clkdlybuf4s18_2 | A `pulse_width_out_low` | 47 of 4104 | 154.0 against 141.0 ps at 210 ps, 46.5 fF, 46.1 ps above tmpw (1.84) | 562 | 88.8 against 118.7 ps at 733 ps, 91.7 fF, 29.6 ps above tmpw (5.04) |
+| clkdlybuf4s25_2 | A `pulse_width_out_high` | 8 of 4104 | 346.8 against 373.8 ps at 1.5 ns, 73.1 fF, 115.2 ps above tmpw (1.44) | 753 | 87.0 against 54.9 ps at 10 ps, 181 fF, 7.8 ps above tmpw (11.7) |
+| clkdlybuf4s25_2 | A `pulse_width_out_low` | 25 of 4104 | 232.6 against 215.9 ps at 733 ps, 115 fF, 73.6 ps above tmpw (1.55) | 653 | 248.3 against 201.7 ps at 10 ps, 181 fF, 73.6 ps above tmpw (4.62) |
+
+- On the delay cells the new method missed 126 of 16416 points, worst 1.84 of the bound, against 3109 and 75.9 before.
+- No table of the delay cells holds, so by the rule above the method does not hold on the delay cells. The new method's worst points lie 46 to 115 ps above tmpw at slews of 210 ps to 1.5 ns, well above the probe widths. Three of the four worst points before lay at the fastest slew and the heaviest load. We have not yet looked at where the other misses lie.
+- The pending list carries the result as `study:width:delay_cells`.
+
+### The CI cells
+
+The four width tables of the CI cells were built with the library configuration by `python -m dapwis --jobs 4 run --set library --stages fit,liberty dlygate4sd3_1 dlymetal6s4s_1` on commit 5def464, on the nominal, pulse and width stages of the two-cell build of commit 3ded3d2, which that commit leaves unchanged. `python -m dapwis --jobs 4 verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` then judged each as a left-out table, first on its base axes and off-grid points, and on its whole held-out set when those had no miss. The build took 1585 s together with the verify, under the same shared load. Every table reached the cap on both axes.
+
+| cell | table | in the library | judged on | points beyond the bound | worst point | build of commit 76a5765 |
+|---|---|---|---|---|---|---|
+| dlygate4sd3_1 | A `pulse_width_out_high` | yes | whole set | 0 of 4120 | 286.1 against 275.0 ps at 1.25 ns, 42.4 fF, 49.2 ps above tmpw (0.80 of the bound) | 189 of 2766 |
+| dlygate4sd3_1 | A `pulse_width_out_low` | no, out with `tmpw_low` | base axes | 8 of 376 | 322.9 against 300.0 ps at 113 ps, 0.64 fF, 140.7 ps above tmpw, off the grid (1.53) | not judged |
+| dlymetal6s4s_1 | A `pulse_width_out_high` | no, out with `tmpw_high` | base axes | 1 of 376 | 134.7 against 142.9 ps at 1.5 ns, 63 fF, 45.4 ps above tmpw (1.15) | not judged |
+| dlymetal6s4s_1 | A `pulse_width_out_low` | no | base axes | 5 of 376 | 652.6 against 714.9 ps at 1.5 ns, 63 fF, 170.6 ps above tmpw (1.74) | 2 of 366 |
+
+dlygate4sd3_1 `pulse_width_out_high` is now in both committed Liberty files, and the other three keep their rows. The same verify with that table in the library passed at all 4120 of its points. The base-axis sets hold 376 points now, against 366 before, since every width interval from index 4 up gained an off-grid point. The CI build of commit 5def464 wrote the same two width tables as this build, value for value.
+
 ## The library on the light-offset forms
 
 The committed library comes from `make library` on commit 76a5765 in a fresh clone with an empty HOME, on 8 processors. Its build equals the build of commits 17a0826 and b8dd753 described under The library build on the 15-point width axis: the Liberty it wrote was byte for byte the committed one. The stage times are in the README (Library build time). Its verify stopped on a deck vector longer than ngspice takes, and after the fix of commit ea57156 `python -m dapwis --jobs 8 verify pulse --set library` ran on the same build four more times, each after the rows and the left-out list had been rewritten from the run before.
