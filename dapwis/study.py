@@ -16,8 +16,8 @@ from .pulse import (ROUNDING, bisection_job, bisection_run, expecting, interpret
                     nldm_points, settings_at, widest, width_site)
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
-from .surrogate import (FitError, bound_ratio, candidates, fit_table, fit_tmpw, lead_edge, point_covariate,
-                        shared_offset_candidates)
+from .surrogate import (FitError, bound_ratio, candidates, convex_candidates, fit_table, fit_tmpw, lead_edge,
+                        point_covariate, shared_offset_candidates)
 from .verify.interpolation import interpolate, interpolate_3
 from .width import CANDIDATES, WidthFit, base_columns, fit_widths
 from .verify.pulse import fit_table as fit_results_table, point_at, review_points, table_points, training_points
@@ -79,7 +79,8 @@ def grid(flow, cells):
 
 # SURROGATE ON THE FULL GRIDS
 
-FORM_SETS = {"all candidates": candidates, "shared offset only": shared_offset_candidates}
+FORM_SETS = {"all candidates": candidates, "without the concave knees": convex_candidates,
+             "shared offset only": shared_offset_candidates}
 
 
 def surrogate_job(job):
@@ -93,7 +94,8 @@ def surrogate_job(job):
 def surrogate(flow, cells, spec):
     # Fits each table on the first training design of its base grid, as the fit stage does before
     # sequential design, and compares the table with every measured point that the fit did not
-    # train on, once with every candidate and once with those that share one offset.
+    # train on, with every candidate, without the concave knees, and with the candidates before
+    # the light offset.
     percent, picoseconds = spec["heldout_error_pct"], spec["heldout_error_ps"]
     tables, jobs = [], []
     for cell in cells:

@@ -123,6 +123,62 @@ class Knee:
             return self.tau(self.parameters, x) - x[:, 2]
 
 
+class ConcaveKnee(Knee):
+    # The knee with a concave light-load branch a + s d ln(1 + D / d), d being a fraction of the
+    # ramp. On a two-stage arc at slow slews the first stage's internal node stops short of its
+    # rail at tmpw over a widening range of loads, so tau against D bends over before the heavy
+    # line takes it, which a light line convex in D cannot follow. sizes are those of ln a, ln s,
+    # the fraction's logit, c and ln w, each a polynomial in u; w is relative to a. The fraction
+    # lies between FRACTION_LEAST and FRACTION_MOST: at the least the branch levels off almost at
+    # once, at the most it is the straight line a + s D.
+
+    FRACTION_LEAST, FRACTION_MOST = 0.02, 5.0
+
+    def __init__(self, sizes):
+        super().__init__(sizes, True)
+        self.name = "concave knee " + "/".join(str(n) for n in sizes)
+
+    def parts(self, q, u):
+        out, k = [], 0
+        for n in self.sizes:
+            out.append(sum(q[k + i] * u ** i for i in range(n)))
+            k += n
+        return out
+
+    def count(self):
+        return sum(self.sizes)
+
+    def fraction(self, logit):
+        return self.FRACTION_LEAST + (self.FRACTION_MOST - self.FRACTION_LEAST) / (1.0 + np.exp(-logit))
+
+    def tau(self, q, x):
+        ramp, added = x[:, 0], np.maximum(x[:, 1], 0.0)
+        u = np.log(ramp / RAMP_REFERENCE)
+        log_a, log_s, logit_d, offset, log_w = self.parts(q, u)
+        level = np.exp(log_a)
+        scale = ramp * self.fraction(logit_d)
+        light = level + np.exp(log_s) * scale * np.log1p(added / scale)
+        heavy = added + offset
+        width = np.exp(log_w) * level
+        return light + width * np.logaddexp(0.0, (heavy - light) / width)
+
+    def starts(self, tau):
+        out = []
+        level = np.log(max(float(np.min(tau)), 1e-3))
+        first_s, first_d = self.sizes[0], self.sizes[0] + self.sizes[1]
+        first_w = sum(self.sizes[:4])
+        for slope in (-1.0, 0.0):
+            for logit in (-2.0, 0.0, 2.0):
+                for width in (np.log(0.1), np.log(0.3)):
+                    start = np.zeros(self.count())
+                    start[0] = level
+                    start[first_s] = slope
+                    start[first_d] = logit
+                    start[first_w] = width
+                    out.append(start)
+        return out
+
+
 class SingleStage:
     # tmpw follows the delay of the output edge that leads the pulse, plus an offset e and a share
     # of the ramp. The share blends from h_L at slow ramps and light loads to h_H where the output
@@ -197,14 +253,24 @@ KNEES = [((4, 0, 2, 1), True, False), ((4, 0, 3, 1), True, False), ((4, 1, 2, 1)
          ((4, 0, 3, 2), True, True)]
 
 
+# Sizes of ln a, ln s, the fraction's logit, c and ln w of the concave knees.
+CONCAVE_KNEES = [(4, 2, 2, 3, 1), (4, 2, 2, 3, 2), (4, 3, 3, 4, 2)]
+
+
 def candidates():
     return ([Knee(sizes, relative, bent) for sizes, relative, bent in KNEES]
-            + [SingleStage(free, light) for light in (False, True) for free in (False, True)])
+            + [SingleStage(free, light) for light in (False, True) for free in (False, True)]
+            + [ConcaveKnee(sizes) for sizes in CONCAVE_KNEES])
+
+
+def convex_candidates():
+    # The candidates before the concave knees, which the surrogate study compares with.
+    return [model for model in candidates() if not isinstance(model, ConcaveKnee)]
 
 
 def shared_offset_candidates():
     # The candidates before the light offset, which the surrogate study compares with.
-    return [model for model in candidates() if not getattr(model, "light_offset", False)]
+    return [model for model in convex_candidates() if not getattr(model, "light_offset", False)]
 
 
 # MODEL CHOICE

@@ -6,8 +6,8 @@ import pytest
 import dapwis.surrogate as surrogate
 from dapwis.design import training_design
 from dapwis.refine import covariate_points, key
-from dapwis.surrogate import (FitError, Knee, SingleStage, bound_ratio, candidates, choose, fit_table, judged_folds,
-                              point_covariate)
+from dapwis.surrogate import (CONCAVE_KNEES, ConcaveKnee, FitError, Knee, SingleStage, bound_ratio, candidates, choose,
+                              fit_table, judged_folds, point_covariate)
 
 RAMPS = np.geomspace(0.01, 1.5, 8) / 0.6
 ADDED = np.array([0.0, 0.005, 0.017, 0.041, 0.094, 0.21, 0.47, 1.05])
@@ -360,3 +360,75 @@ def test_off_grid_covariate_reads_only_asked_points():
     assert x[1, 3] == pytest.approx(0.02 + 0.1 + 3 * 0.0316)
     assert x[1, 4] == pytest.approx(0.01 + 0.01 + 7 * 0.0316)
     assert x[1, 1] == pytest.approx(3 * (0.0316 - 0.001))
+
+
+# CONCAVE KNEES
+
+def s_shaped_rows():
+    # Four slow-slew rows whose tau against the load-added delay bends over and then climbs onto
+    # the heavy line, as a two-stage arc's high pulse does when its internal node stops short of
+    # its rail. The shift column is zero, so tau equals tmpw.
+    ramps, added = np.array([0.1, 0.5, 1.2, 2.5]), np.linspace(0.0, 0.3, 12)
+    x = np.array([[r, d, 0.0, 0.1, 0.05] for r in ramps for d in added])
+    ramp, delay = x[:, 0], x[:, 1]
+    level = 0.05 * (ramp / 0.1) ** 0.3
+    scale = 0.3 * ramp
+    light = level + 0.6 * scale * np.log1p(delay / scale)
+    width = 0.1 * level
+    return x, light + width * np.logaddexp(0.0, (delay + 0.02 - light) / width)
+
+
+@pytest.mark.parametrize("sizes", CONCAVE_KNEES)
+def test_concave_knee_follows_an_s_shaped_row(sizes):
+    x, tau = s_shaped_rows()
+    model = ConcaveKnee(sizes).fit(x, tau)
+    assert np.max(np.abs(model.predict(x) - tau) / tau) < 0.01
+
+
+def test_convex_knee_cannot_follow_the_s_shaped_row():
+    x, tau = s_shaped_rows()
+    model = Knee((4, 0, 2, 1), True).fit(x, tau)
+    assert np.max(np.abs(model.predict(x) - tau) / tau) > 0.05
+
+
+@pytest.mark.parametrize("sizes", CONCAVE_KNEES)
+def test_concave_knee_keeps_a_straight_row_straight(sizes):
+    x, _ = s_shaped_rows()
+    line = 0.05 + 0.8 * x[:, 1]
+    predicted = ConcaveKnee(sizes).fit(x, line).predict(x)
+    assert np.max(np.abs(predicted - line) / line) < 0.01
+    bends = np.diff(predicted.reshape(4, 12), 2, axis=1)
+    assert np.max(np.abs(bends)) < 0.05 * 0.8 * (x[1, 1] - x[0, 1])
+
+
+def test_concave_knee_fraction_at_its_limits():
+    # At the least fraction the branch levels off at once, at the most it is nearly the line.
+    model = ConcaveKnee((1, 1, 1, 1, 1))
+    assert model.fraction(-60.0) == pytest.approx(ConcaveKnee.FRACTION_LEAST)
+    assert model.fraction(60.0) == pytest.approx(ConcaveKnee.FRACTION_MOST)
+    x = np.array([[1.0, 0.05, 0.0, 0.1, 0.05]])
+    for logit, fraction in ((-60.0, ConcaveKnee.FRACTION_LEAST), (60.0, ConcaveKnee.FRACTION_MOST)):
+        q = np.array([np.log(0.1), np.log(0.5), logit, -1.0, np.log(0.01)])
+        scale = fraction * 1.0
+        light = 0.1 + 0.5 * scale * np.log1p(0.05 / scale)
+        assert model.tau(q, x)[0] == pytest.approx(light, rel=1e-9)
+    q = np.array([np.log(0.1), np.log(0.5), 60.0, -1.0, np.log(0.01)])
+    assert model.tau(q, x)[0] == pytest.approx(0.1 + 0.5 * 0.05, rel=0.01)
+
+
+def test_concave_knee_on_non_finite_data_fails():
+    x, tau = s_shaped_rows()
+    tau[5] = np.nan
+    with pytest.raises(FitError, match="concave knee 4/2/2/3/1: no start gave a finite fit"):
+        ConcaveKnee((4, 2, 2, 3, 1)).fit(x, tau)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_concave_knee_chosen_over_a_convex_one_in_both_orders(order):
+    x, tau = s_shaped_rows()
+    picked = [0, 3, 6, 9, 11, 12, 15, 18, 21, 23, 24, 27, 30, 33, 35, 36, 39, 42, 45, 47]
+    forms = lambda: [[Knee((4, 2, 3, 1), False), ConcaveKnee((4, 2, 2, 3, 1))][k] for k in order]
+    model, scores = choose(x[picked], tau[picked], 5.0, 2.0, forms=forms)
+    assert model.name == "concave knee 4/2/2/3/1"
+    assert [score["model"] for score in scores] == ["concave knee 4/2/2/3/1", "knee 4/2/3/1"]
+

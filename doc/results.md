@@ -2,6 +2,19 @@
 
 These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. Each section names the command that made its figures. The numbers change when the flow changes.
 
+## Concave knees for the tmpw tables of two-stage arcs
+
+Three concave-knee candidates join the tmpw surrogate, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before.
+
+### The rule of the study on fresh cells
+
+We judge the candidates on three two-stage positive-unate cells that played no part in choosing them, and2_1, or2_1 and clkbuf_1. `dapwis study grid` measures every point of each tmpw table's base grid, and `dapwis study surrogate` fits each table on its first training design with every candidate and without the concave knees. The rule is the specification's bound at every point of the base grid that the fit did not train on.
+
+- The candidates hold on a table when the fit with every candidate has no miss there.
+- They hold when every tmpw table of the three cells holds, and they help where the fit with every candidate misses at fewer points than the fit without the concave knees.
+
+This rule was committed before the grids were measured.
+
 ## Output width tables with the knee measured at every site
 
 The fit stage now measures tmpw and the output widths at width indices 0 and 2 at every slew and load that the width refinement adds, and splits the intervals beside a new site that misses the linear reading of its measured neighbours (README, Output pulse width).
