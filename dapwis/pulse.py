@@ -9,7 +9,7 @@ from .flow import read_json, read_spec, write_json
 from .nominal import START_PS
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import check_errors, deck_split, place, records, run_deck, run_jobs
-from .surrogate import judged_folds, lead_edge, next_points, point_covariate
+from .surrogate import family_candidates, judged_folds, lead_edge, next_points, point_covariate
 
 STATUS = {0: "measured", 1: "flat input passes", 2: "upper end never passes", 3: "output never returns",
           4: "transient stopped early", 5: "final bracket off the lattice"}
@@ -430,7 +430,8 @@ def run(flow, cells):
                          spec["heldout_error_pct"], spec["heldout_error_ps"], settings["added_per_round"],
                          settings["added_spread"],
                          judged_folds([(p["slew"], p["load"]) for p in t["points"]], slews_of[t["name"]],
-                                      loads_of[t["name"]])))
+                                      loads_of[t["name"]]),
+                         family_candidates(settings, t["cell"])))
         for t, (added, predicted) in zip(waiting, run_jobs(design_job, jobs, flow.jobs,
                                                            f"pulse design {round_number + 1}")):
             t["new"] = [t["candidates"][k] for k in added]

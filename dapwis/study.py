@@ -16,8 +16,8 @@ from .pulse import (ROUNDING, bisection_job, bisection_run, expecting, interpret
                     nldm_points, settings_at, widest, width_site)
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
-from .surrogate import (FitError, bound_ratio, candidates, convex_candidates, fit_table, fit_tmpw, lead_edge,
-                        point_covariate, shared_offset_candidates)
+from .surrogate import (FitError, bound_ratio, convex_candidates, family_candidates, fit_table, fit_tmpw,
+                        lead_edge, point_covariate, shared_offset_candidates)
 from .verify.interpolation import interpolate, interpolate_3
 from .width import CANDIDATES, WidthFit, base_columns, fit_widths
 from .verify.pulse import fit_table as fit_results_table, point_at, review_points, table_points, training_points
@@ -79,7 +79,8 @@ def grid(flow, cells):
 
 # SURROGATE ON THE FULL GRIDS
 
-FORM_SETS = {"all candidates": candidates, "without the concave knees": convex_candidates,
+# "all candidates" are those that the flow offers the cell's family.
+FORM_SETS = {"all candidates": None, "without the concave knees": convex_candidates,
              "shared offset only": shared_offset_candidates}
 
 
@@ -87,7 +88,7 @@ def surrogate_job(job):
     grid, design, measured, percent, picoseconds, forms = job
     from threadpoolctl import threadpool_limits
     with threadpool_limits(1):
-        table, model, _ = fit_table(grid, design, measured, percent, picoseconds, FORM_SETS[forms])
+        table, model, _ = fit_table(grid, design, measured, percent, picoseconds, forms)
     return table, model.name
 
 
@@ -111,7 +112,8 @@ def surrogate(flow, cells, spec):
                 grid = np.array([[covariate(members, s, l) for l in loads] for s in slews])
                 for forms in FORM_SETS:
                     tables.append((cell, arc["name"], polarity, forms, measured, slews, loads, design))
-                    jobs.append((grid, design, [measured[i, j] for i, j in design], percent, picoseconds, forms))
+                    jobs.append((grid, design, [measured[i, j] for i, j in design], percent, picoseconds,
+                                 FORM_SETS[forms] or family_candidates(flow.config["pulse"], cell)))
     lines, totals = [], {forms: [0, 0, 0.0] for forms in FORM_SETS}
     for (cell, arc_name, polarity, forms, measured, slews, loads, design), (table, model) in zip(
             tables, run_jobs(surrogate_job, jobs, flow.jobs, "study surrogate")):

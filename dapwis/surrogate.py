@@ -1,7 +1,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from .design import POLARITIES, base_grid, levels
+from .design import POLARITIES, base_grid, levels, single_stage
 from .flow import read_json
 from .refine import NominalPoints, NominalSet, TableRefinement, covariate_points, refine
 from .simulate import run_jobs
@@ -268,6 +268,13 @@ def convex_candidates():
     return [model for model in candidates() if not isinstance(model, ConcaveKnee)]
 
 
+def family_candidates(settings, cell):
+    # The concave knees serve the single- and two-stage families, whose two-stage arcs they were
+    # found on. Offered to the delay cell dlygate4sd3_1, leave-one-out chose one for its high
+    # pulse, and the table missed at an off-grid point where the convex choice had passed.
+    return candidates if single_stage(settings, cell) else convex_candidates
+
+
 def shared_offset_candidates():
     # The candidates before the light offset, which the surrogate study compares with.
     return [model for model in convex_candidates() if not getattr(model, "light_offset", False)]
@@ -353,10 +360,11 @@ def added_points(score, rows, design, count, threshold):
     return sorted(k for _, k in offers[:count])
 
 
-def next_points(x, rows, design, measured, percent, picoseconds, count, threshold, judged=None):
+def next_points(x, rows, design, measured, percent, picoseconds, count, threshold, judged=None, forms=None):
     # x holds the covariates of every candidate point and design the candidates measured so far.
     # Returns the candidates to add and the current fit at every candidate.
-    model, _, folds = choose(x[design], np.array(measured), percent, picoseconds, with_folds=True, judged=judged)
+    model, _, folds = choose(x[design], np.array(measured), percent, picoseconds, with_folds=True, judged=judged,
+                             forms=forms)
     predicted = model.predict(x)
     bound = np.maximum(percent / 100 * np.abs(predicted), picoseconds / 1e3)
     return added_points(spread(folds, x) / bound, rows, design, count, threshold), predicted.tolist()
@@ -385,8 +393,8 @@ def check_training_fraction(count, grid_size, limit, where):
 
 
 def fit_job(job):
-    x, measured, grid, percent, picoseconds, judged = job
-    model, scores = choose(np.asarray(x), np.asarray(measured), percent, picoseconds, judged=judged)
+    x, measured, grid, percent, picoseconds, judged, forms = job
+    model, scores = choose(np.asarray(x), np.asarray(measured), percent, picoseconds, judged=judged, forms=forms)
     grid = np.asarray(grid)
     return model.predict(grid.reshape(-1, grid.shape[-1])).reshape(grid.shape[:2]), model, scores
 
@@ -492,7 +500,8 @@ def fit_tmpw(flow, cells, percent, picoseconds, fraction):
         for t in waiting:
             x = [t["covariate"](nominal_points, s, l) for s, l in t["design"]]
             jobs.append((x, t["measured"], t["grid"], percent, picoseconds,
-                         judged_folds(t["design"], t["slews"], t["loads"])))
+                         judged_folds(t["design"], t["slews"], t["loads"]),
+                         family_candidates(flow.config["pulse"], t["cell"])))
 
         # Training points off the base grid join the axes first, so that the table holds them.
         refinements, extended = [], {}

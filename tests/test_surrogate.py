@@ -432,3 +432,11 @@ def test_concave_knee_chosen_over_a_convex_one_in_both_orders(order):
     assert model.name == "concave knee 4/2/2/3/1"
     assert [score["model"] for score in scores] == ["concave knee 4/2/2/3/1", "knee 4/2/3/1"]
 
+
+
+def test_concave_knees_offered_to_the_single_and_two_stage_families_only():
+    settings = {"twenty_point": {"families": ["buf", "xor2"]}}
+    for cell, concave in (("buf_1", True), ("xor2_1", True), ("dlygate4sd3_1", False), ("dlymetal6s4s_1", False)):
+        forms = surrogate.family_candidates(settings, cell)()
+        assert any(isinstance(model, ConcaveKnee) for model in forms) == concave
+        assert len(forms) == len(candidates()) - (0 if concave else len(CONCAVE_KNEES))

@@ -4,7 +4,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## Concave knees for the tmpw tables of two-stage arcs
 
-Three concave-knee candidates join the tmpw surrogate, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before.
+Three concave-knee candidates join the tmpw surrogate of the single- and two-stage families, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before. Commit 71f412a offered them to the delay cells as well. In the CI build of that commit leave-one-out chose concave knee 4/3/3/4/2 for dlygate4sd3_1 `tmpw_high` and changed the sequential design of three of the four CI tmpw tables, and `dapwis verify pulse --set ci` found the dlygate4sd3_1 `tmpw_high` table 1.20 of the bound off at an off-grid point, 252.0 against 237.8 ps at 108 ps and 7.5 fF, where the convex choice passes its whole held-out set. The candidates have since served the single- and two-stage families alone, so the delay cells' tables are as before.
 
 ### The rule of the study on fresh cells
 
@@ -14,6 +14,30 @@ We judge the candidates on three two-stage positive-unate cells that played no p
 - They hold when every tmpw table of the three cells holds, and they help where the fit with every candidate misses at fewer points than the fit without the concave knees.
 
 This rule was committed before the grids were measured.
+
+### The study on fresh cells
+
+`python -m dapwis --jobs 3 --build build-study study grid and2_1 or2_1 clkbuf_1` and then `study surrogate` on the same cells ran on commit 71f412a in a fresh clone, in 1124 s on 3 workers while other runs shared the processors. Each table was fitted on its first 20-point design of the 9 by 9 base grid, before sequential design, and judged at the other 61 points.
+
+| cell | table | every candidate, chosen | misses | worst point | without the concave knees, chosen | misses | worst point |
+|---|---|---|---|---|---|---|---|
+| and2_1 | A `tmpw_high` | concave knee 4/3/3/4/2 | 5 | 219.0 against 192.8 ps at 1.5 ns, 34.6 fF (2.71) | knee 4/2/3/1 | 7 | 220.1 against 192.8 ps at 1.5 ns, 34.6 fF (2.84) |
+| and2_1 | A `tmpw_low` | concave knee 4/3/3/4/2 | 0 | 106.3 against 110.2 ps at 65.5 ps, 0.5 fF (0.72) | knee 4/0/3/2 | 1 | 234.1 against 221.6 ps at 123 ps, 34.6 fF (1.13) |
+| and2_1 | B `tmpw_high` | concave knee 4/3/3/4/2 | 3 | 250.4 against 222.2 ps at 802 ps, 34.6 fF (2.54) | knee 4/2/3/1 | 9 | 219.4 against 194.0 ps at 1.5 ns, 34.6 fF (2.62) |
+| and2_1 | B `tmpw_low` | concave knee 4/3/3/4/2 | 0 | 121.0 against 123.6 ps at 65.5 ps, 0.5 fF (0.43) | knee 4/0/3/2 | 3 | 248.5 against 234.8 ps at 123 ps, 34.6 fF (1.16) |
+| or2_1 | A `tmpw_high` | knee 4/2/3/1 | 9 | 55.1 against 45.4 ps at 10 ps, 8.4 fF (4.26) | knee 4/2/3/1 | 9 | the same |
+| or2_1 | A `tmpw_low` | concave knee 4/3/3/4/2 | 0 | 970.5 against 986.2 ps at 1.5 ns, 70.2 fF (0.32) | knee 4/0/3/2 | 0 | 749.7 against 766.6 ps at 429 ps, 142 fF (0.44) |
+| or2_1 | B `tmpw_high` | concave knee 4/2/2/3/2 | 9 | 59.2 against 46.8 ps at 10 ps, 8.4 fF (5.31) | knee 4/2/3/1 | 10 | 147.0 against 118.2 ps at 1.5 ns, 34.7 fF (4.88) |
+| or2_1 | B `tmpw_low` | concave knee 4/2/2/3/2 | 2 | 735.6 against 782.0 ps at 429 ps, 142 fF (1.19) | knee 4/0/3/2 | 0 | 313.8 against 303.6 ps at 123 ps, 34.7 fF (0.67) |
+| clkbuf_1 | A `tmpw_high` | concave knee 4/2/2/3/1 | 8 | 50.5 against 44.2 ps at 10 ps, 3.8 fF (2.83) | single stage free low light offset | 34 | 47.1 against 35.6 ps at 802 ps, 0.5 fF (5.77) |
+| clkbuf_1 | A `tmpw_low` | concave knee 4/2/2/3/2 | 0 | 76.5 against 74.2 ps at 35 ps, 7.5 fF (0.62) | knee 4/2/3/1 | 0 | 77.2 against 74.2 ps at 35 ps, 7.5 fF (0.80) |
+
+- With every candidate the tables missed at 36 of 610 points, worst 5.31 of the bound, and without the concave knees at 73, worst 5.77. The high pulses missed at 34 of 305 points against 69, and the low pulses at 2 against 4.
+- Six tables of the ten improved, or2_1 B `tmpw_low` got worse (0 to 2 misses) and three were unchanged. Only the four low-pulse tables named with no miss above hold by the rule, so the concave knees do not hold on these cells, though they help.
+- The slow-slew misses of the high pulses shrank on and2_1 but stayed, and or2_1's and clkbuf_1's worst high-pulse points now lie at the fastest slew and a light load, where the knee forms miss as well. clkbuf_1 `tmpw_high` without the concave knees chose a single-stage form by leave-one-out and missed at 34 points, while the candidates before the light offset chose a knee and missed at 6.
+- The study trains on the first 20 points only. The flow adds up to 16 more by sequential design, and the review's study trained on 36 points, so the three candidates of 12 to 16 parameters are judged here with less training than they get in a build.
+- The pending list carries the result as `study:tmpw:two_stage_high`.
+- dlymetal6s4s_1 `tmpw_high`, which misses at fast slews and light loads, is untouched: in the CI build of commit 71f412a leave-one-out still chose relative knee 4/0/3/1 and the table came out value for value as before. mux2i_1 S, which misses in the same region, was neither rebuilt nor measured with the new candidates, and the next `make library` judges it.
 
 ## Output width tables with the knee measured at every site
 
