@@ -86,6 +86,8 @@ def command_study(args):
     from . import study
     if args.final and args.study != "width":
         raise ValueError("--final belongs to the width study")
+    if args.built and not args.final:
+        raise ValueError("--built belongs to the final-grid width study")
     # The final grids are those of make library, which builds every output width table.
     flow = study.study_flow(Flow.open(args.config, args.build, args.jobs, "library" if args.final else "ci"))
     if args.study == "grid":
@@ -98,7 +100,10 @@ def command_study(args):
     elif args.study == "width" and args.final:
         if not args.cells:
             raise ValueError("study width --final needs the cells to study")
-        if not args.again:
+        if args.built:
+            for path in study.final_grid(flow, args.cells):
+                print(f"study width final: wrote {path}")
+        elif not args.again:
             for path in study.width_final(flow, args.cells, read_spec()["pulse"]):
                 print(f"study width final: wrote {path}")
         print("\n".join(study.width_final_judge(flow, args.cells, read_spec()["pulse"])))
@@ -161,6 +166,8 @@ def main(argv=None):
     study = sub.add_parser("study", help="design studies on cells outside the library")
     study.add_argument("study", choices=["grid", "surrogate", "step", "cost", "width"])
     study.add_argument("--again", action="store_true", help="width: fit the stored grids again without measuring")
+    study.add_argument("--built", action="store_true",
+                       help="width --final: the cells are built and today's tables written; measure the final grids")
     study.add_argument("--final", action="store_true",
                        help="width: build the cells, measure every output width table's final grid and judge both "
                             "refinement methods on it")

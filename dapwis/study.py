@@ -12,8 +12,8 @@ from .design import (POLARITIES, SINGLE_STAGE_WIDTHS, WIDTH_SLEWS, base_grid, bu
 from .liberty import arc_key
 from .flow import read_json, write_json
 from .nominal import edges_to_tables
-from .pulse import (ROUNDING, bisection_job, bisection_run, expecting, interpret, measure_many, measure_widths,
-                    nldm_points, settings_at, widest, width_site)
+from .pulse import (ROUNDING, WIDTH_BRACKET_PS, bisection_job, bisection_run, expecting, interpret, measure_many,
+                    measure_widths, nldm_points, settings_at, widest, width_site)
 from .refine import NominalPoints, NominalSet, covariate_points
 from .simulate import place, run_jobs
 from .surrogate import (FitError, bound_ratio, convex_candidates, family_candidates, fit_table, fit_tmpw,
@@ -348,7 +348,9 @@ def final_grid(flow, cells):
     # Every point of every output width table's final grid, measured directly. Each slew and load
     # is placed at the tmpw that the flow bisected there rather than bisected again: a bisection's
     # brackets lie on a fixed lattice of WIDTH_BRACKET_PS, so a fresh one ends in the same cell.
-    # An arc with several side states is bisected again only to learn which state tmpw kept.
+    # An arc with several side states is bisected again to learn which state tmpw kept, and its
+    # trials take the tmpw bisected there. That may lie one cell from the flow's, since the
+    # deck's time steps follow its bracket; a site further off stops the study.
     tables, members, wanted = [], {}, {}
     for cell in flow.pulse_cells(cells):
         info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
@@ -382,10 +384,15 @@ def final_grid(flow, cells):
         tmpw, kept = measure_many(flow, None, requests, "study", "width_final_tmpw", kept=True)
         for t, values, states in zip(several, tmpw, kept):
             for (s, l), value, placed in zip(t["sites"], values, t["tmpw"]):
-                if abs(value - placed) / 1e3 > 1e-6:
+                if abs(value - placed) > WIDTH_BRACKET_PS + ROUNDING:
                     raise ValueError(f"{t['where']}: tmpw bisected again at slew {s:.6g} ns, load {l:.6g} pF is "
-                                     f"{value:.3f} ps, not the {placed:.3f} ps that the flow placed there")
-            t["states"] = states
+                                     f"{value:.3f} ps, more than one cell from the {placed:.3f} ps that the flow "
+                                     f"placed there")
+            moved = sum(abs(value - placed) > ROUNDING for value, placed in zip(values, t["tmpw"]))
+            if moved:
+                print(f"study width final: {t['where']}: {moved} of {len(values)} sites bisected again one cell "
+                      f"from the flow's placement", flush=True)
+            t["tmpw"], t["states"] = list(values), states
 
     # Width trials
     trials = [(t["arc"], t["polarity"], [dict(point, widths=[tmpw + 1e3 * u for u in t["table"]["axes"][2]])
@@ -397,6 +404,7 @@ def final_grid(flow, cells):
         data[t["cell"]]["tables"].setdefault(t["arc"]["name"], {})[t["polarity"]] = {
             "index_1": slews, "index_2": loads, "index_3": above,
             "tmpw": [[t["table"]["placed"][(s, l)] for l in loads] for s in slews],
+            "trial_tmpw": (np.array(t["tmpw"]).reshape(len(slews), len(loads)) / 1e3).tolist(),
             "width_out": (np.array(widths).reshape(len(slews), len(loads), len(above)) / 1e3).tolist()}
     written = []
     for cell, entry in data.items():

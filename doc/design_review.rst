@@ -677,9 +677,14 @@ figures.
        rail at tmpw, τ against D is S-shaped, and the knee forms missed 23
        and 19 points, worst 3.48 and 3.94 of the bound.
      - Concave-knee candidates with the light branch
-       a + s · d · ln(1 + D / d).
-     - Not yet. Issue 44 builds it, judged first on two-stage cells that
-       played no part.
+       a + s · d · ln(1 + D / d), offered to the single- and two-stage
+       families.
+     - Partly. ``test_concave_knee_follows_an_s_shaped_row``,
+       ``test_concave_knee_chosen_over_a_convex_one_in_both_orders`` and
+       the other concave-knee tests in ``tests/test_surrogate.py``. On the
+       fresh cells and2_1, or2_1 and clkbuf_1 the high pulses still miss at
+       34 of 305 points (``doc/results.md``), and the library's tables wait
+       for the next ``make library``.
    * - DR-33, a width table left out with its tmpw table carries no measured
        error
      - Medium

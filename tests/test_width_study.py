@@ -252,9 +252,22 @@ def test_final_grid_measured_at_the_placed_tmpw_in_the_kept_side_state(tmp_path,
     assert grid["width_out"][2][1][3] == pytest.approx(expected, rel=1e-12)
 
 
-def test_final_grid_fails_where_tmpw_bisected_again_moved(tmp_path, stub_decks):
+def test_final_grid_takes_a_tmpw_bisected_again_one_cell_away(tmp_path, stub_decks):
     from dapwis.study import final_grid
     stub_decks["shift"] = 0.025
+    flow = write_cell(tmp_path)
+    final_grid(flow, [CELL])
+    grid = json.loads(final_path(flow, CELL).read_text())["tables"]["B_X_pos"]["high"]
+    assert grid["trial_tmpw"] != grid["tmpw"]
+    moved = [(i, j) for i, row in enumerate(grid["tmpw"]) for j, value in enumerate(row)
+             if abs(grid["trial_tmpw"][i][j] - value) > 1e-12]
+    assert len(moved) == 1 and grid["trial_tmpw"][moved[0][0]][moved[0][1]] == pytest.approx(
+        grid["tmpw"][moved[0][0]][moved[0][1]] + 0.025e-3)
+
+
+def test_final_grid_fails_where_tmpw_bisected_again_moved_two_cells(tmp_path, stub_decks):
+    from dapwis.study import final_grid
+    stub_decks["shift"] = 0.05
     with pytest.raises(ValueError, match=f"{CELL} B_X_pos pulse_width_out_high: tmpw bisected again at slew 0.03 ns, "
-                                         f"load 0.004 pF"):
+                                         f"load 0.004 pF .* more than one cell"):
         final_grid(write_cell(tmp_path), [CELL])

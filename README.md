@@ -130,20 +130,22 @@ Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist 
 
 ## CI time on two cores
 
-CI must end within 45 minutes on two cores, and before Monte Carlo joins it should end within 40. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit 77dac19, while studies ran on the other six processors. It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing.
+CI must end within 45 minutes on two cores, and before Monte Carlo joins it should end within 40. These are the times of one run of `.ci/run` from a fresh clone with an empty HOME under `taskset -c 0,1`, on commit f6bdb03, while a final-grid study ran on the other six processors for about its first ten minutes. It was green, with SIGNOFF PASS on both configurations and the rebuilt check passing.
 
 | part | wall time on 2 cores |
 |---|---|
-| pytest (495 tests) | 44 s |
-| nominal, 5 cells | 64 s |
-| pulse, tmpw training with sequential design, 4 tables | 173 s |
-| width, tmpw at the base sites of 2 width tables and their training widths | 102 s |
-| fit of the tmpw tables, with their refinement (857 nominal points) | 137 s |
-| fit of the 2 output width tables, with 576 added sites measured in 3 rounds and 1187 nominal points | 1437 s |
-| pip install, `dapwis verify pulse --set ci` (129 points simulated), the other checks and both signoff runs with three fault copies | about 270 s |
-| whole CI | 2226 s |
+| pytest (507 tests) | 62 s |
+| nominal, 5 cells | 65 s |
+| pulse, tmpw training with sequential design, 4 tables | 155 s |
+| width, tmpw at the base sites of 2 width tables and their training widths | 60 s |
+| fit of the tmpw tables, with their refinement (857 nominal points) | 107 s |
+| fit of the 2 output width tables, with 576 added sites measured in 3 rounds and 1187 nominal points | 638 s |
+| pip install, `dapwis verify pulse --set ci` (129 points simulated), the other checks and both signoff runs with three fault copies | about 130 s |
+| whole CI | 1215 s |
 
-The measured sites of the output width refinement take almost two thirds of CI, since both of CI's width tables reach the cap of 12 added slews and 12 added loads, 288 sites each. CI builds only the width tables whose tmpw table is in its library. The run before the sites were measured, on commit d6d22c3 with nothing else running, took 1457 s, with 121 s for the width tables' fit and refinement.
+The run of commit 77dac19, with the same build and studies on the other six processors throughout, took 2226 s, 1437 s of it in the width tables' fit. Load on the other processors slows a 2-core run that much, so the figures above are the ones to plan with.
+
+The measured sites of the output width refinement take about half of CI, since both of CI's width tables reach the cap of 12 added slews and 12 added loads, 288 sites each. CI builds only the width tables whose tmpw table is in its library. The run before the sites were measured, on commit d6d22c3 with nothing else running, took 1457 s, with 121 s for the width tables' fit and refinement.
 
 The first run with the trimmed models, on commit 350c5eb, took 1252 s under `taskset -c 0,1` while a second fresh-clone CI ran on the other six processors. The run before the trimmed models, on commit 18b69d8, took 2334 s, with pytest 213 s, nominal 225 s, pulse 566 s, width 323 s, fit 557 s and faults 167 s. The whole saving is the models' load in each deck, and the CI build of the trimmed models gave the same result files and Liberty byte for byte.
 
@@ -167,7 +169,7 @@ That run stopped in verify. A deck of 1470 output width trials held a vector lon
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study --final width CELL...` builds such cells with the flow's own stages, the width refinement that measures every added site included, measures the output width at every point of each width table's final grid, and judges the new method and the refinement before it at the points that the fit did not measure. `--again` judges the stored grids again without measuring. The options go before `width`. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, times a bisection and a width trial at the CI verify points of every output width table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study --final width CELL...` builds such cells with the flow's own stages, the width refinement that measures every added site included, measures the output width at every point of each width table's final grid, and judges the new method and the refinement before it at the points that the fit did not measure. `--again` judges the stored grids again without measuring, and `--built` measures the final grids of cells that the same command has built already. On an arc with several side states the study bisects tmpw again to learn the kept state, and its trials take that tmpw, which may lie one 0.025 ps cell from the flow's placement. The options go before `width`. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, times a bisection and a width trial at the CI verify points of every output width table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
 
 ## Results
 

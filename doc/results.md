@@ -4,7 +4,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## Concave knees for the tmpw tables of two-stage arcs
 
-Three concave-knee candidates join the tmpw surrogate of the single- and two-stage families, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before. Commit 71f412a offered them to the delay cells as well. In the CI build of that commit leave-one-out chose concave knee 4/3/3/4/2 for dlygate4sd3_1 `tmpw_high` and changed the sequential design of three of the four CI tmpw tables, and `dapwis verify pulse --set ci` found the dlygate4sd3_1 `tmpw_high` table 1.20 of the bound off at an off-grid point, 252.0 against 237.8 ps at 108 ps and 7.5 fF, where the convex choice passes its whole held-out set. The candidates have since served the single- and two-stage families alone, so the delay cells' tables are as before.
+Three concave-knee candidates join the tmpw surrogate of the single- and two-stage families, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before. Commit 71f412a offered them to the delay cells as well. In the CI build of that commit leave-one-out chose concave knee 4/3/3/4/2 for dlygate4sd3_1 `tmpw_high` and changed the sequential design of three of the four CI tmpw tables, and `dapwis verify pulse --set ci` found the dlygate4sd3_1 `tmpw_high` table 1.20 of the bound off at an off-grid point, 252.0 against 237.8 ps at 108 ps and 7.5 fF, where the convex choice passes its whole held-out set. The candidates have since served the single- and two-stage families alone. The fresh-clone CI of commit f6bdb03 built the CI cells' tables again, and signoff's rebuilt check found them equal to the committed CI Liberty.
 
 ### The rule of the study on fresh cells
 
