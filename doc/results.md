@@ -68,6 +68,39 @@ The delay cells were run with `python -m dapwis --jobs 4 --build build-study stu
 - No table of the delay cells holds, so by the rule above the method does not hold on the delay cells. The new method's worst points lie 46 to 115 ps above tmpw at slews of 210 ps to 1.5 ns, well above the probe widths. Three of the four worst points before lay at the fastest slew and the heaviest load. We have not yet looked at where the other misses lie.
 - The pending list carries the result as `study:width:delay_cells`.
 
+The single- and two-stage cells were built with `python -m dapwis --jobs 6 --build build-study study --final width o21ai_0 a31oi_1 nand4_1` on commit 5def464, in a fresh clone under `taskset -c 2-7`. That run stopped in the final-grid measurement, where a31oi_1 B1 `pulse_width_out_low` bisected tmpw again one 0.025 ps cell from the flow's placement at one of its 128 sites, since the deck's time steps follow its bracket. The study then takes the tmpw bisected again on an arc with several side states, and `study --final --built width` with the same cells measured the final grids of that build with the code of commit a0420d3 in 1656 s. Each table was judged at the points of its final grid that the fit did not measure.
+
+| cell | table | final axes, added sites | new method, misses | new method, worst point | before, misses | before, worst point |
+|---|---|---|---|---|---|---|
+| o21ai_0 | A1 `pulse_width_out_high` | 16 by 8 by 15, 96 sites | 0 of 1608 | 907.9 against 933.8 ps at 20.5 ps, 0.5 fF, 857.5 ps above tmpw (0.56) | 4 | 108.2 against 102.2 ps at 122 ps, 44.8 fF, 7.981 ps above tmpw (1.18) |
+| o21ai_0 | A1 `pulse_width_out_low` | 16 by 8 by 15, 96 sites | 14 of 1608 | 151.1 against 140.4 ps at 54.7 ps, 44.8 fF, 82.73 ps above tmpw (1.52) | 5 | 89.9 against 95.4 ps at 160 ps, 3.43 fF, 20.34 ps above tmpw (1.15) |
+| o21ai_0 | A2 `pulse_width_out_high` | 16 by 8 by 15, 96 sites | 1 of 1608 | 388.5 against 367.7 ps at 210 ps, 3.43 fF, 132.1 ps above tmpw (1.13) | 27 | 70.4 against 75.6 ps at 122 ps, 1.81 fF, 7.981 ps above tmpw (1.37) |
+| o21ai_0 | A2 `pulse_width_out_low` | 16 by 8 by 15, 96 sites | 0 of 1608 | 114.5 against 120.1 ps at 122 ps, 1.81 fF, 32.47 ps above tmpw (0.94) | 53 | 95.4 against 104.7 ps at 93.6 ps, 0.95 fF, 32.47 ps above tmpw (1.79) |
+| o21ai_0 | B1 `pulse_width_out_high` | 16 by 11 by 15, 144 sites | 4 of 2232 | 512.7 against 484.2 ps at 210 ps, 44.8 fF, 132.1 ps above tmpw (1.18) | 31 | 110.5 against 122.0 ps at 93.6 ps, 6.52 fF, 20.34 ps above tmpw (1.87) |
+| o21ai_0 | B1 `pulse_width_out_low` | 16 by 8 by 15, 96 sites | 11 of 1608 | 537.6 against 575.1 ps at 1.5 ns, 0.5 fF, 336.5 ps above tmpw (1.30) | 137 | 47.8 against 41.2 ps at 122 ps, 0.5 fF, 7.981 ps above tmpw (3.17) |
+| a31oi_1 | A1 `pulse_width_out_high` | 16 by 20 by 15, 288 sites | 44 of 4104 | 571.0 against 608.1 ps at 29.3 ps, 0.5 fF, 539.8 ps above tmpw (1.22) | 20 | 346.6 against 371.8 ps at 513 ps, 58.4 fF, 32.53 ps above tmpw (1.36) |
+| a31oi_1 | A1 `pulse_width_out_low` | 16 by 8 by 15, 96 sites | 3 of 1608 | 842.0 against 890.4 ps at 20.5 ps, 0.5 fF, 862.2 ps above tmpw (1.09) | 63 | 39.3 against 36.4 ps at 20.5 ps, 8.4 fF, 20.37 ps above tmpw (1.44) |
+| a31oi_1 | A2 `pulse_width_out_high` | 16 by 8 by 15, 96 sites | 0 of 1608 | 570.6 against 551.9 ps at 210 ps, 69.7 fF, 132.5 ps above tmpw (0.68) | 12 | 342.5 against 364.0 ps at 513 ps, 69.7 fF, 32.53 ps above tmpw (1.18) |
+| a31oi_1 | A2 `pulse_width_out_low` | 16 by 8 by 15, 96 sites | 0 of 1608 | 279.9 against 270.3 ps at 122 ps, 69.7 fF, 132.5 ps above tmpw (0.71) | 31 | 44.2 against 47.3 ps at 93.6 ps, 2.05 fF, 7.985 ps above tmpw (1.34) |
+| a31oi_1 | A3 `pulse_width_out_high` | 16 by 15 by 15, 208 sites | 0 of 3064 | 1677.1 against 1752.2 ps at 1.5 ns, 0.5 fF, 1377 ps above tmpw (0.86) | 8 | 81.6 against 86.2 ps at 160 ps, 2.05 fF, 7.985 ps above tmpw (1.06) |
+| a31oi_1 | A3 `pulse_width_out_low` | 16 by 8 by 15, 96 sites | 0 of 1608 | 1372.7 against 1425.8 ps at 41.9 ps, 0.5 fF, 1377 ps above tmpw (0.75) | 66 | 57.1 against 62.7 ps at 160 ps, 4.15 fF, 7.985 ps above tmpw (1.79) |
+| a31oi_1 | B1 `pulse_width_out_high` | 16 by 20 by 18, 288 sites | 178 of 5064 | 64.5 against 57.9 ps at 1.5 ns, 0.5 fF, 10.09 ps above tmpw (2.27) | 564 | 60.8 against 50.7 ps at 733 ps, 0.5 fF, 10.09 ps above tmpw (4.00) |
+| a31oi_1 | B1 `pulse_width_out_low` | 16 by 8 by 15, 96 sites | 27 of 1608 | 508.6 against 548.1 ps at 10 ps, 0.5 fF, 539.8 ps above tmpw (1.44) | 39 | 71.4 against 78.4 ps at 93.6 ps, 1.01 fF, 20.37 ps above tmpw (1.79) |
+| nand4_1 | A `pulse_width_out_high` | 16 by 17 by 15, 240 sites | 212 of 3480 | 703.9 against 833.0 ps at 20.5 ps, 0.5 fF, 800.6 ps above tmpw (3.10) | 106 | 54.3 against 49.5 ps at 122 ps, 0.5 fF, 7.932 ps above tmpw (1.94) |
+| nand4_1 | A `pulse_width_out_low` | 16 by 20 by 15, 288 sites | 353 of 4104 | 678.8 against 836.1 ps at 20.5 ps, 0.5 fF, 800.6 ps above tmpw (3.76) | 184 | 116.7 against 131.6 ps at 122 ps, 11 fF, 19.96 ps above tmpw (2.26) |
+| nand4_1 | B `pulse_width_out_high` | 16 by 8 by 15, 96 sites | 42 of 1608 | 785.4 against 835.9 ps at 20.5 ps, 0.5 fF, 800.6 ps above tmpw (1.21) | 75 | 78.8 against 72.8 ps at 122 ps, 111 fF, 7.932 ps above tmpw (1.65) |
+| nand4_1 | B `pulse_width_out_low` | 16 by 14 by 15, 192 sites | 141 of 2856 | 764.1 against 846.3 ps at 20.5 ps, 0.5 fF, 800.6 ps above tmpw (1.94) | 106 | 77.6 against 85.4 ps at 122 ps, 11 fF, 7.932 ps above tmpw (1.84) |
+| nand4_1 | C `pulse_width_out_high` | 16 by 8 by 15, 96 sites | 1 of 1608 | 808.1 against 851.1 ps at 41.9 ps, 0.5 fF, 800.6 ps above tmpw (1.01) | 83 | 1322.9 against 1433.2 ps at 358 ps, 0.5 fF, 1270 ps above tmpw (1.54) |
+| nand4_1 | C `pulse_width_out_low` | 16 by 14 by 15, 192 sites | 65 of 2856 | 794.0 against 860.1 ps at 29.3 ps, 0.5 fF, 800.6 ps above tmpw (1.54) | 111 | 554.0 against 613.3 ps at 733 ps, 62.3 fF, 79.69 ps above tmpw (1.93) |
+| nand4_1 | D `pulse_width_out_high` | 16 by 8 by 15, 96 sites | 0 of 1608 | 268.6 against 256.0 ps at 160 ps, 2.34 fF, 126.4 ps above tmpw (0.98) | 55 | 1349.4 against 1441.2 ps at 358 ps, 0.5 fF, 1270 ps above tmpw (1.27) |
+| nand4_1 | D `pulse_width_out_low` | 16 by 14 by 15, 192 sites | 50 of 2856 | 802.9 against 864.1 ps at 29.3 ps, 0.5 fF, 800.6 ps above tmpw (1.42) | 92 | 407.4 against 448.3 ps at 1.05 ns, 91.6 fF, 31.67 ps above tmpw (1.83) |
+
+- On the single- and two-stage cells the new method missed 1146 of 51520 points, worst 3.76 of the bound, against 1872 and 4.00 before. 7 of the 22 tables have no miss, against none before.
+- 17 tables improved and 5 got worse, o21ai_0 A1 `pulse_width_out_low`, a31oi_1 A1 `pulse_width_out_high` and nand4_1 A and B.
+- By the rule the method does not hold on this family either.
+- The new method's worst points moved from just above tmpw, where today's lay at 8 to 32 ps, to the longest widths at fast slews and the lightest load, 540 to 860 ps above tmpw on a31oi_1 and nand4_1, where the output width is read between the last measured width and the long-pulse line. Only a31oi_1 B1 `pulse_width_out_high` gained width points.
+- The pending list carries the result as `study:width:single_stage_cells`.
+
 ### The CI cells
 
 The four width tables of the CI cells were built with the library configuration by `python -m dapwis --jobs 4 run --set library --stages fit,liberty dlygate4sd3_1 dlymetal6s4s_1` on commit 5def464, on the nominal, pulse and width stages of the two-cell build of commit 3ded3d2, which that commit leaves unchanged. `python -m dapwis --jobs 4 verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` then judged each as a left-out table, first on its base axes and off-grid points, and on its whole held-out set when those had no miss. The build took 1585 s together with the verify, under the same shared load. Every table reached the cap on both axes.
