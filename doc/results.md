@@ -122,7 +122,7 @@ The committed library comes from `make library` on commit 76a5765 in a fresh clo
 - The second judged the seven output width tables whose tmpw table had gone back in, on their whole held-out sets (13939 points simulated in 1655 s). All seven missed.
 - The third judged them again as left-out tables, whose base axes come first, and the fourth passed with no row stale.
 
-The library now holds 30 of the 36 tmpw tables and 2 of the 36 output width tables. The table below gives every pulse table with the worst point of its last judgement. A table judged on its base axes missed there, so the points that refinement added were not measured. The verify of that build did not judge a width table left out with its tmpw table. The two such tables of the CI cells were judged later, after verify began to measure them, by `dapwis --jobs 8 verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` on a build of those two cells alone with the library configuration, from commit 3ded3d2 (245 s to build and 209 s to verify on 8 processors). That run found every other row of the two cells unchanged. The Liberty of that build held the committed tables of the two cells but for one predicted entry of dlymetal6s4s_1 `tmpw_low`, 0.2034881 against 0.2034882 ns, so the fit of a two-cell build differs from that of the whole library in the seventh digit. We have not traced it. The four other width tables out with their tmpw tables have not been judged on their whole sets yet, and their rows say so.
+That library held 30 of the 36 tmpw tables and 2 of the 36 output width tables. The table below gives every pulse table with the worst point of its judgement then. The four width tables of the CI cells have since been built on the method with the knee measured at every site, and the section of that name gives their judgement now, with dlygate4sd3_1 `pulse_width_out_high` back in the library. A table judged on its base axes missed there, so the points that refinement added were not measured. The verify of that build did not judge a width table left out with its tmpw table. The two such tables of the CI cells were judged later, after verify began to measure them, by `dapwis --jobs 8 verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` on a build of those two cells alone with the library configuration, from commit 3ded3d2 (245 s to build and 209 s to verify on 8 processors). That run found every other row of the two cells unchanged. The Liberty of that build held the committed tables of the two cells but for one predicted entry of dlymetal6s4s_1 `tmpw_low`, 0.2034881 against 0.2034882 ns, so the fit of a two-cell build differs from that of the whole library in the seventh digit. We have not traced it. The four other width tables out with their tmpw tables have not been judged on their whole sets yet, and their rows say so.
 
 | cell | arc | table | in the library | judged on | points beyond the bound | worst point |
 |---|---|---|---|---|---|---|
