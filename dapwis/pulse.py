@@ -337,14 +337,14 @@ def measure_widths(flow, requests, stage, tag, times=False):
 
 def measure_sites(flow, requests, stage, tag):
     # Each request is (arc, polarity, info, points, above): bisection settings with their
-    # expected tmpw, and the widths above tmpw in ns. tmpw is bisected to the width bracket and
-    # the output width measured at each width above it in the side state that tmpw kept.
-    # Returns per request and point the tmpw and the output widths, in ns.
+    # expected tmpw, and for each point the widths above tmpw in ns. tmpw is bisected to the width
+    # bracket and the output width measured at each width above it in the side state that tmpw
+    # kept. Returns per request and point the tmpw and the output widths, in ns.
     points = [[width_site(point) for point in request[3]] for request in requests]
     tmpw, kept = measure_many(flow, None, [(arc, polarity, mine, info) for (arc, polarity, info, _, _), mine
                                            in zip(requests, points)], stage, f"{tag}_tmpw", kept=True)
-    trials = [(arc, polarity, [dict(point, widths=[value + 1e3 * u for u in above])
-                               for point, value in zip(mine, values)], info, states)
+    trials = [(arc, polarity, [dict(point, widths=[value + 1e3 * u for u in widths])
+                               for point, value, widths in zip(mine, values, above)], info, states)
               for (arc, polarity, info, _, above), mine, values, states in zip(requests, points, tmpw, kept)]
     widths = measure_widths(flow, trials, stage, tag)
     return [[(value / 1e3, [w / 1e3 for w in out]) for value, out in zip(values, outs)]
@@ -485,27 +485,23 @@ def run_widths(flow, cells):
                 tables.append({"cell": cell, "info": info, "arc": arc, "polarity": polarity, "above": above,
                                "kind": kind, "design": design, "points": points,
                                "slews": [nominal["index_1"][i] for i in WIDTH_SLEWS], "loads": nominal["index_2"]})
-    tmpw, kept = measure_many(flow, None, [(t["arc"], t["polarity"], t["points"], t["info"]) for t in tables],
-                              "pulse", "width_tmpw", kept=True)
     requests = []
-    for t, values, states in zip(tables, tmpw, kept):
+    for t in tables:
+        widths = [[] for _ in t["points"]]
+        t["order"] = [[] for _ in t["points"]]
         columns = len(t["loads"])
-        t["tmpw"] = np.array(values).reshape(len(t["slews"]), columns) / 1e3
-        trials = [dict(point, widths=[]) for point in t["points"]]
         for a, j, k in t["design"]:
-            trials[a * columns + j]["widths"].append(values[a * columns + j] + 1e3 * t["above"][k])
-        requests.append((t["arc"], t["polarity"], trials, t["info"], states))
+            widths[a * columns + j].append(t["above"][k])
+            t["order"][a * columns + j].append(k)
+        requests.append((t["arc"], t["polarity"], t["info"], t["points"], widths))
     train = {cell: {"cell": cell, "output_width": {}} for cell in cells}
-    for t, widths in zip(tables, measure_widths(flow, requests, "pulse", "width")):
+    for t, sites in zip(tables, measure_sites(flow, requests, "pulse", "width")):
         columns = len(t["loads"])
-        order = {}
-        for a, j, k in t["design"]:
-            order.setdefault(a * columns + j, []).append(k)
-        points = [{"slew_index": n // columns, "load_index": n % columns, "width_index": k, "width_out": value / 1e3}
-                  for n, values in enumerate(widths) for k, value in zip(order[n], values)]
+        points = [{"slew_index": n // columns, "load_index": n % columns, "width_index": k, "width_out": value}
+                  for n, (_, values) in enumerate(sites) for k, value in zip(t["order"][n], values)]
         train[t["cell"]]["output_width"].setdefault(t["arc"]["name"], {})[t["polarity"]] = {
             "index_1": t["slews"], "index_2": t["loads"], "index_3": t["above"], "design": t["kind"],
-            "tmpw": t["tmpw"].tolist(),
+            "tmpw": [[sites[a * columns + j][0] for j in range(columns)] for a in range(len(t["slews"]))],
             "points": sorted(points, key=lambda p: (p["slew_index"], p["load_index"], p["width_index"]))}
     for cell, entry in train.items():
         write_json(flow.corner_dir(cell) / "width_train.json", entry)

@@ -710,8 +710,7 @@ def width_cost_points(flow, cells):
     limit = flow.config["verify"]["heldout_ci"]
     tables = []
     for cell, info, arc, groups, polarity, timing_key in library_polarities(flow, cells):
-        if not builds_width(flow, cell, {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.sense},
-                            polarity):
+        if not builds_width(flow, cell, arc.to_dict(), polarity):
             continue
         group = f"pulse_width_out_{polarity}"
         where = f"{timing_key}/{group}"

@@ -8,6 +8,7 @@ from .pulse import expecting, measure_sites, settings_at
 from .refine import covariate_points, linear, midpoint
 from .simulate import run_jobs
 from .surrogate import RAMP_REFERENCE, FitError, bound_ratio, check_training_fraction, lead_edge
+from .verify.interpolation import interpolate
 
 # Columns of a site, one slew and load of the table, in ns: the ramp, the output transitions of
 # the edges that lead and trail the output pulse, tmpw, the long-pulse shift c (the trailing
@@ -220,8 +221,9 @@ class WidthFit:
 
 class Sites:
     # The six columns at any slew and load of one table. Measured sites hold their bisected tmpw
-    # and measured knee; elsewhere tmpw comes from the tmpw table's model and the knee from the
-    # knee model. Delays and transitions always come from nominal decks at the site itself.
+    # and measured knee. Elsewhere the knee comes from the knee model, and tmpw from the
+    # placement reading that the refinement sets, or without one from the tmpw table's model.
+    # Delays and transitions always come from nominal decks at the site itself.
 
     def __init__(self, flow, name, lead, fit, keys, tmpw_model, tmpw_covariate, tmpw_base):
         self.flow, self.name = flow, name
@@ -269,21 +271,10 @@ class Sites:
 
 # REFINEMENT ON THREE AXES
 
-def bracketing(axis, value):
-    # The neighbours of value on a sorted axis, or value twice when it lies on the axis.
-    if value in axis:
-        return value, value
-    upper = int(np.searchsorted(axis, value))
-    if upper == 0 or upper == len(axis):
-        raise FitError(f"site {value:.6g} lies outside its measured axis {axis[0]:.6g} to {axis[-1]:.6g}")
-    return axis[upper - 1], axis[upper]
-
-
-def bilinear(table, slews, loads, slew, load):
-    # Linear reading along both axes of a value known at every (slew, load) of the given axes.
-    (s0, s1), (l0, l1) = bracketing(slews, slew), bracketing(loads, load)
-    along = lambda s: table[(s, l0)] if l0 == l1 else linear(l0, l1, table[(s, l0)], table[(s, l1)], load)
-    return along(s0) if s0 == s1 else linear(s0, s1, along(s0), along(s1), slew)
+def linear_reading(table, slews, loads, site):
+    # A value known at every (slew, load) of the given axes, read bilinearly at the site.
+    values = np.array([[table[(s, l)] for l in loads] for s in slews])
+    return float(interpolate(slews, loads, values, *site))
 
 
 class WidthRefinement:
@@ -384,7 +375,7 @@ class WidthRefinement:
 
     def expected_tmpw(self, site):
         # tmpw read from the measured placements of the neighbouring sites, in ns.
-        return bilinear(self.placed, *self.measured_axes, *site)
+        return linear_reading(self.placed, *self.measured_axes, site)
 
     def take(self, nominal_points, found):
         # found maps each new site to its tmpw in ns and its output widths in ns at the probe
@@ -410,7 +401,7 @@ class WidthRefinement:
         for (s, l), (_, widths) in found.items():
             worst = 0.0
             for values, value in zip(known, widths):
-                reading = bilinear(values, *self.measured_axes, s, l)
+                reading = linear_reading(values, *self.measured_axes, (s, l))
                 bound = max(self.percent / 100 * abs(value), self.picoseconds)
                 worst = max(worst, abs(reading - value) / (0.5 * bound))
             if worst <= 1:
@@ -556,11 +547,11 @@ def base_columns(flow, arc, polarity, nominal, record, where):
                       for j in range(len(nominal["index_2"]))] for a, i in enumerate(WIDTH_SLEWS)])
 
 
-def check_quarters(base_count, base_size, added_counts, site_size, fraction, where):
-    # The base design holds at most the fraction of the base grid, and each added site at most
-    # the fraction of its widths, so that refinement never raises the share of measured points.
-    check_training_fraction(base_count, base_size, fraction, f"{where} base design")
-    for number, count in enumerate(added_counts):
+def check_added_sites(counts, site_size, fraction, where):
+    # Each added site holds at most the fraction of its widths, as the base design holds at most
+    # the fraction of the base grid (width_records), so refinement never raises the share of
+    # measured points.
+    for number, count in enumerate(counts):
         if count > fraction * site_size:
             raise FitError(f"{where}: added site {number} holds {count} measured points, more than {fraction:g} of "
                            f"its {site_size} widths")
@@ -623,7 +614,7 @@ def fit_widths(flow, cells, nominal_points, tmpw_models, percent, picoseconds, f
             t = owner[id(r)]
             points = [expecting(settings_at(flow, nominal_points, name, s, l), 1e3 * r.expected_tmpw((s, l)))
                       for s, l in new]
-            requests.append((t["arc"], t["polarity"], t["info"], points, list(r.probes)))
+            requests.append((t["arc"], t["polarity"], t["info"], points, [list(r.probes)] * len(points)))
         return [dict(zip(new, values)) for (_, _, new), values in
                 zip(waiting, measure_sites(flow, requests, "fit", "width_site"))]
 
@@ -640,10 +631,8 @@ def fit_widths(flow, cells, nominal_points, tmpw_models, percent, picoseconds, f
     for t in tables:
         refinement = t["refinement"]
         table, design = refinement.table(nominal_points)
-        record = t["record"]
-        check_quarters(len(t["design"]), len(record["index_1"]) * len(record["index_2"]) * len(record["index_3"]),
-                       [len(refinement.probes)] * len(refinement.added_sites), len(record["index_3"]), fraction,
-                       t["where"])
+        check_added_sites([len(refinement.probes)] * len(refinement.added_sites), len(t["record"]["index_3"]), fraction,
+                          t["where"])
         entry = results.setdefault(t["cell"], {"tables": {}, "models": {}, "design": {}, "capped": []})
         entry["tables"].setdefault(t["arc"]["name"], {})[f"pulse_width_out_{t['polarity']}"] = table
         entry["models"].setdefault(t["arc"]["name"], {})[t["polarity"]] = {

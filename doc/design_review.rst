@@ -743,7 +743,10 @@ figures.
        2, and each part is checked against its own grid.
      - ``test_quarters_without_an_added_site`` and
        ``test_quarters_with_added_sites`` in
-       ``tests/test_width_refinement.py``, one point past each limit.
+       ``tests/test_width_refinement.py`` for the added sites, and
+       ``test_width_records_one_point_over_the_quarter_refused`` in
+       ``tests/test_output_width.py`` for the base design, one point past
+       each limit.
    * - DR-38, the width axis lost its refinement
      - Medium
      - A heavy-load low pulse clipping onto the long-pulse line leaves linear

@@ -104,6 +104,23 @@ def test_new_site_off_its_neighbours_splits_both_intervals_beside_it(share, spli
     assert r.axes[1] == LOADS
 
 
+@pytest.mark.parametrize("shares", [(1.5, 3.0), (3.0, 1.5)])
+def test_worse_probe_of_a_new_site_sets_its_ratio_in_either_order(shares):
+    # Both probes of one site miss by unequal shares of half the bound; with the slew axis at its
+    # cap, the intervals beside the site are kept with the worse share, whichever probe has it.
+    r = refinement(linear_surface, caps=(1, 1, 1))
+    r.split({(0, SLEWS[1], SLEWS[2]): 2.0})
+    found = {}
+    for site in r.new_sites():
+        widths = [float(linear_surface(site[0], site[1], probe)) for probe in r.probes]
+        if site[1] == LOADS[4]:
+            widths = [value / (1.0 + 0.025 * share) for value, share in zip(widths, shares)]
+        found[site] = (0.1, widths)
+    assert not r.take(StubNominal(), found)
+    assert len(r.capped) == 2
+    assert all("(1.50 of the bound)" in line for line in r.capped.values())
+
+
 def test_new_site_without_its_probe_widths_fails():
     r = refinement(linear_surface)
     r.split({(1, LOADS[2], LOADS[3]): 2.0})
@@ -182,17 +199,18 @@ def test_refined_table_keeps_measured_points_on_the_final_axes():
 
 # QUARTERS
 
+# The base design's limit, 120 of 480 taken and 121 refused, is tested on width_records in
+# tests/test_output_width.py.
+
 def test_quarters_without_an_added_site():
-    width.check_quarters(120, 480, [], 15, 0.25, "table")
-    with pytest.raises(FitError, match="121 training points exceed 0.25 of the 480"):
-        width.check_quarters(121, 480, [], 15, 0.25, "table")
+    width.check_added_sites([], 15, 0.25, "table")
 
 
 def test_quarters_with_added_sites():
-    width.check_quarters(120, 480, [2], 15, 0.25, "table")
-    width.check_quarters(120, 480, [2, 3], 15, 0.25, "table")
+    width.check_added_sites([2], 15, 0.25, "table")
+    width.check_added_sites([2, 3], 15, 0.25, "table")
     with pytest.raises(FitError, match="added site 1 holds 4 measured points, more than 0.25 of its 15"):
-        width.check_quarters(120, 480, [2, 4], 15, 0.25, "table")
+        width.check_added_sites([2, 4], 15, 0.25, "table")
 
 
 # WIDTH TABLES CI BUILDS

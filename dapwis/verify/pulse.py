@@ -10,8 +10,8 @@ from ..pulse import (FINAL_BRACKET_PS, bisection_job, expecting, measure_many, m
                      width_job, width_site)
 from .cache import Cache, key_text
 from .interpolation import axis_value, interpolate, interpolate_3, interval
-from .readback import PENDING, VerifyError, check_coverage, library_arcs, listed, read_library
-from .rows import find_row, miss_text, on_points, parse_row, point_text, row_disagreements, stale, within
+from .readback import PENDING, VerifyError, check_coverage, library_arcs, read_library, row_key
+from .rows import find_row, miss_text, on_points, point_text, row_disagreements, stale, within
 
 REVIEW_POINTS = "tests/cases/review_points.toml"
 
@@ -369,6 +369,7 @@ class Settings:
     whole: bool
     percent: float
     picoseconds: float
+    rows: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -391,6 +392,7 @@ def verify_pulse(flow, cells, limit, only_arc=None, spec_path="spec/accuracy.tom
                         exclude.get("pulse_tables", []),
                         Path(pending_path).read_text().splitlines() if Path(pending_path).is_file() else [],
                         pending_path, review_points(review_path or REVIEW_POINTS), limit, whole, percent, picoseconds)
+    settings.rows = parse_rows(settings)
     models_hash = file_hash(flow.models_path)
     batch = Batch(flow, cache)
 
@@ -467,21 +469,24 @@ def judge_tables(settings, make_judge):
     return not tally.failed, lines, report
 
 
-def check_rows(settings, in_library):
-    # Every pulse row names a table that the configuration leaves out, and parses whole. A width
+def parse_rows(settings):
+    # Every pulse row read whole once, by its table's key, whichever cells the run judges. A width
     # table says that it is out with its tmpw table exactly when that table is out too.
-    for row in settings.pending:
-        fields = row.split(None, 1)
-        if not fields or not fields[0].startswith("pulse:"):
-            continue
-        key = fields[0].split(":", 1)[1]
+    keys = [row_key(line) for line in settings.pending if line.startswith("pulse:")]
+    rows = {key: find_row(key, settings.pending, settings.pending_path, settings.percent, settings.picoseconds)
+            for key in keys}
+    for row in rows.values():
+        check_beside(settings, row)
+    return rows
+
+
+def check_rows(settings, in_library):
+    # Every pulse row names a table that the configuration leaves out.
+    for key in settings.rows:
         if key in in_library:
-            raise VerifyError(f"{settings.pending_path}: row {fields[0]} is for a table that stands in the Liberty")
+            raise VerifyError(f"{settings.pending_path}: row pulse:{key} is for a table that stands in the Liberty")
         if key not in settings.left_out:
-            raise VerifyError(f"{settings.pending_path}: row {fields[0]} names no table left out of the library")
-        parsed = parse_row(key, fields[1].strip() if len(fields) > 1 else "", settings.pending_path,
-                           settings.percent, settings.picoseconds)
-        check_beside(settings, parsed)
+            raise VerifyError(f"{settings.pending_path}: row pulse:{key} names no table left out of the library")
 
 
 def check_beside(settings, row):
@@ -511,19 +516,17 @@ def check_review_keys(settings, known):
 def judge_left_out(settings, tally, judge, arc, tables, polarity, group, where):
     # A left-out table is judged on the fit results at the misses that its row lists, and in a
     # whole-set run on its whole held-out set, which must find exactly those misses.
-    flow, pending = settings.flow, settings.pending
+    flow = settings.flow
     cell = judge.info["cell"]
     width = group.startswith("pulse_width_out")
     rows_of = judge.width_rows if width else judge.rows
     if group in tables:
         raise VerifyError(f"{where} is to be left out but stands in the Liberty")
-    if not listed(where, pending):
+    if where not in settings.rows:
         raise VerifyError(f"{where} is left out but has no row in {settings.pending_path}")
     tally.skipped += 1
-    row = find_row(where, pending, settings.pending_path, settings.percent, settings.picoseconds)
-    check_beside(settings, row)
-    if width and not builds_width(flow, cell, {"related_pin": arc.related_pin, "pin": arc.pin, "sense": arc.sense},
-                                  polarity):
+    row = settings.rows[where]
+    if width and not builds_width(flow, cell, arc.to_dict(), polarity):
         tally.lines.append(f"{where}: left out with {row.beside} and not built in the {flow.cell_set} set; "
                            f"make library measures its row's {row.bad} listed misses")
         return
