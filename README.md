@@ -70,7 +70,7 @@ tmpw is a signed width, held in the tables as negative setup and hold values are
 
 ## Surrogate
 
-Each pulse table starts from a base grid, on which the surrogate is first trained. The delay cells' tables take the 8 by 8 grid of their delay tables and train on 16 of its 64 points, on which each slew index and each load index appears exactly twice, with the four corners among them. The single- and two-stage cells (the families in `[pulse.twenty_point]` of `flow.toml`) train on 20 points, which is more than a quarter of 64, so their tables get a base grid of their own, 9 slews by 9 loads geometric over the same ranges, chosen before any fit. On it every slew gets one light and one heavy load, every load index appears twice, and the two slowest slews get one more load in the middle of the axis. The fit stage refuses a first design that exceeds a quarter of its base grid, whatever refinement adds later. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. Two more candidates, the single-stage forms, serve arcs whose pulsed input drives the output stage directly. It writes tmpw as the leading edge's delay from the nominal tables plus an offset and a share of the ramp. The share blends from the quasi-static f − 0.5 (0.5 − f for a low pulse) to a fitted share along ln(T / r), T being the leading output transition at the fastest slew and the same load, since at heavy loads the output only integrates the pulse's charge. The second single-stage form also fits the share at slow ramps and light loads, which may then lie below the quasi-static one, as it does where the pulsed input's pFET sits between the rail and a middle node of a stack. Two more single-stage forms give the light-load level an offset of its own, e_L. On a transistor stack the light-load level lies above the heavy-load line at fast ramps and below it at slow ones, and with one offset shared by both the difference between them keeps its sign. The light-load level is then −s/2 + e_L, s being the signed shift (1 − 2f) r of a high pulse or −(1 − 2f) r of a low one, so that it starts from the quasi-static share of each polarity, and the second of the two also fits the share as above. Three concave-knee forms write the light-load branch as a + s · d · ln(1 + D / d), D being the delay that the load adds and d a fraction of the ramp between 0.02 and 5 that is smooth in slew. On a two-stage arc at slow slews the first stage's internal node stops short of its rail at tmpw over a widening range of loads, so τ against D bends over before the heavy-load line takes it, which a light-load line convex in D cannot follow. Their sizes for a, s, d, c and w are 4/2/2/3/1, 4/2/2/3/2 and 4/3/3/4/2, w relative to a. They are offered to the single- and two-stage families only. Offered to the delay cells in the CI build of commit 71f412a, leave-one-out chose the 4/3/3/4/2 form for dlygate4sd3_1 `tmpw_high`, and that table missed at an off-grid point by 1.20 of the bound in CI's verify, where the convex choice passes. The model is chosen among the thirteen or sixteen by leave-one-out error on the training points alone, table by table. The score leaves out the folds of the table's four corners. They are always training points, so the table never extrapolates beyond them, and a fold that drops one tests only that extrapolation. The tables hold the measured values at the training points and the predictions elsewhere.
+Each pulse table starts from a base grid, on which the surrogate is first trained. The delay cells' tables take the 8 by 8 grid of their delay tables and train on 16 of its 64 points, on which each slew index and each load index appears exactly twice, with the four corners among them. The single- and two-stage cells (the families in `[pulse.twenty_point]` of `flow.toml`) train on 20 points, which is more than a quarter of 64, so their tables get a base grid of their own, 9 slews by 9 loads geometric over the same ranges, chosen before any fit. On it every slew gets one light and one heavy load, every load index appears twice, and the two slowest slews get one more load in the middle of the axis. The fit stage refuses a first design that exceeds a quarter of its base grid, whatever refinement adds later. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. Two more candidates, the single-stage forms, serve arcs whose pulsed input drives the output stage directly. It writes tmpw as the leading edge's delay from the nominal tables plus an offset and a share of the ramp. The share blends from the quasi-static f − 0.5 (0.5 − f for a low pulse) to a fitted share along ln(T / r), T being the leading output transition at the fastest slew and the same load, since at heavy loads the output only integrates the pulse's charge. The second single-stage form also fits the share at slow ramps and light loads, which may then lie below the quasi-static one, as it does where the pulsed input's pFET sits between the rail and a middle node of a stack. Two more single-stage forms give the light-load level an offset of its own, e_L. On a transistor stack the light-load level lies above the heavy-load line at fast ramps and below it at slow ones, and with one offset shared by both the difference between them keeps its sign. The light-load level is then −s/2 + e_L, s being the signed shift (1 − 2f) r of a high pulse or −(1 − 2f) r of a low one, so that it starts from the quasi-static share of each polarity, and the second of the two also fits the share as above. Three concave-knee forms write the light-load branch as a + s · d · ln(1 + D / d), D being the delay that the load adds and d a fraction of the ramp between 0.02 and 5 that is smooth in slew. On a two-stage arc at slow slews the first stage's internal node stops short of its rail at tmpw over a widening range of loads, so τ against D bends over before the heavy-load line takes it, which a light-load line convex in D cannot follow. Their sizes for a, s, d, c and w are 4/2/2/3/1, 4/2/2/3/2 and 4/3/3/4/2, w relative to a. They are offered to the single- and two-stage families only. Offered to the delay cells in the build that `make ci-build JOBS=2` made on commit 71f412a, leave-one-out chose the 4/3/3/4/2 form for dlygate4sd3_1 `tmpw_high`, and that table missed at an off-grid point by 1.20 of the bound in `dapwis verify pulse --set ci` on that build, where the convex choice passes. The model is chosen among the thirteen or sixteen by leave-one-out error on the training points alone, table by table. The score leaves out the folds of the table's four corners. They are always training points, so the table never extrapolates beyond them, and a fold that drops one tests only that extrapolation. The tables hold the measured values at the training points and the predictions elsewhere.
 
 Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point and at the midpoints of its intervals along every grid line, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. A training point off the base grid joins the table's own axes. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
 
@@ -92,7 +92,7 @@ Each timing group also gets `pulse_width_out_high` and `pulse_width_out_low`, th
 
 - `[pulse] width_design` in `flow.toml` names the single-stage design, which `dapwis study width` chose on cells outside the library (`doc/results.md`).
 - For long pulses the output width is u + T, where T is tmpw plus the trailing output edge's delay less the leading one's, from the nominal tables. The fit writes the output width as F (u + T), and every slew and load of the base grid enters the fit as F = 1 at 1.5 times the largest width, beyond the axis and with no simulation, so that the largest width stays an ordinary held-out point. ln F is a Gaussian process with a Matern 3/2 kernel and a prior mean of 0, so that away from the training points it returns to the long-pulse line. Its features are ln r, the logs of both output transitions, ln (5 ps + T), the knee ln(−ln F) at 5 ps, which is measured at every base slew and load, and the width in one of three variants: ln u, ln u with ln(u / (t_lead + T)), or ln(u / (t_lead + T)) alone, t_lead being the leading output transition. The variant is chosen by leave-one-out on the training points. A fold that leaves out a point at 5 ps also takes its site's knee from a second process fitted to the other sites' knees, which gives the knee at slews and loads off the base grid as well.
-- All three axes are then refined as the tmpw tables' axes are, the width axis included, with nominal decks' delays and transitions at every added slew and load. Refinement proposes midpoints from the surrogate, where the knee between measured sites comes from the knee process, and that process can be several times the split margin off. So the fit stage measures every slew and load site that a round adds before the next round. It bisects tmpw there to 0.025 ps with the bracket centred on the tmpw read linearly from the measured placements of the neighbouring sites, and measures the output width at the probe widths, indices 0 and 2 of the base width axis, in the side state that tmpw kept. A new site whose measured widths miss the linear reading of its measured neighbours by more than half the bound splits the intervals beside it. Then the table is fitted again with every measured site, its knee measured, and the rounds go on until no interval needs a point. Between measured sites the surrogate reads tmpw linearly from their placements rather than from the tmpw table's model, whose own error would look like a bend at every midpoint, and the refits keep the variant that leave-one-out chose on the base design. The slew and load axes gain at most 12 points each and the width axis at most 8, and the fit prints each interval that still needs a point at the cap. In the CI build of commit 5def464 both of CI's width tables reached the cap on both axes with all 288 added sites measured, and 21 intervals of dlygate4sd3_1 `pulse_width_out_high` and 30 of dlymetal6s4s_1 `pulse_width_out_low` still needed a point. The width axes gained none. A site's tmpw enters only the width model's column T, never a tmpw table.
+- All three axes are then refined as the tmpw tables' axes are, the width axis included, with nominal decks' delays and transitions at every added slew and load. Refinement proposes midpoints from the surrogate, where the knee between measured sites comes from the knee process, and that process can be several times the split margin off. So the fit stage measures every slew and load site that a round adds before the next round. It bisects tmpw there to 0.025 ps with the bracket centred on the tmpw read linearly from the measured placements of the neighbouring sites, and measures the output width at the probe widths, indices 0 and 2 of the base width axis, in the side state that tmpw kept. A new site whose measured widths miss the linear reading of its measured neighbours by more than half the bound splits the intervals beside it. Then the table is fitted again with every measured site, its knee measured, and the rounds go on until no interval needs a point. Between measured sites the surrogate reads tmpw linearly from their placements rather than from the tmpw table's model, whose own error would look like a bend at every midpoint, and the refits keep the variant that leave-one-out chose on the base design. The slew and load axes gain at most 12 points each and the width axis at most 8, and the fit prints each interval that still needs a point at the cap. In the CI build that `make ci-build JOBS=4` made on commit 5def464, both of CI's width tables reached the cap on both axes with all 288 added sites measured, and 21 intervals of dlygate4sd3_1 `pulse_width_out_high` and 30 of dlymetal6s4s_1 `pulse_width_out_low` still needed a point. The width axes gained none. A site's tmpw enters only the width model's column T, never a tmpw table.
 - The measured points stay within a quarter in each part of the grid. The base design holds 120 of the 480 base points, and each added site holds 2 of its 15 widths, so the share cannot creep up however far refinement goes. The fit refuses a table that breaks either limit and prints the counts.
 - CI builds only the output width tables whose tmpw table is in its library, since a width table is written only beside it. `make library` builds the others and keeps their rows, and a CI verify prints that their listed misses are measured there.
 - The tables hold the measured values at the training points. A width table is written only with the tmpw table of the same polarity, since a reader looks it up at w − tmpw.
@@ -169,7 +169,7 @@ That run stopped in verify. A deck of 1470 output width trials held a vector lon
 
 ## Design studies
 
-`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does, once with every candidate and once without the light-offset forms, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study --final width CELL...` builds such cells with the flow's own stages, the width refinement that measures every added site included, measures the output width at every point of each width table's final grid, and judges the new method and the refinement before it at the points that the fit did not measure. `--again` judges the stored grids again without measuring, and `--built` measures the final grids of cells that the same command has built already. On an arc with several side states the study bisects tmpw again to learn the kept state, and its trials take that tmpw, which may lie one 0.025 ps cell from the flow's placement. The options go before `width`. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, times a bisection and a width trial at the CI verify points of every output width table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
+`dapwis study grid CELL...` measures every grid point of every tmpw table of kit cells outside the library, and `dapwis study surrogate CELL...` fits those tables as the fit stage does on its first design, with every candidate that the flow offers the cell's family, without the concave knees, and with the candidates before the light offset, and reports the error at every point it did not train on. The five earlier forms were compared on such cells. The bent forms and the sequential design were chosen on the held-out measurements of the three library delay cells, as `doc/results.md` says. `dapwis study width CELL...` measures the output width at every slew, load and width of the output width tables' base grids of such cells, with the width stage's placement, and fits each table with its family's design, both single-stage designs for a single- or two-stage cell. It reports for each width variant its leave-one-out score and its misses at the points outside the design, the totals of the variant that leave-one-out chose, and the single-stage design that the rule in `doc/results.md` chooses. The studies treat the families in `[study]` of `flow.toml` as single- and two-stage families beside those of the library. `dapwis study --final width CELL...` builds such cells with the flow's own stages, the width refinement that measures every added site included, measures the output width at every point of each width table's final grid, and judges the new method and the refinement before it at the points that the fit did not measure. `--again` judges the stored grids again without measuring, and `--built` measures the final grids of cells that the same command has built already. On an arc with several side states the study bisects tmpw again to learn the kept state, and its trials take that tmpw, which may lie one 0.025 ps cell from the flow's placement. The options go before `width`. `dapwis study step` compares deck step settings against a 1 ps reference. `dapwis study cost` bisects the CI verify points of every tmpw table in the library with the full bracket and with the bracket around the written table, times a bisection and a width trial at the CI verify points of every output width table, and sets each table's build cost from the run records (`build/runs/records/`) against measuring its final grid directly. `doc/cost_study.md` gives its figures.
 
 ## Results
 

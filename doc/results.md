@@ -4,7 +4,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## Concave knees for the tmpw tables of two-stage arcs
 
-Three concave-knee candidates join the tmpw surrogate of the single- and two-stage families, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before. Commit 71f412a offered them to the delay cells as well. In the CI build of that commit leave-one-out chose concave knee 4/3/3/4/2 for dlygate4sd3_1 `tmpw_high` and changed the sequential design of three of the four CI tmpw tables, and `dapwis verify pulse --set ci` found the dlygate4sd3_1 `tmpw_high` table 1.20 of the bound off at an off-grid point, 252.0 against 237.8 ps at 108 ps and 7.5 fF, where the convex choice passes its whole held-out set. The candidates have since served the single- and two-stage families alone. The fresh-clone CI of commit f6bdb03 built the CI cells' tables again, and signoff's rebuilt check found them equal to the committed CI Liberty.
+Three concave-knee candidates join the tmpw surrogate of the single- and two-stage families, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before. Commit 71f412a offered them to the delay cells as well. In the CI build that `make ci-build JOBS=2` made on that commit, leave-one-out chose concave knee 4/3/3/4/2 for dlygate4sd3_1 `tmpw_high` and changed the sequential design of three of the four CI tmpw tables, and `dapwis verify pulse --set ci` found the dlygate4sd3_1 `tmpw_high` table 1.20 of the bound off at an off-grid point, 252.0 against 237.8 ps at 108 ps and 7.5 fF, where the convex choice passes its whole held-out set. The candidates have since served the single- and two-stage families alone. The fresh-clone CI of commit f6bdb03 built the CI cells' tables again, and signoff's rebuilt check found them equal to the committed CI Liberty.
 
 ### The rule of the study on fresh cells
 
@@ -37,7 +37,7 @@ This rule was committed before the grids were measured.
 - The slow-slew misses of the high pulses shrank on and2_1 but stayed, and or2_1's and clkbuf_1's worst high-pulse points now lie at the fastest slew and a light load, where the knee forms miss as well. clkbuf_1 `tmpw_high` without the concave knees chose a single-stage form by leave-one-out and missed at 34 points, while the candidates before the light offset chose a knee and missed at 6.
 - The study trains on the first 20 points only. The flow adds up to 16 more by sequential design, and the review's study trained on 36 points, so the three candidates of 12 to 16 parameters are judged here with less training than they get in a build.
 - The pending list carries the result as `study:tmpw:two_stage_high`.
-- dlymetal6s4s_1 `tmpw_high`, which misses at fast slews and light loads, is untouched: in the CI build of commit 71f412a leave-one-out still chose relative knee 4/0/3/1 and the table came out value for value as before. mux2i_1 S, which misses in the same region, was neither rebuilt nor measured with the new candidates, and the next `make library` judges it.
+- dlymetal6s4s_1 `tmpw_high`, which misses at fast slews and light loads, is untouched: in the build that `make ci-build JOBS=2` made on commit 71f412a, leave-one-out still chose relative knee 4/0/3/1 and the table came out value for value as before. mux2i_1 S, which misses in the same region, was neither rebuilt nor measured with the new candidates, and the next `make library` judges it.
 
 ## Output width tables with the knee measured at every site
 
@@ -112,7 +112,7 @@ The four width tables of the CI cells were built with the library configuration 
 | dlymetal6s4s_1 | A `pulse_width_out_high` | no, out with `tmpw_high` | base axes | 1 of 376 | 134.7 against 142.9 ps at 1.5 ns, 63 fF, 45.4 ps above tmpw (1.15) | not judged |
 | dlymetal6s4s_1 | A `pulse_width_out_low` | no | base axes | 5 of 376 | 652.6 against 714.9 ps at 1.5 ns, 63 fF, 170.6 ps above tmpw (1.74) | 2 of 366 |
 
-dlygate4sd3_1 `pulse_width_out_high` is now in both committed Liberty files, and the other three keep their rows. The same verify with that table in the library passed at all 4120 of its points. The base-axis sets hold 376 points now, against 366 before, since every width interval from index 4 up gained an off-grid point. The CI build of commit 5def464 wrote the same two width tables as this build, value for value.
+dlygate4sd3_1 `pulse_width_out_high` is now in both committed Liberty files, and the other three keep their rows. The same verify with that table in the library passed at all 4120 of its points. The base-axis sets hold 376 points now, against 366 before, since every width interval from index 4 up gained an off-grid point. The CI build that `make ci-build JOBS=4` made on commit 5def464 wrote the same two width tables as this build, value for value.
 
 ## The library on the light-offset forms
 
