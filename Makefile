@@ -5,7 +5,7 @@ DAPWIS := $(VENV)/bin/python -m dapwis
 JOBS ?= $(shell $(PYTHON) -c "import os; print(len(os.sched_getaffinity(0)))")
 LIB := build/lib/tt/dapwis__tt_025C_1v80.lib
 
-.PHONY: install library library-cells ci-liberty test unit ci-build verify liberty cell cell-delays verify-arc signoff clean
+.PHONY: install library library-cells library-delays ci-liberty test unit ci-build verify liberty cell cell-delays verify-arc signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,6 +19,7 @@ install: $(VENV)/installed
 library: install
 	$(DAPWIS) --jobs $(JOBS) run --set library
 	$(DAPWIS) --jobs $(JOBS) verify pulse --set library
+	$(DAPWIS) --jobs $(JOBS) verify nominal --set library
 	$(DAPWIS) verify limits --set library
 	$(DAPWIS) verify map
 	cp $(LIB) liberty/dapwis__tt_025C_1v80.lib
@@ -33,6 +34,15 @@ ci-liberty: ci-build
 library-cells: ci-build
 	$(DAPWIS) liberty-cells $(LIB) liberty/dapwis__tt_025C_1v80.lib
 
+# Between library builds, the delay and transition tables of a nominal build replace those of the
+# committed library, whose pulse tables stay; its first line says so, and verify nominal judges it.
+library-delays: install
+	$(DAPWIS) --jobs $(JOBS) run --set library --stages netlist,arcs,nominal
+	$(DAPWIS) liberty-delays liberty/dapwis__tt_025C_1v80.lib
+	mkdir -p $(dir $(LIB))
+	cp liberty/dapwis__tt_025C_1v80.lib $(LIB)
+	$(DAPWIS) --jobs $(JOBS) verify nominal --set library
+
 # CI
 
 test: unit ci-build verify signoff
@@ -45,6 +55,7 @@ ci-build: install
 
 verify: install
 	$(DAPWIS) --jobs $(JOBS) verify pulse --set ci
+	$(DAPWIS) --jobs $(JOBS) verify nominal --set ci
 	$(DAPWIS) verify limits --set ci
 	$(DAPWIS) verify map
 

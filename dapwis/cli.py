@@ -64,6 +64,7 @@ def run_stages(flow, names, cells):
 def command_verify(args):
     from .verify.limits import verify_limits
     from .verify.map import verify_map
+    from .verify.nominal import verify_nominal
     from .verify.pulse import verify_pulse
     flow = Flow.open(args.config, args.build, args.jobs, args.set)
     cells = cell_list(flow, args)
@@ -72,6 +73,8 @@ def command_verify(args):
         if args.arc:
             cells = [args.arc.split("/")[0]]
         ok, lines = verify_pulse(flow, cells, limit, args.arc, whole=args.set == "library")
+    elif args.check == "nominal":
+        ok, lines = verify_nominal(flow, cells)
     elif args.check == "limits":
         ok, lines = verify_limits(flow, cells)
     elif args.check == "map":
@@ -130,6 +133,20 @@ def command_cells(args):
     return 0
 
 
+def command_delays(args):
+    # The delay and transition tables of a nominal build of the library set, put into the
+    # committed library between library builds; its pulse tables stay as they were built.
+    from .liberty_delays import replace_delay_tables
+    flow = Flow.open(args.config, args.build, args.jobs, "library")
+    cells = flow.config["cells"]["library"]
+    target = Path(args.target)
+    note = ("The delay and transition tables of every cell were then rewritten on their refined axes from dapwis run "
+            "--set library --stages netlist,arcs,nominal by make library-delays.")
+    target.write_text(replace_delay_tables(flow, target.read_text(), cells, note))
+    print(f"liberty-delays: the delay and transition tables of {', '.join(cells)} into {target}")
+    return 0
+
+
 def command_pending(args):
     from . import pending
     rows = pending.check_rows(pending.read_rows(args.path))
@@ -157,7 +174,7 @@ def main(argv=None):
     run.set_defaults(handler=command_run)
 
     check = sub.add_parser("verify", help="check the written Liberty against fresh ngspice runs")
-    check.add_argument("check", choices=["pulse", "limits", "map"])
+    check.add_argument("check", choices=["pulse", "nominal", "limits", "map"])
     check.add_argument("--set", default="ci", choices=["ci", "library"])
     check.add_argument("--arc", default="", help="check one arc only, as CELL/INPUT/OUTPUT")
     check.add_argument("cells", nargs="*")
@@ -182,6 +199,10 @@ def main(argv=None):
     cells.add_argument("source")
     cells.add_argument("target")
     cells.set_defaults(handler=command_cells)
+
+    delays = sub.add_parser("liberty-delays", help="put the library set's refined delay tables into a library")
+    delays.add_argument("target")
+    delays.set_defaults(handler=command_delays)
 
     rows = sub.add_parser("pending", help="print the pending list and refuse rows on accuracy gates")
     rows.add_argument("path", nargs="?", default="signoff/pending")

@@ -111,6 +111,14 @@ def geometric(low, high, count):
     return [float(x) for x in np.geomspace(low, high, count)]
 
 
+def midpoint(a, b):
+    return float(np.sqrt(a * b))
+
+
+def linear(x0, x1, y0, y1, x):
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
 def step_rule(rule, ramp_ps, transition_ps):
     # A number is a fixed step limit in ps. "auto:N:M" takes the shorter of the input ramp and the
     # expected output transition over N, held between 1 ps and M ps.
@@ -128,6 +136,18 @@ def step_rule(rule, ramp_ps, transition_ps):
 
 def read_spec(path="spec/accuracy.toml"):
     return read_toml(path, "specification")
+
+
+def delay_bound(path="signoff/dapwis.limits.toml"):
+    # The sign-off's bound on delay and transition tables, in percent and ps.
+    limits = read_toml(path, "sign-off limits").get("limits", {})
+    try:
+        percent, picoseconds = float(limits["arc_error_pct"]), float(limits["arc_error_ps"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: no arc_error_pct and arc_error_ps in [limits]") from error
+    if percent <= 0 or picoseconds <= 0:
+        raise ValueError(f"{path}: arc_error_pct and arc_error_ps must be positive")
+    return percent, picoseconds
 
 
 def write_json(path, data):

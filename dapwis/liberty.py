@@ -109,6 +109,21 @@ def width_template_name(cell):
     return f"dapwis_{cell}_width"
 
 
+def delay_template_name(cell, arc_name):
+    return f"dapwis_{cell}_{arc_name}"
+
+
+def delay_template(cell, arc_name, index_1, index_2):
+    # ABC takes a table's own index only where it has as many points as its template's, so each
+    # arc's delay and transition tables get a template on their own refined axes.
+    return Group("lu_table_template", [delay_template_name(cell, arc_name)], attributes=[
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [row_text(index_1)]),
+        Attribute("index_2", [row_text(index_2)]),
+    ])
+
+
 def arc_key(cell, related_pin, pin, sense):
     return f"{cell}/{related_pin}/{pin}/{sense}"
 
@@ -143,6 +158,7 @@ def cell_group(flow, cell, exclude):
     index_2 = nominal["index_2"]
     template = template_name(cell)
 
+    delay_templates = []
     power = next(p["name"] for p in info["pg_pins"] if p["pg_type"] == "primary_power")
     ground = next(p["name"] for p in info["pg_pins"] if p["pg_type"] == "primary_ground")
     group = Group("cell", [quoted(info["name"])], attributes=[Attribute("area", info["area"])])
@@ -173,9 +189,12 @@ def cell_group(flow, cell, exclude):
                 ])
                 if arc["when"]:
                     timing.attributes.append(Attribute("when", quoted(arc["when"])))
-                tables = nominal["timing"][arc["name"]]
+                tables = nominal["tables"][arc["name"]]
+                axes = ([s * TIME_SCALE for s in tables["index_1"]], tables["index_2"])
+                delay_templates.append(delay_template(cell, arc["name"], *axes))
                 for name in NLDM_TABLES:
-                    timing.groups.append(table(name, template, index_1, index_2, tables[name], TIME_SCALE))
+                    timing.groups.append(table(name, delay_template_name(cell, arc["name"]), *axes, tables[name],
+                                               TIME_SCALE))
                 if pulse is not None:
                     timing.groups += pulse_tables(pulse["tables"][arc["name"]], template,
                                                   width_template_name(cell), key, exclude.get("pulse_tables", []))
@@ -189,7 +208,7 @@ def cell_group(flow, cell, exclude):
         first = next(groups[name] for groups in pulse["tables"].values() for name in WIDTH_GROUPS.values()
                      if name in groups)
         axes = ([s * TIME_SCALE for s in first["index_1"]], first["index_2"], [w * TIME_SCALE for w in first["index_3"]])
-    return group, (template, index_1, index_2), axes
+    return group, (template, index_1, index_2), delay_templates, axes
 
 
 # LIBRARY
@@ -201,13 +220,14 @@ def build_library(flow, cells, exclude=None):
     for cell in cells:
         if cell in exclude.get("cells", []):
             continue
-        group, (template, index_1, index_2), width_axes = cell_group(flow, cell, exclude)
+        group, (template, index_1, index_2), delay_templates, width_axes = cell_group(flow, cell, exclude)
         library.groups.append(Group("lu_table_template", [template], attributes=[
             Attribute("variable_1", "input_net_transition"),
             Attribute("variable_2", "total_output_net_capacitance"),
             Attribute("index_1", [row_text(index_1)]),
             Attribute("index_2", [row_text(index_2)]),
         ]))
+        library.groups += delay_templates
         if width_axes is not None:
             library.groups.append(Group("lu_table_template", [width_template_name(cell)], attributes=[
                 Attribute("variable_1", "input_net_transition"),
@@ -243,23 +263,30 @@ run.whole_library = True
 # CELLS FROM ANOTHER BUILD
 
 def cell_blocks(text, where):
-    # The file's head, each cell's block (its templates and its cell group) by cell name, and
-    # the closing brace. A block starts at the cell's first template line.
+    # The file's head, each cell's block (the templates before its cell group and the group) by
+    # cell name, and the closing brace. The first template starts the first block.
     lines = text.splitlines(keepends=True)
-    starts = [n for n, line in enumerate(lines) if line.startswith("  lu_table_template (dapwis_")]
+    tops = [n for n, line in enumerate(lines) if line.startswith("  ") and not line.startswith("   ")
+            and line.rstrip().endswith("{")]
+    starts = [n for n in tops if lines[n].startswith("  lu_table_template (dapwis_")]
     if not starts or lines[-1].strip() != "}":
         raise ValueError(f"{where}: no cell block or no closing brace")
-    blocks, order = {}, []
-    for first, last in zip(starts, starts[1:] + [len(lines) - 1]):
-        name = lines[first].split("dapwis_", 1)[1].split(")", 1)[0].removesuffix("_width")
-        if name in blocks and order[-1] != name:
-            raise ValueError(f"{where}: the templates of {name} are not next to its cell group")
-        if name not in blocks:
-            order.append(name)
-        blocks[name] = blocks.get(name, "") + "".join(lines[first:last])
-    for name in order:
-        if f'  cell ("' not in blocks[name] or f"__{name}\")" not in blocks[name]:
-            raise ValueError(f"{where}: the block of {name} holds no cell group of that name")
+    blocks, order, first = {}, [], starts[0]
+    for n in [n for n in tops if n >= starts[0]]:
+        if lines[n].startswith("  lu_table_template (dapwis_"):
+            continue
+        if not lines[n].startswith('  cell ("') or "__" not in lines[n]:
+            raise ValueError(f"{where}: line {n + 1} is neither a template nor a cell group")
+        name = lines[n].split("__", 1)[1].split('")', 1)[0]
+        if name in blocks or first == n:
+            raise ValueError(f"{where}: the cell group of {name} has no template before it, or comes twice")
+        following = [k for k in tops if k > n]
+        last = following[0] if following else len(lines) - 1
+        blocks[name] = "".join(lines[first:last])
+        order.append(name)
+        first = last
+    if first != len(lines) - 1:
+        raise ValueError(f"{where}: templates after the last cell group")
     return "".join(lines[:starts[0]]), blocks, order, lines[-1]
 
 
@@ -277,5 +304,6 @@ def replace_cells(target_text, source_text, cells, note):
     first, rest = head.split("\n", 1)
     if not first.endswith(" Do not edit. */"):
         raise ValueError("the target library's first line is not a generator line")
-    first = first.removesuffix(" Do not edit. */") + f" {note} Do not edit. */"
+    if note not in first:
+        first = first.removesuffix(" Do not edit. */") + f" {note} Do not edit. */"
     return first + "\n" + rest + "".join(blocks[name] for name in order) + closing

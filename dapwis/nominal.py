@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import decks
-from .flow import read_json, write_json
+from .flow import delay_bound, linear, midpoint, read_json, write_json
 from .simulate import SimulationError, check_errors, deck_split, place, records, run_deck, run_jobs
 
 START_PS = 100.0
@@ -13,6 +13,7 @@ CAPACITANCE_LOAD = 1e-15
 # Least points a nominal deck. A point costs one short transient, and the count was set against
 # the 6.6 s that a deck took to load the kit's whole model section.
 NOMINAL_LEAST = 16
+NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class NominalError(RuntimeError):
@@ -200,6 +201,112 @@ def measure_points(flow, info, requests, max_load, stage, tag):
     return results
 
 
+# GRID REFINEMENT
+
+def point_key(slew, load):
+    return f"{slew:.9g}|{load:.9g}"
+
+
+class DelayGrid:
+    # The four tables of one arc on axes of their own. An interval gains its geometric midpoint
+    # where linear reading between its ends misses the value simulated there by more than half of
+    # the bound, in any of the four tables on any grid line of the other axis.
+
+    def __init__(self, name, slews, loads, tables, percent, picoseconds, cap):
+        self.name = name
+        self.slews, self.loads = list(slews), list(loads)
+        self.values = {(s, l): {t: float(tables[t][i][j]) for t in NLDM_TABLES}
+                       for i, s in enumerate(self.slews) for j, l in enumerate(self.loads)}
+        self.percent, self.floor, self.cap = percent, picoseconds / 1e3, cap
+        self.added = {"slew": 0, "load": 0}
+        self.capped = []
+        self.settled = False
+
+    def candidates(self):
+        points = [(midpoint(a, b), l) for a, b in zip(self.slews, self.slews[1:]) for l in self.loads]
+        return points + [(s, midpoint(a, b)) for s in self.slews for a, b in zip(self.loads, self.loads[1:])]
+
+    def wanted(self):
+        # Grid points and midpoints that have no value yet, in a fixed order.
+        grid = [(s, l) for s in self.slews for l in self.loads]
+        return list(dict.fromkeys(p for p in grid + self.candidates() if p not in self.values))
+
+    def hold(self, points, tables):
+        for k, point in enumerate(points):
+            self.values[point] = {t: float(tables[t][k]) for t in NLDM_TABLES}
+
+    def ratio(self, x0, x1, x, ends, middle):
+        # The largest miss over the four tables, in units of half the bound.
+        worst = 0.0
+        for t in NLDM_TABLES:
+            value = self.values[middle][t]
+            reading = linear(x0, x1, self.values[ends[0]][t], self.values[ends[1]][t], x)
+            worst = max(worst, abs(reading - value) / (0.5 * max(self.percent / 100 * abs(value), self.floor)))
+        return worst
+
+    def misses(self):
+        found = {}
+        for a, b in zip(self.slews, self.slews[1:]):
+            mid = midpoint(a, b)
+            for l in self.loads:
+                ratio = self.ratio(a, b, mid, ((a, l), (b, l)), (mid, l))
+                if ratio > 1:
+                    found[("slew", a, b)] = max(found.get(("slew", a, b), 0.0), ratio)
+        for a, b in zip(self.loads, self.loads[1:]):
+            mid = midpoint(a, b)
+            for s in self.slews:
+                ratio = self.ratio(a, b, mid, ((s, a), (s, b)), (s, mid))
+                if ratio > 1:
+                    found[("load", a, b)] = max(found.get(("load", a, b), 0.0), ratio)
+        return found
+
+    def split(self, found):
+        # The worst intervals first, within the cap on each axis.
+        new = {"slew": [], "load": []}
+        for axis in ("slew", "load"):
+            mine = sorted(((ratio, a, b) for (kind, a, b), ratio in found.items() if kind == axis), reverse=True)
+            room = max(self.cap - self.added[axis], 0)
+            new[axis] = [midpoint(a, b) for _, a, b in mine[:room]]
+            unit = "ns" if axis == "slew" else "pF"
+            self.capped += [f"{self.name}: {axis} interval {a:.4g} to {b:.4g} {unit} still needs a point "
+                            f"({ratio / 2:.2f} of the bound at its midpoint) with the axis at its cap of {self.cap} "
+                            f"added points" for ratio, a, b in mine[room:]]
+            self.added[axis] += len(new[axis])
+        self.slews = sorted(self.slews + new["slew"])
+        self.loads = sorted(self.loads + new["load"])
+        self.settled = not (new["slew"] or new["load"])
+
+    def tables(self):
+        record = {"index_1": self.slews, "index_2": self.loads, "added_slews": self.added["slew"],
+                  "added_loads": self.added["load"], "capped": self.capped}
+        for t in NLDM_TABLES:
+            record[t] = [[self.values[(s, l)][t] for l in self.loads] for s in self.slews]
+        return record
+
+    def measured(self):
+        return {point_key(s, l): values for (s, l), values in sorted(self.values.items())}
+
+
+def refine_grids(flow, members):
+    # members: (DelayGrid, arc, info, max_load). Each round simulates, in one pool, the points
+    # that the last split put on the grid and the midpoints of the new intervals.
+    active, rounds, simulated = list(members), 0, 0
+    while active:
+        wanted = [(grid, (arc, grid.wanted(), info, max_load)) for grid, arc, info, max_load in active]
+        wanted = [(grid, request) for grid, request in wanted if request[1]]
+        if wanted:
+            results = measure_points(flow, None, [request for _, request in wanted], None, "nominal",
+                                     f"refine_{rounds}")
+            for (grid, (_, points, _, _)), tables in zip(wanted, results):
+                grid.hold(points, tables)
+                simulated += len(points)
+        for grid, _, _, _ in active:
+            grid.split(grid.misses())
+        active = [member for member in active if not member[0].settled]
+        rounds += 1
+    return rounds, simulated
+
+
 # PIN CAPACITANCE
 
 def capacitance_job(flow, info, arc, state, slew):
@@ -302,19 +409,39 @@ def run(flow, cells):
         for k, row in zip(part, rows):
             slots[k] = row
 
+    percent, picoseconds = delay_bound()
+    cap = flow.config["grid"]["added_points"]
+    members = []
     for c, case in enumerate(cases):
         shape = (len(slews), len(case["loads"]))
-        timing = {}
+        case["timing"], case["grids"] = {}, {}
         for arc in case["arcs"]:
             per_state = [edges_to_tables(flow, arc, placed[c][(arc["name"], i)], shape)
                          for i in range(len(arc["states"]))]
-            timing[arc["name"]] = {name: table.tolist() for name, table in slowest(per_state).items()}
+            tables = {name: table.tolist() for name, table in slowest(per_state).items()}
+            case["timing"][arc["name"]] = tables
+            grid = DelayGrid(f"{case['cell']} {arc['name']}", slews, case["loads"], tables, percent, picoseconds, cap)
+            case["grids"][arc["name"]] = grid
+            members.append((grid, arc, case["info"], case["max_load"]))
+
+    # GRID REFINEMENT
+    rounds, simulated = refine_grids(flow, members)
+    added = sum(grid.added["slew"] + grid.added["load"] for grid, _, _, _ in members)
+    print(f"nominal grid: {added} axis points added to {len(members)} arcs in {rounds} rounds, "
+          f"{simulated} points simulated", flush=True)
+    for grid, _, _, _ in members:
+        for line in grid.capped:
+            print(f"nominal grid: {line}", flush=True)
+
+    for case in cases:
         write_json(flow.corner_dir(case["cell"]) / "nominal.json", {
             "cell": case["cell"],
             "max_capacitance": case["max_load"],
             "index_1": slews,
             "index_2": case["loads"],
-            "timing": timing,
+            "timing": case["timing"],
+            "tables": {name: grid.tables() for name, grid in case["grids"].items()},
+            "measured": {name: grid.measured() for name, grid in case["grids"].items()},
             "pins": case["capacitance"],
             "threshold": case["threshold"],
         })

@@ -3,20 +3,9 @@ import hashlib
 import numpy as np
 
 from . import decks
-from .flow import file_hash, read_json, write_json
+from .flow import file_hash, linear, midpoint, read_json, write_json
 from .nominal import measure_points
-
-
-def key(slew, load):
-    return f"{slew:.9g}|{load:.9g}"
-
-
-def midpoint(a, b):
-    return float(np.sqrt(a * b))
-
-
-def linear(x0, x1, y0, y1, x):
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+from .nominal import point_key as key
 
 
 # NOMINAL VALUES AT ANY POINT
@@ -48,6 +37,7 @@ class NominalPoints:
             stored = {}
         self.values = {name: dict(stored.get("values", {}).get(name, {})) for name in self.arcs}
         for name in self.arcs:
+            self.values[name].update(nominal.get("measured", {}).get(name, {}))
             tables = nominal["timing"][name]
             for i, slew in enumerate(nominal["index_1"]):
                 for j, load in enumerate(nominal["index_2"]):

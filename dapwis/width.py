@@ -3,9 +3,9 @@ import warnings
 import numpy as np
 
 from .design import POLARITIES, WIDTH_SLEWS, builds_width
-from .flow import read_json
+from .flow import linear, midpoint, read_json
 from .pulse import expecting, measure_sites, settings_at
-from .refine import covariate_points, linear, midpoint
+from .refine import covariate_points
 from .simulate import run_jobs
 from .surrogate import RAMP_REFERENCE, FitError, bound_ratio, check_training_fraction, lead_edge
 from .verify.interpolation import interpolate

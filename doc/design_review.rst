@@ -767,3 +767,9 @@ figures.
        choice and its reason.
      - ``test_trimmed_models_same_inverter_delay`` and
        ``test_trimmed_mismatch_models_same_draws`` in ``tests/test_kit.py``.
+   * - DR-40, delay tables missed between grid points
+     - High
+     - inv_1 A→Y ``cell_fall`` at 1.049 ns and 1.68 fF read 12.92 ps against
+       16.86 ps in ngspice, 1.97 of the bound.
+     - The nominal stage refines each arc's axes by the midpoint test.
+     - ``dapwis verify nominal`` and ``tests/test_nominal_grid.py``.

@@ -89,6 +89,8 @@ def test_cells_of_a_ci_build_replace_theirs_and_no_other():
     assert order == old_order and "area : 10.0097;" in blocks["dlygate4sd3_1"]
     assert all(blocks[cell] == old_blocks[cell] for cell in order if cell != "dlygate4sd3_1")
     assert mixed.splitlines()[0].endswith(" A note. Do not edit. */")
+    again = replace_cells(mixed, changed, ["dlygate4sd3_1"], "A note.")
+    assert again == mixed and again.splitlines()[0].count("A note.") == 1
 
 
 def test_cells_from_a_library_without_them_fail():
@@ -97,3 +99,17 @@ def test_cells_from_a_library_without_them_fail():
         replace_cells(LIBRARY.read_text(), CI.read_text(), ["xor2_1"], "A note.")
     with pytest.raises(ValueError, match="no cell block"):
         replace_cells(LIBRARY.read_text(), "library () {\n}\n", ["dlygate4sd3_1"], "A note.")
+
+
+def test_blocks_out_of_order_fail():
+    from dapwis.liberty import cell_blocks
+    text = CI.read_text()
+    head, blocks, order, closing = cell_blocks(text, "ci")
+    assert order == ["dlygate4sd3_1", "dlymetal6s4s_1", "inv_1", "buf_1", "nand2_1"]
+    assert blocks["inv_1"].count("lu_table_template (dapwis_inv_1") == 2
+    cell_only = blocks["inv_1"][blocks["inv_1"].index('  cell ("'):]
+    with pytest.raises(ValueError, match="the cell group of inv_1 has no template before it"):
+        cell_blocks(head + blocks["dlygate4sd3_1"] + cell_only + closing, "garbled")
+    template_only = blocks["inv_1"][:blocks["inv_1"].index('  cell ("')]
+    with pytest.raises(ValueError, match="templates after the last cell group"):
+        cell_blocks(head + blocks["dlygate4sd3_1"] + template_only + closing, "garbled")

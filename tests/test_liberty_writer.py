@@ -41,6 +41,10 @@ def write_cell(build, cell):
     (corner / "nominal.json").write_text(json.dumps({
         "cell": cell, "max_capacitance": 0.05, "index_1": [0.01, 1.5], "index_2": [0.0005, 0.05],
         "timing": {"A_X_pos": {name: table for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}},
+        "tables": {"A_X_pos": {"index_1": [0.01, 0.12, 1.5], "index_2": [0.0005, 0.05], "added_slews": 1,
+                               "added_loads": 0, "capped": [],
+                               **{name: [[0.1, 0.2], [0.15, 0.28], [0.3, 0.4]]
+                                  for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}},
         "pins": {"A": {"capacitance": 0.002, "rise_capacitance": 0.002, "fall_capacitance": 0.002}},
         "threshold": {"A_X_pos": {"high": 0.8, "low": 0.8}}}))
     (corner / "pulse_tables.json").write_text(json.dumps({
@@ -120,7 +124,19 @@ def test_values_in_nanoseconds(flow):
     assert np.allclose(values, [[0.2, 0.3], [0.15, 0.35], [-0.01, 0.4]])
     assert np.allclose(tables["tmpw_low"][1], [0.0005, 0.005, 0.05])
     assert np.allclose(tables["tmpw_low"][2], [[0.25, 0.3, 0.35], [0.3, 0.4, 0.5]])
-    assert np.allclose(tables["cell_rise"][0], [0.01, 1.5])
+    assert np.allclose(tables["cell_rise"][0], [0.01, 0.12, 1.5])
+    assert np.allclose(tables["fall_transition"][2], [[0.1, 0.2], [0.15, 0.28], [0.3, 0.4]])
+
+
+def test_delay_tables_on_refined_axes_beside_base_template(flow):
+    text = " ".join(str(build_library(flow, ["buf_1"])).replace('"', "").replace("\\\n", " ").split())
+    template = text.split("lu_table_template (dapwis_buf_1)", 1)[1].split("}", 1)[0]
+    assert "index_1 ( 0.01, 1.5 );" in template
+    delay = text.split("lu_table_template (dapwis_buf_1_A_X_pos)", 1)[1].split("}", 1)[0]
+    assert "index_1 ( 0.01, 0.12, 1.5 );" in delay and "index_2 ( 0.0005, 0.05 );" in delay
+    cell_rise = text.split("cell_rise (dapwis_buf_1_A_X_pos)", 1)[1].split("}", 1)[0]
+    assert "index_1 ( 0.01, 0.12, 1.5 );" in cell_rise
+    assert "values ( 0.1, 0.2, 0.15, 0.28, 0.3, 0.4 );" in cell_rise
 
 
 def test_signed_tmpw_stated_in_header(flow):

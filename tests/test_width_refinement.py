@@ -6,7 +6,7 @@ import pytest
 from dapwis import width
 from dapwis.design import builds_width
 from dapwis.flow import Flow
-from dapwis.refine import midpoint
+from dapwis.flow import midpoint
 from dapwis.surrogate import FitError
 
 SLEWS, LOADS, WIDTHS = [0.01, 0.03, 0.3, 1.5], list(np.geomspace(0.001, 0.1, 8)), list(np.geomspace(0.005, 2.0, 15))
