@@ -207,6 +207,23 @@ def point_key(slew, load):
     return f"{slew:.9g}|{load:.9g}"
 
 
+def split_intervals(name, found, added, cap):
+    # The midpoints of the worst intervals first, within the cap on each axis, which added counts
+    # up; and a line for each interval left at the cap.
+    new, capped = {"slew": [], "load": []}, {}
+    for axis in ("slew", "load"):
+        mine = sorted(((ratio, a, b) for (kind, a, b), ratio in found.items() if kind == axis), reverse=True)
+        room = max(cap - added[axis], 0)
+        new[axis] = [midpoint(a, b) for _, a, b in mine[:room]]
+        unit = "ns" if axis == "slew" else "pF"
+        for ratio, a, b in mine[room:]:
+            capped[(axis, a, b)] = (f"{name}: {axis} interval {a:.4g} to {b:.4g} {unit} still needs a point "
+                                    f"({ratio / 2:.2f} of the bound at its midpoint) with the axis at its cap of "
+                                    f"{cap} added points")
+        added[axis] += len(new[axis])
+    return new, capped
+
+
 class DelayGrid:
     # The four tables of one arc on axes of their own. An interval gains its geometric midpoint
     # where linear reading between its ends misses the value simulated there by more than half of
@@ -261,17 +278,8 @@ class DelayGrid:
         return found
 
     def split(self, found):
-        # The worst intervals first, within the cap on each axis.
-        new = {"slew": [], "load": []}
-        for axis in ("slew", "load"):
-            mine = sorted(((ratio, a, b) for (kind, a, b), ratio in found.items() if kind == axis), reverse=True)
-            room = max(self.cap - self.added[axis], 0)
-            new[axis] = [midpoint(a, b) for _, a, b in mine[:room]]
-            unit = "ns" if axis == "slew" else "pF"
-            self.capped += [f"{self.name}: {axis} interval {a:.4g} to {b:.4g} {unit} still needs a point "
-                            f"({ratio / 2:.2f} of the bound at its midpoint) with the axis at its cap of {self.cap} "
-                            f"added points" for ratio, a, b in mine[room:]]
-            self.added[axis] += len(new[axis])
+        new, capped = split_intervals(self.name, found, self.added, self.cap)
+        self.capped += list(capped.values())
         self.slews = sorted(self.slews + new["slew"])
         self.loads = sorted(self.loads + new["load"])
         self.settled = not (new["slew"] or new["load"])

@@ -4,7 +4,7 @@ import numpy as np
 
 from . import decks
 from .flow import file_hash, linear, midpoint, read_json, write_json
-from .nominal import measure_points
+from .nominal import measure_points, split_intervals
 from .nominal import point_key as key
 
 
@@ -110,19 +110,9 @@ class TableRefinement:
         return found
 
     def split(self, found):
-        # The worst intervals first, within the cap on each axis. Returns the new grid points.
-        new = {"slew": [], "load": []}
-        for axis in ("slew", "load"):
-            mine = sorted(((ratio, a, b) for (kind, a, b), ratio in found.items() if kind == axis), reverse=True)
-            room = max(self.cap - self.added[axis], 0)
-            for ratio, a, b in mine[:room]:
-                new[axis].append(midpoint(a, b))
-            for ratio, a, b in mine[room:]:
-                unit = "ns" if axis == "slew" else "pF"
-                self.capped[(axis, a, b)] = (f"{self.name}: {axis} interval {a:.4g} to {b:.4g} {unit} still needs a "
-                                             f"point ({ratio / 2:.2f} of the bound at its midpoint) with the axis at "
-                                             f"its cap of {self.cap} added points")
-            self.added[axis] += len(new[axis])
+        # Returns the new grid points.
+        new, capped = split_intervals(self.name, found, self.added, self.cap)
+        self.capped.update(capped)
         self.slews = sorted(self.slews + new["slew"])
         self.loads = sorted(self.loads + new["load"])
         self.settled = not (new["slew"] or new["load"])

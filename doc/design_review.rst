@@ -769,7 +769,7 @@ figures.
        ``test_trimmed_mismatch_models_same_draws`` in ``tests/test_kit.py``.
    * - DR-40, delay tables missed between grid points
      - High
-     - inv_1 A→Y ``cell_fall`` at 1.049 ns and 1.68 fF read 12.92 ps against
-       16.86 ps in ngspice, 1.97 of the bound.
-     - The nominal stage refines each arc's axes by the midpoint test.
-     - ``dapwis verify nominal`` and ``tests/test_nominal_grid.py``.
+     - inv_1 A→Y ``cell_fall`` at 1.049 ns, 1.68 fF: 12.9 against 16.9 ps
+       (CI sample of b66f4be).
+     - Midpoint refinement of each arc's axes.
+     - ``dapwis verify nominal``, ``tests/test_nominal_grid.py``.

@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from dapwis.flow import Flow, midpoint, read_json, write_json
-from dapwis.verify.nominal import (DELAY_POINTS, delay_points, judge_points, table_line, table_points,
-                                   verify_nominal, worst)
+from dapwis.verify.nominal import DELAY_POINTS, delay_points, judge_points, table_line, table_points, verify_nominal
+from dapwis.verify.pulse import worst_row
 
 ROOT = Path(__file__).resolve().parents[1]
 SLEWS = [0.01, 0.1, 1.0]
@@ -63,7 +63,7 @@ def test_judge_off_the_grid_in_the_last_interval():
     row, = judge_points(corner_table(), [(0.5, 0.03)], [0.190], 5, 2)
     assert row["table_ps"] == pytest.approx(expected)
     assert row["ngspice_ps"] == pytest.approx(190.0)
-    assert row["ratio"] == pytest.approx((190.0 - expected) / 9.5)
+    assert row["of_bound"] == pytest.approx((190.0 - expected) / 9.5)
     assert row["pass"]
 
 
@@ -81,7 +81,7 @@ def test_bound_by_percentage_and_by_floor(table_ns, ngspice_ns, passes):
     # 5% of 200 ps is 10 ps; 5% of 20 ps is 1 ps, under the 2 ps floor
     row, = judge_points(constant(table_ns), [(0.3, 0.02)], [ngspice_ns], 5, 2)
     assert row["pass"] is passes
-    assert bool(row["ratio"] <= 1) is passes
+    assert bool(row["of_bound"] <= 1) is passes
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -90,9 +90,9 @@ def test_worst_point_in_either_order(order):
     points = [(0.3, 0.02), (0.5, 0.07)]
     measured = [0.17, 0.25]
     rows = judge_points(constant(0.2), [points[k] for k in order], [measured[k] for k in order], 5, 2)
-    top = worst(rows)
+    top = worst_row(rows)
     assert top["slew_ns"] == 0.5
-    assert top["ratio"] == pytest.approx(4.0)
+    assert top["of_bound"] == pytest.approx(4.0)
     line = table_line("inv_1", ARC, "cell_fall", rows)
     assert line == ("inv_1 A->Y negative_unate cell_fall: 2 points, 2 beyond the bound, worst 4.00 of the bound "
                     "at 0.5 ns, 0.07 pF (table 200.0 ps, ngspice 250.0 ps)")
@@ -193,7 +193,7 @@ def test_tables_that_agree_pass(build):
     report = read_json(flow.verify_dir() / "nominal.json", "verify")
     assert len(report["points"]) == 4 * 46 + 1
     assert set(report["points"][0]) == {"cell", "arc", "table", "slew_ns", "load_pf", "table_ps", "ngspice_ps",
-                                        "ratio", "pass"}
+                                        "of_bound", "pass"}
 
 
 def test_a_miss_fails_and_is_the_worst(build):

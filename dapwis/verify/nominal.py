@@ -7,6 +7,7 @@ from ..flow import delay_bound, midpoint, read_json, read_toml, write_json
 from ..liberty import arc_key
 from ..nominal import measure_points
 from .interpolation import interpolate
+from .pulse import worst_row
 from .readback import PENDING, VerifyError, check_coverage, library_arcs, read_library
 
 DELAY_POINTS = "tests/cases/delay_points.toml"
@@ -90,26 +91,15 @@ def judge_points(table, points, measured, percent, picoseconds):
         value = float(interpolate(*table, slew, load))
         share = ratio(value, float(ngspice), percent, picoseconds)
         rows.append({"slew_ns": slew, "load_pf": load, "table_ps": value * 1e3, "ngspice_ps": float(ngspice) * 1e3,
-                     "ratio": share, "pass": share <= 1.0})
+                     "of_bound": share, "pass": share <= 1.0})
     return rows
 
 
-def worst(rows):
-    # The first of equals.
-    if not rows:
-        raise VerifyError("no point to judge")
-    found = rows[0]
-    for row in rows[1:]:
-        if row["ratio"] > found["ratio"]:
-            found = row
-    return found
-
-
 def table_line(cell, arc, name, rows):
-    top = worst(rows)
+    top = worst_row(rows)
     misses = sum(not row["pass"] for row in rows)
     return (f"{cell} {arc['related_pin']}->{arc['pin']} {arc['sense']} {name}: {len(rows)} points, "
-            f"{misses} beyond the bound, worst {top['ratio']:.2f} of the bound at {top['slew_ns']:.4g} ns, "
+            f"{misses} beyond the bound, worst {top['of_bound']:.2f} of the bound at {top['slew_ns']:.4g} ns, "
             f"{top['load_pf']:.4g} pF (table {top['table_ps']:.1f} ps, ngspice {top['ngspice_ps']:.1f} ps)")
 
 
@@ -227,7 +217,7 @@ def verify_nominal(flow, cells, measure=measure_points, points_path=DELAY_POINTS
                     if point not in points:
                         continue
                     row = rows[points.index(point)]
-                    lines.append(f"  delay point at {point[0]:.6g} ns, {point[1]:.6g} pF: {row['ratio']:.2f} of "
+                    lines.append(f"  delay point at {point[0]:.6g} ns, {point[1]:.6g} pF: {row['of_bound']:.2f} of "
                                  f"the bound (table {row['table_ps']:.1f} ps, ngspice {row['ngspice_ps']:.1f} ps)")
                 report += [{"cell": group["cell"], "arc": group["arc"]["name"], "table": name, **row} for row in rows]
     except (OSError, RuntimeError, ValueError) as error:

@@ -73,7 +73,7 @@ tmpw is a signed width, held in the tables as negative setup and hold values are
 
 ## Surrogate
 
-Each pulse table starts from a base grid, on which the surrogate is first trained. The delay cells' tables take the 8 by 8 grid of their delay tables and train on 16 of its 64 points, on which each slew index and each load index appears exactly twice, with the four corners among them. The single- and two-stage cells (the families in `[pulse.twenty_point]` of `flow.toml`) train on 20 points, which is more than a quarter of 64, so their tables get a base grid of their own, 9 slews by 9 loads geometric over the same ranges, chosen before any fit. On it every slew gets one light and one heavy load, every load index appears twice, and the two slowest slews get one more load in the middle of the axis. The fit stage refuses a first design that exceeds a quarter of its base grid, whatever refinement adds later. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. Two more candidates, the single-stage forms, serve arcs whose pulsed input drives the output stage directly. It writes tmpw as the leading edge's delay from the nominal tables plus an offset and a share of the ramp. The share blends from the quasi-static f − 0.5 (0.5 − f for a low pulse) to a fitted share along ln(T / r), T being the leading output transition at the fastest slew and the same load, since at heavy loads the output only integrates the pulse's charge. The second single-stage form also fits the share at slow ramps and light loads, which may then lie below the quasi-static one, as it does where the pulsed input's pFET sits between the rail and a middle node of a stack. Two more single-stage forms give the light-load level an offset of its own, e_L. On a transistor stack the light-load level lies above the heavy-load line at fast ramps and below it at slow ones, and with one offset shared by both the difference between them keeps its sign. The light-load level is then −s/2 + e_L, s being the signed shift (1 − 2f) r of a high pulse or −(1 − 2f) r of a low one, so that it starts from the quasi-static share of each polarity, and the second of the two also fits the share as above. Three concave-knee forms write the light-load branch as a + s · d · ln(1 + D / d), D being the delay that the load adds and d a fraction of the ramp between 0.02 and 5 that is smooth in slew. On a two-stage arc at slow slews the first stage's internal node stops short of its rail at tmpw over a widening range of loads, so τ against D bends over before the heavy-load line takes it, which a light-load line convex in D cannot follow. Their sizes for a, s, d, c and w are 4/2/2/3/1, 4/2/2/3/2 and 4/3/3/4/2, w relative to a. They are offered to the single- and two-stage families only. Offered to the delay cells in the build that `make ci-build JOBS=2` made on commit 71f412a, leave-one-out chose the 4/3/3/4/2 form for dlygate4sd3_1 `tmpw_high`, and that table missed at an off-grid point by 1.20 of the bound in `dapwis verify pulse --set ci` on that build, where the convex choice passes. The model is chosen among the thirteen or sixteen by leave-one-out error on the training points alone, table by table. The score leaves out the folds of the table's four corners. They are always training points, so the table never extrapolates beyond them, and a fold that drops one tests only that extrapolation. The tables hold the measured values at the training points and the predictions elsewhere.
+Each pulse table starts from a base grid, on which the surrogate is first trained. The delay cells' tables take the 8 by 8 base grid of their delay tables and train on 16 of its 64 points, on which each slew index and each load index appears exactly twice, with the four corners among them. The single- and two-stage cells (the families in `[pulse.twenty_point]` of `flow.toml`) train on 20 points, which is more than a quarter of 64, so their tables get a base grid of their own, 9 slews by 9 loads geometric over the same ranges, chosen before any fit. On it every slew gets one light and one heavy load, every load index appears twice, and the two slowest slews get one more load in the middle of the axis. The fit stage refuses a first design that exceeds a quarter of its base grid, whatever refinement adds later. It fits τ, the time that the input pulse spends beyond the cell's DC switching level f, which is tmpw + (1 − 2f) r for a high pulse and tmpw − (1 − 2f) r for a low one, and writes tmpw back from τ with no clamp. τ joins a light-load level with a heavy-load line in the delay that the load adds to the leading output edge, taken from the nominal tables, through a softplus knee. The level, the line's offset and the knee width are smooth functions of the ramp, so the surrogate can be evaluated between grid slews. In four of the nine candidate forms the level is a line in ln r that bends from flat to a slope, since the light-load τ of the delay cells is flat at fast ramps and grows as a power of the ramp at slow ones. Two more candidates, the single-stage forms, serve arcs whose pulsed input drives the output stage directly. It writes tmpw as the leading edge's delay from the nominal tables plus an offset and a share of the ramp. The share blends from the quasi-static f − 0.5 (0.5 − f for a low pulse) to a fitted share along ln(T / r), T being the leading output transition at the fastest slew and the same load, since at heavy loads the output only integrates the pulse's charge. The second single-stage form also fits the share at slow ramps and light loads, which may then lie below the quasi-static one, as it does where the pulsed input's pFET sits between the rail and a middle node of a stack. Two more single-stage forms give the light-load level an offset of its own, e_L. On a transistor stack the light-load level lies above the heavy-load line at fast ramps and below it at slow ones, and with one offset shared by both the difference between them keeps its sign. The light-load level is then −s/2 + e_L, s being the signed shift (1 − 2f) r of a high pulse or −(1 − 2f) r of a low one, so that it starts from the quasi-static share of each polarity, and the second of the two also fits the share as above. Three concave-knee forms write the light-load branch as a + s · d · ln(1 + D / d), D being the delay that the load adds and d a fraction of the ramp between 0.02 and 5 that is smooth in slew. On a two-stage arc at slow slews the first stage's internal node stops short of its rail at tmpw over a widening range of loads, so τ against D bends over before the heavy-load line takes it, which a light-load line convex in D cannot follow. Their sizes for a, s, d, c and w are 4/2/2/3/1, 4/2/2/3/2 and 4/3/3/4/2, w relative to a. They are offered to the single- and two-stage families only. Offered to the delay cells in the build that `make ci-build JOBS=2` made on commit 71f412a, leave-one-out chose the 4/3/3/4/2 form for dlygate4sd3_1 `tmpw_high`, and that table missed at an off-grid point by 1.20 of the bound in `dapwis verify pulse --set ci` on that build, where the convex choice passes. The model is chosen among the thirteen or sixteen by leave-one-out error on the training points alone, table by table. The score leaves out the folds of the table's four corners. They are always training points, so the table never extrapolates beyond them, and a fold that drops one tests only that extrapolation. The tables hold the measured values at the training points and the predictions elsewhere.
 
 Sequential design then adds training points. The pulse stage fits each table, computes the jackknife spread of its leave-one-out fits at every base grid point and at the midpoints of its intervals along every grid line, and measures the most uncertain point of each of up to four slew rows where that spread is at least 0.3 of the bound. A training point off the base grid joins the table's own axes. This repeats for up to four rounds (`[pulse]` in `flow.toml`). The training points of a table must stay within a quarter of its final grid, which is known only after refinement, so the fit stage drops the last round of a table that exceeds it and fits that table again.
 

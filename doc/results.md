@@ -2,6 +2,35 @@
 
 These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. Each section names the command that made its figures. The numbers change when the flow changes.
 
+## Delay and transition tables between grid points
+
+`dapwis verify nominal` judges every delay and transition table against direct nominal runs at the midpoints of its written axes, at the centre of every cell of its grid, and at four more slews inside its last slew interval at the four lightest loads (README, Checks). Before the nominal stage refined its axes, we ran it on the two Liberty files of commit b66f4be, each copied into a build folder that `run --stages netlist,arcs,nominal` of its cell set had made for the check's inputs.
+
+| Liberty | points | beyond the bound | worst point |
+|---|---|---|---|
+| CI sample of b66f4be | 4250 in 24 tables | 25 | inv_1 A `cell_fall`, 12.9 against 16.9 ps at 1.049 ns, 1.68 fF (1.97 of the bound) |
+| library of b66f4be | 12747 in 72 tables | 41 | a21oi_2 B1 `cell_fall`, 27.2 against 31.4 ps at 1.049 ns, 3.75 fF (2.10) |
+
+Every miss was a `cell_fall` table of an inverting arc in the last slew interval, from 0.733 to 1.5 ns, at light loads. They were inv_1 A (12 points), nand2_1 A (7, worst 1.69) and B (6, worst 1.41), a21oi_2 B1 (12) and A1 (3, worst 1.14), and xor2_1 B negative unate (1, at 1.00 of the bound to two decimals). The three worst points of inv_1, nand2_1 A and a21oi_2 B1 are kept in `tests/cases/delay_points.toml`.
+
+The nominal stage then refined each arc's axes by the midpoint test at half the bound (README, Measurements). These runs used the code of commit 32b32a6.
+
+| run | axis points added | arcs refined | rounds | points simulated for the test |
+|---|---|---|---|---|
+| `python -m dapwis --jobs 5 run --set library --stages nominal` | 48 | 14 of 18 | 2 | 3282 |
+| `make ci-build JOBS=5` | 24 | 4 of 6 | 2 | 1341 |
+
+No axis reached the cap of 8. The refined arcs gained one to three slews, all above 0.175 ns, and inv_1, nand2_1 and a21oi_2 B1 also gained four or five loads. The three delay cells and the positive-unate S arc of mux2i_1 gained none. The library run took 553 s on 5 processors while other runs shared the machine.
+
+The CI sample was written by that CI build. The library took the CI build's blocks of the two delay cells by `make library-cells`, and the delay and transition tables of all nine cells from the library run by `liberty-delays`, which `make library-delays` runs. Every base grid value, maximum load and pin capacitance of the new builds agreed with the committed files in the written digits, as that command requires. The pulse tables did not change, apart from the two delay cells' tables, which moved by at most 0.004 ps between the two CI builds.
+
+| Liberty | points | beyond the bound | worst point |
+|---|---|---|---|
+| CI sample | 6830 in 24 tables | 0 | inv_1 A `cell_fall`, 45.0 against 46.5 ps at 1.254 ns, 3.08 fF (0.67 of the bound) |
+| library | 17619 in 72 tables | 0 | the same point (0.67) |
+
+`signoff run signoff/dapwis-library.toml` on the rewritten library gave SIGNOFF PASS, with 159 of 159 arcs items and 31 of 31 liberty items.
+
 ## Concave knees for the tmpw tables of two-stage arcs
 
 Three concave-knee candidates join the tmpw surrogate of the single- and two-stage families, with the light-load branch a + s · d · ln(1 + D / d) and d a fraction of the ramp (README, Surrogate). Leave-one-out chooses among all sixteen candidates table by table, on the same designs and training count as before. Commit 71f412a offered them to the delay cells as well. In the CI build that `make ci-build JOBS=2` made on that commit, leave-one-out chose concave knee 4/3/3/4/2 for dlygate4sd3_1 `tmpw_high` and changed the sequential design of three of the four CI tmpw tables, and `dapwis verify pulse --set ci` found the dlygate4sd3_1 `tmpw_high` table 1.20 of the bound off at an off-grid point, 252.0 against 237.8 ps at 108 ps and 7.5 fF, where the convex choice passes its whole held-out set. The candidates have since served the single- and two-stage families alone. The fresh-clone CI of commit f6bdb03 built the CI cells' tables again, and signoff's rebuilt check found them equal to the committed CI Liberty.
@@ -217,7 +246,7 @@ A second run of `verify pulse --set library` passed. These are the checks of the
 |---|---|
 | signoff liberty (OpenSTA and Yosys read it, pins, area, senses) | 31 of 31 items |
 | signoff logic (function against the transistors) | 9 of 9 cells |
-| signoff arcs, delay and slew on and between grid points at 5% or 2 ps, and pin capacitance within a factor of 1.35 | 159 of 159 items |
+| signoff arcs, delay and slew at one grid point and one point between grid points of each table and at sharp bends, at 5% or 2 ps, and pin capacitance within a factor of 1.35 | 159 of 159 items |
 | signoff reference, median error against the kit's tt tables | 10.7% (bound 25%) |
 | `dapwis verify limits` | every maximum load gives the 1.5 ns that defines it within 0.09% |
 | `dapwis verify map` | PASS, the design maps onto a21oi_2, mux2i_1, two xor2_1, inv_1 and the two delay cells |
