@@ -74,7 +74,7 @@ def command_verify(args):
             cells = [args.arc.split("/")[0]]
         ok, lines = verify_pulse(flow, cells, limit, args.arc, whole=args.set == "library")
     elif args.check == "nominal":
-        ok, lines = verify_nominal(flow, cells)
+        ok, lines = verify_nominal(flow, cells, whole=args.set == "library")
     elif args.check == "limits":
         ok, lines = verify_limits(flow, cells)
     elif args.check == "map":

@@ -203,10 +203,6 @@ def measure_points(flow, info, requests, max_load, stage, tag):
 
 # GRID REFINEMENT
 
-def point_key(slew, load):
-    return f"{slew:.9g}|{load:.9g}"
-
-
 def split_intervals(name, found, added, cap):
     # The midpoints of the worst intervals first, within the cap on each axis, which added counts
     # up; and a line for each interval left at the cap.
@@ -290,9 +286,6 @@ class DelayGrid:
         for t in NLDM_TABLES:
             record[t] = [[self.values[(s, l)][t] for l in self.loads] for s in self.slews]
         return record
-
-    def measured(self):
-        return {point_key(s, l): values for (s, l), values in sorted(self.values.items())}
 
 
 def refine_grids(flow, members):
@@ -449,7 +442,6 @@ def run(flow, cells):
             "index_2": case["loads"],
             "timing": case["timing"],
             "tables": {name: grid.tables() for name, grid in case["grids"].items()},
-            "measured": {name: grid.measured() for name, grid in case["grids"].items()},
             "pins": case["capacitance"],
             "threshold": case["threshold"],
         })

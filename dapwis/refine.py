@@ -5,7 +5,10 @@ import numpy as np
 from . import decks
 from .flow import file_hash, linear, midpoint, read_json, write_json
 from .nominal import measure_points, split_intervals
-from .nominal import point_key as key
+
+
+def key(slew, load):
+    return f"{slew:.9g}|{load:.9g}"
 
 
 # NOMINAL VALUES AT ANY POINT
@@ -37,7 +40,6 @@ class NominalPoints:
             stored = {}
         self.values = {name: dict(stored.get("values", {}).get(name, {})) for name in self.arcs}
         for name in self.arcs:
-            self.values[name].update(nominal.get("measured", {}).get(name, {}))
             tables = nominal["timing"][name]
             for i, slew in enumerate(nominal["index_1"]):
                 for j, load in enumerate(nominal["index_2"]):

@@ -199,25 +199,6 @@ def test_stored_points_dropped_when_netlist_changes(tmp_path):
     assert fresh.get("A_X_pos", "cell_rise", 0.01, 0.0005) == 0.1
 
 
-def test_points_of_the_nominal_refinement_are_not_run_again(tmp_path):
-    import dataclasses
-    from pathlib import Path
-
-    from dapwis.flow import Flow
-    from dapwis.refine import NominalPoints
-
-    flow = dataclasses.replace(Flow.open(Path(__file__).resolve().parents[1] / "flow.toml"), build=tmp_path)
-    flow.netlist_path("buf_1").parent.mkdir(parents=True)
-    flow.netlist_path("buf_1").write_text(".subckt buf A X\n.ends\n")
-    arcs = [{"name": "A_X_pos", "states": [{}]}]
-    nominal = {"max_capacitance": 0.1, "index_1": [0.01], "index_2": [0.0005],
-               "timing": {"A_X_pos": {"cell_rise": [[0.1]]}},
-               "measured": {"A_X_pos": {"0.02|0.001": {"cell_rise": 0.3}}}}
-    points = NominalPoints(flow, {"cell": "buf_1"}, arcs, nominal)
-    assert points.get("A_X_pos", "cell_rise", 0.02, 0.001) == 0.3
-    assert [p for _, p, _, _ in points.missing({"A_X_pos": [(0.02, 0.001), (0.04, 0.001)]})] == [[(0.04, 0.001)]]
-
-
 def test_extended_axes_hold_the_training_points():
     base = np.array([[1.0, 2.0], [3.0, 4.0]])
     table = TableRefinement("t", None, None, [0.1, 0.4], [0.001, 0.004], base, 5.0, 2.0, 8)

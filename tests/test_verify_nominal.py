@@ -36,6 +36,13 @@ def test_point_set_of_a_small_table():
     assert all(0.1 < p[0] < 1.0 for p in tail)
 
 
+def test_point_set_of_a_ci_run():
+    points = table_points(SLEWS, LOADS, whole=False)
+    centres = {(midpoint(a, b), midpoint(c, d)) for a, b in zip(SLEWS, SLEWS[1:]) for c, d in zip(LOADS, LOADS[1:])}
+    assert len(points) == 8 + 16 and set(points[:8]) == centres
+    assert set(points[8:]) == set(table_points(SLEWS, LOADS)[-16:])
+
+
 def test_point_set_with_fewer_than_four_loads():
     points = table_points(SLEWS, [0.001, 0.01])
     assert len(points) == 2 * 2 + 3 * 1 + 2 * 1 + 4 * 2

@@ -20,12 +20,16 @@ LAST_INTERVAL_LOADS = 4
 
 # POINTS BETWEEN GRID POINTS
 
-def table_points(index_1, index_2):
+def table_points(index_1, index_2, whole=True):
+    # The midpoints on the grid lines are the points that the nominal stage's last round simulated
+    # and found within half the bound, so CI takes the cell centres and the last slew interval only.
     slews, loads = [float(x) for x in index_1], [float(x) for x in index_2]
     slew_middles = [midpoint(a, b) for a, b in zip(slews, slews[1:])]
     load_middles = [midpoint(a, b) for a, b in zip(loads, loads[1:])]
-    points = [(s, l) for s in slew_middles for l in loads]
-    points += [(s, l) for s in slews for l in load_middles]
+    points = []
+    if whole:
+        points += [(s, l) for s in slew_middles for l in loads]
+        points += [(s, l) for s in slews for l in load_middles]
     points += [(s, l) for s in slew_middles for l in load_middles]
 
     # Last slew interval
@@ -114,7 +118,7 @@ def matching_arc(arcs, arc, where):
     return matches[0]
 
 
-def cell_groups(flow, library, cell, listed, excluded_arcs, pending_rows):
+def cell_groups(flow, library, cell, listed, excluded_arcs, pending_rows, whole=True):
     # One entry for each timing group: its tables, the points of each and their union to measure.
     info = read_json(flow.netlist_path(cell).with_suffix(".json"), "netlist")
     arcs = read_json(flow.corner_dir(cell) / "arcs.json", "arcs").get("arcs")
@@ -147,7 +151,7 @@ def cell_groups(flow, library, cell, listed, excluded_arcs, pending_rows):
                     problems.append(f"{where}: delay point at {point[0]:.6g} ns, {point[1]:.6g} pF lies outside "
                                     "the table")
             group["tables"][name] = tables[name]
-            group["points"][name] = list(dict.fromkeys(table_points(*tables[name][:2]) + extra))
+            group["points"][name] = list(dict.fromkeys(table_points(*tables[name][:2], whole) + extra))
         union = [point for name in group["points"] for point in group["points"][name]]
         group["union"] = list(dict.fromkeys(union))
         if group["union"]:
@@ -155,12 +159,12 @@ def cell_groups(flow, library, cell, listed, excluded_arcs, pending_rows):
     return groups, problems, written
 
 
-def collect(flow, cells, library, listed, pending_rows):
+def collect(flow, cells, library, listed, pending_rows, whole=True):
     groups, problems = [], []
     excluded_arcs = flow.config.get("exclude", {}).get("arcs", [])
     for cell in cells:
         try:
-            found, trouble, written = cell_groups(flow, library, cell, listed, excluded_arcs, pending_rows)
+            found, trouble, written = cell_groups(flow, library, cell, listed, excluded_arcs, pending_rows, whole)
         except (OSError, ValueError, VerifyError) as error:
             problems.append(f"{cell}: {error}")
             continue
@@ -189,7 +193,7 @@ def measure_groups(flow, groups, measure):
 
 # CHECK
 
-def verify_nominal(flow, cells, measure=measure_points, points_path=DELAY_POINTS, pending_path=PENDING):
+def verify_nominal(flow, cells, measure=measure_points, points_path=DELAY_POINTS, pending_path=PENDING, whole=True):
     lines, report, problems = [], [], []
     percent = picoseconds = None
     simulated = compared = 0
@@ -201,7 +205,7 @@ def verify_nominal(flow, cells, measure=measure_points, points_path=DELAY_POINTS
         excluded = set(flow.config.get("exclude", {}).get("cells", []))
         checked = [cell for cell in cells if cell not in excluded]
         pending = Path(pending_path).read_text().splitlines() if Path(pending_path).is_file() else []
-        groups, problems = collect(flow, checked, library, listed, pending)
+        groups, problems = collect(flow, checked, library, listed, pending, whole)
         results = measure_groups(flow, groups, measure)
         simulated = sum(len(group["union"]) for group in groups)
 

@@ -25,7 +25,7 @@ The decks load a copy of the kit's model section rather than `libs.tech/combined
 |---|---|---|
 | netlist | `build/netlists/CELL.spice` (the kit subcircuit, unchanged) and `CELL.json` (pins, area from the kit LEF) | no |
 | arcs | `build/tt/CELL/arcs.json`: timing arcs and side states from the kit Liberty function | no |
-| nominal | `nominal.json`: delay and transition tables on the base grid and on each arc's refined axes, every point simulated for them, pin capacitance, maximum load, DC switching level | yes |
+| nominal | `nominal.json`: delay and transition tables on the base grid and on each arc's refined axes, pin capacitance, maximum load, DC switching level | yes |
 | pulse | `pulse_train.json`: tmpw by bisection at the 16 or 20 training points of each table and the points that sequential design adds, and the last fit at every point that sequential design may add | yes |
 | width | `width_train.json`: tmpw by bisection at the 32 slews and loads of each output width table, and output widths at its 120 training points | yes |
 | fit | `pulse_tables.json`: the tmpw and output width tables from their surrogates, on their own refined axes, and tmpw and two output widths at every slew and load that the width refinement adds | for added points only |
@@ -59,7 +59,7 @@ Two generated libraries are committed, and the first line of each names the comm
 - Thresholds, units and slew derate come from the header of the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` at run time and are written unchanged into our header.
 - The input is an ideal ramp whose 0 to 100% time r is the table slew over 0.6, and the load is an ideal capacitor.
 - The slew axis has 8 points from 10 ps to 1.5 ns. The load axis has 8 points from 0.5 fF to the cell's maximum load, the load at which the output transition reaches 1.5 ns with a 10 ps input.
-- The delay and transition tables of each arc then refine these axes. The nominal stage simulates the geometric midpoint of every interval on every grid line of the other axis, and where linear reading between the interval's ends misses the simulated value of one of the arc's four tables by more than half of the bound, the midpoint joins that axis of all four tables. This repeats until no interval needs a point, or an axis has gained 8 points (`added_points` in `flow.toml`), in which case the stage prints the interval that still needs one. The bound is signoff's, 5% or 2 ps, whichever is larger, read from `signoff/dapwis.limits.toml`. The template of a cell keeps the 8-point axes, each delay and transition table writes its own `index_1` and `index_2`, and the pulse tables start from the 8-point base grid. The fit stage reads the values that the nominal stage simulated rather than running those points again.
+- The delay and transition tables of each arc then refine these axes. The nominal stage simulates the geometric midpoint of every interval on every grid line of the other axis, and where linear reading between the interval's ends misses the simulated value of one of the arc's four tables by more than half of the bound, the midpoint joins that axis of all four tables. This repeats until no interval needs a point, or an axis has gained 8 points (`added_points` in `flow.toml`), in which case the stage prints the interval that still needs one. The bound is signoff's, 5% or 2 ps, whichever is larger, read from `signoff/dapwis.limits.toml`. The template of a cell keeps the 8-point axes, each delay and transition table writes its own `index_1` and `index_2`, and the pulse tables start from the 8-point base grid.
 - An input pulse has its width w between its 50% crossings. A pulse narrower than the ramp is a triangle with the same slopes, which peaks at (1 + w/r)/2 of the swing. The same triangle continues below zero width, and at w = -r the input stays flat.
 - tmpw is found by bisection on the signed width, and tmpw is the upper end of the final bracket. The ends of every bracket lie on a lattice of multiples of its final width δ, and every bracket is δ times a power of two wide. Every midpoint is then on the lattice, the final bracket is one lattice cell, and two bisections of one point from different starting brackets end in the same cell. δ is 0.2 ps for the tmpw tables and 0.025 ps for the tmpw that places an output width point. Every bracket is halved a fixed number of times, computed from its width before the deck runs, and a point whose final bracket is not one cell stops with its values printed.
 - Where the flow already expects a value t, the bracket spans t ± m with m = max(0.1 |t|, 10 ps). Its lower end is the lattice end at or below t − m, and its upper end is the first one at or above t + m that keeps the width a power of two times δ. The lower end may lie below the flat input and is then simulated as the flat input, so a lower end there that passes stops the point as the flat input would. This holds in verify (the written table, or the fit of a left-out table), in the later rounds of sequential design (the current fit) and for the tmpw points of the output width tables (the last fit of the tmpw table's sequential design). Both ends are simulated first. A lower end that passes becomes the upper end, and the lower end moves down by the bracket's width. An upper end that filters becomes the lower end, and the upper end moves up by the same width. A move keeps both ends on the lattice. After three moves the point is bisected again from the full bracket, so a table that is far off is measured and reported as a miss.
@@ -123,7 +123,7 @@ An output width table whose tmpw table is left out stays out with it, since a re
 
 Verify keeps its ngspice results in `build/verify/pulse/`, keyed by the netlist text, the filled-in single-point decks (with the paths of the models and the netlist replaced by names), a hash of the models file, the seed and the point. A second run on an unchanged netlist and deck starts no ngspice, even from a copy of the project in another folder.
 
-`dapwis verify nominal` reads the written delay and transition tables back and compares them with direct nominal ngspice runs between their grid points, on each table's own axes. It measures the geometric midpoint of every slew interval at every load, of every load interval at every slew and of every cell of the grid, and four more slews inside the last slew interval, at 1/6, 2/6, 4/6 and 5/6 of it on the geometric scale, at the four lightest loads. The last slew interval is the widest on the linear scale that an STA tool reads, and the falling delay of an inverting arc bends most there at light loads. It also measures the points in `tests/cases/delay_points.toml`, where the tables of commit b66f4be, before the nominal stage refined its axes, missed. The bound is signoff's, 5% or 2 ps, whichever is larger. The check fails on a point beyond it, on a missing or garbled table or delay point, on a delay point outside its table, and when it compared no point. It writes every point to `build/verify/nominal.json`. CI runs it on the CI sample, and `make library` and `make library-delays` on the library.
+`dapwis verify nominal` reads the written delay and transition tables back and compares them with direct nominal ngspice runs between their grid points, on each table's own axes. It measures the geometric midpoint of every slew interval at every load, of every load interval at every slew and of every cell of the grid, and four more slews inside the last slew interval, at 1/6, 2/6, 4/6 and 5/6 of it on the geometric scale, at the four lightest loads. The last slew interval is the widest on the linear scale that an STA tool reads, and the falling delay of an inverting arc bends most there at light loads. It also measures the points in `tests/cases/delay_points.toml`, where the tables of commit b66f4be, before the nominal stage refined its axes, missed. The bound is signoff's, 5% or 2 ps, whichever is larger. The check fails on a point beyond it, on a missing or garbled table or delay point, on a delay point outside its table, and when it compared no point. It writes every point to `build/verify/nominal.json`. `make library` and `make library-delays` run it on the library at all these points. CI runs it on the CI sample at the cell centres, in the last slew interval and at the delay points only, since the midpoints on the grid lines are the points that the nominal stage's last round simulated and found within half the bound.
 
 `dapwis verify limits` reads the Liberty back and checks `max_capacitance` by a second route: the written transition table at the smallest slew, read at the written maximum load, must give the header's 1.5 ns within 2%.
 

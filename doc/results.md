@@ -4,7 +4,7 @@ These figures come from builds at tt, 25 C and 1.8 V on the plain kit netlists. 
 
 ## Delay and transition tables between grid points
 
-`dapwis verify nominal` judges every delay and transition table against direct nominal runs at the midpoints of its written axes, at the centre of every cell of its grid, and at four more slews inside its last slew interval at the four lightest loads (README, Checks). Before the nominal stage refined its axes, we ran it on the two Liberty files of commit b66f4be, each copied into a build folder that `run --stages netlist,arcs,nominal` of its cell set had made for the check's inputs.
+`dapwis verify nominal` judges every delay and transition table against direct nominal runs at the midpoints of its written axes, at the centre of every cell of its grid, and at four more slews inside its last slew interval at the four lightest loads (README, Checks). Before the nominal stage refined its axes, we ran it on the two Liberty files of commit b66f4be, each copied into a build folder that `run --stages netlist,arcs,nominal` of its cell set had made for the check's inputs. Both runs took every point.
 
 | Liberty | points | beyond the bound | worst point |
 |---|---|---|---|
@@ -22,7 +22,9 @@ The nominal stage then refined each arc's axes by the midpoint test at half the 
 
 No axis reached the cap of 8. The refined arcs gained one to three slews, all above 0.175 ns, and inv_1, nand2_1 and a21oi_2 B1 also gained four or five loads. The three delay cells and the positive-unate S arc of mux2i_1 gained none. The library run took 553 s on 5 processors while other runs shared the machine.
 
-The CI sample was written by that CI build. The library took the CI build's blocks of the two delay cells by `make library-cells`, and the delay and transition tables of all nine cells from the library run by `liberty-delays`, which `make library-delays` runs. Every base grid value, maximum load and pin capacitance of the new builds agreed with the committed files in the written digits, as that command requires. The pulse tables did not change, apart from the two delay cells' tables, which moved by at most 0.004 ps between the two CI builds.
+The CI sample was written by that CI build. The library took the CI build's blocks of the two delay cells by `make library-cells`, and the delay and transition tables of all nine cells from the library run by `liberty-delays`, which `make library-delays` runs. Every base grid value, maximum load and pin capacitance of the new builds agreed with the committed files in the written digits, as that command requires. The pulse tables of the two delay cells in that build differ from those of b66f4be by at most 0.004 ps, in dlygate4sd3_1 `pulse_width_out_high` and dlymetal6s4s_1 `tmpw_low`. The fresh-clone CI of 32b32a6 on two workers wrote those two tables as b66f4be had, and `make ci-build JOBS=8` on the code of the next commit wrote them as the 5-worker build did, so at that level they vary with the number of workers. The other pulse tables did not change.
+
+`python -m dapwis --jobs 4 verify nominal --set ci` on that CI build, which then took every point as `--set library` does, and `python -m dapwis --jobs 8 verify nominal --set library` on the library run's folder with the rewritten library copied into it, gave these figures.
 
 | Liberty | points | beyond the bound | worst point |
 |---|---|---|---|
