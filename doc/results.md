@@ -145,6 +145,8 @@ The four width tables of the CI cells were built with the library configuration 
 
 dlygate4sd3_1 `pulse_width_out_high` is now in both committed Liberty files, and the other three keep their rows. The same verify with that table in the library passed at all 4120 of its points. The base-axis sets hold 376 points now, against 366 before, since every width interval from index 4 up gained an off-grid point. The CI build that `make ci-build JOBS=4` made on commit 5def464 wrote the same two width tables as this build, value for value.
 
+On commit 8332d63, CI's verify found the listed table values of dlymetal6s4s_1 `pulse_width_out_low` 0.0007 to 0.0010 ps from its row, more than the row's rounding, and we did not trace why. `python -m dapwis --jobs 8 run --set library --stages width,fit,liberty dlygate4sd3_1 dlymetal6s4s_1` on that commit's CI build and `verify pulse dlygate4sd3_1 dlymetal6s4s_1 --set library` then took 1554 s on 8 processors. Every count and worst point of the table above came out as before. The listed values of the two rows of `pulse_width_out_low` moved by at most 0.001 ps, and those rows were rewritten from that run.
+
 ## The library on the light-offset forms
 
 The committed library comes from `make library` on commit 76a5765 in a fresh clone with an empty HOME, on 8 processors. Its build equals the build of commits 17a0826 and b8dd753 described under The library build on the 15-point width axis: the Liberty it wrote was byte for byte the committed one. The stage times are in the README (Library build time). Its verify stopped on a deck vector longer than ngspice takes, and after the fix of commit ea57156 `python -m dapwis --jobs 8 verify pulse --set library` ran on the same build four more times, each after the rows and the left-out list had been rewritten from the run before.
