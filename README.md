@@ -39,7 +39,7 @@ The configuration is `flow.toml`. It names the kit, the CI and library cell sets
 | | inv_1, buf_1, nand2_1 | delay and transition, and function |
 | library (`make library`) | dlygate4sd3_1, dlymetal6s4s_1, clkdlybuf4s50_2, a21oi_2, mux2i_1, xor2_1, inv_1, buf_1, nand2_1 | delay, transition, tmpw and output width, and function |
 
-The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 30 of the 36 tmpw tables of the nine cells and 2 of their 36 output width tables. The other tables are left out, and `signoff/pending` lists each one with the points where it misses. These figures come from the whole held-out sets of the library build that `make library` made on commit 76a5765 (`doc/results.md`, The library on the light-offset forms). The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
+The support cells need no more than their function and delay tables for Yosys to map a design, so CI builds no pulse tables for them (`[cells.nldm_only]` in `flow.toml`). xor2_1 is not in the CI sample, for the time it would take (see below). The library holds 30 of the 36 tmpw tables of the nine cells and 3 of their 36 output width tables. The other tables are left out, and `signoff/pending` lists each one with the points where it misses. These figures come from the whole held-out sets of the library build that `make library` made on commit 76a5765 (`doc/results.md`, The library on the light-offset forms), and for dlygate4sd3_1 `pulse_width_out_high`, which came back in, from the whole held-out set of the two-cell build of commit 5def464 (`doc/results.md`, The CI cells). The accuracy bounds are in `spec/accuracy.toml`, a locked copy of the specification.
 
 ### Committed Liberty
 
