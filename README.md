@@ -148,6 +148,8 @@ CI must end within 45 minutes on two cores, and before Monte Carlo joins it shou
 | pip install, `dapwis verify pulse --set ci` (129 points simulated), the other checks and both signoff runs with three fault copies | about 130 s |
 | whole CI | 1215 s |
 
+The fresh-clone CI of commit cb93390, which refines the delay tables' axes and runs `verify nominal`, took 2933 s under `taskset -c 0,1` while a second fresh-clone CI ran on the other six processors for its first 1533 s. It was green, with SIGNOFF PASS on both configurations. Its nominal stage took 339 s with the 1341 points of the delay tables' refinement, and `verify nominal` simulated 599 points. The stages that the change left alone took about twice their times above (pytest 144 s, pulse 360 s, width 119 s, the output width fit 1332 s), so that run does not show the cost of the change alone. It is over the 45 minutes, and `signoff/pending` holds the row `brief:ci:two_core_time` until a run with the other processors idle is made.
+
 The run of commit 77dac19, with the same build and studies on the other six processors throughout, took 2226 s, 1437 s of it in the width tables' fit. Load on the other processors slows a 2-core run that much, so the figures above are the ones to plan with.
 
 The measured sites of the output width refinement take about half of CI, since both of CI's width tables reach the cap of 12 added slews and 12 added loads, 288 sites each. CI builds only the width tables whose tmpw table is in its library. The run before the sites were measured, on commit d6d22c3 with nothing else running, took 1457 s, with 121 s for the width tables' fit and refinement.
