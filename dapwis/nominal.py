@@ -2,6 +2,7 @@ import numpy as np
 
 from . import decks
 from .flow import delay_bound, linear, midpoint, read_json, write_json
+from .liberty import NLDM_TABLES
 from .simulate import SimulationError, check_errors, deck_split, place, records, run_deck, run_jobs
 
 START_PS = 100.0
@@ -13,7 +14,6 @@ CAPACITANCE_LOAD = 1e-15
 # Least points a nominal deck. A point costs one short transient, and the count was set against
 # the 6.6 s that a deck took to load the kit's whole model section.
 NOMINAL_LEAST = 16
-NLDM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 class NominalError(RuntimeError):

@@ -3,7 +3,8 @@ import pytest
 
 from dapwis import nominal
 from dapwis.flow import delay_bound, midpoint
-from dapwis.nominal import NLDM_TABLES, DelayGrid, refine_grids
+from dapwis.liberty import NLDM_TABLES
+from dapwis.nominal import DelayGrid, refine_grids
 
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]

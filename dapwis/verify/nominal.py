@@ -4,14 +4,13 @@ from pathlib import Path
 import numpy as np
 
 from ..flow import delay_bound, midpoint, read_json, read_toml, write_json
-from ..liberty import arc_key
+from ..liberty import NLDM_TABLES as TABLES, arc_key
 from ..nominal import measure_points
 from .interpolation import interpolate
 from .pulse import worst_row
 from .readback import PENDING, VerifyError, check_coverage, library_arcs, read_library
 
 DELAY_POINTS = "tests/cases/delay_points.toml"
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # The last slew interval is the widest on the linear scale that bilinear reading uses, and the
 # delay bends most there at light loads, so it is read at four more slews on the lightest loads.
 LAST_INTERVAL_SIXTHS = (1, 2, 4, 5)
